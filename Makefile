@@ -7,7 +7,7 @@ LOOP_RUN := build/signoff/clkgen.sim.loop/spec/loop/tt
 
 CELLS := $(patsubst cells/%.sch,build/%.spice,$(wildcard cells/*.sch))
 
-.PHONY: all cells schematics unit test loop behavioural plots clean
+.PHONY: all cells unit test loop behavioural plots clean
 
 all: cells
 
@@ -18,10 +18,6 @@ build/%.spice: cells/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	$(XSCHEM) -o build --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
-
-# redraws cells/*.sch from cells/draw; the schematics are generated files
-schematics:
-	$(PYTHON) -m cells.draw
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {drawn by cells/draw/pump.py (python3 -m cells.draw), edit the script and not this file} -400 -200 0 0 0.4 0.4 {}
 T {ib_cp = 4 iu, iu = 0.45 vdd / 5 r} -400 -160 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=en}
 C {opin.sym} -400 60 0 0 {name=p2 lab=ib_cp}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {drawn by cells/draw/pfd.py (python3 -m cells.draw), edit the script and not this file} -400 -160 0 0 0.4 0.4 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=sel_lo}
 C {ipin.sym} -400 60 0 0 {name=p2 lab=sel_mid}
 C {ipin.sym} -400 120 0 0 {name=p3 lab=sel_hi}

@@ -1,0 +1,665 @@
+module ctrl (
+  input  logic       ref_clk,
+  input  logic       div_clk,
+  input  logic       pout,
+  input  logic       bypass_clk,
+  input  logic       on_byp,
+  input  logic       pw_long,
+  input  logic       rst_n,
+  input  logic       bus_clk,
+  input  logic [2:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata,
+  output logic       lock,
+  output logic       lor,
+  output logic       bias_en,
+  output logic       en,
+  output logic       pfd_en,
+  output logic       sel_lo,
+  output logic       sel_mid,
+  output logic       sel_hi,
+  output logic [3:0] band,
+  output logic [3:0] icp,
+  output logic [2:0] p,
+  output logic [1:0] s,
+  output logic       div_rst,
+  output logic       sel_byp,
+  output logic       por
+);
+
+  localparam bias_cycles        = 16;
+  localparam ring_cycles        = 4;
+  localparam ring_minimum       = 10;
+  localparam band_settle_cycles = 4;
+  localparam band_count_cycles  = 32;
+  localparam decide_cycles      = 2;
+  localparam drain_cycles       = 4;
+  localparam band_trials        = 4;
+  localparam trim_settle_cycles = 12;
+  localparam trim_count_cycles  = 48;
+  localparam final_settle_cycles = 12;
+  localparam lock_count_cycles  = 32;
+  localparam lock_windows       = 2;
+  localparam lor_cycles         = 4;
+  localparam absent_cycles      = 8;
+  localparam shutdown_cycles    = 8;
+  localparam gain_numerator     = 26;
+  localparam ratio_minimum      = 16;
+  localparam ratio_maximum      = 25;
+  localparam ratio_default      = 20;
+  localparam band_default       = 8;
+  localparam icp_default        = 8;
+
+  localparam addr_ctrl   = 3'd0;
+  localparam addr_ratio  = 3'd1;
+  localparam addr_band   = 3'd2;
+  localparam addr_icp    = 3'd3;
+  localparam addr_status = 3'd4;
+
+  localparam [4:0] step_idle         = 5'd0;
+  localparam [4:0] step_bypass       = 5'd1;
+  localparam [4:0] step_bias         = 5'd2;
+  localparam [4:0] step_ring_count   = 5'd3;
+  localparam [4:0] step_ring_check   = 5'd4;
+  localparam [4:0] step_band_settle  = 5'd5;
+  localparam [4:0] step_band_count   = 5'd6;
+  localparam [4:0] step_band_decide  = 5'd7;
+  localparam [4:0] step_low_settle   = 5'd8;
+  localparam [4:0] step_low_count    = 5'd9;
+  localparam [4:0] step_low_read     = 5'd10;
+  localparam [4:0] step_high_settle  = 5'd11;
+  localparam [4:0] step_high_count   = 5'd12;
+  localparam [4:0] step_high_read    = 5'd13;
+  localparam [4:0] step_trim         = 5'd14;
+  localparam [4:0] step_divide       = 5'd15;
+  localparam [4:0] step_final_settle = 5'd16;
+  localparam [4:0] step_lock_count   = 5'd17;
+  localparam [4:0] step_lock_decide  = 5'd18;
+  localparam [4:0] step_stop         = 5'd19;
+
+  // bus registers
+
+  logic       ctrl_bypass;
+  logic       ctrl_manual;
+  logic       ctrl_enable;
+  logic       start_toggle;
+  logic [4:0] ratio;
+  logic [3:0] band_register;
+  logic [3:0] icp_register;
+  logic       bad_ratio;
+  logic [7:0] status_bus;
+
+  always_ff @(posedge bus_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ctrl_bypass   <= 1'b0;
+      ctrl_manual   <= 1'b0;
+      ctrl_enable   <= 1'b0;
+      start_toggle  <= 1'b0;
+      ratio         <= 5'(ratio_default);
+      band_register <= 4'(band_default);
+      icp_register  <= 4'(icp_default);
+      bad_ratio     <= 1'b0;
+    end else if (reg_we) begin
+      case (reg_addr)
+        addr_ctrl: begin
+          if (reg_wdata[0]) start_toggle <= ~start_toggle;
+          ctrl_bypass <= reg_wdata[1];
+          ctrl_manual <= reg_wdata[2];
+          ctrl_enable <= reg_wdata[3];
+        end
+        addr_ratio: begin
+          if (reg_wdata >= 8'(ratio_minimum) && reg_wdata <= 8'(ratio_maximum)) begin
+            ratio     <= reg_wdata[4:0];
+            bad_ratio <= 1'b0;
+          end else begin
+            bad_ratio <= 1'b1;
+          end
+        end
+        addr_band: band_register <= reg_wdata[3:0];
+        addr_icp:  icp_register  <= reg_wdata[3:0];
+        default: ;
+      endcase
+    end
+  end
+
+  always_comb begin
+    case (reg_addr)
+      addr_ctrl:   reg_rdata = {4'b0, ctrl_enable, ctrl_manual, ctrl_bypass, 1'b0};
+      addr_ratio:  reg_rdata = {3'b0, ratio};
+      addr_band:   reg_rdata = {4'b0, band_register};
+      addr_icp:    reg_rdata = {4'b0, icp_register};
+      addr_status: reg_rdata = {status_bus[7], bad_ratio, status_bus[5:0]};
+      default:     reg_rdata = 8'b0;
+    endcase
+  end
+
+  // reference edge markers
+
+  logic       ref_toggle;
+  logic [2:0] ref_divided;
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_toggle  <= 1'b0;
+      ref_divided <= 3'b0;
+    end else begin
+      ref_toggle  <= ~ref_toggle;
+      ref_divided <= ref_divided + 3'd1;
+    end
+  end
+
+  // requests into ref domain
+
+  logic [2:0] start_ref;
+  logic [1:0] enable_ref;
+  logic [1:0] manual_ref;
+  logic [1:0] bypass_ref;
+  logic [1:0] on_byp_ref;
+  logic [1:0] pw_long_ref;
+  logic [1:0] lor_ref;
+  logic [1:0] shutdown_ref;
+  logic       shutdown_done;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      start_ref    <= 3'b0;
+      enable_ref   <= 2'b0;
+      manual_ref   <= 2'b0;
+      bypass_ref   <= 2'b0;
+      on_byp_ref   <= 2'b0;
+      pw_long_ref  <= 2'b0;
+      lor_ref      <= 2'b0;
+      shutdown_ref <= 2'b0;
+    end else begin
+      start_ref    <= {start_ref[1:0], start_toggle};
+      enable_ref   <= {enable_ref[0], ctrl_enable};
+      manual_ref   <= {manual_ref[0], ctrl_manual};
+      bypass_ref   <= {bypass_ref[0], ctrl_bypass};
+      on_byp_ref   <= {on_byp_ref[0], on_byp};
+      pw_long_ref  <= {pw_long_ref[0], pw_long};
+      lor_ref      <= {lor_ref[0], lor};
+      shutdown_ref <= {shutdown_ref[0], shutdown_done};
+    end
+  end
+
+  wire start_request = start_ref[2] ^ start_ref[1];
+
+  // pout counter
+
+  logic       pout_request;
+  logic       pout_gate;
+  logic [2:0] pout_gate_sync;
+  logic [9:0] pout_count;
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) pout_gate <= 1'b0;
+    else        pout_gate <= pout_request;
+  end
+
+  always_ff @(posedge pout or negedge rst_n) begin
+    if (!rst_n) begin
+      pout_gate_sync <= 3'b0;
+      pout_count     <= 10'd0;
+    end else begin
+      pout_gate_sync <= {pout_gate_sync[1:0], pout_gate};
+      if (pout_gate_sync[1] && !pout_gate_sync[2])
+        pout_count <= 10'd1;
+      else if (pout_gate_sync[1] && pout_count != 10'h3ff)
+        pout_count <= pout_count + 10'd1;
+    end
+  end
+
+  // div counter
+
+  logic       div_request;
+  logic       div_gate;
+  logic [2:0] div_gate_sync;
+  logic [7:0] div_count;
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) div_gate <= 1'b0;
+    else        div_gate <= div_request;
+  end
+
+  always_ff @(posedge div_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      div_gate_sync <= 3'b0;
+      div_count     <= 8'd0;
+    end else begin
+      div_gate_sync <= {div_gate_sync[1:0], div_gate};
+      if (div_gate_sync[1] && !div_gate_sync[2])
+        div_count <= 8'd1;
+      else if (div_gate_sync[1] && div_count != 8'hff)
+        div_count <= div_count + 8'd1;
+    end
+  end
+
+  // loss of reference
+
+  logic [2:0] ref_div_sync;
+  logic [2:0] start_div;
+  logic [2:0] quiet_count;
+
+  always_ff @(posedge div_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_div_sync <= 3'b0;
+      start_div    <= 3'b0;
+      quiet_count  <= 3'd0;
+      lor          <= 1'b0;
+    end else begin
+      ref_div_sync <= {ref_div_sync[1:0], ref_toggle};
+      start_div    <= {start_div[1:0], start_toggle};
+      if (start_div[2] ^ start_div[1]) begin
+        quiet_count <= 3'd0;
+        lor         <= 1'b0;
+      end else if (ref_div_sync[2] ^ ref_div_sync[1]) begin
+        quiet_count <= 3'd0;
+      end else if (quiet_count == 3'(lor_cycles - 1)) begin
+        lor <= 1'b1;
+      end else begin
+        quiet_count <= quiet_count + 3'd1;
+      end
+    end
+  end
+
+  // reference presence
+
+  logic [2:0] ref_bypass_sync;
+  logic [3:0] absent_count;
+  logic       ref_present;
+
+  always_ff @(posedge bypass_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_bypass_sync <= 3'b0;
+      absent_count    <= 4'd0;
+      ref_present     <= 1'b0;
+    end else begin
+      ref_bypass_sync <= {ref_bypass_sync[1:0], ref_divided[2]};
+      if (ref_bypass_sync[2] ^ ref_bypass_sync[1]) begin
+        absent_count <= 4'd0;
+        ref_present  <= 1'b1;
+      end else if (absent_count == 4'(absent_cycles - 1)) begin
+        ref_present <= 1'b0;
+      end else begin
+        absent_count <= absent_count + 4'd1;
+      end
+    end
+  end
+
+  // shutdown timer
+
+  logic       stop_request;
+  logic [1:0] stop_bypass;
+  logic [3:0] shutdown_count;
+
+  always_ff @(posedge bypass_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stop_bypass    <= 2'b0;
+      shutdown_count <= 4'd0;
+      shutdown_done  <= 1'b0;
+    end else begin
+      stop_bypass <= {stop_bypass[0], stop_request};
+      if (!stop_bypass[1]) begin
+        shutdown_count <= 4'd0;
+        shutdown_done  <= 1'b0;
+      end else if (shutdown_count == 4'(shutdown_cycles - 1)) begin
+        shutdown_done <= 1'b1;
+      end else begin
+        shutdown_count <= shutdown_count + 4'd1;
+      end
+    end
+  end
+
+  // reset shutdown
+
+  logic [shutdown_cycles-1:0] reset_shutdown;
+  logic [1:0]                 reset_on_byp;
+
+  always_ff @(posedge bypass_clk or posedge rst_n) begin
+    if (rst_n) begin
+      reset_shutdown <= '0;
+      reset_on_byp   <= 2'b0;
+    end else begin
+      reset_shutdown <= {reset_shutdown[shutdown_cycles-2:0], 1'b1};
+      reset_on_byp   <= {reset_on_byp[0], on_byp};
+    end
+  end
+
+  wire ring_rst_n = rst_n | ~(reset_shutdown[shutdown_cycles-1] | reset_on_byp[1]);
+
+  // sequencer
+
+  logic [4:0]  step;
+  logic [7:0]  timer;
+  logic [4:0]  ratio_ref;
+  logic [3:0]  band_code;
+  logic [2:0]  band_step;
+  logic [1:0]  band_trial;
+  logic [3:0]  previous_band;
+  logic [7:0]  previous_error;
+  logic [3:0]  icp_code;
+  logic [9:0]  low_count;
+  logic [9:0]  high_count;
+  logic [11:0] remainder;
+  logic [10:0] divisor;
+  logic [4:0]  quotient;
+  logic        manual_run;
+  logic        ring_ok;
+  logic        cal_done;
+  logic        cal_error;
+  logic        lock_state;
+  logic [1:0]  good_windows;
+  logic        pw_long_seen;
+  logic        pll_selected;
+
+  wire [7:0] band_error = (div_count >= 8'(band_count_cycles)) ?
+                          div_count - 8'(band_count_cycles) :
+                          8'(band_count_cycles) - div_count;
+  wire [9:0] target_count = 10'(ratio_ref) * 10'(trim_count_cycles / 4);
+  wire [9:0] gain_span    = high_count - low_count;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step           <= step_idle;
+      timer          <= 8'd0;
+      ratio_ref      <= 5'(ratio_default);
+      band_code      <= 4'(band_default);
+      band_step      <= 3'd4;
+      band_trial     <= 2'd0;
+      previous_band  <= 4'(band_default);
+      previous_error <= 8'd0;
+      icp_code       <= 4'(icp_default);
+      low_count      <= 10'd0;
+      high_count     <= 10'd0;
+      remainder      <= 12'd0;
+      divisor        <= 11'd0;
+      quotient       <= 5'd0;
+      manual_run     <= 1'b0;
+      ring_ok        <= 1'b0;
+      cal_done       <= 1'b0;
+      cal_error      <= 1'b0;
+      lock_state     <= 1'b0;
+      good_windows   <= 2'd0;
+      pw_long_seen   <= 1'b0;
+      pll_selected   <= 1'b0;
+    end else if (start_request && enable_ref[1]) begin
+      step         <= step_bypass;
+      timer        <= 8'd0;
+      ratio_ref    <= ratio;
+      manual_run   <= manual_ref[1];
+      cal_done     <= 1'b0;
+      cal_error    <= 1'b0;
+      lock_state   <= 1'b0;
+      good_windows <= 2'd0;
+      pll_selected <= 1'b0;
+    end else if (!enable_ref[1] && step != step_idle && step != step_stop) begin
+      step         <= step_stop;
+      timer        <= 8'd0;
+      lock_state   <= 1'b0;
+      good_windows <= 2'd0;
+      pll_selected <= 1'b0;
+    end else begin
+      timer <= timer + 8'd1;
+      case (step)
+
+        // wait for bypass
+        step_bypass: begin
+          timer <= 8'd0;
+          if (on_byp_ref[1]) begin
+            step      <= step_bias;
+            ring_ok   <= 1'b0;
+            band_code <= 4'(band_default);
+          end
+        end
+
+        // bias start-up
+        step_bias:
+          if (timer == 8'(bias_cycles - 1)) begin
+            step  <= step_ring_count;
+            timer <= 8'd0;
+          end
+
+        // ring check
+        step_ring_count:
+          if (timer == 8'(ring_cycles - 1)) begin
+            step  <= step_ring_check;
+            timer <= 8'd0;
+          end
+
+        step_ring_check:
+          if (timer == 8'(drain_cycles - 1)) begin
+            timer <= 8'd0;
+            if (pout_count >= 10'(ring_minimum)) ring_ok <= 1'b1;
+            else                                 cal_error <= 1'b1;
+            if (manual_run) begin
+              band_code <= band_register;
+              icp_code  <= icp_register;
+              step      <= step_final_settle;
+            end else begin
+              band_code  <= 4'(band_default);
+              band_step  <= 3'd4;
+              band_trial <= 2'd0;
+              step       <= step_band_settle;
+            end
+          end
+
+        // band search
+        step_band_settle:
+          if (timer == 8'(band_settle_cycles - 1)) begin
+            step  <= step_band_count;
+            timer <= 8'd0;
+          end
+
+        step_band_count:
+          if (timer == 8'(band_count_cycles - 1)) begin
+            step  <= step_band_decide;
+            timer <= 8'd0;
+          end
+
+        step_band_decide:
+          if (timer == 8'(drain_cycles + decide_cycles - 1)) begin
+            timer <= 8'd0;
+            if (band_trial == 2'(band_trials - 1)) begin
+              if (band_error > previous_error) band_code <= previous_band;
+              step <= step_low_settle;
+            end else begin
+              previous_band  <= band_code;
+              previous_error <= band_error;
+              if (div_count < 8'(band_count_cycles)) band_code <= band_code + 4'(band_step);
+              else                                   band_code <= band_code - 4'(band_step);
+              band_step  <= band_step >> 1;
+              band_trial <= band_trial + 2'd1;
+              step       <= step_band_settle;
+            end
+          end
+
+        // gain trim low
+        step_low_settle:
+          if (timer == 8'(trim_settle_cycles - 1)) begin
+            step  <= step_low_count;
+            timer <= 8'd0;
+          end
+
+        step_low_count:
+          if (timer == 8'(trim_count_cycles - 1)) begin
+            step  <= step_low_read;
+            timer <= 8'd0;
+          end
+
+        step_low_read:
+          if (timer == 8'(drain_cycles - 1)) begin
+            low_count <= pout_count;
+            step      <= step_high_settle;
+            timer     <= 8'd0;
+          end
+
+        // gain trim high
+        step_high_settle:
+          if (timer == 8'(trim_settle_cycles - 1)) begin
+            step  <= step_high_count;
+            timer <= 8'd0;
+          end
+
+        step_high_count:
+          if (timer == 8'(trim_count_cycles - 1)) begin
+            step  <= step_high_read;
+            timer <= 8'd0;
+          end
+
+        step_high_read:
+          if (timer == 8'(drain_cycles - 1)) begin
+            high_count <= pout_count;
+            step       <= step_trim;
+            timer      <= 8'd0;
+          end
+
+        // gain code
+        step_trim: begin
+          timer <= 8'd0;
+          if (high_count <= low_count) begin
+            cal_error <= 1'b1;
+            icp_code  <= 4'd15;
+            step      <= step_final_settle;
+          end else begin
+            if (target_count < low_count || target_count > high_count) cal_error <= 1'b1;
+            remainder <= 12'(ratio_ref) * 12'(2 * gain_numerator) + 12'(gain_span);
+            divisor   <= {gain_span, 1'b0};
+            quotient  <= 5'd0;
+            step      <= step_divide;
+          end
+        end
+
+        step_divide: begin
+          timer <= 8'd0;
+          if (remainder >= 12'(divisor) && quotient != 5'd16) begin
+            remainder <= remainder - 12'(divisor);
+            quotient  <= quotient + 5'd1;
+          end else begin
+            icp_code <= (quotient == 5'd0) ? 4'd0 : 4'(quotient - 5'd1);
+            step     <= step_final_settle;
+          end
+        end
+
+        // final settle
+        step_final_settle:
+          if (timer == 8'(final_settle_cycles - 1)) begin
+            cal_done     <= 1'b1;
+            pw_long_seen <= 1'b0;
+            step         <= step_lock_count;
+            timer        <= 8'd0;
+          end
+
+        // lock windows
+        step_lock_count: begin
+          if (pw_long_ref[1]) pw_long_seen <= 1'b1;
+          if (timer == 8'(lock_count_cycles - 1)) begin
+            step  <= step_lock_decide;
+            timer <= 8'd0;
+          end
+        end
+
+        step_lock_decide: begin
+          if (pw_long_ref[1]) pw_long_seen <= 1'b1;
+          if (timer == 8'(drain_cycles - 1)) begin
+            timer        <= 8'd0;
+            pw_long_seen <= 1'b0;
+            step         <= step_lock_count;
+            if (div_count == 8'(lock_count_cycles) && !pw_long_seen && !pw_long_ref[1] && !lor_ref[1]) begin
+              if (good_windows != 2'(lock_windows)) good_windows <= good_windows + 2'd1;
+              if (good_windows == 2'(lock_windows - 1) && !cal_error) begin
+                lock_state   <= 1'b1;
+                pll_selected <= 1'b1;
+              end
+            end else begin
+              good_windows <= 2'd0;
+              lock_state   <= 1'b0;
+            end
+          end
+        end
+
+        // ring shutdown
+        step_stop: begin
+          timer <= 8'd0;
+          if (on_byp_ref[1] || shutdown_ref[1]) begin
+            step    <= step_idle;
+            ring_ok <= 1'b0;
+          end
+        end
+
+        default: timer <= 8'd0;
+      endcase
+    end
+  end
+
+  // step outputs
+
+  logic ring_on;
+  logic bias_on;
+  logic pfd_en_state;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pout_request <= 1'b0;
+      div_request  <= 1'b0;
+      stop_request <= 1'b0;
+      sel_lo       <= 1'b0;
+      sel_mid      <= 1'b1;
+      sel_hi       <= 1'b0;
+      pfd_en_state <= 1'b0;
+      div_rst      <= 1'b1;
+      band         <= 4'(band_default);
+      icp          <= 4'(icp_default);
+      p            <= 3'(ratio_default / 4);
+      s            <= 2'(ratio_default % 4);
+    end else begin
+      pout_request <= step == step_ring_count || step == step_low_count || step == step_high_count;
+      div_request  <= step == step_band_count || step == step_lock_count;
+      stop_request <= step == step_stop;
+      sel_lo       <= step == step_low_settle || step == step_low_count || step == step_low_read;
+      sel_hi       <= step == step_high_settle || step == step_high_count || step == step_high_read;
+      sel_mid      <= !(step == step_low_settle || step == step_low_count || step == step_low_read ||
+                        step == step_high_settle || step == step_high_count || step == step_high_read);
+      pfd_en_state <= step == step_lock_count || step == step_lock_decide;
+      div_rst      <= !(step == step_lock_count || step == step_lock_decide);
+      band         <= band_code;
+      icp          <= icp_code;
+      p            <= ratio_ref[4:2];
+      s            <= ratio_ref[1:0];
+    end
+  end
+
+  always_ff @(posedge ref_clk or negedge ring_rst_n) begin
+    if (!ring_rst_n) begin
+      ring_on <= 1'b0;
+      bias_on <= 1'b0;
+    end else if (rst_n) begin
+      ring_on <= step != step_idle && step != step_bypass;
+      bias_on <= step != step_idle && step != step_bypass;
+    end
+  end
+
+  assign en      = ring_on;
+  assign bias_en = bias_on;
+  assign pfd_en  = pfd_en_state & ~lor;
+  assign lock    = lock_state & ~lor;
+  assign sel_byp = ~pll_selected | lor | bypass_ref[1];
+  assign por     = ~ring_on | ~ring_ok;
+
+  // status into bus domain
+
+  logic [7:0] status_sync [2];
+
+  always_ff @(posedge bus_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      status_sync[0] <= 8'b0;
+      status_sync[1] <= 8'b0;
+    end else begin
+      status_sync[0] <= {ref_present, 1'b0, ring_ok, on_byp, cal_error, cal_done, lor, lock};
+      status_sync[1] <= status_sync[0];
+    end
+  end
+
+  assign status_bus = status_sync[1];
+
+endmodule
