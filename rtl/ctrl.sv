@@ -185,55 +185,28 @@ module ctrl (
 
   wire start_request = start_ref[2] ^ start_ref[1];
 
-  // pout counter
+  // edge counters
 
   logic       pout_request;
-  logic       pout_gate;
-  logic [2:0] pout_gate_sync;
-  logic [9:0] pout_count;
-
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n) pout_gate <= 1'b0;
-    else        pout_gate <= pout_request;
-  end
-
-  always_ff @(posedge pout or negedge rst_n) begin
-    if (!rst_n) begin
-      pout_gate_sync <= 3'b0;
-      pout_count     <= 10'd0;
-    end else begin
-      pout_gate_sync <= {pout_gate_sync[1:0], pout_gate};
-      if (pout_gate_sync[1] && !pout_gate_sync[2])
-        pout_count <= 10'd1;
-      else if (pout_gate_sync[1] && pout_count != 10'h3ff)
-        pout_count <= pout_count + 10'd1;
-    end
-  end
-
-  // div counter
-
   logic       div_request;
-  logic       div_gate;
-  logic [2:0] div_gate_sync;
+  logic [9:0] pout_count;
   logic [7:0] div_count;
 
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n) div_gate <= 1'b0;
-    else        div_gate <= div_request;
-  end
+  gated_counter #(.width(10)) pout_counter (
+    .ref_clk (ref_clk),
+    .clk     (pout),
+    .rst_n   (rst_n),
+    .request (pout_request),
+    .count   (pout_count)
+  );
 
-  always_ff @(posedge div_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      div_gate_sync <= 3'b0;
-      div_count     <= 8'd0;
-    end else begin
-      div_gate_sync <= {div_gate_sync[1:0], div_gate};
-      if (div_gate_sync[1] && !div_gate_sync[2])
-        div_count <= 8'd1;
-      else if (div_gate_sync[1] && div_count != 8'hff)
-        div_count <= div_count + 8'd1;
-    end
-  end
+  gated_counter #(.width(8)) div_counter (
+    .ref_clk (ref_clk),
+    .clk     (div_clk),
+    .rst_n   (rst_n),
+    .request (div_request),
+    .count   (div_count)
+  );
 
   // loss of reference
 
@@ -661,5 +634,40 @@ module ctrl (
   end
 
   assign status_bus = status_sync[1];
+
+endmodule
+
+// the gate is launched on ref_clk's falling edge, because in lock the counted clock's rising
+// edges coincide with ref_clk's
+module gated_counter #(
+  parameter int width = 8
+) (
+  input  logic             ref_clk,
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic             request,
+  output logic [width-1:0] count
+);
+
+  logic       gate;
+  logic [2:0] gate_sync;
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) gate <= 1'b0;
+    else        gate <= request;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gate_sync <= 3'b0;
+      count     <= '0;
+    end else begin
+      gate_sync <= {gate_sync[1:0], gate};
+      if (gate_sync[1] && !gate_sync[2])
+        count <= width'(1);
+      else if (gate_sync[1] && count != '1)
+        count <= count + width'(1);
+    end
+  end
 
 endmodule

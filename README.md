@@ -9,7 +9,7 @@ clkgen is a 640 to 1000 MHz integer-N clock synthesizer for the general clock ge
               | div_clk                                                                      |   bypass_clk
               +---- pcount <-- presc45 <-----------------------------------------------------+
                     scount ---> mc
- bias --> cp, vco          ctrl (SystemVerilog, not built yet): start-up, band search, gain trim,
+ bias --> cp, vco          ctrl (SystemVerilog, first cut, reset test only): start-up, band search, gain trim,
                             lock and loss-of-reference detectors, registers
 ```
 
@@ -69,6 +69,8 @@ With the packages of requirements.txt installed (`python3 -m pip install -r requ
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, netlisted by make into build/ |
+| rtl/ | control logic in SystemVerilog (first cut: only its reset test has run) |
+| tb/ | the logic's cocotb benches on Icarus (`build/venv/bin/python tb/run_reset.py` runs the reset test) |
 | spice/ | hand-written SPICE above the leaves (divider, analog top level) |
 | benches/ | ngspice decks and the loop bench script |
 | model/ | calibration rules, measurement code and plots |
