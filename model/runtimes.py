@@ -7,16 +7,15 @@ from pathlib import Path
 
 
 def bench_seconds(root):
-    """Seconds from each run's deck to its log's last write, summed by bench name."""
+    """Seconds from the first file of each run folder to its log's last write, summed by bench."""
     totals = defaultdict(float)
     runs = defaultdict(int)
-    for deck in Path(root).glob("**/spec/*/**/run.sp"):
-        log = deck.with_name("run.log")
-        if not log.is_file():
-            raise FileNotFoundError(f"{deck} has no run.log beside it")
-        parts = deck.relative_to(root).parts
+    logs = [*Path(root).glob("**/spec/*/**/run.log"), *Path(root).glob("**/spec/*/**/command.log")]
+    for log in logs:
+        first = min(each.stat().st_mtime for each in log.parent.iterdir() if each.is_file())
+        parts = log.relative_to(root).parts
         bench = parts[parts.index("spec") + 1]
-        totals[bench] += max(log.stat().st_mtime - deck.stat().st_mtime, 0.0)
+        totals[bench] += max(log.stat().st_mtime - first, 0.0)
         runs[bench] += 1
     return totals, runs
 
