@@ -42,7 +42,8 @@ module ctrl (
   localparam lock_count_cycles  = 32;
   localparam lock_windows       = 2;
   localparam lor_cycles         = 4;
-  localparam absent_cycles      = 8;
+  localparam absent_cycles      = 16;
+  localparam divide_cycles      = 17;
   localparam shutdown_cycles    = 8;
   localparam gain_numerator     = 26;
   localparam ratio_minimum      = 16;
@@ -89,6 +90,7 @@ module ctrl (
   logic [3:0] icp_register;
   logic       bad_ratio;
   logic [7:0] status_bus;
+  logic       cal_done_bus;
 
   always_ff @(posedge bus_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -120,7 +122,16 @@ module ctrl (
         addr_icp:  icp_register  <= reg_wdata[3:0];
         default: ;
       endcase
+    end else if (status_bus[2] && !cal_done_bus) begin
+      band_register <= band;
+      icp_register  <= icp;
     end
+  end
+
+  // the found codes are static once cal_done is set, so they are read across directly
+  always_ff @(posedge bus_clk or negedge rst_n) begin
+    if (!rst_n) cal_done_bus <= 1'b0;
+    else        cal_done_bus <= status_bus[2];
   end
 
   always_comb begin
@@ -149,6 +160,15 @@ module ctrl (
     end
   end
 
+  // long detector pulses
+
+  logic pw_long_toggle;
+
+  always_ff @(posedge pw_long or negedge rst_n) begin
+    if (!rst_n) pw_long_toggle <= 1'b0;
+    else        pw_long_toggle <= ~pw_long_toggle;
+  end
+
   // requests into ref domain
 
   logic [2:0] start_ref;
@@ -157,6 +177,7 @@ module ctrl (
   logic [1:0] bypass_ref;
   logic [1:0] on_byp_ref;
   logic [1:0] pw_long_ref;
+  logic [2:0] pw_toggle_ref;
   logic [1:0] lor_ref;
   logic [1:0] shutdown_ref;
   logic       shutdown_done;
@@ -169,6 +190,7 @@ module ctrl (
       bypass_ref   <= 2'b0;
       on_byp_ref   <= 2'b0;
       pw_long_ref  <= 2'b0;
+      pw_toggle_ref <= 3'b0;
       lor_ref      <= 2'b0;
       shutdown_ref <= 2'b0;
     end else begin
@@ -178,12 +200,14 @@ module ctrl (
       bypass_ref   <= {bypass_ref[0], ctrl_bypass};
       on_byp_ref   <= {on_byp_ref[0], on_byp};
       pw_long_ref  <= {pw_long_ref[0], pw_long};
+      pw_toggle_ref <= {pw_toggle_ref[1:0], pw_long_toggle};
       lor_ref      <= {lor_ref[0], lor};
       shutdown_ref <= {shutdown_ref[0], shutdown_done};
     end
   end
 
   wire start_request = start_ref[2] ^ start_ref[1];
+  wire pw_long_event = pw_long_ref[1] | (pw_toggle_ref[2] ^ pw_toggle_ref[1]);
 
   // edge counters
 
@@ -213,26 +237,33 @@ module ctrl (
   logic [2:0] ref_div_sync;
   logic [2:0] start_div;
   logic [2:0] quiet_count;
+  logic       pfd_en_state;
+  wire        ref_changed = ref_div_sync[2] ^ ref_div_sync[1];
+  wire        quiet_rst_n = rst_n & pfd_en_state;
+
+  // armed only with the detector released, because away from lock div_clk can sample the
+  // toggle at an alias of its rate and see no change for many cycles
+  always_ff @(posedge div_clk or negedge quiet_rst_n) begin
+    if (!quiet_rst_n) begin
+      ref_div_sync <= 3'b0;
+      quiet_count  <= 3'd0;
+    end else begin
+      ref_div_sync <= {ref_div_sync[1:0], ref_toggle};
+      if (ref_changed || start_div[2] ^ start_div[1]) quiet_count <= 3'd0;
+      else if (quiet_count != 3'(lor_cycles - 1))     quiet_count <= quiet_count + 3'd1;
+    end
+  end
 
   always_ff @(posedge div_clk or negedge rst_n) begin
     if (!rst_n) begin
-      ref_div_sync <= 3'b0;
-      start_div    <= 3'b0;
-      quiet_count  <= 3'd0;
-      lor          <= 1'b0;
+      start_div <= 3'b0;
+      lor       <= 1'b0;
     end else begin
-      ref_div_sync <= {ref_div_sync[1:0], ref_toggle};
-      start_div    <= {start_div[1:0], start_toggle};
-      if (start_div[2] ^ start_div[1]) begin
-        quiet_count <= 3'd0;
-        lor         <= 1'b0;
-      end else if (ref_div_sync[2] ^ ref_div_sync[1]) begin
-        quiet_count <= 3'd0;
-      end else if (quiet_count == 3'(lor_cycles - 1)) begin
+      start_div <= {start_div[1:0], start_toggle};
+      if (start_div[2] ^ start_div[1])
+        lor <= 1'b0;
+      else if (!ref_changed && quiet_count == 3'(lor_cycles - 1))
         lor <= 1'b1;
-      end else begin
-        quiet_count <= quiet_count + 3'd1;
-      end
     end
   end
 
@@ -329,6 +360,7 @@ module ctrl (
   wire [7:0] band_error = (div_count >= 8'(band_count_cycles)) ?
                           div_count - 8'(band_count_cycles) :
                           8'(band_count_cycles) - div_count;
+  wire       band_fast    = div_count > 8'(band_count_cycles);
   wire [9:0] target_count = 10'(ratio_ref) * 10'(trim_count_cycles / 4);
   wire [9:0] gain_span    = high_count - low_count;
 
@@ -359,7 +391,6 @@ module ctrl (
     end else if (start_request && enable_ref[1]) begin
       step         <= step_bypass;
       timer        <= 8'd0;
-      ratio_ref    <= ratio;
       manual_run   <= manual_ref[1];
       cal_done     <= 1'b0;
       cal_error    <= 1'b0;
@@ -376,12 +407,13 @@ module ctrl (
       timer <= timer + 8'd1;
       case (step)
 
-        // wait for bypass
+        // wait for bypass, then take the ratio
         step_bypass: begin
           timer <= 8'd0;
           if (on_byp_ref[1]) begin
             step      <= step_bias;
             ring_ok   <= 1'b0;
+            ratio_ref <= ratio;
             band_code <= 4'(band_default);
           end
         end
@@ -403,13 +435,16 @@ module ctrl (
         step_ring_check:
           if (timer == 8'(drain_cycles - 1)) begin
             timer <= 8'd0;
-            if (pout_count >= 10'(ring_minimum)) ring_ok <= 1'b1;
-            else                                 cal_error <= 1'b1;
-            if (manual_run) begin
+            if (pout_count < 10'(ring_minimum)) begin
+              cal_error <= 1'b1;
+              step      <= step_idle;
+            end else if (manual_run) begin
+              ring_ok   <= 1'b1;
               band_code <= band_register;
               icp_code  <= icp_register;
               step      <= step_final_settle;
             end else begin
+              ring_ok    <= 1'b1;
               band_code  <= 4'(band_default);
               band_step  <= 3'd4;
               band_trial <= 2'd0;
@@ -430,17 +465,19 @@ module ctrl (
             timer <= 8'd0;
           end
 
+        // the search never visits band 0 on its own, so a band 1 still too fast steps down once more
         step_band_decide:
           if (timer == 8'(drain_cycles + decide_cycles - 1)) begin
             timer <= 8'd0;
             if (band_trial == 2'(band_trials - 1)) begin
-              if (band_error > previous_error) band_code <= previous_band;
+              if (band_code == 4'd1 && band_fast) band_code <= 4'd0;
+              else if (band_error > previous_error) band_code <= previous_band;
               step <= step_low_settle;
             end else begin
               previous_band  <= band_code;
               previous_error <= band_error;
-              if (div_count < 8'(band_count_cycles)) band_code <= band_code + 4'(band_step);
-              else                                   band_code <= band_code - 4'(band_step);
+              if (band_fast) band_code <= band_code - 4'(band_step);
+              else           band_code <= band_code + 4'(band_step);
               band_step  <= band_step >> 1;
               band_trial <= band_trial + 2'd1;
               step       <= step_band_settle;
@@ -487,15 +524,13 @@ module ctrl (
             timer      <= 8'd0;
           end
 
-        // gain code
+        // band check and gain code
         step_trim: begin
           timer <= 8'd0;
-          if (high_count <= low_count) begin
+          if (high_count <= low_count || target_count < low_count || target_count > high_count) begin
             cal_error <= 1'b1;
-            icp_code  <= 4'd15;
-            step      <= step_final_settle;
+            step      <= step_idle;
           end else begin
-            if (target_count < low_count || target_count > high_count) cal_error <= 1'b1;
             remainder <= 12'(ratio_ref) * 12'(2 * gain_numerator) + 12'(gain_span);
             divisor   <= {gain_span, 1'b0};
             quotient  <= 5'd0;
@@ -503,18 +538,20 @@ module ctrl (
           end
         end
 
+        // round(K·N / ΔC) by subtraction, over a fixed number of cycles
         step_divide: begin
-          timer <= 8'd0;
           if (remainder >= 12'(divisor) && quotient != 5'd16) begin
             remainder <= remainder - 12'(divisor);
             quotient  <= quotient + 5'd1;
-          end else begin
+          end
+          if (timer == 8'(divide_cycles - 1)) begin
             icp_code <= (quotient == 5'd0) ? 4'd0 : 4'(quotient - 5'd1);
             step     <= step_final_settle;
+            timer    <= 8'd0;
           end
         end
 
-        // final settle
+        // back to the middle tap
         step_final_settle:
           if (timer == 8'(final_settle_cycles - 1)) begin
             cal_done     <= 1'b1;
@@ -525,7 +562,7 @@ module ctrl (
 
         // lock windows
         step_lock_count: begin
-          if (pw_long_ref[1]) pw_long_seen <= 1'b1;
+          if (pw_long_event) pw_long_seen <= 1'b1;
           if (timer == 8'(lock_count_cycles - 1)) begin
             step  <= step_lock_decide;
             timer <= 8'd0;
@@ -533,14 +570,14 @@ module ctrl (
         end
 
         step_lock_decide: begin
-          if (pw_long_ref[1]) pw_long_seen <= 1'b1;
+          if (pw_long_event) pw_long_seen <= 1'b1;
           if (timer == 8'(drain_cycles - 1)) begin
             timer        <= 8'd0;
             pw_long_seen <= 1'b0;
             step         <= step_lock_count;
-            if (div_count == 8'(lock_count_cycles) && !pw_long_seen && !pw_long_ref[1] && !lor_ref[1]) begin
+            if (div_count == 8'(lock_count_cycles) && !pw_long_seen && !pw_long_event && !lor_ref[1]) begin
               if (good_windows != 2'(lock_windows)) good_windows <= good_windows + 2'd1;
-              if (good_windows == 2'(lock_windows - 1) && !cal_error) begin
+              if (good_windows == 2'(lock_windows - 1)) begin
                 lock_state   <= 1'b1;
                 pll_selected <= 1'b1;
               end
@@ -567,12 +604,20 @@ module ctrl (
 
   // step outputs
 
+  wire trim_low  = step == step_low_settle || step == step_low_count || step == step_low_read;
+  wire trim_high = step == step_high_settle || step == step_high_count || step == step_high_read;
+  wire released  = step == step_lock_count || step == step_lock_decide;
+  wire band_run  = step == step_band_settle || step == step_band_count || step == step_band_decide;
+  wire waiting   = step == step_bypass || step == step_stop;
+
   logic ring_on;
   logic bias_on;
-  logic pfd_en_state;
+  logic ring_checked;
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // while the output waits for the bypass clock nothing that sets the ring's frequency may
+  // change, so under rst_n these hold until the ring reset
+  always_ff @(posedge ref_clk or negedge ring_rst_n) begin
+    if (!ring_rst_n) begin
       pout_request <= 1'b0;
       div_request  <= 1'b0;
       stop_request <= 1'b0;
@@ -585,30 +630,35 @@ module ctrl (
       icp          <= 4'(icp_default);
       p            <= 3'(ratio_default / 4);
       s            <= 2'(ratio_default % 4);
-    end else begin
+    end else if (rst_n) begin
       pout_request <= step == step_ring_count || step == step_low_count || step == step_high_count;
       div_request  <= step == step_band_count || step == step_lock_count;
       stop_request <= step == step_stop;
-      sel_lo       <= step == step_low_settle || step == step_low_count || step == step_low_read;
-      sel_hi       <= step == step_high_settle || step == step_high_count || step == step_high_read;
-      sel_mid      <= !(step == step_low_settle || step == step_low_count || step == step_low_read ||
-                        step == step_high_settle || step == step_high_count || step == step_high_read);
-      pfd_en_state <= step == step_lock_count || step == step_lock_decide;
-      div_rst      <= !(step == step_lock_count || step == step_lock_decide);
+      pfd_en_state <= released;
+      div_rst      <= !(released || band_run);
       band         <= band_code;
       icp          <= icp_code;
       p            <= ratio_ref[4:2];
       s            <= ratio_ref[1:0];
+      if (!waiting) begin
+        sel_lo  <= trim_low;
+        sel_hi  <= trim_high;
+        sel_mid <= !(trim_low || trim_high || released);
+      end
     end
   end
 
   always_ff @(posedge ref_clk or negedge ring_rst_n) begin
     if (!ring_rst_n) begin
-      ring_on <= 1'b0;
-      bias_on <= 1'b0;
+      ring_on      <= 1'b0;
+      bias_on      <= 1'b0;
+      ring_checked <= 1'b0;
     end else if (rst_n) begin
-      ring_on <= step != step_idle && step != step_bypass;
-      bias_on <= step != step_idle && step != step_bypass;
+      ring_checked <= ring_ok;
+      if (!waiting) begin
+        ring_on <= step != step_idle;
+        bias_on <= step != step_idle;
+      end
     end
   end
 
@@ -617,7 +667,7 @@ module ctrl (
   assign pfd_en  = pfd_en_state & ~lor;
   assign lock    = lock_state & ~lor;
   assign sel_byp = ~pll_selected | lor | bypass_ref[1];
-  assign por     = ~ring_on | ~ring_ok;
+  assign por     = ~ring_on | ~ring_checked;
 
   // status into bus domain
 

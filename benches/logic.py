@@ -1,0 +1,89 @@
+import os
+import resource
+import sys
+import xml.etree.ElementTree as tree
+from pathlib import Path
+
+from cocotb_tools.runner import get_runner
+
+root = Path(__file__).resolve().parent.parent
+
+# the runner hands sys.path to the simulator's Python, which imports model/
+sys.path.insert(0, str(root))
+
+
+class BenchError(Exception):
+    pass
+
+
+def cases(results):
+    """(name, passed, message) for every test case in a cocotb results file."""
+    if not results or not Path(results).is_file():
+        raise BenchError(f"no results file from the simulation ({results})")
+    found = []
+    for case in tree.parse(results).getroot().iter("testcase"):
+        problem = case.find("failure")
+        if problem is None:
+            problem = case.find("error")
+        message = "" if problem is None else (problem.get("message") or problem.text or "").strip()
+        found.append((case.get("name"), problem is None, message))
+    if not found:
+        raise BenchError(f"{results} holds no test case")
+    crashed = [name for name, _, message in found if "SimFailure" in message or "shut down" in message]
+    if crashed:
+        raise BenchError(f"the simulator stopped during {', '.join(crashed)}")
+    return found
+
+
+def simulate(runner, build_dir, module):
+    return runner.test(
+        hdl_toplevel="ctrl",
+        test_module=module,
+        test_dir=root / "tb",
+        build_dir=build_dir,
+        seed=1,
+        log_file=build_dir / f"{module}.log",
+        results_xml=str(build_dir / f"{module}.xml"),
+    )
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", root / "build" / "logic"))
+    build_dir = (work / "sim").resolve()
+    build_dir.mkdir(parents=True, exist_ok=True)
+    runner = get_runner("icarus")
+    try:
+        runner.build(
+            sources=sorted((root / "rtl").glob("*.sv")),
+            hdl_toplevel="ctrl",
+            build_args=["-g2012"],
+            build_dir=build_dir,
+            timescale=("1ns", "1ps"),
+            always=True,
+        )
+        bench = cases(simulate(runner, build_dir, "test_ctrl"))
+        reset = cases(simulate(runner, build_dir, "test_reset"))
+    except Exception as error:
+        print(f"simulation failed: {error}")
+        return 1
+
+    for name, passed, message in bench + reset:
+        print(f"{'pass' if passed else 'FAIL'} {name} {message[:300]}")
+    unknown = [line for line in (build_dir / "test_reset.log").read_text().splitlines()
+               if line.startswith("unknown_outputs = ")]
+    if len(unknown) != 1:
+        print("the reset test printed no unknown_outputs")
+        return 1
+    if not all(passed for _, passed, _ in reset) and unknown[0].endswith(" 0"):
+        print("the reset test failed with no unknown output")
+        return 1
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"failures = {sum(not passed for _, passed, _ in bench)}")
+    print(unknown[0])
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,243 @@
+import heapq
+import random
+
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, Timer
+
+from model.loop import Loop
+
+TAPS = {"sel_lo": 0.35, "sel_mid": 0.50, "sel_hi": 0.65}
+
+
+def field(parameters, name):
+    if isinstance(parameters, dict):
+        return parameters[name]
+    return getattr(parameters, name)
+
+
+def level(signal, unknown):
+    value = signal.value
+    return bool(int(value)) if value.is_resolvable else unknown
+
+
+def seconds_to_ps(seconds):
+    return int(round(seconds * 1e12))
+
+
+class Analog:
+    """Reference, ring, divider, detector flag and output mux around ctrl.
+
+    The ring runs at ring.frequency(band, vctrl), with vctrl at the selected tap until the
+    detector is released and from Loop.step() after that. pout is driven only while the
+    divider is held, which is when the logic counts it at /4.
+    """
+
+    def __init__(self, dut, parameters, ring, seed=1, jitter_s=0.0):
+        self.dut = dut
+        self.parameters = parameters
+        self.ring = ring
+        self.vdd = field(parameters, "vdd")
+        self.period = seconds_to_ps(1 / field(parameters, "f_ref"))
+        self.latency = seconds_to_ps(field(parameters, "divider_latency_s"))
+        self.threshold = seconds_to_ps(field(parameters, "pwd_threshold_s"))
+        self.random = random.Random(seed)
+        self.jitter = seconds_to_ps(jitter_s)
+
+        self.now = 0
+        self.ref_running = True
+        self.ideal_ref = None
+        self.next_ref = None
+        self.last_ref_rise = None
+        self.missing_edge = None
+        self.vctrl = 0.5 * self.vdd
+        self.loop = None
+        self.loop_edge = None
+        self.ring_on = False
+        self.held = True
+        self.released = False
+        self.div_rises = []
+        self.div_falls = []
+        self.div_count_after_loss = 0
+        self.pout_next = None
+        self.pw_events = []
+        self.phases = []
+        self.errors = []
+
+    # clocks
+
+    def stop_reference(self):
+        self.ref_running = False
+        self.missing_edge = self.ideal_ref
+        self.div_count_after_loss = 0
+
+    def start_reference(self):
+        self.open_loop()
+        self.ref_running = True
+        self.missing_edge = None
+        while self.ideal_ref <= self.now:
+            self.ideal_ref += self.period
+        self.next_ref = self.jittered(self.ideal_ref)
+
+    def ratio(self):
+        return 4 * int(self.dut.p.value) + int(self.dut.s.value)
+
+    def frequency(self):
+        band = int(self.dut.band.value)
+        if self.loop is not None:
+            return self.ring.frequency(band, self.loop.vctrl)
+        for name, tap in TAPS.items():
+            if int(getattr(self.dut, name).value):
+                self.vctrl = tap * self.vdd
+        return self.ring.frequency(band, self.vctrl)
+
+    def jittered(self, time):
+        if not self.jitter:
+            return time
+        return time + int(round(self.random.gauss(0.0, self.jitter)))
+
+    # divider and loop
+
+    def schedule_div(self, rise):
+        half = seconds_to_ps(self.ratio() / self.frequency() / 2)
+        heapq.heappush(self.div_rises, rise)
+        heapq.heappush(self.div_falls, rise + half)
+
+    def release(self):
+        ratio = self.ratio()
+        if self.last_ref_rise is None:
+            self.last_ref_rise = self.now
+        first = self.last_ref_rise + self.latency + seconds_to_ps(ratio / self.frequency())
+        if int(self.dut.pfd_en.value):
+            self.loop = Loop(self.ring, int(self.dut.band.value), int(self.dut.icp.value),
+                             self.parameters, ratio)
+            self.loop.vctrl = self.vctrl
+            self.loop.vzero = self.vctrl
+            self.loop_edge = self.last_ref_rise + self.period
+            self.loop.phase = (first - self.loop_edge) * 1e-12
+            self.phases.append(self.loop.phase)
+            self.pulse_flag(self.loop_edge, self.loop.phase)
+        self.schedule_div(first)
+
+    def open_loop(self):
+        if self.loop is not None:
+            self.vctrl = self.loop.vctrl
+            self.loop = None
+
+    def pulse_flag(self, edge, phase):
+        width = seconds_to_ps(abs(phase))
+        if width > self.threshold:
+            start = edge + min(0, seconds_to_ps(phase))
+            heapq.heappush(self.pw_events, (start + self.threshold, 1))
+            heapq.heappush(self.pw_events, (start + width, 0))
+
+    def loop_step(self):
+        self.loop_edge += self.period
+        for name, tap in TAPS.items():
+            if level(getattr(self.dut, name), False):
+                self.loop.vctrl = self.loop.vzero = tap * self.vdd
+        phase = self.loop.step()
+        self.phases.append(phase)
+        rise = self.jittered(self.loop_edge + seconds_to_ps(phase))
+        if self.div_rises and rise <= max(self.div_rises):
+            self.errors.append(f"divider edge out of order at {self.now} ps")
+            return
+        self.schedule_div(rise)
+        self.pulse_flag(self.loop_edge, phase)
+
+    def follow_controls(self):
+        ring_on = level(self.dut.en, False)
+        held = level(self.dut.div_rst, True)
+        pfd_en = level(self.dut.pfd_en, False)
+
+        if self.loop is not None and (not pfd_en or held or not ring_on):
+            self.open_loop()
+
+        if ring_on != self.ring_on or held != self.held:
+            self.div_rises.clear()
+            self.div_falls.clear()
+            self.dut.div_clk.value = 0
+            self.pout_next = None
+            if ring_on and held:
+                self.pout_next = self.now + seconds_to_ps(2 / self.frequency())
+            if ring_on and not held:
+                self.release()
+        self.ring_on = ring_on
+        self.held = held
+
+    # event loop
+
+    async def run(self):
+        self.now = get_sim_time(unit="ps")
+        self.ideal_ref = self.now + self.period
+        self.next_ref = self.ideal_ref
+        ref_fall = None
+        self.dut.ref_clk.value = 0
+        self.dut.div_clk.value = 0
+        self.dut.pout.value = 0
+        self.dut.pw_long.value = 0
+        while True:
+            candidates = [self.now + self.period]
+            if self.ref_running:
+                candidates.append(self.next_ref)
+            if ref_fall is not None:
+                candidates.append(ref_fall)
+            if self.div_rises:
+                candidates.append(self.div_rises[0])
+            if self.div_falls:
+                candidates.append(self.div_falls[0])
+            if self.pout_next is not None:
+                candidates.append(self.pout_next)
+            if self.pw_events:
+                candidates.append(self.pw_events[0][0])
+            time = max(min(candidates), self.now + 1)
+            await Timer(time - self.now, unit="ps")
+            self.now = time
+
+            self.follow_controls()
+
+            if self.ref_running and self.now >= self.next_ref:
+                self.dut.ref_clk.value = 1
+                self.last_ref_rise = self.ideal_ref
+                ref_fall = self.ideal_ref + self.period // 2
+                self.ideal_ref += self.period
+                self.next_ref = self.jittered(self.ideal_ref)
+                if self.loop is not None:
+                    self.loop_step()
+            if ref_fall is not None and self.now >= ref_fall:
+                self.dut.ref_clk.value = 0
+                ref_fall = None
+            while self.div_rises and self.now >= self.div_rises[0]:
+                heapq.heappop(self.div_rises)
+                self.dut.div_clk.value = 1
+                if self.missing_edge is not None and self.now >= self.missing_edge:
+                    self.div_count_after_loss += 1
+                if not self.held and (self.loop is None or not self.ref_running):
+                    self.schedule_div(self.now + seconds_to_ps(self.ratio() / self.frequency()))
+            while self.div_falls and self.now >= self.div_falls[0]:
+                heapq.heappop(self.div_falls)
+                self.dut.div_clk.value = 0
+            if self.pout_next is not None and self.now >= self.pout_next:
+                self.dut.pout.value = 1 - int(self.dut.pout.value)
+                self.pout_next = self.now + seconds_to_ps(2 / self.frequency())
+            while self.pw_events and self.now >= self.pw_events[0][0]:
+                self.dut.pw_long.value = heapq.heappop(self.pw_events)[1]
+
+
+async def output_mux(dut, stages=2):
+    """on_byp follows sel_byp after two bypass_clk falling edges, as outbuf's select does."""
+    history = [1] * stages
+    dut.on_byp.value = 1
+    while True:
+        await FallingEdge(dut.bypass_clk)
+        # por is unknown for the first bypass cycles of a power-up reset, and counts as high
+        por = dut.por.value
+        history = [int(dut.sel_byp.value) | int(not por.is_resolvable or por)] + history[:-1]
+        dut.on_byp.value = int(all(history)) if history[0] else int(any(history))
+
+
+def start(dut, parameters, ring, **options):
+    analog = Analog(dut, parameters, ring, **options)
+    cocotb.start_soon(analog.run())
+    cocotb.start_soon(output_mux(dut))
+    return analog
