@@ -85,7 +85,7 @@ class Parameters:
     c2: float
     reset_pulse_s: float
     divider_latency_s: float
-    pwd_threshold_s: float
+    pwd_threshold_s: float | None
     pump_leak: float = 0.0
 
     @property
@@ -111,15 +111,19 @@ def load_parameters(path):
     return parameters_from(data, str(path))
 
 
-def parameters_from(data, source="parameters"):
+def parameters_from(data, source="parameters", unmeasured=()):
+    """Parameters from their JSON form; keys in unmeasured may be null and stay None."""
     values = {}
     for key in SCALARS:
         value = data.get(key)
+        if key in unmeasured and value is None:
+            values[key] = None
+            continue
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
             raise ParameterError(f"{source}: '{key}' is missing or not a finite number ({value!r})")
         values[key] = float(value)
     for key in SCALARS:
-        if key != "temp" and values[key] <= 0:
+        if key != "temp" and values[key] is not None and values[key] <= 0:
             raise ParameterError(f"{source}: '{key}' = {values[key]} is not positive")
 
     try:

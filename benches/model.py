@@ -1,0 +1,281 @@
+#!/usr/bin/env python3
+"""Loop model at one corner, from block benches run at that corner."""
+
+import json
+import math
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop as bench  # noqa: E402
+from model import calibration, measure  # noqa: E402
+from model.loop import Loop, Ring, parameters_from  # noqa: E402
+
+RATIOS = range(16, 26)
+TAPS = (0.35, 0.50, 0.65)
+CURVE_POINTS = 9
+CURVE_LOW, CURVE_HIGH = 0.30, 0.70
+RING_START = 20e-9
+RING_WINDOW = 14e-9
+RING_GUARD = 5e-9
+TEMPERATURES = (-40.0, 27.0, 125.0)
+START_PHASES = 16
+ACQUISITION_CYCLES = 800
+GENERATED_BY = ("benches/model.py, from the block benches at this corner "
+                "(signoff sim signoff/clkgen.toml model --corner CORNER); generated, not edited by hand")
+
+# the deck's own kit, cell netlists and supply, which the corner's header and netlist replace
+OWN_LINES = re.compile(r"^\.(lib\s|include\s+build/|param\s+vdd=)", re.I)
+
+
+def corner_deck(workdir, deck, name, changes=(), extra=()):
+    """Copy of a deck without its own kit, cells and supply, with some .param lines replaced."""
+    lines = []
+    for line in (ROOT / "benches" / deck).read_text().splitlines():
+        if OWN_LINES.match(line):
+            continue
+        for pattern, replacement in changes:
+            if re.match(pattern, line):
+                line = replacement
+        lines.append(line)
+    lines[1:1] = list(extra)
+    path = workdir / f"{name}_deck.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return bench.run_deck(workdir, str(path), name)
+
+
+def ring_positions(points):
+    """(band, point) of each window, in the serpentine order of model_ring.sp."""
+    order = []
+    for band in range(calibration.BANDS):
+        steps = range(points) if band % 2 == 0 else reversed(range(points))
+        order += [(band, point) for point in steps]
+    return order
+
+
+def ring_curves(workdir, vdd, name, points, low, high, temp=None):
+    changes = [(r"^\.param\s+points=", f".param points={points} low={low} high={high} "
+                f"tstart={RING_START:g} twin={RING_WINDOW:g}")]
+    extra = [f".temp {temp:g}"] if temp is not None else []
+    text = corner_deck(workdir, "model_ring.sp", name, changes, extra)
+    if temp is not None:
+        used = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+        if used != {temp}:
+            raise bench.BenchError(f"{name} ran at {sorted(used)} C, not {temp:g} C")
+
+    raw = measure.read_raw(workdir / "model_ring.raw")
+    (workdir / "model_ring.raw").rename(workdir / f"{name}.raw")
+    time, ring = raw["time"], raw["v(ring)"]
+    positions = ring_positions(points)
+    stop = RING_START + len(positions) * RING_WINDOW
+    if time[-1] < 0.999 * stop:
+        raise bench.BenchError(f"{name} stopped at {time[-1] * 1e9:.1f} ns of {stop * 1e9:.1f} ns")
+    volts = np.linspace(low, high, points) * vdd
+    freq = np.zeros((calibration.BANDS, points))
+    for index, (band, point) in enumerate(positions):
+        start = RING_START + index * RING_WINDOW
+        freq[band, point] = measure.frequency(time, ring, vdd / 2, start + RING_GUARD, start + RING_WINDOW)
+    return {band: (volts, freq[band]) for band in range(calibration.BANDS)}
+
+
+def pump_currents(workdir):
+    text = corner_deck(workdir, "model_pump.sp", "model_pump")
+    up = {int(code): current for code, current in bench.records(text, "pump_up", 2)}
+    down = {int(code): current for code, current in bench.records(text, "pump_down", 2)}
+    leak = bench.records(text, "pump_leak", 1)
+    codes = list(range(calibration.PUMP_CODES))
+    if sorted(up) != codes or sorted(down) != codes or len(leak) != 1:
+        raise bench.BenchError(f"pump bench gave up currents at {sorted(up)}, down at {sorted(down)} "
+                               f"and {len(leak)} leakage lines")
+    return {code: (up[code], down[code]) for code in codes}, leak[0][0]
+
+
+def single(text, tag, fields):
+    rows = bench.records(text, tag, fields)
+    if not rows:
+        raise bench.BenchError(f"no '{tag}' line in the log")
+    return rows
+
+
+def filter_values(workdir):
+    text = corner_deck(workdir, "model_lf.sp", "model_lf")
+    return tuple(single(text, tag, 1)[0][0] for tag in ("lf_r", "lf_c1", "lf_c2"))
+
+
+def reset_pulse(workdir):
+    text = corner_deck(workdir, "model_pfd.sp", "model_pfd")
+    up, down = single(text, "pfd_reset", 2)[0]
+    if not (0 < up < 2e-9 and 0 < down < 2e-9):
+        raise bench.BenchError(f"detector pulses of {up:.3g} s and {down:.3g} s with coincident edges")
+    return 0.5 * (up + down)
+
+
+def divider_latency(workdir):
+    text = corner_deck(workdir, "model_divider.sp", "model_divider")
+    rows = single(text, "divider_latency", 2)
+    latencies = [latency for latency, _ in rows]
+    period = rows[0][1]
+    # past 0.6 input periods the edge that ended the count is no longer the one before
+    if not all(0 < latency < 0.6 * period for latency in latencies) or np.ptp(latencies) > 5e-12:
+        raise bench.BenchError(f"divider latencies {latencies} at a {period:.3g} s input period")
+    return float(np.mean(latencies))
+
+
+def pwd_threshold(workdir):
+    """Threshold of the pulse-width detector, or the reason it cannot be measured."""
+    deck = ROOT / "benches" / "pwd.sp"
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    if not deck.exists() or not re.search(r"^\.subckt\s+pwd\s", netlist, re.I | re.M):
+        return None, "the pulse-width detector (cell pwd and benches/pwd.sp) is not in this build"
+    text = corner_deck(workdir, "pwd.sp", "model_pwd")
+    values = re.findall(r"^\s*threshold_ps\s*=\s*(\S+)", text, re.M)
+    if len(values) != 1:
+        raise bench.BenchError("the pwd deck printed no single threshold_ps")
+    return float(values[0]) * 1e-12, None
+
+
+def window_hold(calibrated, windows, target):
+    """Largest temperature change from the calibrated one, up and down, over which the target stays
+    between the window's ends at the calibrated band, with the ends linear between measured points."""
+    temps = sorted(windows)
+    held = {}
+    for direction, end in (("hot", temps[-1]), ("cold", temps[0])):
+        if end == calibrated:
+            continue
+        grid = np.arange(calibrated, end, 1.0 if end > calibrated else -1.0)
+        grid = np.append(grid, end)
+        low = np.interp(grid, temps, [windows[t][0] for t in temps])
+        high = np.interp(grid, temps, [windows[t][1] for t in temps])
+        outside = np.flatnonzero((target < low) | (target > high))
+        held[direction] = abs((grid[outside[0] - 1] if outside.size else end) - calibrated)
+    return held
+
+
+def main():
+    workdir, vdd = bench.environment()
+    corner = os.environ["SIGNOFF_CORNER"]
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    missing = []
+
+    # block benches at this corner
+    curves = ring_curves(workdir, vdd, "model_ring", CURVE_POINTS, CURVE_LOW, CURVE_HIGH)
+    pump, leak = pump_currents(workdir)
+    r, c1, c2 = filter_values(workdir)
+    reset = reset_pulse(workdir)
+    latency = divider_latency(workdir)
+    threshold, reason = pwd_threshold(workdir)
+    if reason:
+        missing.append(("lock_time_us", reason))
+
+    # window ends at the other temperatures, at this corner's process and supply
+    ring = Ring(curves)
+    windows = {temp: {band: [ring.frequency(band, TAPS[0] * vdd), ring.frequency(band, TAPS[2] * vdd)]
+                      for band in curves}}
+    for other in TEMPERATURES:
+        if abs(other - temp) > 0.5:
+            name = f"model_ring_{other:+.0f}c".replace("+", "p").replace("-", "m")
+            ends = ring_curves(workdir, vdd, name, 2, TAPS[0], TAPS[2], other)
+            windows[other] = {band: list(ends[band][1]) for band in ends}
+
+    data = {
+        "generated_by": GENERATED_BY.replace("CORNER", corner),
+        "corner": corner, "process": os.environ.get("SIGNOFF_PROCESS", ""),
+        "vdd": vdd, "temp": temp, "f_ref": calibration.F_REF,
+        "curves": {str(band): {"vctrl_v": list(map(float, volts)), "freq_hz": list(map(float, freq))}
+                   for band, (volts, freq) in curves.items()},
+        "pump": {str(code): {"up_a": up, "down_a": down} for code, (up, down) in pump.items()},
+        "pump_leak": leak, "r": r, "c1": c1, "c2": c2,
+        "reset_pulse_s": reset, "divider_latency_s": latency, "pwd_threshold_s": threshold,
+        "window_ends_hz": {f"{t:g}": {str(band): ends for band, ends in bands.items()}
+                           for t, bands in sorted(windows.items())},
+    }
+    if missing:
+        data["missing"] = {name: why for name, why in missing}
+    folder = ROOT / "model" / "corners"
+    folder.mkdir(exist_ok=True)
+    (folder / f"{corner}.json").write_text(json.dumps(data, indent=1) + "\n")
+    (workdir / f"{corner}.json").write_text(json.dumps(data, indent=1) + "\n")
+    parameters = parameters_from(data, f"{corner} parameters", unmeasured=("pwd_threshold_s",))
+
+    # calibration and small-signal loop of every ratio
+    middle = [ring.frequency(band, TAPS[1] * vdd) for band in range(calibration.BANDS)]
+    results = {}
+    for ratio in RATIOS:
+        target = ratio * calibration.F_REF
+        band = calibration.nearest_band(middle, target)
+        low, high = windows[temp][band]
+        if not low <= target <= high:
+            raise bench.BenchError(f"N = {ratio}: {target / 1e6:.0f} MHz lies outside band {band}'s "
+                                   f"window ({low / 1e6:.1f} to {high / 1e6:.1f} MHz), a calibration error")
+        delta = calibration.trim_difference(low, high)
+        code = calibration.pump_code(delta, ratio)
+        loop = Loop(ring, band, code, parameters, ratio)
+        results[ratio] = {"band": band, "code": code, "delta": delta, "loop": loop,
+                          "bw": loop.bandwidth(), "pm": loop.phase_margin(), "spur": loop.spur_dbc(),
+                          "held": window_hold(temp, {t: windows[t][band] for t in windows}, target)}
+
+    figures = {
+        "bw_min_mhz": min(item["bw"] for item in results.values()) / 1e6,
+        "bw_max_mhz": max(item["bw"] for item in results.values()) / 1e6,
+        "pm_min_deg": min(item["pm"] for item in results.values()),
+        "spur_dbc": max(item["spur"] for item in results.values()),
+    }
+    for direction in ("hot", "cold"):
+        held = [item["held"][direction] for item in results.values() if direction in item["held"]]
+        if held:
+            figures[f"drift_{direction}_c"] = min(held)
+    figures["drift_held_c"] = min(value for key, value in figures.items() if key.startswith("drift_"))
+
+    # lock time: sequence, acquisition from the worst start at the middle tap, lock count
+    try:
+        from model import sequence
+    except ImportError:
+        sequence = None
+        missing.append(("lock_time_us", "model/sequence.py, the control logic's sequence, is not in this build"))
+    if threshold is not None and sequence is not None:
+        worst = 0
+        for ratio, item in results.items():
+            for index in range(START_PHASES):
+                loop = Loop(ring, item["band"], item["code"], parameters, ratio)
+                loop.vctrl = loop.vzero = TAPS[1] * vdd
+                loop.phase = ((index + 0.5) / START_PHASES * 2 - 1) * parameters.t_ref
+                cycles = loop.acquire(threshold, ACQUISITION_CYCLES, sequence.LOCK_CYCLES)
+                if cycles is None:
+                    raise bench.BenchError(f"N = {ratio} from {loop.phase * 1e9:.1f} ns did not stay within "
+                                           f"{threshold * 1e12:.0f} ps in {ACQUISITION_CYCLES} cycles")
+                worst = max(worst, cycles)
+        steps = sum(cycles for _, cycles in sequence.STEPS)
+        figures["acquisition_us"] = worst * parameters.t_ref * 1e6
+        figures["lock_time_us"] = (steps + worst + sequence.LOCK_CYCLES) * parameters.t_ref * 1e6
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = cpu.ru_utime + cpu.ru_stime - start.ru_utime - start.ru_stime
+    figures.update({"r_kohm": r / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "reset_ps": reset * 1e12,
+                    "divider_latency_ps": latency * 1e12, "pump_leak_pa": leak * 1e12})
+    for ratio, item in results.items():
+        loop = item["loop"]
+        figures.update({f"n{ratio}_band": item["band"], f"n{ratio}_code": item["code"],
+                        f"n{ratio}_delta_count": item["delta"], f"n{ratio}_vlock_v": loop.v_lock,
+                        f"n{ratio}_kvco_mhz_per_v": loop.kvco / 1e6, f"n{ratio}_bw_mhz": item["bw"] / 1e6,
+                        f"n{ratio}_pm_deg": item["pm"]})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, why in missing:
+        print(f"model bench: {name} not given, because {why}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, measure.RawError, ValueError, KeyError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
