@@ -52,6 +52,11 @@ def main():
     build_dir = (work / "sim").resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
     runner = get_runner("icarus")
+    corners = [root / "model" / "corners" / f"{corner}.json" for corner in ("tt", "slow", "fast")]
+    absent = [str(path.relative_to(root)) for path in corners if not path.is_file()]
+    if absent:
+        print(f"simulation failed: the model's parameters {', '.join(absent)} are missing")
+        return 1
     try:
         runner.build(
             sources=sorted((root / "rtl").glob("*.sv")),

@@ -40,7 +40,8 @@ class Analog:
         self.vdd = field(parameters, "vdd")
         self.period = seconds_to_ps(1 / field(parameters, "f_ref"))
         self.latency = seconds_to_ps(field(parameters, "divider_latency_s"))
-        self.threshold = seconds_to_ps(field(parameters, "pwd_threshold_s"))
+        threshold = field(parameters, "pwd_threshold_s")
+        self.threshold = None if threshold is None else seconds_to_ps(threshold)
         self.random = random.Random(seed)
         self.jitter = seconds_to_ps(jitter_s)
 
@@ -125,6 +126,8 @@ class Analog:
             self.loop = None
 
     def pulse_flag(self, edge, phase):
+        if self.threshold is None:
+            raise ValueError("pwd_threshold_s is not measured at this corner, so pw_long cannot be made")
         width = seconds_to_ps(abs(phase))
         if width > self.threshold:
             start = edge + min(0, seconds_to_ps(phase))
@@ -176,6 +179,12 @@ class Analog:
         self.dut.div_clk.value = 0
         self.dut.pout.value = 0
         self.dut.pw_long.value = 0
+
+        # a ring left running by the previous case runs free until the reset stops it
+        self.ring_on = level(self.dut.en, False)
+        self.held = level(self.dut.div_rst, True)
+        if self.ring_on and not self.held:
+            self.schedule_div(self.now + self.period)
         while True:
             candidates = [self.now + self.period]
             if self.ref_running:

@@ -1,3 +1,4 @@
+import json
 import os
 from pathlib import Path
 
@@ -10,7 +11,7 @@ from cocotb.triggers import (FallingEdge, First, ReadOnly, RisingEdge,
 
 from analog import field, level, start
 from model import calibration, sequence
-from model.loop import Ring, load_parameters
+from model.loop import Ring, parameters_from
 
 root = Path(__file__).resolve().parent.parent
 corners = os.environ.get("LOGIC_CORNERS", "tt slow fast").split()
@@ -29,8 +30,10 @@ BUS_PERIOD_NS = 20
 LOCK_WAIT_CYCLES = 1200
 
 
+# the detector threshold may still be unmeasured, and only the cases that release the detector need it
 def parameters_of(corner):
-    return load_parameters(root / "model" / "corners" / f"{corner}.json")
+    path = root / "model" / "corners" / f"{corner}.json"
+    return parameters_from(json.loads(path.read_text()), str(path), unmeasured=("pwd_threshold_s",))
 
 
 def scaled_ring(parameters, scale):
