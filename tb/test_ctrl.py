@@ -157,7 +157,7 @@ class Monitor:
 
 # case set-up
 
-async def bring_up(dut, corner="tt", ring=None, reference=True, **options):
+async def bring_up(dut, corner="tt", ring=None, reference=True, bypass_ns=BYPASS_PERIOD_NS, **options):
     parameters = parameters_of(corner)
     if ring is None:
         ring = Ring(field(parameters, "curves"))
@@ -165,7 +165,7 @@ async def bring_up(dut, corner="tt", ring=None, reference=True, **options):
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
     dut.reg_we.value = 0
-    cocotb.start_soon(Clock(dut.bypass_clk, BYPASS_PERIOD_NS, unit="ns").start())
+    cocotb.start_soon(Clock(dut.bypass_clk, bypass_ns, unit="ns").start())
     cocotb.start_soon(Clock(dut.bus_clk, BUS_PERIOD_NS, unit="ns").start())
     analog = start(dut, parameters, ring, **options)
     if not reference:
@@ -285,6 +285,44 @@ async def no_band_reaches(dut, direction):
     assert state & CAL_ERROR and not state & LOCK and not state & CAL_DONE, f"STATUS {state:#04x}"
     assert int(dut.sel_byp.value) and int(dut.on_byp.value), "output left the bypass clock"
     assert not int(dut.pfd_en.value) and not int(dut.en.value), "ring or detector left running"
+    monitor.check(analog)
+
+
+@cocotb.test()
+async def only_band_zero_reaches(dut):
+    parameters = parameters_of("tt")
+    ratio = 16
+    lowest = tap_frequencies(Ring(field(parameters, "curves")), parameters, 0.35)[0]
+    ring = scaled_ring(parameters, ratio * calibration.F_REF / (1.02 * lowest))
+    parameters, ring, analog, monitor = await bring_up(dut, "tt", ring)
+    assert expected_codes(ring, parameters, ratio)[2] == [0]
+    await run_sequence(dut, ratio)
+    assert await wait_for(dut, dut.lock), f"no lock, {monitor.trace()}"
+    assert int(dut.band.value) == 0
+    monitor.check(analog)
+
+
+@cocotb.test()
+@cocotb.parametrize(bypass_ns=[10, 100])
+async def reference_present_bit(dut, bypass_ns):
+    parameters, ring, analog, monitor = await bring_up(dut, bypass_ns=bypass_ns)
+    for _ in range(20):
+        await RisingEdge(dut.bypass_clk)
+    dropped = 0
+    for _ in range(300):
+        await RisingEdge(dut.bypass_clk)
+        dropped += not int(dut.ref_present.value)
+    assert dropped == 0, f"reference-present bit low in {dropped} of 300 bypass cycles"
+    assert await status(dut) & REF_PRESENT
+
+    analog.stop_reference()
+    for _ in range(40):
+        await RisingEdge(dut.bypass_clk)
+    assert not await status(dut) & REF_PRESENT, "bit still set with the reference stopped"
+    analog.start_reference()
+    for _ in range(40):
+        await RisingEdge(dut.bypass_clk)
+    assert await status(dut) & REF_PRESENT, "bit not set again with the reference back"
     monitor.check(analog)
 
 
