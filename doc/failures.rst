@@ -241,3 +241,48 @@ Pairing window not covered by the tests
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A copy of measure.py that paired divider edges within a whole reference period, in place of half a period, still passed the tests. The only case with unpaired reference edges had its nearest divider edge more than a whole period away. The divider edges in that case now lead by 3 ns, so a reference edge without its own divider edge finds one 22 ns away, which must be rejected.
+
+Control logic
+-------------
+
+The first cut of rtl/ctrl.sv had only passed its reset test. Run in the cocotb testbench around the loop model, it failed 17 of its 19 cases. The causes below were found by reading the code against each failing case, and each was then fixed. The case that covers each one is named.
+
+Divider held during the band search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+div_rst was released only with the detector, so div_clk did not toggle while the band search counted it, and no automatic calibration reached lock. The divider now also runs from the first band settle to the last band decision, and is held again for the two trim counts at /4 (lock_at_corner).
+
+Middle tap held with the detector released
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+sel_mid stayed high in the lock windows, so the ladder held vctrl and the zero node while the pump ran. The testbench now fails any tap selected while pfd_en is high, which caught it in manual mode. sel_mid falls when the detector is released.
+
+Ring stopped while a restart waited for the bypass clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A start while locked moved the sequencer to its bypass step, where en was cleared at once, so the ring stopped while the output was still on it. The ratio, the middle tap and the band also changed before on_byp. While the sequencer waits for on_byp (after a start or a disable), en, bias_en, the taps, band, icp, p and s now hold. The ratio is taken only when the wait ends (ratio_change_while_locked, and the monitors of every case).
+
+por raised by a reset while the output was on the ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+por was ~ring_on | ~ring_ok, and rst_n cleared ring_ok at once, so a reset forced the mux's flip-flops while the ring still drove clk_out. por now uses a copy of ring_ok that, like en and the ring's controls, is cleared only by the ring reset, which follows on_byp or 8 bypass cycles (stop_while_on_ring).
+
+False loss of reference during the band search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After a restart at a new ratio lor was raised during the band search and stayed latched, so the loop never locked again. Away from lock div_clk can run near half the reference, where it samples the reference toggle at the same level every time and sees no change. The detector's count and synchroniser are now held in reset until the detector and pump are released, since lor is meant for a locked loop. A reference lost during calibration stops the sequencer, which runs on ref_clk, and STATUS shows it through the reference-present bit (ratio_change_while_locked).
+
+Reference-present bit dropping with a 100 MHz bypass clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divide-by-8 of ref_clk changes every 100 ns, but the bit was cleared after 8 bypass cycles without a change, which is 80 ns at 100 MHz. The bit fell in 60 of 300 bypass cycles. The window is now 16 bypass cycles (reference_present_bit at 10 and 100 MHz).
+
+Band 0 never chosen
+~~~~~~~~~~~~~~~~~~~
+
+The search starts at band 8 and moves by 4, 2 and 1, so its last count is at an odd band, and band 0 was never reached. A ratio that only band 0 reaches ended in cal_error. When the last count at band 1 is still fast, band 0 is now taken, and the trim counts check it like any other band (only_band_zero_reaches).
+
+Other changes made with these
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain code's division took a number of cycles that depended on its result. It now takes 17 cycles every time, so the sequence has a fixed length that the loop model can use. A failed ring check or trim check now stops the sequence and the ring, where it used to go on to the lock windows with the lock flag blocked. The pulse-width flag was sampled on ref_clk only, so a pulse of a few nanoseconds could fall between two samples. Each rising edge of pw_long now also flips a toggle that ref_clk samples.
