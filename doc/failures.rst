@@ -245,7 +245,7 @@ A copy of measure.py that paired divider edges within a whole reference period, 
 Control logic
 -------------
 
-The first cut of rtl/ctrl.sv had only passed its reset test. Run in the cocotb testbench around the loop model, it failed 17 of its 19 cases. The causes below were found by reading the code against each failing case, and each was then fixed. The case that covers each one is named.
+The first cut of rtl/ctrl.sv had only passed its reset test. Run in the cocotb testbench around a development stand-in of the loop model with typical figures, it failed 17 of the 19 cases that the testbench then had. The causes below were found by reading the code against each failing case, and each was then fixed. The case that covers each one is named.
 
 Divider held during the band search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -275,7 +275,7 @@ After a restart at a new ratio lor was raised during the band search and stayed 
 Reference-present bit dropping with a 100 MHz bypass clock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The divide-by-8 of ref_clk changes every 100 ns, but the bit was cleared after 8 bypass cycles without a change, which is 80 ns at 100 MHz. The bit fell in 60 of 300 bypass cycles. The window is now 16 bypass cycles (reference_present_bit at 10 and 100 MHz).
+The divide-by-8 of ref_clk changes every 100 ns, but the bit was cleared after 8 bypass cycles without a change, which is 80 ns at 100 MHz. With that window the bit fell in 60 of 300 bypass cycles. The window is now 16 bypass cycles (reference_present_bit at 10 and 100 MHz).
 
 Band 0 never chosen
 ~~~~~~~~~~~~~~~~~~~
