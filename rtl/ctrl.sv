@@ -134,13 +134,15 @@ module ctrl (
     else        cal_done_bus <= status_bus[2];
   end
 
+  wire [7:0] status_word = {status_bus[7], bad_ratio, status_bus[5:0]};
+
   always_comb begin
     case (reg_addr)
       addr_ctrl:   reg_rdata = {4'b0, ctrl_enable, ctrl_manual, ctrl_bypass, 1'b0};
       addr_ratio:  reg_rdata = {3'b0, ratio};
       addr_band:   reg_rdata = {4'b0, band_register};
       addr_icp:    reg_rdata = {4'b0, icp_register};
-      addr_status: reg_rdata = {status_bus[7], bad_ratio, status_bus[5:0]};
+      addr_status: reg_rdata = status_word;
       default:     reg_rdata = 8'b0;
     endcase
   end

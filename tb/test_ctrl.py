@@ -78,6 +78,7 @@ class Monitor:
         self.dut = dut
         self.errors = []
         self.steps = []
+        self.entered = {}
         for watcher in (self.ring_stop, self.por_rise, self.lock_rise, self.frozen_on_ring,
                         self.tap_with_pump, self.step_trace):
             cocotb.start_soon(watcher())
@@ -142,6 +143,7 @@ class Monitor:
                 self.steps[-1][1] += 1
             else:
                 self.steps.append([STEP_NAMES[step], 1])
+                self.entered.setdefault(STEP_NAMES[step], get_sim_time(unit="ns"))
             previous = step
 
     def trace(self):
@@ -254,7 +256,9 @@ async def lock_at_corner(dut, corner, ratio):
     dut._log.info("%s N = %d band %d icp %d delta C %d lock after %.2f us", corner, ratio, band, icp,
                   delta, lock_time / 1000)
 
-    # steps as model/sequence.py gives them
+    # steps as model/sequence.py gives them, the start counted from the write's last bus edge
+    start_cycles = (monitor.entered["bypass"] - started + BUS_PERIOD_NS / 2) / REF_PERIOD_NS
+    assert start_cycles <= sequence.STEPS[0][1], f"start took {start_cycles:.2f} reference cycles"
     runs = step_runs(monitor)
     expected = list(sequence.STEPS[1:])
     assert runs == expected, f"steps {runs} differ from {expected}"
