@@ -31,6 +31,7 @@ vlo sel_lo 0 0
 vmid sel_mid 0 0
 vhi sel_hi 0 0
 vselbyp sel_byp 0 0
+vpwclr pw_clr 0 0
 
 * start-up: bias settled in the operating point, ring enabled, divider released, then the detector
 vbias_en bias_en 0 {vdd}
@@ -41,8 +42,8 @@ vpfden pfd_en 0 pwl(0 0 {tpfd} 0 {tpfd+0.1n} {vdd})
 
 xtop ref_clk bypass_clk por sel_byp bias_en en pfd_en sel_lo sel_mid sel_hi
 + band[3] band[2] band[1] band[0] icp[3] icp[2] icp[1] icp[0]
-+ p[2] p[1] p[0] s[1] s[0] div_rst
-+ clk_out on_byp div_clk pout vctrl vdd 0 clkgen_analog
++ p[2] p[1] p[0] s[1] s[0] div_rst pw_clr
++ clk_out on_byp div_clk pout pw_long vctrl vdd 0 clkgen_analog
 
 * output load
 cload clk_out 0 200f

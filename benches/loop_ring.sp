@@ -25,14 +25,15 @@ vlo sel_lo 0 0
 vmid sel_mid 0 0
 vhi sel_hi 0 0
 vselbyp sel_byp 0 0
+vpwclr pw_clr 0 0
 vpor por 0 0
 vref ref_clk 0 0
 vbyp bypass_clk 0 0
 
 xtop ref_clk bypass_clk por sel_byp bias_en en pfd_en sel_lo sel_mid sel_hi
 + band[3] band[2] band[1] band[0] icp[3] icp[2] icp[1] icp[0]
-+ p[2] p[1] p[0] s[1] s[0] div_rst
-+ clk_out on_byp div_clk pout vctrl vdd 0 clkgen_analog
++ p[2] p[1] p[0] s[1] s[0] div_rst pw_clr
++ clk_out on_byp div_clk pout pw_long vctrl vdd 0 clkgen_analog
 cload clk_out 0 200f
 
 .option method=trap

@@ -224,6 +224,19 @@ Halved pump current does not settle within 2.5 us
 
 With Icp at 6.4 uA (closed-loop bandwidth 0.59 MHz, below the specification's 0.8 MHz floor) the phase error over the last 20 cycles of a 2.5 us run was 282 ps. The loop did lock. In a 5 us run it stayed within 150 ps from 2.41 us and ended at 16 ps. The 2 ns starting error decays through the slow real pole near the filter zero (0.33 MHz at nominal values), so the settling run has little spare time at low bandwidth.
 
+Pulse-width detector
+--------------------
+
+Threshold sweep measured the short output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first pwd bench chose the leading clock with ``if $side eq up``. ngspice read ``up`` as a vector name, so the test was always false, and the up sweep drove the divider ahead of the reference while timing v(up), which then only carried the detector's reset pulse. Every width came out near 0.3 ns. The bench now selects the direction with a numeric variable and keeps the output's name for the measurements alone.
+
+Latch set at power-up
+~~~~~~~~~~~~~~~~~~~~~
+
+The NAND latch came out of the operating point with pw_long high, and the first clear of the sweep came after the first pulse, so the first cycle read as set and the sweep looked as if it fell back below the threshold. The bench now clears the latch before the first reference edge. The logic must likewise clear pw_long before it first reads it.
+
 Measurement code
 ----------------
 

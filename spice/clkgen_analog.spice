@@ -5,8 +5,8 @@
 
 .subckt clkgen_analog ref_clk bypass_clk por sel_byp bias_en en pfd_en sel_lo sel_mid sel_hi
 + band[3] band[2] band[1] band[0] icp[3] icp[2] icp[1] icp[0]
-+ p[2] p[1] p[0] s[1] s[0] div_rst
-+ clk_out on_byp div_clk pout vctrl vdd vss
++ p[2] p[1] p[0] s[1] s[0] div_rst pw_clr
++ clk_out on_byp div_clk pout pw_long vctrl vdd vss
 
 xbias bias_en ib_cp ib_vco ib_amp ib_buf vdd vss bias
 
@@ -14,6 +14,7 @@ xpfd ref_clk div_clk pfd_en up upb dn dnb vdd vss pfd
 xcp up upb dn dnb icp[3] icp[2] icp[1] icp[0] ib_cp ib_amp vctrl vdd vss cp
 xlf vctrl zero vdd vss lf
 xvset sel_lo sel_mid sel_hi vctrl zero vdd vss vset
+xpwd up dn pw_clr pw_long vdd vss pwd
 
 xvco vctrl band[3] band[2] band[1] band[0] en ib_vco ring vdd vss vco
 xdiv ring div_rst p[2] p[1] p[0] s[1] s[0] div_clk pout vdd vss divider
@@ -28,6 +29,7 @@ cw_vctrl vctrl vss 42f
 cw_zero zero vss 22f
 cw_ring ring vss 22f
 cw_div div_clk vss 12f
+cw_pwlong pw_long vss 8f
 cw_ibcp ib_cp vss 21f
 cw_ibamp ib_amp vss 21f
 cw_ibvco ib_vco vss 31f
