@@ -34,8 +34,8 @@ C {lab_pin.sym} 120 60 0 1 {name=l2 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 100 160 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 160 0 1 {name=l3 lab=vdd}
 T {series pair at 1 um,
-idle rises within 0.1 ns
-of a pulse's end} 150 -60 0 0 0.2 0.2 {}
+idle rises 0.15 ns
+after a pulse ends} 150 -60 0 0 0.2 0.2 {}
 N 120 90 120 110 {lab=mid}
 N 120 110 120 130 {lab=mid}
 C {sky130_fd_pr/nfet_01v8.sym} 100 280 0 0 {name=M3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -44,8 +44,9 @@ C {lab_pin.sym} 120 280 0 1 {name=l5 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 220 280 0 0 {name=M4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 310 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 240 280 0 1 {name=l7 lab=vss}
-T {min size, with m1 and m2 about
-2 fF more on each pfd output} 60 400 0 0 0.2 0.2 {}
+T {min size, with m1 and m2 an
+estimated 2 fF of gate on
+each pfd output} 60 400 0 0 0.2 0.2 {}
 N 120 190 120 220 {lab=idle}
 N 120 220 120 250 {lab=idle}
 N 120 220 240 220 {lab=idle}
@@ -97,8 +98,9 @@ T {75.6 fF} 600 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M7 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 430 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 740 400 0 1 {name=l16 lab=vss}
-T {empties c1 from 0.9 V
-in 0.2 ns, so each
+T {empties c1 from 0.92 V
+to 50 mV within 0.6 ns of
+a pulse's end, so each
 pulse starts at 0 V} 700 500 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 400 0 0 {name=cw2 m=1 value=3f}
 C {lab_pin.sym} 800 430 0 1 {name=l17 lab=vss}
