@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 """Closed transistor loop at N = 25 from the codes that the calibration rules give at this corner."""
 
+import json
 import os
 import re
 import resource
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -15,16 +18,20 @@ from model import calibration, measure  # noqa: E402
 
 RATIO = 25
 TARGET_HZ = RATIO * calibration.F_REF
-TAPS = (0.35, 0.50, 0.65)
+TAPS = (0.35, 0.425, 0.50, 0.575, 0.65)
+MIDDLE = 2
 LOCK_BOUND = 150e-12
 LAST_CYCLES = 20
-START_ERROR = 2e-9
+START_ERROR = 1e-9
+START_TOLERANCE = 20e-12
+REF_EDGE = 100e-12
 T_RESET = 150e-9
-T_DETECTOR = 151e-9
+T_DETECTOR = 149e-9
+RELEASE_WINDOW = 20e-9
 RING_SETTLE = 150e-9
 RING_STEP = 30e-9
 RING_GUARD = 8e-9
-T_STOP = 2.5e-6
+T_STOP = 1.8e-6
 LEAVES = ("bias", "pfd", "cp", "lf", "vset", "vco", "presc45", "scount", "pcount", "outbuf")
 
 SPICEINIT = """set num_threads=1
@@ -41,7 +48,7 @@ class BenchError(Exception):
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
@@ -49,19 +56,45 @@ def environment():
     absent = [cell for cell in LEAVES if not re.search(rf"^\.subckt\s+{cell}\s", netlist, re.I | re.M)]
     if absent:
         raise BenchError(f"{os.environ['SIGNOFF_NETLIST']} lacks the cells {', '.join(absent)}")
-    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    return (Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+            float(os.environ["SIGNOFF_TEMP"]))
 
 
-def run_deck(workdir, deck, name, params=None):
+def deck_body(deck, params=None, sources=None):
+    """The deck without its own models, cells and vdd, with parameters and sources replaced."""
+    params = dict(params or {})
+    sources = {name.lower(): line for name, line in (sources or {}).items()}
+    lines = (ROOT / "benches" / deck).read_text().split("\n")[1:]
+    body = []
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib" or (keyword == ".include" and words[1].startswith("build/")):
+            continue
+        if keyword == ".param":
+            pairs = [word.split("=", 1) for word in words[1:]]
+            if any(len(pair) != 2 for pair in pairs):
+                raise BenchError(f"{deck}: unparsed parameter line {line!r}")
+            kept = [(name, params.pop(name, value)) for name, value in pairs if name != "vdd"]
+            if kept:
+                body.append(".param " + " ".join(f"{name}={value}" for name, value in kept))
+            continue
+        if keyword in sources:
+            body.append(sources.pop(keyword))
+            continue
+        body.append(line)
+    if params or sources:
+        raise BenchError(f"{deck} has no line for {', '.join([*params, *sources])}")
+    return "\n".join(body)
+
+
+def run_deck(workdir, deck, name, params=None, sources=None):
     """Header, cell netlists and the deck's body in one run; returns the log."""
-    body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1]
     lines = [f"* {name}",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
-             body]
+             deck_body(deck, params, sources)]
     (workdir / f"{name}.sp").write_text("\n".join(lines))
-    for file_name, text in (params or {}).items():
-        (workdir / file_name).write_text(text)
     (workdir / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
     log = workdir / f"{name}.log"
     with open(log, "w") as out:
@@ -88,19 +121,20 @@ def records(text, tag, fields):
 
 
 def ring_frequencies(workdir, vdd, band=-1):
-    """Every band at the middle tap (band -1), or one band at the three taps, after the ring settles."""
+    """Every band at the middle tap (band -1), or one band at every tap, after the ring settles."""
     if band < 0:
-        steps = [(each, 1) for each in range(calibration.BANDS)]
+        steps = [(each, MIDDLE) for each in range(calibration.BANDS)]
     else:
         steps = [(band, tap) for tap in range(len(TAPS))]
     name = "ring_bands" if band < 0 else "ring_taps"
     windows = [RING_SETTLE + index * RING_STEP for index in range(len(steps) + 1)]
-    sources = [f".param tstop={windows[-1]:.6g}"]
+    sources = {}
     for position in (3, 2, 1, 0):
         levels = [calibration.band_bits(each)[3 - position] * vdd for each, _ in steps]
-        sources.append(f"vb{position} band[{position}] 0 pwl({steps_pwl(windows, levels)})")
-    sources.append(f"vctrl vctrl 0 pwl({steps_pwl(windows, [TAPS[tap] * vdd for _, tap in steps])})")
-    run_deck(workdir, "loop_ring.sp", name, {"ring_sources.spice": "\n".join(sources) + "\n"})
+        sources[f"vb{position}"] = f"vb{position} band[{position}] 0 pwl({steps_pwl(windows, levels)})"
+    levels = [TAPS[tap] * vdd for _, tap in steps]
+    sources["vctrl"] = f"vctrl vctrl 0 pwl({steps_pwl(windows, levels)})"
+    run_deck(workdir, "loop_ring.sp", name, {"tstop": f"{windows[-1]:.6g}"}, sources)
 
     raw = measure.read_raw(workdir / "ring.raw")
     time = raw["time"]
@@ -121,97 +155,182 @@ def steps_pwl(windows, levels):
     return " ".join(f"{time:.6g} {level:.6g}" for time, level in pairs)
 
 
-def pump_currents(workdir):
+def pump_and_filter(workdir):
     text = run_deck(workdir, "loop_pump.sp", "pump")
     up = {int(code): current for code, current in records(text, "pump_up", 2)}
     down = {int(code): current for code, current in records(text, "pump_down", 2)}
-    if set(up) != {0, 7, 15} or set(down) != set(up):
+    codes = set(range(calibration.PUMP_CODES))
+    if set(up) != codes or set(down) != codes:
         raise BenchError(f"pump bench gave up currents at {sorted(up)} and down at {sorted(down)}")
-    return {code: (up[code], down[code]) for code in up}
+    filter_values = {}
+    for name in ("r", "c1", "c2"):
+        values = records(text, f"filter_{name}", 1)
+        if len(values) != 1 or not values[0][0] > 0:
+            raise BenchError(f"pump bench gave filter {name} as {values}")
+        filter_values[name] = values[0][0]
+    return {code: (up[code], down[code]) for code in sorted(codes)}, filter_values
 
 
-def loop_params(band, code, vpreset, f_preset):
-    # the first divider edge comes 1.5 ns to 1.5 prescaler cycles after release, by the prescaler's
-    # phase at that moment, so the reference is placed after the latest of them
-    first_divider_edge = T_RESET + 1.5e-9 + 1.5 * calibration.PRESCALE / f_preset
-    values = {"tref0": first_divider_edge + START_ERROR, "trst": T_RESET, "tpfd": T_DETECTOR,
-              "tstop": T_STOP, "vpreset": vpreset}
+def loop_params(band, code, vpreset, tref0, tstop):
+    values = {"tref0": tref0, "trst": T_RESET, "tpfd": T_DETECTOR, "tstop": tstop, "vpreset": vpreset}
     for name, bits in (("b", calibration.band_bits(band)), ("c", calibration.band_bits(code))):
         for position, bit in zip((3, 2, 1, 0), bits):
             values[f"{name}{position}"] = bit
-    return "".join(f".param {name}={value:.6g}\n" for name, value in values.items())
+    return {name: f"{value:.9g}" for name, value in values.items()}
+
+
+def first_divider_edge(workdir, vdd, band, code, vpreset):
+    """Divider's first rising edge after release, from the same start with no reference."""
+    stop = T_RESET + RELEASE_WINDOW
+    run_deck(workdir, "loop.sp", "release", loop_params(band, code, vpreset, 1.0, stop))
+    raw = measure.read_raw(workdir / "loop.raw")
+    if raw["time"][-1] < 0.999 * stop:
+        raise BenchError(f"release run stopped at {raw['time'][-1] * 1e9:.1f} ns of {stop * 1e9:.1f} ns")
+    edges = measure.crossings(raw["time"], raw["v(div_clk)"], vdd / 2, "rise")
+    edges = edges[edges > T_RESET]
+    if edges.size == 0:
+        raise BenchError(f"no divider edge within {RELEASE_WINDOW * 1e9:.0f} ns of release")
+    return float(edges[0])
+
+
+def model_response(state, cycles):
+    """Phase error of the sampled model at each reference edge, from the transistor run's start."""
+    from model.loop import Loop, Parameters, Ring
+
+    band, code = state["band"], state["code"]
+    curves = {band: (np.array(state["curve_v"]), np.array(state["curve_hz"]))}
+
+    # The pump bench drives the switches statically, so no reset pulse is measured; at the trimmed
+    # code up and down differ by well under 1%, so the pulse's net charge is left out.
+    parameters = Parameters(vdd=state["vdd"], temp=state["temp"], f_ref=calibration.F_REF,
+                            curves=curves, pump={code: tuple(state["pump"])},
+                            r=state["r"], c1=state["c1"], c2=state["c2"], reset_pulse_s=0.0,
+                            divider_latency_s=0.0, pwd_threshold_s=0.0)
+    loop = Loop(Ring(curves), band, code, parameters, RATIO)
+    loop.vctrl = state["vpreset"]
+    loop.vzero = state["vpreset"]
+    loop.phase = state["start_error_s"]
+    return np.concatenate(([loop.phase], loop.run(cycles - 1)))
+
+
+def write_trace(path, state, times, errors):
+    with open(path, "w") as out:
+        out.write("time_s,phase_error_s\n")
+        out.write(f"# state {json.dumps(state)}\n")
+        for when, error in zip(times, errors):
+            out.write(f"{when:.9e},{error:.6e}\n")
+
+
+def read_trace(path):
+    """State and phase errors from a trace that write_trace made."""
+    lines = Path(path).read_text().splitlines()
+    states = [line.split("# state ", 1)[1] for line in lines if line.startswith("# state ")]
+    rows = [line for line in lines if line and not line.startswith("#")]
+    if len(states) != 1 or not rows or rows[0] != "time_s,phase_error_s":
+        raise BenchError(f"{path}: not a loop trace (one state line, then a time_s,phase_error_s table)")
+    try:
+        state = json.loads(states[0])
+        table = np.array([[float(value) for value in row.split(",")] for row in rows[1:]])
+    except ValueError as error:
+        raise BenchError(f"{path}: garbled ({error})") from None
+    missing = {"vdd", "temp", "band", "code", "vpreset", "curve_v", "curve_hz", "pump", "r", "c1", "c2",
+               "start_error_s"} - set(state)
+    if missing:
+        raise BenchError(f"{path}: state lacks {', '.join(sorted(missing))}")
+    if table.ndim != 2 or table.shape[0] < LAST_CYCLES + 1 or table.shape[1] != 2:
+        raise BenchError(f"{path}: needs {LAST_CYCLES + 1} or more rows of two values")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise BenchError(f"{path}: times must rise and every value must be finite")
+    return state, table[:, 0], table[:, 1]
+
+
+def model_error_pct(state, errors):
+    # largest gap between the model's and the transistors' phase error at any reference edge of
+    # the run, as a share of the starting error
+    errors = np.asarray(errors, dtype=float)
+    modelled = model_response(state, errors.size)
+    return float(np.max(np.abs(modelled - errors)) / abs(errors[0]) * 100)
 
 
 def main():
-    workdir, vdd = environment()
+    workdir, vdd, temp = environment()
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # ring and pump at this corner
+    # ring, pump and filter at this corner
     middle = ring_frequencies(workdir, vdd)
-    pump = pump_currents(workdir)
-    unit_current = pump[0][0]
+    pump, filter_values = pump_and_filter(workdir)
 
     # band search and gain trim
-    band = calibration.nearest_band([middle[(each, 1)][1] for each in range(calibration.BANDS)],
+    band = calibration.nearest_band([middle[(each, MIDDLE)][1] for each in range(calibration.BANDS)],
                                     TARGET_HZ)
     curve = ring_frequencies(workdir, vdd, band)
-    low, high = curve[(band, 0)][1], curve[(band, 2)][1]
+    points = [curve[(band, tap)] for tap in range(len(TAPS))]
+    low, high = points[0][1], points[-1][1]
     delta_count = calibration.trim_difference(low, high)
     code = calibration.pump_code(delta_count, RATIO)
-    points = [curve[(band, tap)] for tap in range(len(TAPS))]
     vpreset = calibration.preset_voltage([v for v, _ in points], [f for _, f in points], TARGET_HZ)
 
-    # closed loop
-    params = loop_params(band, code, vpreset, TARGET_HZ)
-    run_deck(workdir, "loop.sp", "loop", {"loop_params.spice": params})
+    # closed loop, with the reference a fixed time after the divider's first edge; the ramp's
+    # first half is taken off so that the crossings are that far apart
+    edge = first_divider_edge(workdir, vdd, band, code, vpreset)
+    tref0 = edge + START_ERROR - REF_EDGE / 2
+    run_deck(workdir, "loop.sp", "loop", loop_params(band, code, vpreset, tref0, T_STOP))
     raw = measure.read_raw(workdir / "loop.raw")
     time = raw["time"]
     if time[-1] < 0.999 * T_STOP:
         raise BenchError(f"loop run stopped at {time[-1] * 1e6:.3f} us of {T_STOP * 1e6:.3f} us")
     ref_edges = measure.crossings(time, raw["v(ref_clk)"], vdd / 2, "rise")
     div_edges = measure.crossings(time, raw["v(div_clk)"], vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > T_DETECTOR]
-    div_edges = div_edges[div_edges > T_DETECTOR - 12.5e-9]
+    half_period = 0.5 / calibration.F_REF
+    ref_edges = ref_edges[(ref_edges > T_DETECTOR) & (ref_edges < time[-1] - half_period)]
+    div_edges = div_edges[div_edges > T_RESET]
     paired, errors = measure.paired_errors(ref_edges, div_edges)
-    if len(paired) < LAST_CYCLES + 1 or paired[-1] != ref_edges[-1]:
-        raise BenchError(f"{len(ref_edges) - len(paired)} reference edges found no divider edge, "
-                         "the last among them")
-    if abs(errors[0]) < 2e-9:
-        raise BenchError(f"starting phase error {errors[0] * 1e12:.0f} ps is under 2 ns")
+    if len(paired) != len(ref_edges) or len(paired) < LAST_CYCLES + 1:
+        raise BenchError(f"{len(ref_edges) - len(paired)} of {len(ref_edges)} reference edges found "
+                         "no divider edge")
+    if abs(errors[0] + START_ERROR) > START_TOLERANCE:
+        raise BenchError(f"starting phase error {errors[0] * 1e12:.0f} ps is not the "
+                         f"{-START_ERROR * 1e12:.0f} ps set, so the release run did not repeat")
     settled = measure.settling_time(paired, errors, LOCK_BOUND)
     power = measure.average_power(time, raw["i(vdd)"], vdd, paired[-LAST_CYCLES - 1], paired[-1])
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_seconds = cpu.ru_utime + cpu.ru_stime - start.ru_utime - start.ru_stime
 
-    trace = workdir / "loop_trace.csv"
-    with open(trace, "w") as out:
-        out.write("time_s,phase_error_s\n")
-        for edge, error in zip(paired, errors):
-            out.write(f"{edge:.6e},{error:.6e}\n")
+    # recorded for the model comparison and its tests
+    state = {"vdd": vdd, "temp": temp, "band": band, "code": code, "vpreset": vpreset,
+             "curve_v": [v for v, _ in points], "curve_hz": [f for _, f in points],
+             "pump": list(pump[code]), **filter_values, "start_error_s": float(errors[0])}
+    write_trace(workdir / "loop_trace.csv", state, paired, errors)
 
     figures = {
         "phase_error_ps": measure.largest_recent(errors, LAST_CYCLES) * 1e12,
         "power_mw": power * 1e3,
-        "cpu_s": cpu_seconds,
         "start_error_ps": errors[0] * 1e12,
         "band": band,
         "pump_code": code,
         "delta_count": delta_count,
         "vpreset_v": vpreset,
-        "iu_ua": unit_current * 1e6,
-        "kvco_mhz_per_v": (high - low) / ((TAPS[2] - TAPS[0]) * vdd) / 1e6,
+        "iu_ua": pump[0][0] * 1e6,
+        "icp_ua": pump[code][0] * 1e6,
+        "kvco_mhz_per_v": (high - low) / ((TAPS[-1] - TAPS[0]) * vdd) / 1e6,
+        "r_kohm": filter_values["r"] / 1e3,
+        "c1_pf": filter_values["c1"] * 1e12,
+        "c2_pf": filter_values["c2"] * 1e12,
     }
     if settled is not None:
-        figures["settle_us"] = (settled - T_DETECTOR) * 1e6
+        figures["settle_us"] = (settled - paired[0]) * 1e6
     else:
         print("loop bench: the phase error never stayed within 150 ps", file=sys.stderr)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = cpu.ru_utime + cpu.ru_stime - start.ru_utime - start.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+    print(f"model_error_pct = {model_error_pct(state, errors):.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.RawError, ValueError, OSError) as error:
+    except (BenchError, measure.RawError, ValueError, OSError, ImportError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

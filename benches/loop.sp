@@ -1,9 +1,27 @@
 * clkgen closed loop on transistors, N = 25
-* The loop bench script writes loop_params.spice beside this deck: band and pump bits from the
-* calibration, the control voltage preset for 1000 MHz, the first reference edge and the stop time.
-.include loop_params.spice
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/bias.spice
+.include build/pfd.spice
+.include build/cp.spice
+.include build/lf.spice
+.include build/vset.spice
+.include build/vco.spice
+.include build/presc45.spice
+.include build/scount.spice
+.include build/pcount.spice
+.include build/outbuf.spice
 .include spice/divider.spice
 .include spice/clkgen_analog.spice
+
+.param vdd=1.8
+
+* The loop bench replaces these with the calibrated band and pump code, the preset for 1000 MHz
+* and a reference placed a fixed time after the divider's first edge. The values here are the
+* ones it found at the typical corner.
+.param b3=1 b2=1 b1=0 b0=1
+.param c3=0 c2=1 c1=1 c0=1
+.param vpreset=0.9706
+.param trst=150n tpfd=149n tref0=156.62n tstop=1.8u
 
 vdd vdd 0 {vdd}
 

@@ -1,11 +1,29 @@
 * ring frequency for the loop bench, in one run of the whole analog core with the detector disabled
-* The loop bench script writes ring_sources.spice beside this deck: the band bits and the held
-* vctrl as steps, one band or tap at a time after the ring has settled, and the stop time.
-.include ring_sources.spice
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/bias.spice
+.include build/pfd.spice
+.include build/cp.spice
+.include build/lf.spice
+.include build/vset.spice
+.include build/vco.spice
+.include build/presc45.spice
+.include build/scount.spice
+.include build/pcount.spice
+.include build/outbuf.spice
 .include spice/divider.spice
 .include spice/clkgen_analog.spice
 
+.param vdd=1.8
+.param tstop=200n
+
 vdd vdd 0 {vdd}
+
+* The loop bench replaces these with steps through the bands or taps, one every 30 ns.
+vb3 band[3] 0 {vdd}
+vb2 band[2] 0 {vdd}
+vb1 band[1] 0 0
+vb0 band[0] 0 {vdd}
+vctrl vctrl 0 {0.5*vdd}
 
 * closed-loop settings, detector off
 vbias_en bias_en 0 {vdd}

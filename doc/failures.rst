@@ -26,6 +26,11 @@ First divider edge expected N cycles after reset
 
 The reference's first edge was placed N ring cycles after the divider's release, but the divider gives its first edge about one prescaler cycle after release. The starting phase error came out at 3.3 ns where 2.5 ns was meant. That latency depends on the prescaler's phase when the divider is released, and a later run at the same corner saw 5.7 ns and a starting error of only 0.86 ns. The reference is now placed 2 ns after the latest first edge (1.5 ns plus one and a half prescaler cycles), so the starting error lies between 2 and 8 ns, and the loop bench fails when the measured starting error is under 2 ns.
 
+Starting error set by the prescaler's phase at release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the reference placed 2 ns after the divider's latest possible first edge, the starting error lay anywhere from 2 to 8 ns, as the prescaler's phase at release decided. At the slow corner a run that started 8.1 ns off was still 317 ps off over the last 20 cycles of 2.5 us, because the tail through the filter zero is slow there (R·C1 = 1.13 us), and the typical corner passed only because its run had started 3.9 ns off. The loop bench now makes a short run from the same start with no reference, up to 20 ns after release, finds the divider's first edge in it and places the reference 1 ns after that edge in the closed-loop run. The two runs start from the same state, so the edge repeats, and the starting error came out at −1002.7 ps at the typical and slow corners. In the slow run the first edge came 1.4 ns after release, only 0.35 ns after the detector was enabled, so the detector is now enabled 1 ns before the divider is released.
+
 Tuning measure window too short for the slow bands
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
