@@ -56,8 +56,7 @@ def environment():
     absent = [cell for cell in LEAVES if not re.search(rf"^\.subckt\s+{cell}\s", netlist, re.I | re.M)]
     if absent:
         raise BenchError(f"{os.environ['SIGNOFF_NETLIST']} lacks the cells {', '.join(absent)}")
-    return (Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
-            float(os.environ["SIGNOFF_TEMP"]))
+    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
 
 
 def deck_body(deck, params=None, sources=None):
@@ -71,13 +70,14 @@ def deck_body(deck, params=None, sources=None):
         keyword = words[0].lower() if words else ""
         if keyword == ".lib" or (keyword == ".include" and words[1].startswith("build/")):
             continue
-        if keyword == ".param":
+        names = re.findall(r"(\w+)\s*=", line) if keyword == ".param" else []
+        if names == ["vdd"]:
+            continue
+        if set(names) & set(params):
             pairs = [word.split("=", 1) for word in words[1:]]
             if any(len(pair) != 2 for pair in pairs):
                 raise BenchError(f"{deck}: unparsed parameter line {line!r}")
-            kept = [(name, params.pop(name, value)) for name, value in pairs if name != "vdd"]
-            if kept:
-                body.append(".param " + " ".join(f"{name}={value}" for name, value in kept))
+            body.append(".param " + " ".join(f"{name}={params.pop(name, value)}" for name, value in pairs))
             continue
         if keyword in sources:
             body.append(sources.pop(keyword))
@@ -253,7 +253,8 @@ def model_error_pct(state, errors):
 
 
 def main():
-    workdir, vdd, temp = environment()
+    workdir, vdd = environment()
+    temp = float(os.environ["SIGNOFF_TEMP"])
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # ring, pump and filter at this corner

@@ -29,7 +29,7 @@ The reference's first edge was placed N ring cycles after the divider's release,
 Starting error set by the prescaler's phase at release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the reference placed 2 ns after the divider's latest possible first edge, the starting error lay anywhere from 2 to 8 ns, as the prescaler's phase at release decided. At the slow corner a run that started 8.1 ns off was still 317 ps off over the last 20 cycles of 2.5 us, because the tail through the filter zero is slow there (R·C1 = 1.13 us), and the typical corner passed only because its run had started 3.9 ns off. The loop bench now makes a short run from the same start with no reference, up to 20 ns after release, finds the divider's first edge in it and places the reference 1 ns after that edge in the closed-loop run. The two runs start from the same state, so the edge repeats, and the starting error came out at −1002.7 ps at the typical and slow corners. In the slow run the first edge came 1.4 ns after release, only 0.35 ns after the detector was enabled, so the detector is now enabled 1 ns before the divider is released.
+With the reference placed 2 ns after the divider's latest possible first edge, the starting error lay anywhere from 2 to 8 ns, as the prescaler's phase at release decided. At the slow corner a run that started 8.1 ns off was still 317 ps off over the last 20 cycles of 2.5 us, because the tail through the filter zero is slow there (R·C1 = 1.13 us), and the typical corner passed only because its run had started 3.9 ns off. The loop bench now makes a short run from the same start with no reference, up to 20 ns after release, finds the divider's first edge in it and places the reference 1 ns after that edge in the closed-loop run. The two runs start from the same state, so the edge repeats, and the starting error came out at −1002.7 ps at the typical, slow and fast corners. In the fast run the first edge came 1.06 ns after release and in the slow run 1.4 ns, within 0.4 ns of the detector's enable at 151 ns, so the detector is now enabled 1 ns before the divider is released.
 
 Tuning measure window too short for the slow bands
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
