@@ -271,8 +271,9 @@ def main():
     code = calibration.pump_code(delta_count, RATIO)
     vpreset = calibration.preset_voltage([v for v, _ in points], [f for _, f in points], TARGET_HZ)
 
-    # closed loop, with the reference a fixed time after the divider's first edge; the ramp's
-    # first half is taken off so that the crossings are that far apart
+    # closed loop from a known starting error
+    # The reference's ramp starts half an edge early, so that its crossing falls START_ERROR after
+    # the divider's.
     edge = first_divider_edge(workdir, vdd, band, code, vpreset)
     tref0 = edge + START_ERROR - REF_EDGE / 2
     run_deck(workdir, "loop.sp", "loop", loop_params(band, code, vpreset, tref0, T_STOP))
