@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells'
 CONFIG := signoff/clkgen.toml
 LOOP_RUN := build/signoff/clkgen.sim.loop/spec/loop/tt
 
@@ -18,6 +18,9 @@ build/%.spice: cells/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	$(XSCHEM) -o build --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# outbuf's flip-flops and latches are leaf cells of their own, so their symbols keep them out of its netlist
+build/outbuf.spice: cells/tspc_dff.sym cells/tg_latch.sym
 
 unit:
 	$(PYTHON) -m pytest -q tests

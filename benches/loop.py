@@ -25,7 +25,7 @@ RING_SETTLE = 150e-9
 RING_STEP = 30e-9
 RING_GUARD = 8e-9
 T_STOP = 2.5e-6
-LEAVES = ("bias", "pfd", "cp", "lf", "vset", "vco", "presc45", "scount", "pcount", "outbuf")
+LEAVES = ("bias", "pfd", "cp", "lf", "vset", "vco", "presc45", "scount", "pcount", "tspc_dff", "tg_latch", "outbuf")
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck

@@ -28,8 +28,8 @@ xload_p on_byp_n on_byp vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 l=0.15 w=1 a
 xload_n on_byp_n on_byp 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * storage nodes start wrong, with the ring side on and the bypass side off
-.ic v(x1.vco_sync_a)=0 v(x1.vco_sync_b)={vdd} v(x1.vco_sync_qb)=0
-.ic v(x1.vco_en_a)=0 v(x1.vco_en_b)={vdd} v(x1.vco_en_qb)=0
+.ic v(x1.xvco_sync.a)=0 v(x1.xvco_sync.b)={vdd} v(x1.vco_sync_qb)=0
+.ic v(x1.xvco_en.a)=0 v(x1.xvco_en.b)={vdd} v(x1.vco_en_qb)=0
 .ic v(x1.byp_sync_m)=0 v(x1.byp_sync_n)={vdd} v(x1.byp_en_m)=0 v(x1.byp_en_n)={vdd}
 .ic v(x1.byp_hold_m)=0 v(x1.byp_hold_n)={vdd}
 
