@@ -32,7 +32,7 @@ RING_SETTLE = 150e-9
 RING_STEP = 30e-9
 RING_GUARD = 8e-9
 T_STOP = 1.8e-6
-LEAVES = ("bias", "pfd", "cp", "lf", "vset", "vco", "presc45", "scount", "pcount", "outbuf", "pwd")
+LEAVES = ("bias", "pfd", "cp", "lf", "vset", "vco", "presc45", "scount", "pcount", "tspc_dff", "tg_latch", "outbuf", "pwd")
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
