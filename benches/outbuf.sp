@@ -1,4 +1,7 @@
 outbuf: clock mux hand-over, output duty and stopped ring
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/outbuf.spice
+.param vdd=1.8
 
 .option method=trap
 .param tvco=1n tbyp=100.37n duty=0.5 park_low=0 park_high=1

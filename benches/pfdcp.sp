@@ -1,22 +1,30 @@
 pfdcp: static phase error of detector and pump at both ends of the control window
-.option method=trap
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/bias.spice
+.include build/pfd.spice
+.include build/cp.spice
+.include build/lf.spice
+.include build/vset.spice
+.param vdd=1.8
+
+.option method=trap reltol=1e-4
 .csparam vdd_value={vdd}
 
 vvdd vdd 0 {vdd}
 
 * reference and divider clocks through source resistance
-vref ref_src 0 pulse(0 {vdd} 30n 80p 80p 12.42n 25n)
+vref ref_src 0 pulse(0 {vdd} 10n 80p 80p 12.42n 25n)
 rref ref_src ref 300
-vdiv div_src 0 pulse(0 {vdd} 30n 80p 80p 12.42n 25n)
+vdiv div_src 0 pulse(0 {vdd} 10n 80p 80p 12.42n 25n)
 rdiv div_src div 300
 
 * preset select and detector enable from the logic
-vsel_lo lo_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+vsel_lo lo_src 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
 rsel_lo lo_src sel_lo 1k
-vsel_hi hi_src 0 pwl(0 0 20n 0 20.1n 0)
+vsel_hi hi_src 0 pwl(0 0 4n 0 4.1n 0)
 rsel_hi hi_src sel_hi 1k
 rsel_mid sel_mid 0 1k
-ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
+ven en_src 0 pwl(0 0 4n 0 4.1n {vdd})
 ren en_src en 1k
 
 * bias with its other consumers as diode loads
@@ -36,119 +44,154 @@ set numdgt=10
 let high_level = vdd_value
 let half = vdd_value/2
 
-* The pump settles over about ten cycles after the detector is enabled, so the filter charge
-* is read mid-cycle, with both pump outputs off, after ten cycles and again six cycles later.
-* Nominal C2 and C1 weigh the two nodes, which is enough because only the sign and ratio of
-* two charges enter the search. A maximum step of 20 ps is needed for the pulse charge.
+* The ladder's switches add about 0.3 pF to vctrl, so nominal C2 and C1 misweigh the two
+* nodes while vctrl and zero relax from the release (about 46 ns, each cycle leaves 0.58 of it).
+* The charge of cycles 2 to 5 is therefore fitted as a constant plus a multiple of the change
+* in vctrl - zero, and the constant is taken. At tt it agreed with ten settled cycles within 0.1 ps.
 let step = 0.25n
-let tmax = 20p
-let index_a = 292.5n/step
-let index_b = 442.5n/step
-set failed = 0
+let first_read = 22.5n
+let cycle = 25n
+let tstop = 172.5n
 
+* reltol is 1e-4 because with the default the charge jumped from run to run by up to 5 ps of
+* offset, as the time steps fell differently on the pulse edges. The maximum step is then 50 ps.
+let tmax = 50p
+
+* A secant step from a run near the zero moves the offset by charge/slope, and the slope
+* changes across the zero only by the up/down mismatch, so the search stops at a step under 2 ps.
+let tolerance = 2e-12
+
+set failed = 0
 foreach window 1 2
   if $window eq 1
-    alter @vsel_lo[pwl] = [ 0 $&high_level 20n $&high_level 20.1n 0 ]
-    alter @vsel_hi[pwl] = [ 0 0 20n 0 20.1n 0 ]
+    alter @vsel_lo[pwl] = [ 0 $&high_level 4n $&high_level 4.1n 0 ]
+    alter @vsel_hi[pwl] = [ 0 0 4n 0 4.1n 0 ]
   else
-    alter @vsel_lo[pwl] = [ 0 0 20n 0 20.1n 0 ]
-    alter @vsel_hi[pwl] = [ 0 $&high_level 20n $&high_level 20.1n 0 ]
+    alter @vsel_lo[pwl] = [ 0 0 4n 0 4.1n 0 ]
+    alter @vsel_hi[pwl] = [ 0 $&high_level 4n $&high_level 4.1n 0 ]
   end
 
-  * false position on the divider delay, bracketed as in bisection and bounded to eight runs
-  set low = -200e-12
-  set high = 200e-12
-  set charge_low = 0
-  set charge_high = 0
-  set side = 0
+  * secant search on the divider delay, at most five runs
+  * the low end starts from a bracket of +-200 ps, the high end from the low end's zero and slope
   set found = 0
   let k = 0
-  while k < 8
+  while k < 5
     if k eq 0
-      let offset = $low
+      if $window eq 1
+        let offset = -200e-12
+      else
+        let offset = $zero_lo
+      end
     else
       if k eq 1
-        let offset = $high
+        if $window eq 1
+          let offset = 200e-12
+        else
+          let offset = $next
+        end
       else
-        let offset = ($low) - ($charge_low)*(($high) - ($low))/(($charge_high) - ($charge_low))
+        let offset = $next
       end
     end
-    let delay = 30n + offset
+    let delay = 10n + offset
     set offset_now = "$&offset"
     alter @vdiv[pulse] = [ 0 $&high_level $&delay 80p 80p 12.42n 25n ]
-    tran $&step 445n 0 $&tmax
+    tran $&step $&tstop 0 $&tmax
 
     if $window eq 1
       if k eq 0
-        meas tran reset_up trig v(up) val=$&half rise=12 targ v(up) val=$&half fall=12
+        meas tran reset_up trig v(up) val=$&half rise=5 targ v(up) val=$&half fall=5
       end
       if k eq 1
-        meas tran reset_dn trig v(dn) val=$&half rise=12 targ v(dn) val=$&half fall=12
+        meas tran reset_dn trig v(dn) val=$&half rise=5 targ v(dn) val=$&half fall=5
       end
     end
 
+    * charge per cycle against the change of vctrl - zero, least squares over cycles 2 to 5
     linearize v(vctrl) v(zero)
-    let charge = 2.1p*(v(vctrl)[index_b] - v(vctrl)[index_a]) + 42p*(v(zero)[index_b] - v(zero)[index_a])
+    let sum_x = 0
+    let sum_y = 0
+    let sum_xx = 0
+    let sum_xy = 0
+    let j = 2
+    while j < 6
+      let index_a = floor((first_read + j*cycle)/step + 0.5)
+      let index_b = floor((first_read + (j + 1)*cycle)/step + 0.5)
+      let dv = v(vctrl)[index_b] - v(vctrl)[index_a]
+      let dz = v(zero)[index_b] - v(zero)[index_a]
+      let y = 2.1p*dv + 42p*dz
+      let x = dv - dz
+      let sum_x = sum_x + x
+      let sum_y = sum_y + y
+      let sum_xx = sum_xx + x*x
+      let sum_xy = sum_xy + x*y
+      let j = j + 1
+    end
+    let charge = (sum_y*sum_xx - sum_x*sum_xy)/(4*sum_xx - sum_x*sum_x)
     set charge_now = "$&charge"
     destroy all
+    echo window $window run $&k offset $offset_now charge $charge_now
 
+    * slope from the last two runs, or the low end's for the high end's first run
+    set judged = 1
     if k eq 0
-      set charge_low = $charge_now
+      if $window eq 1
+        set judged = 0
+      end
     else
-      if k eq 1
-        set charge_high = $charge_now
-        let product = ($charge_low)*($charge_high)
-        if product > 0
-          echo no zero of the pump charge between $low and $high at window end $window
-          set failed = 1
-          let k = 8
-        end
+      let difference = ($charge_now) - ($charge_prev)
+      if difference eq 0
+        echo equal pump charge at two offsets at window end $window
+        set failed = 1
+        set judged = 0
+        let k = 5
       else
-        * Illinois step: halve the charge of an end that has stayed twice in a row
-        let product = ($charge_now)*($charge_low)
+        let slope_now = difference/(($offset_now) - ($offset_prev))
+        set slope = "$&slope_now"
+      end
+    end
+    if $window eq 1
+      if k eq 1
+        let product = ($charge_prev)*($charge_now)
         if product > 0
-          set low = $offset_now
-          set charge_low = $charge_now
-          if $side eq 1
-            let scaled = ($charge_high)/2
-            set charge_high = "$&scaled"
-          end
-          set side = 1
-        else
-          set high = $offset_now
-          set charge_high = $charge_now
-          if $side eq 2
-            let scaled = ($charge_low)/2
-            set charge_low = "$&scaled"
-          end
-          set side = 2
-        end
-        let next = ($low) - ($charge_low)*(($high) - ($low))/(($charge_high) - ($charge_low))
-        let moved = abs(next - offset)
-        if moved < 1e-12
-          set found = 1
-          let k = 8
+          echo no zero of the pump charge between -200 and 200 ps at window end 1
+          set failed = 1
+          set judged = 0
+          let k = 5
         end
       end
     end
+
+    if $judged eq 1
+      let next_offset = ($offset_now) - ($charge_now)/($slope)
+      set next = "$&next_offset"
+      let moved = abs(next_offset - offset)
+      if moved < tolerance
+        set found = 1
+        let k = 5
+      end
+    end
+    set offset_prev = $offset_now
+    set charge_prev = $charge_now
     let k = k + 1
   end
+
   if $found eq 0
     echo no convergence at window end $window
     set failed = 1
   end
+  if $failed eq 1
+    quit 1
+  end
 
-  * zero of the line through the last bracket, in ps, positive when the divider edge lags the reference
-  let error = 1e12*(($low) - ($charge_low)*(($high) - ($low))/(($charge_high) - ($charge_low)))
+  * last secant zero in ps, positive when the divider edge lags the reference
+  let error = 1e12*($next)
   if $window eq 1
+    set zero_lo = $next
     set error_lo = "$&error"
   else
     set error_hi = "$&error"
   end
-end
-
-if $failed eq 1
-  quit 1
 end
 
 let spe_lo = ($error_lo)
