@@ -241,3 +241,26 @@ Pairing window not covered by the tests
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A copy of measure.py that paired divider edges within a whole reference period, in place of half a period, still passed the tests. The only case with unpaired reference edges had its nearest divider edge more than a whole period away. The divider edges in that case now lead by 3 ns, so a reference edge without its own divider edge finds one 22 ns away, which must be rejected.
+
+Testbenches
+-----------
+
+Pump charge jumping with the time steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector and pump testbench found the zero of the net pump charge by false position, with the default reltol and a 20 ps maximum step. Six runs at tt (mismatch sample 2) with the divider delayed by 6 to 16 ps in 2 ps steps gave charges that scattered about their fitted line by up to 5 ps of offset, so the local slope between neighbouring runs was wrong by up to a factor of 2 and the search ended anywhere within a few picoseconds. The scatter comes from where the time steps fall on the pulse edges. With reltol = 1e-4 the same runs stayed within 0.4 ps of their line at a 50 ps maximum step, and the testbench now uses that setting.
+
+Filter charge read before the filter settles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same testbench weighs vctrl and zero with the nominal C2 and C1, but the ladder's switches add about 0.3 pF to vctrl. After the preset is released, vctrl and zero relax with a 46 ns time constant, and the charge per cycle read in that time is off by an amount that does not depend on the divider delay, about 0.4 fC (30 ps) in the third cycle. It was first avoided by reading only after ten cycles, in runs of 445 ns. The testbench now fits each cycle's charge as a constant plus a multiple of the change in vctrl minus zero over cycles 2 to 5, which agreed with ten settled cycles within 0.1 ps at tt and needs runs of 172.5 ns.
+
+Own temperature in a deck
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first version of the detector and pump testbench that runs alone carried .temp 27 besides its .lib and .param lines. signoff keeps a deck's .temp, so the slow samples ran at 27 C, and signoff failed them for that reason. The decks now carry no .temp, since ngspice runs at 27 C by default.
+
+Divider testbench on every core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run alone in ngspice, the 1.3 GHz divider testbench took 368 CPU-seconds in 189 s, because plain ngspice uses several threads where signoff's start-up file sets one. The shared body now sets num_threads=1 itself.
