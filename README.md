@@ -62,6 +62,7 @@ With the packages of requirements.txt installed (`python3 -m pip install -r requ
 | `make loop` | netlists the cells, runs the loop bench at the typical corner (ring tuning curve, pump current, band and trim codes, then the closed transistor loop at N = 25) and draws doc/plots/lock_transient.png |
 | `make test` | the unit tests of the measurement code and calibration rules, then `signoff run signoff/clkgen.toml` whole |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
+| `ngspice -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (pfdcp, outbuf and the divider decks so far) |
 | `bash .ci/run` | what CI runs: installs the Python packages in build/venv, prints signoff/pending and runs `make test`; about 40 minutes on 8 cores, most of it the closed loop at three corners and the 30 mismatch runs of pfdcp |
 
 ## Layout
