@@ -9,7 +9,10 @@
 .include build/presc45.spice
 .include build/scount.spice
 .include build/pcount.spice
+.include build/tspc_dff.spice
+.include build/tg_latch.spice
 .include build/outbuf.spice
+.include build/pwd.spice
 .include spice/divider.spice
 .include spice/clkgen_analog.spice
 

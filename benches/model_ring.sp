@@ -3,6 +3,8 @@ model_ring: tuning curve of every band, one control voltage after another in one
 .include build/bias.spice
 .include build/vco.spice
 .include build/presc45.spice
+.include build/tspc_dff.spice
+.include build/tg_latch.spice
 .include build/outbuf.spice
 .param vdd=1.8
 

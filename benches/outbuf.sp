@@ -1,5 +1,7 @@
 outbuf: clock mux hand-over, output duty and stopped ring
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/tspc_dff.spice
+.include build/tg_latch.spice
 .include build/outbuf.spice
 .param vdd=1.8
 
