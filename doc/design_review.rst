@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases through the requirements and the plan. A second reading of the plan added cases 10 to 13. Each finding below was fixed in the plan or in the design, and no limit of the specification was eased. The passive corners used in the review are res_high_po at 1.207 (slow) and 0.827 (fast) of nominal and cap_mim_m3_1 at 1.115 and 0.89.
+The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases through the requirements and the plan. A second reading of the plan added cases 10 to 13, and a review of the first closed loop added cases 14 to 21. Each finding below was fixed in the plan or in the design, and no limit of the specification was eased. The passive corners used in the review are res_high_po at 1.207 (slow) and 0.827 (fast) of nominal and cap_mim_m3_1 at 1.115 and 0.89.
 
 .. list-table::
    :header-rows: 1
@@ -46,12 +46,12 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - In lock the rising edges of ref_clk and div_clk coincide, so a reference toggle launched on the rising edge is sampled at its transition and lor rises at random.
      - false lor, lock_time missed
      - The reference toggle and the count-window gate are launched on ref_clk's falling edge.
-     - logic bench case with coincident, jittered edges (logic, not built yet)
+     - logic bench case of 10,000 locked cycles with coincident, jittered edges (tb/test_ctrl.py)
    * - 8
      - A reset or disable while on the ring cuts a pulse or freezes clk_out.
      - glitch on warm reset
      - rst_n and CTRL.enable raise sel_byp first, and the ring stops only after on_byp or 8 bypass cycles.
-     - logic bench case (not built yet); row mux_handover for the mux itself
+     - logic bench cases of a reset and a disable while on the ring (tb/test_ctrl.py); row mux_handover for the mux itself
    * - 9
      - Settling, holding and a second settling after a step took 4.8 us at the slow corner, 23 to 47 minutes a corner.
      - CI time
@@ -66,14 +66,54 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - A start while locked runs the band search and trim with clk_out still on the ring, so the system clock jumps between bands and above 1000 MHz.
      - glitches the system clock
      - start clears lock, raises sel_byp and waits for on_byp before the ratio, band or control voltage change.
-     - logic bench case that changes the ratio while locked (logic, not built yet)
+     - logic bench case that changes the ratio while locked (tb/test_ctrl.py)
    * - 12
      - Software cannot see the reference return, and a reference missing at reset is never flagged because the sequencer runs on ref_clk.
      - bring-up hangs
      - lor is latched until start and clears lock. A live reference-present bit is timed from bypass_clk.
-     - logic bench case and bring-up code (not built yet)
+     - logic bench cases of the reference lost and back and absent at reset (tb/test_ctrl.py); bring-up code not built yet
    * - 13
      - The lock flag's 1.5 ns pulse check has no circuit behind it, so an unsettled loop 10 ns off can raise lock.
      - false lock
      - A pulse-width detector cell between pfd and ctrl, with its threshold measured at every corner and used in the lock-time model.
-     - cell and bench not built yet (listed as pending)
+     - rows pwd_threshold and pwd_flags (pwd bench); the logic bench's lock cases use the measured threshold
+   * - 14
+     - The loop bench placed the reference after the divider's latest possible first edge, so the starting error ranged from 2 to 8 ns with the prescaler's phase at release, and lock_corners missed at slow (317 ps).
+     - blocks lock_corners
+     - A run with no reference finds the divider's first edge after release, and the closed loop repeats that start with the reference 1 ns after it, for 1.8 us. The filter is unchanged.
+     - loop bench at tt, slow and fast, printing start_error_ps (−1002.7 ps at each)
+   * - 15
+     - Every schematic was written by a script onto a grid of devices with a label on every pin and no wires.
+     - a designer cannot review or edit a cell
+     - The script is retired and the .sch files are the sources. cp, lf and outbuf are redrawn with wires, titled groups and size reasons, and outbuf's flip-flop and latch are cells of their own (tspc_dff, tg_latch). pfd, vset, vco, bias and the divider cells are still to be redrawn.
+     - reading each redrawn schematic in xschem; netlists compared with the landed ones (identical device lines, outbuf compared after flattening)
+   * - 16
+     - CI took 41 to 43 minutes on 8 cores and about 240 CPU-minutes, and up to 670 CPU-minutes on a loaded machine, mostly in the 30 pfdcp samples.
+     - blocks every later landing
+     - pfdcp finds the zero of the pump charge with a ±200 ps bracket and secant steps on 172.5 ns runs (about 0.7 CPU-minutes a sample, 4.3 before), the loop run is 1.8 us, and .ci/run prints its wall time and each bench's CPU time.
+     - .ci/run's printed times on a clean clone
+   * - 17
+     - The decks had no .lib, .include or vdd of their own, and the three divider decks were copies.
+     - a designer cannot rerun a bench by hand
+     - Every deck carries its own .lib, .include and .param lines, which signoff and the loop bench replace, and the divider decks share benches/divider_body.sp.
+     - running each deck alone in ngspice from the project root
+   * - 18
+     - At a fixed band and vctrl the ring moves 47% from −40 to 125 C, so a loop calibrated at 27 C loses lock as the die warms.
+     - loses lock on a temperature drift
+     - A ring with its floor fed from the vdd/R reference and an amplifier-forced V-I converter was built and meets the vco rows at tt, slow and fast, but it breaks the loop's gain trim at tt (no frequency difference between the taps), so it is not used yet.
+     - open; vco bench and the model's drift figure once the reworked ring locks
+   * - 19
+     - At ss, 1.71 V and −40 C band 15 reaches only 572 to 818 MHz, through the beta multiplier, the floor mirror's headroom and the V-I converter's threshold.
+     - blocks range_high and band_overlap at a crossing
+     - The reworked ring above reaches 766 to 1017 MHz there, but its floor is 216.9 MHz against 250, and it is not used yet.
+     - open; project rows on the vco bench at ss, 1.71 V and −40 C
+   * - 20
+     - The trim counts the ring's average gain over the window, while the loop runs on the local gain at its lock voltage, 0.70 to 0.82 of the average at the low end.
+     - can block bandwidth_min and phase_margin
+     - The model takes the local gain at each ratio's lock voltage from the ring measured at several taps, and judges bandwidth and margin from it.
+     - rows bandwidth_min, bandwidth_max and phase_margin (model bench)
+   * - 21
+     - The ring's supply pushing is 559 MHz/V at tt, as large as its control gain.
+     - risk, no row
+     - No fix yet. The reworked ring prints its pushing on the vco bench (575 MHz/V at tt), and the landed one does not.
+     - open
