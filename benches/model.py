@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.append(str(ROOT / "benches"))
 
 import loop as bench  # noqa: E402
 from model import calibration, measure  # noqa: E402
@@ -27,6 +27,8 @@ RING_START = 20e-9
 RING_WINDOW = 14e-9
 RING_GUARD = 5e-9
 TEMPERATURES = (-40.0, 27.0, 125.0)
+RIPPLE_START = 52.5e-9
+RIPPLE_EDGE = 55e-9
 START_PHASES = 16
 ACQUISITION_CYCLES = 800
 GENERATED_BY = ("benches/model.py, from the block benches at this corner "
@@ -52,18 +54,18 @@ def corner_deck(workdir, deck, name, changes=(), extra=()):
     return bench.run_deck(workdir, str(path), name)
 
 
-def ring_positions(points):
+def ring_positions(points, bands):
     """(band, point) of each window, in the serpentine order of model_ring.sp."""
     order = []
-    for band in range(calibration.BANDS):
-        steps = range(points) if band % 2 == 0 else reversed(range(points))
+    for count, band in enumerate(bands):
+        steps = range(points) if count % 2 == 0 else reversed(range(points))
         order += [(band, point) for point in steps]
     return order
 
 
-def ring_curves(workdir, vdd, name, points, low, high, temp=None):
+def ring_curves(workdir, vdd, name, points, low, high, bands=range(calibration.BANDS), temp=None):
     changes = [(r"^\.param\s+points=", f".param points={points} low={low} high={high} "
-                f"tstart={RING_START:g} twin={RING_WINDOW:g}")]
+                f"first={bands[0]} bands={len(bands)} tstart={RING_START:g} twin={RING_WINDOW:g}")]
     extra = [f".temp {temp:g}"] if temp is not None else []
     text = corner_deck(workdir, "model_ring.sp", name, changes, extra)
     if temp is not None:
@@ -72,18 +74,19 @@ def ring_curves(workdir, vdd, name, points, low, high, temp=None):
             raise bench.BenchError(f"{name} ran at {sorted(used)} C, not {temp:g} C")
 
     raw = measure.read_raw(workdir / "model_ring.raw")
-    (workdir / "model_ring.raw").rename(workdir / f"{name}.raw")
+    if name != "model_ring":
+        (workdir / "model_ring.raw").rename(workdir / f"{name}.raw")
     time, ring = raw["time"], raw["v(ring)"]
-    positions = ring_positions(points)
+    positions = ring_positions(points, bands)
     stop = RING_START + len(positions) * RING_WINDOW
     if time[-1] < 0.999 * stop:
         raise bench.BenchError(f"{name} stopped at {time[-1] * 1e9:.1f} ns of {stop * 1e9:.1f} ns")
     volts = np.linspace(low, high, points) * vdd
-    freq = np.zeros((calibration.BANDS, points))
+    freq = {band: np.zeros(points) for band in bands}
     for index, (band, point) in enumerate(positions):
         start = RING_START + index * RING_WINDOW
-        freq[band, point] = measure.frequency(time, ring, vdd / 2, start + RING_GUARD, start + RING_WINDOW)
-    return {band: (volts, freq[band]) for band in range(calibration.BANDS)}
+        freq[band][point] = measure.frequency(time, ring, vdd / 2, start + RING_GUARD, start + RING_WINDOW)
+    return {band: (volts, freq[band]) for band in bands}
 
 
 def pump_currents(workdir):
@@ -110,12 +113,26 @@ def filter_values(workdir):
     return tuple(single(text, tag, 1)[0][0] for tag in ("lf_r", "lf_c1", "lf_c2"))
 
 
-def reset_pulse(workdir):
+def detector_pump(workdir):
+    """Reset pulse, and the pump current's component at the reference frequency in lock."""
     text = corner_deck(workdir, "model_pfd.sp", "model_pfd")
     up, down = single(text, "pfd_reset", 2)[0]
     if not (0 < up < 2e-9 and 0 < down < 2e-9):
         raise bench.BenchError(f"detector pulses of {up:.3g} s and {down:.3g} s with coincident edges")
-    return 0.5 * (up + down)
+
+    # One period around the third edge. In lock a static phase error cancels the mean current,
+    # so that charge is put back as a pulse at the reference edge.
+    raw = measure.read_raw(workdir / "model_pfd.raw")
+    time, current = raw["time"], raw["i(vout)"]
+    period = 1 / calibration.F_REF
+    inside = (time >= RIPPLE_START) & (time <= RIPPLE_START + period)
+    if time[-1] < RIPPLE_START + period or inside.sum() < 100:
+        raise bench.BenchError(f"detector run ends at {time[-1] * 1e9:.1f} ns, before its ripple window")
+    time, current = time[inside], current[inside]
+    omega = 2 * np.pi * calibration.F_REF
+    harmonic = (np.trapezoid(current * np.exp(-1j * omega * time), time)
+                - np.trapezoid(current, time) * np.exp(-1j * omega * RIPPLE_EDGE))
+    return 0.5 * (up + down), 2 / period * abs(harmonic)
 
 
 def divider_latency(workdir):
@@ -155,7 +172,10 @@ def window_hold(calibrated, windows, target):
         low = np.interp(grid, temps, [windows[t][0] for t in temps])
         high = np.interp(grid, temps, [windows[t][1] for t in temps])
         outside = np.flatnonzero((target < low) | (target > high))
-        held[direction] = abs((grid[outside[0] - 1] if outside.size else end) - calibrated)
+        if outside.size == 0:
+            held[direction] = abs(end - calibrated)
+        else:
+            held[direction] = abs(grid[max(outside[0] - 1, 0)] - calibrated)
     return held
 
 
@@ -170,20 +190,34 @@ def main():
     curves = ring_curves(workdir, vdd, "model_ring", CURVE_POINTS, CURVE_LOW, CURVE_HIGH)
     pump, leak = pump_currents(workdir)
     r, c1, c2 = filter_values(workdir)
-    reset = reset_pulse(workdir)
+    reset, ripple = detector_pump(workdir)
     latency = divider_latency(workdir)
     threshold, reason = pwd_threshold(workdir)
     if reason:
         missing.append(("lock_time_us", reason))
 
-    # window ends at the other temperatures, at this corner's process and supply
+    # band search and gain trim of every ratio
     ring = Ring(curves)
+    middle = [ring.frequency(band, TAPS[1] * vdd) for band in range(calibration.BANDS)]
     windows = {temp: {band: [ring.frequency(band, TAPS[0] * vdd), ring.frequency(band, TAPS[2] * vdd)]
                       for band in curves}}
+    trims = {}
+    for ratio in RATIOS:
+        target = ratio * calibration.F_REF
+        band = calibration.nearest_band(middle, target)
+        low, high = windows[temp][band]
+        if not low <= target <= high:
+            raise bench.BenchError(f"N = {ratio}: {target / 1e6:.0f} MHz lies outside band {band}'s "
+                                   f"window ({low / 1e6:.1f} to {high / 1e6:.1f} MHz), a calibration error")
+        delta = calibration.trim_difference(low, high)
+        trims[ratio] = (band, delta, calibration.pump_code(delta, ratio))
+
+    # window ends of the bands in use at the other temperatures, at this corner's process and supply
+    used = sorted({band for band, _, _ in trims.values()})
     for other in TEMPERATURES:
         if abs(other - temp) > 0.5:
             name = f"model_ring_{other:+.0f}c".replace("+", "p").replace("-", "m")
-            ends = ring_curves(workdir, vdd, name, 2, TAPS[0], TAPS[2], other)
+            ends = ring_curves(workdir, vdd, name, 2, TAPS[0], TAPS[2], range(used[0], used[-1] + 1), other)
             windows[other] = {band: list(ends[band][1]) for band in ends}
 
     data = {
@@ -194,9 +228,11 @@ def main():
                    for band, (volts, freq) in curves.items()},
         "pump": {str(code): {"up_a": up, "down_a": down} for code, (up, down) in pump.items()},
         "pump_leak": leak, "r": r, "c1": c1, "c2": c2,
-        "reset_pulse_s": reset, "divider_latency_s": latency, "pwd_threshold_s": threshold,
-        "window_ends_hz": {f"{t:g}": {str(band): ends for band, ends in bands.items()}
+        "reset_pulse_s": reset, "ripple_a": ripple, "divider_latency_s": latency, "pwd_threshold_s": threshold,
+        "window_ends_hz": {f"{t:g}": {str(band): list(map(float, ends)) for band, ends in bands.items()}
                            for t, bands in sorted(windows.items())},
+        "trims": {str(ratio): {"band": band, "delta_count": delta, "code": code}
+                  for ratio, (band, delta, code) in trims.items()},
     }
     if missing:
         data["missing"] = {name: why for name, why in missing}
@@ -206,21 +242,13 @@ def main():
     (workdir / f"{corner}.json").write_text(json.dumps(data, indent=1) + "\n")
     parameters = parameters_from(data, f"{corner} parameters", unmeasured=("pwd_threshold_s",))
 
-    # calibration and small-signal loop of every ratio
-    middle = [ring.frequency(band, TAPS[1] * vdd) for band in range(calibration.BANDS)]
+    # small-signal loop of every ratio
     results = {}
-    for ratio in RATIOS:
+    for ratio, (band, delta, code) in trims.items():
         target = ratio * calibration.F_REF
-        band = calibration.nearest_band(middle, target)
-        low, high = windows[temp][band]
-        if not low <= target <= high:
-            raise bench.BenchError(f"N = {ratio}: {target / 1e6:.0f} MHz lies outside band {band}'s "
-                                   f"window ({low / 1e6:.1f} to {high / 1e6:.1f} MHz), a calibration error")
-        delta = calibration.trim_difference(low, high)
-        code = calibration.pump_code(delta, ratio)
         loop = Loop(ring, band, code, parameters, ratio)
         results[ratio] = {"band": band, "code": code, "delta": delta, "loop": loop,
-                          "bw": loop.bandwidth(), "pm": loop.phase_margin(), "spur": loop.spur_dbc(),
+                          "bw": loop.bandwidth(), "pm": loop.phase_margin(), "spur": loop.spur_dbc(ripple),
                           "held": window_hold(temp, {t: windows[t][band] for t in windows}, target)}
 
     figures = {
@@ -260,7 +288,8 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = cpu.ru_utime + cpu.ru_stime - start.ru_utime - start.ru_stime
     figures.update({"r_kohm": r / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "reset_ps": reset * 1e12,
-                    "divider_latency_ps": latency * 1e12, "pump_leak_pa": leak * 1e12})
+                    "divider_latency_ps": latency * 1e12, "pump_leak_pa": leak * 1e12,
+                    "ripple_na": ripple * 1e9})
     for ratio, item in results.items():
         loop = item["loop"]
         figures.update({f"n{ratio}_band": item["band"], f"n{ratio}_code": item["code"],

@@ -1,4 +1,4 @@
-model_pfd: the detector's reset pulse, with reference and divider edges together
+model_pfd: the detector's reset pulse and the pump's current ripple, with reference and divider edges together
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/bias.spice
 .include build/pfd.spice
@@ -33,7 +33,8 @@ cw_dnb dnb 0 6f
 .control
 set num_threads=1
 set noaskquit
-tran 5p 70n
+tran 5p 80n
+write model_pfd.raw v(up) v(dn) i(vout)
 let half = 0.5*vdd_cs
 meas tran up_rise when v(up)=$&half rise=1 td=50n
 meas tran up_fall when v(up)=$&half fall=1 td=50n

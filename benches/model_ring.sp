@@ -6,10 +6,10 @@ model_ring: tuning curve of every band, one control voltage after another in one
 .include build/outbuf.spice
 .param vdd=1.8
 
-* Every band in turn, vctrl stepping from low to high in even bands and back in odd ones, so that
+* Bands first to first + bands - 1 in turn, vctrl stepping from low to high in even bands and back in odd ones, so that
 * vctrl never steps by more than one point and a band change leaves it where it was.
-.param points=9 low=0.30 high=0.70 tstart=20n twin=14n
-.param tstop={tstart + 16*points*twin}
+.param points=9 low=0.30 high=0.70 first=0 bands=16 tstart=20n twin=14n
+.param tstop={tstart + bands*points*twin}
 .option method=trap
 
 vvdd vdd 0 {vdd}
@@ -17,10 +17,11 @@ vgnd vss 0 0
 vbias_en bias_en 0 {vdd}
 ven en 0 {vdd}
 
-bindex index 0 v = max(0, min(16*points - 1, floor((time - tstart)/twin)))
-bband band 0 v = floor(v(index)/points)
-bpos pos 0 v = (v(index) - points*v(band)) * (1 - 2*(v(band) - 2*floor(v(band)/2)))
-+ + (points - 1)*(v(band) - 2*floor(v(band)/2))
+bindex index 0 v = max(0, min(bands*points - 1, floor((time - tstart)/twin)))
+bcount count 0 v = floor(v(index)/points)
+bband band 0 v = first + v(count)
+bpos pos 0 v = (v(index) - points*v(count)) * (1 - 2*(v(count) - 2*floor(v(count)/2)))
++ + (points - 1)*(v(count) - 2*floor(v(count)/2))
 bvctrl vctrl_src 0 v = {vdd}*({low} + ({high} - {low})*v(pos)/({points} - 1))
 bband0 band0_src 0 v = {vdd}*(v(band) - 2*floor(v(band)/2))
 bband1 band1_src 0 v = {vdd}*(floor(v(band)/2) - 2*floor(v(band)/4))

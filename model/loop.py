@@ -306,19 +306,23 @@ class Loop:
             return -((self.i_up * reset - leak) / self.i_down - reset)
         return (self.i_down * reset + leak) / self.i_up - reset
 
-    def spur_dbc(self):
-        """Reference spur from the pump's current ripple in lock, read through the filter and the
-        ring's local gain as narrow-band frequency modulation."""
-        saved = self.phase
-        self.phase = self.locked_phase()
+    def spur_dbc(self, ripple_a=None):
+        """Reference spur in dBc as narrow-band frequency modulation of the ring by the filter's
+        ripple. ripple_a is the amplitude of the pump current's component at the reference
+        frequency. Without it, that comes from the pulses of the measured up and down currents at
+        the locked phase, which leaves out switching transients."""
         omega = 2 * math.pi * self.parameters.f_ref
-        start, harmonic = 0.0, 0j
-        for duration, current in self._pulses():
-            harmonic += current * (np.exp(-1j * omega * start)
-                                   - np.exp(-1j * omega * (start + duration))) / (1j * omega)
-            start += duration
-        self.phase = saved
-        ripple = 2 / self.t_ref * abs(harmonic) * abs(self.filter.impedance(omega))
+        if ripple_a is None:
+            saved = self.phase
+            self.phase = self.locked_phase()
+            start, harmonic = 0.0, 0j
+            for duration, current in self._pulses():
+                harmonic += current * (np.exp(-1j * omega * start)
+                                       - np.exp(-1j * omega * (start + duration))) / (1j * omega)
+                start += duration
+            self.phase = saved
+            ripple_a = 2 / self.t_ref * abs(harmonic)
+        ripple = ripple_a * abs(self.filter.impedance(omega))
         if ripple == 0:
             return -math.inf
         return 20 * math.log10(self.kvco * ripple / (2 * self.parameters.f_ref))
