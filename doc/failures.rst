@@ -241,3 +241,11 @@ Pairing window not covered by the tests
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A copy of measure.py that paired divider edges within a whole reference period, in place of half a period, still passed the tests. The only case with unpaired reference edges had its nearest divider edge more than a whole period away. The divider edges in that case now lead by 3 ns, so a reference edge without its own divider edge finds one 22 ns away, which must be rejected.
+
+Loop model
+----------
+
+Reference spur from DC pump currents alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model bench took the spur from the pump's up and down currents at each code, measured at DC, as rectangular pulses at the locked phase. At the typical corner that gave −149 dBc, because the up and down pulses nearly cancel and the DC currents leave out the switching transients. The bench now takes the pump current's component at 40 MHz from a transient of the detector and pump with coincident edges, with the mean charge of the period put back as a pulse at the reference edge, where the loop's static phase error places it. The spur is −77.5, −80.1 and −74.8 dBc at tt, slow and fast from that run.
