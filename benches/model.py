@@ -146,17 +146,21 @@ def divider_latency(workdir):
     return float(np.mean(latencies))
 
 
-def pwd_threshold(workdir):
-    """Threshold of the pulse-width detector, or the reason it cannot be measured."""
+def pwd_threshold(workdir, reset):
+    """Shortest detector pulse, up or dn, that sets pw_long, or the reason it cannot be measured."""
     deck = ROOT / "benches" / "pwd.sp"
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     if not deck.exists() or not re.search(r"^\.subckt\s+pwd\s", netlist, re.I | re.M):
         return None, "the pulse-width detector (cell pwd and benches/pwd.sp) is not in this build"
-    text = corner_deck(workdir, "pwd.sp", "model_pwd")
-    values = re.findall(r"^\s*threshold_ps\s*=\s*(\S+)", text, re.M)
-    if len(values) != 1:
-        raise bench.BenchError("the pwd deck printed no single threshold_ps")
-    return float(values[0]) * 1e-12, None
+    # the sweep's error count would read as an ngspice error to run_deck, and sweep_ok covers it
+    text = corner_deck(workdir, "pwd.sp", "model_pwd", [(r"\s*echo sweep_errors", "")])
+    thresholds = [float(value) * 1e-9 for value in re.findall(r"^threshold_ns = (\S+)", text, re.M)]
+    checks = re.findall(r"^(sweep_ok|flags_ok) = (\S+)", text, re.M)
+    if len(thresholds) != 2 or len(checks) != 2 or any(float(value) != 1 for _, value in checks):
+        raise bench.BenchError(f"the pwd deck gave thresholds {thresholds} and checks {checks}")
+    if min(thresholds) <= reset:
+        raise bench.BenchError(f"pwd threshold {min(thresholds) * 1e9:.3f} ns is under the reset pulse")
+    return min(thresholds), None
 
 
 def window_hold(calibrated, windows, target):
@@ -192,7 +196,7 @@ def main():
     r, c1, c2 = filter_values(workdir)
     reset, ripple = detector_pump(workdir)
     latency = divider_latency(workdir)
-    threshold, reason = pwd_threshold(workdir)
+    threshold, reason = pwd_threshold(workdir, reset)
     if reason:
         missing.append(("lock_time_us", reason))
 
@@ -270,16 +274,18 @@ def main():
         sequence = None
         missing.append(("lock_time_us", "model/sequence.py, the control logic's sequence, is not in this build"))
     if threshold is not None and sequence is not None:
+        # a detector pulse is the phase error plus the reset pulse
+        window = threshold - reset
         worst = 0
         for ratio, item in results.items():
             for index in range(START_PHASES):
                 loop = Loop(ring, item["band"], item["code"], parameters, ratio)
                 loop.vctrl = loop.vzero = TAPS[1] * vdd
                 loop.phase = ((index + 0.5) / START_PHASES * 2 - 1) * parameters.t_ref
-                cycles = loop.acquire(threshold, ACQUISITION_CYCLES, sequence.LOCK_CYCLES)
+                cycles = loop.acquire(window, ACQUISITION_CYCLES, sequence.LOCK_CYCLES)
                 if cycles is None:
                     raise bench.BenchError(f"N = {ratio} from {loop.phase * 1e9:.1f} ns did not stay within "
-                                           f"{threshold * 1e12:.0f} ps in {ACQUISITION_CYCLES} cycles")
+                                           f"{window * 1e12:.0f} ps in {ACQUISITION_CYCLES} cycles")
                 worst = max(worst, cycles)
         steps = sum(cycles for _, cycles in sequence.STEPS)
         figures["acquisition_us"] = worst * parameters.t_ref * 1e6
@@ -290,6 +296,8 @@ def main():
     figures.update({"r_kohm": r / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "reset_ps": reset * 1e12,
                     "divider_latency_ps": latency * 1e12, "pump_leak_pa": leak * 1e12,
                     "ripple_na": ripple * 1e9})
+    if threshold is not None:
+        figures["pwd_threshold_ps"] = threshold * 1e12
     for ratio, item in results.items():
         loop = item["loop"]
         figures.update({f"n{ratio}_band": item["band"], f"n{ratio}_code": item["code"],
