@@ -326,3 +326,10 @@ Divider testbench on every core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Run alone in ngspice, the 1.3 GHz divider testbench took 368 CPU-seconds in 189 s, because plain ngspice uses several threads where signoff's start-up file sets one. The shared body now sets num_threads=1 itself.
+Loop model
+----------
+
+Reference spur from DC pump currents alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model bench took the spur from the pump's up and down currents at each code, measured at DC, as rectangular pulses at the locked phase. At the typical corner that gave −149 dBc, because the up and down pulses nearly cancel and the DC currents leave out the switching transients. The bench now takes the pump current's component at 40 MHz from a transient of the detector and pump with coincident edges, with the mean charge of the period put back as a pulse at the reference edge, where the loop's static phase error places it. The spur is −77.5, −80.1 and −74.8 dBc at tt, slow and fast from that run.
