@@ -304,7 +304,54 @@ At the last reference edge of the run the phase error is 37 ps at the typical co
 
 .. image:: plots/lock_transient.png
 
+Jitter
+------
+
+The integrated jitter is an estimate from simulated sensitivities and device noise (model), not a measurement, because ngspice has no periodic noise analysis and its devices are silent in transient. The reference source's own noise is left out, and so are the detector's and the divider's, which have no estimate yet.
+
+The ring's impulse sensitivity function is found from 30 kicks of 5 fC into one ring node, one transient for each node, with the ring at the band and control voltage of the output frequency. Each kick lands at a different phase of the cycle, and the lasting shift of the ring's edges after it gives the phase shift per unit charge. The noise comes from .noise at 12 bias points of the cycle, where the three ring nodes are held at the voltages that they pass through together and each node's noise current is read through its holding source. Noise that reaches only one node belongs to that stage and is weighted over the cycle by the node's sensitivity, following Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators" (IEEE JSSC, 1998). Noise that reaches every node comes from the shared bias (bias cell, V-I converter and the ring's mirrors) and is referred to vctrl through each node's current gain. The pump's noise is taken with up and down both on, for the reset pulse of each reference period, and the filter's from .noise of the filter at the lock voltage. The ring, bias and filter noise is high-passed by 1/(1 + L) and the pump noise low-passed by L/(1 + L), where L is the sampled loop model's open-loop gain. The results are integrated from 10 kHz to 20 MHz.
+
+A development run at the slow corner (build/signoff/jit.sim.jitter/spec/jitter/slow) used a scratch command bench with the loop bench's slow tuning curve, Iu = 1.287 uA, the nominal R = 20 kOhm, C1 = 42 pF and C2 = 2.1 pF, and an assumed reset pulse of 300 ps. It gave a closed-loop bandwidth of 1.03 MHz (N = 16) and 1.01 MHz (N = 25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, slow corner
+     - 640 MHz (band 10, code 11)
+     - 1000 MHz (band 15, code 12)
+   * - Free-running ring at 1 MHz offset (dBc/Hz)
+     - −100.2
+     - −95.4
+   * - Ring 1/f³ corner (MHz)
+     - 1.7
+     - 1.8
+   * - Γrms, Γdc of node n1
+     - 1.48, −0.06
+     - 1.61, −0.15
+   * - Shared bias noise referred to vctrl, white (nV/√Hz)
+     - 1089
+     - 1234
+   * - Jitter from the ring (ps rms)
+     - 6.9
+     - 7.8
+   * - Jitter from the shared bias (ps rms)
+     - 154.1
+     - 159.8
+   * - Jitter from the filter resistor (ps rms)
+     - 1.9
+     - 1.8
+   * - Jitter from the pump (ps rms)
+     - 1.5
+     - 1.4
+   * - Total (ps rms), against 15 ps
+     - 154.2
+     - 160.0
+
+The row is not met. Most of the shared bias noise is the flicker and thermal noise of the bias cell's beta-multiplier core (its two diodes, mirrors and resistor), which the ib_vco mirror and the ring's floor mirror carry into every stage. The ring alone is within the budget of −94 dBc/Hz at 1 MHz, but its 1/f³ corner lies above the 1 MHz planned. doc/plots/phase_noise.png shows the output phase noise by source at 1000 MHz.
+
+.. image:: plots/phase_noise.png
+
 Not characterised yet
 ---------------------
 
-Bandwidth, phase margin, lock time, jitter and the reference spur come from the loop model, and loss of reference from the lor bench with the detector's RTL co-simulated. Neither is built yet, so the datasheet gives no figure for them. The reference source's own noise will be left out of the jitter figure. The divider rows hold the schematic prescaler until presc45 is drawn and extracted.
+Bandwidth, phase margin, lock time and the reference spur come from the loop model, and loss of reference from the lor bench with the detector's RTL co-simulated. Neither is built yet, so the datasheet gives no figure for them, and the jitter figure above is not yet made by the model bench. The divider rows hold the schematic prescaler until presc45 is drawn and extracted.

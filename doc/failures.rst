@@ -74,6 +74,11 @@ Slow and cold crossing below range
 
 At the slow process, 1.71 V and -40 C, band 15 at 0.65 of vdd reaches only 831 MHz and the floor falls to 167 MHz. The bias current is 14.2 uA there instead of 20.6 uA, and the NMOS threshold rises, so the V-I converter carries almost nothing at the low end of the window. With an ideal 20.6 uA sink in place of the bias cell the same case gives 963 MHz for band 15 and 231 MHz for band 0 at 0.35 of vdd, so the ring itself also slows at low temperature. The slow corner at 125 C already holds band 15 at 1.14 GHz, close to the 1.25 GHz that the divider is designed for, so the range cannot simply be shifted up. This case is not closed. It needs a floor current that rises at low temperature, or a flatter ib_vco.
 
+Bias noise dominates the jitter estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first jitter estimate at the slow corner gave 160 ps rms at 1000 MHz and 154 ps at 640 MHz, against 15 ps. The ring's own devices gave only 7.8 and 6.9 ps, but the noise shared by every stage, referred to vctrl, was about 1.2 uV/√Hz white with a flicker part above it. A .noise of vbn and vbp referred to vctrl gave the same, 1.75 uV/√Hz at 1 MHz and 1.14 uV/√Hz at 10 MHz. Its largest sources are the 5 uA beta-multiplier core of the bias cell (its nfet diode first) and the vbn and vbp mirrors, which the ib_vco and floor mirrors carry into the ring's starving current. No fix is made yet. The ring's floor current must come from a quieter source, or the bias must be filtered well below the loop bandwidth before it is mirrored up. The estimate is rerun when the reworked ring and bias land.
+
 Divider
 -------
 
@@ -241,3 +246,8 @@ Pairing window not covered by the tests
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A copy of measure.py that paired divider edges within a whole reference period, in place of half a period, still passed the tests. The only case with unpaired reference edges had its nearest divider edge more than a whole period away. The divider edges in that case now lead by 3 ns, so a reference edge without its own divider edge finds one 22 ns away, which must be rejected.
+
+Noise totals read as powers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first reading of the per-device noise totals of .noise added them linearly and found them three times the output total. ngspice prints these integrated totals as rms values, so they add in squares. The jitter code now squares each total and fails when the devices' powers do not add up to the output total within 1%.

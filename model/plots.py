@@ -67,10 +67,40 @@ def tuning(output, *runs):
     figure.savefig(output)
 
 
+def phase_noise(run, output):
+    """Output phase noise by source at the worse output frequency, from phase_noise.csv."""
+    path = Path(run) / "phase_noise.csv"
+    lines = path.read_text().splitlines()
+    match = re.match(r"^# f_out_hz = (\S+)$", lines[0]) if lines else None
+    if match is None:
+        raise SystemExit(f"{path} does not begin with its output frequency")
+    names = [name.removesuffix("_dbc") for name in lines[1].split(",")[1:]]
+    table = np.loadtxt(path, delimiter=",", skiprows=2, ndmin=2)
+    if table.shape[1] != len(names) + 1 or "total" not in names:
+        raise SystemExit(f"{path} has {table.shape[1]} columns for {len(names)} sources and frequency")
+
+    figure, axis = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    for column, name in enumerate(names, start=1):
+        style = {"lw": 1.4, "color": "k", "ls": "--"} if name == "total" else {"lw": 1.0}
+        axis.semilogx(table[:, 0], table[:, column], label=name, **style)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=7)
+    figure.suptitle(f"output phase noise by source at {float(match[1]) / 1e6:.0f} MHz, slow corner, "
+                    f"estimate from simulated sensitivities and device noise (model)\n{run_name(run)}",
+                    fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 if __name__ == "__main__":
     if len(sys.argv) >= 4 and sys.argv[1] == "lock":
         lock(sys.argv[2], sys.argv[3])
     elif len(sys.argv) >= 4 and sys.argv[1] == "tuning":
         tuning(sys.argv[2], *sys.argv[3:])
+    elif len(sys.argv) == 4 and sys.argv[1] == "phase_noise":
+        phase_noise(sys.argv[2], sys.argv[3])
     else:
-        raise SystemExit("usage: plots.py lock RUN OUTPUT | plots.py tuning OUTPUT RUN...")
+        raise SystemExit("usage: plots.py lock RUN OUTPUT | plots.py tuning OUTPUT RUN... | "
+                         "plots.py phase_noise RUN OUTPUT")

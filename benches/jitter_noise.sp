@@ -1,0 +1,72 @@
+* ring node noise at one bias point of the cycle
+* The three ring nodes are held at the voltages that they pass through together at one phase of the
+* cycle, and each node's noise current is read through its holding source. Per-device totals go to
+* jitter_noise_N.txt for the three nodes, and each node's capacitance to the log.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/bias.spice
+.include build/vco.spice
+.include build/presc45.spice
+.param vdd=1.8
+
+.param vctrl_v=0.9 b3=1 b2=0 b1=0 b0=0
+.param v1=0.3 v2=1.5 v3=0.9
+.param f_low=1e3 f_high=1e6 f_node=1e9
+.csparam f_low={f_low} f_high={f_high} f_node={f_node}
+
+vdd vdd 0 {vdd}
+
+* bench inputs, vctrl is the noise input
+vbias_en bias_en 0 {vdd}
+ven en 0 {vdd}
+vvctrl vctrl 0 dc {vctrl_v} ac 1
+vband3 band3 0 {b3*vdd}
+vband2 band2 0 {b2*vdd}
+vband1 band1 0 {b1*vdd}
+vband0 band0 0 {b0*vdd}
+
+xbias bias_en vdd ib_vco vdd vdd vdd 0 bias
+xvco vctrl band3 band2 band1 band0 en ib_vco ring vdd 0 vco
+
+* ring loads as in the sensitivity bench
+xpresc ring 0 div vdd 0 presc45
+xmbufp bufin ring vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xmbufn bufin ring 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+cbufin bufin 0 8f
+
+* ring nodes held at the bias point, with their currents read as 1 V/A
+vhold1 xvco.n1 0 dc {v1}
+vhold2 xvco.n2 0 dc {v2}
+vhold3 xvco.n3 0 dc {v3}
+hsense1 sense1 0 vhold1 1
+hsense2 sense2 0 vhold2 1
+hsense3 sense3 0 vhold3 1
+
+.control
+set noaskquit
+let omega = 2*pi*f_node
+
+* node capacitance with the other nodes held
+alter vvctrl acmag = 0
+foreach node 1 2 3
+  alter vhold1 acmag = 0
+  alter vhold2 acmag = 0
+  alter vhold3 acmag = 0
+  alter vhold$node acmag = 1
+  ac lin 1 $&f_node $&f_node
+  let cnode = -imag(i(vhold$node))/omega
+  echo "node_c $node $&cnode"
+  destroy $curplot
+end
+alter vhold1 acmag = 0
+alter vhold2 acmag = 0
+alter vhold3 acmag = 0
+alter vvctrl acmag = 1
+
+* noise currents over a band below every pole
+foreach node 1 2 3
+  noise v(sense$node) vvctrl dec 5 $&f_low $&f_high 1
+  print all > jitter_noise_{$node}.txt
+end
+quit 0
+.endc
+.end
