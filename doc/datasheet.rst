@@ -311,7 +311,7 @@ The integrated jitter is an estimate from simulated sensitivities and device noi
 
 The ring's impulse sensitivity function is found from 30 kicks of 5 fC into one ring node, one transient for each node, with the ring at the band and control voltage of the output frequency. Each kick lands at a different phase of the cycle, and the lasting shift of the ring's edges after it gives the phase shift per unit charge. The noise comes from .noise at 12 bias points of the cycle, where the three ring nodes are held at the voltages that they pass through together and each node's noise current is read through its holding source. Noise that reaches only one node belongs to that stage and is weighted over the cycle by the node's sensitivity, following Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators" (IEEE JSSC, 1998). Noise that reaches every node comes from the shared bias (bias cell, V-I converter and the ring's mirrors) and is referred to vctrl through each node's current gain. The pump's noise is taken with up and down both on, for the reset pulse of each reference period, and the filter's from .noise of the filter at the lock voltage. The ring, bias and filter noise is high-passed by 1/(1 + L) and the pump noise low-passed by L/(1 + L), where L is the sampled loop model's open-loop gain. The results are integrated from 10 kHz to 20 MHz.
 
-A development run at the slow corner (build/signoff/jit.sim.jitter/spec/jitter/slow) used a scratch command bench with the loop bench's slow tuning curve, Iu = 1.287 uA, the nominal R = 20 kOhm, C1 = 42 pF and C2 = 2.1 pF, and an assumed reset pulse of 300 ps. It gave a closed-loop bandwidth of 1.03 MHz (N = 16) and 1.01 MHz (N = 25).
+A development run at the slow corner (build/signoff/jit.sim.jitter/spec/jitter/slow) used a scratch command bench with the loop bench's slow tuning curve, Iu = 1.287 uA, the nominal R = 20 kOhm, C1 = 42 pF and C2 = 2.1 pF, and an assumed reset pulse of 300 ps. It gave a closed-loop bandwidth of 1.03 MHz (N = 16) and 1.01 MHz (N = 25). Kicks of 2.5 and 10 fC into n1 at 1000 MHz gave rms sensitivities of 5.47 and 5.66 rad/pC, within 3.5%, so the 5 fC kicks are in the linear range. The mean sensitivity, which sets the flicker upconversion, moved from −0.77 to −0.50 rad/pC between them and is the least certain figure.
 
 .. list-table::
    :header-rows: 1
