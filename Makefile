@@ -7,7 +7,7 @@ LOOP_RUN := build/signoff/clkgen.sim.loop/spec/loop/tt
 
 CELLS := $(patsubst cells/%.sch,build/%.spice,$(wildcard cells/*.sch))
 
-.PHONY: all cells unit test loop behavioural plots clean
+.PHONY: all cells unit test loop corners behavioural plots clean
 
 all: cells
 
@@ -31,6 +31,11 @@ test: cells unit
 loop: cells
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) model/plots.py lock $(LOOP_RUN) doc/plots/lock_transient.png
+
+# the model's measured parameters, which the logic bench reads
+corners: cells
+	signoff sim $(CONFIG) model --corner tt,slow,fast
+	for corner in tt slow fast; do cp build/signoff/clkgen.sim.model/spec/model/$$corner/$$corner.json model/corners/; done
 
 behavioural:
 	@mkdir -p build/behavioural

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 
 import loop as bench  # noqa: E402
-from model import calibration, measure  # noqa: E402
+from model import calibration, jitter, measure  # noqa: E402
 from model.loop import Loop, Ring, parameters_from  # noqa: E402
 
 RATIOS = range(16, 26)
@@ -31,7 +31,7 @@ RIPPLE_START = 52.5e-9
 RIPPLE_EDGE = 55e-9
 START_PHASES = 16
 ACQUISITION_CYCLES = 800
-GENERATED_BY = ("benches/model.py, from the block benches at this corner "
+GENERATED_BY = ("benches/model.py, from the block benches at this corner, copied here by make corners "
                 "(signoff sim signoff/clkgen.toml model --corner CORNER); generated, not edited by hand")
 
 # the deck's own kit, cell netlists and supply, which the corner's header and netlist replace
@@ -240,9 +240,6 @@ def main():
     }
     if missing:
         data["missing"] = {name: why for name, why in missing}
-    folder = ROOT / "model" / "corners"
-    folder.mkdir(exist_ok=True)
-    (folder / f"{corner}.json").write_text(json.dumps(data, indent=1) + "\n")
     (workdir / f"{corner}.json").write_text(json.dumps(data, indent=1) + "\n")
     parameters = parameters_from(data, f"{corner} parameters", unmeasured=("pwd_threshold_s",))
 
@@ -291,6 +288,12 @@ def main():
         figures["acquisition_us"] = worst * parameters.t_ref * 1e6
         figures["lock_time_us"] = (steps + worst + sequence.LOCK_CYCLES) * parameters.t_ref * 1e6
 
+    # jitter where the specification judges it, at the lowest and highest ratio
+    if corner == "slow":
+        cases = [(results[ratio]["band"], results[ratio]["loop"].v_lock, results[ratio]["loop"])
+                 for ratio in (RATIOS[0], RATIOS[-1])]
+        figures.update(jitter.run(workdir / "jitter", vdd, cases))
+
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = cpu.ru_utime + cpu.ru_stime - start.ru_utime - start.ru_stime
     figures.update({"r_kohm": r / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "reset_ps": reset * 1e12,
@@ -313,6 +316,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (bench.BenchError, measure.RawError, ValueError, KeyError, OSError) as error:
+    except (bench.BenchError, jitter.JitterError, measure.RawError, ValueError, KeyError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -54,8 +54,8 @@ cw_ring ring 0 22f
 
 * started by one node, with outbuf on the ring
 .ic v(xvco.n1)=0
-.ic v(xbuf.vco_sync_a)=0 v(xbuf.vco_sync_b)={vdd} v(xbuf.vco_sync_qb)=0
-.ic v(xbuf.vco_en_a)=0 v(xbuf.vco_en_b)={vdd} v(xbuf.vco_en_qb)=0
+.ic v(xbuf.xvco_sync.a)=0 v(xbuf.xvco_sync.b)={vdd} v(xbuf.vco_sync_qb)=0
+.ic v(xbuf.xvco_en.a)=0 v(xbuf.xvco_en.b)={vdd} v(xbuf.vco_en_qb)=0
 .ic v(xbuf.byp_sync_m)=0 v(xbuf.byp_sync_n)={vdd} v(xbuf.byp_en_m)=0 v(xbuf.byp_en_n)={vdd}
 .ic v(xbuf.byp_hold_m)=0 v(xbuf.byp_hold_n)={vdd}
 

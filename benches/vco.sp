@@ -1,4 +1,12 @@
 vco: tuning range, band overlap, floor and clk_out duty
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/bias.spice
+.include build/vco.spice
+.include build/presc45.spice
+.include build/tspc_dff.spice
+.include build/tg_latch.spice
+.include build/outbuf.spice
+.param vdd=1.8
 
 .option method=trap
 .param frac=0.35 b0=0 b1=0 b2=0 b3=0

@@ -9,8 +9,8 @@ clkgen is a 640 to 1000 MHz integer-N clock synthesizer for the general clock ge
               | div_clk                                                                      |   bypass_clk
               +---- pcount <-- presc45 <-----------------------------------------------------+
                     scount ---> mc
- bias --> cp, vco          ctrl (SystemVerilog, first cut, reset test only): start-up, band search, gain trim,
-                            lock and loss-of-reference detectors, registers
+ up/dn --> pwd --> pw_long  ctrl (SystemVerilog): start-up, band search, gain trim, lock and
+ bias --> cp, vco           loss-of-reference detectors, registers
 ```
 
 ## Results
@@ -61,8 +61,9 @@ With the packages of requirements.txt installed (`python3 -m pip install -r requ
 |---|---|
 | `make loop` | netlists the cells, runs the loop bench at the typical corner (ring tuning curve, pump current, band and trim codes, then the closed transistor loop at N = 25) and draws doc/plots/lock_transient.png |
 | `make test` | the unit tests of the measurement code and calibration rules, then `signoff run signoff/clkgen.toml` whole |
+| `make corners` | runs the model bench at tt, slow and fast and copies the measured parameters that the logic bench reads into model/corners/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
-| `ngspice -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (pfdcp, outbuf and the divider decks so far) |
+| `ngspice -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (every deck in benches/) |
 | `bash .ci/run` | what CI runs: installs the Python packages in build/venv, prints signoff/pending and runs `make test`; about 40 minutes on 8 cores, most of it the closed loop at three corners and the 30 mismatch runs of pfdcp |
 
 ## Layout
@@ -70,11 +71,11 @@ With the packages of requirements.txt installed (`python3 -m pip install -r requ
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, netlisted by make into build/ |
-| rtl/ | control logic in SystemVerilog (first cut: only its reset test has run) |
-| tb/ | the logic's cocotb benches on Icarus (`build/venv/bin/python tb/run_reset.py` runs the reset test) |
+| rtl/ | control logic in SystemVerilog |
+| tb/ | the logic's cocotb bench around the loop model (tb/test_ctrl.py) and its reset test, both run by benches/logic.py on Icarus |
 | spice/ | hand-written SPICE above the leaves (divider, analog top level) |
 | benches/ | ngspice decks and the loop bench script |
-| model/ | calibration rules, measurement code and plots |
+| model/ | sampled loop model, jitter estimate, calibration rules, measurement code, plots, and the measured corner parameters (model/corners/, written by `make corners`) |
 | signoff/ | sign-off configuration, its locked limits and the pending list |
 | doc/ | datasheet, design review, failure notes and plots |
 | tests/ | unit tests, with their inputs in tests/cases/ |
