@@ -5,7 +5,6 @@ import json
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import calibration, measure  # noqa: E402
+from model import calibration, measure, spice  # noqa: E402
 
 RATIO = 25
 TARGET_HZ = RATIO * calibration.F_REF
@@ -33,14 +32,6 @@ RING_STEP = 30e-9
 RING_GUARD = 8e-9
 T_STOP = 1.8e-6
 LEAVES = ("bias", "pfd", "cp", "lf", "vset", "vco", "presc45", "scount", "pcount", "tspc_dff", "tg_latch", "outbuf", "pwd")
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
 
 
 class BenchError(Exception):
@@ -94,19 +85,10 @@ def run_deck(workdir, deck, name, params=None, sources=None):
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              deck_body(deck, params, sources)]
-    (workdir / f"{name}.sp").write_text("\n".join(lines))
-    (workdir / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-    log = workdir / f"{name}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    fatal = [line for line in text.splitlines()
-             if re.search(r"error|aborted|singular|timestep too small", line, re.I)]
-    if result.returncode != 0 or fatal:
-        raise BenchError(f"ngspice {name} failed (exit {result.returncode}): "
-                         f"{'; '.join(fatal[:3]) or 'see ' + str(log)}")
-    return text
+    try:
+        return spice.run(workdir, name, "\n".join(lines))
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def records(text, tag, fields):

@@ -54,7 +54,7 @@ Sign-off corners
 Analog core ports
 -----------------
 
-The analog core (spice/clkgen_analog.spice) brings out the control words that the control logic will drive. Until the logic is co-simulated, the benches drive them from sources.
+The analog core (spice/clkgen_analog.spice) brings out the control words that the control logic (rtl/ctrl.sv) drives. The transistor benches drive them from sources, since the logic is not yet co-simulated with the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -83,6 +83,12 @@ The analog core (spice/clkgen_analog.spice) brings out the control words that th
    * - p[2:0], s[1:0], div_rst
      - in
      - divider words and counter reset
+   * - pw_clr
+     - in
+     - clears the pulse-width detector's flag
+   * - pw_long
+     - out
+     - set by an up or dn pulse longer than the pulse-width detector's threshold, held until pw_clr
    * - clk_out, on_byp
      - out
      - output clock and mux status
@@ -95,6 +101,50 @@ The analog core (spice/clkgen_analog.spice) brings out the control words that th
    * - vdd, vss
      - supply
      -
+
+Registers
+---------
+
+The registers are written on bus_clk. STATUS reaches the bus through two bus_clk flip-flops, and unused addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Notes
+   * - 0
+     - CTRL
+     - 0 start, 1 bypass, 2 manual, 3 enable
+     - 0x00
+     - start clears itself and reads 0
+   * - 1
+     - RATIO
+     - 4:0 N
+     - 20
+     - a write outside 16 to 25 is refused, RATIO keeps its value and bad_ratio is set; a valid write clears bad_ratio
+   * - 2
+     - BAND
+     - 3:0 band
+     - 8
+     - the written code, replaced by the band found when cal_done rises
+   * - 3
+     - ICP
+     - 3:0 pump code
+     - 8
+     - as BAND
+   * - 4
+     - STATUS (read only)
+     - 0 lock, 1 lor, 2 cal_done, 3 cal_error, 4 on_bypass, 5 ring_ok, 6 bad_ratio, 7 ref_present
+     - 0x00
+     - ref_present follows the reference live, timed in bypass_clk; lor stays set until the next start
+
+Start-up sequence
+-----------------
+
+The control logic runs the sequence on ref_clk, in the steps of model/sequence.py, which the logic bench checks against the RTL cycle by cycle. A start first moves the output to the bypass clock and waits for on_byp. The bias then has 16 reference cycles, the ring check 8, each of the four band halvings 42 (4 to settle, 32 to count divider edges, 6 to decide), each trim tap 64 (12 to settle, 48 to count prescaler edges, 4 to read), the code division 18 and the return to the middle tap 12. The detector and pump are released 354 reference cycles (8.85 us) after the start write. Lock rises after two windows of 32 divider cycles with equal counts and no pw_long, 72 cycles in all. If the ring check fails, no band reaches the ratio, or the target count does not lie between the two trim counts, the sequence stops with cal_error and never raises lock.
 
 Calibration
 -----------

@@ -117,3 +117,8 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - risk, no row
      - No fix yet. The reworked ring prints its pushing on the vco bench (575 MHz/V at tt), and the landed one does not.
      - open
+   * - 22
+     - The jitter estimate at the slow corner gives 151 ps at 1000 MHz, against 15 ps. The bias cell's beta-multiplier core, mirrored into every ring stage through ib_vco and the floor mirror, makes nearly all of it, while the ring's own devices give 7 ps.
+     - blocks jitter
+     - Not fixed in the landed ring. A 5 kHz RC filter on the floor and offset mirrors' gates, switched past for 0.3 us after the ring is enabled, brought a reworked ring to 44.7 ps in development runs. The ring's V-I mirrors need more gate area and the ring re-centred after it.
+     - row jitter (model bench at slow)

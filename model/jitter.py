@@ -11,12 +11,11 @@ an effective sensitivity. The reference source's own noise is left out.
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from model import measure
+from model import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
@@ -42,13 +41,6 @@ COMMON_SHARE = 1e-2
 NOISE_LOW = 1e3
 NOISE_HIGH = 1e6
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
 
 
 class JitterError(Exception):
@@ -76,20 +68,10 @@ def deck_text(deck, name, header, netlist, params):
 
 
 def run_deck(workdir, deck, name, header, netlist, params):
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / f"{name}.sp").write_text(deck_text(deck, name, header, netlist, params))
-    (workdir / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-    log = workdir / f"{name}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    fatal = [line for line in text.splitlines()
-             if re.search(r"error|aborted|singular|timestep too small", line, re.I)]
-    if result.returncode != 0 or fatal:
-        raise JitterError(f"ngspice {name} failed (exit {result.returncode}): "
-                          f"{'; '.join(fatal[:3]) or 'see ' + str(log)}")
-    return text
+    try:
+        return spice.run(workdir, name, deck_text(deck, name, header, netlist, params))
+    except spice.SpiceError as error:
+        raise JitterError(str(error)) from None
 
 
 def read_spectrum(path):

@@ -49,7 +49,7 @@ Rows that are not met yet, and parts of the specification that are not built yet
 
 ## Tools
 
-The project needs these tools, which the machine provides and CI does not install: `signoff` (the project's sign-off command), ngspice 45, xschem, and the sky130A PDK under `$PDK_ROOT`. Python 3.11 with the packages of requirements.txt runs the benches' scripts, the tests and the plots.
+The project needs these tools, which the machine provides and CI does not install: `signoff` (the project's sign-off command), ngspice 45, xschem, Icarus Verilog 13 (iverilog and vvp, for the logic bench), and the sky130A PDK under `$PDK_ROOT`. Python 3.11 with the packages of requirements.txt runs the benches' scripts, the tests and the plots.
 
 `signoff run signoff/clkgen.toml` judges every row of the specification at the typical, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
