@@ -3,7 +3,7 @@ clkgen datasheet
 
 clkgen multiplies a 40 MHz reference by N = 16 to 25 to give 640 to 1000 MHz on SKY130 at 1.71 to 1.89 V and −40 to 125 C. The loop is a charge-pump PLL around a three-stage current-starved ring with a 4-bit MIM bank. The band is chosen by counting, and the pump current is trimmed so that Icp·Kvco/N is the same for every ratio, band and corner.
 
-Every figure below names the run that made it. "Schematic" means the kit's transistors, resistors and capacitors from the xschem netlists, with estimated wire loads and no extracted layout. No figure here comes from an extracted layout or from the loop model, which are not built yet.
+Every figure below names the run that made it. "Schematic" means the kit's transistors, resistors and capacitors from the xschem netlists, with estimated wire loads and no extracted layout. "Model" means the sampled loop model (model/loop.py) fed with block benches run at the same corner. No figure here comes from an extracted layout.
 
 Operating conditions
 --------------------
@@ -151,7 +151,7 @@ Calibration
 
 The band is the one whose frequency at the middle tap (0.50·vdd) lies nearest N·40 MHz. The pump code follows (code + 1)·ΔC = 26·N, where ΔC is the difference of the prescaler's /4 edge counts over 48 reference cycles at the 0.65 and 0.35 taps. The loop bench applies both rules at each corner to a tuning curve it measures itself, and starts the closed loop from the control voltage that the curve gives for 1000 MHz.
 
-Results against the specification are in the README's table. The sections below give the block figures behind them, from the same sign-off run (`signoff run signoff/clkgen.toml` by `.ci/run` in a clean clone, 2026-12-22, commit ac14930), schematic netlists throughout. The Iu·R figures are the only exception, as they say.
+Results against the specification are in the README's table. The sections below give the block figures behind them, from the same sign-off run (`signoff run signoff/clkgen.toml` by `.ci/run` in a clean clone, 2026-12-22, commit 5aedab4), schematic netlists throughout. The Iu·R figures are the only exception, as they say.
 
 Ring tuning range
 -----------------
@@ -262,7 +262,7 @@ The unit current follows vdd/R of a res_high_po matched to the filter's resistor
 Static phase error
 ------------------
 
-The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd. Over 10 mismatch samples the worst magnitude was 122.0 ps (tt), 142.2 ps (slow) and 100.7 ps (fast), each at the 0.65 tap. About 60 ps of it is systematic: the detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs.
+The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd and the pump at code 7. It brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. Over 10 mismatch samples the worst magnitude was 89.7 ps (tt), 105.8 ps (slow) and 75.4 ps (fast). The trim picks codes 4 to 12 at the corners, and only code 7 is judged. In development runs code 4 gave up to 12 ps more than code 7 at the 0.65 tap. About 60 ps of it is systematic: the detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs.
 
 Output mux
 ----------
@@ -296,7 +296,7 @@ With the ring stopped and por asserted, clk_out follows bypass_clk at every corn
 Closed loop
 -----------
 
-The loop bench measures the ring inside the whole analog core (detector disabled, vctrl held) and the pump at the corner, applies the band and trim rules for N = 25, presets vctrl to the voltage that its measured curve gives for 1000 MHz, and runs the closed transistor loop for 2.5 us. The reference's first edge is placed 2 to 8 ns after the divider's first edge, depending on the prescaler's phase when the divider is released.
+The loop bench measures the ring inside the whole analog core at every band and then at five taps of the chosen band, the pump at every code, and the lf cell's R, C1 and C2, and applies the band and trim rules for N = 25. A first run with no reference finds the divider's first edge after release. The closed loop repeats that start with vctrl preset to the voltage that the measured curve gives for 1000 MHz and the reference placed 1.0 ns after that edge, and runs for 1.8 us. The detector is enabled at 149 ns, before the divider is released at 150 ns.
 
 .. list-table::
    :header-rows: 1
@@ -310,8 +310,8 @@ The loop bench measures the ring inside the whole analog core (detector disabled
      - 15
      - 11
    * - Ring gain over the window (MHz/V)
-     - 488
-     - 331
+     - 489
+     - 332
      - 687
    * - ΔC (counts)
      - 79
@@ -326,33 +326,117 @@ The loop bench measures the ring inside the whole analog core (detector disabled
      - 1.287
      - 2.031
    * - vctrl preset (V)
-     - 0.970
-     - 0.739
-     - 0.923
+     - 0.971
+     - 0.740
+     - 0.924
    * - Starting phase error (ns)
-     - −3.86
-     - −8.08
-     - −8.35
-   * - Within 150 ps after release (us)
-     - 1.51
-     - not within 2.35 us
-     - 1.73
+     - −1.003
+     - −1.003
+     - −1.003
+   * - Within 150 ps from the first reference edge (us)
+     - 0.43
+     - 0.95
+     - 0.93
    * - Largest phase error, last 20 cycles (ps)
-     - 79.8
-     - 317.4
-     - 103.4
+     - 10.2
+     - 97.5
+     - 87.2
    * - Supply power, last 20 cycles (mW)
      - 4.62
-     - 3.88
+     - 3.89
      - 5.17
+   * - model_error_pct
+     - 6.0
+     - 13.6
+     - 13.6
    * - CPU time of the bench (s)
-     - 1116
-     - 1028
-     - 1251
+     - 849
+     - 807
+     - 958
 
-At the last reference edge of the run the phase error is 37 ps at the typical corner and 34 ps at the fast corner, both still falling slowly through the filter zero's 0.84 us time constant. At the slow corner it is 169 ps, still settling from the 8.1 ns start with the lower gain that the trim leaves there.
+model_error_pct compares the loop model with the transistors on the same run. The model is started from the same band, pump code, vctrl, zero node and starting error, with the ring's curve at the five taps, the pump's currents at the code used and the kit's R, C1 and C2 from the same bench, and the figure is the largest difference between the two phase errors at any reference edge, as a share of the starting error. A factor of 2 in the pump current or in the ring's gain of the model gives 36 to 51% against the tt run's trace (tests/test_loop_agreement.py). At slow and fast most of the difference is a lock voltage about 4 mV apart, because the model interpolates the five taps where the preset comes from a quadratic fit, and the model leaves out the estimated wire capacitance on vctrl and the zero node.
 
 .. image:: plots/lock_transient.png
+
+Pulse-width detector
+--------------------
+
+The pulse-width detector (pwd) flags any up or dn pulse longer than its threshold, for the lock flag. A pulse charges a 19.9 kOhm res_high_po into a 75.6 fF MIM capacitor, an inverter that trips at 0.89 V sets a NAND latch, and pw_clr clears it. The pwd bench drives it from the real detector and pump and finds the threshold by sweeping pulse widths in 20 ps steps. Settled pulses (the reset pulse plus 150 ps of phase error) are 0.43 to 0.51 ns and never set it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Threshold, up / dn (ns)
+     - 1.526 / 1.538
+     - 2.266 / 2.267
+     - 1.523 / 1.523
+   * - Settled pulse width (ns)
+     - 0.475
+     - 0.511
+     - 0.432
+
+Loop model
+----------
+
+The model bench measures at its corner every band's tuning curve at nine points from 0.30 to 0.70 of vdd, the pump at every code, the kit's R, C1 and C2, the detector's reset pulse and the pump's ripple, the divider's latency and the pulse-width threshold. It calibrates every ratio from 16 to 25 by the band and trim rules, and runs the sampled loop model on the ring's local gain at each ratio's lock voltage. Bandwidth is the closed-loop −3 dB frequency. Phase margin is read at the open-loop unity-gain frequency and includes the 40 MHz sampling and the divider's latency. Lock time runs from the start write through the control logic's sequence and both calibrations to the lock flag. It adds the 354 reference cycles of the sequence, the slowest acquisition from the middle tap over 16 starting phases and every ratio, and the 72 cycles of the lock count. Acquisition ends when the phase error stays inside the pulse-width threshold less the reset pulse. The reference spur treats the pump's measured ripple at 40 MHz, through the filter and the ring's local gain, as narrow-band frequency modulation. The drift held is the largest temperature change from the calibration temperature for which every ratio's target still lies inside the 0.35 to 0.65 window of its calibrated band, from ring curves at −40, 27 and 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Bandwidth, least / greatest (MHz)
+     - 1.162 / 1.296
+     - 1.177 / 1.300
+     - 1.150 / 1.345
+   * - Phase margin, least (deg)
+     - 64.7
+     - 64.1
+     - 63.0
+   * - Acquisition, slowest (us)
+     - 1.95
+     - 2.18
+     - 1.53
+   * - Lock time, worst ratio (us)
+     - 12.60
+     - 12.83
+     - 12.18
+   * - Reference spur (dBc)
+     - −77.5
+     - −80.1
+     - −74.8
+   * - Temperature drift held (C)
+     - 40
+     - 28 (cooling)
+     - 52 (heating)
+   * - R, C1, C2 (kOhm, pF, pF)
+     - 19.99, 41.98, 2.108
+     - 23.95, 47.10, 2.365
+     - 16.69, 37.14, 1.865
+   * - Reset pulse (ps)
+     - 316
+     - 350
+     - 275
+   * - Divider latency (ps)
+     - 645
+     - 824
+     - 524
+   * - Pump codes for N = 16 and 25
+     - 6, 7
+     - 11, 12
+     - 4, 5
+   * - CPU time of the bench (s)
+     - 340
+     - 582 (jitter included)
+     - 427
+
+The drift held is the design review's concern about temperature: a part calibrated at one end of the range cannot follow a die temperature change of more than 28 to 52 C without calibrating again.
 
 Jitter
 ------
@@ -361,7 +445,7 @@ The integrated jitter is an estimate from simulated sensitivities and device noi
 
 The ring's impulse sensitivity function is found from 30 kicks of 5 fC into one ring node, one transient for each node, with the ring at the band and control voltage of the output frequency. Each kick lands at a different phase of the cycle, and the lasting shift of the ring's edges after it gives the phase shift per unit charge. The noise comes from .noise at 12 bias points of the cycle, where the three ring nodes are held at the voltages that they pass through together and each node's noise current is read through its holding source. Noise that reaches only one node belongs to that stage and is weighted over the cycle by the node's sensitivity, following Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators" (IEEE JSSC, 1998). Noise that reaches every node comes from the shared bias (bias cell, V-I converter and the ring's mirrors) and is referred to vctrl through each node's current gain. The pump's noise is taken with up and down both on, for the reset pulse of each reference period, and the filter's from .noise of the filter at the lock voltage. The ring, bias and filter noise is high-passed by 1/(1 + L) and the pump noise low-passed by L/(1 + L), where L is the sampled loop model's open-loop gain. The results are integrated from 10 kHz to 20 MHz.
 
-A development run at the slow corner (build/signoff/jit.sim.jitter/spec/jitter/slow) used a scratch command bench with the loop bench's slow tuning curve, Iu = 1.287 uA, the nominal R = 20 kOhm, C1 = 42 pF and C2 = 2.1 pF, and an assumed reset pulse of 300 ps. It gave a closed-loop bandwidth of 1.03 MHz (N = 16) and 1.01 MHz (N = 25). Kicks of 2.5 and 10 fC into n1 at 1000 MHz gave rms sensitivities of 5.47 and 5.66 rad/pC, within 3.5%, so the 5 fC kicks are in the linear range. The mean sensitivity, which sets the flicker upconversion, moved from −0.77 to −0.50 rad/pC between them and is the least certain figure.
+The model bench runs the estimate at the slow corner for N = 16 and 25, with the band, pump code, lock voltage and loop of each ratio from its own measurements (run folder build/signoff/clkgen/spec/model/slow/jitter of the sign-off run named above). In a development run, kicks of 2.5 and 10 fC into n1 at 1000 MHz gave rms sensitivities of 5.47 and 5.66 rad/pC, within 3.5%, so the 5 fC kicks are in the linear range. The mean sensitivity, which sets the flicker upconversion, moved from −0.77 to −0.50 rad/pC between them and is the least certain figure.
 
 .. list-table::
    :header-rows: 1
@@ -374,28 +458,28 @@ A development run at the slow corner (build/signoff/jit.sim.jitter/spec/jitter/s
      - −95.4
    * - Ring 1/f³ corner (MHz)
      - 1.7
-     - 1.8
+     - 1.9
    * - Γrms, Γdc of node n1
      - 1.48, −0.06
-     - 1.61, −0.15
+     - 1.60, −0.15
    * - Shared bias noise referred to vctrl, white (nV/√Hz)
      - 1089
-     - 1234
+     - 1213
    * - Jitter from the ring (ps rms)
-     - 6.9
-     - 7.8
+     - 6.3
+     - 7.1
    * - Jitter from the shared bias (ps rms)
-     - 154.1
-     - 159.8
+     - 147.3
+     - 151.0
    * - Jitter from the filter resistor (ps rms)
      - 1.9
-     - 1.8
+     - 1.7
    * - Jitter from the pump (ps rms)
-     - 1.5
-     - 1.4
+     - 1.7
+     - 1.6
    * - Total (ps rms), against 15 ps
-     - 154.2
-     - 160.0
+     - 147.5
+     - 151.2
 
 The row is not met. Most of the shared bias noise is the flicker and thermal noise of the bias cell's beta-multiplier core (its two diodes, mirrors and resistor), which the ib_vco mirror and the ring's floor mirror carry into every stage. The ring alone is within the budget of −94 dBc/Hz at 1 MHz, but its 1/f³ corner lies above the 1 MHz planned. doc/plots/phase_noise.png shows the output phase noise by source at 1000 MHz.
 
@@ -404,4 +488,4 @@ The row is not met. Most of the shared bias noise is the flicker and thermal noi
 Not characterised yet
 ---------------------
 
-Bandwidth, phase margin, lock time and the reference spur come from the loop model, and loss of reference from the lor bench with the detector's RTL co-simulated. Neither is built yet, so the datasheet gives no figure for them, and the jitter figure above is not yet made by the model bench. The divider rows hold the schematic prescaler until presc45 is drawn and extracted.
+Loss of reference (lor_detect, lor_handover) needs the lor bench, with the detector's RTL co-simulated in the transistor loop, which is not built yet. The logic's timing and routing need its OpenROAD flow, also not built. The divider rows hold the schematic prescaler until presc45 is drawn and extracted. The crossings (slow and cold, fast and hot at low supply, passives against transistors) were run by hand for some blocks only, as signoff/pending lists.

@@ -342,3 +342,16 @@ Noise totals read as powers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first reading of the per-device noise totals of .noise added them linearly and found them three times the output total. ngspice prints these integrated totals as rms values, so they add in squares. The jitter code now squares each total and fails when the devices' powers do not add up to the output total within 1%.
+
+Integration
+-----------
+
+Ring deck naming the flat flip-flop nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once outbuf's TSPC flip-flops became cells of their own (tspc_dff), the model bench's ring deck stopped with ".ic syntax error", because its initial conditions still named the flat nodes (xbuf.vco_sync_a) that now lie inside the flip-flop instance (xbuf.xvco_sync.a). The deck now names the hierarchical nodes, as the vco and outbuf decks do.
+
+Fault patch written against the old filter schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted filter-capacitor fault was written against cells/lf.sch before it was redrawn, so in the first full sign-off run the patch failed to apply and the faults check ended in an error rather than a catch. The patch was made again against the redrawn schematic.
