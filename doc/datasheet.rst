@@ -350,9 +350,9 @@ The loop bench measures the ring inside the whole analog core at every band and 
      - 13.6
      - 13.6
    * - CPU time of the bench (s)
-     - 849
-     - 807
-     - 958
+     - 978
+     - 887
+     - 1070
 
 model_error_pct compares the loop model with the transistors on the same run. The model is started from the same band, pump code, vctrl, zero node and starting error, with the ring's curve at the five taps, the pump's currents at the code used and the kit's R, C1 and C2 from the same bench, and the figure is the largest difference between the two phase errors at any reference edge, as a share of the starting error. A factor of 2 in the pump current or in the ring's gain of the model gives 36 to 51% against the tt run's trace (tests/test_loop_agreement.py). At slow and fast most of the difference is a lock voltage about 4 mV apart, because the model interpolates the five taps where the preset comes from a quadratic fit, and the model leaves out the estimated wire capacitance on vctrl and the zero node.
 
@@ -432,8 +432,8 @@ The model bench measures at its corner every band's tuning curve at nine points 
      - 11, 12
      - 4, 5
    * - CPU time of the bench (s)
-     - 340
-     - 582 (jitter included)
+     - 343
+     - 595 (jitter included)
      - 427
 
 The drift held is the design review's concern about temperature: a part calibrated at one end of the range cannot follow a die temperature change of more than 28 to 52 C without calibrating again.
