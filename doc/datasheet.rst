@@ -230,6 +230,8 @@ Frequency in MHz of each band at 0.35 and 0.65 of vdd, measured at clk_out with 
      - 952 to 1123
      - 1276 to 1791
 
+doc/plots/tuning.png is drawn by `model/plots.py tuning` from the vco runs of the sign-off run at commit 5aedab4 (schematic).
+
 .. image:: plots/tuning.png
 
 Pump current
@@ -296,7 +298,7 @@ With the ring stopped and por asserted, clk_out follows bypass_clk at every corn
 Closed loop
 -----------
 
-The loop bench measures the ring inside the whole analog core at every band and then at five taps of the chosen band, the pump at every code, and the lf cell's R, C1 and C2, and applies the band and trim rules for N = 25. A first run with no reference finds the divider's first edge after release. The closed loop repeats that start with vctrl preset to the voltage that the measured curve gives for 1000 MHz and the reference placed 1.0 ns after that edge, and runs for 1.8 us. The detector is enabled at 149 ns, before the divider is released at 150 ns.
+The loop bench measures the ring inside the whole analog core at every band and then at five taps of the chosen band, the pump at every code, and the lf cell's R, C1 and C2, and applies the band and trim rules for N = 25. A first run with no reference finds the divider's first edge after release. The closed loop (schematic) repeats that start with vctrl preset to the voltage that the measured curve gives for 1000 MHz and the reference placed 1.0 ns after that edge, and runs for 1.8 us. The detector is enabled at 149 ns, before the divider is released at 150 ns.
 
 .. list-table::
    :header-rows: 1
@@ -354,14 +356,14 @@ The loop bench measures the ring inside the whole analog core at every band and 
      - 887
      - 1070
 
-model_error_pct compares the loop model with the transistors on the same run. The model is started from the same band, pump code, vctrl, zero node and starting error, with the ring's curve at the five taps, the pump's currents at the code used and the kit's R, C1 and C2 from the same bench, and the figure is the largest difference between the two phase errors at any reference edge, as a share of the starting error. A factor of 2 in the pump current or in the ring's gain of the model gives 36 to 51% against the tt run's trace (tests/test_loop_agreement.py). At slow and fast most of the difference is a lock voltage about 4 mV apart, because the model interpolates the five taps where the preset comes from a quadratic fit, and the model leaves out the estimated wire capacitance on vctrl and the zero node.
+model_error_pct compares the loop model with the schematic transistors on the same run. doc/plots/lock_transient.png shows the tt run. The model is started from the same band, pump code, vctrl, zero node and starting error, with the ring's curve at the five taps, the pump's currents at the code used and the kit's R, C1 and C2 from the same bench, and the figure is the largest difference between the two phase errors at any reference edge, as a share of the starting error. A factor of 2 in the pump current or in the ring's gain of the model gives 36 to 51% against the tt run's trace (tests/test_loop_agreement.py). At slow and fast most of the difference is a lock voltage about 4 mV apart, because the model interpolates the five taps where the preset comes from a quadratic fit, and the model leaves out the estimated wire capacitance on vctrl and the zero node.
 
 .. image:: plots/lock_transient.png
 
 Pulse-width detector
 --------------------
 
-The pulse-width detector (pwd) flags any up or dn pulse longer than its threshold, for the lock flag. A pulse charges a 19.9 kOhm res_high_po into a 75.6 fF MIM capacitor, an inverter that trips at 0.89 V sets a NAND latch, and pw_clr clears it. The pwd bench drives it from the real detector and pump and finds the threshold by sweeping pulse widths in 20 ps steps. Settled pulses (the reset pulse plus 150 ps of phase error) are 0.43 to 0.51 ns and never set it.
+The pulse-width detector (pwd) flags any up or dn pulse longer than its threshold, for the lock flag. Its figures below are schematic. A pulse charges a 19.9 kOhm res_high_po into a 75.6 fF MIM capacitor, an inverter that trips at 0.89 V sets a NAND latch, and pw_clr clears it. The pwd bench drives it from the real detector and pump and finds the threshold by sweeping pulse widths in 20 ps steps. Settled pulses (the reset pulse plus 150 ps of phase error) are 0.43 to 0.51 ns and never set it.
 
 .. list-table::
    :header-rows: 1
@@ -382,7 +384,7 @@ The pulse-width detector (pwd) flags any up or dn pulse longer than its threshol
 Loop model
 ----------
 
-The model bench measures at its corner every band's tuning curve at nine points from 0.30 to 0.70 of vdd, the pump at every code, the kit's R, C1 and C2, the detector's reset pulse and the pump's ripple, the divider's latency and the pulse-width threshold. It calibrates every ratio from 16 to 25 by the band and trim rules, and runs the sampled loop model on the ring's local gain at each ratio's lock voltage. Bandwidth is the closed-loop −3 dB frequency. Phase margin is read at the open-loop unity-gain frequency and includes the 40 MHz sampling and the divider's latency. Lock time runs from the start write through the control logic's sequence and both calibrations to the lock flag. It adds the 354 reference cycles of the sequence, the slowest acquisition from the middle tap over 16 starting phases and every ratio, and the 72 cycles of the lock count. Acquisition ends when the phase error stays inside the pulse-width threshold less the reset pulse. The reference spur treats the pump's measured ripple at 40 MHz, through the filter and the ring's local gain, as narrow-band frequency modulation. The drift held is the largest temperature change from the calibration temperature for which every ratio's target still lies inside the 0.35 to 0.65 window of its calibrated band, from ring curves at −40, 27 and 125 C.
+The model bench measures at its corner every band's tuning curve at nine points from 0.30 to 0.70 of vdd, the pump at every code, the kit's R, C1 and C2, the detector's reset pulse and the pump's ripple, the divider's latency and the pulse-width threshold. It calibrates every ratio from 16 to 25 by the band and trim rules, and runs the sampled loop model (model figures, from schematic block benches) on the ring's local gain at each ratio's lock voltage. Bandwidth is the closed-loop −3 dB frequency. Phase margin is read at the open-loop unity-gain frequency and includes the 40 MHz sampling and the divider's latency. Lock time runs from the start write through the control logic's sequence and both calibrations to the lock flag. It adds the 354 reference cycles of the sequence, the slowest acquisition from the middle tap over 16 starting phases and every ratio, and the 72 cycles of the lock count. Acquisition ends when the phase error stays inside the pulse-width threshold less the reset pulse. The reference spur treats the pump's measured ripple at 40 MHz, through the filter and the ring's local gain, as narrow-band frequency modulation. The drift held is the largest temperature change from the calibration temperature for which every ratio's target still lies inside the 0.35 to 0.65 window of its calibrated band, from ring curves at −40, 27 and 125 C.
 
 .. list-table::
    :header-rows: 1

@@ -355,3 +355,56 @@ Fault patch written against the old filter schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The planted filter-capacitor fault was written against cells/lf.sch before it was redrawn, so in the first full sign-off run the patch failed to apply and the faults check ended in an error rather than a catch. The patch was made again against the redrawn schematic.
+
+Ring rework, not used yet
+-------------------------
+
+The ring was reworked for the second design review's findings 18 to 21, with the floor fed from the vdd/R reference and an amplifier-forced V-I converter. These notes come from development runs of that ring, which is not in the landed design.
+
+Gain trim reads no difference between the taps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the reworked ring the loop bench at tt stopped in its tap-step ring run with "trim count difference 0 is not positive". The supply current at the end of that run was only 0.27 mA, so the ring had most likely stopped or latched after a step of vctrl. The cause is not found, and the reworked ring is kept out of the design until it is.
+
+Amplifier could not force the top of the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first amplifier-forced V-I converter drove the pass PMOS straight from the amplifier. At 0.65 of vdd the amplifier's output could not go below its tail node, so the resistor's top stalled at 1.11 V (tt) and 1.01 V (ss, -40 C). An NMOS stage driving a PMOS diode now sets the pass gate.
+
+Plain vctrl/R cannot meet both corner rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With Ivi = vctrl/R and no offset, band 0 reached 654 MHz at the fast corner while the floor at the slow corner fell to 232 MHz. A current of about 0.27·vdd/R is now subtracted, so the converter gives (vctrl - 0.27·vdd)/R and nothing below that.
+
+Ring bench figures not printed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the reworked vco deck, variables set with let after a tran belonged to that run's plot and were gone at the next one, so floor_mhz and the pushing figures came out empty. They are now created before the first tran.
+
+Cold rows ran the ring at -40 C on every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Rows with at = {temp = -40} on the vco bench made the bench run at -40 C at every corner. They now read a bench entry of their own on the same deck.
+
+Settle switch with its body on vdd
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The filtered floor line needs a switch across its resistor for the first 0.3 us after en, because the 0.4 us that the sequence gives the bias is far shorter than the filter's 32 us time constant. The first switch was a 2 um PMOS with its body on vdd. The body effect held it nearly off, and at the slow corner the filtered line had reached only 0.12 V of its 0.75 V when the window closed. The switch is now a 40 um PMOS in its own well, in parallel with a 10 um NMOS, and the line is held at 0 V while the ring is disabled.
+
+Filtered noise read as white
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The jitter code first fitted every device's noise to white plus 1/f over 1 kHz to 1 MHz. A source behind a 5 kHz pole is neither, so the fit gave the filter's resistor 520 nV/√Hz of white noise that in fact falls off above the pole. On the reworked ring the shared noise is taken band by band in half decades up to 20 MHz. The landed jitter code still uses the fit, which is sound for the landed ring because its bias has no filter.
+
+Schematics
+----------
+
+Global supply from the stock symbols
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+xschem's stock vdd and gnd symbols make the net global and put .GLOBAL vdd in a cell's netlist, which would join every cell's supply by name. Each such instance in the redrawn cells carries global=false.
+
+Child cell symbols not found
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When outbuf first used the tspc_dff and tg_latch symbols, xschem run from the project root marked them missing. The Makefile now adds cells/ to XSCHEM_LIBRARY_PATH, and each symbol's spice_sym_def keeps the child subcircuit out of outbuf's netlist, so no subcircuit is defined twice when signoff joins the cells.

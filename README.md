@@ -15,46 +15,46 @@ clkgen is a 640 to 1000 MHz integer-N clock synthesizer for the general clock ge
 
 ## Results
 
-Every figure in this table comes from one run of `signoff run signoff/clkgen.toml`, made by `.ci/run` in a clean clone on 2026-12-22 at commit 5aedab4, and is the worst value over the corners and mismatch samples that the row names. That run ended in SIGNOFF OPEN: every failing item is on the pending list. Rows named mux_* and pwd_* are the project's own. The transistor figures are schematic figures (the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads, and no extracted layout). Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
+Every figure in this table comes from one run of `signoff run signoff/clkgen.toml`, made by `.ci/run` in a clean clone on 2026-12-22 at commit 5aedab4, and is the worst value over the corners and mismatch samples that the row names. That run ended in SIGNOFF OPEN: every failing item is on the pending list. Rows named mux_* and pwd_* are the project's own. The Kind column says where each figure comes from. Schematic figures are simulated (the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads, and no extracted layout). Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
 
 | Row | Limit | tt | slow | fast | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| range_low (MHz) | at most 640 | 339.1 | 301.2 | 409.3 | vco | transistors | met |
-| range_high (MHz) | at least 1000 | 1364.3 | 1122.5 | 1790.5 | vco | transistors | met |
-| band_overlap (%) | at least 15 | 57.3 | 33.4 | 69.1 | vco | transistors | met |
-| ring_floor (MHz) | at least 250 | 322.5 | 286.9 | 386.1 | vco | transistors | met |
-| duty_low (%) | at least 47 | 49.98 | 49.55 | 49.72 | vco | transistors | met |
-| duty_high (%) | at most 53 | 51.04 | 50.06 | 50.91 | vco | transistors | met |
-| divide_100mhz (ratios) | 10 | | | 10 (125 C) | div_100mhz | schematic prescaler | met |
-| divide_1150mhz (ratios) | 10 | | 10 | | div_1150mhz | schematic prescaler | met |
-| divide_1300mhz (ratios) | 10 | | 10 | | div_1300mhz | schematic prescaler | met |
-| static_phase_error (ps), 10 mismatch samples, pump code 7 | at most 150 | 89.7 | 105.8 | 75.4 | pfdcp | transistors | met |
+| range_low (MHz) | at most 640 | 339.1 | 301.2 | 409.3 | vco | schematic | met |
+| range_high (MHz) | at least 1000 | 1364.3 | 1122.5 | 1790.5 | vco | schematic | met |
+| band_overlap (%) | at least 15 | 57.3 | 33.4 | 69.1 | vco | schematic | met |
+| ring_floor (MHz) | at least 250 | 322.5 | 286.9 | 386.1 | vco | schematic | met |
+| duty_low (%) | at least 47 | 49.98 | 49.55 | 49.72 | vco | schematic | met |
+| duty_high (%) | at most 53 | 51.04 | 50.06 | 50.91 | vco | schematic | met |
+| divide_100mhz (ratios) | 10 | | | 10 (125 C) | div_100mhz | schematic | met |
+| divide_1150mhz (ratios) | 10 | | 10 | | div_1150mhz | schematic | met |
+| divide_1300mhz (ratios) | 10 | | 10 | | div_1300mhz | schematic | met |
+| static_phase_error (ps), 10 mismatch samples, pump code 7 | at most 150 | 89.7 | 105.8 | 75.4 | pfdcp | schematic | met |
 | bandwidth_min (MHz) | at least 0.8 | 1.162 | 1.177 | 1.150 | model | model | met |
 | bandwidth_max (MHz) | at most 2.0 | 1.296 | 1.300 | 1.345 | model | model | met |
 | phase_margin (deg) | at least 50 | 64.7 | 64.1 | 63.0 | model | model | met |
 | lock_time (us) | at most 16 | 12.60 | 12.83 | 12.18 | model | model | met |
 | jitter (ps) | at most 15 | | 151.2 | | model | model estimate | open |
 | ref_spur (dBc), stretch | at most −35 | −77.5 | −80.1 | −74.8 | model | model | met |
-| lock_typical (ps) | at most 150 | 10.2 | | | loop | transistors | met |
-| lock_corners (ps) | at most 150 | 10.2 | 97.5 | 87.2 | loop | transistors | met |
-| power (mW) | at most 16 | 4.62 | | | loop | transistors | met |
-| model_agreement (%) | at most 20 | 6.0 | 13.6 | 13.6 | loop | transistors and model | met |
+| lock_typical (ps) | at most 150 | 10.2 | | | loop | schematic | met |
+| lock_corners (ps) | at most 150 | 10.2 | 97.5 | 87.2 | loop | schematic | met |
+| power (mW) | at most 16 | 4.62 | | | loop | schematic | met |
+| model_agreement (%) | at most 20 | 6.0 | 13.6 | 13.6 | loop | schematic and model | met |
 | logic_bench (failures) | 0 | 0 | | | logic | RTL | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic | RTL | met |
-| mux_stopped_ring | 1 | 1 | 1 | 1 | outbuf | transistors | met |
-| mux_handover (share of period) | at least 0.45 | 0.498 | 0.497 | 0.499 | outbuf | transistors | met |
-| mux_duty_error (%) | at most 1.5 | 0.22 | 0.23 | 0.10 | outbuf | transistors | met |
-| mux_ring_enable_delay (ps) | at most 400 | 214 | 266 | 174 | outbuf | transistors | met |
-| pwd_threshold (ns) | 0.8 to 3 | 1.53 | 2.27 | 1.52 | pwd | transistors | met |
-| pwd_flags | 1 | 1 | 1 | 1 | pwd | transistors | met |
+| mux_stopped_ring | 1 | 1 | 1 | 1 | outbuf | schematic | met |
+| mux_handover (share of period) | at least 0.45 | 0.498 | 0.497 | 0.499 | outbuf | schematic | met |
+| mux_duty_error (%) | at most 1.5 | 0.22 | 0.23 | 0.10 | outbuf | schematic | met |
+| mux_ring_enable_delay (ps) | at most 400 | 214 | 266 | 174 | outbuf | schematic | met |
+| pwd_threshold (ns) | 0.8 to 3 | 1.53 | 2.27 | 1.52 | pwd | schematic | met |
+| pwd_flags | 1 | 1 | 1 | 1 | pwd | schematic | met |
 | lor_detect, lor_handover | | | | | lor | | bench not built |
 | logic_setup_slack, logic_hold_slack, logic_route | | | | | flow | | flow not built |
 
-The closed loop runs on transistors at N = 25 from the band, pump code and control voltage that the calibration rules give on the ring and pump measured in the same run. A first run with no reference finds the divider's first edge after release, and the closed loop repeats that start with the reference 1.0 ns after it, so the starting error is the same at every corner. It stays within 150 ps from 0.43, 0.95 and 0.93 us after the first reference edge at tt, slow and fast. doc/plots/lock_transient.png shows the loop at the typical corner. It was drawn from the loop bench's tt run in an earlier `.ci/run` of the same day (commit bd5ce0a), whose circuits and decks are the same and whose loop figures are those of the table.
+The closed loop runs on transistors at N = 25 from the band, pump code and control voltage that the calibration rules give on the ring and pump measured in the same run. A first run with no reference finds the divider's first edge after release, and the closed loop repeats that start with the reference 1.0 ns after it, so the starting error is the same at every corner. It stays within 150 ps from 0.43, 0.95 and 0.93 us after the first reference edge at tt, slow and fast. doc/plots/lock_transient.png shows the loop at the typical corner, drawn by `model/plots.py lock` from the loop bench's tt run of the same sign-off run (schematic).
 
 ![lock transient](doc/plots/lock_transient.png)
 
-The jitter estimate at the slow corner is far over its limit, and doc/plots/phase_noise.png shows why: the noise of the bias cell's core, mirrored into every ring stage, makes nearly all of it. Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the block figures behind the table, the registers and the start-up sequence, the design review is in doc/design_review.rst and the design failures met on the way are in doc/failures.rst.
+The jitter estimate at the slow corner is far over its limit, and doc/plots/phase_noise.png, drawn from the model bench's slow run of the same sign-off run (model estimate), shows why: the noise of the bias cell's core, mirrored into every ring stage, makes nearly all of it. Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the block figures behind the table, the registers and the start-up sequence, the design review is in doc/design_review.rst and the design failures met on the way are in doc/failures.rst.
 
 ## Registers
 
