@@ -42,6 +42,7 @@ class Analog:
         self.latency = seconds_to_ps(field(parameters, "divider_latency_s"))
         threshold = field(parameters, "pwd_threshold_s")
         self.threshold = None if threshold is None else seconds_to_ps(threshold)
+        self.reset = seconds_to_ps(field(parameters, "reset_pulse_s"))
         self.random = random.Random(seed)
         self.jitter = seconds_to_ps(jitter_s)
 
@@ -128,7 +129,8 @@ class Analog:
     def pulse_flag(self, edge, phase):
         if self.threshold is None:
             raise ValueError("pwd_threshold_s is not measured at this corner, so pw_long cannot be made")
-        width = seconds_to_ps(abs(phase))
+        # the late input's pulse lasts the phase error plus the detector's reset pulse
+        width = seconds_to_ps(abs(phase)) + self.reset
         if width > self.threshold:
             start = edge + min(0, seconds_to_ps(phase))
             heapq.heappush(self.pw_events, (start + self.threshold, 1))
