@@ -57,13 +57,11 @@ def deck_body(deck, params=None, sources=None):
     lines = (ROOT / "benches" / deck).read_text().split("\n")[1:]
     body = []
     for line in lines:
+        if spice.own_line(line):
+            continue
         words = line.split()
         keyword = words[0].lower() if words else ""
-        if keyword == ".lib" or (keyword == ".include" and words[1].startswith("build/")):
-            continue
         names = re.findall(r"(\w+)\s*=", line) if keyword == ".param" else []
-        if names == ["vdd"]:
-            continue
         if set(names) & set(params):
             pairs = [word.split("=", 1) for word in words[1:]]
             if any(len(pair) != 2 for pair in pairs):

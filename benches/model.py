@@ -34,16 +34,10 @@ ACQUISITION_CYCLES = 800
 GENERATED_BY = ("benches/model.py, from the block benches at this corner, copied here by make corners "
                 "(signoff sim signoff/clkgen.toml model --corner CORNER); generated, not edited by hand")
 
-# the deck's own kit, cell netlists and supply, which the corner's header and netlist replace
-OWN_LINES = re.compile(r"^\.(lib\s|include\s+build/|param\s+vdd=)", re.I)
-
-
 def corner_deck(workdir, deck, name, changes=(), extra=()):
-    """Copy of a deck without its own kit, cells and supply, with some .param lines replaced."""
+    """Copy of a deck with some .param lines replaced; run_deck drops its own kit, cells and supply."""
     lines = []
     for line in (ROOT / "benches" / deck).read_text().splitlines():
-        if OWN_LINES.match(line):
-            continue
         for pattern, replacement in changes:
             if re.match(pattern, line):
                 line = replacement

@@ -54,8 +54,7 @@ def deck_text(deck, name, header, netlist, params):
     lines = (ROOT / "benches" / deck).read_text().splitlines()
     body = []
     for line in lines[1:]:
-        if re.match(r"^\.lib\s", line, re.I) or re.match(r"^\.include\s+build/", line, re.I) \
-                or re.match(r"^\.param\s+vdd\s*=", line, re.I):
+        if spice.own_line(line):
             continue
         body.append(line)
     text = "\n".join(body)

@@ -16,9 +16,17 @@ setcs sourcepath = ( $sourcepath '{root}' )
 
 FATAL = re.compile(r"error|aborted|singular|timestep too small", re.I)
 
+# a deck's own kit, cell netlists and supply, which a corner's header and netlist replace
+OWN_LINE = re.compile(r"^\.(lib\s|include\s+build/|param\s+vdd\s*=\s*\S+\s*$)", re.I)
+
 
 class SpiceError(Exception):
     pass
+
+
+def own_line(line):
+    """True for the deck's own .lib, build/ cell includes and lone vdd parameter."""
+    return bool(OWN_LINE.match(line.strip()))
 
 
 def run(workdir, name, text):
