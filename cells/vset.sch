@@ -4,310 +4,284 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=sel_lo}
-C {ipin.sym} -400 60 0 0 {name=p2 lab=sel_mid}
-C {ipin.sym} -400 120 0 0 {name=p3 lab=sel_hi}
-C {iopin.sym} -400 180 0 0 {name=p4 lab=vctrl}
-C {iopin.sym} -400 240 0 0 {name=p5 lab=zero}
-C {iopin.sym} -400 300 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 360 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sel_lo}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=selb_lo}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {2x min, local buffer} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=selb_lo}
-C {lab_pin.sym} 340 0 0 0 {name=l6 lab=sel_lo}
-C {lab_pin.sym} 380 30 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 700 0 0 0 {name=l10 lab=selb_lo}
-C {lab_pin.sym} 740 30 0 1 {name=l11 lab=on_lo}
-C {lab_pin.sym} 740 0 0 1 {name=l12 lab=vdd}
-T {drives two switch gates} 660 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=l13 lab=on_lo}
-C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=selb_lo}
-C {lab_pin.sym} 1100 30 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=M5 W=64 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 -30 0 1 {name=l17 lab=tap_lo}
-C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=on_lo}
-C {lab_pin.sym} 1460 30 0 1 {name=l19 lab=vctrl}
-C {lab_pin.sym} 1460 0 0 1 {name=l20 lab=vss}
-T {2x min length, under 1 nA off at 125 C} 1380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M6 W=128 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 1 {name=l21 lab=vctrl}
-C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=selb_lo}
-C {lab_pin.sym} 1820 30 0 1 {name=l23 lab=tap_lo}
-C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 0 {name=M7 W=64 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 -30 0 1 {name=l25 lab=tap_lo}
-C {lab_pin.sym} 2140 0 0 0 {name=l26 lab=on_lo}
-C {lab_pin.sym} 2180 30 0 1 {name=l27 lab=zero}
-C {lab_pin.sym} 2180 0 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 0 0 0 {name=M8 W=128 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2540 -30 0 1 {name=l29 lab=zero}
-C {lab_pin.sym} 2500 0 0 0 {name=l30 lab=selb_lo}
-C {lab_pin.sym} 2540 30 0 1 {name=l31 lab=tap_lo}
-C {lab_pin.sym} 2540 0 0 1 {name=l32 lab=vdd}
-C {devices/capa.sym} 2880 0 0 0 {name=cw1 m=1 value=6f}
-C {lab_pin.sym} 2880 -30 0 0 {name=l33 lab=on_lo}
-C {lab_pin.sym} 2880 30 0 0 {name=l34 lab=vss}
-T {4 gates, 10 um} 2820 50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3240 0 0 0 {name=cw2 m=1 value=8f}
-C {lab_pin.sym} 3240 -30 0 0 {name=l35 lab=selb_lo}
-C {lab_pin.sym} 3240 30 0 0 {name=l36 lab=vss}
-T {5 gates, 15 um} 3180 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=M9 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 190 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} -20 220 0 0 {name=l38 lab=sel_mid}
-C {lab_pin.sym} 20 250 0 1 {name=l39 lab=selb_mid}
-C {lab_pin.sym} 20 220 0 1 {name=l40 lab=vdd}
-T {2x min, local buffer} -60 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 220 0 0 {name=M10 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 190 0 1 {name=l41 lab=selb_mid}
-C {lab_pin.sym} 340 220 0 0 {name=l42 lab=sel_mid}
-C {lab_pin.sym} 380 250 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 380 220 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 720 220 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 190 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 700 220 0 0 {name=l46 lab=selb_mid}
-C {lab_pin.sym} 740 250 0 1 {name=l47 lab=on_mid}
-C {lab_pin.sym} 740 220 0 1 {name=l48 lab=vdd}
-T {drives two switch gates} 660 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 220 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 190 0 1 {name=l49 lab=on_mid}
-C {lab_pin.sym} 1060 220 0 0 {name=l50 lab=selb_mid}
-C {lab_pin.sym} 1100 250 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1100 220 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 220 0 0 {name=M13 W=64 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 190 0 1 {name=l53 lab=tap_mid}
-C {lab_pin.sym} 1420 220 0 0 {name=l54 lab=on_mid}
-C {lab_pin.sym} 1460 250 0 1 {name=l55 lab=vctrl}
-C {lab_pin.sym} 1460 220 0 1 {name=l56 lab=vss}
-T {2x min length, under 1 nA off at 125 C} 1380 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 220 0 0 {name=M14 W=128 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 190 0 1 {name=l57 lab=vctrl}
-C {lab_pin.sym} 1780 220 0 0 {name=l58 lab=selb_mid}
-C {lab_pin.sym} 1820 250 0 1 {name=l59 lab=tap_mid}
-C {lab_pin.sym} 1820 220 0 1 {name=l60 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 220 0 0 {name=M15 W=64 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 190 0 1 {name=l61 lab=tap_mid}
-C {lab_pin.sym} 2140 220 0 0 {name=l62 lab=on_mid}
-C {lab_pin.sym} 2180 250 0 1 {name=l63 lab=zero}
-C {lab_pin.sym} 2180 220 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 220 0 0 {name=M16 W=128 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2540 190 0 1 {name=l65 lab=zero}
-C {lab_pin.sym} 2500 220 0 0 {name=l66 lab=selb_mid}
-C {lab_pin.sym} 2540 250 0 1 {name=l67 lab=tap_mid}
-C {lab_pin.sym} 2540 220 0 1 {name=l68 lab=vdd}
-C {devices/capa.sym} 2880 220 0 0 {name=cw3 m=1 value=6f}
-C {lab_pin.sym} 2880 190 0 0 {name=l69 lab=on_mid}
-C {lab_pin.sym} 2880 250 0 0 {name=l70 lab=vss}
-T {4 gates, 10 um} 2820 270 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3240 220 0 0 {name=cw4 m=1 value=8f}
-C {lab_pin.sym} 3240 190 0 0 {name=l71 lab=selb_mid}
-C {lab_pin.sym} 3240 250 0 0 {name=l72 lab=vss}
-T {5 gates, 15 um} 3180 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M17 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 410 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} -20 440 0 0 {name=l74 lab=sel_hi}
-C {lab_pin.sym} 20 470 0 1 {name=l75 lab=selb_hi}
-C {lab_pin.sym} 20 440 0 1 {name=l76 lab=vdd}
-T {2x min, local buffer} -60 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=M18 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 410 0 1 {name=l77 lab=selb_hi}
-C {lab_pin.sym} 340 440 0 0 {name=l78 lab=sel_hi}
-C {lab_pin.sym} 380 470 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 380 440 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 720 440 0 0 {name=M19 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 410 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 700 440 0 0 {name=l82 lab=selb_hi}
-C {lab_pin.sym} 740 470 0 1 {name=l83 lab=on_hi}
-C {lab_pin.sym} 740 440 0 1 {name=l84 lab=vdd}
-T {drives two switch gates} 660 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 440 0 0 {name=M20 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 410 0 1 {name=l85 lab=on_hi}
-C {lab_pin.sym} 1060 440 0 0 {name=l86 lab=selb_hi}
-C {lab_pin.sym} 1100 470 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 1100 440 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 440 0 0 {name=M21 W=64 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 410 0 1 {name=l89 lab=tap_hi}
-C {lab_pin.sym} 1420 440 0 0 {name=l90 lab=on_hi}
-C {lab_pin.sym} 1460 470 0 1 {name=l91 lab=vctrl}
-C {lab_pin.sym} 1460 440 0 1 {name=l92 lab=vss}
-T {2x min length, under 1 nA off at 125 C} 1380 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 440 0 0 {name=M22 W=128 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 410 0 1 {name=l93 lab=vctrl}
-C {lab_pin.sym} 1780 440 0 0 {name=l94 lab=selb_hi}
-C {lab_pin.sym} 1820 470 0 1 {name=l95 lab=tap_hi}
-C {lab_pin.sym} 1820 440 0 1 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 440 0 0 {name=M23 W=64 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 410 0 1 {name=l97 lab=tap_hi}
-C {lab_pin.sym} 2140 440 0 0 {name=l98 lab=on_hi}
-C {lab_pin.sym} 2180 470 0 1 {name=l99 lab=zero}
-C {lab_pin.sym} 2180 440 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 440 0 0 {name=M24 W=128 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2540 410 0 1 {name=l101 lab=zero}
-C {lab_pin.sym} 2500 440 0 0 {name=l102 lab=selb_hi}
-C {lab_pin.sym} 2540 470 0 1 {name=l103 lab=tap_hi}
-C {lab_pin.sym} 2540 440 0 1 {name=l104 lab=vdd}
-C {devices/capa.sym} 2880 440 0 0 {name=cw5 m=1 value=6f}
-C {lab_pin.sym} 2880 410 0 0 {name=l105 lab=on_hi}
-C {lab_pin.sym} 2880 470 0 0 {name=l106 lab=vss}
-T {4 gates, 10 um} 2820 490 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3240 440 0 0 {name=cw6 m=1 value=8f}
-C {lab_pin.sym} 3240 410 0 0 {name=l107 lab=selb_hi}
-C {lab_pin.sym} 3240 470 0 0 {name=l108 lab=vss}
-T {5 gates, 15 um} 3180 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M25 W=2.52 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} -20 660 0 0 {name=l110 lab=sel_lo}
-C {lab_pin.sym} 20 690 0 1 {name=l111 lab=any_m1}
-C {lab_pin.sym} 20 660 0 1 {name=l112 lab=vdd}
-T {series pmos 3x} -60 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 660 0 0 {name=M26 W=2.52 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 630 0 1 {name=l113 lab=any_m1}
-C {lab_pin.sym} 340 660 0 0 {name=l114 lab=sel_mid}
-C {lab_pin.sym} 380 690 0 1 {name=l115 lab=any_m2}
-C {lab_pin.sym} 380 660 0 1 {name=l116 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 720 660 0 0 {name=M27 W=2.52 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 630 0 1 {name=l117 lab=any_m2}
-C {lab_pin.sym} 700 660 0 0 {name=l118 lab=sel_hi}
-C {lab_pin.sym} 740 690 0 1 {name=l119 lab=anyb}
-C {lab_pin.sym} 740 660 0 1 {name=l120 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 660 0 0 {name=M28 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 630 0 1 {name=l121 lab=anyb}
-C {lab_pin.sym} 1060 660 0 0 {name=l122 lab=sel_lo}
-C {lab_pin.sym} 1100 690 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 1100 660 0 1 {name=l124 lab=vss}
-T {min size} 1020 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 660 0 0 {name=M29 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 630 0 1 {name=l125 lab=anyb}
-C {lab_pin.sym} 1420 660 0 0 {name=l126 lab=sel_mid}
-C {lab_pin.sym} 1460 690 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 1460 660 0 1 {name=l128 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 660 0 0 {name=M30 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 630 0 1 {name=l129 lab=anyb}
-C {lab_pin.sym} 1780 660 0 0 {name=l130 lab=sel_hi}
-C {lab_pin.sym} 1820 690 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 1820 660 0 1 {name=l132 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 660 0 0 {name=M31 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 630 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 2140 660 0 0 {name=l134 lab=anyb}
-C {lab_pin.sym} 2180 690 0 1 {name=l135 lab=any}
-C {lab_pin.sym} 2180 660 0 1 {name=l136 lab=vdd}
-T {drives the footer gate} 2100 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 660 0 0 {name=M32 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2540 630 0 1 {name=l137 lab=any}
-C {lab_pin.sym} 2500 660 0 0 {name=l138 lab=anyb}
-C {lab_pin.sym} 2540 690 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 2540 660 0 1 {name=l140 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2880 660 0 0 {name=M33 W=160 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2900 630 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 2860 660 0 0 {name=l142 lab=anyb}
-C {lab_pin.sym} 2900 690 0 1 {name=l143 lab=top}
-C {lab_pin.sym} 2900 660 0 1 {name=l144 lab=vdd}
-T {ron near 1% of the ladder} 2820 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3240 660 0 0 {name=M34 W=40 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3260 630 0 1 {name=l145 lab=bot}
-C {lab_pin.sym} 3220 660 0 0 {name=l146 lab=any}
-C {lab_pin.sym} 3260 690 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 3260 660 0 1 {name=l148 lab=vss}
-T {ron matched to header} 3180 710 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 880 0 0 {name=cw7 m=1 value=6f}
-C {lab_pin.sym} 0 850 0 0 {name=l149 lab=anyb}
-C {lab_pin.sym} 0 910 0 0 {name=l150 lab=vss}
-T {2 gates, 20 um} -60 930 0 0 0.2 0.2 {}
-C {devices/capa.sym} 360 880 0 0 {name=cw8 m=1 value=4f}
-C {lab_pin.sym} 360 850 0 0 {name=l151 lab=any}
-C {lab_pin.sym} 360 910 0 0 {name=l152 lab=vss}
-T {1 gate, 20 um} 300 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1100 0 0 {name=R1 W=5.73 L=0.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1070 0 0 {name=l153 lab=rl1}
-C {lab_pin.sym} 0 1130 0 0 {name=l154 lab=bot}
-C {lab_pin.sym} -20 1100 0 0 {name=l155 lab=vss}
-T {short unit, makes up for header and footer} -60 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 360 1100 0 0 {name=R2 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 360 1070 0 0 {name=l156 lab=rl2}
-C {lab_pin.sym} 360 1130 0 0 {name=l157 lab=rl1}
-C {lab_pin.sym} 340 1100 0 0 {name=l158 lab=vss}
-T {unit, wide for matching} 300 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 1100 0 0 {name=R3 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 720 1070 0 0 {name=l159 lab=rl3}
-C {lab_pin.sym} 720 1130 0 0 {name=l160 lab=rl2}
-C {lab_pin.sym} 700 1100 0 0 {name=l161 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1080 1100 0 0 {name=R4 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1080 1070 0 0 {name=l162 lab=rl4}
-C {lab_pin.sym} 1080 1130 0 0 {name=l163 lab=rl3}
-C {lab_pin.sym} 1060 1100 0 0 {name=l164 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1440 1100 0 0 {name=R5 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1440 1070 0 0 {name=l165 lab=rl5}
-C {lab_pin.sym} 1440 1130 0 0 {name=l166 lab=rl4}
-C {lab_pin.sym} 1420 1100 0 0 {name=l167 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 1100 0 0 {name=R6 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 1070 0 0 {name=l168 lab=rl6}
-C {lab_pin.sym} 1800 1130 0 0 {name=l169 lab=rl5}
-C {lab_pin.sym} 1780 1100 0 0 {name=l170 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2160 1100 0 0 {name=R7 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2160 1070 0 0 {name=l171 lab=tap_lo}
-C {lab_pin.sym} 2160 1130 0 0 {name=l172 lab=rl6}
-C {lab_pin.sym} 2140 1100 0 0 {name=l173 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2520 1100 0 0 {name=R8 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2520 1070 0 0 {name=l174 lab=rm1}
-C {lab_pin.sym} 2520 1130 0 0 {name=l175 lab=tap_lo}
-C {lab_pin.sym} 2500 1100 0 0 {name=l176 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2880 1100 0 0 {name=R9 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2880 1070 0 0 {name=l177 lab=rm2}
-C {lab_pin.sym} 2880 1130 0 0 {name=l178 lab=rm1}
-C {lab_pin.sym} 2860 1100 0 0 {name=l179 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3240 1100 0 0 {name=R10 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3240 1070 0 0 {name=l180 lab=tap_mid}
-C {lab_pin.sym} 3240 1130 0 0 {name=l181 lab=rm2}
-C {lab_pin.sym} 3220 1100 0 0 {name=l182 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 1320 0 0 {name=R11 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1290 0 0 {name=l183 lab=rh1}
-C {lab_pin.sym} 0 1350 0 0 {name=l184 lab=tap_mid}
-C {lab_pin.sym} -20 1320 0 0 {name=l185 lab=vss}
-T {unit, wide for matching} -60 1370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 360 1320 0 0 {name=R12 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 360 1290 0 0 {name=l186 lab=rh2}
-C {lab_pin.sym} 360 1350 0 0 {name=l187 lab=rh1}
-C {lab_pin.sym} 340 1320 0 0 {name=l188 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 720 1320 0 0 {name=R13 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 720 1290 0 0 {name=l189 lab=tap_hi}
-C {lab_pin.sym} 720 1350 0 0 {name=l190 lab=rh2}
-C {lab_pin.sym} 700 1320 0 0 {name=l191 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1080 1320 0 0 {name=R14 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1080 1290 0 0 {name=l192 lab=ru1}
-C {lab_pin.sym} 1080 1350 0 0 {name=l193 lab=tap_hi}
-C {lab_pin.sym} 1060 1320 0 0 {name=l194 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1440 1320 0 0 {name=R15 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1440 1290 0 0 {name=l195 lab=ru2}
-C {lab_pin.sym} 1440 1350 0 0 {name=l196 lab=ru1}
-C {lab_pin.sym} 1420 1320 0 0 {name=l197 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 1320 0 0 {name=R16 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 1290 0 0 {name=l198 lab=ru3}
-C {lab_pin.sym} 1800 1350 0 0 {name=l199 lab=ru2}
-C {lab_pin.sym} 1780 1320 0 0 {name=l200 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2160 1320 0 0 {name=R17 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2160 1290 0 0 {name=l201 lab=ru4}
-C {lab_pin.sym} 2160 1350 0 0 {name=l202 lab=ru3}
-C {lab_pin.sym} 2140 1320 0 0 {name=l203 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2520 1320 0 0 {name=R18 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2520 1290 0 0 {name=l204 lab=ru5}
-C {lab_pin.sym} 2520 1350 0 0 {name=l205 lab=ru4}
-C {lab_pin.sym} 2500 1320 0 0 {name=l206 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2880 1320 0 0 {name=R19 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2880 1290 0 0 {name=l207 lab=ru6}
-C {lab_pin.sym} 2880 1350 0 0 {name=l208 lab=ru5}
-C {lab_pin.sym} 2860 1320 0 0 {name=l209 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3240 1320 0 0 {name=R20 W=5.73 L=0.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3240 1290 0 0 {name=l210 lab=top}
-C {lab_pin.sym} 3240 1350 0 0 {name=l211 lab=ru6}
-C {lab_pin.sym} 3220 1320 0 0 {name=l212 lab=vss}
-T {short unit, makes up for header and footer} 3180 1370 0 0 0.2 0.2 {}
+T {ladder enable} 0 -300 0 0 0.4 0.4 {}
+T {ladder} 1740 -300 0 0 0.4 0.4 {}
+T {tap switches} 2100 -300 0 0 0.4 0.4 {}
+T {tap select} 0 420 0 0 0.4 0.4 {}
+T {W 2.52 series pmos, 6x the 0.42 nmos: three
+high, so anyb rises about as fast as it falls.
+M31 and M32 drive the footer gate.
+cw7 and cw8: 2 gates and 1 gate, 20 um each} 0 -260 0 0 0.2 0.2 {}
+T {W 1.68/0.84 first inverter: drives the two 128 um pmos switch gates
+and the second inverter. W 2/1 second inverter: drives two 64 um
+nmos switch gates. Wire loads: 5 gates and 15 um, 4 gates and 10 um} 0 460 0 0 0.2 0.2 {}
+T {W 160: 16 mV at 0.7 mA,
+near 1% of the ladder} 1900 -70 0 0 0.2 0.2 {}
+T {W 40: 16 mV, matched
+to the header} 1900 1320 0 0 0.2 0.2 {}
+T {L 0.6 end units make
+up for the header
+and footer} 1500 70 0 0 0.2 0.2 {}
+T {W 5.73 L 1 units,
+wide for matching.
+The taps sit at 0.35,
+0.5 and 0.65 of vdd} 1500 500 0 0 0.2 0.2 {}
+T {W 64 nmos, 128 pmos: on resistance near 1% of the ladder
+across the window. L 0.3: under 1 nA off at 125 C} 2160 340 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -20 0 0 {name=p1 lab=sel_lo}
+C {ipin.sym} -400 20 0 0 {name=p2 lab=sel_mid}
+C {ipin.sym} -400 60 0 0 {name=p3 lab=sel_hi}
+C {iopin.sym} 3560 360 0 0 {name=p4 lab=vctrl}
+C {iopin.sym} 3560 1000 0 0 {name=p5 lab=zero}
+C {iopin.sym} -400 -100 0 1 {name=p6 lab=vdd}
+C {iopin.sym} -400 1640 0 1 {name=p7 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 100 670 0 0 {name=M1 body=vdd W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 100 790 0 0 {name=M2 body=vss W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 500 670 0 0 {name=M3 body=vdd W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 500 790 0 0 {name=M4 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2200 860 0 0 {name=M5 body=vss W=64 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2500 860 2 1 {name=M6 body=vdd W=128 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2880 860 0 0 {name=M7 body=vss W=64 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 3180 860 2 1 {name=M8 body=vdd W=128 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/capa.sym} 700 800 0 0 {name=cw1 m=1 value=6f}
+C {devices/capa.sym} 300 800 0 0 {name=cw2 m=1 value=8f}
+C {sky130_fd_pr/pfet3_01v8.sym} 100 990 0 0 {name=M9 body=vdd W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 100 1110 0 0 {name=M10 body=vss W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 500 990 0 0 {name=M11 body=vdd W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 500 1110 0 0 {name=M12 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2200 680 0 0 {name=M13 body=vss W=64 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2500 680 2 1 {name=M14 body=vdd W=128 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2880 680 0 0 {name=M15 body=vss W=64 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 3180 680 2 1 {name=M16 body=vdd W=128 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/capa.sym} 700 1120 0 0 {name=cw3 m=1 value=6f}
+C {devices/capa.sym} 300 1120 0 0 {name=cw4 m=1 value=8f}
+C {sky130_fd_pr/pfet3_01v8.sym} 100 1310 0 0 {name=M17 body=vdd W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 100 1430 0 0 {name=M18 body=vss W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 500 1310 0 0 {name=M19 body=vdd W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 500 1430 0 0 {name=M20 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2200 500 0 0 {name=M21 body=vss W=64 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2500 500 2 1 {name=M22 body=vdd W=128 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2880 500 0 0 {name=M23 body=vss W=64 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 3180 500 2 1 {name=M24 body=vdd W=128 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/capa.sym} 700 1440 0 0 {name=cw5 m=1 value=6f}
+C {devices/capa.sym} 300 1440 0 0 {name=cw6 m=1 value=8f}
+C {sky130_fd_pr/pfet3_01v8.sym} 100 -20 0 0 {name=M25 body=vdd W=2.52 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 100 60 0 0 {name=M26 body=vdd W=2.52 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 100 140 0 0 {name=M27 body=vdd W=2.52 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 100 260 0 0 {name=M28 body=vss W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 360 260 0 0 {name=M29 body=vss W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 620 260 0 0 {name=M30 body=vss W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 40 0 0 {name=M31 body=vdd W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 150 0 0 {name=M32 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1800 0 0 0 {name=M33 body=vdd W=160 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1800 1300 0 0 {name=M34 body=vss W=40 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/capa.sym} 800 270 0 0 {name=cw7 m=1 value=6f}
+C {devices/capa.sym} 1180 170 0 0 {name=cw8 m=1 value=4f}
+C {sky130_fd_pr/res_high_po.sym} 1820 1220 0 0 {name=R1 W=5.73 L=0.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 1160 0 0 {name=R2 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 1100 0 0 {name=R3 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 1040 0 0 {name=R4 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 980 0 0 {name=R5 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 920 0 0 {name=R6 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 860 0 0 {name=R7 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 800 0 0 {name=R8 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 740 0 0 {name=R9 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 680 0 0 {name=R10 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 620 0 0 {name=R11 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 560 0 0 {name=R12 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 500 0 0 {name=R13 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 440 0 0 {name=R14 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 380 0 0 {name=R15 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 320 0 0 {name=R16 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 260 0 0 {name=R17 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 200 0 0 {name=R18 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 140 0 0 {name=R19 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 80 0 0 {name=R20 W=5.73 L=0.6 model=res_high_po spiceprefix=X mult=1}
+N -400 -100 1820 -100 {}
+N -400 1640 1820 1640 {}
+N 0 340 1300 340 {}
+N 120 -50 120 -100 {}
+N 120 10 120 30 {}
+N 120 90 120 110 {}
+N 120 170 120 230 {}
+N 120 230 380 230 {}
+N 380 230 640 230 {}
+N 120 290 120 340 {}
+N 380 290 380 340 {}
+N 640 290 640 340 {}
+N 60 -20 80 -20 {}
+C {lab_pin.sym} 60 -20 0 0 {name=lp13 lab=sel_lo}
+N 60 60 80 60 {}
+C {lab_pin.sym} 60 60 0 0 {name=lp15 lab=sel_mid}
+N 60 140 80 140 {}
+C {lab_pin.sym} 60 140 0 0 {name=lp17 lab=sel_hi}
+N 60 260 80 260 {}
+C {lab_pin.sym} 60 260 0 0 {name=lp19 lab=sel_lo}
+N 320 260 340 260 {}
+C {lab_pin.sym} 320 260 0 0 {name=lp21 lab=sel_mid}
+N 580 260 600 260 {}
+C {lab_pin.sym} 580 260 0 0 {name=lp23 lab=sel_hi}
+N 1020 10 1020 -100 {}
+N 1020 180 1020 340 {}
+N 1020 70 1020 120 {}
+N 980 40 980 150 {}
+N 120 200 960 200 {}
+N 960 200 960 95 {}
+N 960 95 980 95 {}
+C {lab_wire.sym} 500 200 0 0 {name=lw31 lab=anyb}
+N 800 240 800 200 {}
+N 800 300 800 340 {}
+N 1020 95 1240 95 {}
+C {lab_pin.sym} 1240 95 0 1 {name=lp35 lab=any}
+N 1180 140 1180 95 {}
+N 1180 200 1180 340 {}
+N 1300 340 1300 1640 {}
+N -120 -100 -120 1240 {}
+N -120 600 700 600 {}
+N 0 860 1300 860 {}
+N 120 640 120 600 {}
+N 120 820 120 860 {}
+N 120 700 120 760 {}
+N 80 670 80 790 {}
+N 520 640 520 600 {}
+N 520 820 520 860 {}
+N 520 700 520 760 {}
+N 480 670 480 790 {}
+N 40 730 80 730 {}
+C {lab_pin.sym} 40 730 0 0 {name=lp51 lab=sel_lo}
+N 120 730 480 730 {}
+C {lab_wire.sym} 180 730 0 0 {name=lw53 lab=selb_lo}
+N 520 730 760 730 {}
+C {lab_pin.sym} 760 730 0 1 {name=lp55 lab=on_lo}
+N 300 770 300 730 {}
+N 300 830 300 860 {}
+N 700 770 700 730 {}
+N 700 830 700 860 {}
+N -120 920 700 920 {}
+N 0 1180 1300 1180 {}
+N 120 960 120 920 {}
+N 120 1140 120 1180 {}
+N 120 1020 120 1080 {}
+N 80 990 80 1110 {}
+N 520 960 520 920 {}
+N 520 1140 520 1180 {}
+N 520 1020 520 1080 {}
+N 480 990 480 1110 {}
+N 40 1050 80 1050 {}
+C {lab_pin.sym} 40 1050 0 0 {name=lp71 lab=sel_mid}
+N 120 1050 480 1050 {}
+C {lab_wire.sym} 180 1050 0 0 {name=lw73 lab=selb_mid}
+N 520 1050 760 1050 {}
+C {lab_pin.sym} 760 1050 0 1 {name=lp75 lab=on_mid}
+N 300 1090 300 1050 {}
+N 300 1150 300 1180 {}
+N 700 1090 700 1050 {}
+N 700 1150 700 1180 {}
+N -120 1240 700 1240 {}
+N 0 1500 1300 1500 {}
+N 120 1280 120 1240 {}
+N 120 1460 120 1500 {}
+N 120 1340 120 1400 {}
+N 80 1310 80 1430 {}
+N 520 1280 520 1240 {}
+N 520 1460 520 1500 {}
+N 520 1340 520 1400 {}
+N 480 1310 480 1430 {}
+N 40 1370 80 1370 {}
+C {lab_pin.sym} 40 1370 0 0 {name=lp91 lab=sel_hi}
+N 120 1370 480 1370 {}
+C {lab_wire.sym} 180 1370 0 0 {name=lw93 lab=selb_hi}
+N 520 1370 760 1370 {}
+C {lab_pin.sym} 760 1370 0 1 {name=lp95 lab=on_hi}
+N 300 1410 300 1370 {}
+N 300 1470 300 1500 {}
+N 700 1410 700 1370 {}
+N 700 1470 700 1500 {}
+N 1820 -30 1820 -100 {}
+N 1750 0 1780 0 {}
+C {lab_pin.sym} 1750 0 0 0 {name=lp102 lab=anyb}
+N 1820 30 1820 50 {}
+N 1800 80 1800 140 {}
+N 1800 140 1800 200 {}
+N 1800 200 1800 260 {}
+N 1800 260 1800 320 {}
+N 1800 320 1800 380 {}
+N 1800 380 1800 440 {}
+N 1800 440 1800 500 {}
+N 1800 500 1800 560 {}
+N 1800 560 1800 620 {}
+N 1800 620 1800 680 {}
+N 1800 680 1800 740 {}
+N 1800 740 1800 800 {}
+N 1800 800 1800 860 {}
+N 1800 860 1800 920 {}
+N 1800 920 1800 980 {}
+N 1800 980 1800 1040 {}
+N 1800 1040 1800 1100 {}
+N 1800 1100 1800 1160 {}
+N 1800 1160 1800 1220 {}
+N 1800 1220 1720 1220 {}
+N 1720 1220 1720 1640 {}
+N 1820 1250 1820 1270 {}
+N 1820 1330 1820 1640 {}
+N 1750 1300 1780 1300 {}
+C {lab_pin.sym} 1750 1300 0 0 {name=lp128 lab=any}
+N 1820 470 2220 470 {}
+N 2220 470 2520 470 {}
+N 2520 470 2900 470 {}
+N 2900 470 3200 470 {}
+C {lab_wire.sym} 2060 470 0 0 {name=lw133 lab=tap_hi}
+N 2220 530 2520 530 {}
+N 2520 530 2680 530 {}
+N 2900 530 3200 530 {}
+N 3200 530 3360 530 {}
+N 2150 500 2180 500 {}
+C {lab_pin.sym} 2150 500 0 0 {name=lp139 lab=on_hi}
+N 2450 500 2480 500 {}
+C {lab_pin.sym} 2450 500 0 0 {name=lp141 lab=selb_hi}
+N 2830 500 2860 500 {}
+C {lab_pin.sym} 2830 500 0 0 {name=lp143 lab=on_hi}
+N 3130 500 3160 500 {}
+C {lab_pin.sym} 3130 500 0 0 {name=lp145 lab=selb_hi}
+N 1820 650 2220 650 {}
+N 2220 650 2520 650 {}
+N 2520 650 2900 650 {}
+N 2900 650 3200 650 {}
+C {lab_wire.sym} 2060 650 0 0 {name=lw150 lab=tap_mid}
+N 2220 710 2520 710 {}
+N 2520 710 2680 710 {}
+N 2900 710 3200 710 {}
+N 3200 710 3360 710 {}
+N 2150 680 2180 680 {}
+C {lab_pin.sym} 2150 680 0 0 {name=lp156 lab=on_mid}
+N 2450 680 2480 680 {}
+C {lab_pin.sym} 2450 680 0 0 {name=lp158 lab=selb_mid}
+N 2830 680 2860 680 {}
+C {lab_pin.sym} 2830 680 0 0 {name=lp160 lab=on_mid}
+N 3130 680 3160 680 {}
+C {lab_pin.sym} 3130 680 0 0 {name=lp162 lab=selb_mid}
+N 1820 830 2220 830 {}
+N 2220 830 2520 830 {}
+N 2520 830 2900 830 {}
+N 2900 830 3200 830 {}
+C {lab_wire.sym} 2060 830 0 0 {name=lw167 lab=tap_lo}
+N 2220 890 2520 890 {}
+N 2520 890 2680 890 {}
+N 2900 890 3200 890 {}
+N 3200 890 3360 890 {}
+N 2150 860 2180 860 {}
+C {lab_pin.sym} 2150 860 0 0 {name=lp173 lab=on_lo}
+N 2450 860 2480 860 {}
+C {lab_pin.sym} 2450 860 0 0 {name=lp175 lab=selb_lo}
+N 2830 860 2860 860 {}
+C {lab_pin.sym} 2830 860 0 0 {name=lp177 lab=on_lo}
+N 3130 860 3160 860 {}
+C {lab_pin.sym} 3130 860 0 0 {name=lp179 lab=selb_lo}
+N 2680 360 2680 530 {}
+N 2680 530 2680 710 {}
+N 2680 710 2680 890 {}
+N 3360 530 3360 710 {}
+N 3360 710 3360 890 {}
+N 3360 890 3360 1000 {}
+N 2680 360 3560 360 {}
+N 3360 1000 3560 1000 {}
