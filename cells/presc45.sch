@@ -4,240 +4,271 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=clk}
-C {ipin.sym} -400 60 0 0 {name=p2 lab=mc}
-C {opin.sym} -400 120 0 0 {name=p3 lab=out}
-C {iopin.sym} -400 180 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -400 240 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=c}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=an1}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {series pair, early input at the rail} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=M2 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=an1}
-C {lab_pin.sym} 340 0 0 0 {name=l6 lab=b}
-C {lab_pin.sym} 380 30 0 1 {name=l7 lab=ax}
-C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vdd}
-T {series pair, late input at the node} 300 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 0 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=ax}
-C {lab_pin.sym} 700 0 0 0 {name=l10 lab=clk}
-C {lab_pin.sym} 740 30 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 740 0 0 1 {name=l12 lab=vss}
-T {lvt, wins the ratio over the pull-up} 660 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=M4 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=clk}
-C {lab_pin.sym} 1100 30 0 1 {name=l15 lab=ay}
-C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=vdd}
-T {narrow, loses the ratio to the data nmos} 1020 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=M5 W=1.2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1460 -30 0 1 {name=l17 lab=ay}
-C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=ax}
-C {lab_pin.sym} 1460 30 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 1460 0 0 1 {name=l20 lab=vss}
-T {lvt, wins the ratio over the clocked pmos} 1380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M6 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=clk}
-C {lab_pin.sym} 1820 30 0 1 {name=l23 lab=az}
-C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=vdd}
-T {precharges in half a cycle} 1740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 -30 0 1 {name=l25 lab=az}
-C {lab_pin.sym} 2140 0 0 0 {name=l26 lab=ay}
-C {lab_pin.sym} 2180 30 0 1 {name=l27 lab=an3}
-C {lab_pin.sym} 2180 0 0 1 {name=l28 lab=vss}
-T {regular vt, ratioed low level at the gate} 2100 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 0 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2540 -30 0 1 {name=l29 lab=an3}
-C {lab_pin.sym} 2500 0 0 0 {name=l30 lab=clk}
-C {lab_pin.sym} 2540 30 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 2540 0 0 1 {name=l32 lab=vss}
-T {lvt, clocked foot of the pair} 2460 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=M9 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 190 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} -20 220 0 0 {name=l34 lab=az}
-C {lab_pin.sym} 20 250 0 1 {name=l35 lab=ab}
-C {lab_pin.sym} 20 220 0 1 {name=l36 lab=vdd}
-T {drives two gates and route} -60 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 220 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 190 0 1 {name=l37 lab=ab}
-C {lab_pin.sym} 340 220 0 0 {name=l38 lab=clk}
-C {lab_pin.sym} 380 250 0 1 {name=l39 lab=an4}
-C {lab_pin.sym} 380 220 0 1 {name=l40 lab=vss}
-T {lvt, clocked half of the pair} 300 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 190 0 1 {name=l41 lab=an4}
-C {lab_pin.sym} 700 220 0 0 {name=l42 lab=az}
-C {lab_pin.sym} 740 250 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 740 220 0 1 {name=l44 lab=vss}
-T {series pair balances the pull-up} 660 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M12 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 410 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} -20 440 0 0 {name=l46 lab=b}
-C {lab_pin.sym} 20 470 0 1 {name=l47 lab=cx}
-C {lab_pin.sym} 20 440 0 1 {name=l48 lab=vdd}
-T {narrow, keeps the ratio margin} -60 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 440 0 0 {name=M13 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 410 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 340 440 0 0 {name=l50 lab=mc}
-C {lab_pin.sym} 380 470 0 1 {name=l51 lab=cx}
-C {lab_pin.sym} 380 440 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 440 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 740 410 0 1 {name=l53 lab=cx}
-C {lab_pin.sym} 700 440 0 0 {name=l54 lab=clk}
-C {lab_pin.sym} 740 470 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 740 440 0 1 {name=l56 lab=vss}
-T {lvt, wins the ratio over the pull-up} 660 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 440 0 0 {name=M15 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 410 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 1060 440 0 0 {name=l58 lab=clk}
-C {lab_pin.sym} 1100 470 0 1 {name=l59 lab=cy}
-C {lab_pin.sym} 1100 440 0 1 {name=l60 lab=vdd}
-T {narrow, loses the ratio to the data nmos} 1020 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 440 0 0 {name=M16 W=1.2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1460 410 0 1 {name=l61 lab=cy}
-C {lab_pin.sym} 1420 440 0 0 {name=l62 lab=cx}
-C {lab_pin.sym} 1460 470 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1460 440 0 1 {name=l64 lab=vss}
-T {lvt, wins the ratio over the clocked pmos} 1380 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 440 0 0 {name=M17 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 410 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 1780 440 0 0 {name=l66 lab=clk}
-C {lab_pin.sym} 1820 470 0 1 {name=l67 lab=cz}
-C {lab_pin.sym} 1820 440 0 1 {name=l68 lab=vdd}
-T {precharges in half a cycle} 1740 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 440 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 410 0 1 {name=l69 lab=cz}
-C {lab_pin.sym} 2140 440 0 0 {name=l70 lab=cy}
-C {lab_pin.sym} 2180 470 0 1 {name=l71 lab=cn3}
-C {lab_pin.sym} 2180 440 0 1 {name=l72 lab=vss}
-T {regular vt, ratioed low level at the gate} 2100 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 440 0 0 {name=M19 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2540 410 0 1 {name=l73 lab=cn3}
-C {lab_pin.sym} 2500 440 0 0 {name=l74 lab=clk}
-C {lab_pin.sym} 2540 470 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 2540 440 0 1 {name=l76 lab=vss}
-T {lvt, clocked foot of the pair} 2460 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M20 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} -20 660 0 0 {name=l78 lab=cz}
-C {lab_pin.sym} 20 690 0 1 {name=l79 lab=c}
-C {lab_pin.sym} 20 660 0 1 {name=l80 lab=vdd}
-T {drives two gates and route} -60 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 660 0 0 {name=M21 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 630 0 1 {name=l81 lab=c}
-C {lab_pin.sym} 340 660 0 0 {name=l82 lab=clk}
-C {lab_pin.sym} 380 690 0 1 {name=l83 lab=cn4}
-C {lab_pin.sym} 380 660 0 1 {name=l84 lab=vss}
-T {lvt, clocked half of the pair} 300 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 660 0 0 {name=M22 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 630 0 1 {name=l85 lab=cn4}
-C {lab_pin.sym} 700 660 0 0 {name=l86 lab=cz}
-C {lab_pin.sym} 740 690 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 740 660 0 1 {name=l88 lab=vss}
-T {series pair balances the pull-up} 660 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M23 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 850 0 1 {name=l89 lab=vdd}
-C {lab_pin.sym} -20 880 0 0 {name=l90 lab=ab}
-C {lab_pin.sym} 20 910 0 1 {name=l91 lab=bn1}
-C {lab_pin.sym} 20 880 0 1 {name=l92 lab=vdd}
-T {series with the clock gate} -60 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 880 0 0 {name=M24 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 850 0 1 {name=l93 lab=bn1}
-C {lab_pin.sym} 340 880 0 0 {name=l94 lab=clk}
-C {lab_pin.sym} 380 910 0 1 {name=l95 lab=bx}
-C {lab_pin.sym} 380 880 0 1 {name=l96 lab=vdd}
-T {series with the data pmos} 300 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 880 0 0 {name=M25 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 850 0 1 {name=l97 lab=bx}
-C {lab_pin.sym} 700 880 0 0 {name=l98 lab=ab}
-C {lab_pin.sym} 740 910 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 740 880 0 1 {name=l100 lab=vss}
-T {single device, half width} 660 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 880 0 0 {name=M26 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 850 0 1 {name=l101 lab=vdd}
-C {lab_pin.sym} 1060 880 0 0 {name=l102 lab=clk}
-C {lab_pin.sym} 1100 910 0 1 {name=l103 lab=by}
-C {lab_pin.sym} 1100 880 0 1 {name=l104 lab=vdd}
-T {precharges in half a cycle} 1020 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 880 0 0 {name=M27 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1460 850 0 1 {name=l105 lab=by}
-C {lab_pin.sym} 1420 880 0 0 {name=l106 lab=bx}
-C {lab_pin.sym} 1460 910 0 1 {name=l107 lab=bn2}
-C {lab_pin.sym} 1460 880 0 1 {name=l108 lab=vss}
-T {lvt, evaluates in half a cycle} 1380 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 880 0 0 {name=M28 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 850 0 1 {name=l109 lab=bn2}
-C {lab_pin.sym} 1780 880 0 0 {name=l110 lab=clk}
-C {lab_pin.sym} 1820 910 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 1820 880 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 880 0 0 {name=M29 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 850 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 2140 880 0 0 {name=l114 lab=by}
-C {lab_pin.sym} 2180 910 0 1 {name=l115 lab=b}
-C {lab_pin.sym} 2180 880 0 1 {name=l116 lab=vdd}
-T {drives two flip-flops} 2100 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 880 0 0 {name=M30 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2540 850 0 1 {name=l117 lab=b}
-C {lab_pin.sym} 2500 880 0 0 {name=l118 lab=clk}
-C {lab_pin.sym} 2540 910 0 1 {name=l119 lab=bn3}
-C {lab_pin.sym} 2540 880 0 1 {name=l120 lab=vss}
-T {lvt, clocked half of the pair} 2460 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=M31 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 1 {name=l121 lab=bn3}
-C {lab_pin.sym} -20 1100 0 0 {name=l122 lab=by}
-C {lab_pin.sym} 20 1130 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 20 1100 0 1 {name=l124 lab=vss}
-T {series pair balances the pull-up} -60 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=M32 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 1 {name=l125 lab=vdd}
-C {lab_pin.sym} -20 1320 0 0 {name=l126 lab=ab}
-C {lab_pin.sym} 20 1350 0 1 {name=l127 lab=o1}
-C {lab_pin.sym} 20 1320 0 1 {name=l128 lab=vdd}
-T {light load on the state node} -60 1370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1320 0 0 {name=M33 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1290 0 1 {name=l129 lab=o1}
-C {lab_pin.sym} 340 1320 0 0 {name=l130 lab=ab}
-C {lab_pin.sym} 380 1350 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 380 1320 0 1 {name=l132 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1320 0 0 {name=M34 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1290 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 700 1320 0 0 {name=l134 lab=o1}
-C {lab_pin.sym} 740 1350 0 1 {name=l135 lab=o2}
-C {lab_pin.sym} 740 1320 0 1 {name=l136 lab=vdd}
-T {taper of 2.4} 660 1370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1320 0 0 {name=M35 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 1290 0 1 {name=l137 lab=o2}
-C {lab_pin.sym} 1060 1320 0 0 {name=l138 lab=o1}
-C {lab_pin.sym} 1100 1350 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 1100 1320 0 1 {name=l140 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1320 0 0 {name=M36 W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 1290 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 1420 1320 0 0 {name=l142 lab=o2}
-C {lab_pin.sym} 1460 1350 0 1 {name=l143 lab=out}
-C {lab_pin.sym} 1460 1320 0 1 {name=l144 lab=vdd}
-T {drives both counters} 1380 1370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1320 0 0 {name=M37 W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1290 0 1 {name=l145 lab=out}
-C {lab_pin.sym} 1780 1320 0 0 {name=l146 lab=o2}
-C {lab_pin.sym} 1820 1350 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 1820 1320 0 1 {name=l148 lab=vss}
-C {devices/capa.sym} 0 1540 0 0 {name=cw_clk m=1 value=5f}
-C {lab_pin.sym} 0 1510 0 0 {name=l149 lab=clk}
-C {lab_pin.sym} 0 1570 0 0 {name=l150 lab=vss}
-T {fanout 3, 10 um} -60 1590 0 0 0.2 0.2 {}
-C {devices/capa.sym} 360 1540 0 0 {name=cw_ab m=1 value=3.6f}
-C {lab_pin.sym} 360 1510 0 0 {name=l151 lab=ab}
-C {lab_pin.sym} 360 1570 0 0 {name=l152 lab=vss}
-T {fanout 2, 8 um} 300 1590 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 1540 0 0 {name=cw_b m=1 value=3.6f}
-C {lab_pin.sym} 720 1510 0 0 {name=l153 lab=b}
-C {lab_pin.sym} 720 1570 0 0 {name=l154 lab=vss}
-C {devices/capa.sym} 1080 1540 0 0 {name=cw_c m=1 value=2.2f}
-C {lab_pin.sym} 1080 1510 0 0 {name=l155 lab=c}
-C {lab_pin.sym} 1080 1570 0 0 {name=l156 lab=vss}
-T {fanout 1, 6 um} 1020 1590 0 0 0.2 0.2 {}
+T {flip-flop A, E-TSPC with the NOR of b and c} -40 -300 0 0 0.4 0.4 {}
+T {W 1.5 series pull-up, c early at the rail
+and b late at the node. M3 lvt W 1 wins
+the ratio over the pull-up while clk is high} -40 -250 0 0 0.2 0.2 {}
+T {M4 W 0.5, narrow, loses
+the ratio to M5. M5 lvt
+W 1.2 wins it while
+clk is low} 260 380 0 0 0.2 0.2 {}
+T {M6 W 0.84 precharges in
+half a cycle. M7 regular
+vt for a ratioed low at
+the gate, M8 lvt clocked
+foot} 560 380 0 0 0.2 0.2 {}
+T {M9 W 1.5 drives two
+gates and the route.
+M10 lvt clocked, M11
+in series balances the
+pull-up} 860 380 0 0 0.2 0.2 {}
+T {flip-flop B, TSPC} 1260 -300 0 0 0.4 0.4 {}
+T {W 1 pull-up pair, each in
+series with the other.
+M25 single, half width} 1260 380 0 0 0.2 0.2 {}
+T {M26 W 0.84 precharges in
+half a cycle. M27 and M28
+lvt, evaluate in half
+a cycle} 1560 380 0 0 0.2 0.2 {}
+T {M29 W 1.5 drives two
+flip-flops. M30 lvt
+clocked, M31 in series
+balances the pull-up} 1860 380 0 0 0.2 0.2 {}
+T {flip-flop C, E-TSPC with the 4/5 control} -40 500 0 0 0.4 0.4 {}
+T {M12 W 0.84, narrow, keeps the ratio margin
+against M14 (lvt, W 1). With mc low, c stays
+low and A and B alone divide by 4} -40 550 0 0 0.2 0.2 {}
+T {M15 W 0.5, narrow, loses
+the ratio to M16. M16 lvt
+W 1.2 wins it} 520 1180 0 0 0.2 0.2 {}
+T {M17 W 0.84 precharges in
+half a cycle. M18 regular
+vt, M19 lvt clocked foot} 820 1180 0 0 0.2 0.2 {}
+T {M20 W 1.5 drives gate A
+and the route. M21 lvt
+clocked, M22 in series
+balances the pull-up} 1120 1180 0 0 0.2 0.2 {}
+T {wire loads: clk 3 gates
+and 10 um, ab 2 and 8 um,
+c 1 and 6 um} -40 1180 0 0 0.2 0.2 {}
+T {output buffer} 1520 500 0 0 0.4 0.4 {}
+T {M32 W 0.84 keeps the load on ab light.
+Taper of 2.4 to M36 W 5, which drives
+the route and both counters} 1520 550 0 0 0.2 0.2 {}
+C {ipin.sym} -500 60 0 0 {name=p1 lab=clk}
+C {ipin.sym} -500 980 0 0 {name=p2 lab=mc}
+C {opin.sym} 2260 880 0 0 {name=p3 lab=out}
+C {iopin.sym} -500 -100 0 1 {name=p4 lab=vdd}
+C {iopin.sym} -500 1140 0 1 {name=p5 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 0 0 0 {name=M1 body=vdd W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 80 0 0 {name=M2 body=vdd W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 160 0 0 {name=M3 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 300 0 0 0 {name=M4 body=vdd W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 300 160 0 0 {name=M5 body=vss W=1.2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 600 0 0 0 {name=M6 body=vdd W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 160 0 0 {name=M7 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 600 240 0 0 {name=M8 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 900 0 0 0 {name=M9 body=vdd W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 900 160 0 0 {name=M10 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 900 240 0 0 {name=M11 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 800 0 0 {name=M12 body=vdd W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 260 800 0 0 {name=M13 body=vdd W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 260 960 0 0 {name=M14 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 560 800 0 0 {name=M15 body=vdd W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 560 960 0 0 {name=M16 body=vss W=1.2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 860 800 0 0 {name=M17 body=vdd W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 860 960 0 0 {name=M18 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 860 1040 0 0 {name=M19 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1160 800 0 0 {name=M20 body=vdd W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1160 960 0 0 {name=M21 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1160 1040 0 0 {name=M22 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1300 0 0 0 {name=M23 body=vdd W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1300 80 0 0 {name=M24 body=vdd W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1300 160 0 0 {name=M25 body=vss W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1600 0 0 0 {name=M26 body=vdd W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1600 160 0 0 {name=M27 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1600 240 0 0 {name=M28 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1900 0 0 0 {name=M29 body=vdd W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1900 160 0 0 {name=M30 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1900 240 0 0 {name=M31 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1560 800 0 0 {name=M32 body=vdd W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1560 960 0 0 {name=M33 body=vss W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1820 800 0 0 {name=M34 body=vdd W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1820 960 0 0 {name=M35 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2080 800 0 0 {name=M36 body=vdd W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2080 960 0 0 {name=M37 body=vss W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/capa.sym} -60 230 0 0 {name=cw_clk m=1 value=5f}
+C {devices/capa.sym} 1120 230 0 0 {name=cw_ab m=1 value=3.6f}
+C {devices/capa.sym} 2060 230 0 0 {name=cw_b m=1 value=3.6f}
+C {devices/capa.sym} 1320 1030 0 0 {name=cw_c m=1 value=2.2f}
+N 20 -30 20 -100 {}
+N 20 30 20 50 {}
+N 20 110 20 130 {}
+N 20 190 20 340 {}
+N -40 0 -20 0 {}
+C {lab_pin.sym} -40 0 0 0 {name=lp5 lab=c}
+N -40 80 -20 80 {}
+C {lab_pin.sym} -40 80 0 0 {name=lp7 lab=b}
+N -60 160 -20 160 {}
+C {lab_pin.sym} -60 160 0 0 {name=lp9 lab=clk}
+N -60 160 -60 200 {}
+N -60 260 -60 340 {}
+N 320 -30 320 -100 {}
+N 320 30 320 130 {}
+N 320 190 320 340 {}
+N 260 0 280 0 {}
+C {lab_pin.sym} 260 0 0 0 {name=lp16 lab=clk}
+N 20 120 240 120 {}
+N 240 120 240 160 {}
+N 240 160 280 160 {}
+N 620 -30 620 -100 {}
+N 620 30 620 130 {}
+N 620 190 620 210 {}
+N 620 270 620 340 {}
+N 560 0 580 0 {}
+C {lab_pin.sym} 560 0 0 0 {name=lp25 lab=clk}
+N 560 240 580 240 {}
+C {lab_pin.sym} 560 240 0 0 {name=lp27 lab=clk}
+N 320 120 540 120 {}
+N 540 120 540 160 {}
+N 540 160 580 160 {}
+N 920 -30 920 -100 {}
+N 920 30 920 130 {}
+N 920 190 920 210 {}
+N 920 270 920 340 {}
+N 860 160 880 160 {}
+C {lab_pin.sym} 860 160 0 0 {name=lp36 lab=clk}
+N 620 120 780 120 {}
+N 780 0 780 120 {}
+N 780 120 780 240 {}
+N 780 0 880 0 {}
+N 780 240 880 240 {}
+C {lab_wire.sym} 80 120 0 0 {name=lw42 lab=ax}
+C {lab_wire.sym} 380 120 0 0 {name=lw43 lab=ay}
+C {lab_wire.sym} 680 120 0 0 {name=lw44 lab=az}
+N 1320 -30 1320 -100 {}
+N 1320 30 1320 50 {}
+N 1320 110 1320 130 {}
+N 1320 190 1320 340 {}
+N 1260 80 1280 80 {}
+C {lab_pin.sym} 1260 80 0 0 {name=lp50 lab=clk}
+N 920 120 1180 120 {}
+N 1180 0 1180 120 {}
+N 1180 120 1180 160 {}
+N 1180 0 1280 0 {}
+N 1180 160 1280 160 {}
+C {lab_wire.sym} 980 120 0 0 {name=lw56 lab=ab}
+N 1120 120 1120 200 {}
+N 1120 260 1120 340 {}
+N 1620 -30 1620 -100 {}
+N 1620 30 1620 130 {}
+N 1620 190 1620 210 {}
+N 1620 270 1620 340 {}
+N 1560 0 1580 0 {}
+C {lab_pin.sym} 1560 0 0 0 {name=lp64 lab=clk}
+N 1560 240 1580 240 {}
+C {lab_pin.sym} 1560 240 0 0 {name=lp66 lab=clk}
+N 1320 120 1540 120 {}
+N 1540 120 1540 160 {}
+N 1540 160 1580 160 {}
+N 1920 -30 1920 -100 {}
+N 1920 30 1920 130 {}
+N 1920 190 1920 210 {}
+N 1920 270 1920 340 {}
+N 1860 160 1880 160 {}
+C {lab_pin.sym} 1860 160 0 0 {name=lp75 lab=clk}
+N 1620 120 1780 120 {}
+N 1780 0 1780 120 {}
+N 1780 120 1780 240 {}
+N 1780 0 1880 0 {}
+N 1780 240 1880 240 {}
+C {lab_wire.sym} 1380 120 0 0 {name=lw81 lab=bx}
+C {lab_wire.sym} 1680 120 0 0 {name=lw82 lab=by}
+N 1920 120 2120 120 {}
+C {lab_pin.sym} 2120 120 0 1 {name=lp84 lab=b}
+N 2060 120 2060 200 {}
+N 2060 260 2060 340 {}
+N -400 -100 2200 -100 {}
+N -200 340 2200 340 {}
+N 20 770 20 700 {}
+N 280 770 280 700 {}
+N 20 830 20 850 {}
+N 20 850 280 850 {}
+N 280 830 280 850 {}
+N 280 850 280 930 {}
+N 280 990 280 1140 {}
+N -40 800 -20 800 {}
+C {lab_pin.sym} -40 800 0 0 {name=lp97 lab=b}
+N 220 800 240 800 {}
+C {lab_pin.sym} 220 800 0 0 {name=lp99 lab=mc}
+N 220 960 240 960 {}
+C {lab_pin.sym} 220 960 0 0 {name=lp101 lab=clk}
+N 580 770 580 700 {}
+N 580 830 580 930 {}
+N 580 990 580 1140 {}
+N 520 800 540 800 {}
+C {lab_pin.sym} 520 800 0 0 {name=lp106 lab=clk}
+N 280 880 500 880 {}
+N 500 880 500 960 {}
+N 500 960 540 960 {}
+N 880 770 880 700 {}
+N 880 830 880 930 {}
+N 880 990 880 1010 {}
+N 880 1070 880 1140 {}
+N 820 800 840 800 {}
+C {lab_pin.sym} 820 800 0 0 {name=lp115 lab=clk}
+N 820 1040 840 1040 {}
+C {lab_pin.sym} 820 1040 0 0 {name=lp117 lab=clk}
+N 580 920 800 920 {}
+N 800 920 800 960 {}
+N 800 960 840 960 {}
+N 1180 770 1180 700 {}
+N 1180 830 1180 930 {}
+N 1180 990 1180 1010 {}
+N 1180 1070 1180 1140 {}
+N 1120 960 1140 960 {}
+C {lab_pin.sym} 1120 960 0 0 {name=lp126 lab=clk}
+N 880 920 1040 920 {}
+N 1040 800 1040 920 {}
+N 1040 920 1040 1040 {}
+N 1040 800 1140 800 {}
+N 1040 1040 1140 1040 {}
+C {lab_wire.sym} 340 880 0 0 {name=lw132 lab=cx}
+C {lab_wire.sym} 640 920 0 0 {name=lw133 lab=cy}
+C {lab_wire.sym} 940 920 0 0 {name=lw134 lab=cz}
+N 1180 920 1380 920 {}
+C {lab_pin.sym} 1380 920 0 1 {name=lp136 lab=c}
+N 1320 920 1320 1000 {}
+N 1320 1060 1320 1140 {}
+N 1580 770 1580 700 {}
+N 1580 990 1580 1140 {}
+N 1580 830 1580 930 {}
+N 1540 800 1540 880 {}
+N 1540 880 1540 960 {}
+N 1840 770 1840 700 {}
+N 1840 990 1840 1140 {}
+N 1840 830 1840 930 {}
+N 1800 800 1800 880 {}
+N 1800 880 1800 960 {}
+N 2100 770 2100 700 {}
+N 2100 990 2100 1140 {}
+N 2100 830 2100 930 {}
+N 2060 800 2060 880 {}
+N 2060 880 2060 960 {}
+N 1500 880 1540 880 {}
+C {lab_pin.sym} 1500 880 0 0 {name=lp155 lab=ab}
+N 1580 880 1800 880 {}
+N 1840 880 2060 880 {}
+C {lab_wire.sym} 1660 880 0 0 {name=lw158 lab=o1}
+C {lab_wire.sym} 1920 880 0 0 {name=lw159 lab=o2}
+N 2100 880 2260 880 {}
+N -400 700 2320 700 {}
+N -400 1140 2320 1140 {}
+N -500 -100 -400 -100 {}
+N -400 -100 -400 700 {}
+N -500 1140 -400 1140 {}
+N 2200 340 2300 340 {}
+N 2300 340 2300 640 {}
+N 2300 640 2380 640 {}
+N 2380 640 2380 1140 {}
+N 2380 1140 2320 1140 {}
