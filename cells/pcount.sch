@@ -7,10 +7,10 @@ E {}
 T {ratio decode} -60 -300 0 0 0.4 0.4 {}
 T {p1ab = NAND of p[1] and pa, n56 = NOR of p[1] and p[0].
 M1, M3, M4 W 0.84 and M5, M6 W 0.42: static control, minimum
-size. M2 W 0.84 and M62, M63 W 0.65 on the pa side, which
-switches. Wire loads: clk 3 gates and 10 um, p1ab 3.2 fF} -60 -250 0 0 0.2 0.2 {}
+size. M2 W 0.84, and M62, M63 W 0.65, sized for the series
+pair. Wire loads: clk 3 gates and 10 um, p1ab 3.2 fF} -60 -250 0 0 0.2 0.2 {}
 T {bit a} 1440 -300 0 0 0.4 0.4 {}
-T {M7 to M10 W 1.5, wide for the logic stack of four.
+T {M7 to M10 W 1.5, wide for the logic stack of three.
 M11, M12 L 0.5, long and stacked against leakage.
 M13, M14 W 0.42, a single device each. M15, M16
 W 0.65, sized for the series pair} 1440 -250 0 0 0.2 0.2 {}
@@ -18,9 +18,9 @@ T {M17, M18 L 0.5, low
 leakage precharge. M19,
 M20 W 0.65: quarter-rate
 clock, small} 2260 700 0 0 0.2 0.2 {}
-T {M21 W 1 drives four
-gates and the route
-(5.6 fF). M22, M23
+T {M21 W 1 drives pa and
+its route, 5.6 fF (4
+gates, 8 um). M22, M23
 W 0.65} 2560 700 0 0 0.2 0.2 {}
 T {bit b} 3040 -300 0 0 0.4 0.4 {}
 T {M24 W 1 in series with the clocked

@@ -35,13 +35,13 @@ T {The down flip-flop has the sizes and wire loads of the up flip-flop, with div
 T {reset AND and its delay} -200 1600 0 0 0.4 0.4 {}
 T {enable} 1380 1600 0 0 0.4 0.4 {}
 T {delay bias} 2280 1600 0 0 0.4 0.4 {}
-T {M59, M60 W 0.84. M61, M62 W 1.68, twice
-minimum in series, so the AND is fast.
+T {M59, M60 W 0.84. M61, M62 W 1.68, doubled
+because they are in series, so the AND is fast.
 M63, M64 W 1.68/0.84 drive the starved
 stage} -60 2380 0 0 0.2 0.2 {}
 T {M65 W 1.68 releases the reset fast. M66 W 1.68 switches
-above the starving devices. M67 W 8 L 0.5 mirrors M75 at
-twice its current. M68 W 16 L 0.5 sits near threshold at
+above the starving devices. M67 W 8 L 0.5 mirrors the
+diode M75. M68 W 16 L 0.5 sits near threshold at
 vn, so it gives more current when hot. s1 carries 2 fF} 860 2380 0 0 0.2 0.2 {}
 T {r = NAND of s1 and en. en low holds r high,
 so both flip-flops stay reset. M69 to M72

@@ -44,13 +44,13 @@ W 1.2 wins it} 520 1180 0 0 0.2 0.2 {}
 T {M17 W 0.84 precharges in
 half a cycle. M18 regular
 vt, M19 lvt clocked foot} 820 1180 0 0 0.2 0.2 {}
-T {M20 W 1.5 drives gate A
-and the route. M21 lvt
+T {M20 W 1.5 drives flip-
+flop A and the route. M21 lvt
 clocked, M22 in series
 balances the pull-up} 1120 1180 0 0 0.2 0.2 {}
-T {wire loads: clk 3 gates
-and 10 um, ab 2 and 8 um,
-c 1 and 6 um} -40 1180 0 0 0.2 0.2 {}
+T {Wire loads: clk 3 gates
+and 10 um, ab and b 2 and
+8 um, c 1 and 6 um} -40 1180 0 0 0.2 0.2 {}
 T {output buffer} 1520 500 0 0 0.4 0.4 {}
 T {M32 W 0.84 keeps the load on ab light.
 Taper of 2.4 to M36 W 5, which drives

@@ -6,10 +6,11 @@ S {}
 E {}
 T {control inverters} -60 -300 0 0 0.4 0.4 {}
 T {W 0.84/0.42, minimum size:
-load and s[1] are static
-while the bits shift.
-Wire loads: clk 3 gates and
-10 um, loadb 2 and 6 um} -60 -250 0 0 0.2 0.2 {}
+s[1] is static and load
+changes once a divider
+cycle. Wire loads: clk 3
+gates and 10 um, loadb 2
+and 6 um} -60 -250 0 0 0.2 0.2 {}
 T {bit 3: loads 1 for S = 3, then 0} 940 -300 0 0 0.4 0.4 {}
 T {M5 to M7 W 0.84: one device alone pulls up. M8 and M9
 L 0.5, long and stacked against leakage of the node

@@ -14,7 +14,8 @@ M31 and M32 drive the footer gate.
 cw7 and cw8: 2 gates and 1 gate, 20 um each} 0 -260 0 0 0.2 0.2 {}
 T {W 1.68/0.84 first inverter: drives the two 128 um pmos switch gates
 and the second inverter. W 2/1 second inverter: drives two 64 um
-nmos switch gates. Wire loads: 5 gates and 15 um, 4 gates and 10 um} 0 460 0 0 0.2 0.2 {}
+nmos switch gates. Wire loads: selb_x 8 fF (5 gates, 15 um),
+on_x 6 fF (4 gates, 10 um)} 0 460 0 0 0.2 0.2 {}
 T {W 160: 16 mV at 0.7 mA,
 near 1% of the ladder} 1900 -70 0 0 0.2 0.2 {}
 T {W 40: 16 mV, matched
@@ -26,8 +27,9 @@ T {W 5.73 L 1 units,
 wide for matching.
 The taps sit at 0.35,
 0.5 and 0.65 of vdd} 1500 500 0 0 0.2 0.2 {}
-T {W 64 nmos, 128 pmos: on resistance near 1% of the ladder
-across the window. L 0.3: under 1 nA off at 125 C} 2160 340 0 0 0.2 0.2 {}
+T {W 64 nmos, 128 pmos: the pmos twice the nmos for an even on
+resistance across the window. L 0.3, twice minimum: under 1 nA
+off at 125 C} 2160 340 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -20 0 0 {name=p1 lab=sel_lo}
 C {ipin.sym} -400 20 0 0 {name=p2 lab=sel_mid}
 C {ipin.sym} -400 60 0 0 {name=p3 lab=sel_hi}
