@@ -443,9 +443,9 @@ The drift held is the design review's concern about temperature: a part calibrat
 Jitter
 ------
 
-The integrated jitter is an estimate from simulated sensitivities and device noise (model), not a measurement, because ngspice has no periodic noise analysis and its devices are silent in transient. The reference source's own noise is left out, and so are the detector's and the divider's, which have no estimate yet.
+The integrated jitter is an estimate from simulated sensitivities and device noise (model), not a measurement, because ngspice has no periodic noise analysis and its devices are silent in transient. The reference source's own noise is left out.
 
-The ring's impulse sensitivity function is found from 30 kicks of 5 fC into one ring node, one transient for each node, with the ring at the band and control voltage of the output frequency. Each kick lands at a different phase of the cycle, and the lasting shift of the ring's edges after it gives the phase shift per unit charge. The noise comes from .noise at 12 bias points of the cycle, where the three ring nodes are held at the voltages that they pass through together and each node's noise current is read through its holding source. Noise that reaches only one node belongs to that stage and is weighted over the cycle by the node's sensitivity, following Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators" (IEEE JSSC, 1998). Noise that reaches every node comes from the shared bias (bias cell, V-I converter and the ring's mirrors) and is referred to vctrl through each node's current gain. The pump's noise is taken with up and down both on, for the reset pulse of each reference period, and the filter's from .noise of the filter at the lock voltage. The ring, bias and filter noise is high-passed by 1/(1 + L) and the pump noise low-passed by L/(1 + L), where L is the sampled loop model's open-loop gain. The results are integrated from 10 kHz to 20 MHz.
+The ring's impulse sensitivity function is found from 30 kicks of 5 fC into one ring node, one transient for each node, with the ring at the band and control voltage of the output frequency. Each kick lands at a different phase of the cycle, and the lasting shift of the ring's edges after it gives the phase shift per unit charge. The noise comes from .noise at 12 bias points of the cycle, where the three ring nodes are held at the voltages that they pass through together and each node's noise current is read through its holding source. Noise that reaches only one node belongs to that stage and is weighted over the cycle by the node's sensitivity, following Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators" (IEEE JSSC, 1998). Noise that reaches every node comes from the shared bias (bias cell, V-I converter and the ring's mirrors) and is referred to vctrl through each node's current gain. The pump's noise is taken with up and down both on, for the reset pulse of each reference period, and the filter's from .noise of the filter at the lock voltage. The detector and divider add timing noise to the edges that the pump compares. A transient of the divider at the output frequency and ratio, with the detector as its load and one reference edge between two divider edges, gives every node that drives a gate and crosses mid-supply between the input edge and the detector's output (10 nodes from the reference to up, 23 to 26 from the ring's edge through the divider to dn). Each node is then held, with every other node, at its voltage at the crossing, and its capacitance and noise current come from an .ac and a .noise run. A white noise current W moves the crossing by (W/2)·τ/I² in variance and a flicker current F/f by (τ/I)²·F/f, where I is the node's charging current and τ its time to mid-supply. Side branches that switch in the same window are counted as if they lay on the path, so the figure is high. The ring, bias and filter noise is high-passed by 1/(1 + L) and the pump, detector and divider noise low-passed by L/(1 + L), where L is the sampled loop model's open-loop gain. The results are integrated from 10 kHz to 20 MHz.
 
 The model bench runs the estimate at the slow corner for N = 16 and 25, with the band, pump code, lock voltage and loop of each ratio from its own measurements (run folder build/signoff/clkgen/spec/model/slow/jitter of the sign-off run named above). In a development run, kicks of 2.5 and 10 fC into n1 at 1000 MHz gave rms sensitivities of 5.47 and 5.66 rad/pC, within 3.5%, so the 5 fC kicks are in the linear range. The mean sensitivity, which sets the flicker upconversion, moved from −0.77 to −0.50 rad/pC between them and is the least certain figure.
 
@@ -479,6 +479,12 @@ The model bench runs the estimate at the slow corner for N = 16 and 25, with the
    * - Jitter from the pump (ps rms)
      - 1.7
      - 1.6
+   * - Jitter from the detector, reference to up (ps rms)
+     - 0.31
+     - 0.30
+   * - Jitter from the divider, ring to dn (ps rms)
+     - 0.50
+     - 0.47
    * - Total (ps rms), against 15 ps
      - 147.5
      - 151.2

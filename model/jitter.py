@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure, spice
+from model import edges, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
@@ -373,6 +373,10 @@ def estimate(workdir, vdd, band, vctrl, loop, header=None, netlist=None):
     filter_freq, filter_power = read_spectrum(workdir / "filter" / "jitter_filter.txt")
     free_filter = control_phase_noise(freq, loop.kvco, spectrum_at(filter_freq, filter_power, freq))
 
+    # detector and divider edges
+    edge_power, edge_figures = edges.estimate(workdir / "edges", vdd, loop, header, netlist)
+    figures.update(edge_figures)
+
     to_phase = (2 * math.pi * f_out) ** 2
     sources = {
         "ring": free_ring * high_pass,
@@ -380,6 +384,8 @@ def estimate(workdir, vdd, band, vctrl, loop, header=None, netlist=None):
         "filter": free_filter * high_pass,
         "pump": to_phase * pump_time * low_pass,
     }
+    for path, (white, flicker) in edge_power.items():
+        sources[path] = to_phase * (white + flicker / freq) * low_pass
     sources["total"] = sum(sources.values())
     for name, s_phi in sources.items():
         figures[f"jitter_{name}_ps"] = rms_jitter(freq, s_phi, f_out) * 1e12
