@@ -85,8 +85,8 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 15
      - Every schematic was written by a script onto a grid of devices with a label on every pin and no wires.
      - a designer cannot review or edit a cell
-     - The script is retired and the .sch files are the sources. cp, lf and outbuf are redrawn with wires, titled groups and size reasons, and outbuf's flip-flop and latch are cells of their own (tspc_dff, tg_latch). pfd, vset, vco, bias and the divider cells are still to be redrawn.
-     - reading each redrawn schematic in xschem; netlists compared with the landed ones (identical device lines, outbuf compared after flattening)
+     - The script is retired and the .sch files are the sources. cp, lf, outbuf, pfd, vset, presc45, scount and pcount are redrawn with wires, titled groups and size reasons, and outbuf's flip-flop and latch are cells of their own (tspc_dff, tg_latch). vco and bias are still to be redrawn.
+     - reading each redrawn schematic as an exported picture; netlists compared with the landed ones (same devices, sizes and connectivity after renaming internal nets, outbuf after flattening); div_1150mhz at slow and pfdcp at tt gave identical figures on the redrawn pfd and divider cells
    * - 16
      - CI took 41 to 43 minutes on 8 cores and about 240 CPU-minutes, and up to 670 CPU-minutes on a loaded machine, mostly in the 30 pfdcp samples.
      - blocks every later landing
