@@ -27,9 +27,13 @@ REF_EDGE = 100e-12
 T_RESET = 150e-9
 T_DETECTOR = 149e-9
 RELEASE_WINDOW = 20e-9
-RING_SETTLE = 150e-9
-RING_STEP = 30e-9
-RING_GUARD = 8e-9
+# After the enable the ring comes within 500 ppm of its frequency at 150 to 200 ns by 45 ns at tt,
+# slow and fast. A ring whose bias starts more slowly needs a longer settle.
+RING_SETTLE = 60e-9
+RING_STEP = 20e-9
+RING_GUARD = 4e-9
+BAND_RUNS = 3
+TAP_RUNS = 1
 T_STOP = 1.8e-6
 LEAVES = ("bias", "pfd", "cp", "lf", "vset", "vco", "presc45", "scount", "pcount", "tspc_dff", "tg_latch", "outbuf", "pwd")
 
@@ -100,13 +104,9 @@ def records(text, tag, fields):
     return rows
 
 
-def ring_frequencies(workdir, vdd, band=-1):
-    """Every band at the middle tap (band -1), or one band at every tap, after the ring settles."""
-    if band < 0:
-        steps = [(each, MIDDLE) for each in range(calibration.BANDS)]
-    else:
-        steps = [(band, tap) for tap in range(len(TAPS))]
-    name = "ring_bands" if band < 0 else "ring_taps"
+def ring_run(workdir, vdd, name, steps):
+    """Frequency at each (band, tap) of one run in its own folder, a window each after the settle."""
+    workdir = workdir / name
     windows = [RING_SETTLE + index * RING_STEP for index in range(len(steps) + 1)]
     sources = {}
     for position in (3, 2, 1, 0):
@@ -125,6 +125,24 @@ def ring_frequencies(workdir, vdd, band=-1):
         frequency = measure.frequency(time, raw["v(xtop.ring)"], vdd / 2, start + RING_GUARD, stop)
         points[(each, tap)] = (TAPS[tap] * vdd, frequency)
     return points
+
+
+def ring_frequencies(workdir, vdd, band=-1, also=()):
+    """Every band at the middle tap (band -1), or one band at every tap, in side-by-side runs.
+
+    Calls in also run beside them, and their results follow the frequencies."""
+    if band < 0:
+        steps, name, count = [(each, MIDDLE) for each in range(calibration.BANDS)], "ring_bands", BAND_RUNS
+    else:
+        steps, name, count = [(band, tap) for tap in range(len(TAPS))], "ring_taps", TAP_RUNS
+    bounds = [len(steps) * index // count for index in range(count + 1)]
+    calls = [(ring_run, workdir, vdd, f"{name}_{index}", steps[first:last])
+             for index, (first, last) in enumerate(zip(bounds, bounds[1:]))]
+    results = spice.side_by_side([*calls, *also])
+    points = {}
+    for part in results[:count]:
+        points.update(part)
+    return points, results[count:]
 
 
 def steps_pwl(windows, levels):
@@ -238,13 +256,12 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # ring, pump and filter at this corner
-    middle = ring_frequencies(workdir, vdd)
-    pump, filter_values = pump_and_filter(workdir)
+    middle, [(pump, filter_values)] = ring_frequencies(workdir, vdd, also=[(pump_and_filter, workdir)])
 
     # band search and gain trim
     band = calibration.nearest_band([middle[(each, MIDDLE)][1] for each in range(calibration.BANDS)],
                                     TARGET_HZ)
-    curve = ring_frequencies(workdir, vdd, band)
+    curve, _ = ring_frequencies(workdir, vdd, band)
     points = [curve[(band, tap)] for tap in range(len(TAPS))]
     low, high = points[0][1], points[-1][1]
     delta_count = calibration.trim_difference(low, high)

@@ -21,7 +21,7 @@
 
 vdd vdd 0 {vdd}
 
-* The loop bench replaces these with steps through the bands or taps, one every 30 ns.
+* The loop bench replaces these with steps through the bands or taps, one a window.
 vb3 band[3] 0 {vdd}
 vb2 band[2] 0 {vdd}
 vb1 band[1] 0 0

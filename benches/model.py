@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 
 import loop as bench  # noqa: E402
-from model import calibration, jitter, measure  # noqa: E402
+from model import calibration, jitter, measure, spice  # noqa: E402
 from model.loop import Loop, Ring, parameters_from  # noqa: E402
 
 RATIOS = range(16, 26)
@@ -58,6 +58,9 @@ def ring_positions(points, bands):
 
 
 def ring_curves(workdir, vdd, name, points, low, high, bands=range(calibration.BANDS), temp=None):
+    """Tuning curves of the bands, from one run in its own folder."""
+    workdir = workdir / name
+    workdir.mkdir(exist_ok=True)
     changes = [(r"^\.param\s+points=", f".param points={points} low={low} high={high} "
                 f"first={bands[0]} bands={len(bands)} tstart={RING_START:g} twin={RING_WINDOW:g}")]
     extra = [f".temp {temp:g}"] if temp is not None else []
@@ -68,8 +71,6 @@ def ring_curves(workdir, vdd, name, points, low, high, bands=range(calibration.B
             raise bench.BenchError(f"{name} ran at {sorted(used)} C, not {temp:g} C")
 
     raw = measure.read_raw(workdir / "model_ring.raw")
-    if name != "model_ring":
-        (workdir / "model_ring.raw").rename(workdir / f"{name}.raw")
     time, ring = raw["time"], raw["v(ring)"]
     positions = ring_positions(points, bands)
     stop = RING_START + len(positions) * RING_WINDOW
@@ -140,7 +141,7 @@ def divider_latency(workdir):
     return float(np.mean(latencies))
 
 
-def pwd_threshold(workdir, reset):
+def pwd_threshold(workdir):
     """Shortest detector pulse, up or dn, that sets pw_long, or the reason it cannot be measured."""
     deck = ROOT / "benches" / "pwd.sp"
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -152,8 +153,6 @@ def pwd_threshold(workdir, reset):
     checks = re.findall(r"^(sweep_ok|flags_ok) = (\S+)", text, re.M)
     if len(thresholds) != 2 or len(checks) != 2 or any(float(value) != 1 for _, value in checks):
         raise bench.BenchError(f"the pwd deck gave thresholds {thresholds} and checks {checks}")
-    if min(thresholds) <= reset:
-        raise bench.BenchError(f"pwd threshold {min(thresholds) * 1e9:.3f} ns is under the reset pulse")
     return min(thresholds), None
 
 
@@ -177,6 +176,39 @@ def window_hold(calibrated, windows, target):
     return held
 
 
+def other_temperatures(workdir, vdd, temp, bands):
+    """Window ends of the given bands at each other temperature, at this corner's process and supply."""
+    calls = []
+    for other in TEMPERATURES:
+        if abs(other - temp) > 0.5:
+            name = f"model_ring_{other:+.0f}c".replace("+", "p").replace("-", "m")
+            calls.append((ring_curves, workdir, vdd, name, 2, TAPS[0], TAPS[2], bands, other))
+    ends = spice.side_by_side(calls)
+    return {call[-1]: {band: list(part[band][1]) for band in part} for call, part in zip(calls, ends)}
+
+
+def lock_time(results, ring, parameters, vdd, threshold, reset):
+    """Worst acquisition over the start phases, and the lock time with the sequence and lock count."""
+    from model import sequence
+
+    # a detector pulse is the phase error plus the reset pulse
+    window = threshold - reset
+    worst = 0
+    for ratio, item in results.items():
+        for index in range(START_PHASES):
+            loop = Loop(ring, item["band"], item["code"], parameters, ratio)
+            loop.vctrl = loop.vzero = TAPS[1] * vdd
+            loop.phase = ((index + 0.5) / START_PHASES * 2 - 1) * parameters.t_ref
+            cycles = loop.acquire(window, ACQUISITION_CYCLES, sequence.LOCK_CYCLES)
+            if cycles is None:
+                raise bench.BenchError(f"N = {ratio} from {loop.phase * 1e9:.1f} ns did not stay within "
+                                       f"{window * 1e12:.0f} ps in {ACQUISITION_CYCLES} cycles")
+            worst = max(worst, cycles)
+    steps = sum(cycles for _, cycles in sequence.STEPS)
+    return {"acquisition_us": worst * parameters.t_ref * 1e6,
+            "lock_time_us": (steps + worst + sequence.LOCK_CYCLES) * parameters.t_ref * 1e6}
+
+
 def main():
     workdir, vdd = bench.environment()
     corner = os.environ["SIGNOFF_CORNER"]
@@ -184,15 +216,17 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     missing = []
 
-    # block benches at this corner
-    curves = ring_curves(workdir, vdd, "model_ring", CURVE_POINTS, CURVE_LOW, CURVE_HIGH)
-    pump, leak = pump_currents(workdir)
-    r, c1, c2 = filter_values(workdir)
-    reset, ripple = detector_pump(workdir)
-    latency = divider_latency(workdir)
-    threshold, reason = pwd_threshold(workdir, reset)
+    # block benches at this corner, beside the ring's run
+    # The ring stays one run, because a band's frequency depends on what the ring ran before it,
+    # and split runs moved the lock voltages at slow by up to 9 mV.
+    curves, (pump, leak), (r, c1, c2), (reset, ripple), latency, (threshold, reason) = spice.side_by_side([
+        (ring_curves, workdir, vdd, "model_ring", CURVE_POINTS, CURVE_LOW, CURVE_HIGH),
+        (pump_currents, workdir), (filter_values, workdir), (detector_pump, workdir),
+        (divider_latency, workdir), (pwd_threshold, workdir)])
     if reason:
         missing.append(("lock_time_us", reason))
+    elif threshold <= reset:
+        raise bench.BenchError(f"pwd threshold {threshold * 1e9:.3f} ns is under the reset pulse")
 
     # band search and gain trim of every ratio
     ring = Ring(curves)
@@ -210,14 +244,8 @@ def main():
         delta = calibration.trim_difference(low, high)
         trims[ratio] = (band, delta, calibration.pump_code(delta, ratio))
 
-    # window ends of the bands in use at the other temperatures, at this corner's process and supply
-    used = sorted({band for band, _, _ in trims.values()})
-    for other in TEMPERATURES:
-        if abs(other - temp) > 0.5:
-            name = f"model_ring_{other:+.0f}c".replace("+", "p").replace("-", "m")
-            ends = ring_curves(workdir, vdd, name, 2, TAPS[0], TAPS[2], range(used[0], used[-1] + 1), other)
-            windows[other] = {band: list(ends[band][1]) for band in ends}
-
+    # The window ends at other temperatures are left out of the parameters, because the loop does
+    # not use them, so that their runs can go beside the jitter runs.
     data = {
         "generated_by": GENERATED_BY.replace("CORNER", corner),
         "corner": corner, "process": os.environ.get("SIGNOFF_PROCESS", ""),
@@ -227,24 +255,45 @@ def main():
         "pump": {str(code): {"up_a": up, "down_a": down} for code, (up, down) in pump.items()},
         "pump_leak": leak, "r": r, "c1": c1, "c2": c2,
         "reset_pulse_s": reset, "ripple_a": ripple, "divider_latency_s": latency, "pwd_threshold_s": threshold,
-        "window_ends_hz": {f"{t:g}": {str(band): list(map(float, ends)) for band, ends in bands.items()}
-                           for t, bands in sorted(windows.items())},
+        "window_ends_hz": None,
         "trims": {str(ratio): {"band": band, "delta_count": delta, "code": code}
                   for ratio, (band, delta, code) in trims.items()},
     }
     if missing:
         data["missing"] = {name: why for name, why in missing}
-    (workdir / f"{corner}.json").write_text(json.dumps(data, indent=1) + "\n")
     parameters = parameters_from(data, f"{corner} parameters", unmeasured=("pwd_threshold_s",))
 
     # small-signal loop of every ratio
     results = {}
     for ratio, (band, delta, code) in trims.items():
-        target = ratio * calibration.F_REF
         loop = Loop(ring, band, code, parameters, ratio)
         results[ratio] = {"band": band, "code": code, "delta": delta, "loop": loop,
-                          "bw": loop.bandwidth(), "pm": loop.phase_margin(), "spur": loop.spur_dbc(ripple),
-                          "held": window_hold(temp, {t: windows[t][band] for t in windows}, target)}
+                          "bw": loop.bandwidth(), "pm": loop.phase_margin(), "spur": loop.spur_dbc(ripple)}
+
+    # window ends at other temperatures, lock time and jitter side by side
+    used = sorted({band for band, _, _ in trims.values()})
+    calls = [(other_temperatures, workdir, vdd, temp, range(used[0], used[-1] + 1))]
+    try:
+        from model import sequence  # noqa: F401
+    except ImportError:
+        missing.append(("lock_time_us", "model/sequence.py, the control logic's sequence, is not in this build"))
+    else:
+        if threshold is not None:
+            calls.append((lock_time, results, ring, parameters, vdd, threshold, reset))
+    # jitter where the specification judges it, at the lowest and highest ratio
+    if corner == "slow":
+        cases = [(results[ratio]["band"], results[ratio]["loop"].v_lock, results[ratio]["loop"])
+                 for ratio in (RATIOS[0], RATIOS[-1])]
+        calls.append((jitter.run, workdir / "jitter", vdd, cases))
+    others, *extra = spice.side_by_side(calls)
+    windows.update(others)
+
+    data["window_ends_hz"] = {f"{t:g}": {str(band): list(map(float, ends)) for band, ends in bands.items()}
+                              for t, bands in sorted(windows.items())}
+    (workdir / f"{corner}.json").write_text(json.dumps(data, indent=1) + "\n")
+    for ratio, item in results.items():
+        target = ratio * calibration.F_REF
+        item["held"] = window_hold(temp, {t: windows[t][item["band"]] for t in windows}, target)
 
     figures = {
         "bw_min_mhz": min(item["bw"] for item in results.values()) / 1e6,
@@ -257,36 +306,8 @@ def main():
         if held:
             figures[f"drift_{direction}_c"] = min(held)
     figures["drift_held_c"] = min(value for key, value in figures.items() if key.startswith("drift_"))
-
-    # lock time: sequence, acquisition from the worst start at the middle tap, lock count
-    try:
-        from model import sequence
-    except ImportError:
-        sequence = None
-        missing.append(("lock_time_us", "model/sequence.py, the control logic's sequence, is not in this build"))
-    if threshold is not None and sequence is not None:
-        # a detector pulse is the phase error plus the reset pulse
-        window = threshold - reset
-        worst = 0
-        for ratio, item in results.items():
-            for index in range(START_PHASES):
-                loop = Loop(ring, item["band"], item["code"], parameters, ratio)
-                loop.vctrl = loop.vzero = TAPS[1] * vdd
-                loop.phase = ((index + 0.5) / START_PHASES * 2 - 1) * parameters.t_ref
-                cycles = loop.acquire(window, ACQUISITION_CYCLES, sequence.LOCK_CYCLES)
-                if cycles is None:
-                    raise bench.BenchError(f"N = {ratio} from {loop.phase * 1e9:.1f} ns did not stay within "
-                                           f"{window * 1e12:.0f} ps in {ACQUISITION_CYCLES} cycles")
-                worst = max(worst, cycles)
-        steps = sum(cycles for _, cycles in sequence.STEPS)
-        figures["acquisition_us"] = worst * parameters.t_ref * 1e6
-        figures["lock_time_us"] = (steps + worst + sequence.LOCK_CYCLES) * parameters.t_ref * 1e6
-
-    # jitter where the specification judges it, at the lowest and highest ratio
-    if corner == "slow":
-        cases = [(results[ratio]["band"], results[ratio]["loop"].v_lock, results[ratio]["loop"])
-                 for ratio in (RATIOS[0], RATIOS[-1])]
-        figures.update(jitter.run(workdir / "jitter", vdd, cases))
+    for part in extra:
+        figures.update(part)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = cpu.ru_utime + cpu.ru_stime - start.ru_utime - start.ru_stime

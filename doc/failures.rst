@@ -19,7 +19,7 @@ The pump measurement in the loop bench printed no currents. Its control block as
 Preset frequency 3% low in the closed loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first ring measurement timed six cycles a few nanoseconds after the ring was enabled, with one short run for each band and tap. The ring starts about 3% fast and settles over the next 100 ns, so at the preset voltage the closed loop's ring ran at 966 MHz against 999 MHz in the measurement. The loop started 30 MHz off, and the phase error peaked at 5.9 ns and decayed through the filter zero's 0.84 us time constant, still 600 ps after 2.5 us. The loop bench now measures the ring in one run of the whole analog core with the detector disabled, 150 ns after enabling it, stepping the band and vctrl every 30 ns, and the closed loop releases the divider and detector 150 ns after the ring is enabled. The bias cell has its own enable at the top level, so it is settled before the ring starts, as the start-up sequencer will do.
+The first ring measurement timed six cycles a few nanoseconds after the ring was enabled, with one short run for each band and tap. The ring starts about 3% fast and settles over the next 100 ns, so at the preset voltage the closed loop's ring ran at 966 MHz against 999 MHz in the measurement. The loop started 30 MHz off, and the phase error peaked at 5.9 ns and decayed through the filter zero's 0.84 us time constant, still 600 ps after 2.5 us. The loop bench now measures the ring inside the whole analog core with the detector disabled, from 60 ns after enabling it, when the ring is within 500 ppm of its frequency at 150 to 200 ns at tt, slow and fast, and the closed loop releases the divider and detector 150 ns after the ring is enabled. The bias cell has its own enable at the top level, so it is settled before the ring starts, as the start-up sequencer will do.
 
 First divider edge expected N cycles after reset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -34,7 +34,7 @@ With the reference placed 2 ns after the divider's latest possible first edge, t
 Tuning measure window too short for the slow bands
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first ring measurement counted ten cycles in a 30 ns run, which the slowest bands (below 400 MHz) did not complete, so their frequency was missing. Each band and tap is now given 30 ns, of which the last 22 ns are timed.
+The first ring measurement counted ten cycles in a 30 ns run, which the slowest bands (below 400 MHz) did not complete, so their frequency was missing. Each band and tap is now given 20 ns, of which the last 16 ns are timed, at least four whole cycles of band 0.
 
 Ring oscillator
 ---------------
@@ -342,6 +342,11 @@ Noise totals read as powers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first reading of the per-device noise totals of .noise added them linearly and found them three times the output total. ngspice prints these integrated totals as rms values, so they add in squares. The jitter code now squares each total and fails when the devices' powers do not add up to the output total within 1%.
+
+Ring curves split over side-by-side runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench's ring run (every band at nine control voltages, 2 us in all) is its longest, so it was split into three runs of five or six bands, side by side. At the slow corner the lock voltages moved by up to 9 mV, the pump code of N = 16 and 17 fell from 11 to 10 and the jitter estimate rose from 151.2 to 155.7 ps. A band's frequency depends on what the ring ran before it. In the loop bench's ring deck at tt the frequency drifts by a few hundred ppm over the first 200 ns, and from 20 to 40 ns after a step from band 15 at 0.35 of vdd to band 13 at 0.50 it ran 0.4% below its frequency at 150 to 200 ns after enable. The ring stays one run, and the pump, filter, detector, divider and pulse-width runs go beside it. With that, every figure at slow but the CPU time was the same as in the sequential run.
 
 Integration
 -----------

@@ -241,12 +241,15 @@ def ring_source(workdir, vdd, band, vctrl, f_out, header, netlist):
     kick_period = (KICK_SPACING + 1 / KICKS) * period
     kick_start = RING_SETTLE * period
     waveforms = None
+    calls = []
     for node in NODES:
         params = {**node_params, "node": node, "kick_c": KICK_CHARGE, "period": period,
                   "edge": KICK_EDGE, "width": KICK_WIDTH,
                   "kicks": KICKS, "spacing": KICK_SPACING, "settle": RING_SETTLE}
+        calls.append((run_deck, workdir / f"isf_{node}", "jitter_isf.sp", "jitter_isf", header, netlist, params))
+    spice.side_by_side(calls)
+    for node in NODES:
         folder = workdir / f"isf_{node}"
-        run_deck(folder, "jitter_isf.sp", "jitter_isf", header, netlist, params)
         raw = measure.read_raw(folder / "jitter_isf.raw")
         time = raw["time"]
         stop = kick_start + KICKS * kick_period + KICK_SPACING * period
@@ -272,12 +275,15 @@ def ring_source(workdir, vdd, band, vctrl, f_out, header, netlist):
     noise = {node: [] for node in NODES}
     gains = []
     capacitance = {node: [] for node in NODES}
+    calls = []
     for point, phase in enumerate(points):
         moment = cycle_start + phase * cycle
         held = {f"v{node}": float(np.interp(moment, time, voltages[node - 1])) for node in NODES}
+        calls.append((run_deck, workdir / f"noise_{point:02d}", "jitter_noise.sp", "jitter_noise", header,
+                      netlist, {**node_params, **held, "f_low": NOISE_LOW, "f_high": NOISE_HIGH}))
+    logs = spice.side_by_side(calls)
+    for point, log in enumerate(logs):
         folder = workdir / f"noise_{point:02d}"
-        log = run_deck(folder, "jitter_noise.sp", "jitter_noise", header, netlist,
-                       {**node_params, **held, "f_low": NOISE_LOW, "f_high": NOISE_HIGH})
         for line in log.splitlines():
             match = re.match(r"^node_c (\d) (\S+)$", line.strip())
             if match:
@@ -353,23 +359,23 @@ def estimate(workdir, vdd, band, vctrl, loop, header=None, netlist=None):
     high_pass = np.abs(1 / (1 + open_loop)) ** 2
     low_pass = np.abs(open_loop / (1 + open_loop)) ** 2
 
-    # ring and shared bias
-    s_nodes, (bias_white, bias_flicker), figures = ring_source(workdir / "ring", vdd, band, vctrl,
-                                                               f_out, header, netlist)
+    # ring and shared bias, pump, and filter runs side by side
+    (s_nodes, (bias_white, bias_flicker), figures), _, _ = spice.side_by_side([
+        (ring_source, workdir / "ring", vdd, band, vctrl, f_out, header, netlist),
+        (run_deck, workdir / "pump", "jitter_pump.sp", "jitter_pump", header, netlist,
+         {"vctrl_v": vctrl, **bits(loop.code, "c")}),
+        (run_deck, workdir / "filter", "jitter_filter.sp", "jitter_filter", header, netlist,
+         {"vctrl_v": vctrl})])
     free_ring = sum(ring_phase_noise(freq, *node) for node in s_nodes)
     bias_density = bias_flicker / freq + bias_white
     free_bias = control_phase_noise(freq, loop.kvco, bias_density)
 
     # pump with up and down on for the reset pulse of every reference period
-    run_deck(workdir / "pump", "jitter_pump.sp", "jitter_pump", header, netlist,
-             {"vctrl_v": vctrl, **bits(loop.code, "c")})
     pump_freq, pump_power = read_spectrum(workdir / "pump" / "jitter_pump.txt")
     duty = loop.parameters.reset_pulse_s * f_ref
     pump_time = spectrum_at(pump_freq, pump_power, freq) * duty / (loop.icp * f_ref) ** 2
 
     # filter resistor on the control node
-    run_deck(workdir / "filter", "jitter_filter.sp", "jitter_filter", header, netlist,
-             {"vctrl_v": vctrl})
     filter_freq, filter_power = read_spectrum(workdir / "filter" / "jitter_filter.txt")
     free_filter = control_phase_noise(freq, loop.kvco, spectrum_at(filter_freq, filter_power, freq))
 
@@ -408,15 +414,16 @@ def worst_case(results):
 
 
 def run(workdir, vdd, cases, header=None, netlist=None):
-    """Every case as (band, vctrl, loop), one after another; figures named by output frequency.
+    """Every case as (band, vctrl, loop), side by side; figures named by output frequency.
 
     Writes phase_noise_MHZ.csv for each case and phase_noise.csv for the worse one."""
     workdir = Path(workdir)
     results, spectra = {}, {}
-    for band, vctrl, loop in cases:
+    estimates = spice.side_by_side(
+        (estimate, workdir / f"jitter_{loop.target_hz / 1e6:.0f}", vdd, band, vctrl, loop, header, netlist)
+        for band, vctrl, loop in cases)
+    for (_, _, loop), (figures, freq, sources) in zip(cases, estimates):
         name = f"{loop.target_hz / 1e6:.0f}"
-        figures, freq, sources = estimate(workdir / f"jitter_{name}", vdd, band, vctrl, loop,
-                                          header, netlist)
         write_csv(workdir / f"phase_noise_{name}.csv", freq, sources, loop.target_hz)
         results[loop.target_hz] = figures
         spectra[loop.target_hz] = (freq, sources)

@@ -1,7 +1,10 @@
 """ngspice runs of the benches' own decks, one single-threaded run in its own folder."""
 
+import os
 import re
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +16,10 @@ set numdgt=10
 set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
+
+# ngspice runs at one time in one bench, whatever the number of threads that wait on them
+WORKERS = 3
+_slots = threading.BoundedSemaphore(WORKERS)
 
 FATAL = re.compile(r"error|aborted|singular|timestep too small", re.I)
 
@@ -34,9 +41,14 @@ def run(workdir, name, text):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / f"{name}.sp").write_text(text)
-    (workdir / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+
+    # written whole and then renamed, because another run may be starting in the same folder
+    init = workdir / f".spiceinit.{threading.get_ident()}"
+    init.write_text(SPICEINIT.format(root=ROOT))
+    os.replace(init, workdir / ".spiceinit")
+
     log = workdir / f"{name}.log"
-    with open(log, "w") as out:
+    with _slots, open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
@@ -45,3 +57,16 @@ def run(workdir, name, text):
         raise SpiceError(f"ngspice {name} failed (exit {result.returncode}): "
                          f"{'; '.join(fatal[:3]) or 'see ' + str(log)}")
     return text
+
+
+def side_by_side(calls):
+    """Each (function, *args) in a thread of its own, results in the order given.
+
+    The ngspice runs inside share the WORKERS slots. Every call finishes before the first
+    failure, in the order given, is raised."""
+    calls = list(calls)
+    if not calls:
+        return []
+    with ThreadPoolExecutor(max_workers=len(calls)) as threads:
+        futures = [threads.submit(call[0], *call[1:]) for call in calls]
+    return [future.result() for future in futures]
