@@ -28,8 +28,12 @@ T_RESET = 150e-9
 T_DETECTOR = 149e-9
 RELEASE_WINDOW = 20e-9
 # After the enable the ring comes within 500 ppm of its frequency at 150 to 200 ns by 45 ns at tt,
-# slow and fast. A ring whose bias starts more slowly needs a longer settle.
+# slow and fast, which is enough to pick the band. The taps give the preset and the model's curve,
+# so they wait as long as the closed loop does before release: from 60 ns they read about 400 ppm
+# low, and the model error at slow rose from 13.6 to 17.3%. A ring whose bias starts more slowly
+# needs longer settles.
 RING_SETTLE = 60e-9
+TAP_SETTLE = 150e-9
 RING_STEP = 20e-9
 RING_GUARD = 4e-9
 BAND_RUNS = 3
@@ -104,10 +108,10 @@ def records(text, tag, fields):
     return rows
 
 
-def ring_run(workdir, vdd, name, steps):
+def ring_run(workdir, vdd, name, steps, settle):
     """Frequency at each (band, tap) of one run in its own folder, a window each after the settle."""
     workdir = workdir / name
-    windows = [RING_SETTLE + index * RING_STEP for index in range(len(steps) + 1)]
+    windows = [settle + index * RING_STEP for index in range(len(steps) + 1)]
     sources = {}
     for position in (3, 2, 1, 0):
         levels = [calibration.band_bits(each)[3 - position] * vdd for each, _ in steps]
@@ -132,11 +136,13 @@ def ring_frequencies(workdir, vdd, band=-1, also=()):
 
     Calls in also run beside them, and their results follow the frequencies."""
     if band < 0:
-        steps, name, count = [(each, MIDDLE) for each in range(calibration.BANDS)], "ring_bands", BAND_RUNS
+        steps = [(each, MIDDLE) for each in range(calibration.BANDS)]
+        name, count, settle = "ring_bands", BAND_RUNS, RING_SETTLE
     else:
-        steps, name, count = [(band, tap) for tap in range(len(TAPS))], "ring_taps", TAP_RUNS
+        steps = [(band, tap) for tap in range(len(TAPS))]
+        name, count, settle = "ring_taps", TAP_RUNS, TAP_SETTLE
     bounds = [len(steps) * index // count for index in range(count + 1)]
-    calls = [(ring_run, workdir, vdd, f"{name}_{index}", steps[first:last])
+    calls = [(ring_run, workdir, vdd, f"{name}_{index}", steps[first:last], settle)
              for index, (first, last) in enumerate(zip(bounds, bounds[1:]))]
     results = spice.side_by_side([*calls, *also])
     points = {}

@@ -264,7 +264,7 @@ The unit current follows vdd/R of a res_high_po matched to the filter's resistor
 Static phase error
 ------------------
 
-The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd and the pump at code 7. It brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. Over 10 mismatch samples the worst magnitude was 89.7 ps (tt), 105.8 ps (slow) and 75.4 ps (fast). The trim picks codes 4 to 12 at the corners, and only code 7 is judged. In development runs code 4 gave up to 12 ps more than code 7 at the 0.65 tap. About 60 ps of it is systematic: the detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs.
+The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd, at pump codes 12 and 3, the highest and lowest that the gain trim picks over the corners and ratios. For code 12 it brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. Code 3 starts from code 12's zero at each end of the window, with code 12's slope scaled by the current. A search stops when its next step is under 2 ps, which took 9 to 13 runs a sample. In `signoff sim` runs of 10 mismatch samples the worst magnitude was 100.8 ps (tt), 114.3 ps (slow) and 82.6 ps (fast), against 89.7, 105.8 and 75.4 ps at code 7 in the sign-off run. Code 12 was the worse of the two in 18 of the 30 samples and code 3 in 12. From code 12 to code 3 the zero moved by −52.7 to +21.1 ps. About 60 ps of it is systematic: the detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs.
 
 Output mux
 ----------

@@ -19,7 +19,7 @@ The pump measurement in the loop bench printed no currents. Its control block as
 Preset frequency 3% low in the closed loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first ring measurement timed six cycles a few nanoseconds after the ring was enabled, with one short run for each band and tap. The ring starts about 3% fast and settles over the next 100 ns, so at the preset voltage the closed loop's ring ran at 966 MHz against 999 MHz in the measurement. The loop started 30 MHz off, and the phase error peaked at 5.9 ns and decayed through the filter zero's 0.84 us time constant, still 600 ps after 2.5 us. The loop bench now measures the ring inside the whole analog core with the detector disabled, from 60 ns after enabling it, when the ring is within 500 ppm of its frequency at 150 to 200 ns at tt, slow and fast, and the closed loop releases the divider and detector 150 ns after the ring is enabled. The bias cell has its own enable at the top level, so it is settled before the ring starts, as the start-up sequencer will do.
+The first ring measurement timed six cycles a few nanoseconds after the ring was enabled, with one short run for each band and tap. The ring starts about 3% fast and settles over the next 100 ns, so at the preset voltage the closed loop's ring ran at 966 MHz against 999 MHz in the measurement. The loop started 30 MHz off, and the phase error peaked at 5.9 ns and decayed through the filter zero's 0.84 us time constant, still 600 ps after 2.5 us. The loop bench now measures the ring inside the whole analog core with the detector disabled, the bands from 60 ns and the taps from 150 ns after enabling it, and the closed loop releases the divider and detector 150 ns after the ring is enabled. The bias cell has its own enable at the top level, so it is settled before the ring starts, as the start-up sequencer will do.
 
 First divider edge expected N cycles after reset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -35,6 +35,11 @@ Tuning measure window too short for the slow bands
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first ring measurement counted ten cycles in a 30 ns run, which the slowest bands (below 400 MHz) did not complete, so their frequency was missing. Each band and tap is now given 20 ns, of which the last 16 ns are timed, at least four whole cycles of band 0.
+
+Loop bench's tuning curve measured too soon after enable
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To save time the loop bench's ring runs were cut from a 150 ns settle and 30 ns steps to a 60 ns settle and 20 ns steps, since from enable the ring comes within 500 ppm of its frequency at 150 to 200 ns by 45 ns at tt, slow and fast. The band and pump code stayed the same at tt, slow and fast and ΔC moved by one count at fast, but at slow the taps read about 400 ppm low, the preset rose by 1.2 mV and model_error_pct rose from 13.6 to 17.3%, close to its 20% limit, because the closed loop runs on a ring that has settled for 150 ns before release. The taps, which give the preset and the model's curve, now start at 150 ns again, and only the band search starts at 60 ns.
 
 Ring oscillator
 ---------------
