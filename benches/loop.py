@@ -27,11 +27,10 @@ REF_EDGE = 100e-12
 T_RESET = 150e-9
 T_DETECTOR = 149e-9
 RELEASE_WINDOW = 20e-9
-# After the enable the ring comes within 500 ppm of its frequency at 150 to 200 ns by 45 ns at tt,
-# slow and fast, which is enough to pick the band. The taps give the preset and the model's curve,
-# so they wait as long as the closed loop does before release: from 60 ns they read about 400 ppm
-# low, and the model error at slow rose from 13.6 to 17.3%. A ring whose bias starts more slowly
-# needs longer settles.
+# The band search needs the ring within 500 ppm of its settled frequency, which it is 45 ns after
+# the enable at tt, slow and fast. The taps give the preset and the model's curve, so they wait the
+# 150 ns that the closed loop waits before release, because from 60 ns they read about 400 ppm low.
+# A ring whose bias starts more slowly needs longer settles.
 RING_SETTLE = 60e-9
 TAP_SETTLE = 150e-9
 RING_STEP = 20e-9
