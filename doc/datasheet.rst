@@ -264,7 +264,7 @@ The unit current follows vdd/R of a res_high_po matched to the filter's resistor
 Static phase error
 ------------------
 
-The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd and the pump at code 7. It brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. Over 10 mismatch samples the worst magnitude was 89.7 ps (tt), 105.8 ps (slow) and 75.4 ps (fast). The trim picks codes 4 to 12 at the corners, and only code 7 is judged. In development runs code 4 gave up to 12 ps more than code 7 at the 0.65 tap. About 60 ps of it is systematic: the detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs.
+The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd, at pump codes 12 and 3, the highest and lowest that the gain trim picks over the corners and ratios. For code 12 it brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. Code 3 starts from code 12's zero at each end of the window, with code 12's slope scaled by the current. A search stops when its next step is under 2 ps, which took 9 to 13 runs a sample. In `signoff sim` runs of 10 mismatch samples the worst magnitude was 100.8 ps (tt), 114.3 ps (slow) and 82.6 ps (fast), against 89.7, 105.8 and 75.4 ps at code 7 in the sign-off run. Code 12 was the worse of the two in 18 of the 30 samples and code 3 in 12. From code 12 to code 3 the zero moved by −52.7 to +21.1 ps. About 60 ps of it is systematic: the detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs.
 
 Output mux
 ----------
@@ -298,7 +298,7 @@ With the ring stopped and por asserted, clk_out follows bypass_clk at every corn
 Closed loop
 -----------
 
-The loop bench measures the ring inside the whole analog core at every band and then at five taps of the chosen band, the pump at every code, and the lf cell's R, C1 and C2, and applies the band and trim rules for N = 25. A first run with no reference finds the divider's first edge after release. The closed loop (schematic) repeats that start with vctrl preset to the voltage that the measured curve gives for 1000 MHz and the reference placed 1.0 ns after that edge, and runs for 1.8 us. The detector is enabled at 149 ns, before the divider is released at 150 ns.
+The loop bench measures the ring inside the whole analog core at every band and then at five taps of the chosen band, the pump at every code, and the lf cell's R, C1 and C2, and applies the band and trim rules for N = 25. Each band or tap gets 20 ns, of which the last 16 ns are timed. The band search starts 60 ns after the ring is enabled and is split over three runs, which go beside the pump's run. The taps start 150 ns after the enable, as long as the closed loop waits before release. Against the earlier single runs with 30 ns steps the band, ΔC and pump code were the same at tt, slow and fast, and the preset moved by +0.02, +0.07 and +0.02 mV. A first run with no reference finds the divider's first edge after release. The closed loop (schematic) repeats that start with vctrl preset to the voltage that the measured curve gives for 1000 MHz and the reference placed 1.0 ns after that edge, and runs for 1.8 us. The detector is enabled at 149 ns, before the divider is released at 150 ns.
 
 .. list-table::
    :header-rows: 1
