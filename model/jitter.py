@@ -359,13 +359,15 @@ def estimate(workdir, vdd, band, vctrl, loop, header=None, netlist=None):
     high_pass = np.abs(1 / (1 + open_loop)) ** 2
     low_pass = np.abs(open_loop / (1 + open_loop)) ** 2
 
-    # ring and shared bias, pump, and filter runs side by side
-    (s_nodes, (bias_white, bias_flicker), figures), _, _ = spice.side_by_side([
+    # ring and shared bias, pump, filter, and detector and divider edges side by side
+    (s_nodes, (bias_white, bias_flicker), figures), _, _, (edge_power, edge_figures) = spice.side_by_side([
         (ring_source, workdir / "ring", vdd, band, vctrl, f_out, header, netlist),
         (run_deck, workdir / "pump", "jitter_pump.sp", "jitter_pump", header, netlist,
          {"vctrl_v": vctrl, **bits(loop.code, "c")}),
         (run_deck, workdir / "filter", "jitter_filter.sp", "jitter_filter", header, netlist,
-         {"vctrl_v": vctrl})])
+         {"vctrl_v": vctrl}),
+        (edges.estimate, workdir / "edges", vdd, loop, header, netlist)])
+    figures.update(edge_figures)
     free_ring = sum(ring_phase_noise(freq, *node) for node in s_nodes)
     bias_density = bias_flicker / freq + bias_white
     free_bias = control_phase_noise(freq, loop.kvco, bias_density)
@@ -378,10 +380,6 @@ def estimate(workdir, vdd, band, vctrl, loop, header=None, netlist=None):
     # filter resistor on the control node
     filter_freq, filter_power = read_spectrum(workdir / "filter" / "jitter_filter.txt")
     free_filter = control_phase_noise(freq, loop.kvco, spectrum_at(filter_freq, filter_power, freq))
-
-    # detector and divider edges
-    edge_power, edge_figures = edges.estimate(workdir / "edges", vdd, loop, header, netlist)
-    figures.update(edge_figures)
 
     to_phase = (2 * math.pi * f_out) ** 2
     sources = {
