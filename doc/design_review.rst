@@ -100,12 +100,12 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 18
      - At a fixed band and vctrl the ring moves 47% from −40 to 125 C, so a loop calibrated at 27 C loses lock as the die warms.
      - loses lock on a temperature drift
-     - A ring with its floor fed from the vdd/R reference and an amplifier-forced V-I converter was built and meets the vco rows at tt, slow and fast in development runs (schematic), but it breaks the loop's gain trim at tt (no frequency difference between the taps), so it is not used yet.
-     - open; vco bench and the model's drift figure once the reworked ring locks
+     - A ring with its floor fed from the vdd/R reference and an amplifier-forced V-I converter was built. It moves +16.5% at band 13 and 0.5·vdd from −40 to 125 C at tt (1057 to 1232 MHz), meets the vco rows at tt, slow and fast and locks at tt and fast in development runs (schematic), and the model on it holds calibration over 60, 44 and 35 C at tt, slow and fast. At the slow corner its loop misses lock_corners (153.3 ps) and model_agreement (25.8%), because the switched-off bank plates pump up over the first microsecond at 125 C, so it is not landed.
+     - open; the model bench's drift held after calibration (28 C at slow on the landed ring)
    * - 19
      - At ss, 1.71 V and −40 C band 15 reaches only 572 to 818 MHz, through the beta multiplier, the floor mirror's headroom and the V-I converter's threshold.
      - blocks range_high and band_overlap at a crossing
-     - The reworked ring above reaches 766 to 1017 MHz there in a development run (schematic), but its floor is 216.9 MHz against 250, and it is not used yet.
+     - The reworked ring above reaches 248.9 to 1032 MHz there with 69.5% overlap in a development run (schematic), but its floor is 206.3 MHz against 250, and it is not landed.
      - open; project rows on the vco bench at ss, 1.71 V and −40 C
    * - 20
      - The trim counts the ring's average gain over the window, while the loop runs on the local gain at its lock voltage, 0.70 to 0.82 of the average at the low end.
@@ -115,10 +115,10 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 21
      - The ring's supply pushing is 559 MHz/V at tt, as large as its control gain.
      - risk, no row
-     - No fix yet. The reworked ring prints its pushing on the vco bench (575 MHz/V at tt in a development run, schematic), and the landed one does not.
+     - No fix yet. The reworked ring prints its pushing on the vco bench (703, 503 and 959 MHz/V at tt, slow and fast in development runs, schematic), about 11 ps of peak jitter per mV of a 10 MHz supply tone at tt, and the landed one does not print it.
      - open
    * - 22
      - The jitter estimate at the slow corner (model, sign-off run at commit 5aedab4) gives 151 ps at 1000 MHz, against 15 ps. The bias cell's beta-multiplier core, mirrored into every ring stage through ib_vco and the floor mirror, makes nearly all of it, while the ring's own devices give 7 ps.
      - blocks jitter
-     - Not fixed in the landed ring. A 5 kHz RC filter on the floor and offset mirrors' gates, switched past for 0.3 us after the ring is enabled, brought a reworked ring to 44.7 ps in development runs (model estimate on schematic decks). The ring's V-I mirrors need more gate area and the ring re-centred after it.
+     - Not fixed in the landed ring. A 5 kHz RC filter on the floor and offset mirrors' gates, switched past for 0.3 us after the ring is enabled, brought a reworked ring to 44.7 ps in development runs (model estimate on schematic decks), and lengthening its vbn diode and vbn-to-vbp mirror to 1 um brought it to 25.4 ps. The rest is flicker noise of those two devices, and 15 ps needs them about 2.5 um long with the ring re-centred.
      - row jitter (model bench at slow)

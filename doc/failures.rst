@@ -369,12 +369,12 @@ The planted filter-capacitor fault was written against cells/lf.sch before it wa
 Ring rework, not used yet
 -------------------------
 
-The ring was reworked for the second design review's findings 18 to 21, with the floor fed from the vdd/R reference and an amplifier-forced V-I converter. These notes come from development runs of that ring, which is not in the landed design.
+The ring was reworked for the second design review's findings 18 to 21, with the floor fed from the vdd/R reference and an amplifier-forced V-I converter. The runs named are development runs of the reworked vco cell with the bias cell, or of the loop bench on it, at the corner given. The reworked cell is not in the landed design: on it the loop at the slow corner misses lock_corners (153.3 ps) and model_agreement (25.8%), which the landed ring meets, and its loop runs take 16 to 20 CPU-minutes a corner, which CI cannot afford yet.
 
 Gain trim reads no difference between the taps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On the reworked ring the loop bench at tt stopped in its tap-step ring run with "trim count difference 0 is not positive". The supply current at the end of that run was only 0.27 mA, so the ring had most likely stopped or latched after a step of vctrl. The cause is not found, and the reworked ring is kept out of the design until it is.
+On the first reworked ring the loop bench at tt stopped in its tap-step ring run with "trim count difference 0 is not positive". The ring had not stopped. The V-I amplifier's output was held at 0 V while the ring was disabled, and after en it rose at 1.6 mV/ns (a 1.3 uA tail into a 0.8 pF compensation capacitor), while the floor line, precharged to 0 V, took 150 ns to settle. The gm stage stayed off for the whole 300 ns run, so the converter gave no current and band 13 ran at its floor (822 MHz at tt) at every tap. The converter and the floor line now run while en is low, and en switches only the floor and copy currents into vbn. The amplifier has a 10 uA tail and 0.65 pF, and its diode, pass and copy devices are equal at L = 0.5, so the pole at their gates stays far above the amplifier's crossing. The ring now starts at its settled frequency, a step of vctrl from 0.35 to 0.65 of vdd settles to 5% in 12.4 ns at tt, a return from 0.3 V (below the converter's knee) to 0.9 V in 21 ns, and the ring restarts at its settled frequency after en is toggled (1172 against 1170 MHz, band 13).
 
 Amplifier could not force the top of the window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -399,12 +399,37 @@ Rows with at = {temp = -40} on the vco bench made the bench run at -40 C at ever
 Settle switch with its body on vdd
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The filtered floor line needs a switch across its resistor for the first 0.3 us after en, because the 0.4 us that the sequence gives the bias is far shorter than the filter's 32 us time constant. The first switch was a 2 um PMOS with its body on vdd. The body effect held it nearly off, and at the slow corner the filtered line had reached only 0.12 V of its 0.75 V when the window closed. The switch is now a 40 um PMOS in its own well, in parallel with a 10 um NMOS, and the line is held at 0 V while the ring is disabled.
+The filtered floor line first had a switch across its resistor for the first 0.3 us after en, because the 0.4 us that the sequence gives the bias is far shorter than the filter's 32 us time constant. The first switch was a 2 um PMOS with its body on vdd. The body effect held it nearly off, and at the slow corner the filtered line had reached only 0.12 V of its 0.75 V when the window closed. It was replaced by a 40 um PMOS in its own well in parallel with a 10 um NMOS, with the line held at 0 V while the ring was disabled, and later by the switch described below.
 
 Filtered noise read as white
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The jitter code first fitted every device's noise to white plus 1/f over 1 kHz to 1 MHz. A source behind a 5 kHz pole is neither, so the fit gave the filter's resistor 520 nV/√Hz of white noise that in fact falls off above the pole. On the reworked ring the shared noise is taken band by band in half decades up to 20 MHz. The landed jitter code still uses the fit, which is sound for the landed ring because its bias has no filter.
+The jitter code first fitted every device's noise to white plus 1/f over 1 kHz to 1 MHz. A source behind a 5 kHz pole is neither, so the fit gave the filter's resistor 520 nV/√Hz of white noise that in fact falls off above the pole. The shared noise is now taken band by band in half decades up to 20 MHz.
+
+Operating point failed in the cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vco bench's transient operating point at tt and -40 C, and later at ss, 1.71 V and -40 C, failed gmin and source stepping and hung. The bench holds n1 and the output mux's latches by .ic, and a plain operating point without those converged. Trials on the netlist showed that a 5 uA bleed on the diode node vpi and a 21 uA amplifier tail each made the ss, -40 C case fail, while a 10 uA tail without a bleed converges there (by dynamic gmin stepping) and at tt, -40 C (by true gmin stepping). At 0.35 of vdd in the cold the amplifier's input pair is in weak inversion and its tail in triode (14 mV across it), which leaves the operating point poorly conditioned. The converging sizes are kept, and the margin is thin.
+
+Filter switch opened inside the measurements
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switch across the floor filter's resistor first opened about 0.19 us after en. Its charge on the 8 pF line moved the ring 0.7% (1083.5 to 1076 MHz at band 13, 0.5·vdd, tt), inside the loop bench's tap and closed-loop runs, and the step would decay only with the filter's 32 us. The switch is now closed whenever en is low and opens at en, before anything is counted, and it is one 1 um NMOS, so its charge step on ibf is under 0.1 mV.
+
+Slow loop started from a wrong preset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the faster converter the loop bench locked at tt, but at the slow corner it missed lock (415 ps) and model_agreement (95%). The converter took 18 ns to settle at the slow corner after the tap run's first step, so the 0.425 tap read low (948.6 and 963.8 MHz in the two halves of its window), the fitted curve put the preset voltage where the ring ran fast, and the phase error first grew to -1179 ps and then decayed with the filter zero's 1.13 us. A wider gm stage (16 um) and 0.65 pF make the step settle in 16 ns with 10% overshoot, so the window's mean is close to the settled frequency. The slow loop then locked at 112.7 ps with model_error_pct at 20.8% (band 15, vbn mirrors 21 um wide). With the 19 um mirrors of the present design it picks band 14 and ends at 153.3 ps and 25.8%, which the bank drift below accounts for.
+
+Bank nodes pump up at 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the slow corner the ring at a fixed vctrl rises by about 2 MHz in the first 1.8 us after en at band 15 (998.2 to 1000.2 MHz at 0.8 V). With a bank switch off, the MIM's lower plate swings to -0.64 V, the off NMOS conducts on each negative peak, and the node's mean rises from 0.18 to 0.5 V over 1 us, which changes the switch's junction capacitance. A PMOS pull-up to vdd (10 um long) stopped the drift but held the node above vdd, where the pull-up's junction clamps, and cost 20% of band 15. An NMOS keeper from the ring node (10 um long) loaded the ring with its gate capacitance, and band 15 fell to 533 MHz. A 1 MOhm res_xhigh_po from each lower plate to vr held the plates near vctrl and the ring within 0.06% after 0.2 us, but cost 8.6% of band 15 (973 against 1065 MHz at 0.8 V, slow), more than the cold crossing's margin. The drift is not fixed. It shifts the slow corner's closed loop from the model by up to about 260 ps.
+
+Quieter mirrors that moved the ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For the jitter row the ring's bias mirrors were first lengthened together, diode and starving devices alike, with W scaled to keep W/L. At L = 0.6 and L = 1 band 13 at 0.5·vdd ran at 1508 and 1950 MHz against 1084 MHz at tt, because the starving devices' larger drains change the stages' switching. A separate long diode chain for vbp lost the correlation between the NMOS and PMOS currents and gave more noise at the ring nodes (about 1620 against 1100 nV/√Hz referred to vctrl at one bias point). Only the vbn diode and its vbn-to-vbp mirror are now 1 um long. Their width was set by band 15 at ss, 1.71 V and -40 C, where 21 um gave 976 MHz and 19 um gives 1032 MHz.
 
 Schematics
 ----------
