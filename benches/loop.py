@@ -23,10 +23,8 @@ LOCK_BOUND = 150e-12
 LAST_CYCLES = 20
 START_ERROR = 1e-9
 START_TOLERANCE = 20e-12
-REF_EDGE = 100e-12
 T_RESET = 150e-9
 T_DETECTOR = 149e-9
-RELEASE_WINDOW = 20e-9
 # The band search needs the ring within 500 ppm of its settled frequency, which it is 45 ns after
 # the enable at tt, slow and fast. The taps give the preset and the model's curve, so they wait the
 # 150 ns that the closed loop waits before release, because from 60 ns they read about 400 ppm low.
@@ -174,26 +172,13 @@ def pump_and_filter(workdir):
     return {code: (up[code], down[code]) for code in sorted(codes)}, filter_values
 
 
-def loop_params(band, code, vpreset, tref0, tstop):
-    values = {"tref0": tref0, "trst": T_RESET, "tpfd": T_DETECTOR, "tstop": tstop, "vpreset": vpreset}
+def loop_params(band, code, vpreset, tstop):
+    values = {"trst": T_RESET, "tpfd": T_DETECTOR, "tstop": tstop, "vpreset": vpreset,
+              "start_error": START_ERROR}
     for name, bits in (("b", calibration.band_bits(band)), ("c", calibration.band_bits(code))):
         for position, bit in zip((3, 2, 1, 0), bits):
             values[f"{name}{position}"] = bit
     return {name: f"{value:.9g}" for name, value in values.items()}
-
-
-def first_divider_edge(workdir, vdd, band, code, vpreset):
-    """Divider's first rising edge after release, from the same start with no reference."""
-    stop = T_RESET + RELEASE_WINDOW
-    run_deck(workdir, "loop.sp", "release", loop_params(band, code, vpreset, 1.0, stop))
-    raw = measure.read_raw(workdir / "loop.raw")
-    if raw["time"][-1] < 0.999 * stop:
-        raise BenchError(f"release run stopped at {raw['time'][-1] * 1e9:.1f} ns of {stop * 1e9:.1f} ns")
-    edges = measure.crossings(raw["time"], raw["v(div_clk)"], vdd / 2, "rise")
-    edges = edges[edges > T_RESET]
-    if edges.size == 0:
-        raise BenchError(f"no divider edge within {RELEASE_WINDOW * 1e9:.0f} ns of release")
-    return float(edges[0])
 
 
 def model_response(state, cycles):
@@ -274,11 +259,11 @@ def main():
     vpreset = calibration.preset_voltage([v for v, _ in points], [f for _, f in points], TARGET_HZ)
 
     # closed loop from a known starting error
-    # The reference's ramp starts half an edge early, so that its crossing falls START_ERROR after
-    # the divider's.
-    edge = first_divider_edge(workdir, vdd, band, code, vpreset)
-    tref0 = edge + START_ERROR - REF_EDGE / 2
-    run_deck(workdir, "loop.sp", "loop", loop_params(band, code, vpreset, tref0, T_STOP))
+    # The run stops at the divider's first edge after release and places the reference then.
+    text = run_deck(workdir, "loop.sp", "loop", loop_params(band, code, vpreset, T_STOP))
+    first = records(text, "divider_first_edge", 1)
+    if len(first) != 1 or not first[0][0] > T_RESET:
+        raise BenchError(f"the divider's first edge after release was read as {first}")
     raw = measure.read_raw(workdir / "loop.raw")
     time = raw["time"]
     if time[-1] < 0.999 * T_STOP:
@@ -294,7 +279,7 @@ def main():
                          "no divider edge")
     if abs(errors[0] + START_ERROR) > START_TOLERANCE:
         raise BenchError(f"starting phase error {errors[0] * 1e12:.0f} ps is not the "
-                         f"{-START_ERROR * 1e12:.0f} ps set, so the release run did not repeat")
+                         f"{-START_ERROR * 1e12:.0f} ps set")
     settled = measure.settling_time(paired, errors, LOCK_BOUND)
     power = measure.average_power(time, raw["i(vdd)"], vdd, paired[-LAST_CYCLES - 1], paired[-1])
 

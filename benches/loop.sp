@@ -18,18 +18,19 @@
 
 .param vdd=1.8
 
-* The loop bench replaces these with the calibrated band and pump code, the preset for 1000 MHz
-* and a reference placed a fixed time after the divider's first edge. The values here are the
-* ones it found at the typical corner.
+* The loop bench replaces these with the calibrated band and pump code and the preset for
+* 1000 MHz. The values here are the ones it found at the typical corner.
 .param b3=1 b2=1 b1=0 b0=1
 .param c3=0 c2=1 c1=1 c0=1
 .param vpreset=0.9706
-.param trst=150n tpfd=149n tref0=156.62n tstop=1.8u
+.param trst=150n tpfd=149n tstop=1.8u start_error=1n
+.csparam vdd_cs={vdd} tstop_cs={tstop} trst_cs={trst} start_error_cs={start_error}
 
 vdd vdd 0 {vdd}
 
 * reference and bypass clocks through their source resistance
-vref ref_src 0 pulse(0 {vdd} {tref0} 100p 100p 12.4n 25n)
+* the reference is placed once the divider's first edge after release is known
+vref ref_src 0 pulse(0 {vdd} 1 100p 100p 12.4n 25n)
 rref ref_src ref_clk 200
 vbyp byp_src 0 pulse(0 {vdd} 3n 200p 200p 9.8n 20n)
 rbyp byp_src bypass_clk 200
@@ -70,11 +71,28 @@ xtop ref_clk bypass_clk por sel_byp bias_en en pfd_en sel_lo sel_mid sel_hi
 cload clk_out 0 200f
 
 .ic v(vctrl)={vpreset} v(xtop.zero)={vpreset}
-.option method=trap
+.option method=trap klu
 .save v(ref_clk) v(div_clk) v(vctrl) v(clk_out) i(vdd)
-.tran 20p {tstop}
 .control
-run
+set noaskquit
+let half = 0.5*vdd_cs
+
+* divider's first rising edge after release; div_clk starts high and falls during the reset
+stop when v(div_clk) < $&half
+tran 20p $&tstop_cs
+delete all
+stop when v(div_clk) > $&half
+resume
+delete all
+let last = length(time) - 1
+let before = last - 1
+let edge = time[before] + (half - v(div_clk)[before])*(time[last] - time[before])/(v(div_clk)[last] - v(div_clk)[before])
+echo "divider_first_edge $&edge"
+
+* reference ramp from half an edge early, so that it crosses start_error after the divider
+let ref_start = edge + start_error_cs - 50p
+alter @vref[pulse] = [ 0 $&vdd_cs $&ref_start 100p 100p 12.4n 25n ]
+resume
 write loop.raw v(ref_clk) v(div_clk) v(vctrl) v(clk_out) i(vdd)
 quit 0
 .endc

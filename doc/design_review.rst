@@ -80,7 +80,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 14
      - The loop bench placed the reference after the divider's latest possible first edge, so the starting error ranged from 2 to 8 ns with the prescaler's phase at release, and lock_corners missed at slow (317 ps).
      - blocks lock_corners
-     - A run with no reference finds the divider's first edge after release, and the closed loop repeats that start with the reference 1 ns after it, for 1.8 us. The filter is unchanged.
+     - The closed-loop run stops at the divider's first edge after release and places the reference 1 ns after it, then runs on to 1.8 us. The filter is unchanged.
      - loop bench at tt, slow and fast, printing start_error_ps (−1002.7 ps at each)
    * - 15
      - Every schematic was written by a script onto a grid of devices with a label on every pin and no wires.

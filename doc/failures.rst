@@ -41,6 +41,11 @@ Loop bench's tuning curve measured too soon after enable
 
 To save time the loop bench's ring runs were cut from a 150 ns settle and 30 ns steps to a 60 ns settle and 20 ns steps, since from enable the ring comes within 500 ppm of its frequency at 150 to 200 ns by 45 ns at tt, slow and fast. The band and pump code stayed the same at tt, slow and fast and ΔC moved by one count at fast, but at slow the taps read about 400 ppm low, the preset rose by 1.2 mV and model_error_pct rose from 13.6 to 17.3%, close to its 20% limit, because the closed loop runs on a ring that has settled for 150 ns before release. The taps, which give the preset and the model's curve, now start at 150 ns again, and only the band search starts at 60 ns. The preset is then within 0.07 mV of the earlier one at every corner, and model_error_pct at slow is 14.0%.
 
+Longer time step spoiled the loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To shorten the closed loop's run, its transient step was raised from 20 to 50 ps. The run took 27% less CPU, but the phase error at tt grew from 10 to 181 ps and model_error_pct to 55%, because the detector's 300 ps pulses were no longer resolved and the pump's charge came out wrong. The step stays at 20 ps, and the run was shortened instead by dropping the separate release run (it now stops at the divider's first edge and places the reference then) and by the KLU solver, which gave the same figures.
+
 Ring oscillator
 ---------------
 

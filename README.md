@@ -50,7 +50,7 @@ Every figure in this table comes from one run of `signoff run signoff/clkgen.tom
 | lor_detect, lor_handover | | | | | lor | | bench not built |
 | logic_setup_slack, logic_hold_slack, logic_route | | | | | flow | | flow not built |
 
-The closed loop runs on transistors at N = 25 from the band, pump code and control voltage that the calibration rules give on the ring and pump measured in the same run. A first run with no reference finds the divider's first edge after release, and the closed loop repeats that start with the reference 1.0 ns after it, so the starting error is the same at every corner. It stays within 150 ps from 0.43, 0.95 and 0.93 us after the first reference edge at tt, slow and fast. doc/plots/lock_transient.png shows the loop at the typical corner, drawn by `model/plots.py lock` from the loop bench's tt run of the same sign-off run (schematic).
+The closed loop runs on transistors at N = 25 from the band, pump code and control voltage that the calibration rules give on the ring and pump measured in the same run. The run stops at the divider's first edge after release and places the reference 1.0 ns after it, so the starting error is the same at every corner. It stays within 150 ps from 0.43, 0.95 and 0.93 us after the first reference edge at tt, slow and fast. doc/plots/lock_transient.png shows the loop at the typical corner, drawn by `model/plots.py lock` from the loop bench's tt run of the same sign-off run (schematic).
 
 ![lock transient](doc/plots/lock_transient.png)
 
