@@ -1,13 +1,24 @@
 #!/usr/bin/env python3
-"""Time of each bench run that signoff left under a build folder, summed by bench."""
+"""CPU time of each bench run that signoff left under a build folder, summed by bench."""
 
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 
+def printed_cpu(log):
+    """The cpu_s figure that a command bench prints for its ngspice runs, or None."""
+    found = re.findall(r"^cpu_s = (\S+)$", log.read_text(errors="replace"), re.M)
+    return float(found[-1]) if found else None
+
+
 def bench_seconds(root):
-    """Seconds from the first file of each run folder to its log's last write, summed by bench."""
+    """CPU seconds of each run, summed by bench.
+
+    A command bench that prints cpu_s (its ngspice runs, several at a time) is taken at that figure.
+    Every other run is one single-threaded ngspice or script, so the time from the first file of its
+    folder to its log's last write stands for its CPU time, and is never less."""
     totals = defaultdict(float)
     runs = defaultdict(int)
     logs = [*Path(root).glob("**/spec/*/**/run.log"), *Path(root).glob("**/spec/*/**/command.log")]
@@ -15,7 +26,8 @@ def bench_seconds(root):
         first = min(each.stat().st_mtime for each in log.parent.iterdir() if each.is_file())
         parts = log.relative_to(root).parts
         bench = parts[parts.index("spec") + 1]
-        totals[bench] += max(log.stat().st_mtime - first, 0.0)
+        cpu = printed_cpu(log) if log.name == "command.log" else None
+        totals[bench] += cpu if cpu is not None else max(log.stat().st_mtime - first, 0.0)
         runs[bench] += 1
     return totals, runs
 
@@ -25,8 +37,7 @@ def main(root):
     if not totals:
         print(f"no bench runs found under {root}", file=sys.stderr)
         return 1
-    # every run is one single-threaded ngspice or script, so its wall time stands for its CPU time
-    print("bench            runs   CPU minutes (one thread a run)")
+    print("bench            runs   CPU minutes")
     for bench in sorted(totals, key=totals.get, reverse=True):
         print(f"{bench:<16} {runs[bench]:>4}   {totals[bench] / 60:8.1f}")
     print(f"{'all':<16} {sum(runs.values()):>4}   {sum(totals.values()) / 60:8.1f}")
