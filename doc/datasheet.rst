@@ -151,7 +151,7 @@ Calibration
 
 The band is the one whose frequency at the middle tap (0.50·vdd) lies nearest N·40 MHz. The pump code follows (code + 1)·ΔC = 26·N, where ΔC is the difference of the prescaler's /4 edge counts over 48 reference cycles at the 0.65 and 0.35 taps. The loop bench applies both rules at each corner to a tuning curve it measures itself, and starts the closed loop from the control voltage that the curve gives for 1000 MHz.
 
-Results against the specification are in the README's table. The sections below give the block figures behind them, from the same sign-off run (`signoff run signoff/clkgen.toml` by `.ci/run` in a clean clone, 2026-12-22, commit 5aedab4), schematic netlists throughout. The Iu·R figures are the only exception, as they say.
+Results against the specification are in the README's table. The sections below give the block figures behind them, from the same sign-off run (`signoff run signoff/clkgen.toml` by `.ci/run` in a clean clone, 2026-12-23, commit a4a367a), schematic netlists throughout. The Iu·R figures are the only exception, as they say.
 
 Ring tuning range
 -----------------
@@ -230,7 +230,7 @@ Frequency in MHz of each band at 0.35 and 0.65 of vdd, measured at clk_out with 
      - 952 to 1123
      - 1276 to 1791
 
-doc/plots/tuning.png is drawn by `model/plots.py tuning` from the vco runs of the sign-off run at commit 5aedab4 (schematic).
+doc/plots/tuning.png is drawn by `model/plots.py tuning` from the vco runs of the sign-off run at commit a4a367a (schematic).
 
 .. image:: plots/tuning.png
 
@@ -264,7 +264,7 @@ The unit current follows vdd/R of a res_high_po matched to the filter's resistor
 Static phase error
 ------------------
 
-The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd, at pump codes 12 and 3, the highest and lowest that the gain trim picks over the corners and ratios. For code 12 it brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. Code 3 starts from code 12's zero at each end of the window, with code 12's slope scaled by the current. A search stops when its next step is under 2 ps, which took 9 to 13 runs a sample. In `signoff sim` runs of 10 mismatch samples the worst magnitude was 100.8 ps (tt), 114.3 ps (slow) and 82.6 ps (fast), against 89.7, 105.8 and 75.4 ps at code 7 in the sign-off run. Code 12 was the worse of the two in 18 of the 30 samples and code 3 in 12. From code 12 to code 3 the zero moved by −52.7 to +21.1 ps. About 60 ps of it is systematic: the detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs.
+The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd, at pump codes 12 and 3, the highest and lowest that the gain trim picks over the corners and ratios. For code 12 it brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. Code 3 starts from code 12's zero at each end of the window, with code 12's slope scaled by the current. A search stops when its next step is under 2 ps, which took 9 to 13 runs a sample. Over the 10 mismatch samples of the sign-off run the worst magnitude was 100.8 ps (tt), 114.3 ps (slow) and 82.6 ps (fast), against 89.7, 105.8 and 75.4 ps at code 7 in the earlier sign-off run at commit 5aedab4. Code 12 was the worse of the two in 18 of the 30 samples and code 3 in 12. From code 12 to code 3 the zero moved by −52.7 to +21.1 ps. About 60 ps of it is systematic: the detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs.
 
 Output mux
 ----------
@@ -337,24 +337,24 @@ The loop bench measures the ring inside the whole analog core at every band and 
      - −1.003
    * - Within 150 ps from the first reference edge (us)
      - 0.43
-     - 0.95
+     - 0.93
      - 0.93
    * - Largest phase error, last 20 cycles (ps)
-     - 10.2
-     - 97.5
-     - 87.2
+     - 8.1
+     - 95.8
+     - 87.1
    * - Supply power, last 20 cycles (mW)
      - 4.62
      - 3.89
      - 5.17
    * - model_error_pct
-     - 6.0
-     - 13.6
+     - 5.9
+     - 14.0
      - 13.6
    * - CPU time of the bench (s)
-     - 978
-     - 887
-     - 1070
+     - 690
+     - 636
+     - 764
 
 model_error_pct compares the loop model with the schematic transistors on the same run. doc/plots/lock_transient.png shows the tt run. The model is started from the same band, pump code, vctrl, zero node and starting error, with the ring's curve at the five taps, the pump's currents at the code used and the kit's R, C1 and C2 from the same bench, and the figure is the largest difference between the two phase errors at any reference edge, as a share of the starting error. A factor of 2 in the pump current or in the ring's gain of the model gives 36 to 51% against the tt run's trace (tests/test_loop_agreement.py). At slow and fast most of the difference is a lock voltage about 4 mV apart, because the model interpolates the five taps where the preset comes from a quadratic fit, and the model leaves out the estimated wire capacitance on vctrl and the zero node.
 

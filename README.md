@@ -15,7 +15,7 @@ clkgen is a 640 to 1000 MHz integer-N clock synthesizer for the general clock ge
 
 ## Results
 
-Every figure in this table comes from one run of `signoff run signoff/clkgen.toml`, made by `.ci/run` in a clean clone on 2026-12-22 at commit 5aedab4, and is the worst value over the corners and mismatch samples that the row names. That run ended in SIGNOFF OPEN: every failing item is on the pending list. Rows named mux_* and pwd_* are the project's own. The Kind column says where each figure comes from. Schematic figures are simulated (the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads, and no extracted layout). Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
+Every figure in this table comes from one run of `signoff run signoff/clkgen.toml`, made by `.ci/run` in a clean clone on 2026-12-23 at commit a4a367a, and is the worst value over the corners and mismatch samples that the row names. That run ended in SIGNOFF OPEN: every failing item is on the pending list. Rows named mux_* and pwd_* are the project's own. The Kind column says where each figure comes from. Schematic figures are simulated (the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads, and no extracted layout). Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
 
 | Row | Limit | tt | slow | fast | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
@@ -28,17 +28,17 @@ Every figure in this table comes from one run of `signoff run signoff/clkgen.tom
 | divide_100mhz (ratios) | 10 | | | 10 (125 C) | div_100mhz | schematic | met |
 | divide_1150mhz (ratios) | 10 | | 10 | | div_1150mhz | schematic | met |
 | divide_1300mhz (ratios) | 10 | | 10 | | div_1300mhz | schematic | met |
-| static_phase_error (ps), 10 mismatch samples, pump code 7 | at most 150 | 89.7 | 105.8 | 75.4 | pfdcp | schematic | met |
+| static_phase_error (ps), 10 mismatch samples, pump codes 12 and 3 | at most 150 | 100.8 | 114.3 | 82.6 | pfdcp | schematic | met |
 | bandwidth_min (MHz) | at least 0.8 | 1.162 | 1.177 | 1.150 | model | model | met |
 | bandwidth_max (MHz) | at most 2.0 | 1.296 | 1.300 | 1.345 | model | model | met |
 | phase_margin (deg) | at least 50 | 64.7 | 64.1 | 63.0 | model | model | met |
 | lock_time (us) | at most 16 | 12.60 | 12.83 | 12.18 | model | model | met |
 | jitter (ps) | at most 15 | | 151.2 | | model | model estimate | open |
 | ref_spur (dBc), stretch | at most −35 | −77.5 | −80.1 | −74.8 | model | model | met |
-| lock_typical (ps) | at most 150 | 10.2 | | | loop | schematic | met |
-| lock_corners (ps) | at most 150 | 10.2 | 97.5 | 87.2 | loop | schematic | met |
+| lock_typical (ps) | at most 150 | 8.1 | | | loop | schematic | met |
+| lock_corners (ps) | at most 150 | 8.1 | 95.8 | 87.1 | loop | schematic | met |
 | power (mW) | at most 16 | 4.62 | | | loop | schematic | met |
-| model_agreement (%) | at most 20 | 6.0 | 13.6 | 13.6 | loop | schematic and model | met |
+| model_agreement (%) | at most 20 | 5.9 | 14.0 | 13.6 | loop | schematic and model | met |
 | logic_bench (failures) | 0 | 0 | | | logic | RTL | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic | RTL | met |
 | mux_stopped_ring | 1 | 1 | 1 | 1 | outbuf | schematic | met |
@@ -50,7 +50,7 @@ Every figure in this table comes from one run of `signoff run signoff/clkgen.tom
 | lor_detect, lor_handover | | | | | lor | | bench not built |
 | logic_setup_slack, logic_hold_slack, logic_route | | | | | flow | | flow not built |
 
-The closed loop runs on transistors at N = 25 from the band, pump code and control voltage that the calibration rules give on the ring and pump measured in the same run. The run stops at the divider's first edge after release and places the reference 1.0 ns after it, so the starting error is the same at every corner. It stays within 150 ps from 0.43, 0.95 and 0.93 us after the first reference edge at tt, slow and fast. doc/plots/lock_transient.png shows the loop at the typical corner, drawn by `model/plots.py lock` from the loop bench's tt run of the same sign-off run (schematic).
+The closed loop runs on transistors at N = 25 from the band, pump code and control voltage that the calibration rules give on the ring and pump measured in the same run. The run stops at the divider's first edge after release and places the reference 1.0 ns after it, so the starting error is the same at every corner. It stays within 150 ps from 0.43, 0.93 and 0.93 us after the first reference edge at tt, slow and fast. doc/plots/lock_transient.png shows the loop at the typical corner, drawn by `model/plots.py lock` from the loop bench's tt run of the same sign-off run (schematic).
 
 ![lock transient](doc/plots/lock_transient.png)
 
@@ -85,7 +85,7 @@ With the packages of requirements.txt installed (`python3 -m pip install -r requ
 | `make corners` | runs the model bench at tt, slow and fast and copies the measured parameters that the logic bench reads into model/corners/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
 | `ngspice -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (every deck in benches/) |
-| `bash .ci/run` | what CI runs: installs the Python packages in build/venv, prints signoff/pending and runs `make test`; about 38 minutes on 8 cores (155.9 CPU-minutes), most of it the closed loop and the model bench at three corners and the model bench again under the planted filter fault |
+| `bash .ci/run` | what CI runs: installs the Python packages in build/venv, prints signoff/pending and runs `make test`; about 29 minutes on 8 cores (159 CPU-minutes), most of it the closed loop and the model bench at three corners and the model bench again under the planted filter fault |
 
 ## Layout
 
