@@ -85,7 +85,7 @@ With the packages of requirements.txt installed (`python3 -m pip install -r requ
 | `make corners` | runs the model bench at tt, slow and fast and copies the measured parameters that the logic bench reads into model/corners/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
 | `ngspice -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (every deck in benches/) |
-| `bash .ci/run` | what CI runs: installs the Python packages in build/venv, prints signoff/pending and runs `make test`; about 29 minutes on 8 cores (159 CPU-minutes), most of it the closed loop and the model bench at three corners and the model bench again under the planted filter fault |
+| `bash .ci/run` | what CI runs: installs the Python packages in build/venv, prints signoff/pending and runs `make test`; 29 to 31 minutes on 8 cores (158 to 166 CPU-minutes), most of it the closed loop and the model bench at three corners and the model bench again under the planted filter fault |
 
 ## Layout
 
