@@ -217,8 +217,8 @@ def path_noise(workdir, raw, names, vdd, crossings, deck_text):
     if len(capacitance) != len(crossings):
         raise jitter.JitterError(f"{len(capacitance)} of {len(crossings)} held runs printed a capacitance")
 
-    white, flicker, rows = 0.0, 0.0, []
-    for index, (moment, name, slew) in enumerate(crossings):
+    white, flicker = 0.0, 0.0
+    for index, (_, name, slew) in enumerate(crossings):
         current_white, current_flicker = jitter.white_and_flicker(
             *noise_totals(Path(workdir) / f"edge_noise_{index}.txt"))
         if not capacitance[index] > 0 or not slew > 0:
@@ -228,13 +228,12 @@ def path_noise(workdir, raw, names, vdd, crossings, deck_text):
         tau = vdd / (2 * slew)
         white += current_white / 2 * tau / charging ** 2
         flicker += (tau / charging) ** 2 * current_flicker
-        rows.append((moment, name, math.sqrt(current_white / 2 * tau) / charging))
-    return white, flicker, rows
+    return white, flicker
 
 
 def estimate(workdir, vdd, loop, header, netlist):
-    """Edge timing noise of the detector and of the divider, as one-sided S_t(f) (s^2/Hz)
-    functions, with figures."""
+    """Edge timing noise of the detector and of the divider, each as the white density (s^2/Hz,
+    one-sided) and flicker coefficient (s^2) of S_t(f) = W + F/f, with figures."""
     workdir = Path(workdir)
     ratio = loop.ratio
     params = {"fin": loop.target_hz, "tref": T_REF_EDGE, "tstop": T_STOP, **ratio_bits(ratio)}
@@ -259,7 +258,7 @@ def estimate(workdir, vdd, loop, header, netlist):
     for path, crossings in paths.items():
         if not crossings:
             raise jitter.JitterError(f"no node of the {path} crosses mid-supply in its window")
-        white, flicker, _ = path_noise(workdir / path, raw, names, vdd, crossings, text)
+        white, flicker = path_noise(workdir / path, raw, names, vdd, crossings, text)
         densities[path] = (2 * white / f_ref, flicker)
         figures[f"{path}_edge_fs"] = math.sqrt(white) * 1e15
         figures[f"{path}_nodes"] = len(crossings)
