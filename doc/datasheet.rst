@@ -298,7 +298,7 @@ With the ring stopped and por asserted, clk_out follows bypass_clk at every corn
 Closed loop
 -----------
 
-The loop bench measures the ring inside the whole analog core at every band and then at five taps of the chosen band, the pump at every code, and the lf cell's R, C1 and C2, and applies the band and trim rules for N = 25. Each band or tap gets 20 ns, of which the last 16 ns are timed. The band search starts 60 ns after the ring is enabled and is split over three runs, which go beside the pump's run. The taps start 150 ns after the enable, as long as the closed loop waits before release. Against the earlier single runs with 30 ns steps the band, ΔC and pump code were the same at tt, slow and fast, and the preset moved by +0.02, +0.07 and +0.02 mV. The closed loop (schematic) starts with vctrl preset to the voltage that the measured curve gives for 1000 MHz. Its run stops at the divider's first edge after release, places the reference's edge 1.0 ns after it and runs on to 1.8 us, using the KLU solver. Against the earlier pair of runs (a release run with no reference, then the loop repeating its start) the figures at slow were 95.8 against 95.3 ps, and KLU against the default solver gave the same figures to the printed digit at slow, with 12% less CPU. The detector is enabled at 149 ns, before the divider is released at 150 ns.
+The loop bench measures the ring inside the whole analog core at every band and then at five taps of the chosen band, the pump at every code, and the lf cell's R, C1 and C2, and applies the band and trim rules for N = 25. Each band or tap gets 20 ns, of which the last 16 ns are timed. The band search starts 60 ns after the ring is enabled and is split over three runs, which go beside the pump's run. The taps start 150 ns after the enable, as long as the closed loop waits before release. In development runs (schematic) against the earlier single runs with 30 ns steps, the band, ΔC and pump code were the same at tt, slow and fast, and the preset moved by +0.02, +0.07 and +0.02 mV. The closed loop (schematic) starts with vctrl preset to the voltage that the measured curve gives for 1000 MHz. Its run stops at the divider's first edge after release, places the reference's edge 1.0 ns after it and runs on to 1.8 us, using the KLU solver. In development runs of the loop bench at slow (schematic), this gave 95.8 ps against 95.3 ps from the earlier pair of runs (a release run with no reference, then the loop repeating its start), and KLU gave the same figures as the default solver to the printed digit, with 12% less CPU. The detector is enabled at 149 ns, before the divider is released at 150 ns.
 
 .. list-table::
    :header-rows: 1

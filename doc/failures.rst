@@ -46,6 +46,11 @@ Longer time step spoiled the loop
 
 To shorten the closed loop's run, its transient step was raised from 20 to 50 ps. The run took 27% less CPU, but the phase error at tt grew from 10 to 181 ps and model_error_pct to 55%, because the detector's 300 ps pulses were no longer resolved and the pump's charge came out wrong. The step stays at 20 ps, and the run was shortened instead by dropping the separate release run (it now stops at the divider's first edge and places the reference then) and by the KLU solver, which gave the same figures.
 
+Bench CPU read from wall time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.ci/run took each run folder's wall time as its CPU time, which held while every run was one single-threaded ngspice. Once the model and loop benches ran three at a time it undercounted them (146.1 against 158.6 CPU-minutes in the run at a4a367a). A command bench's own printed cpu_s, the CPU of all its ngspice runs, is now taken where it prints one.
+
 Ring oscillator
 ---------------
 
@@ -357,6 +362,16 @@ Ring curves split over side-by-side runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model bench's ring run (every band at nine control voltages, 2 us in all) is its longest, so it was split into three runs of five or six bands, side by side. At the slow corner the lock voltages moved by up to 9 mV, the pump code of N = 16 and 17 fell from 11 to 10 and the jitter estimate rose from 151.2 to 155.7 ps. A band's frequency depends on what the ring ran before it. In the loop bench's ring deck at tt the frequency drifts by a few hundred ppm over the first 200 ns, and from 20 to 40 ns after a step from band 15 at 0.35 of vdd to band 13 at 0.50 it ran 0.4% below its frequency at 150 to 200 ns after enable. The ring stays one run, and the pump, filter, detector, divider and pulse-width runs go beside it. With that, every figure at slow but the CPU time was the same as in the sequential run.
+
+Edge noise counted stack nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first estimate of the divider's edge noise gave 24.8 ps rms, from a few nodes inside transistor stacks (1.2 fF, crossing mid-supply at 0.8 to 1.3 V/ns) that gave up to 13.5 ps each. Such a node drives no gate, so its crossing times nothing. Only nodes that drive a gate are counted now, found by reading the cell netlists, and the divider's edge came to 1.5 ps. The reading first took the last word of a device line as its cell, which for the kit's quoted ad and as expressions was a piece of the expression, so hardly any node was found to drive a gate. Quoted and braced expressions are dropped before the line is split.
+
+Edge bench too short at N = 16
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 640 MHz and N = 16 the edge bench ended at 90 ns before the divider edge that follows the reference edge, so dn never rose in it and the estimate stopped. The run is 100 ns long, and a divider edge falls within every 25 ns.
 
 Integration
 -----------
