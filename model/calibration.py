@@ -12,12 +12,22 @@ TRIM_K = 26
 PRESCALE = 4
 
 
+BAND_WINDOW = 32
+BAND_START = 8
+BAND_TRIALS = 4
+
+
 def nearest_band(mid_tap_hz, target_hz):
     """Band whose middle-tap frequency is nearest the target."""
     mid_tap_hz = np.asarray(mid_tap_hz, dtype=float)
     if mid_tap_hz.shape != (BANDS,) or not np.all(np.isfinite(mid_tap_hz)):
         raise ValueError(f"need {BANDS} finite middle-tap frequencies, got {mid_tap_hz!r}")
     return int(np.argmin(np.abs(mid_tap_hz - target_hz)))
+
+
+def band_count(ring_hz, ratio, cycles=BAND_WINDOW, f_ref=F_REF):
+    """Divider edges expected in the band search's window, as a fraction."""
+    return ring_hz / ratio * cycles / f_ref
 
 
 def trim_count(ring_hz, cycles=TRIM_CYCLES, f_ref=F_REF):
@@ -30,12 +40,66 @@ def trim_difference(low_tap_hz, high_tap_hz):
     return trim_count(high_tap_hz) - trim_count(low_tap_hz)
 
 
+def band_search(count_of_band, window=BAND_WINDOW):
+    """The control logic's search: the band whose count came nearest the window, over every trial.
+
+    count_of_band(band, trial) gives the whole count that the logic reads at that trial.
+    """
+    band, step = BAND_START, BAND_START // 2
+    best, best_error = band, None
+    for trial in range(BAND_TRIALS):
+        count = count_of_band(band, trial)
+        error = abs(count - window)
+        if best_error is None or error < best_error:
+            best, best_error = band, error
+        fast = count > window
+        if trial == BAND_TRIALS - 1:
+            # band 0 is never tried, so a band 1 still too fast steps down to it
+            return 0 if band == 1 and fast else best
+        band = band - step if fast else band + step
+        step //= 2
+
+
+def search_outcomes(mid_tap_hz, ratio):
+    """Every band that the search can return when each count is its expected value rounded either way."""
+    mid_tap_hz = np.asarray(mid_tap_hz, dtype=float)
+    if mid_tap_hz.shape != (BANDS,) or not np.all(np.isfinite(mid_tap_hz)):
+        raise ValueError(f"need {BANDS} finite middle-tap frequencies, got {mid_tap_hz!r}")
+    expected = [band_count(each, ratio) for each in mid_tap_hz]
+    outcomes = set()
+    for choice in range(2 ** BAND_TRIALS):
+        def count(band, trial, choice=choice):
+            return math.floor(expected[band]) + ((choice >> trial) & 1)
+        outcomes.add(band_search(count))
+    return outcomes
+
+
 def pump_code(delta_count, ratio, k=TRIM_K):
-    """Pump code from (code + 1) * delta C = K * N, rounded and held in range."""
+    """Pump code from (code + 1) * delta C = K * N, halves rounded up as the logic's divider does."""
     if delta_count <= 0:
         raise ValueError(f"trim count difference {delta_count} is not positive")
-    code = round(k * ratio / delta_count) - 1
-    return min(max(code, 0), PUMP_CODES - 1)
+    quotient = min((2 * k * ratio + delta_count) // (2 * delta_count), PUMP_CODES)
+    return max(quotient - 1, 0)
+
+
+def trim_outcomes(low_tap_hz, high_tap_hz, ratio):
+    """Every pump code that the trim can give with each count one edge either way, or None for cal_error."""
+    target = ratio * TRIM_CYCLES // PRESCALE
+    outcomes = set()
+    for low in (trim_count(low_tap_hz), trim_count(low_tap_hz) + 1):
+        for high in (trim_count(high_tap_hz), trim_count(high_tap_hz) + 1):
+            if high <= low or not low <= target <= high:
+                outcomes.add(None)
+            else:
+                outcomes.add(pump_code(high - low, ratio))
+    return outcomes
+
+
+def calibration_outcomes(low_tap_hz, mid_tap_hz, high_tap_hz, ratio):
+    """Every (band, pump code) that band search and trim can reach, code None for cal_error."""
+    return {(band, code)
+            for band in search_outcomes(mid_tap_hz, ratio)
+            for code in trim_outcomes(low_tap_hz[band], high_tap_hz[band], ratio)}
 
 
 def preset_voltage(vctrl, freq_hz, target_hz):

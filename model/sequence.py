@@ -34,3 +34,17 @@ LOCK_CYCLES = LOCK_WINDOWS * (LOCK_WINDOW + LOCK_DRAIN)
 def release_cycles(steps=STEPS):
     """Reference cycles from the start write to the release of detector and pump."""
     return sum(cycles for _, cycles in steps)
+
+
+def lock_cycles(acquired):
+    """Reference cycles from the release to the lock flag, for a loop whose detector pulses stay
+    under the pulse-width threshold from `acquired` cycles after the release on.
+
+    The windows follow one another from the release, and a window counts only when it starts
+    after the acquisition, so lock rises at the end of the second good window.
+    """
+    if acquired < 0:
+        raise ValueError(f"acquisition of {acquired} cycles")
+    window = LOCK_WINDOW + LOCK_DRAIN
+    first_good = -(-acquired // window)
+    return (first_good + LOCK_WINDOWS) * window
