@@ -45,7 +45,7 @@ module ctrl (
   localparam absent_cycles      = 16;
   localparam divide_cycles      = 17;
   localparam shutdown_cycles    = 8;
-  localparam gain_numerator     = 26;
+  localparam gain_numerator     = 33;
   localparam ratio_minimum      = 16;
   localparam ratio_maximum      = 25;
   localparam ratio_default      = 20;

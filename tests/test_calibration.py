@@ -16,10 +16,16 @@ def test_trim_difference_sign():
 
 
 def test_pump_code_rule():
-    # (code + 1) * delta C = 26 * N
-    assert calibration.pump_code(65, 25) == 9
-    assert calibration.pump_code(130, 25) == 4
-    assert calibration.pump_code(65, 16) == 5
+    # (code + 1) * delta C = K * N
+    assert calibration.pump_code(65, 25, k=26) == 9
+    assert calibration.pump_code(130, 25, k=26) == 4
+    assert calibration.pump_code(65, 16, k=26) == 5
+    assert calibration.pump_code(65, 25, k=33) == 12
+
+
+def test_pump_code_rounds_halves_up():
+    # 26 * 25 / 52 = 12.5, which the logic's divider takes to 13
+    assert calibration.pump_code(52, 25, k=26) == 12
 
 
 def test_pump_code_held_in_range():
