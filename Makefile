@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells'
 CONFIG := signoff/clkgen.toml
@@ -7,11 +8,21 @@ LOOP_RUN := build/signoff/clkgen.sim.loop/spec/loop/tt
 
 CELLS := $(patsubst cells/%.sch,build/%.spice,$(wildcard cells/*.sch))
 
-.PHONY: all cells unit test loop corners behavioural plots clean
+# every bench script and signoff's commands run the venv's python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: cells
+.PHONY: all cells venv unit test loop corners behavioural clean
+
+all: cells venv
 
 cells: $(CELLS)
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # xschem wants a per-user folder even in batch mode
 build/%.spice: cells/%.sch
@@ -22,19 +33,19 @@ build/%.spice: cells/%.sch
 # outbuf's flip-flops and latches are leaf cells of their own, so their symbols keep them out of its netlist
 build/outbuf.spice: cells/tspc_dff.sym cells/tg_latch.sym
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
 test: cells unit
 	signoff run $(CONFIG)
 
-loop: cells
+loop: cells venv
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) model/plots.py lock $(LOOP_RUN) doc/plots/lock_transient.png
 
 # the model's measured parameters, which the logic bench reads; the rows are judged by
 # signoff run, so a row missed here (jitter, judged at slow only) does not stop the copy
-corners: cells
+corners: cells venv
 	-signoff sim $(CONFIG) model --corner tt,slow,fast
 	for corner in tt slow fast; do cp build/signoff/clkgen.sim.model/spec/model/$$corner/$$corner.json model/corners/; done
 

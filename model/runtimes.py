@@ -14,32 +14,44 @@ def printed_cpu(log):
 
 
 def bench_seconds(root):
-    """CPU seconds of each run, summed by bench.
+    """CPU seconds of each run, summed by bench, and the benches whose figure is a wall time.
 
-    A command bench that prints cpu_s (its ngspice runs, several at a time) is taken at that figure.
-    Every other run is one single-threaded ngspice or script, so the time from the first file of its
-    folder to its log's last write stands for its CPU time, and is never less."""
+    A command bench prints cpu_s, its own CPU time and that of each ngspice run it made. A deck
+    run is one single-threaded ngspice, which prints no CPU time of its own, so the time from the
+    first file of its folder to its log's last write stands for it, and is never less."""
     totals = defaultdict(float)
     runs = defaultdict(int)
+    walled = set()
     logs = [*Path(root).glob("**/spec/*/**/run.log"), *Path(root).glob("**/spec/*/**/command.log")]
     for log in logs:
         first = min(each.stat().st_mtime for each in log.parent.iterdir() if each.is_file())
         parts = log.relative_to(root).parts
         bench = parts[parts.index("spec") + 1]
-        cpu = printed_cpu(log) if log.name == "command.log" else None
-        totals[bench] += cpu if cpu is not None else max(log.stat().st_mtime - first, 0.0)
+        if log.name == "command.log":
+            cpu = printed_cpu(log)
+            if cpu is None:
+                raise ValueError(f"{log} gives no cpu_s")
+            totals[bench] += cpu
+        else:
+            totals[bench] += max(log.stat().st_mtime - first, 0.0)
+            walled.add(bench)
         runs[bench] += 1
-    return totals, runs
+    return totals, runs, walled
 
 
 def main(root):
-    totals, runs = bench_seconds(root)
+    try:
+        totals, runs, walled = bench_seconds(root)
+    except ValueError as error:
+        print(error, file=sys.stderr)
+        return 1
     if not totals:
         print(f"no bench runs found under {root}", file=sys.stderr)
         return 1
     print("bench            runs   CPU minutes")
     for bench in sorted(totals, key=totals.get, reverse=True):
-        print(f"{bench:<16} {runs[bench]:>4}   {totals[bench] / 60:8.1f}")
+        bound = "   (wall time of each run, at least its CPU time)" if bench in walled else ""
+        print(f"{bench:<16} {runs[bench]:>4}   {totals[bench] / 60:8.1f}{bound}")
     print(f"{'all':<16} {sum(runs.values()):>4}   {sum(totals.values()) / 60:8.1f}")
     return 0
 

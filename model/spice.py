@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -20,6 +21,9 @@ setcs sourcepath = ( $sourcepath '{root}' )
 # ngspice runs at one time in one bench, whatever the number of threads that wait on them
 WORKERS = 3
 _slots = threading.BoundedSemaphore(WORKERS)
+
+_spent = [0.0]
+_spent_lock = threading.Lock()
 
 FATAL = re.compile(r"error|aborted|singular|timestep too small", re.I)
 
@@ -49,14 +53,27 @@ def run(workdir, name, text):
 
     log = workdir / f"{name}.log"
     with _slots, open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        seconds = usage.ru_utime + usage.ru_stime
+        out.write(f"ngspice cpu_s = {seconds:.2f}\n")
+    with _spent_lock:
+        _spent[0] += seconds
     text = log.read_text(errors="replace")
     fatal = [line for line in text.splitlines() if FATAL.search(line)]
-    if result.returncode != 0 or fatal:
-        raise SpiceError(f"ngspice {name} failed (exit {result.returncode}): "
+    if process.returncode != 0 or fatal:
+        raise SpiceError(f"ngspice {name} failed (exit {process.returncode}): "
                          f"{'; '.join(fatal[:3]) or 'see ' + str(log)}")
     return text
+
+
+def cpu_seconds():
+    """CPU seconds of this script and of every ngspice run that it has made through run()."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    with _spent_lock:
+        return own.ru_utime + own.ru_stime + _spent[0]
 
 
 def side_by_side(calls):
