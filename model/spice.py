@@ -40,6 +40,14 @@ def own_line(line):
     return bool(OWN_LINE.match(line.strip()))
 
 
+def ngspice(deck, workdir, out):
+    """One batch run into the open log: its exit code and its own CPU seconds."""
+    process = subprocess.Popen(["ngspice", "-b", deck], cwd=workdir, stdout=out,
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
 def run(workdir, name, text):
     """Writes the deck as NAME.sp in workdir, runs it and returns the log."""
     workdir = Path(workdir)
@@ -53,18 +61,14 @@ def run(workdir, name, text):
 
     log = workdir / f"{name}.log"
     with _slots, open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        seconds = usage.ru_utime + usage.ru_stime
+        code, seconds = ngspice(f"{name}.sp", workdir, out)
         out.write(f"ngspice cpu_s = {seconds:.2f}\n")
     with _spent_lock:
         _spent[0] += seconds
     text = log.read_text(errors="replace")
     fatal = [line for line in text.splitlines() if FATAL.search(line)]
-    if process.returncode != 0 or fatal:
-        raise SpiceError(f"ngspice {name} failed (exit {process.returncode}): "
+    if code != 0 or fatal:
+        raise SpiceError(f"ngspice {name} failed (exit {code}): "
                          f"{'; '.join(fatal[:3]) or 'see ' + str(log)}")
     return text
 
