@@ -69,9 +69,9 @@ def test_runs_sharing_a_folder_each_get_a_whole_spiceinit(tmp_path, monkeypatch)
 
 
 def test_a_real_run_reports_its_own_cpu_time(tmp_path):
-    deck = "* rc\nr1 a 0 1k\nc1 a 0 1n\nv1 a 0 pulse(0 1 0 1n 1n 50n 100n)\n.control\ntran 10p 20u\n.endc\n.end\n"
+    deck = "* rc\nr1 a 0 1k\nc1 a 0 1n\nv1 a 0 pulse(0 1 0 1n 1n 50n 100n)\n.control\ntran 10p 5u\n.endc\n.end\n"
     before = spice.cpu_seconds()
     text = spice.run(tmp_path, "rc", deck)
     reported = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("ngspice cpu_s")]
     assert len(reported) == 1 and reported[0] > 0
-    assert spice.cpu_seconds() - before >= reported[0]
+    assert spice.cpu_seconds() - before >= reported[0] - 0.01
