@@ -1,17 +1,34 @@
-"""Start-up and calibration sequence of rtl/ctrl.sv, in reference cycles."""
+import math
 
+REF_HZ = 40e6
+SLOWEST_BYPASS_HZ = 10e6
+HELD_BYPASS_CYCLES = 4
 BAND_TRIALS = 4
 LOCK_WINDOW = 32
 LOCK_DRAIN = 4
 LOCK_WINDOWS = 2
 
-# start counts from the bus write to the first sequencer step, one cycle of which is the
-# write waiting for a reference edge; bypass is one cycle when the output is already on
-# the bypass clock and lasts until on_byp otherwise
+
+def stop_cycles(bypass_hz=SLOWEST_BYPASS_HZ):
+    """Reference cycles of the stop step after a power-on reset released together with rst_n.
+
+    por forces the mux at power-up, so on_byp is high at once and the step ends before the
+    eight-cycle timeout. The logic takes two bypass cycles to synchronize on_byp, four with
+    it and sel_byp high, and one to register the end, then two reference flip-flops and the
+    step change.
+    """
+    return math.ceil((2 + HELD_BYPASS_CYCLES + 1) * REF_HZ / bypass_hz) + 3
+
+
+# start counts from the bus write to the first sequencer step and overlaps the stop step
+# when the write comes early, so the sum is a bound; bypass is one cycle when the ring is
+# already stopped and lor is low
 STEPS = (
+    ("stop", stop_cycles()),
     ("start", 3),
     ("bypass", 1),
-    ("bias", 16),
+    ("bias", 32),
+    ("ring_settle", 16),
     ("ring_count", 4),
     ("ring_check", 4),
     *((("band_settle", 4), ("band_count", 32), ("band_decide", 6)) * BAND_TRIALS),
@@ -32,7 +49,7 @@ LOCK_CYCLES = LOCK_WINDOWS * (LOCK_WINDOW + LOCK_DRAIN)
 
 
 def release_cycles(steps=STEPS):
-    """Reference cycles from the start write to the release of detector and pump."""
+    """Reference cycles from the release of rst_n to the release of detector and pump."""
     return sum(cycles for _, cycles in steps)
 
 

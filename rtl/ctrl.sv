@@ -5,6 +5,7 @@ module ctrl (
   input  logic       bypass_clk,
   input  logic       on_byp,
   input  logic       pw_long,
+  input  logic       power_on_n,
   input  logic       rst_n,
   input  logic       bus_clk,
   input  logic [2:0] reg_addr,
@@ -28,29 +29,31 @@ module ctrl (
   output logic       por
 );
 
-  localparam bias_cycles        = 16;
-  localparam ring_cycles        = 4;
-  localparam ring_minimum       = 10;
-  localparam band_settle_cycles = 4;
-  localparam band_count_cycles  = 32;
-  localparam decide_cycles      = 2;
-  localparam drain_cycles       = 4;
-  localparam band_trials        = 4;
-  localparam trim_settle_cycles = 12;
-  localparam trim_count_cycles  = 48;
+  localparam bias_cycles         = 32;
+  localparam ring_settle_cycles  = 16;
+  localparam ring_cycles         = 4;
+  localparam ring_minimum        = 10;
+  localparam band_settle_cycles  = 4;
+  localparam band_count_cycles   = 32;
+  localparam decide_cycles       = 2;
+  localparam drain_cycles        = 4;
+  localparam band_trials         = 4;
+  localparam trim_settle_cycles  = 12;
+  localparam trim_count_cycles   = 48;
   localparam final_settle_cycles = 12;
-  localparam lock_count_cycles  = 32;
-  localparam lock_windows       = 2;
-  localparam lor_cycles         = 4;
-  localparam absent_cycles      = 16;
-  localparam divide_cycles      = 17;
-  localparam shutdown_cycles    = 8;
-  localparam gain_numerator     = 33;
-  localparam ratio_minimum      = 16;
-  localparam ratio_maximum      = 25;
-  localparam ratio_default      = 20;
-  localparam band_default       = 8;
-  localparam icp_default        = 8;
+  localparam lock_count_cycles   = 32;
+  localparam lock_windows        = 2;
+  localparam lor_cycles          = 4;
+  localparam absent_cycles       = 16;
+  localparam divide_cycles       = 17;
+  localparam held_cycles         = 4;
+  localparam shutdown_cycles     = 8;
+  localparam gain_numerator      = 33;
+  localparam ratio_minimum       = 16;
+  localparam ratio_maximum       = 25;
+  localparam ratio_default       = 20;
+  localparam band_default        = 8;
+  localparam icp_default         = 8;
 
   localparam addr_ctrl   = 3'd0;
   localparam addr_ratio  = 3'd1;
@@ -61,43 +64,52 @@ module ctrl (
   localparam [4:0] step_idle         = 5'd0;
   localparam [4:0] step_bypass       = 5'd1;
   localparam [4:0] step_bias         = 5'd2;
-  localparam [4:0] step_ring_count   = 5'd3;
-  localparam [4:0] step_ring_check   = 5'd4;
-  localparam [4:0] step_band_settle  = 5'd5;
-  localparam [4:0] step_band_count   = 5'd6;
-  localparam [4:0] step_band_decide  = 5'd7;
-  localparam [4:0] step_low_settle   = 5'd8;
-  localparam [4:0] step_low_count    = 5'd9;
-  localparam [4:0] step_low_read     = 5'd10;
-  localparam [4:0] step_high_settle  = 5'd11;
-  localparam [4:0] step_high_count   = 5'd12;
-  localparam [4:0] step_high_read    = 5'd13;
-  localparam [4:0] step_trim         = 5'd14;
-  localparam [4:0] step_divide       = 5'd15;
-  localparam [4:0] step_final_settle = 5'd16;
-  localparam [4:0] step_lock_count   = 5'd17;
-  localparam [4:0] step_lock_decide  = 5'd18;
-  localparam [4:0] step_stop         = 5'd19;
+  localparam [4:0] step_ring_settle  = 5'd3;
+  localparam [4:0] step_ring_count   = 5'd4;
+  localparam [4:0] step_ring_check   = 5'd5;
+  localparam [4:0] step_band_settle  = 5'd6;
+  localparam [4:0] step_band_count   = 5'd7;
+  localparam [4:0] step_band_decide  = 5'd8;
+  localparam [4:0] step_low_settle   = 5'd9;
+  localparam [4:0] step_low_count    = 5'd10;
+  localparam [4:0] step_low_read     = 5'd11;
+  localparam [4:0] step_high_settle  = 5'd12;
+  localparam [4:0] step_high_count   = 5'd13;
+  localparam [4:0] step_high_read    = 5'd14;
+  localparam [4:0] step_trim         = 5'd15;
+  localparam [4:0] step_divide       = 5'd16;
+  localparam [4:0] step_final_settle = 5'd17;
+  localparam [4:0] step_lock_count   = 5'd18;
+  localparam [4:0] step_lock_decide  = 5'd19;
+  localparam [4:0] step_stop         = 5'd20;
+
+  wire reset_n = rst_n & power_on_n;
 
   // bus registers
 
-  logic       ctrl_bypass;
-  logic       ctrl_manual;
-  logic       ctrl_enable;
-  logic       start_toggle;
-  logic [4:0] ratio;
-  logic [3:0] band_register;
-  logic [3:0] icp_register;
-  logic       bad_ratio;
-  logic [7:0] status_bus;
-  logic       cal_done_bus;
+  logic        ctrl_bypass;
+  logic        ctrl_manual;
+  logic        ctrl_enable;
+  logic [4:0]  ratio;
+  logic [3:0]  band_register;
+  logic [3:0]  icp_register;
+  logic        bad_ratio;
+  logic [7:0]  status_bus;
+  logic        cal_done_bus;
+  logic        start_toggle;
+  logic        start_pending;
+  logic        start_ack;
+  logic [1:0]  start_ack_bus;
+  logic [13:0] start_word;
 
-  always_ff @(posedge bus_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  wire start_write = reg_we && reg_addr == addr_ctrl && reg_wdata[0];
+  wire start_free  = start_toggle == start_ack_bus[1];
+
+  always_ff @(posedge bus_clk or negedge reset_n) begin
+    if (!reset_n) begin
       ctrl_bypass   <= 1'b0;
       ctrl_manual   <= 1'b0;
       ctrl_enable   <= 1'b0;
-      start_toggle  <= 1'b0;
       ratio         <= 5'(ratio_default);
       band_register <= 4'(band_default);
       icp_register  <= 4'(icp_default);
@@ -105,7 +117,6 @@ module ctrl (
     end else if (reg_we) begin
       case (reg_addr)
         addr_ctrl: begin
-          if (reg_wdata[0]) start_toggle <= ~start_toggle;
           ctrl_bypass <= reg_wdata[1];
           ctrl_manual <= reg_wdata[2];
           ctrl_enable <= reg_wdata[3];
@@ -129,9 +140,32 @@ module ctrl (
   end
 
   // the found codes are static once cal_done is set, so they are read across directly
-  always_ff @(posedge bus_clk or negedge rst_n) begin
-    if (!rst_n) cal_done_bus <= 1'b0;
-    else        cal_done_bus <= status_bus[2];
+  always_ff @(posedge bus_clk or negedge reset_n) begin
+    if (!reset_n) cal_done_bus <= 1'b0;
+    else          cal_done_bus <= status_bus[2];
+  end
+
+  // start word, held until the reference domain has taken it
+
+  always_ff @(posedge bus_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      start_toggle  <= 1'b0;
+      start_pending <= 1'b0;
+      start_ack_bus <= 2'b0;
+      start_word    <= {1'b0, 5'(ratio_default), 4'(band_default), 4'(icp_default)};
+    end else begin
+      start_ack_bus <= {start_ack_bus[0], start_ack};
+      if (start_write && start_free) begin
+        start_word   <= {reg_wdata[2], ratio, band_register, icp_register};
+        start_toggle <= ~start_toggle;
+      end else if (start_write) begin
+        start_pending <= 1'b1;
+      end else if (start_pending && start_free) begin
+        start_word    <= {ctrl_manual, ratio, band_register, icp_register};
+        start_toggle  <= ~start_toggle;
+        start_pending <= 1'b0;
+      end
+    end
   end
 
   wire [7:0] status_word = {status_bus[7], bad_ratio, status_bus[5:0]};
@@ -152,8 +186,8 @@ module ctrl (
   logic       ref_toggle;
   logic [2:0] ref_divided;
 
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge ref_clk or negedge power_on_n) begin
+    if (!power_on_n) begin
       ref_toggle  <= 1'b0;
       ref_divided <= 3'b0;
     end else begin
@@ -166,50 +200,50 @@ module ctrl (
 
   logic pw_long_toggle;
 
-  always_ff @(posedge pw_long or negedge rst_n) begin
-    if (!rst_n) pw_long_toggle <= 1'b0;
-    else        pw_long_toggle <= ~pw_long_toggle;
+  always_ff @(posedge pw_long or negedge reset_n) begin
+    if (!reset_n) pw_long_toggle <= 1'b0;
+    else          pw_long_toggle <= ~pw_long_toggle;
   end
 
   // requests into ref domain
 
+  logic       handover_done;
+  logic       ring_stop;
   logic [2:0] start_ref;
   logic [1:0] enable_ref;
-  logic [1:0] manual_ref;
   logic [1:0] bypass_ref;
-  logic [1:0] on_byp_ref;
   logic [1:0] pw_long_ref;
   logic [2:0] pw_toggle_ref;
   logic [1:0] lor_ref;
-  logic [1:0] shutdown_ref;
-  logic       shutdown_done;
+  logic [1:0] done_ref;
+  logic [1:0] stop_ref;
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      start_ref    <= 3'b0;
-      enable_ref   <= 2'b0;
-      manual_ref   <= 2'b0;
-      bypass_ref   <= 2'b0;
-      on_byp_ref   <= 2'b0;
-      pw_long_ref  <= 2'b0;
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      start_ref     <= 3'b0;
+      enable_ref    <= 2'b0;
+      bypass_ref    <= 2'b0;
+      pw_long_ref   <= 2'b0;
       pw_toggle_ref <= 3'b0;
-      lor_ref      <= 2'b0;
-      shutdown_ref <= 2'b0;
+      lor_ref       <= 2'b0;
+      done_ref      <= 2'b0;
+      stop_ref      <= 2'b0;
     end else begin
-      start_ref    <= {start_ref[1:0], start_toggle};
-      enable_ref   <= {enable_ref[0], ctrl_enable};
-      manual_ref   <= {manual_ref[0], ctrl_manual};
-      bypass_ref   <= {bypass_ref[0], ctrl_bypass};
-      on_byp_ref   <= {on_byp_ref[0], on_byp};
-      pw_long_ref  <= {pw_long_ref[0], pw_long};
+      start_ref     <= {start_ref[1:0], start_toggle};
+      enable_ref    <= {enable_ref[0], ctrl_enable};
+      bypass_ref    <= {bypass_ref[0], ctrl_bypass};
+      pw_long_ref   <= {pw_long_ref[0], pw_long};
       pw_toggle_ref <= {pw_toggle_ref[1:0], pw_long_toggle};
-      lor_ref      <= {lor_ref[0], lor};
-      shutdown_ref <= {shutdown_ref[0], shutdown_done};
+      lor_ref       <= {lor_ref[0], lor};
+      done_ref      <= {done_ref[0], handover_done};
+      stop_ref      <= {stop_ref[0], ring_stop};
     end
   end
 
   wire start_request = start_ref[2] ^ start_ref[1];
   wire pw_long_event = pw_long_ref[1] | (pw_toggle_ref[2] ^ pw_toggle_ref[1]);
+
+  assign start_ack = start_ref[2];
 
   // edge counters
 
@@ -221,7 +255,7 @@ module ctrl (
   gated_counter #(.width(10)) pout_counter (
     .ref_clk (ref_clk),
     .clk     (pout),
-    .rst_n   (rst_n),
+    .rst_n   (reset_n),
     .request (pout_request),
     .count   (pout_count)
   );
@@ -229,19 +263,22 @@ module ctrl (
   gated_counter #(.width(8)) div_counter (
     .ref_clk (ref_clk),
     .clk     (div_clk),
-    .rst_n   (rst_n),
+    .rst_n   (reset_n),
     .request (div_request),
     .count   (div_count)
   );
 
-  // loss of reference
+  // loss of reference in lock
 
   logic [2:0] ref_div_sync;
-  logic [2:0] start_div;
   logic [2:0] quiet_count;
   logic       pfd_en_state;
+  logic       lor_clear;
+  logic       lor_div;
+  logic       lor_bypass;
   wire        ref_changed = ref_div_sync[2] ^ ref_div_sync[1];
-  wire        quiet_rst_n = rst_n & pfd_en_state;
+  wire        quiet_rst_n = power_on_n & pfd_en_state;
+  wire        lor_rst_n   = power_on_n & ~lor_clear;
 
   // armed only with the detector released, because away from lock div_clk can sample the
   // toggle at an alias of its rate and see no change for many cycles
@@ -251,38 +288,41 @@ module ctrl (
       quiet_count  <= 3'd0;
     end else begin
       ref_div_sync <= {ref_div_sync[1:0], ref_toggle};
-      if (ref_changed || start_div[2] ^ start_div[1]) quiet_count <= 3'd0;
-      else if (quiet_count != 3'(lor_cycles - 1))     quiet_count <= quiet_count + 3'd1;
+      if (ref_changed)                            quiet_count <= 3'd0;
+      else if (quiet_count != 3'(lor_cycles - 1)) quiet_count <= quiet_count + 3'd1;
     end
   end
 
-  always_ff @(posedge div_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      start_div <= 3'b0;
-      lor       <= 1'b0;
-    end else begin
-      start_div <= {start_div[1:0], start_toggle};
-      if (start_div[2] ^ start_div[1])
-        lor <= 1'b0;
-      else if (!ref_changed && quiet_count == 3'(lor_cycles - 1))
-        lor <= 1'b1;
-    end
+  // div_clk has no edges while the ring is stopped or the divider held, so lor is cleared
+  // from the bypass clock
+  always_ff @(posedge div_clk or negedge lor_rst_n) begin
+    if (!lor_rst_n)
+      lor_div <= 1'b0;
+    else if (!ref_changed && quiet_count == 3'(lor_cycles - 1))
+      lor_div <= 1'b1;
   end
 
-  // reference presence
+  assign lor = lor_div | lor_bypass;
+
+  // reference presence and loss during calibration
 
   logic [2:0] ref_bypass_sync;
   logic [3:0] absent_count;
   logic       ref_present;
+  logic [1:0] calibrating_bypass;
+  logic [1:0] clear_bypass;
+  wire        ref_edge = ref_bypass_sync[2] ^ ref_bypass_sync[1];
+  wire        ref_lost = ref_present && !ref_edge && absent_count == 4'(absent_cycles - 1);
 
-  always_ff @(posedge bypass_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge bypass_clk or negedge power_on_n) begin
+    if (!power_on_n) begin
       ref_bypass_sync <= 3'b0;
       absent_count    <= 4'd0;
       ref_present     <= 1'b0;
+      lor_bypass      <= 1'b0;
     end else begin
       ref_bypass_sync <= {ref_bypass_sync[1:0], ref_divided[2]};
-      if (ref_bypass_sync[2] ^ ref_bypass_sync[1]) begin
+      if (ref_edge) begin
         absent_count <= 4'd0;
         ref_present  <= 1'b1;
       end else if (absent_count == 4'(absent_cycles - 1)) begin
@@ -290,60 +330,86 @@ module ctrl (
       end else begin
         absent_count <= absent_count + 4'd1;
       end
+      if (clear_bypass[1])
+        lor_bypass <= 1'b0;
+      else if (ref_lost && calibrating_bypass[1])
+        lor_bypass <= 1'b1;
     end
   end
 
-  // shutdown timer
+  // handover to bypass
 
-  logic       stop_request;
-  logic [1:0] stop_bypass;
-  logic [3:0] shutdown_count;
+  logic       run_request;
+  logic       calibrating;
+  logic       clear_request;
+  logic       ring_on;
+  logic       bias_on;
+  logic [1:0] sel_byp_bypass;
+  logic [1:0] on_byp_bypass;
+  logic [1:0] run_bypass;
+  logic [1:0] enable_bypass;
+  logic [1:0] ring_on_bypass;
+  logic [1:0] bias_on_bypass;
+  logic [2:0] held_count;
+  logic [3:0] stopped_count;
 
-  always_ff @(posedge bypass_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      stop_bypass    <= 2'b0;
-      shutdown_count <= 4'd0;
-      shutdown_done  <= 1'b0;
+  wire stop_wanted = ~run_bypass[1] | ~enable_bypass[1] | lor_bypass;
+  wire stopped     = ring_stop | ~ring_on_bypass[1];
+  wire safe        = stop_wanted && (held_count == 3'(held_cycles) || stopped_count == 4'(shutdown_cycles));
+
+  // the sel_byp synchronizer starts high because sel_byp is high throughout a power-on reset
+  always_ff @(posedge bypass_clk or negedge power_on_n) begin
+    if (!power_on_n) begin
+      sel_byp_bypass     <= 2'b11;
+      on_byp_bypass      <= 2'b0;
+      run_bypass         <= 2'b0;
+      enable_bypass      <= 2'b0;
+      ring_on_bypass     <= 2'b0;
+      bias_on_bypass     <= 2'b0;
+      calibrating_bypass <= 2'b0;
+      clear_bypass       <= 2'b0;
+      held_count         <= 3'd0;
+      stopped_count      <= 4'd0;
+      ring_stop          <= 1'b0;
+      handover_done      <= 1'b0;
     end else begin
-      stop_bypass <= {stop_bypass[0], stop_request};
-      if (!stop_bypass[1]) begin
-        shutdown_count <= 4'd0;
-        shutdown_done  <= 1'b0;
-      end else if (shutdown_count == 4'(shutdown_cycles - 1)) begin
-        shutdown_done <= 1'b1;
-      end else begin
-        shutdown_count <= shutdown_count + 4'd1;
-      end
+      sel_byp_bypass     <= {sel_byp_bypass[0], sel_byp};
+      on_byp_bypass      <= {on_byp_bypass[0], on_byp};
+      run_bypass         <= {run_bypass[0], run_request};
+      enable_bypass      <= {enable_bypass[0], ctrl_enable};
+      ring_on_bypass     <= {ring_on_bypass[0], ring_on};
+      bias_on_bypass     <= {bias_on_bypass[0], bias_on};
+      calibrating_bypass <= {calibrating_bypass[0], calibrating};
+      clear_bypass       <= {clear_bypass[0], clear_request};
+
+      // a stale on_byp dips once the mux takes the new select, which restarts the count
+      if (!stop_wanted || !sel_byp_bypass[1] || !on_byp_bypass[1]) held_count <= 3'd0;
+      else if (held_count != 3'(held_cycles))                      held_count <= held_count + 3'd1;
+
+      if (!stop_wanted || !stopped)                  stopped_count <= 4'd0;
+      else if (stopped_count != 4'(shutdown_cycles)) stopped_count <= stopped_count + 4'd1;
+
+      // ring_stop stops a ring that the reference domain cannot stop itself, and lasts until
+      // that domain has turned the bias off
+      ring_stop     <= bias_on_bypass[1] && (ring_stop || safe);
+      handover_done <= safe && (ring_stop || !bias_on_bypass[1]);
     end
   end
 
-  // reset shutdown
-
-  logic [shutdown_cycles-1:0] reset_shutdown;
-  logic [1:0]                 reset_on_byp;
-
-  always_ff @(posedge bypass_clk or posedge rst_n) begin
-    if (rst_n) begin
-      reset_shutdown <= '0;
-      reset_on_byp   <= 2'b0;
-    end else begin
-      reset_shutdown <= {reset_shutdown[shutdown_cycles-2:0], 1'b1};
-      reset_on_byp   <= {reset_on_byp[0], on_byp};
-    end
-  end
-
-  wire ring_rst_n = rst_n | ~(reset_shutdown[shutdown_cycles-1] | reset_on_byp[1]);
+  assign lor_clear = clear_bypass[1];
 
   // sequencer
 
   logic [4:0]  step;
   logic [7:0]  timer;
   logic [4:0]  ratio_ref;
+  logic [3:0]  band_manual;
+  logic [3:0]  icp_manual;
   logic [3:0]  band_code;
   logic [2:0]  band_step;
   logic [1:0]  band_trial;
-  logic [3:0]  previous_band;
-  logic [7:0]  previous_error;
+  logic [3:0]  best_band;
+  logic [7:0]  best_error;
   logic [3:0]  icp_code;
   logic [9:0]  low_count;
   logic [9:0]  high_count;
@@ -363,66 +429,86 @@ module ctrl (
                           div_count - 8'(band_count_cycles) :
                           8'(band_count_cycles) - div_count;
   wire       band_fast    = div_count > 8'(band_count_cycles);
+  wire       band_better  = band_trial == 2'd0 || band_error < best_error;
   wire [9:0] target_count = 10'(ratio_ref) * 10'(trim_count_cycles / 4);
   wire [9:0] gain_span    = high_count - low_count;
+  wire       calibrating_step = step >= step_bias && step <= step_final_settle;
+  wire       window_end   = step == step_lock_decide && timer == 8'(drain_cycles - 1);
+  wire       window_good  = div_count == 8'(lock_count_cycles) && !pw_long_seen && !pw_long_event &&
+                            !lor_ref[1];
+  wire       lock_found   = window_end && window_good && good_windows == 2'(lock_windows - 1);
+  wire       start_taken  = start_request && enable_ref[1];
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      step           <= step_idle;
-      timer          <= 8'd0;
-      ratio_ref      <= 5'(ratio_default);
-      band_code      <= 4'(band_default);
-      band_step      <= 3'd4;
-      band_trial     <= 2'd0;
-      previous_band  <= 4'(band_default);
-      previous_error <= 8'd0;
-      icp_code       <= 4'(icp_default);
-      low_count      <= 10'd0;
-      high_count     <= 10'd0;
-      remainder      <= 12'd0;
-      divisor        <= 11'd0;
-      quotient       <= 5'd0;
-      manual_run     <= 1'b0;
-      ring_ok        <= 1'b0;
-      cal_done       <= 1'b0;
-      cal_error      <= 1'b0;
-      lock_state     <= 1'b0;
-      good_windows   <= 2'd0;
-      pw_long_seen   <= 1'b0;
-      pll_selected   <= 1'b0;
-    end else if (start_request && enable_ref[1]) begin
-      step         <= step_bypass;
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      step         <= step_stop;
       timer        <= 8'd0;
-      manual_run   <= manual_ref[1];
+      ratio_ref    <= 5'(ratio_default);
+      band_manual  <= 4'(band_default);
+      icp_manual   <= 4'(icp_default);
+      band_code    <= 4'(band_default);
+      band_step    <= 3'd4;
+      band_trial   <= 2'd0;
+      best_band    <= 4'(band_default);
+      best_error   <= 8'd0;
+      icp_code     <= 4'(icp_default);
+      low_count    <= 10'd0;
+      high_count   <= 10'd0;
+      remainder    <= 12'd0;
+      divisor      <= 11'd0;
+      quotient     <= 5'd0;
+      manual_run   <= 1'b0;
+      ring_ok      <= 1'b0;
       cal_done     <= 1'b0;
       cal_error    <= 1'b0;
       lock_state   <= 1'b0;
       good_windows <= 2'd0;
-      pll_selected <= 1'b0;
+      pw_long_seen <= 1'b0;
+    end else if (start_taken) begin
+      step         <= step_bypass;
+      timer        <= 8'd0;
+      manual_run   <= start_word[13];
+      ratio_ref    <= start_word[12:8];
+      band_manual  <= start_word[7:4];
+      icp_manual   <= start_word[3:0];
+      cal_done     <= 1'b0;
+      cal_error    <= 1'b0;
+      lock_state   <= 1'b0;
+      good_windows <= 2'd0;
     end else if (!enable_ref[1] && step != step_idle && step != step_stop) begin
       step         <= step_stop;
       timer        <= 8'd0;
       lock_state   <= 1'b0;
       good_windows <= 2'd0;
-      pll_selected <= 1'b0;
+    end else if (lor_ref[1] && calibrating_step) begin
+      step  <= step_stop;
+      timer <= 8'd0;
     end else begin
       timer <= timer + 8'd1;
       case (step)
 
-        // wait for bypass, then take the ratio
+        // the bias must be seen off by the bypass clock before it comes back, or a ring_stop
+        // raised during this step would never clear
         step_bypass: begin
           timer <= 8'd0;
-          if (on_byp_ref[1]) begin
+          if (done_ref[1] && !stop_ref[1] && !lor_ref[1]) begin
             step      <= step_bias;
             ring_ok   <= 1'b0;
-            ratio_ref <= ratio;
             band_code <= 4'(band_default);
           end
         end
 
-        // bias start-up
+        // bias alone, so the floor filter settles before the ring starts
         step_bias:
-          if (timer == 8'(bias_cycles - 1)) begin
+          if (stop_ref[1]) begin
+            timer <= 8'd0;
+          end else if (timer == 8'(bias_cycles - 1)) begin
+            step  <= step_ring_settle;
+            timer <= 8'd0;
+          end
+
+        step_ring_settle:
+          if (timer == 8'(ring_settle_cycles - 1)) begin
             step  <= step_ring_count;
             timer <= 8'd0;
           end
@@ -442,8 +528,8 @@ module ctrl (
               step      <= step_idle;
             end else if (manual_run) begin
               ring_ok   <= 1'b1;
-              band_code <= band_register;
-              icp_code  <= icp_register;
+              band_code <= band_manual;
+              icp_code  <= icp_manual;
               step      <= step_final_settle;
             end else begin
               ring_ok    <= 1'b1;
@@ -471,13 +557,15 @@ module ctrl (
         step_band_decide:
           if (timer == 8'(drain_cycles + decide_cycles - 1)) begin
             timer <= 8'd0;
+            if (band_better) begin
+              best_band  <= band_code;
+              best_error <= band_error;
+            end
             if (band_trial == 2'(band_trials - 1)) begin
               if (band_code == 4'd1 && band_fast) band_code <= 4'd0;
-              else if (band_error > previous_error) band_code <= previous_band;
+              else if (!band_better)              band_code <= best_band;
               step <= step_low_settle;
             end else begin
-              previous_band  <= band_code;
-              previous_error <= band_error;
               if (band_fast) band_code <= band_code - 4'(band_step);
               else           band_code <= band_code + 4'(band_step);
               band_step  <= band_step >> 1;
@@ -531,6 +619,7 @@ module ctrl (
           timer <= 8'd0;
           if (high_count <= low_count || target_count < low_count || target_count > high_count) begin
             cal_error <= 1'b1;
+            ring_ok   <= 1'b0;
             step      <= step_idle;
           end else begin
             remainder <= 12'(ratio_ref) * 12'(2 * gain_numerator) + 12'(gain_span);
@@ -573,16 +662,13 @@ module ctrl (
 
         step_lock_decide: begin
           if (pw_long_event) pw_long_seen <= 1'b1;
-          if (timer == 8'(drain_cycles - 1)) begin
+          if (window_end) begin
             timer        <= 8'd0;
             pw_long_seen <= 1'b0;
             step         <= step_lock_count;
-            if (div_count == 8'(lock_count_cycles) && !pw_long_seen && !pw_long_event && !lor_ref[1]) begin
+            if (window_good) begin
               if (good_windows != 2'(lock_windows)) good_windows <= good_windows + 2'd1;
-              if (good_windows == 2'(lock_windows - 1)) begin
-                lock_state   <= 1'b1;
-                pll_selected <= 1'b1;
-              end
+              if (lock_found) lock_state <= 1'b1;
             end else begin
               good_windows <= 2'd0;
               lock_state   <= 1'b0;
@@ -593,7 +679,7 @@ module ctrl (
         // ring shutdown
         step_stop: begin
           timer <= 8'd0;
-          if (on_byp_ref[1] || shutdown_ref[1]) begin
+          if (done_ref[1]) begin
             step    <= step_idle;
             ring_ok <= 1'b0;
           end
@@ -604,79 +690,92 @@ module ctrl (
     end
   end
 
+  // ring selection, dropped at once by lor
+  wire select_rst_n = reset_n & ~lor;
+
+  always_ff @(posedge ref_clk or negedge select_rst_n) begin
+    if (!select_rst_n)
+      pll_selected <= 1'b0;
+    else if (start_taken || !enable_ref[1])
+      pll_selected <= 1'b0;
+    else if (lock_found)
+      pll_selected <= 1'b1;
+  end
+
   // step outputs
 
   wire trim_low  = step == step_low_settle || step == step_low_count || step == step_low_read;
   wire trim_high = step == step_high_settle || step == step_high_count || step == step_high_read;
   wire released  = step == step_lock_count || step == step_lock_decide;
   wire band_run  = step == step_band_settle || step == step_band_count || step == step_band_decide;
-  wire waiting   = step == step_bypass || step == step_stop;
+  wire powered   = step != step_idle && step != step_bypass && step != step_stop;
+  wire waiting   = (step == step_bypass || step == step_stop) && !done_ref[1];
 
-  logic ring_on;
-  logic bias_on;
+  logic div_rst_state;
   logic ring_checked;
 
-  // while the output waits for the bypass clock nothing that sets the ring's frequency may
-  // change, so under rst_n these hold until the ring reset
-  always_ff @(posedge ref_clk or negedge ring_rst_n) begin
-    if (!ring_rst_n) begin
-      pout_request <= 1'b0;
-      div_request  <= 1'b0;
-      stop_request <= 1'b0;
-      sel_lo       <= 1'b0;
-      sel_mid      <= 1'b1;
-      sel_hi       <= 1'b0;
-      pfd_en_state <= 1'b0;
-      div_rst      <= 1'b1;
-      band         <= 4'(band_default);
-      icp          <= 4'(icp_default);
-      p            <= 3'(ratio_default / 4);
-      s            <= 2'(ratio_default % 4);
-    end else if (rst_n) begin
-      pout_request <= step == step_ring_count || step == step_low_count || step == step_high_count;
-      div_request  <= step == step_band_count || step == step_lock_count;
-      stop_request <= step == step_stop;
-      pfd_en_state <= released;
-      div_rst      <= !(released || band_run);
-      band         <= band_code;
-      icp          <= icp_code;
-      p            <= ratio_ref[4:2];
-      s            <= ratio_ref[1:0];
-      if (!waiting) begin
-        sel_lo  <= trim_low;
-        sel_hi  <= trim_high;
-        sel_mid <= !(trim_low || trim_high || released);
-      end
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      pout_request  <= 1'b0;
+      div_request   <= 1'b0;
+      run_request   <= 1'b0;
+      calibrating   <= 1'b0;
+      clear_request <= 1'b0;
+    end else begin
+      pout_request  <= step == step_ring_count || step == step_low_count || step == step_high_count;
+      div_request   <= step == step_band_count || step == step_lock_count;
+      run_request   <= powered;
+      calibrating   <= calibrating_step;
+      clear_request <= step == step_bypass;
     end
   end
 
-  always_ff @(posedge ref_clk or negedge ring_rst_n) begin
-    if (!ring_rst_n) begin
-      ring_on      <= 1'b0;
-      bias_on      <= 1'b0;
-      ring_checked <= 1'b0;
-    end else if (rst_n) begin
-      ring_checked <= ring_ok;
-      if (!waiting) begin
-        ring_on <= step != step_idle;
-        bias_on <= step != step_idle;
-      end
+  // nothing that sets the ring's frequency may change until the output is confirmed on
+  // the bypass clock, so only a power-on reset clears these at once
+  always_ff @(posedge ref_clk or negedge power_on_n) begin
+    if (!power_on_n) begin
+      sel_lo        <= 1'b0;
+      sel_mid       <= 1'b1;
+      sel_hi        <= 1'b0;
+      pfd_en_state  <= 1'b0;
+      div_rst_state <= 1'b1;
+      band          <= 4'(band_default);
+      icp           <= 4'(icp_default);
+      p             <= 3'(ratio_default / 4);
+      s             <= 2'(ratio_default % 4);
+      ring_on       <= 1'b0;
+      bias_on       <= 1'b0;
+      ring_checked  <= 1'b0;
+    end else if (!waiting) begin
+      sel_lo        <= trim_low;
+      sel_hi        <= trim_high;
+      sel_mid       <= !(trim_low || trim_high || released);
+      pfd_en_state  <= released;
+      div_rst_state <= !(released || band_run);
+      band          <= band_code;
+      icp           <= icp_code;
+      p             <= ratio_ref[4:2];
+      s             <= ratio_ref[1:0];
+      ring_on       <= powered && step != step_bias;
+      bias_on       <= powered;
+      ring_checked  <= ring_ok;
     end
   end
 
-  assign en      = ring_on;
-  assign bias_en = bias_on;
-  assign pfd_en  = pfd_en_state & ~lor;
+  assign en      = ring_on & ~ring_stop;
+  assign bias_en = bias_on & ~ring_stop;
+  assign pfd_en  = pfd_en_state & ~lor & ~ring_stop;
+  assign div_rst = div_rst_state | ring_stop;
   assign lock    = lock_state & ~lor;
-  assign sel_byp = ~pll_selected | lor | bypass_ref[1];
-  assign por     = ~ring_on | ~ring_checked;
+  assign sel_byp = ~pll_selected | bypass_ref[1];
+  assign por     = ~en | ~ring_checked;
 
   // status into bus domain
 
   logic [7:0] status_sync [2];
 
-  always_ff @(posedge bus_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge bus_clk or negedge reset_n) begin
+    if (!reset_n) begin
       status_sync[0] <= 8'b0;
       status_sync[1] <= 8'b0;
     end else begin

@@ -73,12 +73,16 @@ class Analog:
         self.missing_edge = self.ideal_ref
         self.div_count_after_loss = 0
 
-    def start_reference(self):
+    def start_reference(self, delay_ps=None):
+        """Restart on the old grid, or with the first edge delay_ps from now."""
         self.open_loop()
         self.ref_running = True
         self.missing_edge = None
-        while self.ideal_ref <= self.now:
-            self.ideal_ref += self.period
+        if delay_ps is None:
+            while self.ideal_ref <= self.now:
+                self.ideal_ref += self.period
+        else:
+            self.ideal_ref = self.now + delay_ps
         self.next_ref = self.jittered(self.ideal_ref)
 
     def ratio(self):
@@ -235,20 +239,23 @@ class Analog:
                 self.dut.pw_long.value = heapq.heappop(self.pw_events)[1]
 
 
-async def output_mux(dut, stages=2):
+async def output_mux(dut, errors, stages=2):
     """on_byp follows sel_byp after two bypass_clk falling edges, as outbuf's select does."""
     history = [1] * stages
     dut.on_byp.value = 1
     while True:
         await FallingEdge(dut.bypass_clk)
-        # por is unknown for the first bypass cycles of a power-up reset, and counts as high
+        select = dut.sel_byp.value
         por = dut.por.value
-        history = [int(dut.sel_byp.value) | int(not por.is_resolvable or por)] + history[:-1]
+        if not (select.is_resolvable and por.is_resolvable):
+            errors.append(f"sel_byp {select} and por {por} at a bypass edge at {get_sim_time(unit='ns'):.1f} ns")
+            continue
+        history = [int(select) | int(por)] + history[:-1]
         dut.on_byp.value = int(all(history)) if history[0] else int(any(history))
 
 
 def start(dut, parameters, ring, **options):
     analog = Analog(dut, parameters, ring, **options)
     cocotb.start_soon(analog.run())
-    cocotb.start_soon(output_mux(dut))
+    cocotb.start_soon(output_mux(dut, analog.errors))
     return analog

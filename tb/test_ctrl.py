@@ -20,14 +20,23 @@ CTRL, RATIO, BAND, ICP, STATUS = range(5)
 START, BYPASS, MANUAL, ENABLE = 1, 2, 4, 8
 LOCK, LOR, CAL_DONE, CAL_ERROR, ON_BYPASS, RING_OK, BAD_RATIO, REF_PRESENT = (1 << bit for bit in range(8))
 
-STEP_NAMES = ["idle", "bypass", "bias", "ring_count", "ring_check", "band_settle", "band_count",
-              "band_decide", "low_settle", "low_count", "low_read", "high_settle", "high_count",
-              "high_read", "trim", "divide", "final_settle", "lock_count", "lock_decide", "stop"]
+STEP_NAMES = ["idle", "bypass", "bias", "ring_settle", "ring_count", "ring_check", "band_settle",
+              "band_count", "band_decide", "low_settle", "low_count", "low_read", "high_settle",
+              "high_count", "high_read", "trim", "divide", "final_settle", "lock_count",
+              "lock_decide", "stop"]
+
+OUTPUTS = ["reg_rdata", "lock", "lor", "bias_en", "en", "pfd_en", "sel_lo", "sel_mid", "sel_hi",
+           "band", "icp", "p", "s", "div_rst", "sel_byp", "por"]
+RING_SIDE = ["band", "icp", "p", "s", "sel_lo", "sel_mid", "sel_hi", "en", "bias_en", "pfd_en",
+             "div_rst", "por"]
 
 REF_PERIOD_NS = 25
 BYPASS_PERIOD_NS = 30
+SLOWEST_BYPASS_NS = 1e9 / sequence.SLOWEST_BYPASS_HZ
 BUS_PERIOD_NS = 20
 LOCK_WAIT_CYCLES = 1200
+HELD_BYPASS_CYCLES = sequence.HELD_BYPASS_CYCLES
+BIAS_CYCLES = dict(sequence.STEPS)["bias"]
 
 
 # the detector threshold may still be unmeasured, and only the cases that release the detector need it
@@ -45,6 +54,10 @@ def scaled_ring(parameters, scale):
 def tap_frequencies(ring, parameters, tap):
     vdd = field(parameters, "vdd")
     return np.array([ring.frequency(band, tap * vdd) for band in range(calibration.BANDS)])
+
+
+def now_ns():
+    return get_sim_time(unit="ns")
 
 
 # bus
@@ -79,27 +92,55 @@ class Monitor:
         self.errors = []
         self.steps = []
         self.entered = {}
-        for watcher in (self.ring_stop, self.por_rise, self.lock_rise, self.frozen_on_ring,
-                        self.tap_with_pump, self.step_trace):
+        self.held_edges = 0
+        self.released = None
+        for watcher in (self.unknown_outputs, self.ring_stop, self.por_rise, self.lock_rise,
+                        self.held_controls, self.clock_source, self.select_fall, self.bypass_edges,
+                        self.start_up, self.tap_with_pump, self.step_trace):
             cocotb.start_soon(watcher())
 
     def fail(self, text):
-        self.errors.append(f"{get_sim_time(unit='ns'):.1f} ns: {text}")
+        self.errors.append(f"{now_ns():.1f} ns: {text}")
+
+    def powered(self):
+        return level(self.dut.power_on_n, False)
+
+    def high(self, name):
+        return level(getattr(self.dut, name), False)
+
+    def values(self, names):
+        return {name: str(getattr(self.dut, name).value) for name in names}
+
+    async def changes(self, names):
+        edges = [getattr(self.dut, name).value_change for name in names]
+        while True:
+            await First(*edges)
+            await ReadOnly()
+            yield
+
+    async def unknown_outputs(self):
+        async for _ in self.changes(OUTPUTS):
+            unknown = [name for name, text in self.values(OUTPUTS).items()
+                       if "x" in text.lower() or "z" in text.lower()]
+            if unknown:
+                self.fail(f"{', '.join(unknown)} unknown")
 
     async def ring_stop(self):
         while True:
             await FallingEdge(self.dut.en)
             await ReadOnly()
-            if not int(self.dut.on_byp.value):
+            if not self.powered():
+                continue
+            if not self.high("on_byp"):
                 self.fail("ring stopped while the output was on it")
-            if not int(self.dut.por.value):
+            if not self.high("por"):
                 self.fail("por low with the ring stopped")
 
     async def por_rise(self):
         while True:
             await RisingEdge(self.dut.por)
             await ReadOnly()
-            if not int(self.dut.on_byp.value):
+            if self.powered() and not self.high("on_byp"):
                 self.fail("por asserted while the output was on the ring")
 
     async def lock_rise(self):
@@ -111,22 +152,69 @@ class Monitor:
             if not int(self.dut.cal_done.value):
                 self.fail("lock asserted before cal_done")
 
-    async def frozen_on_ring(self):
-        names = ["band", "icp", "p", "s", "sel_lo", "sel_mid", "sel_hi", "en", "bias_en"]
-        edges = [getattr(self.dut, name).value_change for name in names]
+    async def bypass_edges(self):
         while True:
-            await First(*edges)
+            await RisingEdge(self.dut.bypass_clk)
+            self.held_edges = self.held_edges + 1 if self.high("sel_byp") else 0
+
+    async def select_fall(self):
+        while True:
+            await FallingEdge(self.dut.sel_byp)
             await ReadOnly()
-            if not int(self.dut.on_byp.value):
-                changed = ", ".join(names)
-                self.fail(f"ring controls ({changed}) changed while the output was on the ring")
+            self.held_edges = 0
+            if self.powered() and not self.high("lock"):
+                self.fail("sel_byp fell without lock")
+
+    # only lor may touch the ring's controls while clk_out can be on the ring, and only to
+    # drop the detector
+    async def held_controls(self):
+        last = self.values(RING_SIDE)
+        async for _ in self.changes(RING_SIDE):
+            present = self.values(RING_SIDE)
+            changed = [name for name in RING_SIDE if present[name] != last[name]]
+            last = present
+            if not changed or not self.powered():
+                continue
+            if changed == ["pfd_en"] and present["pfd_en"] == "0" and self.high("lor"):
+                continue
+            if not self.high("on_byp") or self.held_edges < HELD_BYPASS_CYCLES:
+                self.fail(f"{', '.join(changed)} changed with on_byp {self.dut.on_byp.value} after "
+                          f"{self.held_edges} bypass cycles of sel_byp high")
+
+    async def clock_source(self):
+        async for _ in self.changes(["en", "pfd_en", "sel_byp", "on_byp"]):
+            if not self.powered() or level(self.dut.on_byp, True):
+                continue
+            if not self.high("en"):
+                self.fail("clk_out on a stopped ring")
+            elif not self.high("pfd_en") and not self.high("lor"):
+                self.fail("clk_out on a ring with the detector off and no lor")
+
+    # the floor filter needs the bias alone for the whole bias step, and the ring needs por
+    # until the ring check has passed
+    async def start_up(self):
+        bias_rose = None
+        last = self.values(["bias_en", "en", "por"])
+        async for _ in self.changes(["bias_en", "en", "por"]):
+            present = self.values(["bias_en", "en", "por"])
+            rose = [name for name in present if last[name] == "0" and present[name] == "1"]
+            fell = [name for name in present if last[name] == "1" and present[name] == "0"]
+            last = present
+            if not self.powered():
+                continue
+            if "bias_en" in rose:
+                bias_rose = now_ns()
+            if "en" in rose:
+                alone = 0 if bias_rose is None or "bias_en" in rose else (now_ns() - bias_rose) / REF_PERIOD_NS
+                # half a cycle of slack for a jittered reference
+                if alone < BIAS_CYCLES - 0.5:
+                    self.fail(f"en rose {alone:.1f} reference cycles after bias_en")
+            if "por" in fell and not int(self.dut.ring_ok.value):
+                self.fail("por fell before the ring check passed")
 
     async def tap_with_pump(self):
         names = ["pfd_en", "sel_lo", "sel_mid", "sel_hi"]
-        edges = [getattr(self.dut, name).value_change for name in names]
-        while True:
-            await First(*edges)
-            await ReadOnly()
+        async for _ in self.changes(names):
             taps = [name for name in names[1:] if level(getattr(self.dut, name), True)]
             if level(self.dut.pfd_en, False) and taps:
                 self.fail(f"{', '.join(taps)} held with the detector released")
@@ -143,7 +231,7 @@ class Monitor:
                 self.steps[-1][1] += 1
             else:
                 self.steps.append([STEP_NAMES[step], 1])
-                self.entered.setdefault(STEP_NAMES[step], get_sim_time(unit="ns"))
+                self.entered.setdefault(STEP_NAMES[step], now_ns())
             previous = step
 
     def trace(self):
@@ -159,10 +247,13 @@ class Monitor:
 
 # case set-up
 
-async def bring_up(dut, corner="tt", ring=None, reference=True, bypass_ns=BYPASS_PERIOD_NS, **options):
+async def bring_up(dut, corner="tt", ring=None, reference=True, bypass_ns=BYPASS_PERIOD_NS,
+                   together=False, **options):
+    """Power-on reset and rst_n from the case's start; power_on_n is released first unless together."""
     parameters = parameters_of(corner)
     if ring is None:
         ring = Ring(field(parameters, "curves"))
+    dut.power_on_n.value = 0
     dut.rst_n.value = 0
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
@@ -172,26 +263,69 @@ async def bring_up(dut, corner="tt", ring=None, reference=True, bypass_ns=BYPASS
     analog = start(dut, parameters, ring, **options)
     if not reference:
         analog.stop_reference()
-    await Timer(1, unit="us")
-    dut.rst_n.value = 1
-    await Timer(200, unit="ns")
     monitor = Monitor(dut)
+    if not together:
+        await Timer(500, unit="ns")
+        dut.power_on_n.value = 1
+        await Timer(500, unit="ns")
+        dut.rst_n.value = 1
+        monitor.released = now_ns()
+        await Timer(200, unit="ns")
+    else:
+        # just after a bypass edge, so the bypass domain waits nearly a period for its first edge
+        await Timer(1, unit="us")
+        await RisingEdge(dut.bypass_clk)
+        await Timer(1, unit="ns")
+        dut.power_on_n.value = 1
+        dut.rst_n.value = 1
+        monitor.released = now_ns()
     return parameters, ring, analog, monitor
 
 
 async def run_sequence(dut, ratio, control=ENABLE):
     await write(dut, RATIO, ratio)
     await write(dut, CTRL, control | START)
-    return get_sim_time(unit="ns")
+    return now_ns()
 
 
-async def wait_for(dut, signal, cycles=LOCK_WAIT_CYCLES):
-    """True when the signal is high within the given reference cycles."""
+async def wait_for(dut, signal, cycles=LOCK_WAIT_CYCLES, value=1):
+    """True when the signal has the value within the given reference cycles."""
     for _ in range(cycles):
-        if int(signal.value):
+        if signal.value.is_resolvable and int(signal.value) == value:
             return True
         await Timer(REF_PERIOD_NS, unit="ns")
-    return bool(int(signal.value))
+    return signal.value.is_resolvable and int(signal.value) == value
+
+
+async def wait_for_step(dut, names, cycles=LOCK_WAIT_CYCLES):
+    for _ in range(cycles):
+        await RisingEdge(dut.ref_clk)
+        if STEP_NAMES[int(dut.step.value)] in names:
+            return True
+    return False
+
+
+async def handed_over(dut, cycles=40):
+    """True once clk_out is on the ring after lock."""
+    for _ in range(cycles):
+        await RisingEdge(dut.bypass_clk)
+        if not int(dut.on_byp.value):
+            return True
+    return False
+
+
+async def stopped(dut, cycles=60):
+    """True once the ring and bias are off, with por high and the output on bypass."""
+    for _ in range(cycles):
+        await RisingEdge(dut.bypass_clk)
+        if not int(dut.en.value) and not int(dut.bias_en.value):
+            return bool(int(dut.por.value)) and bool(int(dut.on_byp.value))
+    return False
+
+
+async def lock_and_hand_over(dut, monitor):
+    assert await wait_for(dut, dut.lock), f"no lock, {monitor.trace()}"
+    assert await handed_over(dut), "output not handed to the ring"
 
 
 def expected_codes(ring, parameters, ratio):
@@ -202,14 +336,17 @@ def expected_codes(ring, parameters, ratio):
     return low, high, reachable
 
 
+def outcomes(ring, parameters, ratio):
+    low, mid, high = (tap_frequencies(ring, parameters, tap) for tap in (0.35, 0.50, 0.65))
+    return calibration.calibration_outcomes(low, mid, high, ratio)
+
+
 def check_calibration(dut, ring, parameters, ratio):
-    low, high, reachable = expected_codes(ring, parameters, ratio)
+    low, high, _ = expected_codes(ring, parameters, ratio)
     band = int(dut.band.value)
     icp = int(dut.icp.value)
-    assert reachable, f"no band reaches {ratio * 40} MHz in this ring"
-    assert band in reachable, f"band {band} chosen, {reachable} reach N = {ratio}"
-    nearest = calibration.nearest_band(tap_frequencies(ring, parameters, 0.50), ratio * calibration.F_REF)
-    assert abs(band - nearest) <= 1, f"band {band} chosen, nearest is {nearest}"
+    allowed = outcomes(ring, parameters, ratio)
+    assert (band, icp) in allowed, f"band {band} and pump code {icp} chosen, the model allows {sorted(allowed, key=str)}"
 
     # counts as the logic makes them, one edge either way
     low_count = int(dut.low_count.value)
@@ -217,12 +354,7 @@ def check_calibration(dut, ring, parameters, ratio):
     for count, frequency in ((low_count, low[band]), (high_count, high[band])):
         assert abs(count - calibration.trim_count(frequency)) <= 1, \
             f"trim count {count} against {calibration.trim_count(frequency)}"
-    delta = high_count - low_count
-    # the logic rounds halves up, calibration.pump_code to even
-    exact = calibration.TRIM_K * ratio / delta
-    allowed = {min(max(int(np.floor(exact + 0.5)) - 1, 0), 15), calibration.pump_code(delta, ratio)}
-    assert icp in allowed, f"pump code {icp} from delta C = {delta}, expected {sorted(allowed)}"
-    return band, icp, delta
+    return band, icp, high_count - low_count
 
 
 def step_runs(monitor):
@@ -234,7 +366,47 @@ def step_runs(monitor):
     return runs[first:last]
 
 
+def steps_after(name):
+    names = [step for step, _ in sequence.STEPS]
+    return list(sequence.STEPS[names.index(name):])
+
+
+def ring_side(dut):
+    return {name: str(getattr(dut, name).value) for name in RING_SIDE}
+
+
 # cases
+
+@cocotb.test()
+@cocotb.parametrize(start_write=["early", "late"])
+async def power_up(dut, start_write):
+    parameters, ring, analog, monitor = await bring_up(dut, bypass_ns=SLOWEST_BYPASS_NS, together=True)
+    steps = dict(sequence.STEPS)
+    if start_write == "late":
+        assert await wait_for_step(dut, ["idle"], 100), f"stop step not left, {monitor.trace()}"
+        stop = (monitor.entered["idle"] - monitor.released) / REF_PERIOD_NS
+        dut._log.info("stop step left %.2f reference cycles after the release", stop)
+        assert stop <= steps["stop"], f"stop took {stop:.2f} reference cycles against {steps['stop']}"
+        assert not int(dut.en.value) and int(dut.por.value) and int(dut.sel_byp.value)
+    await run_sequence(dut, 20)
+    await lock_and_hand_over(dut, monitor)
+
+    # with the start written at once the model's steps bound the sequence from the release
+    if start_write == "early":
+        bias = (monitor.entered["bias"] - monitor.released) / REF_PERIOD_NS
+        bound = steps["stop"] + steps["start"] + steps["bypass"]
+        dut._log.info("bias step %.2f reference cycles after the release", bias)
+        assert bias <= bound, f"bias step {bias:.2f} reference cycles after the release, bound {bound}"
+        release = (monitor.entered["lock_count"] - monitor.released) / REF_PERIOD_NS
+        assert release <= sequence.release_cycles(), \
+            f"detector released {release:.2f} cycles after rst_n, model {sequence.release_cycles()}"
+        runs = step_runs(monitor)[1:]
+        assert runs == steps_after("bias"), f"steps {runs} differ from {steps_after('bias')}"
+    else:
+        runs = step_runs(monitor)
+        assert runs == steps_after("bypass"), f"steps {runs} differ from {steps_after('bypass')}"
+    monitor.check(analog)
+
 
 @cocotb.test()
 @cocotb.parametrize(corner=corners, ratio=[16, 20, 25])
@@ -242,7 +414,7 @@ async def lock_at_corner(dut, corner, ratio):
     parameters, ring, analog, monitor = await bring_up(dut, corner)
     started = await run_sequence(dut, ratio)
     assert await wait_for(dut, dut.lock), "no lock"
-    lock_time = get_sim_time(unit="ns") - started
+    lock_time = now_ns() - started
     band, icp, delta = check_calibration(dut, ring, parameters, ratio)
 
     # hand-over to the ring and lock held
@@ -258,10 +430,32 @@ async def lock_at_corner(dut, corner, ratio):
 
     # steps as model/sequence.py gives them, the start counted from the write's last bus edge
     start_cycles = (monitor.entered["bypass"] - started + BUS_PERIOD_NS / 2) / REF_PERIOD_NS
-    assert start_cycles <= sequence.STEPS[0][1], f"start took {start_cycles:.2f} reference cycles"
+    assert start_cycles <= dict(sequence.STEPS)["start"], f"start took {start_cycles:.2f} reference cycles"
     runs = step_runs(monitor)
-    expected = list(sequence.STEPS[1:])
+    expected = steps_after("bypass")
     assert runs == expected, f"steps {runs} differ from {expected}"
+    monitor.check(analog)
+
+
+@cocotb.test()
+@cocotb.parametrize(band=list(range(calibration.BANDS)))
+async def band_at_centre(dut, band):
+    parameters = parameters_of("tt")
+    middle = tap_frequencies(Ring(field(parameters, "curves")), parameters, 0.50)
+    ratio = int(np.clip(round(middle[band] / calibration.F_REF), 16, 25))
+    ring = scaled_ring(parameters, ratio * calibration.F_REF / middle[band])
+    parameters, ring, analog, monitor = await bring_up(dut, "tt", ring)
+    allowed = outcomes(ring, parameters, ratio)
+    assert band in {found for found, _ in allowed}, f"the model cannot return band {band}"
+    await run_sequence(dut, ratio)
+    for _ in range(LOCK_WAIT_CYCLES):
+        await RisingEdge(dut.ref_clk)
+        if int(dut.cal_done.value) or int(dut.cal_error.value):
+            break
+    assert int(dut.cal_done.value), f"no cal_done, {monitor.trace()}"
+    found, icp = int(dut.band.value), int(dut.icp.value)
+    assert found == band, f"band {found} returned for a target at the centre of band {band}"
+    assert (found, icp) in allowed, f"pump code {icp}, the model allows {sorted(allowed, key=str)}"
     monitor.check(analog)
 
 
@@ -280,6 +474,7 @@ async def no_band_reaches(dut, direction):
         ring = scaled_ring(parameters, 1.1 * ratio * calibration.F_REF / bottom)
     parameters, ring, analog, monitor = await bring_up(dut, "tt", ring)
     assert not expected_codes(ring, parameters, ratio)[2]
+    assert {code for _, code in outcomes(ring, parameters, ratio)} == {None}
     await run_sequence(dut, ratio)
     assert await wait_for(dut, dut.cal_error, 700), "no cal_error"
     for _ in range(400):
@@ -287,6 +482,7 @@ async def no_band_reaches(dut, direction):
         assert not int(dut.lock.value), "lock with no band reaching the ratio"
     state = await status(dut)
     assert state & CAL_ERROR and not state & LOCK and not state & CAL_DONE, f"STATUS {state:#04x}"
+    assert not state & RING_OK, f"ring_ok set with the ring stopped, STATUS {state:#04x}"
     assert int(dut.sel_byp.value) and int(dut.on_byp.value), "output left the bypass clock"
     assert not int(dut.pfd_en.value) and not int(dut.en.value), "ring or detector left running"
     monitor.check(analog)
@@ -303,6 +499,7 @@ async def only_band_zero_reaches(dut):
     await run_sequence(dut, ratio)
     assert await wait_for(dut, dut.lock), f"no lock, {monitor.trace()}"
     assert int(dut.band.value) == 0
+    check_calibration(dut, ring, parameters, ratio)
     monitor.check(analog)
 
 
@@ -369,6 +566,28 @@ async def manual_mode(dut, corner):
     monitor.check(analog)
 
 
+# RATIO, BAND and ICP are taken as one word at the start, so writes after it wait for the next start
+@cocotb.test()
+@cocotb.parametrize(delay_cycles=[0, 1, 2, 3, 4])
+async def word_taken_at_start(dut, delay_cycles):
+    parameters, ring, analog, monitor = await bring_up(dut)
+    ratio, band, icp = 21, 11, 6
+    await write(dut, BAND, band)
+    await write(dut, ICP, icp)
+    await write(dut, RATIO, ratio)
+    await write(dut, CTRL, ENABLE | MANUAL | START)
+    for _ in range(delay_cycles):
+        await FallingEdge(dut.bus_clk)
+    await write(dut, RATIO, 24)
+    await write(dut, BAND, 4)
+    await write(dut, ICP, 13)
+    assert await wait_for_step(dut, ["lock_count"], 200), f"no release, {monitor.trace()}"
+    used = (4 * int(dut.p.value) + int(dut.s.value), int(dut.band.value), int(dut.icp.value))
+    assert used == (ratio, band, icp), f"N, band and pump code {used}, written at the start {(ratio, band, icp)}"
+    assert await read(dut, RATIO) == 24
+    monitor.check(analog)
+
+
 @cocotb.test()
 async def ratio_change_while_locked(dut):
     parameters, ring, analog, monitor = await bring_up(dut)
@@ -380,18 +599,26 @@ async def ratio_change_while_locked(dut):
     await run_sequence(dut, 24)
     assert await wait_for(dut, dut.sel_byp, 4), "start did not raise sel_byp"
     assert not int(dut.lock.value), "start did not clear lock"
+
+    # detector and divider wait for on_byp
+    while int(dut.pfd_en.value) and not int(dut.div_rst.value):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+    assert int(dut.on_byp.value), "pfd_en or div_rst changed before on_byp"
     assert await wait_for(dut, dut.lock), f"no lock at the new ratio, {monitor.trace()}"
     assert 4 * int(dut.p.value) + int(dut.s.value) == 24
     check_calibration(dut, ring, parameters, 24)
     assert int(dut.div_count.value) == 32
+    assert await handed_over(dut), "output not handed to the ring"
     monitor.check(analog)
 
 
 @cocotb.test()
-async def reference_lost_and_back(dut):
+@cocotb.parametrize(phase=list(range(6)))
+async def reference_lost_and_back(dut, phase):
     parameters, ring, analog, monitor = await bring_up(dut)
     await run_sequence(dut, 20)
-    assert await wait_for(dut, dut.lock), "no lock"
+    await lock_and_hand_over(dut, monitor)
     for _ in range(100):
         await RisingEdge(dut.ref_clk)
     assert await status(dut) & REF_PRESENT
@@ -415,14 +642,35 @@ async def reference_lost_and_back(dut):
     state = await status(dut)
     assert state & LOR and not state & REF_PRESENT, f"STATUS {state:#04x} with the reference lost"
 
-    # reference back, lor latched until start
-    analog.start_reference()
+    # reference back at its own phase, lor latched until start
+    analog.start_reference(delay_ps=1000 + phase * REF_PERIOD_NS * 1000 // 6)
     for _ in range(200):
         await RisingEdge(dut.ref_clk)
     state = await status(dut)
     assert state & LOR and state & REF_PRESENT and not state & LOCK, f"STATUS {state:#04x} with the reference back"
     await write(dut, CTRL, ENABLE | START)
-    assert await wait_for(dut, dut.lock), "no lock after the restart"
+    await lock_and_hand_over(dut, monitor)
+    assert not await status(dut) & LOR
+    monitor.check(analog)
+
+
+@cocotb.test()
+async def start_with_reference_absent(dut):
+    parameters, ring, analog, monitor = await bring_up(dut)
+    await run_sequence(dut, 20)
+    await lock_and_hand_over(dut, monitor)
+    await FallingEdge(dut.ref_clk)
+    analog.stop_reference()
+    assert await wait_for(dut, dut.lor, 40), "no lor"
+
+    # the start waits for the reference, with the output held on bypass
+    await write(dut, CTRL, ENABLE | START)
+    for _ in range(100):
+        await RisingEdge(dut.bypass_clk)
+        assert int(dut.sel_byp.value), "sel_byp fell with the reference absent"
+    assert int(dut.lor.value) and int(dut.on_byp.value)
+    analog.start_reference(delay_ps=7000)
+    await lock_and_hand_over(dut, monitor)
     assert not await status(dut) & LOR
     monitor.check(analog)
 
@@ -437,14 +685,11 @@ async def reference_absent_at_reset(dut):
     state = await status(dut)
     assert not state & (REF_PRESENT | LOCK | LOR | CAL_DONE), f"STATUS {state:#04x}"
     assert state & ON_BYPASS
-    for name in ("en", "bias_en", "pfd_en", "lock", "lor", "por", "sel_byp"):
-        text = str(getattr(dut, name).value).lower()
-        assert "x" not in text and "z" not in text, f"{name} = {text}"
     assert not int(dut.en.value) and int(dut.sel_byp.value) and int(dut.por.value)
 
     # the start request waits for the reference
     analog.start_reference()
-    assert await wait_for(dut, dut.lock), "no lock once the reference arrived"
+    await lock_and_hand_over(dut, monitor)
     assert await status(dut) & REF_PRESENT
     monitor.check(analog)
 
@@ -464,11 +709,118 @@ async def stop_while_on_ring(dut, action):
         await write(dut, CTRL, 0)
     assert await wait_for(dut, dut.sel_byp, 6), "sel_byp not raised"
     assert int(dut.en.value), "ring stopped at once"
-    for _ in range(40):
-        await RisingEdge(dut.bypass_clk)
-    assert not int(dut.en.value) and not int(dut.bias_en.value), "ring not stopped"
-    assert int(dut.on_byp.value) and int(dut.por.value)
+    assert await stopped(dut), "ring not stopped on bypass"
     dut.rst_n.value = 1
+    assert await wait_for_step(dut, ["idle"], 40), f"sequence not idle, {monitor.trace()}"
+    monitor.check(analog)
+
+
+async def held_until_bypass(dut, held, cycles=60):
+    """Whether on_byp and four bypass cycles of sel_byp came before the ring controls first changed."""
+    edges = 0
+    for _ in range(cycles):
+        await RisingEdge(dut.bypass_clk)
+        ready = bool(int(dut.on_byp.value)) and edges >= HELD_BYPASS_CYCLES
+        await ReadOnly()
+        if ring_side(dut) != held:
+            return ready, edges
+        edges = edges + 1 if int(dut.sel_byp.value) else 0
+    return False, edges
+
+
+@cocotb.test()
+async def short_reset_while_locked(dut):
+    parameters, ring, analog, monitor = await bring_up(dut, bypass_ns=10)
+    await run_sequence(dut, 23)
+    await lock_and_hand_over(dut, monitor)
+    for _ in range(60):
+        await RisingEdge(dut.ref_clk)
+    await Timer(3, unit="ns")
+    watch = cocotb.start_soon(held_until_bypass(dut, ring_side(dut)))
+    dut.rst_n.value = 0
+    await Timer(100, unit="ns")
+    dut.rst_n.value = 1
+
+    # everything that sets the ring holds until on_byp and four bypass cycles of sel_byp
+    ready, edges = await watch
+    assert ready, f"ring controls changed after {edges} bypass cycles of sel_byp, or never"
+    assert await stopped(dut), "ring not stopped on bypass"
+    assert await wait_for_step(dut, ["idle"], 40), f"sequence not idle, {monitor.trace()}"
+
+    # and the next start locks
+    await run_sequence(dut, 23)
+    await lock_and_hand_over(dut, monitor)
+    monitor.check(analog)
+
+
+# on_byp still reads 1 just after the hand-over, though the mux has not yet settled on the ring
+@cocotb.test()
+@cocotb.parametrize(action=["reset", "disable"], bypass_ns=[10, 30, 100], delay_ns=[0, 20, 40])
+async def stop_just_after_lock(dut, action, bypass_ns, delay_ns):
+    parameters, ring, analog, monitor = await bring_up(dut, bypass_ns=bypass_ns)
+    await run_sequence(dut, 20)
+    await First(RisingEdge(dut.lock), Timer(LOCK_WAIT_CYCLES * REF_PERIOD_NS, unit="ns"))
+    assert int(dut.lock.value), f"no lock, {monitor.trace()}"
+    if action == "reset":
+        await FallingEdge(dut.bypass_clk)
+        await Timer(10 + delay_ns, unit="ns")
+        dut.rst_n.value = 0
+        await Timer(100, unit="ns")
+        dut.rst_n.value = 1
+    else:
+        if delay_ns:
+            await Timer(delay_ns, unit="ns")
+        await write(dut, CTRL, 0)
+    assert await stopped(dut), "ring not stopped on bypass"
+    assert await wait_for_step(dut, ["idle"], 40), f"sequence not idle, {monitor.trace()}"
+    monitor.check(analog)
+
+
+@cocotb.test()
+async def disable_with_reference_absent(dut):
+    parameters, ring, analog, monitor = await bring_up(dut)
+    await run_sequence(dut, 20)
+    await lock_and_hand_over(dut, monitor)
+    await FallingEdge(dut.ref_clk)
+    analog.stop_reference()
+    assert await wait_for(dut, dut.lor, 40), "no lor"
+    await write(dut, CTRL, 0)
+    assert await stopped(dut), "disable did not stop the ring with the reference absent"
+
+    # the reference returns, the sequence goes idle, and a start locks
+    analog.start_reference(delay_ps=3000)
+    assert await wait_for_step(dut, ["idle"], 40), f"sequence not idle, {monitor.trace()}"
+    await write(dut, CTRL, ENABLE | START)
+    await lock_and_hand_over(dut, monitor)
+    assert not await status(dut) & LOR
+    monitor.check(analog)
+
+
+@cocotb.test()
+@cocotb.parametrize(during=["band_count", "high_count"])
+async def reference_lost_during_calibration(dut, during):
+    parameters, ring, analog, monitor = await bring_up(dut)
+    await run_sequence(dut, 20)
+    assert await wait_for_step(dut, [during], 400), f"no {during} step, {monitor.trace()}"
+    for _ in range(10):
+        await RisingEdge(dut.ref_clk)
+    await FallingEdge(dut.ref_clk)
+    analog.stop_reference()
+
+    # the sequence ends on bypass with lor, and the ring stops
+    assert await wait_for(dut, dut.lor, 60), "no lor for a reference lost during calibration"
+    assert await stopped(dut), "ring not stopped"
+    state = await status(dut)
+    assert state & LOR and not state & (LOCK | CAL_DONE), f"STATUS {state:#04x}"
+    assert int(dut.sel_byp.value)
+
+    analog.start_reference(delay_ps=5000)
+    assert await wait_for_step(dut, ["idle"], 40), f"sequence not ended, {monitor.trace()}"
+    assert not int(dut.cal_done.value) and not int(dut.cal_error.value)
+    await write(dut, CTRL, ENABLE | START)
+    await lock_and_hand_over(dut, monitor)
+    check_calibration(dut, ring, parameters, 20)
+    assert not await status(dut) & LOR
     monitor.check(analog)
 
 
