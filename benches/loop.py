@@ -158,18 +158,18 @@ def steps_pwl(windows, levels):
 
 def pump_and_filter(workdir):
     text = run_deck(workdir, "loop_pump.sp", "pump")
-    up = {int(code): current for code, current in records(text, "pump_up", 2)}
-    down = {int(code): current for code, current in records(text, "pump_down", 2)}
-    codes = set(range(calibration.PUMP_CODES))
-    if set(up) != codes or set(down) != codes:
-        raise BenchError(f"pump bench gave up currents at {sorted(up)} and down at {sorted(down)}")
+    try:
+        pump = measure.pump_pairs(records(text, "pump_up", 2), records(text, "pump_down", 2),
+                                  range(calibration.PUMP_CODES))
+    except ValueError as error:
+        raise BenchError(f"pump bench: {error}") from None
     filter_values = {}
     for name in ("r", "c1", "c2"):
         values = records(text, f"filter_{name}", 1)
         if len(values) != 1 or not values[0][0] > 0:
             raise BenchError(f"pump bench gave filter {name} as {values}")
         filter_values[name] = values[0][0]
-    return {code: (up[code], down[code]) for code in sorted(codes)}, filter_values
+    return pump, filter_values
 
 
 def loop_params(band, code, vpreset, tstop):

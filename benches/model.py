@@ -86,14 +86,15 @@ def ring_curves(workdir, vdd, name, points, low, high, bands=range(calibration.B
 
 def pump_currents(workdir):
     text = corner_deck(workdir, "model_pump.sp", "model_pump")
-    up = {int(code): current for code, current in bench.records(text, "pump_up", 2)}
-    down = {int(code): current for code, current in bench.records(text, "pump_down", 2)}
     leak = bench.records(text, "pump_leak", 1)
-    codes = list(range(calibration.PUMP_CODES))
-    if sorted(up) != codes or sorted(down) != codes or len(leak) != 1:
-        raise bench.BenchError(f"pump bench gave up currents at {sorted(up)}, down at {sorted(down)} "
-                               f"and {len(leak)} leakage lines")
-    return {code: (up[code], down[code]) for code in codes}, leak[0][0]
+    if len(leak) != 1:
+        raise bench.BenchError(f"pump bench gave {len(leak)} leakage lines")
+    try:
+        pump = measure.pump_pairs(bench.records(text, "pump_up", 2), bench.records(text, "pump_down", 2),
+                                  range(calibration.PUMP_CODES))
+    except ValueError as error:
+        raise bench.BenchError(f"pump bench: {error}") from None
+    return pump, leak[0][0]
 
 
 def single(text, tag, fields):

@@ -191,29 +191,6 @@ def frequency(t, v, level, t0=None, t1=None):
     return (rises.size - 1) / (rises[-1] - rises[0])
 
 
-def _duties(t, v, level, t0, t1):
-    times, rising = _edges(t, v, level)
-    keep = _window(times, t0, t1)
-    times, rising = times[keep], rising[keep]
-
-    # edges alternate, so every whole period is rise, fall, rise
-    start = np.flatnonzero(rising[:-2])
-    if start.size == 0:
-        raise ValueError(f"no whole period of crossings of {level} in the window")
-    high = times[start + 1] - times[start]
-    period = times[start + 2] - times[start]
-    return high / period
-
-
-def duty(t, v, level, t0=None, t1=None):
-    return float(np.mean(_duties(t, v, level, t0, t1)))
-
-
-def duty_range(t, v, level, t0=None, t1=None):
-    duties = _duties(t, v, level, t0, t1)
-    return float(duties.min()), float(duties.max())
-
-
 # phase error
 
 def paired_errors(ref_edges, div_edges):
@@ -234,41 +211,7 @@ def paired_errors(ref_edges, div_edges):
     return ref_edges[keep], errors[keep]
 
 
-def phase_errors(ref_edges, div_edges):
-    return paired_errors(ref_edges, div_edges)[1]
-
-
-def _high_time(t, v, level, starts, ends):
-    times, rising = _edges(t, v, level)
-    knots = np.concatenate(([t[0]], times, [t[-1]]))
-    high = np.concatenate(([v[0] > level], rising))
-    accumulated = np.concatenate(([0.0], np.cumsum(np.diff(knots) * high)))
-    return np.interp(ends, knots, accumulated) - np.interp(starts, knots, accumulated)
-
-
-def pump_balance(t, up, dn, level, ref_edges):
-    t = np.asarray(t, dtype=float)
-    up = np.asarray(up, dtype=float)
-    dn = np.asarray(dn, dtype=float)
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    if ref_edges.size < 2:
-        raise ValueError("at least two reference edges are needed to form a reference cycle")
-
-    # each cycle is centred on its reference edge, so a DN pulse that starts before the edge counts with it
-    middle = (ref_edges[1:] + ref_edges[:-1]) / 2
-    bounds = np.concatenate(([2 * ref_edges[0] - middle[0]], middle, [2 * ref_edges[-1] - middle[-1]]))
-    starts, ends = bounds[:-1], bounds[1:]
-    return _high_time(t, up, level, starts, ends) - _high_time(t, dn, level, starts, ends)
-
-
 # summaries
-
-def worst(values):
-    values = np.asarray(values, dtype=float).ravel()
-    if values.size == 0:
-        raise ValueError("no values to pick the worst of")
-    return float(values[np.argmax(np.abs(values))])
-
 
 def settling_time(times, errors, bound):
     times = np.asarray(times, dtype=float)
@@ -290,6 +233,29 @@ def largest_recent(errors, count):
     if count < 1 or errors.size < count:
         raise ValueError(f"asked for the last {count} values but {errors.size} exist")
     return float(np.max(np.abs(errors[-count:])))
+
+
+# pump currents
+
+def pump_pairs(up_rows, down_rows, codes):
+    """(up, down) current of each code from a pump deck's (code, current) rows."""
+    codes = list(codes)
+    up_codes = sorted(int(code) for code, _ in up_rows)
+    down_codes = sorted(int(code) for code, _ in down_rows)
+    if up_codes != codes or down_codes != codes:
+        raise ValueError(f"pump currents at up codes {up_codes} and down codes {down_codes}, "
+                         f"not once at each code {codes[0]} to {codes[-1]}")
+    up = {int(code): current for code, current in up_rows}
+    down = {int(code): current for code, current in down_rows}
+
+    # the decks print the current into vctrl while up is on and out of it while dn is on, so a
+    # swapped switch or pump polarity reads as a current that is not positive
+    for code in codes:
+        if not up[code] > 0:
+            raise ValueError(f"pump code {code}: the up current {up[code]:.4g} A is not sourced into vctrl")
+        if not down[code] > 0:
+            raise ValueError(f"pump code {code}: the down current {down[code]:.4g} A is not sunk from vctrl")
+    return {code: (up[code], down[code]) for code in codes}
 
 
 # power

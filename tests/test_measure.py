@@ -1,3 +1,4 @@
+import importlib.util
 import shutil
 import subprocess
 from pathlib import Path
@@ -6,10 +7,22 @@ import numpy as np
 import pytest
 
 from model.measure import (
-    RawError, average_power, crossings, duty, duty_range, frequency, largest_recent,
-    paired_errors, phase_errors, pump_balance, read_raw, settling_time, worst)
+    RawError, average_power, crossings, frequency, largest_recent, paired_errors, pump_pairs,
+    read_raw, settling_time)
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
+
+
+def bench(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+loop_bench = bench("loop")
+model_bench = bench("model")
 
 
 @pytest.fixture(scope="session")
@@ -134,7 +147,7 @@ def test_non_finite_value(tmp_path, raws):
         read_raw(path)
 
 
-# edges, frequency and duty
+# edges and frequency
 
 def test_crossings_of_triangle():
     t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
@@ -146,7 +159,7 @@ def test_crossings_of_triangle():
         crossings(t, v, 0.5, "up")
 
 
-def test_frequency_and_duty_of_square_wave():
+def test_frequency_of_square_wave():
     period = 4 * NS
     rises = [1 * NS + k * period for k in range(10)]
     falls = [r + 1.2 * NS for r in rises]
@@ -154,42 +167,52 @@ def test_frequency_and_duty_of_square_wave():
 
     assert frequency(t, v, 0.9) == pytest.approx(250e6, rel=1e-9)
     assert frequency(t, v, 0.9, t0=10 * NS, t1=30 * NS) == pytest.approx(250e6, rel=1e-9)
-    assert duty(t, v, 0.9) == pytest.approx(0.3, rel=1e-9)
-    assert duty(t, 1.8 - v, 0.9) == pytest.approx(0.7, rel=1e-9)
     with pytest.raises(ValueError):
         frequency(t, v, 0.9, t0=10 * NS, t1=12 * NS)
 
 
-def test_duty_range_of_alternating_duty():
-    period = 4 * NS
-    rises = [1 * NS + k * period for k in range(9)]
-    falls = [r + (1.6 if k % 2 else 2.4) * NS for k, r in enumerate(rises)]
-    t, v = wave(rises, falls, 38 * NS)
-    low, high = duty_range(t, v, 0.9)
-    assert low == pytest.approx(0.4, rel=1e-9)
-    assert high == pytest.approx(0.6, rel=1e-9)
-    assert duty(t, v, 0.9) == pytest.approx(0.5, rel=1e-9)
-
-
-# phase error and pump balance
+# phase error through the loop bench's chain
 
 REF_PERIOD = 25 * NS
+
+
+def clock(rises, stop):
+    return wave(rises, [r + REF_PERIOD / 2 for r in rises], stop)
 
 
 def ref_and_divider(errors):
     ref_rises = [2 * NS + k * REF_PERIOD for k in range(len(errors))]
     div_rises = [r + e for r, e in zip(ref_rises, errors)]
     stop = ref_rises[-1] + REF_PERIOD
-    t, ref = wave(ref_rises, [r + REF_PERIOD / 2 for r in ref_rises], stop)
-    t_div, div = wave(div_rises, [d + REF_PERIOD / 2 for d in div_rises], stop)
+    t, ref = clock(ref_rises, stop)
+    t_div, div = clock(div_rises, stop)
     return crossings(t, ref, 0.9), crossings(t_div, div, 0.9)
 
 
-def test_phase_error_ramp_with_divider_lagging():
-    ramp = np.arange(10) * 10 * PS
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ramp_crosses_the_lock_bound(sign):
+    ramp = sign * np.arange(30) * 10 * PS
     ref_edges, div_edges = ref_and_divider(ramp)
-    assert np.allclose(phase_errors(ref_edges, div_edges), ramp, rtol=0, atol=1e-16)
-    assert np.allclose(phase_errors(div_edges, ref_edges), -ramp, rtol=0, atol=1e-16)
+    paired, errors = paired_errors(ref_edges, div_edges)
+    assert np.allclose(paired, ref_edges, rtol=0, atol=1e-16)
+    assert np.allclose(errors, ramp, rtol=0, atol=1e-16)
+
+    largest = largest_recent(errors, loop_bench.LAST_CYCLES)
+    assert largest > loop_bench.LOCK_BOUND
+    assert largest == pytest.approx(290 * PS, abs=1e-16)
+    assert settling_time(paired, errors, loop_bench.LOCK_BOUND) is None
+
+
+def test_ramp_on_falling_edges_reads_differently():
+    # the divider is high for 0.3 of a period, so its falls sit 7.5 ns after the ramp
+    ramp = np.arange(30) * 10 * PS
+    ref_edges, _ = ref_and_divider(ramp)
+    rises = [2 * NS + k * REF_PERIOD + e for k, e in enumerate(ramp)]
+    t, div = wave(rises, [r + 0.3 * REF_PERIOD for r in rises], 31 * REF_PERIOD)
+    _, errors = paired_errors(ref_edges, crossings(t, div, 0.9))
+    assert np.allclose(errors, ramp, rtol=0, atol=1e-16)
+    _, errors = paired_errors(ref_edges, crossings(t, div, 0.9, "fall"))
+    assert np.allclose(errors, ramp + 7.5 * NS, rtol=0, atol=1e-15)
 
 
 def test_phase_error_skips_reference_edges_without_a_divider_edge():
@@ -200,48 +223,74 @@ def test_phase_error_skips_reference_edges_without_a_divider_edge():
     assert np.allclose(errors, -3 * NS, rtol=0, atol=1e-16)
 
 
-def pump_pulses(errors, reset=200 * PS):
-    ref_edges = 2 * NS + np.arange(len(errors)) * REF_PERIOD
-    div_edges = ref_edges + np.asarray(errors)
-    ends = np.maximum(ref_edges, div_edges) + reset
-    stop = ref_edges[-1] + REF_PERIOD
-    t_up, up = wave(ref_edges, ends, stop, edge=20 * PS)
-    t_dn, dn = wave(div_edges, ends, stop, edge=20 * PS)
-    t = np.union1d(t_up, t_dn)
-    return t, np.interp(t, t_up, up), np.interp(t, t_dn, dn), ref_edges
+# pump readers
+
+def sourced(code):
+    return 1.6e-6 * (code + 1)
 
 
-def test_pump_balance_follows_phase_error():
-    ramp = np.arange(10) * 10 * PS
-    t, up, dn, ref_edges = pump_pulses(ramp)
-    assert np.allclose(pump_balance(t, up, dn, 0.9, ref_edges), ramp, rtol=0, atol=1e-15)
+def sunk(code):
+    return 1.62e-6 * (code + 1)
 
 
-def test_swapped_pump_flips_sign():
-    ramp = np.arange(10) * 10 * PS
-    t, up, dn, ref_edges = pump_pulses(ramp)
-    assert np.allclose(pump_balance(t, dn, up, 0.9, ref_edges), -ramp, rtol=0, atol=1e-15)
+def pump_log(up, down):
+    lines = [f"pump_up {code} {up(code):.6e}" for code in range(16)]
+    lines += [f"pump_down {code} {down(code):.6e}" for code in range(16)]
+    lines += ["pump_leak 2e-12", "filter_r 20000", "filter_c1 4.2e-11", "filter_c2 2.1e-12"]
+    return "\n".join(lines) + "\n"
 
 
-def test_pump_balance_counts_down_pulse_that_starts_before_the_edge():
-    leading = np.full(6, -300 * PS)
-    t, up, dn, ref_edges = pump_pulses(leading)
-    assert np.allclose(pump_balance(t, up, dn, 0.9, ref_edges), leading, rtol=0, atol=1e-15)
+def readers(monkeypatch, text):
+    monkeypatch.setattr(loop_bench, "run_deck", lambda *args, **kwargs: text)
+    monkeypatch.setattr(model_bench, "corner_deck", lambda *args, **kwargs: text)
+    return {"loop": (lambda folder: loop_bench.pump_and_filter(folder)[0], loop_bench.BenchError),
+            "model": (lambda folder: model_bench.pump_currents(folder)[0], model_bench.bench.BenchError)}
+
+
+def test_pump_readers_keep_up_and_down(monkeypatch, tmp_path):
+    for read, _ in readers(monkeypatch, pump_log(sourced, sunk)).values():
+        pump = read(tmp_path)
+        assert pump[0] == (1.6e-6, 1.62e-6)
+        assert pump[15] == (25.6e-6, 25.92e-6)
+
+
+# the up switch driving the down current and the reverse, then each direction alone
+@pytest.mark.parametrize("up, down, wrong", [
+    (lambda code: -sunk(code), lambda code: -sourced(code), "up"),
+    (lambda code: -sourced(code), lambda code: -sunk(code), "up"),
+    (lambda code: -sunk(code), sourced, "up"),
+    (sunk, lambda code: -sourced(code), "down"),
+])
+@pytest.mark.parametrize("reader", ["loop", "model"])
+def test_pump_readers_refuse_a_swapped_pair(monkeypatch, tmp_path, up, down, wrong, reader):
+    read, error = readers(monkeypatch, pump_log(up, down))[reader]
+    with pytest.raises(error, match=f"code 0: the {wrong} current"):
+        read(tmp_path)
+
+
+def test_pump_check_names_the_first_wrong_code():
+    up = [(code, sourced(code)) for code in range(16)]
+    down = [(code, sunk(code)) for code in range(16)]
+    assert pump_pairs(up, down, range(16))[7] == (sourced(7), sunk(7))
+    with pytest.raises(ValueError, match="code 9: the down current"):
+        pump_pairs(up, down[:9] + [(9, -sunk(9))] + down[10:], range(16))
+    with pytest.raises(ValueError, match="code 4: the up current"):
+        pump_pairs(up[:4] + [(4, 0.0)] + up[5:], down, range(16))
+
+
+@pytest.mark.parametrize("change", [
+    lambda up, down: (up[:15], down),
+    lambda up, down: (up, down + [down[3]]),
+    lambda up, down: (up, [(code, float("nan")) for code, _ in down]),
+])
+def test_pump_check_refuses_missing_or_garbled_codes(change):
+    up = [(code, sourced(code)) for code in range(16)]
+    down = [(code, sunk(code)) for code in range(16)]
+    with pytest.raises(ValueError):
+        pump_pairs(*change(up, down), range(16))
 
 
 # summaries
-
-@pytest.mark.parametrize("values, expected", [
-    ([-3, 2], -3), ([2, -3], -3), ([3, -2], 3), ([-2, 3], 3),
-])
-def test_worst_keeps_sign(values, expected):
-    assert worst(values) == expected
-
-
-def test_worst_of_nothing():
-    with pytest.raises(ValueError):
-        worst([])
-
 
 def test_settling_time():
     times = np.arange(8) * 25 * NS
