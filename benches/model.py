@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Loop model at one corner, from block benches run at that corner."""
-
 import json
-import math
 import os
 import re
 import resource
@@ -16,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 
 import loop as bench  # noqa: E402
-from model import calibration, jitter, measure, spice  # noqa: E402
+from model import calibration, measure, sequence, spice  # noqa: E402
 from model.loop import Loop, Ring, parameters_from  # noqa: E402
 
 RATIOS = range(16, 26)
@@ -33,6 +30,7 @@ START_PHASES = 16
 ACQUISITION_CYCLES = 800
 GENERATED_BY = ("benches/model.py, from the block benches at this corner, copied here by make corners "
                 "(signoff sim signoff/clkgen.toml model --corner CORNER); generated, not edited by hand")
+
 
 def corner_deck(workdir, deck, name, changes=(), extra=()):
     """Copy of a deck with some .param lines replaced; run_deck drops its own kit, cells and supply."""
@@ -188,26 +186,53 @@ def other_temperatures(workdir, vdd, temp, bands):
     return {call[-1]: {band: list(part[band][1]) for band in part} for call, part in zip(calls, ends)}
 
 
-def lock_time(results, ring, parameters, vdd, threshold, reset):
-    """Worst acquisition over the start phases, and the lock time with the sequence and lock count."""
-    from model import sequence
+def calibrate(ring, vdd):
+    """Floor-count outcome and every reachable (band, code) of each ratio, from the ring's taps."""
+    taps = [[ring.frequency(band, tap * vdd) for band in range(calibration.BANDS)] for tap in TAPS]
+    nominal, outcomes, errors = {}, {}, []
+    for ratio in RATIOS:
+        reachable = calibration.calibration_outcomes(*taps, ratio)
+        failing = sorted({band for band, code in reachable if code is None})
+        errors += [f"N = {ratio} ({ratio * calibration.F_REF / 1e6:.0f} MHz) in band {band}, "
+                   f"{taps[0][band] / 1e6:.1f} to {taps[2][band] / 1e6:.1f} MHz" for band in failing]
+        if not failing:
+            nominal[ratio] = calibration.floor_outcome(*taps, ratio)
+            outcomes[ratio] = sorted(reachable)
+    if errors:
+        raise bench.BenchError("calibration fails, because the trim can end in cal_error at "
+                               + "; ".join(errors))
+    return nominal, outcomes
 
+
+def worst_figures(cases):
+    """Least bandwidth and margin, greatest bandwidth and spur, over every case."""
+    return {"bw_min_mhz": min(case["bw"] for case in cases) / 1e6,
+            "bw_max_mhz": max(case["bw"] for case in cases) / 1e6,
+            "pm_min_deg": min(case["pm"] for case in cases),
+            "spur_dbc": max(case["spur"] for case in cases)}
+
+
+def lock_time(cases, ring, parameters, vdd, threshold, reset):
+    """Worst acquisition and lock time from reset over every case and start phase."""
     # a detector pulse is the phase error plus the reset pulse
     window = threshold - reset
-    worst = 0
-    for ratio, item in results.items():
+    hold = sequence.lock_cycles(0)
+    acquisition, lock = 0, 0
+    for case in cases:
         for index in range(START_PHASES):
-            loop = Loop(ring, item["band"], item["code"], parameters, ratio)
+            loop = Loop(ring, case["band"], case["code"], parameters, case["ratio"])
             loop.vctrl = loop.vzero = TAPS[1] * vdd
-            loop.phase = ((index + 0.5) / START_PHASES * 2 - 1) * parameters.t_ref
-            cycles = loop.acquire(window, ACQUISITION_CYCLES, sequence.LOCK_CYCLES)
-            if cycles is None:
-                raise bench.BenchError(f"N = {ratio} from {loop.phase * 1e9:.1f} ns did not stay within "
+            start = ((index + 0.5) / START_PHASES * 2 - 1) * parameters.t_ref
+            loop.phase = start
+            acquired = loop.acquire(window, ACQUISITION_CYCLES, hold)
+            if acquired is None or sequence.lock_cycles(acquired) > ACQUISITION_CYCLES:
+                raise bench.BenchError(f"N = {case['ratio']} in band {case['band']} at code {case['code']} "
+                                       f"from {start * 1e9:.1f} ns did not stay within "
                                        f"{window * 1e12:.0f} ps in {ACQUISITION_CYCLES} cycles")
-            worst = max(worst, cycles)
-    steps = sum(cycles for _, cycles in sequence.STEPS)
-    return {"acquisition_us": worst * parameters.t_ref * 1e6,
-            "lock_time_us": (steps + worst + sequence.LOCK_CYCLES) * parameters.t_ref * 1e6}
+            acquisition = max(acquisition, acquired)
+            lock = max(lock, sequence.lock_cycles(acquired))
+    return {"acquisition_us": acquisition * parameters.t_ref * 1e6,
+            "lock_time_us": (sequence.release_cycles() + lock) * parameters.t_ref * 1e6}
 
 
 def main():
@@ -215,6 +240,7 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     temp = float(os.environ["SIGNOFF_TEMP"])
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own_start = resource.getrusage(resource.RUSAGE_SELF)
     missing = []
 
     # block benches at this corner, beside the ring's run
@@ -231,22 +257,12 @@ def main():
 
     # band search and gain trim of every ratio
     ring = Ring(curves)
-    middle = [ring.frequency(band, TAPS[1] * vdd) for band in range(calibration.BANDS)]
+    nominal, outcomes = calibrate(ring, vdd)
     windows = {temp: {band: [ring.frequency(band, TAPS[0] * vdd), ring.frequency(band, TAPS[2] * vdd)]
                       for band in curves}}
-    trims = {}
-    for ratio in RATIOS:
-        target = ratio * calibration.F_REF
-        band = calibration.nearest_band(middle, target)
-        low, high = windows[temp][band]
-        if not low <= target <= high:
-            raise bench.BenchError(f"N = {ratio}: {target / 1e6:.0f} MHz lies outside band {band}'s "
-                                   f"window ({low / 1e6:.1f} to {high / 1e6:.1f} MHz), a calibration error")
-        delta = calibration.trim_difference(low, high)
-        trims[ratio] = (band, delta, calibration.pump_code(delta, ratio))
 
     # The window ends at other temperatures are left out of the parameters, because the loop does
-    # not use them, so that their runs can go beside the jitter runs.
+    # not use them.
     data = {
         "generated_by": GENERATED_BY.replace("CORNER", corner),
         "corner": corner, "process": os.environ.get("SIGNOFF_PROCESS", ""),
@@ -258,73 +274,71 @@ def main():
         "reset_pulse_s": reset, "ripple_a": ripple, "divider_latency_s": latency, "pwd_threshold_s": threshold,
         "window_ends_hz": None,
         "trims": {str(ratio): {"band": band, "delta_count": delta, "code": code}
-                  for ratio, (band, delta, code) in trims.items()},
+                  for ratio, (band, delta, code) in nominal.items()},
+        "outcomes": {str(ratio): [{"band": band, "code": code} for band, code in pairs]
+                     for ratio, pairs in outcomes.items()},
     }
     if missing:
         data["missing"] = {name: why for name, why in missing}
     parameters = parameters_from(data, f"{corner} parameters", unmeasured=("pwd_threshold_s",))
 
-    # small-signal loop of every ratio
-    results = {}
-    for ratio, (band, delta, code) in trims.items():
-        loop = Loop(ring, band, code, parameters, ratio)
-        results[ratio] = {"band": band, "code": code, "delta": delta, "loop": loop,
-                          "bw": loop.bandwidth(), "pm": loop.phase_margin(), "spur": loop.spur_dbc(ripple)}
+    # small-signal loop of every reachable outcome
+    cases = []
+    for ratio, pairs in outcomes.items():
+        for band, code in pairs:
+            loop = Loop(ring, band, code, parameters, ratio)
+            cases.append({"ratio": ratio, "band": band, "code": code, "loop": loop, "bw": loop.bandwidth(),
+                          "pm": loop.phase_margin(), "spur": loop.spur_dbc(ripple)})
 
-    # window ends at other temperatures, lock time and jitter side by side
-    used = sorted({band for band, _, _ in trims.values()})
+    # window ends at other temperatures beside the lock time
+    used = sorted({case["band"] for case in cases})
     calls = [(other_temperatures, workdir, vdd, temp, range(used[0], used[-1] + 1))]
-    try:
-        from model import sequence  # noqa: F401
-    except ImportError:
-        missing.append(("lock_time_us", "model/sequence.py, the control logic's sequence, is not in this build"))
-    else:
-        if threshold is not None:
-            calls.append((lock_time, results, ring, parameters, vdd, threshold, reset))
-    # jitter where the specification judges it, at the lowest and highest ratio
-    if corner == "slow":
-        cases = [(results[ratio]["band"], results[ratio]["loop"].v_lock, results[ratio]["loop"])
-                 for ratio in (RATIOS[0], RATIOS[-1])]
-        calls.append((jitter.run, workdir / "jitter", vdd, cases))
+    if threshold is not None:
+        calls.append((lock_time, cases, ring, parameters, vdd, threshold, reset))
     others, *extra = spice.side_by_side(calls)
     windows.update(others)
 
     data["window_ends_hz"] = {f"{t:g}": {str(band): list(map(float, ends)) for band, ends in bands.items()}
                               for t, bands in sorted(windows.items())}
     (workdir / f"{corner}.json").write_text(json.dumps(data, indent=1) + "\n")
-    for ratio, item in results.items():
-        target = ratio * calibration.F_REF
-        item["held"] = window_hold(temp, {t: windows[t][item["band"]] for t in windows}, target)
+    for case in cases:
+        target = case["ratio"] * calibration.F_REF
+        case["held"] = window_hold(temp, {t: windows[t][case["band"]] for t in windows}, target)
 
-    figures = {
-        "bw_min_mhz": min(item["bw"] for item in results.values()) / 1e6,
-        "bw_max_mhz": max(item["bw"] for item in results.values()) / 1e6,
-        "pm_min_deg": min(item["pm"] for item in results.values()),
-        "spur_dbc": max(item["spur"] for item in results.values()),
-    }
+    figures = worst_figures(cases)
     for direction in ("hot", "cold"):
-        held = [item["held"][direction] for item in results.values() if direction in item["held"]]
+        held = [case["held"][direction] for case in cases if direction in case["held"]]
         if held:
             figures[f"drift_{direction}_c"] = min(held)
     figures["drift_held_c"] = min(value for key, value in figures.items() if key.startswith("drift_"))
     for part in extra:
         figures.update(part)
 
+    # ngspice runs and this script's own threads
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = cpu.ru_utime + cpu.ru_stime - start.ru_utime - start.ru_stime
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_s"] = (cpu.ru_utime + cpu.ru_stime - start.ru_utime - start.ru_stime
+                        + own.ru_utime + own.ru_stime - own_start.ru_utime - own_start.ru_stime)
     figures.update({"r_kohm": r / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "reset_ps": reset * 1e12,
                     "divider_latency_ps": latency * 1e12, "pump_leak_pa": leak * 1e12,
                     "ripple_na": ripple * 1e9})
     if threshold is not None:
         figures["pwd_threshold_ps"] = threshold * 1e12
-    for ratio, item in results.items():
+
+    # per ratio, the floor-count outcome and how many others the count phase allows
+    for ratio, (band, delta, code) in nominal.items():
+        item = next(case for case in cases
+                    if case["ratio"] == ratio and case["band"] == band and case["code"] == code)
         loop = item["loop"]
-        figures.update({f"n{ratio}_band": item["band"], f"n{ratio}_code": item["code"],
-                        f"n{ratio}_delta_count": item["delta"], f"n{ratio}_vlock_v": loop.v_lock,
+        figures.update({f"n{ratio}_band": band, f"n{ratio}_code": code, f"n{ratio}_delta_count": delta,
+                        f"n{ratio}_outcomes": len(outcomes[ratio]), f"n{ratio}_vlock_v": loop.v_lock,
                         f"n{ratio}_kvco_mhz_per_v": loop.kvco / 1e6, f"n{ratio}_bw_mhz": item["bw"] / 1e6,
                         f"n{ratio}_pm_deg": item["pm"]})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for case in cases:
+        print(f"model bench: N = {case['ratio']} band {case['band']} code {case['code']}: "
+              f"{case['bw'] / 1e6:.4f} MHz, {case['pm']:.2f} deg, {case['spur']:.1f} dBc", file=sys.stderr)
     for name, why in missing:
         print(f"model bench: {name} not given, because {why}", file=sys.stderr)
 
@@ -332,6 +346,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (bench.BenchError, jitter.JitterError, measure.RawError, ValueError, KeyError, OSError) as error:
+    except (bench.BenchError, measure.RawError, ValueError, KeyError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

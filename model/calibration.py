@@ -1,5 +1,3 @@
-"""Band search and gain trim of clkgen, as the control logic applies them."""
-
 import math
 
 import numpy as np
@@ -17,12 +15,11 @@ BAND_START = 8
 BAND_TRIALS = 4
 
 
-def nearest_band(mid_tap_hz, target_hz):
-    """Band whose middle-tap frequency is nearest the target."""
-    mid_tap_hz = np.asarray(mid_tap_hz, dtype=float)
-    if mid_tap_hz.shape != (BANDS,) or not np.all(np.isfinite(mid_tap_hz)):
-        raise ValueError(f"need {BANDS} finite middle-tap frequencies, got {mid_tap_hz!r}")
-    return int(np.argmin(np.abs(mid_tap_hz - target_hz)))
+def tap_frequencies(tap_hz, name="middle-tap"):
+    tap_hz = np.asarray(tap_hz, dtype=float)
+    if tap_hz.shape != (BANDS,) or not np.all(np.isfinite(tap_hz)) or not np.all(tap_hz > 0):
+        raise ValueError(f"need {BANDS} positive finite {name} frequencies, got {tap_hz!r}")
+    return tap_hz
 
 
 def band_count(ring_hz, ratio, cycles=BAND_WINDOW, f_ref=F_REF):
@@ -60,16 +57,19 @@ def band_search(count_of_band, window=BAND_WINDOW):
         step //= 2
 
 
+def either_way(expected):
+    """The whole counts that a window expecting this many edges can read, by its phase."""
+    return sorted({math.floor(expected), math.ceil(expected)})
+
+
 def search_outcomes(mid_tap_hz, ratio):
     """Every band that the search can return when each count is its expected value rounded either way."""
-    mid_tap_hz = np.asarray(mid_tap_hz, dtype=float)
-    if mid_tap_hz.shape != (BANDS,) or not np.all(np.isfinite(mid_tap_hz)):
-        raise ValueError(f"need {BANDS} finite middle-tap frequencies, got {mid_tap_hz!r}")
-    expected = [band_count(each, ratio) for each in mid_tap_hz]
+    mid_tap_hz = tap_frequencies(mid_tap_hz)
+    counts = [either_way(band_count(each, ratio)) for each in mid_tap_hz]
     outcomes = set()
     for choice in range(2 ** BAND_TRIALS):
         def count(band, trial, choice=choice):
-            return math.floor(expected[band]) + ((choice >> trial) & 1)
+            return counts[band][((choice >> trial) & 1) % len(counts[band])]
         outcomes.add(band_search(count))
     return outcomes
 
@@ -82,24 +82,37 @@ def pump_code(delta_count, ratio, k=TRIM_K):
     return max(quotient - 1, 0)
 
 
-def trim_outcomes(low_tap_hz, high_tap_hz, ratio):
-    """Every pump code that the trim can give with each count one edge either way, or None for cal_error."""
+def trim_code(low_count, high_count, ratio):
+    """Pump code from the two trim counts, or None for the logic's cal_error."""
     target = ratio * TRIM_CYCLES // PRESCALE
-    outcomes = set()
-    for low in (trim_count(low_tap_hz), trim_count(low_tap_hz) + 1):
-        for high in (trim_count(high_tap_hz), trim_count(high_tap_hz) + 1):
-            if high <= low or not low <= target <= high:
-                outcomes.add(None)
-            else:
-                outcomes.add(pump_code(high - low, ratio))
-    return outcomes
+    if high_count <= low_count or not low_count <= target <= high_count:
+        return None
+    return pump_code(high_count - low_count, ratio)
+
+
+def trim_outcomes(low_tap_hz, high_tap_hz, ratio):
+    """Every pump code that the trim can give with each count rounded either way, or None for cal_error."""
+    lows, highs = (either_way(ring_hz / PRESCALE * TRIM_CYCLES / F_REF) for ring_hz in (low_tap_hz, high_tap_hz))
+    return {trim_code(low, high, ratio) for low in lows for high in highs}
 
 
 def calibration_outcomes(low_tap_hz, mid_tap_hz, high_tap_hz, ratio):
     """Every (band, pump code) that band search and trim can reach, code None for cal_error."""
+    low_tap_hz = tap_frequencies(low_tap_hz, "low-tap")
+    high_tap_hz = tap_frequencies(high_tap_hz, "high-tap")
     return {(band, code)
             for band in search_outcomes(mid_tap_hz, ratio)
             for code in trim_outcomes(low_tap_hz[band], high_tap_hz[band], ratio)}
+
+
+def floor_outcome(low_tap_hz, mid_tap_hz, high_tap_hz, ratio):
+    """Band, count difference and pump code with every count rounded down, code None for cal_error."""
+    low_tap_hz = tap_frequencies(low_tap_hz, "low-tap")
+    mid_tap_hz = tap_frequencies(mid_tap_hz)
+    high_tap_hz = tap_frequencies(high_tap_hz, "high-tap")
+    band = band_search(lambda band, trial: math.floor(band_count(mid_tap_hz[band], ratio)))
+    low, high = trim_count(low_tap_hz[band]), trim_count(high_tap_hz[band])
+    return band, high - low, trim_code(low, high, ratio)
 
 
 def preset_voltage(vctrl, freq_hz, target_hz):

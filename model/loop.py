@@ -1,5 +1,3 @@
-"""Sampled loop model of clkgen, one reference period a step."""
-
 import json
 import math
 from dataclasses import dataclass

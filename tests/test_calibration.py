@@ -35,19 +35,80 @@ def test_pump_code_held_in_range():
         calibration.pump_code(0, 25)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_nearest_band_in_both_orders(order):
-    mid = np.linspace(600e6, 1500e6, 16)[::order]
-    band = calibration.nearest_band(mid, 1000e6)
-    assert abs(mid[band] - 1000e6) == np.min(np.abs(mid - 1000e6))
-    assert band == (7 if order == 1 else 8)
+# band search and trim outcomes
+
+RATIO = 20
 
 
-def test_nearest_band_needs_every_band():
+def ring_at(centre, spacing=1.07):
+    """Middle taps 7% apart, band centre's at RATIO times the reference."""
+    mid = RATIO * calibration.F_REF * spacing ** (np.arange(16) - centre)
+    return mid - 99e6, mid, mid + 101e6
+
+
+@pytest.mark.parametrize("band", range(16))
+def test_every_band_returned_for_a_target_at_its_centre(band):
+    low, mid, high = ring_at(band)
+    assert calibration.search_outcomes(mid, RATIO) == {band}
+    # counts of about 210 and 270 give a difference of 59 to 61, and 660 / 60 = 11
+    assert calibration.calibration_outcomes(low, mid, high, RATIO) == {(band, 10)}
+    assert calibration.floor_outcome(low, mid, high, RATIO) == (band, 60, 10)
+
+
+def test_counts_on_a_boundary_return_two_bands():
+    # band 7 expects 30.5 edges and band 8 34.5, so either can end nearer the window of 32
+    counts = 32.5 + 4 * (np.arange(16) - 7.5)
+    mid = counts * RATIO * calibration.F_REF / calibration.BAND_WINDOW
+    assert calibration.search_outcomes(mid, RATIO) == {7, 8}
+    outcomes = calibration.calibration_outcomes(0.9 * mid, mid, 1.1 * mid, RATIO)
+    assert outcomes == {(7, 13), (7, 14), (8, 11), (8, 12)}
+    assert calibration.floor_outcome(0.9 * mid, mid, 1.1 * mid, RATIO) == (8, 52, 12)
+
+
+def test_whole_counts_read_one_way():
+    assert calibration.either_way(32.0) == [32]
+    assert calibration.either_way(31.15) == [31, 32]
+
+
+def test_search_keeps_an_early_trial():
+    # band 7's 31 only ties the first trial's 33, so band 8 stays best
+    counts = {8: 33, 4: 25, 6: 29, 7: 31}
+    assert calibration.band_search(lambda band, trial: counts[band]) == 8
+    counts = {8: 33, 4: 25, 6: 29, 7: 32}
+    assert calibration.band_search(lambda band, trial: counts[band]) == 7
+
+
+def test_search_steps_below_band_one():
+    counts = {8: 90, 4: 60, 2: 45, 1: 38}
+    assert calibration.band_search(lambda band, trial: counts[band]) == 0
+    counts = {8: 90, 4: 60, 2: 45, 1: 31}
+    assert calibration.band_search(lambda band, trial: counts[band]) == 1
+
+
+def test_target_outside_the_window_is_a_cal_error():
+    low, mid, high = ring_at(15)
+    # the window of band 15 sits near 800 MHz, so 25 * 40 MHz lies above it
+    assert calibration.trim_outcomes(low[15], high[15], 25) == {None}
+    assert calibration.floor_outcome(low, mid, high, 25)[2] is None
+    # the high count of 239.5 reads 239 in some phases, one under the target of 240
+    assert calibration.trim_outcomes(600.5e6, 798.33e6, RATIO) == {None, 10}
+    assert calibration.trim_outcomes(600.5e6, 800e6, RATIO) == {10}
+
+
+@pytest.mark.parametrize("tap, change", [
+    (1, lambda taps: taps[:15]),
+    (1, lambda taps: np.where(np.arange(16) == 3, np.nan, taps)),
+    (0, lambda taps: np.where(np.arange(16) == 12, np.inf, taps)),
+    (2, lambda taps: -taps),
+    (2, lambda taps: list(taps[:8]) + ["fast"] * 8),
+])
+def test_garbled_curve_fails(tap, change):
+    taps = list(ring_at(5))
+    taps[tap] = change(taps[tap])
     with pytest.raises(ValueError):
-        calibration.nearest_band([1e9] * 15, 1e9)
+        calibration.calibration_outcomes(*taps, RATIO)
     with pytest.raises(ValueError):
-        calibration.nearest_band([np.nan] + [1e9] * 15, 1e9)
+        calibration.floor_outcome(*taps, RATIO)
 
 
 def test_preset_voltage_of_known_curve():

@@ -270,3 +270,74 @@ def test_window_hold_both_ways():
     assert hold(125, windows, 1050e6) == {"cold": 148}
     assert hold(-40, windows, 1000e6) == {"hot": 165}
     assert hold(-40, windows, 1050e6) == {"hot": 0}
+
+
+# judging the reachable outcomes
+
+def bench_ring(spacing):
+    # bands at 600 MHz times spacing per band at 0.5 vdd, each +-6.75% across the window
+    volts = np.linspace(0.54, 1.26, 9)
+    return Ring({band: (volts, 600e6 * spacing ** band * (1 + 0.25 * (volts - 0.9))) for band in range(16)})
+
+
+def test_bench_calibrates_every_ratio():
+    nominal, outcomes = bench_module().calibrate(bench_ring(1.045), 1.8)
+    assert sorted(nominal) == sorted(outcomes) == list(range(16, 26))
+    for ratio, (band, _, code) in nominal.items():
+        assert (band, code) in outcomes[ratio]
+        assert all(code is not None for _, code in outcomes[ratio])
+
+
+def test_bench_fails_on_a_cal_error():
+    # band 15 reaches 998 MHz at the 0.65 tap, short of 25 * 40 MHz
+    model_bench = bench_module()
+    expected = r"cal_error at .*N = 25 \(1000 MHz\) in band 15, 871.7 to 997.9 MHz"
+    with pytest.raises(model_bench.bench.BenchError, match=expected):
+        model_bench.calibrate(bench_ring(1.03), 1.8)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bench_judges_the_worst_outcome_in_both_orders(order):
+    cases = [{"bw": 1.2e6, "pm": 64.0, "spur": -47.0}, {"bw": 1.5e6, "pm": 58.0, "spur": -50.0}][::order]
+    assert bench_module().worst_figures(cases) == {"bw_min_mhz": 1.2, "bw_max_mhz": 1.5, "pm_min_deg": 58.0,
+                                                   "spur_dbc": -47.0}
+
+
+class Acquiring:
+    """Loop stand-in that acquires after a set number of cycles for each ratio."""
+
+    cycles = {}
+    starts = []
+
+    def __init__(self, ring, band, code, parameters, ratio):
+        self.ratio = ratio
+
+    def acquire(self, window, cycles, hold):
+        Acquiring.starts.append(self.phase)
+        return Acquiring.cycles[self.ratio]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_time_counts_from_reset(monkeypatch, order):
+    from model import sequence
+
+    model_bench = bench_module()
+    monkeypatch.setattr(model_bench, "Loop", Acquiring)
+    Acquiring.cycles, Acquiring.starts = {16: 40, 25: 10}, []
+    cases = [{"ratio": 16, "band": 3, "code": 5}, {"ratio": 25, "band": 14, "code": 9}][::order]
+    figures = model_bench.lock_time(cases, None, parameters(), 1.8, 1.5e-9, 0.3e-9)
+
+    expected = (sequence.release_cycles() + sequence.lock_cycles(40)) * 25e-9
+    assert figures["lock_time_us"] == pytest.approx(expected * 1e6, rel=1e-12)
+    assert figures["acquisition_us"] == pytest.approx(1.0, rel=1e-12)
+    assert len(Acquiring.starts) == 2 * model_bench.START_PHASES
+    assert -25e-9 < min(Acquiring.starts) < -23e-9 and 23e-9 < max(Acquiring.starts) < 25e-9
+
+
+def test_lock_time_fails_without_acquisition(monkeypatch):
+    model_bench = bench_module()
+    monkeypatch.setattr(model_bench, "Loop", Acquiring)
+    Acquiring.cycles = {16: 40, 20: None}
+    cases = [{"ratio": 16, "band": 3, "code": 5}, {"ratio": 20, "band": 8, "code": 7}]
+    with pytest.raises(model_bench.bench.BenchError, match="N = 20"):
+        model_bench.lock_time(cases, None, parameters(), 1.8, 1.5e-9, 0.3e-9)
