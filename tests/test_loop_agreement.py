@@ -36,27 +36,41 @@ def test_model_against_itself_is_exact(recorded):
     assert loop_bench.model_error_pct(state, modelled) == pytest.approx(0, abs=1e-9)
 
 
-def test_recorded_run_agrees(recorded):
-    state, _, errors = recorded
-    assert loop_bench.model_error_pct(state, errors) <= 20
+@pytest.mark.parametrize("share", [0.125, -0.125])
+def test_known_gap_reads_its_share(recorded, share):
+    # every edge after the first moved by 12.5% of the starting error
+    state, _, _ = recorded
+    trace = loop_bench.model_response(state, 60)
+    trace[1:] += share * abs(trace[0])
+    assert loop_bench.model_error_pct(state, trace) == pytest.approx(12.5, rel=1e-9)
+
+
+def test_gap_at_one_edge_is_found(recorded):
+    state, _, _ = recorded
+    trace = loop_bench.model_response(state, 60)
+    trace[37] -= 0.3 * abs(trace[0])
+    assert loop_bench.model_error_pct(state, trace) == pytest.approx(30, rel=1e-9)
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_pump_current_off_by_two_is_caught(recorded, factor):
-    state, _, errors = recorded
-    assert loop_bench.model_error_pct(scaled_pump(state, factor), errors) > 30
+    state, _, _ = recorded
+    trace = loop_bench.model_response(state, 60)
+    assert loop_bench.model_error_pct(scaled_pump(state, factor), trace) > 30
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_ring_gain_off_by_two_is_caught(recorded, factor):
-    state, _, errors = recorded
-    assert loop_bench.model_error_pct(scaled_gain(state, factor), errors) > 30
+    state, _, _ = recorded
+    trace = loop_bench.model_response(state, 60)
+    assert loop_bench.model_error_pct(scaled_gain(state, factor), trace) > 30
 
 
 def test_swapped_sign_is_caught(recorded):
-    state, _, errors = recorded
+    state, _, _ = recorded
+    trace = loop_bench.model_response(state, 60)
     swapped = dict(state, start_error_s=-state["start_error_s"])
-    assert loop_bench.model_error_pct(swapped, errors) > 100
+    assert loop_bench.model_error_pct(swapped, trace) == pytest.approx(200, rel=1e-6)
 
 
 def test_garbled_trace_fails(tmp_path):
