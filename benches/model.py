@@ -205,11 +205,17 @@ def calibrate(ring, vdd):
 
 
 def worst_figures(cases):
-    """Least bandwidth and margin, greatest bandwidth and spur, over every case."""
-    return {"bw_min_mhz": min(case["bw"] for case in cases) / 1e6,
-            "bw_max_mhz": max(case["bw"] for case in cases) / 1e6,
-            "pm_min_deg": min(case["pm"] for case in cases),
-            "spur_dbc": max(case["spur"] for case in cases)}
+    """Least bandwidth, margin and drift held, greatest bandwidth and spur, over every case."""
+    figures = {"bw_min_mhz": min(case["bw"] for case in cases) / 1e6,
+               "bw_max_mhz": max(case["bw"] for case in cases) / 1e6,
+               "pm_min_deg": min(case["pm"] for case in cases),
+               "spur_dbc": max(case["spur"] for case in cases)}
+    for direction in ("hot", "cold"):
+        held = [case["held"][direction] for case in cases if direction in case["held"]]
+        if held:
+            figures[f"drift_{direction}_c"] = min(held)
+    figures["drift_held_c"] = min(value for key, value in figures.items() if key.startswith("drift_"))
+    return figures
 
 
 def lock_time(cases, ring, parameters, vdd, threshold, reset):
@@ -306,11 +312,6 @@ def main():
         case["held"] = window_hold(temp, {t: windows[t][case["band"]] for t in windows}, target)
 
     figures = worst_figures(cases)
-    for direction in ("hot", "cold"):
-        held = [case["held"][direction] for case in cases if direction in case["held"]]
-        if held:
-            figures[f"drift_{direction}_c"] = min(held)
-    figures["drift_held_c"] = min(value for key, value in figures.items() if key.startswith("drift_"))
     for part in extra:
         figures.update(part)
 

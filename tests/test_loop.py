@@ -298,9 +298,11 @@ def test_bench_fails_on_a_cal_error():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_bench_judges_the_worst_outcome_in_both_orders(order):
-    cases = [{"bw": 1.2e6, "pm": 64.0, "spur": -47.0}, {"bw": 1.5e6, "pm": 58.0, "spur": -50.0}][::order]
+    cases = [{"bw": 1.2e6, "pm": 64.0, "spur": -47.0, "held": {"hot": 40, "cold": 12}},
+             {"bw": 1.5e6, "pm": 58.0, "spur": -50.0, "held": {"hot": 25, "cold": 30}}][::order]
     assert bench_module().worst_figures(cases) == {"bw_min_mhz": 1.2, "bw_max_mhz": 1.5, "pm_min_deg": 58.0,
-                                                   "spur_dbc": -47.0}
+                                                   "spur_dbc": -47.0, "drift_hot_c": 25, "drift_cold_c": 12,
+                                                   "drift_held_c": 12}
 
 
 class Acquiring:
