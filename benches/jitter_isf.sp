@@ -22,6 +22,7 @@ vdd vdd 0 {vdd}
 * bench inputs
 vbias_en bias_en 0 {vdd}
 ven en 0 {vdd}
+vpor por 0 0
 vvctrl vctrl 0 {vctrl_v}
 vband3 band3 0 {b3*vdd}
 vband2 band2 0 {b2*vdd}
@@ -30,19 +31,28 @@ vband0 band0 0 {b0*vdd}
 
 * the pump, amplifier and buffer bias outputs sink from vdd here
 xbias bias_en vdd ib_vco vdd vdd vdd 0 bias
-xvco vctrl band3 band2 band1 band0 en ib_vco ring vdd 0 vco
+xvco vctrl band3 band2 band1 band0 bias_en en por ib_vco ring vdd 0 vco
 
-* ring loads: the prescaler and the output buffer's input inverter
+* ring loads as in the top: the prescaler, outbuf's clock inverter and gated pair with the ring
+* selected, its input wire and the ring route
 xpresc ring 0 div vdd 0 presc45
-xmbufp bufin ring vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xmbufn bufin ring 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-cbufin bufin 0 8f
+xmclkp vco_clk ring vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xmclkn vco_clk ring 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+cw_clk vco_clk 0 8f
+xmgatep vco_gated_n ring vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmgateo vco_gated_n vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmgaten vco_gated_n ring vco_gated_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmgatee vco_gated_s vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cw_gated vco_gated_n 0 3f
+cw_in ring 0 4f
+cw_ring ring 0 22f
 
 * kicks, only the selected node's source is non-zero
 ikick1 0 xvco.n1 pulse(0 {(node == 1) ? kick_a : 0} {kick_start} {edge} {edge} {width} {kick_period} {kicks})
 ikick2 0 xvco.n2 pulse(0 {(node == 2) ? kick_a : 0} {kick_start} {edge} {edge} {width} {kick_period} {kicks})
 ikick3 0 xvco.n3 pulse(0 {(node == 3) ? kick_a : 0} {kick_start} {edge} {edge} {width} {kick_period} {kicks})
 
+* started by one node from the operating point, where bias_en is high and the floor filter settled
 .ic v(xvco.n1)=0
 .option method=trap
 .save v(xvco.n1) v(xvco.n2) v(xvco.n3)

@@ -18,6 +18,7 @@ vdd vdd 0 {vdd}
 * bench inputs, vctrl is the noise input
 vbias_en bias_en 0 {vdd}
 ven en 0 {vdd}
+vpor por 0 0
 vvctrl vctrl 0 dc {vctrl_v} ac 1
 vband3 band3 0 {b3*vdd}
 vband2 band2 0 {b2*vdd}
@@ -25,14 +26,22 @@ vband1 band1 0 {b1*vdd}
 vband0 band0 0 {b0*vdd}
 
 xbias bias_en vdd ib_vco vdd vdd vdd 0 bias
-xvco vctrl band3 band2 band1 band0 en ib_vco ring vdd 0 vco
+xvco vctrl band3 band2 band1 band0 bias_en en por ib_vco ring vdd 0 vco
 
 * ring loads as in the sensitivity bench
 xpresc ring 0 div vdd 0 presc45
-xmbufp bufin ring vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xmbufn bufin ring 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-cbufin bufin 0 8f
+xmclkp vco_clk ring vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xmclkn vco_clk ring 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+cw_clk vco_clk 0 8f
+xmgatep vco_gated_n ring vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmgateo vco_gated_n vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmgaten vco_gated_n ring vco_gated_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmgatee vco_gated_s vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cw_gated vco_gated_n 0 3f
+cw_in ring 0 4f
+cw_ring ring 0 22f
 
+* the operating point has bias_en high and por low, so the floor filter is settled and in the path
 * ring nodes held at the bias point, with their currents read as 1 V/A
 vhold1 xvco.n1 0 dc {v1}
 vhold2 xvco.n2 0 dc {v2}

@@ -18,6 +18,7 @@ vvdd vdd 0 {vdd}
 vgnd vss 0 0
 vbias_en bias_en 0 {vdd}
 ven en 0 {vdd}
+vpor por 0 0
 
 bindex index 0 v = max(0, min(bands*points - 1, floor((time - tstart)/twin)))
 bcount count 0 v = floor(v(index)/points)
@@ -44,15 +45,16 @@ cband3 band3 0 20f
 
 * the pump, amplifier and buffer bias outputs sink from vdd here
 xbias bias_en vdd ib_vco vdd vdd vdd vss bias
-xvco vctrl band3 band2 band1 band0 en ib_vco ring vdd vss vco
+xvco vctrl band3 band2 band1 band0 bias_en en por ib_vco ring vdd vss vco
 
-* real loads on the ring output
+* the top's loads on the ring output
 xpresc ring vss div vdd vss presc45
 xbuf ring vss vss vss clk_out on_byp vdd vss outbuf
 cload clk_out 0 200f
 cw_ring ring 0 22f
 
-* started by one node, with outbuf on the ring
+* started by one node from the operating point, where bias_en is high and the floor filter settled,
+* with por low and outbuf on the ring
 .ic v(xvco.n1)=0
 .ic v(xbuf.xvco_sync.a)=0 v(xbuf.xvco_sync.b)={vdd} v(xbuf.vco_sync_qb)=0
 .ic v(xbuf.xvco_en.a)=0 v(xbuf.xvco_en.b)={vdd} v(xbuf.vco_en_qb)=0

@@ -10,6 +10,7 @@ vco: tuning range, band overlap, floor and clk_out duty
 
 .option method=trap
 .param frac=0.35 b0=0 b1=0 b2=0 b3=0
+.param e0=0 e1=0 e2=0 e3=0 switch_time=20n
 
 vvdd vdd 0 {vdd}
 vgnd vss 0 0
@@ -17,23 +18,28 @@ vgnd vss 0 0
 * bench inputs
 vbias_en bias_en 0 {vdd}
 ven en 0 {vdd}
+vpor por 0 0
 vvctrl vctrl 0 {frac*vdd}
-vband0 band0 0 {b0*vdd}
-vband1 band1 0 {b1*vdd}
-vband2 band2 0 {b2*vdd}
-vband3 band3 0 {b3*vdd}
+
+* the band steps from b to e at switch_time, and stays where e equals b
+vband0 band0 0 pwl(0 {b0*vdd} {switch_time} {b0*vdd} {switch_time + 50p} {e0*vdd})
+vband1 band1 0 pwl(0 {b1*vdd} {switch_time} {b1*vdd} {switch_time + 50p} {e1*vdd})
+vband2 band2 0 pwl(0 {b2*vdd} {switch_time} {b2*vdd} {switch_time + 50p} {e2*vdd})
+vband3 band3 0 pwl(0 {b3*vdd} {switch_time} {b3*vdd} {switch_time + 50p} {e3*vdd})
 
 * the pump, amplifier and buffer bias outputs sink from vdd here
 xbias bias_en vdd ib_vco vdd vdd vdd vss bias
-xvco vctrl band3 band2 band1 band0 en ib_vco ring vdd vss vco
+xvco vctrl band3 band2 band1 band0 bias_en en por ib_vco ring vdd vss vco
 
-* real loads on the ring output
+* the top's loads on the ring output
 xpresc ring vss div vdd vss presc45
 xbuf ring vss vss vss clk_out on_byp vdd vss outbuf
+cw_ring ring 0 22f
 cload clk_out 0 200f
 
 * The ring is enabled in the operating point and started by one node, because after a late enable
-* it runs about 3% fast for the first 100 ns while its bias mirrors settle.
+* it runs about 3% fast for the first 100 ns while its bias mirrors settle. bias_en is high there too,
+* so the floor filter starts settled and por stays low.
 .ic v(xvco.n1)=0
 
 * outbuf starts with the ring selected, so no bypass clock or hand-over is needed
@@ -46,85 +52,96 @@ cload clk_out 0 200f
 set num_threads=1
 
 * cases 0 to 31 are band c/2 at 0.35 and 0.65 of vdd, case 32 is band 0 at 0 V
-let ncase = 33
-let flo = vector(16)
-let fhi = vector(16)
+let cases = 33
+let low_end = vector(16)
+let high_end = vector(16)
 let duty_min = 100
 let duty_max = 0
-let tset = 8n
-let fup = 1.6e9
-let fdown = 0.2e9
+let settle = 8n
+let fastest = 1.6e9
+let slowest = 0.2e9
 let retries = 0
 let c = 0
-while c < ncase
+
+* the band entry's vectors are made here, in the constant plot, so that every run's plot sees them
+let entry_band = 8
+compose entry_from values 8 9 7
+let entry_mhz = vector(3)
+let target = 0
+let j = 0
+while c < cases
   if c < 32
     let band = floor(c/2)
-    let fr = 0.35 + 0.3*(c - 2*band)
+    let fraction = 0.35 + 0.3*(c - 2*band)
   else
     let band = 0
-    let fr = 0
+    let fraction = 0
   end
   let bit0 = band - 2*floor(band/2)
   let bit1 = floor(band/2) - 2*floor(band/4)
   let bit2 = floor(band/4) - 2*floor(band/8)
   let bit3 = floor(band/8)
-  alterparam frac = $&fr
+  alterparam frac = $&fraction
   alterparam b0 = $&bit0
   alterparam b1 = $&bit1
   alterparam b2 = $&bit2
   alterparam b3 = $&bit3
+  alterparam e0 = $&bit0
+  alterparam e1 = $&bit1
+  alterparam e2 = $&bit2
+  alterparam e3 = $&bit3
   reset
 
   * step from the highest and length from the lowest frequency expected
-  let tmax = 1/(60*fup)
-  let tstop = tset + 13/fdown
-  tran $&tmax $&tstop 0 $&tmax
+  let time_step = 1/(60*fastest)
+  let run_time = settle + 13/slowest
+  tran $&time_step $&run_time 0 $&time_step
 
   * ten cycles from the first rising edge after settling
   let vth = 0.5*v(vdd)[0]
-  let tr = vector(11)
-  let tf = vector(10)
-  let t = tset
+  let rises = vector(11)
+  let falls = vector(10)
+  let t = settle
   let i = 0
   while i < 11
-    let tx = -1
-    meas tran tx when v(clk_out)=$&vth rise=1 td=$&t
-    if tx < 0
+    let edge = -1
+    meas tran edge when v(clk_out)=$&vth rise=1 td=$&t
+    if edge < 0
       echo "error: no rising edge at clk_out in case $&c"
       quit 1
     end
-    let tr[i] = tx
-    let t = tx
+    let rises[i] = edge
+    let t = edge
     if i < 10
-      let tx = -1
-      meas tran tx when v(clk_out)=$&vth fall=1 td=$&t
-      if tx < 0
+      let edge = -1
+      meas tran edge when v(clk_out)=$&vth fall=1 td=$&t
+      if edge < 0
         echo "error: no falling edge at clk_out in case $&c"
         quit 1
       end
-      let tf[i] = tx
-      let t = tx
+      let falls[i] = edge
+      let t = edge
     end
     let i = i + 1
   end
-  let period = (tr[10] - tr[0])/10
-  let high = 0
+  let period = (rises[10] - rises[0])/10
+  let high_time = 0
   let i = 0
   while i < 10
-    let high = high + tf[i] - tr[i]
+    let high_time = high_time + falls[i] - rises[i]
     let i = i + 1
   end
-  let duty = 100*high/(tr[10] - tr[0])
+  let duty = 100*high_time/(rises[10] - rises[0])
   let f = 1e-6/period
 
   * a faster ring than expected is run again with a finer step
-  if period < 50*tmax
+  if period < 50*time_step
     let retries = retries + 1
     if retries > 4
       echo "error: time step too coarse in case $&c"
       quit 1
     end
-    let fup = 1.3/period
+    let fastest = 1.3/period
     continue
   end
 
@@ -135,21 +152,21 @@ while c < ncase
     let duty_max = duty
   end
   if c < 32
-    if fr < 0.5
-      let flo[band] = f
-      let fup = 1.6e6*f
-      let fdown = 0.9e6*f
+    if fraction < 0.5
+      let low_end[band] = f
+      let fastest = 1.6e6*f
+      let slowest = 0.9e6*f
     else
-      let fhi[band] = f
-      let fup = 1.2e6*f
-      let fdown = 0.5e6*f
+      let high_end[band] = f
+      let fastest = 1.2e6*f
+      let slowest = 0.5e6*f
     end
   else
     let floor_mhz = f
   end
   if c = 31
-    let fup = 1e6*flo[0]
-    let fdown = 0.5e6*flo[0]
+    let fastest = 1e6*low_end[0]
+    let slowest = 0.5e6*low_end[0]
   end
   let c = c + 1
 end
@@ -158,7 +175,7 @@ end
 let overlap = 1e3
 let k = 0
 while k < 15
-  let share = 100*(fhi[k] - flo[k + 1])/(fhi[k] - flo[k])
+  let share = 100*(high_end[k] - low_end[k + 1])/(high_end[k] - low_end[k])
   if share < overlap
     let overlap = share
   end
@@ -166,20 +183,71 @@ while k < 15
 end
 
 let k = 0
-foreach nn 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-  let fl = flo[k]
-  let fh = fhi[k]
-  echo "f_lo_$nn = $&fl"
-  echo "f_hi_$nn = $&fh"
+foreach index 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  let lower = low_end[k]
+  let upper = high_end[k]
+  echo "f_lo_$index = $&lower"
+  echo "f_hi_$index = $&upper"
   let k = k + 1
 end
-let fmin = flo[0]
-let fmax = fhi[15]
+let fmin = low_end[0]
+let fmax = high_end[15]
 echo "fmin_mhz = $&fmin"
 echo "fmax_mhz = $&fmax"
 echo "overlap_pct = $&overlap"
 echo "floor_mhz = $&floor_mhz"
 echo "duty_min_pct = $&duty_min"
 echo "duty_max_pct = $&duty_max"
+
+* Band entry: band 8 at 0.65 of vdd run alone, entered from band 9 and entered from band 7, each
+* timed over ten cycles from 100 ns after the step, the settle that the band search allows. From
+* band 7 the 8-unit plates are freed at the step, the slowest to settle on their ties.
+let target = high_end[entry_band]
+let time_step = 1/(200e6*target)
+let run_time = 120n + 14/(1e6*target)
+let bit0 = entry_band - 2*floor(entry_band/2)
+let bit1 = floor(entry_band/2) - 2*floor(entry_band/4)
+let bit2 = floor(entry_band/4) - 2*floor(entry_band/8)
+let bit3 = floor(entry_band/8)
+alterparam frac = 0.65
+alterparam e0 = $&bit0
+alterparam e1 = $&bit1
+alterparam e2 = $&bit2
+alterparam e3 = $&bit3
+while j < 3
+  let band = entry_from[j]
+  let bit0 = band - 2*floor(band/2)
+  let bit1 = floor(band/2) - 2*floor(band/4)
+  let bit2 = floor(band/4) - 2*floor(band/8)
+  let bit3 = floor(band/8)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  reset
+  tran $&time_step $&run_time 0 $&time_step
+  let vth = 0.5*v(vdd)[0]
+  let first_rise = -1
+  let last_rise = -1
+  meas tran first_rise when v(clk_out)=$&vth rise=1 td=120n
+  meas tran last_rise when v(clk_out)=$&vth rise=11 td=120n
+  if last_rise < 0
+    echo "error: fewer than eleven rising edges at clk_out after band $&band entered band $&entry_band"
+    quit 1
+  end
+  let entry_mhz[j] = 10e-6/(last_rise - first_rise)
+  let j = j + 1
+end
+let from_above = 100*abs(entry_mhz[1] - entry_mhz[0])/entry_mhz[0]
+let from_below = 100*abs(entry_mhz[2] - entry_mhz[0])/entry_mhz[0]
+let band_entry = from_above
+if from_below > from_above
+  let band_entry = from_below
+end
+let entry_alone = entry_mhz[0]
+echo "entry_alone_mhz = $&entry_alone"
+echo "entry_from_above_pct = $&from_above"
+echo "entry_from_below_pct = $&from_below"
+echo "band_entry_shift_pct = $&band_entry"
 .endc
 .end

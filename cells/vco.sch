@@ -6,7 +6,9 @@ S {}
 E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} -400 60 0 0 {name=p2 lab=band[3:0]}
-C {ipin.sym} -400 120 0 0 {name=p3 lab=en}
+C {ipin.sym} -400 120 0 0 {name=p3 lab=bias_en}
+C {ipin.sym} -400 150 0 0 {name=p8 lab=en}
+C {ipin.sym} -400 170 0 0 {name=p9 lab=por}
 C {iopin.sym} -400 180 0 0 {name=p4 lab=ib_vco}
 C {opin.sym} -400 240 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 300 0 0 {name=p6 lab=vdd}
@@ -64,7 +66,7 @@ C {lab_pin.sym} 3260 30 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 3260 0 0 1 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=mnbe W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l41 lab=ibg}
-C {lab_pin.sym} -20 220 0 0 {name=l42 lab=en}
+C {lab_pin.sym} -20 220 0 0 {name=l42 lab=bias_en}
 C {lab_pin.sym} 20 250 0 1 {name=l43 lab=ib_vco}
 C {lab_pin.sym} 20 220 0 1 {name=l44 lab=vss}
 T {enable switch, nmos as ibg sits low} -60 270 0 0 0.2 0.2 {}
@@ -76,13 +78,13 @@ C {lab_pin.sym} 380 220 0 1 {name=l48 lab=vdd}
 T {mirror input, 5 ua/um} 300 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 220 0 0 {name=mpbo W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 190 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 700 220 0 0 {name=l50 lab=en}
+C {lab_pin.sym} 700 220 0 0 {name=l50 lab=bias_en}
 C {lab_pin.sym} 740 250 0 1 {name=l51 lab=ibg}
 C {lab_pin.sym} 740 220 0 1 {name=l52 lab=vdd}
 T {holds floor mirror off} 660 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 220 0 0 {name=mpf W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 190 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 1060 220 0 0 {name=l54 lab=ibg}
+C {lab_pin.sym} 1060 220 0 0 {name=l54 lab=ibf}
 C {lab_pin.sym} 1100 250 0 1 {name=l55 lab=pf}
 C {lab_pin.sym} 1100 220 0 1 {name=l56 lab=vdd}
 T {floor, 10x ib_vco} 1020 270 0 0 0.2 0.2 {}
@@ -127,7 +129,7 @@ C {lab_pin.sym} -20 440 0 0 {name=l81 lab=en}
 C {lab_pin.sym} 20 470 0 1 {name=l82 lab=vpi}
 C {lab_pin.sym} 20 440 0 1 {name=l83 lab=vdd}
 T {holds vpi at vdd when off} -60 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=mnn W=10 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=mnn W=21.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 410 0 1 {name=l84 lab=vbn}
 C {lab_pin.sym} 340 440 0 0 {name=l85 lab=vbn}
 C {lab_pin.sym} 380 470 0 1 {name=l86 lab=vss}
@@ -139,7 +141,7 @@ C {lab_pin.sym} 700 440 0 0 {name=l89 lab=enb}
 C {lab_pin.sym} 740 470 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 740 440 0 1 {name=l91 lab=vss}
 T {holds vbn low when off} 660 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 440 0 0 {name=mnp W=10 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 440 0 0 {name=mnp W=21 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 410 0 1 {name=l92 lab=vbp}
 C {lab_pin.sym} 1060 440 0 0 {name=l93 lab=vbn}
 C {lab_pin.sym} 1100 470 0 1 {name=l94 lab=vss}
@@ -439,3 +441,124 @@ T {pull-up sized for 50% duty at clk_out} -60 1810 0 0 0.2 0.2 {}
 C {devices/capa.sym} 360 1760 0 0 {name=cwout m=1 value=12f}
 C {lab_pin.sym} 360 1730 0 0 {name=l284 lab=out}
 C {lab_pin.sym} 360 1790 0 0 {name=l285 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 2000 0 0 {name=rfl W=0.35 L=3215 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1970 0 0 {name=l301 lab=ibg}
+C {lab_pin.sym} 0 2030 0 0 {name=l302 lab=ibf}
+C {lab_pin.sym} -20 2000 0 0 {name=l303 lab=vss}
+T {floor filter, 3.2 Mohm} -60 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 2000 0 0 {name=cfl model=cap_mim_m3_1 W=30 L=27.5 MF=6 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
+C {lab_pin.sym} 360 1970 0 0 {name=l304 lab=ibf}
+C {lab_pin.sym} 360 2030 0 0 {name=l305 lab=vdd}
+T {10 pF to vdd, 5 kHz} 300 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2000 0 0 {name=mpfp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1970 0 1 {name=l306 lab=ibg}
+C {lab_pin.sym} 700 2000 0 0 {name=l307 lab=porb}
+C {lab_pin.sym} 740 2030 0 1 {name=l308 lab=ibf}
+C {lab_pin.sym} 740 2000 0 1 {name=l309 lab=vdd}
+T {filter bypass while por} 660 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2000 0 0 {name=mnfp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 1970 0 1 {name=l310 lab=ibf}
+C {lab_pin.sym} 1060 2000 0 0 {name=l311 lab=por}
+C {lab_pin.sym} 1100 2030 0 1 {name=l312 lab=ibg}
+C {lab_pin.sym} 1100 2000 0 1 {name=l313 lab=vss}
+T {filter bypass while por} 1020 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 2000 0 0 {name=mpor W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 1970 0 1 {name=l314 lab=vdd}
+C {lab_pin.sym} 1420 2000 0 0 {name=l315 lab=por}
+C {lab_pin.sym} 1460 2030 0 1 {name=l316 lab=porb}
+C {lab_pin.sym} 1460 2000 0 1 {name=l317 lab=vdd}
+T {por inverter} 1380 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2000 0 0 {name=mnor W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1970 0 1 {name=l318 lab=porb}
+C {lab_pin.sym} 1780 2000 0 0 {name=l319 lab=por}
+C {lab_pin.sym} 1820 2030 0 1 {name=l320 lab=vss}
+C {lab_pin.sym} 1820 2000 0 1 {name=l321 lab=vss}
+T {por inverter} 1740 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2160 2000 0 0 {name=rmt W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2160 1970 0 0 {name=l322 lab=vmid}
+C {lab_pin.sym} 2160 2030 0 0 {name=l323 lab=dtop}
+C {lab_pin.sym} 2140 2000 0 0 {name=l324 lab=vss}
+T {mid-supply divider} 2100 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2520 2000 0 0 {name=rmb W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2520 1970 0 0 {name=l325 lab=vss}
+C {lab_pin.sym} 2520 2030 0 0 {name=l326 lab=vmid}
+C {lab_pin.sym} 2500 2000 0 0 {name=l327 lab=vss}
+T {mid-supply divider} 2460 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 2000 0 0 {name=mpmid W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2900 1970 0 1 {name=l328 lab=vdd}
+C {lab_pin.sym} 2860 2000 0 0 {name=l329 lab=bias_enb}
+C {lab_pin.sym} 2900 2030 0 1 {name=l330 lab=dtop}
+C {lab_pin.sym} 2900 2000 0 1 {name=l331 lab=vdd}
+T {divider off with bias_en} 2820 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2220 0 0 {name=rt10[15:0] W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2190 0 0 {name=l332 lab=t10[14:0],vmid}
+C {lab_pin.sym} 0 2250 0 0 {name=l333 lab=bk10,t10[14:0]}
+C {lab_pin.sym} -20 2220 0 0 {name=l334 lab=vss}
+T {plate tie, 16 x 62.7 kohm} -60 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 360 2220 0 0 {name=rt11[15:0] W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 360 2190 0 0 {name=l335 lab=t11[14:0],vmid}
+C {lab_pin.sym} 360 2250 0 0 {name=l336 lab=bk11,t11[14:0]}
+C {lab_pin.sym} 340 2220 0 0 {name=l337 lab=vss}
+T {plate tie, 16 x 62.7 kohm} 300 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 2220 0 0 {name=rt12[15:0] W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 720 2190 0 0 {name=l338 lab=t12[14:0],vmid}
+C {lab_pin.sym} 720 2250 0 0 {name=l339 lab=bk12,t12[14:0]}
+C {lab_pin.sym} 700 2220 0 0 {name=l340 lab=vss}
+T {plate tie, 16 x 62.7 kohm} 660 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1080 2220 0 0 {name=rt13[15:0] W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 2190 0 0 {name=l341 lab=t13[14:0],vmid}
+C {lab_pin.sym} 1080 2250 0 0 {name=l342 lab=bk13,t13[14:0]}
+C {lab_pin.sym} 1060 2220 0 0 {name=l343 lab=vss}
+T {plate tie, 16 x 62.7 kohm} 1020 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 2220 0 0 {name=rt20[15:0] W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1440 2190 0 0 {name=l344 lab=t20[14:0],vmid}
+C {lab_pin.sym} 1440 2250 0 0 {name=l345 lab=bk20,t20[14:0]}
+C {lab_pin.sym} 1420 2220 0 0 {name=l346 lab=vss}
+T {plate tie, 16 x 62.7 kohm} 1380 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 2220 0 0 {name=rt21[15:0] W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 2190 0 0 {name=l347 lab=t21[14:0],vmid}
+C {lab_pin.sym} 1800 2250 0 0 {name=l348 lab=bk21,t21[14:0]}
+C {lab_pin.sym} 1780 2220 0 0 {name=l349 lab=vss}
+T {plate tie, 16 x 62.7 kohm} 1740 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2160 2220 0 0 {name=rt22[15:0] W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2160 2190 0 0 {name=l350 lab=t22[14:0],vmid}
+C {lab_pin.sym} 2160 2250 0 0 {name=l351 lab=bk22,t22[14:0]}
+C {lab_pin.sym} 2140 2220 0 0 {name=l352 lab=vss}
+T {plate tie, 16 x 62.7 kohm} 2100 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2520 2220 0 0 {name=rt23[15:0] W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2520 2190 0 0 {name=l353 lab=t23[14:0],vmid}
+C {lab_pin.sym} 2520 2250 0 0 {name=l354 lab=bk23,t23[14:0]}
+C {lab_pin.sym} 2500 2220 0 0 {name=l355 lab=vss}
+T {plate tie, 16 x 62.7 kohm} 2460 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2880 2220 0 0 {name=rt30[15:0] W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2880 2190 0 0 {name=l356 lab=t30[14:0],vmid}
+C {lab_pin.sym} 2880 2250 0 0 {name=l357 lab=bk30,t30[14:0]}
+C {lab_pin.sym} 2860 2220 0 0 {name=l358 lab=vss}
+T {plate tie, 16 x 62.7 kohm} 2820 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3240 2220 0 0 {name=rt31[15:0] W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3240 2190 0 0 {name=l359 lab=t31[14:0],vmid}
+C {lab_pin.sym} 3240 2250 0 0 {name=l360 lab=bk31,t31[14:0]}
+C {lab_pin.sym} 3220 2220 0 0 {name=l361 lab=vss}
+T {plate tie, 16 x 62.7 kohm} 3180 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2440 0 0 {name=rt32[15:0] W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2410 0 0 {name=l362 lab=t32[14:0],vmid}
+C {lab_pin.sym} 0 2470 0 0 {name=l363 lab=bk32,t32[14:0]}
+C {lab_pin.sym} -20 2440 0 0 {name=l364 lab=vss}
+T {plate tie, 16 x 62.7 kohm} -60 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 360 2440 0 0 {name=rt33[15:0] W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 360 2410 0 0 {name=l365 lab=t33[14:0],vmid}
+C {lab_pin.sym} 360 2470 0 0 {name=l366 lab=bk33,t33[14:0]}
+C {lab_pin.sym} 340 2440 0 0 {name=l367 lab=vss}
+T {plate tie, 16 x 62.7 kohm} 300 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 2000 0 0 {name=mpbi W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3260 1970 0 1 {name=l901 lab=vdd}
+C {lab_pin.sym} 3220 2000 0 0 {name=l902 lab=bias_en}
+C {lab_pin.sym} 3260 2030 0 1 {name=l903 lab=bias_enb}
+C {lab_pin.sym} 3260 2000 0 1 {name=l904 lab=vdd}
+T {bias_en inverter} 3180 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 2000 0 0 {name=mnbi W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 1970 0 1 {name=l905 lab=bias_enb}
+C {lab_pin.sym} 3580 2000 0 0 {name=l906 lab=bias_en}
+C {lab_pin.sym} 3620 2030 0 1 {name=l907 lab=vss}
+C {lab_pin.sym} 3620 2000 0 1 {name=l908 lab=vss}
+T {bias_en inverter} 3540 2050 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ xlf vctrl zero vdd vss lf
 xvset sel_lo sel_mid sel_hi vctrl zero vdd vss vset
 xpwd up dn pw_clr pw_long vdd vss pwd
 
-xvco vctrl band[3] band[2] band[1] band[0] en ib_vco ring vdd vss vco
+xvco vctrl band[3] band[2] band[1] band[0] bias_en en por ib_vco ring vdd vss vco
 xdiv ring div_rst p[2] p[1] p[0] s[1] s[0] div_clk pout vdd vss divider
 xout ring bypass_clk sel_byp por clk_out on_byp vdd vss outbuf
 
