@@ -1,4 +1,4 @@
-vco: tuning range, band overlap, floor and clk_out duty
+vco: tuning range, band overlap, floor, clk_out duty and band entry shift
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/bias.spice
 .include build/vco.spice
