@@ -168,13 +168,13 @@ N 2000 600 3100 600 {}
 N 2000 1200 3100 1200 {}
 C {lab_pin.sym} 2000 600 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 2000 1200 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 2100 700 0 0 {name=mpmid body=vdd W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2100 700 0 0 {name=mpmid body=vdd W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 2120 670 2120 600 {}
 N 2080 700 2040 700 {}
 C {lab_pin.sym} 2040 700 0 0 {name=l29 lab=bias_enb}
 N 2120 730 2120 770 {}
 C {lab_wire.sym} 2120 750 0 0 {name=lw4 lab=dtop}
-C {sky130_fd_pr/res_high_po.sym} 2120 800 0 0 {name=rmt W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2120 800 0 0 {name=rmt W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 N 2100 800 2080 800 {}
 C {lab_pin.sym} 2080 800 0 0 {name=l30 lab=vss}
 N 2120 830 2120 900 {}
@@ -186,10 +186,12 @@ N 2120 860 2260 860 {}
 N 2260 860 2260 1100 {}
 N 2260 1100 3080 1100 {}
 C {lab_wire.sym} 2200 860 0 0 {name=lw5 lab=vmid}
-T {rmt, rmb 20 kOhm: 45 uA, low enough in
-source resistance to charge a freed plate
-within the band settle. mpmid W 1 turns
-the divider off with bias_en} 2140 620 0 0 0.2 0.2 {}
+T {rmt 30 kOhm over rmb 20 kOhm: vmid at 0.4 of vdd,
+0.71 V and 34 uA at tt. A freed plate starts at vss,
+and from 0.4 of vdd it settles within the band
+search's 100 ns, where 0.49 of vdd left band 8 0.12%
+off at slow. Its swing still stays above -0.1 V.
+mpmid W 4 turns the divider off with bias_en} 2140 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2400 1000 0 0 {name=mtie0 body=vss W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2420 970 2420 930 {}
 C {lab_pin.sym} 2420 930 0 1 {name=l32 lab=vtie0}
