@@ -201,7 +201,7 @@ echo "duty_max_pct = $&duty_max"
 
 * Band entry: band 8 at 0.65 of vdd run alone, entered from band 9 and entered from band 7, each
 * timed over ten cycles from 100 ns after the step, the settle that the band search allows. From
-* band 7 the 8-unit plates are freed at the step, the slowest to settle on their ties.
+* band 7 the 8-unit plates are freed at the step, the largest charge that the ties must move.
 let target = high_end[entry_band]
 let time_step = 1/(200e6*target)
 let run_time = 120n + 14/(1e6*target)
