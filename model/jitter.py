@@ -112,14 +112,16 @@ def read_noise_totals(path):
     if not values or total_line is None:
         raise JitterError(f"{path}: no per-device noise totals")
 
+    # a name that heads another is a sum, and a part's device is the longest name heading it
     names = sorted(values)
+    heads = {name: [name[:index] for index in range(len(name) - 1, 0, -1)
+                    if name[index] in "._" and name[:index] in values] for name in names}
+    sums = {head for found in heads.values() for head in found}
     devices = {}
     for name in names:
-        if any(other.startswith(name + sep) for other in names for sep in "._"):
+        if name in sums:
             continue
-        owners = [other for other in names if other != name and name.startswith(other)
-                  and name[len(other)] in "._"]
-        device = max(owners, key=len) if owners else name
+        device = heads[name][0] if heads[name] else name
         flicker, thermal = devices.get(device, (0.0, 0.0))
         if name.endswith("1overf"):
             flicker += values[name]
@@ -224,23 +226,18 @@ def rms_jitter(freq, s_phi, f_out):
     return math.sqrt(np.trapezoid(s_phi, freq)) / (2 * math.pi * f_out)
 
 
-# the estimate at one output frequency
+# ring runs
 
 def bits(value, prefix):
     return {f"{prefix}{position}": (value >> position) & 1 for position in range(4)}
 
 
 def ring_source(workdir, vdd, band, vctrl, f_out, header, netlist):
-    """Each node's sensitivity and own noise over the cycle, the shared bias noise referred to
-    vctrl as (white, flicker), and the ring's figures."""
+    """The ring's kick and noise runs at one band and control voltage, read by read_ring_noise."""
+    workdir = Path(workdir)
     period = 1 / f_out
     node_params = {"vctrl_v": vctrl, **bits(band, "b")}
 
-    figures = {}
-    per_node = {}
-    kick_period = (KICK_SPACING + 1 / KICKS) * period
-    kick_start = RING_SETTLE * period
-    waveforms = None
     calls = []
     for node in NODES:
         params = {**node_params, "node": node, "kick_c": KICK_CHARGE, "period": period,
@@ -248,9 +245,24 @@ def ring_source(workdir, vdd, band, vctrl, f_out, header, netlist):
                   "kicks": KICKS, "spacing": KICK_SPACING, "settle": RING_SETTLE}
         calls.append((run_deck, workdir / f"isf_{node}", "jitter_isf.sp", "jitter_isf", header, netlist, params))
     spice.side_by_side(calls)
+    per_node, waveforms = read_sensitivity(workdir, vdd, period)
+
+    calls = []
+    for point, held in enumerate(bias_points(*waveforms, vdd, period)):
+        calls.append((run_deck, workdir / f"noise_{point:02d}", "jitter_noise.sp", "jitter_noise", header,
+                      netlist, {**node_params, **held, "f_low": NOISE_LOW, "f_high": NOISE_HIGH}))
+    spice.side_by_side(calls)
+    return read_ring_noise(workdir, vdd, per_node, waveforms[2])
+
+
+def read_sensitivity(workdir, vdd, period):
+    """Each node's kick phases and sensitivity, and the first run's node voltages and ring period."""
+    kick_period = (KICK_SPACING + 1 / KICKS) * period
+    kick_start = RING_SETTLE * period
+    per_node = {}
+    waveforms = None
     for node in NODES:
-        folder = workdir / f"isf_{node}"
-        raw = measure.read_raw(folder / "jitter_isf.raw")
+        raw = measure.read_raw(Path(workdir) / f"isf_{node}" / "jitter_isf.raw")
         time = raw["time"]
         stop = kick_start + KICKS * kick_period + KICK_SPACING * period
         if time[-1] < 0.999 * stop:
@@ -261,29 +273,49 @@ def ring_source(workdir, vdd, band, vctrl, f_out, header, netlist):
         per_node[node] = (phases, sensitivity(shifts, measured, KICK_CHARGE))
         if waveforms is None:
             waveforms = (time, [raw[f"v(xvco.n{each})"] for each in NODES], measured)
-    time, voltages, measured = waveforms
-    figures["ring_mhz"] = 1e-6 / measured
+    return per_node, waveforms
 
-    # bias points over one settled cycle before the first kick
+
+def bias_points(time, voltages, measured, vdd, period):
+    """Node voltages at evenly spaced phases of one settled cycle before the first kick."""
     edges = measure.crossings(time, voltages[0], vdd / 2, "rise")
-    edges = edges[edges < kick_start - period]
+    edges = edges[edges < (RING_SETTLE - 1) * period]
     if edges.size < 2:
         raise JitterError("no settled ring cycle before the first kick")
     cycle_start = edges[-2]
     cycle = edges[-1] - edges[-2]
+    held = []
+    for phase in np.arange(BIAS_POINTS) / BIAS_POINTS:
+        moment = cycle_start + phase * cycle
+        held.append({f"v{node}": float(np.interp(moment, time, voltages[node - 1])) for node in NODES})
+    return held
+
+
+def device_name(name):
+    """Instance path of a noise total's device, without the kit's model name."""
+    parts = name.split(".")
+    if len(parts) > 1 and len(parts[0]) == 1:
+        parts = parts[1:]
+    if len(parts) > 1 and parts[-1].startswith(("msky130", "sky130")):
+        parts = parts[:-1]
+    return ".".join(parts)
+
+
+def read_ring_noise(workdir, vdd, per_node, measured):
+    """Each node's sensitivity and own noise over the cycle, the shared bias noise referred to
+    vctrl as (white, flicker), the ring's figures, and each device's share at 1 MHz."""
+    workdir = Path(workdir)
+    figures = {"ring_mhz": 1e-6 / measured}
     points = np.arange(BIAS_POINTS) / BIAS_POINTS
     noise = {node: [] for node in NODES}
     gains = []
     capacitance = {node: [] for node in NODES}
-    calls = []
-    for point, phase in enumerate(points):
-        moment = cycle_start + phase * cycle
-        held = {f"v{node}": float(np.interp(moment, time, voltages[node - 1])) for node in NODES}
-        calls.append((run_deck, workdir / f"noise_{point:02d}", "jitter_noise.sp", "jitter_noise", header,
-                      netlist, {**node_params, **held, "f_low": NOISE_LOW, "f_high": NOISE_HIGH}))
-    logs = spice.side_by_side(calls)
-    for point, log in enumerate(logs):
+    for point in range(BIAS_POINTS):
         folder = workdir / f"noise_{point:02d}"
+        try:
+            log = (folder / "jitter_noise.log").read_text(errors="replace")
+        except OSError as error:
+            raise JitterError(f"{folder}: noise run log cannot be read ({error.strerror})") from None
         for line in log.splitlines():
             match = re.match(r"^node_c (\d) (\S+)$", line.strip())
             if match:
@@ -310,20 +342,31 @@ def ring_source(workdir, vdd, band, vctrl, f_out, header, netlist):
     grid = (np.arange(256) + 0.5) / 256
     s_ring = []
     common_power = [0.0, 0.0]
+    common_at_1mhz = {}
+    stage_at_1mhz = {}
     for node in NODES:
+        phases, h = per_node[node]
+        h_grid = periodic_resample(phases, h, grid)
         white = np.zeros(BIAS_POINTS)
         flicker = np.zeros(BIAS_POINTS)
+        own = {}
         for point, devices in enumerate(noise[node]):
             for device, (flicker_total, thermal_total) in devices.items():
                 w, f = white_and_flicker(flicker_total, thermal_total)
                 if device in common:
                     common_power[0] += w
                     common_power[1] += f
+                    common_at_1mhz[device] = common_at_1mhz.get(device, 0.0) + w + f / 1e6
                 else:
                     white[point] += w
                     flicker[point] += f
-        phases, h = per_node[node]
-        h_grid = periodic_resample(phases, h, grid)
+                    pair = own.setdefault(device, (np.zeros(BIAS_POINTS), np.zeros(BIAS_POINTS)))
+                    pair[0][point] += w
+                    pair[1][point] += f
+        for device, (w, f) in own.items():
+            alone = ring_phase_noise(1e6, h_grid, periodic_resample(points, w, grid),
+                                     periodic_resample(points, f, grid))
+            stage_at_1mhz[device] = stage_at_1mhz.get(device, 0.0) + float(alone)
         white_grid = periodic_resample(points, white, grid)
         flicker_grid = periodic_resample(points, flicker, grid)
         s_ring.append((h_grid, white_grid, flicker_grid))
@@ -339,47 +382,61 @@ def ring_source(workdir, vdd, band, vctrl, f_out, header, netlist):
         raise JitterError("vctrl moves no ring node current in the noise runs")
     bias_white = common_power[0] / gain_total
     bias_flicker = common_power[1] / gain_total
-    return s_ring, (bias_white, bias_flicker), figures
+    shares = {"bias": largest_shares(common_at_1mhz), "ring": largest_shares(stage_at_1mhz)}
+    return s_ring, (bias_white, bias_flicker), figures, shares
 
 
-def estimate(workdir, vdd, band, vctrl, loop, header=None, netlist=None):
-    """Jitter at one output frequency: figures and the output phase noise by source.
+def largest_shares(powers, count=6):
+    """The devices with the largest powers, by instance path, as shares of the sum."""
+    summed = {}
+    for device, power in powers.items():
+        name = device_name(device)
+        summed[name] = summed.get(name, 0.0) + power
+    total = sum(summed.values())
+    if total <= 0:
+        return []
+    ordered = sorted(summed.items(), key=lambda item: item[1], reverse=True)
+    return [(name, power / total) for name, power in ordered[:count]]
 
-    loop is a model.loop.Loop at the ratio, band and pump code in question; its open_loop()
-    shapes every source. Returns (figures, freq, {source: S_phi at the output})."""
-    header = header or os.environ.get("SIGNOFF_HEADER")
-    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise JitterError("no corner header or netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
-    workdir = Path(workdir)
+
+# the other blocks
+
+def filter_spectrum(workdir, vctrl, header, netlist):
+    """Loop filter noise voltage on the control node, as (frequency, V^2/Hz)."""
+    run_deck(workdir, "jitter_filter.sp", "jitter_filter", header, netlist, {"vctrl_v": vctrl})
+    return read_spectrum(Path(workdir) / "jitter_filter.txt")
+
+
+def pump_spectrum(workdir, vctrl, code, header, netlist):
+    """Pump noise current with up and down on, as (frequency, A^2/Hz)."""
+    run_deck(workdir, "jitter_pump.sp", "jitter_pump", header, netlist, {"vctrl_v": vctrl, **bits(code, "c")})
+    return read_spectrum(Path(workdir) / "jitter_pump.txt")
+
+
+# the estimate at one band and pump code
+
+def output_noise(loop, ring, filter_noise, pump_noise, edge_noise):
+    """Figures and the output phase noise by source, every source shaped by loop.open_loop().
+
+    loop is a model.loop.Loop at the ratio, band and pump code in question. Returns
+    (figures, freq, {source: S_phi at the output})."""
+    s_nodes, (bias_white, bias_flicker), ring_figures, _ = ring
+    edge_power, edge_figures = edge_noise
     f_out = loop.target_hz
     f_ref = loop.parameters.f_ref
     freq = np.geomspace(F_LOW, F_HIGH, GRID_POINTS)
     open_loop = loop.open_loop(freq)
     high_pass = np.abs(1 / (1 + open_loop)) ** 2
     low_pass = np.abs(open_loop / (1 + open_loop)) ** 2
+    figures = {**ring_figures, **edge_figures}
 
-    # ring and shared bias, pump, filter, and detector and divider edges side by side
-    (s_nodes, (bias_white, bias_flicker), figures), _, _, (edge_power, edge_figures) = spice.side_by_side([
-        (ring_source, workdir / "ring", vdd, band, vctrl, f_out, header, netlist),
-        (run_deck, workdir / "pump", "jitter_pump.sp", "jitter_pump", header, netlist,
-         {"vctrl_v": vctrl, **bits(loop.code, "c")}),
-        (run_deck, workdir / "filter", "jitter_filter.sp", "jitter_filter", header, netlist,
-         {"vctrl_v": vctrl}),
-        (edges.estimate, workdir / "edges", vdd, loop, header, netlist)])
-    figures.update(edge_figures)
     free_ring = sum(ring_phase_noise(freq, *node) for node in s_nodes)
-    bias_density = bias_flicker / freq + bias_white
-    free_bias = control_phase_noise(freq, loop.kvco, bias_density)
+    free_bias = control_phase_noise(freq, loop.kvco, bias_flicker / freq + bias_white)
+    free_filter = control_phase_noise(freq, loop.kvco, spectrum_at(*filter_noise, freq))
 
     # pump with up and down on for the reset pulse of every reference period
-    pump_freq, pump_power = read_spectrum(workdir / "pump" / "jitter_pump.txt")
     duty = loop.parameters.reset_pulse_s * f_ref
-    pump_time = spectrum_at(pump_freq, pump_power, freq) * duty / (loop.icp * f_ref) ** 2
-
-    # filter resistor on the control node
-    filter_freq, filter_power = read_spectrum(workdir / "filter" / "jitter_filter.txt")
-    free_filter = control_phase_noise(freq, loop.kvco, spectrum_at(filter_freq, filter_power, freq))
+    pump_time = spectrum_at(*pump_noise, freq) * duty / (loop.icp * f_ref) ** 2
 
     to_phase = (2 * math.pi * f_out) ** 2
     sources = {
@@ -410,31 +467,88 @@ def write_csv(path, freq, sources, f_out):
 
 
 def worst_case(results):
-    """The output frequency with the larger total jitter, and that jitter in ps."""
+    """The key of the result with the larger total jitter, and that jitter in ps."""
     if not results:
         raise JitterError("no jitter result to compare")
-    f_out = max(results, key=lambda key: results[key]["jitter_total_ps"])
-    return f_out, results[f_out]["jitter_total_ps"]
+    key = max(results, key=lambda each: results[each]["jitter_total_ps"])
+    return key, results[key]["jitter_total_ps"]
+
+
+# every case at once
+
+def mhz(f_out):
+    return f"{f_out / 1e6:.0f}"
+
+
+def corner_files(header=None, netlist=None):
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise JitterError("no corner header or netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
+    return header, netlist
+
+
+def measure_cases(workdir, vdd, cases, header=None, netlist=None):
+    """The runs that the cases (band, vctrl, loop) need, side by side, each once.
+
+    The ring and filter runs at one band serve every pump code of it, and the edge runs at one
+    ratio serve every band. Returns {key: result} with the keys that judge_cases looks up."""
+    header, netlist = corner_files(header, netlist)
+    workdir = Path(workdir)
+    calls = {}
+    for band, vctrl, loop in cases:
+        folder = workdir / f"jitter_{mhz(loop.target_hz)}"
+        calls.setdefault(("edges", loop.target_hz),
+                         (edges.estimate, folder / "edges", vdd, loop, header, netlist))
+        calls.setdefault(("ring", loop.target_hz, band),
+                         (ring_source, folder / f"band_{band}", vdd, band, vctrl, loop.target_hz, header, netlist))
+        calls.setdefault(("filter", loop.target_hz, band),
+                         (filter_spectrum, folder / f"band_{band}" / "filter", vctrl, header, netlist))
+        calls.setdefault(("pump", loop.target_hz, band, loop.code),
+                         (pump_spectrum, folder / f"band_{band}" / f"pump_{loop.code}", vctrl, loop.code,
+                          header, netlist))
+    return dict(zip(calls, spice.side_by_side(calls.values())))
+
+
+def judge_cases(workdir, cases, measured):
+    """Figures of the worst case at each output frequency, named by frequency, and of the worse one.
+
+    Writes phase_noise_MHZ.csv for each frequency's worst case, phase_noise.csv for the worse one,
+    and noise_devices.txt with the devices that make the largest share of each ring's noise."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    by_frequency = {}
+    for band, _, loop in cases:
+        f_out = loop.target_hz
+        ring = measured[("ring", f_out, band)]
+        by_frequency.setdefault(f_out, {})[(band, loop.code)] = output_noise(
+            loop, ring, measured[("filter", f_out, band)], measured[("pump", f_out, band, loop.code)],
+            measured[("edges", f_out)])
+
+    worst, figures, spectra = {}, {}, {}
+    for f_out, outcomes in by_frequency.items():
+        (band, code), _ = worst_case({key: result[0] for key, result in outcomes.items()})
+        values, freq, sources = outcomes[(band, code)]
+        write_csv(workdir / f"phase_noise_{mhz(f_out)}.csv", freq, sources, f_out)
+        worst[f_out] = values
+        spectra[f_out] = (freq, sources)
+        figures.update({f"band_{mhz(f_out)}": band, f"code_{mhz(f_out)}": code,
+                        f"outcomes_{mhz(f_out)}": len(outcomes)})
+        figures.update({f"{key}_{mhz(f_out)}": value for key, value in values.items()})
+    worse, worst_ps = worst_case(worst)
+    write_csv(workdir / "phase_noise.csv", *spectra[worse], worse)
+
+    with open(workdir / "noise_devices.txt", "w") as out:
+        for (kind, f_out, *rest), result in sorted(measured.items(), key=lambda item: str(item[0])):
+            if kind != "ring":
+                continue
+            for source, shares in result[3].items():
+                listed = ", ".join(f"{name} {share:.0%}" for name, share in shares)
+                out.write(f"{mhz(f_out)} MHz, band {rest[0]}, {source} noise at 1 MHz: {listed}\n")
+    return {"jitter_ps": worst_ps, "jitter_worse_mhz": worse / 1e6, **figures}
 
 
 def run(workdir, vdd, cases, header=None, netlist=None):
-    """Every case as (band, vctrl, loop), side by side; figures named by output frequency.
-
-    Writes phase_noise_MHZ.csv for each case and phase_noise.csv for the worse one."""
-    workdir = Path(workdir)
-    results, spectra = {}, {}
-    estimates = spice.side_by_side(
-        (estimate, workdir / f"jitter_{loop.target_hz / 1e6:.0f}", vdd, band, vctrl, loop, header, netlist)
-        for band, vctrl, loop in cases)
-    for (_, _, loop), (figures, freq, sources) in zip(cases, estimates):
-        name = f"{loop.target_hz / 1e6:.0f}"
-        write_csv(workdir / f"phase_noise_{name}.csv", freq, sources, loop.target_hz)
-        results[loop.target_hz] = figures
-        spectra[loop.target_hz] = (freq, sources)
-    worse, worst_ps = worst_case(results)
-    write_csv(workdir / "phase_noise.csv", *spectra[worse], worse)
-    figures = {"jitter_ps": worst_ps, "jitter_worse_mhz": worse / 1e6}
-    for f_out, values in results.items():
-        for key, value in values.items():
-            figures[f"{key}_{f_out / 1e6:.0f}"] = value
-    return figures
+    """Every case as (band, vctrl, loop), measured and judged; figures named by output frequency."""
+    cases = list(cases)
+    return judge_cases(workdir, cases, measure_cases(workdir, vdd, cases, header, netlist))

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -5,10 +6,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from model import jitter  # noqa: E402
 
 F_OUT = 1e9
+
+
+def jitter_bench():
+    spec = importlib.util.spec_from_file_location("jitter_bench", ROOT / "benches" / "jitter.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def test_flat_phase_noise_integrates_to_known_rms():
@@ -97,6 +106,50 @@ def test_worse_case_in_both_orders():
     assert jitter.worst_case({640e6: high, 1000e6: low}) == (640e6, 9.5)
     with pytest.raises(jitter.JitterError):
         jitter.worst_case({})
+
+
+def test_worst_outcome_in_both_orders():
+    mild, harsh = {"jitter_total_ps": 12.0}, {"jitter_total_ps": 14.5}
+    assert jitter.worst_case({(14, 15): mild, (15, 15): harsh}) == ((15, 15), 14.5)
+    assert jitter.worst_case({(15, 15): harsh, (14, 15): mild}) == ((15, 15), 14.5)
+    assert jitter.worst_case({(10, 14): harsh, (10, 13): mild}) == ((10, 14), 14.5)
+
+
+def bench_figures(bench):
+    figures = {"jitter_ps": 14.5}
+    for name in ("640", "1000"):
+        figures.update({f"jitter_{source}_ps_{name}": 1.0 for source in bench.SOURCES})
+        figures.update({f"band_{name}": 10, f"code_{name}": 13})
+    return figures
+
+
+def test_bench_figures_missing_or_not_finite_fail():
+    bench = jitter_bench()
+    figures = bench_figures(bench)
+    assert bench.checked(figures) is figures
+    del figures["jitter_pump_ps_1000"]
+    with pytest.raises(bench.bench.BenchError, match="jitter_pump_ps_1000"):
+        bench.checked(figures)
+    figures = bench_figures(bench)
+    figures["jitter_bias_ps_640"] = float("nan")
+    with pytest.raises(bench.bench.BenchError, match="jitter_bias_ps_640"):
+        bench.checked(figures)
+
+
+def test_cal_error_outcomes_are_counted_not_judged():
+    bench = jitter_bench()
+    # band 8 runs at 640 MHz on its middle tap
+    middle = [400e6 + 30e6 * band for band in range(16)]
+    low = [value - 20e6 for value in middle]
+    high = [value + 20e6 for value in middle]
+    picks, errors = bench.calibration_picks([low, middle, high], 16)
+    assert picks and errors == 0
+
+    # a window that starts above the target fails the trim in every count phase
+    low = [value + 5e6 for value in middle]
+    high = [value + 10e6 for value in middle]
+    picks, errors = bench.calibration_picks([low, middle, high], 16)
+    assert picks == [] and errors > 0
 
 
 NOISE_TOTALS = """inoise_total = 2.0e-03
