@@ -2,6 +2,7 @@
 """Plots for the datasheet, each drawn from one run folder whose path it prints on the figure."""
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -67,9 +68,33 @@ def tuning(output, *runs):
     figure.savefig(output)
 
 
+def run_origin(run):
+    """Bench and corner of a signoff run folder, from its path."""
+    parts = Path(run).resolve().parts
+    index = parts.index("spec") if "spec" in parts else len(parts)
+    if len(parts) < index + 3:
+        raise SystemExit(f"{run} is not a signoff run folder (spec/BENCH/CORNER)")
+    return parts[index + 1], parts[index + 2]
+
+
+def commit_name():
+    """The checked-out commit, marked when tracked files outside doc/plots differ from it."""
+    root = Path(__file__).resolve().parent.parent
+
+    def git(*words):
+        result = subprocess.run(["git", "-C", str(root), *words], capture_output=True, text=True)
+        if result.returncode != 0:
+            raise SystemExit(f"git {' '.join(words)} failed: {result.stderr.strip()}")
+        return result.stdout.strip()
+
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc/plots")
+    return git("rev-parse", "--short", "HEAD") + (" with uncommitted changes" if changed else "")
+
+
 def phase_noise(run, output):
-    """Output phase noise by source at the worse output frequency, from phase_noise.csv."""
-    path = Path(run) / "phase_noise.csv"
+    """Output phase noise by source at the worse output frequency, from the bench's phase_noise.csv."""
+    bench, corner = run_origin(run)
+    path = Path(run) / "jitter" / "phase_noise.csv"
     lines = path.read_text().splitlines()
     match = re.match(r"^# f_out_hz = (\S+)$", lines[0]) if lines else None
     if match is None:
@@ -79,7 +104,7 @@ def phase_noise(run, output):
     if table.shape[1] != len(names) + 1 or "total" not in names:
         raise SystemExit(f"{path} has {table.shape[1]} columns for {len(names)} sources and frequency")
 
-    figure, axis = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    figure, axis = plt.subplots(figsize=(6.4, 4.4), dpi=90)
     for column, name in enumerate(names, start=1):
         style = {"lw": 1.4, "color": "k", "ls": "--"} if name == "total" else {"lw": 1.0}
         axis.semilogx(table[:, 0], table[:, column], label=name, **style)
@@ -87,9 +112,9 @@ def phase_noise(run, output):
     axis.set_ylabel("phase noise (dBc/Hz)")
     axis.grid(True, which="both", lw=0.3)
     axis.legend(fontsize=7)
-    figure.suptitle(f"output phase noise by source at {float(match[1]) / 1e6:.0f} MHz, slow corner, "
-                    f"estimate from simulated sensitivities and device noise (model)\n{run_name(run)}",
-                    fontsize=7)
+    figure.suptitle(f"output phase noise by source at {float(match[1]) / 1e6:.0f} MHz, estimate from "
+                    f"simulated sensitivities and device noise (model)\nbench {bench}, corner {corner}, "
+                    f"commit {commit_name()}\n{run_name(run)}", fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
 
