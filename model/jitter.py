@@ -41,6 +41,11 @@ COMMON_SHARE = 1e-2
 NOISE_LOW = 1e3
 NOISE_HIGH = 1e6
 
+# The ring's noise runs are fitted as S = W + F/f in each decade on its own, because a filtered
+# source such as the floor mirror's gate line falls far faster than 1/f above its corner, and one
+# fit from 1 kHz to 1 MHz put its flicker 25 dB high at 100 kHz.
+RING_NOISE_BANDS = ((1e4, 1e5), (1e5, 1e6), (1e6, 1e7))
+SHARE_OFFSET = 1e6
 
 
 class JitterError(Exception):
@@ -249,8 +254,9 @@ def ring_source(workdir, vdd, band, vctrl, f_out, header, netlist):
 
     calls = []
     for point, held in enumerate(bias_points(*waveforms, vdd, period)):
-        calls.append((run_deck, workdir / f"noise_{point:02d}", "jitter_noise.sp", "jitter_noise", header,
-                      netlist, {**node_params, **held, "f_low": NOISE_LOW, "f_high": NOISE_HIGH}))
+        for band, (low, high) in enumerate(RING_NOISE_BANDS):
+            calls.append((run_deck, workdir / f"noise_{point:02d}_{band}", "jitter_noise.sp", "jitter_noise",
+                          header, netlist, {**node_params, **held, "f_low": low, "f_high": high}))
     spice.side_by_side(calls)
     return read_ring_noise(workdir, vdd, per_node, waveforms[2])
 
@@ -301,38 +307,49 @@ def device_name(name):
     return ".".join(parts)
 
 
+def share_band():
+    """Index of the noise band that holds the offset where shares and corners are read."""
+    for band, (low, high) in enumerate(RING_NOISE_BANDS):
+        if low <= SHARE_OFFSET < high:
+            return band
+    raise JitterError(f"no noise band holds {SHARE_OFFSET:g} Hz")
+
+
 def read_ring_noise(workdir, vdd, per_node, measured):
-    """Each node's sensitivity and own noise over the cycle, the shared bias noise referred to
-    vctrl as (white, flicker), the ring's figures, and each device's share at 1 MHz."""
+    """Each node's sensitivity and own noise over the cycle and the shared bias noise referred to
+    vctrl as (white, flicker), both for each noise band, the ring's figures, and each device's share
+    at 1 MHz."""
     workdir = Path(workdir)
     figures = {"ring_mhz": 1e-6 / measured}
     points = np.arange(BIAS_POINTS) / BIAS_POINTS
-    noise = {node: [] for node in NODES}
-    gains = []
+    noise = [{node: [] for node in NODES} for _ in RING_NOISE_BANDS]
+    gains = [[] for _ in RING_NOISE_BANDS]
     capacitance = {node: [] for node in NODES}
     for point in range(BIAS_POINTS):
-        folder = workdir / f"noise_{point:02d}"
-        try:
-            log = (folder / "jitter_noise.log").read_text(errors="replace")
-        except OSError as error:
-            raise JitterError(f"{folder}: noise run log cannot be read ({error.strerror})") from None
-        for line in log.splitlines():
-            match = re.match(r"^node_c (\d) (\S+)$", line.strip())
-            if match:
-                capacitance[int(match[1])].append(float(match[2]))
-        for node in NODES:
-            devices, gain_squared = read_noise_totals(folder / f"jitter_noise_{node}.txt")
-            noise[node].append(devices)
-            gains.append(gain_squared)
+        for band in range(len(RING_NOISE_BANDS)):
+            folder = workdir / f"noise_{point:02d}_{band}"
+            try:
+                log = (folder / "jitter_noise.log").read_text(errors="replace")
+            except OSError as error:
+                raise JitterError(f"{folder}: noise run log cannot be read ({error.strerror})") from None
+            for line in log.splitlines():
+                match = re.match(r"^node_c (\d) (\S+)$", line.strip())
+                if match and band == 0:
+                    capacitance[int(match[1])].append(float(match[2]))
+            for node in NODES:
+                devices, gain_squared = read_noise_totals(folder / f"jitter_noise_{node}.txt")
+                noise[band][node].append(devices)
+                gains[band].append(gain_squared)
     if any(len(values) != BIAS_POINTS for values in capacitance.values()):
         raise JitterError("a noise run printed no node capacitance")
 
     # devices reaching two or more ring nodes are the shared bias, the rest belong to one stage
     reach = {}
-    for node in NODES:
-        for devices in noise[node]:
-            for device, (flicker, thermal) in devices.items():
-                reach.setdefault(device, {each: 0.0 for each in NODES})[node] += flicker + thermal
+    for by_node in noise:
+        for node in NODES:
+            for devices in by_node[node]:
+                for device, (flicker, thermal) in devices.items():
+                    reach.setdefault(device, {each: 0.0 for each in NODES})[node] += flicker + thermal
     common = set()
     for device, by_node in reach.items():
         ordered = sorted(by_node.values(), reverse=True)
@@ -340,50 +357,63 @@ def read_ring_noise(workdir, vdd, per_node, measured):
             common.add(device)
 
     grid = (np.arange(256) + 0.5) / 256
-    s_ring = []
-    common_power = [0.0, 0.0]
-    common_at_1mhz = {}
-    stage_at_1mhz = {}
+    h_grids = {node: periodic_resample(*per_node[node], grid) for node in NODES}
     for node in NODES:
-        phases, h = per_node[node]
-        h_grid = periodic_resample(phases, h, grid)
-        white = np.zeros(BIAS_POINTS)
-        flicker = np.zeros(BIAS_POINTS)
-        own = {}
-        for point, devices in enumerate(noise[node]):
-            for device, (flicker_total, thermal_total) in devices.items():
-                w, f = white_and_flicker(flicker_total, thermal_total)
-                if device in common:
-                    common_power[0] += w
-                    common_power[1] += f
-                    common_at_1mhz[device] = common_at_1mhz.get(device, 0.0) + w + f / 1e6
-                else:
-                    white[point] += w
-                    flicker[point] += f
-                    pair = own.setdefault(device, (np.zeros(BIAS_POINTS), np.zeros(BIAS_POINTS)))
-                    pair[0][point] += w
-                    pair[1][point] += f
-        for device, (w, f) in own.items():
-            alone = ring_phase_noise(1e6, h_grid, periodic_resample(points, w, grid),
-                                     periodic_resample(points, f, grid))
-            stage_at_1mhz[device] = stage_at_1mhz.get(device, 0.0) + float(alone)
-        white_grid = periodic_resample(points, white, grid)
-        flicker_grid = periodic_resample(points, flicker, grid)
-        s_ring.append((h_grid, white_grid, flicker_grid))
-        q_max = float(np.mean(capacitance[node])) * vdd
-        gamma_rms, gamma_dc = gamma_figures(h_grid, q_max)
+        gamma_rms, gamma_dc = gamma_figures(h_grids[node], float(np.mean(capacitance[node])) * vdd)
         figures[f"gamma_rms_n{node}"] = gamma_rms
         figures[f"gamma_dc_n{node}"] = gamma_dc
-        figures[f"corner_khz_n{node}"] = corner_frequency(h_grid, white_grid, flicker_grid) / 1e3
 
-    # shared bias noise referred to vctrl through each node's gain, over the cycle
-    gain_total = sum(gains)
-    if gain_total <= 0:
-        raise JitterError("vctrl moves no ring node current in the noise runs")
-    bias_white = common_power[0] / gain_total
-    bias_flicker = common_power[1] / gain_total
-    shares = {"bias": largest_shares(common_at_1mhz), "ring": largest_shares(stage_at_1mhz)}
-    return s_ring, (bias_white, bias_flicker), figures, shares
+    bands = []
+    common_at_offset = {}
+    stage_at_offset = {}
+    for band, (low, high) in enumerate(RING_NOISE_BANDS):
+        s_ring = []
+        common_power = [0.0, 0.0]
+        for node in NODES:
+            white = np.zeros(BIAS_POINTS)
+            flicker = np.zeros(BIAS_POINTS)
+            own = {}
+            for point, devices in enumerate(noise[band][node]):
+                for device, (flicker_total, thermal_total) in devices.items():
+                    w, f = white_and_flicker(flicker_total, thermal_total, low, high)
+                    if device in common:
+                        common_power[0] += w
+                        common_power[1] += f
+                        if band == share_band():
+                            common_at_offset[device] = common_at_offset.get(device, 0.0) + w + f / SHARE_OFFSET
+                    else:
+                        white[point] += w
+                        flicker[point] += f
+                        pair = own.setdefault(device, (np.zeros(BIAS_POINTS), np.zeros(BIAS_POINTS)))
+                        pair[0][point] += w
+                        pair[1][point] += f
+            white_grid = periodic_resample(points, white, grid)
+            flicker_grid = periodic_resample(points, flicker, grid)
+            s_ring.append((h_grids[node], white_grid, flicker_grid))
+            if band == share_band():
+                figures[f"corner_khz_n{node}"] = corner_frequency(h_grids[node], white_grid, flicker_grid) / 1e3
+                for device, (w, f) in own.items():
+                    alone = ring_phase_noise(SHARE_OFFSET, h_grids[node], periodic_resample(points, w, grid),
+                                             periodic_resample(points, f, grid))
+                    stage_at_offset[device] = stage_at_offset.get(device, 0.0) + float(alone)
+
+        # shared bias noise referred to vctrl through each node's gain, over the cycle
+        gain_total = sum(gains[band])
+        if gain_total <= 0:
+            raise JitterError("vctrl moves no ring node current in the noise runs")
+        bias = (common_power[0] / gain_total, common_power[1] / gain_total)
+        bands.append((low, high, s_ring, bias))
+        if band == share_band():
+            figures["bias_1mhz_nv"] = math.sqrt(bias[0] + bias[1] / SHARE_OFFSET) * 1e9
+    shares = {"bias": largest_shares(common_at_offset), "ring": largest_shares(stage_at_offset)}
+    return bands, figures, shares
+
+
+def banded(freq, pieces):
+    """Each piece's (low, high, values on freq) where freq lies within it, the end pieces beyond."""
+    edges = [high for _, high, _ in pieces[:-1]]
+    index = np.searchsorted(edges, freq, side="right")
+    return np.stack([values for _, _, values in pieces])[index, np.arange(len(freq))]
 
 
 def largest_shares(powers, count=6):
@@ -420,7 +450,7 @@ def output_noise(loop, ring, filter_noise, pump_noise, edge_noise):
 
     loop is a model.loop.Loop at the ratio, band and pump code in question. Returns
     (figures, freq, {source: S_phi at the output})."""
-    s_nodes, (bias_white, bias_flicker), ring_figures, _ = ring
+    bands, ring_figures, _ = ring
     edge_power, edge_figures = edge_noise
     f_out = loop.target_hz
     f_ref = loop.parameters.f_ref
@@ -430,8 +460,10 @@ def output_noise(loop, ring, filter_noise, pump_noise, edge_noise):
     low_pass = np.abs(open_loop / (1 + open_loop)) ** 2
     figures = {**ring_figures, **edge_figures}
 
-    free_ring = sum(ring_phase_noise(freq, *node) for node in s_nodes)
-    free_bias = control_phase_noise(freq, loop.kvco, bias_flicker / freq + bias_white)
+    free_ring = banded(freq, [(low, high, sum(ring_phase_noise(freq, *node) for node in s_nodes))
+                              for low, high, s_nodes, _ in bands])
+    bias_density = banded(freq, [(low, high, flicker / freq + white) for low, high, _, (white, flicker) in bands])
+    free_bias = control_phase_noise(freq, loop.kvco, bias_density)
     free_filter = control_phase_noise(freq, loop.kvco, spectrum_at(*filter_noise, freq))
 
     # pump with up and down on for the reset pulse of every reference period
@@ -451,7 +483,6 @@ def output_noise(loop, ring, filter_noise, pump_noise, edge_noise):
     for name, s_phi in sources.items():
         figures[f"jitter_{name}_ps"] = rms_jitter(freq, s_phi, f_out) * 1e12
     figures["ring_free_1mhz_dbc"] = float(ssb_dbc(np.interp(1e6, freq, free_ring)))
-    figures["bias_white_nv"] = math.sqrt(bias_white) * 1e9
     return figures, freq, sources
 
 
@@ -542,7 +573,7 @@ def judge_cases(workdir, cases, measured):
         for (kind, f_out, *rest), result in sorted(measured.items(), key=lambda item: str(item[0])):
             if kind != "ring":
                 continue
-            for source, shares in result[3].items():
+            for source, shares in result[2].items():
                 listed = ", ".join(f"{name} {share:.0%}" for name, share in shares)
                 out.write(f"{mhz(f_out)} MHz, band {rest[0]}, {source} noise at 1 MHz: {listed}\n")
     return {"jitter_ps": worst_ps, "jitter_worse_mhz": worse / 1e6, **figures}

@@ -212,3 +212,11 @@ def test_deck_parameters_are_replaced_once():
     assert ".lib" not in text and "build/lf.spice" not in text
     with pytest.raises(jitter.JitterError):
         jitter.deck_text("jitter_filter.sp", "filter", "/h.spice", "/n.spice", {"absent": 1.0})
+
+
+def test_banded_density_takes_each_band_fit_and_extends_the_ends():
+    freq = np.array([5e3, 2e4, 3e5, 4e6, 2e7])
+    pieces = [(1e4, 1e5, np.full(5, 1.0)), (1e5, 1e6, np.full(5, 2.0)), (1e6, 1e7, np.full(5, 3.0))]
+    assert jitter.banded(freq, pieces) == pytest.approx([1.0, 1.0, 2.0, 3.0, 3.0])
+    assert jitter.banded(np.array([1e5, 1e6]), pieces) == pytest.approx([2.0, 3.0])
+    assert 0 <= jitter.share_band() < len(jitter.RING_NOISE_BANDS)
