@@ -410,10 +410,18 @@ def read_ring_noise(workdir, vdd, per_node, measured):
 
 
 def banded(freq, pieces):
-    """Each piece's (low, high, values on freq) where freq lies within it, the end pieces beyond."""
-    edges = [high for _, high, _ in pieces[:-1]]
-    index = np.searchsorted(edges, freq, side="right")
-    return np.stack([values for _, _, values in pieces])[index, np.arange(len(freq))]
+    """Each piece's (low, high, values on freq) blended in log-log from the geometric centre of its
+    band to the next one's, so that a 1/f source stays exact and a steeper one has no steps, with
+    the end pieces alone beyond the outer centres."""
+    freq = np.asarray(freq, dtype=float)
+    centres = np.log([math.sqrt(low * high) for low, high, _ in pieces])
+    logs = np.log(np.maximum(np.stack([values for _, _, values in pieces]), 1e-300))
+    position = np.interp(np.log(freq), centres, np.arange(len(pieces)))
+    lower = np.minimum(np.floor(position).astype(int), len(pieces) - 1)
+    upper = np.minimum(lower + 1, len(pieces) - 1)
+    weight = position - lower
+    columns = np.arange(freq.size)
+    return np.exp((1 - weight) * logs[lower, columns] + weight * logs[upper, columns])
 
 
 def largest_shares(powers, count=6):

@@ -214,9 +214,13 @@ def test_deck_parameters_are_replaced_once():
         jitter.deck_text("jitter_filter.sp", "filter", "/h.spice", "/n.spice", {"absent": 1.0})
 
 
-def test_banded_density_takes_each_band_fit_and_extends_the_ends():
-    freq = np.array([5e3, 2e4, 3e5, 4e6, 2e7])
-    pieces = [(1e4, 1e5, np.full(5, 1.0)), (1e5, 1e6, np.full(5, 2.0)), (1e6, 1e7, np.full(5, 3.0))]
-    assert jitter.banded(freq, pieces) == pytest.approx([1.0, 1.0, 2.0, 3.0, 3.0])
-    assert jitter.banded(np.array([1e5, 1e6]), pieces) == pytest.approx([2.0, 3.0])
+def test_banded_density_blends_band_fits_between_centres():
+    freq = np.array([5e3, math.sqrt(1e9), 1e5, math.sqrt(1e11), 2e7])
+    pieces = [(1e4, 1e5, np.full(5, 1.0)), (1e5, 1e6, np.full(5, 4.0)), (1e6, 1e7, np.full(5, 3.0))]
+    assert jitter.banded(freq, pieces) == pytest.approx([1.0, 1.0, 2.0, 4.0, 3.0])
+
+    # a flicker source fitted alike in every band stays exact
+    freq = np.geomspace(1e4, 2e7, 50)
+    pieces = [(low, high, 1e-12 / freq) for low, high in jitter.RING_NOISE_BANDS]
+    assert jitter.banded(freq, pieces) == pytest.approx(1e-12 / freq, rel=1e-9)
     assert 0 <= jitter.share_band() < len(jitter.RING_NOISE_BANDS)
