@@ -83,10 +83,10 @@ def main():
         print("the reset test failed with no unknown output")
         return 1
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"failures = {sum(not passed for _, passed, _ in bench)}")
     print(unknown[0])
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {sum(each.ru_utime + each.ru_stime for each in usage):.1f}")
     return 0
 
 
