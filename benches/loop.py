@@ -2,6 +2,7 @@
 """Closed transistor loop at N = 25 from the codes that the calibration rules give at this corner."""
 
 import json
+import math
 import os
 import re
 import resource
@@ -25,16 +26,16 @@ START_ERROR = 1e-9
 START_TOLERANCE = 20e-12
 T_RESET = 150e-9
 T_DETECTOR = 149e-9
-# The band search needs the ring within 500 ppm of its settled frequency, which it is 45 ns after
-# the enable at tt, slow and fast. The taps give the preset and the model's curve, so they wait the
-# 150 ns that the closed loop waits before release, because from 60 ns they read about 400 ppm low.
-# A ring whose bias starts more slowly needs longer settles.
+# Every run starts from its operating point with the ring parked and the bias settled. The band
+# search needs the ring within 500 ppm of its settled frequency, and at tt it runs 170 ppm low 60 ns
+# after the start. The taps give the preset and the model's curve, so they wait the 150 ns that the
+# closed loop waits before release. The trim ends of the other bands that the search can return only
+# list the outcomes, so they start at 60 ns as well.
 RING_SETTLE = 60e-9
 TAP_SETTLE = 150e-9
 RING_STEP = 20e-9
 RING_GUARD = 4e-9
 BAND_RUNS = 3
-TAP_RUNS = 1
 T_STOP = 1.8e-6
 LEAVES = ("bias", "pfd", "cp", "lf", "vset", "vco", "presc45", "scount", "pcount", "tspc_dff", "tg_latch", "outbuf", "pwd")
 
@@ -128,24 +129,30 @@ def ring_run(workdir, vdd, name, steps, settle):
     return points
 
 
-def ring_frequencies(workdir, vdd, band=-1, also=()):
-    """Every band at the middle tap (band -1), or one band at every tap, in side-by-side runs.
+def ring_frequencies(workdir, vdd, runs, also=()):
+    """Frequency at each (band, tap) of the given runs, (name, steps, settle) each, side by side.
 
     Calls in also run beside them, and their results follow the frequencies."""
-    if band < 0:
-        steps = [(each, MIDDLE) for each in range(calibration.BANDS)]
-        name, count, settle = "ring_bands", BAND_RUNS, RING_SETTLE
-    else:
-        steps = [(band, tap) for tap in range(len(TAPS))]
-        name, count, settle = "ring_taps", TAP_RUNS, TAP_SETTLE
-    bounds = [len(steps) * index // count for index in range(count + 1)]
-    calls = [(ring_run, workdir, vdd, f"{name}_{index}", steps[first:last], settle)
-             for index, (first, last) in enumerate(zip(bounds, bounds[1:]))]
+    calls = [(ring_run, workdir, vdd, name, steps, settle) for name, steps, settle in runs]
     results = spice.side_by_side([*calls, *also])
     points = {}
-    for part in results[:count]:
+    for part in results[:len(runs)]:
         points.update(part)
-    return points, results[count:]
+    return points, results[len(runs):]
+
+
+def band_runs():
+    steps = [(each, MIDDLE) for each in range(calibration.BANDS)]
+    bounds = [len(steps) * index // BAND_RUNS for index in range(BAND_RUNS + 1)]
+    return [(f"ring_bands_{index}", steps[first:last], RING_SETTLE)
+            for index, (first, last) in enumerate(zip(bounds, bounds[1:]))]
+
+
+def tap_runs(band, others):
+    """Every tap of the band, and the two trim taps of each other band that the search can return."""
+    runs = [("ring_taps", [(band, tap) for tap in range(len(TAPS))], TAP_SETTLE)]
+    runs += [(f"ring_ends_{each}", [(each, 0), (each, len(TAPS) - 1)], RING_SETTLE) for each in sorted(others)]
+    return runs
 
 
 def steps_pwl(windows, levels):
@@ -170,6 +177,22 @@ def pump_and_filter(workdir):
             raise BenchError(f"pump bench gave filter {name} as {values}")
         filter_values[name] = values[0][0]
     return {code: (up[code], down[code]) for code in sorted(codes)}, filter_values
+
+
+def pulse_widths(time, signal, level, edges, half_period, name):
+    """Width of the one pulse that must rise within half a reference period of each edge."""
+    rises = measure.crossings(time, signal, level, "rise")
+    falls = measure.crossings(time, signal, level, "fall")
+    widths = []
+    for edge in edges:
+        starts = rises[(rises > edge - half_period) & (rises <= edge + half_period)]
+        if starts.size != 1:
+            raise BenchError(f"{name} rose {starts.size} times about the reference edge at {edge * 1e9:.2f} ns")
+        ends = falls[falls > starts[0]]
+        if ends.size == 0:
+            raise BenchError(f"{name} rose at {starts[0] * 1e9:.2f} ns and never fell")
+        widths.append(ends[0] - starts[0])
+    return np.array(widths)
 
 
 def loop_params(band, code, vpreset, tstop):
@@ -246,16 +269,26 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # ring, pump and filter at this corner
-    middle, [(pump, filter_values)] = ring_frequencies(workdir, vdd, also=[(pump_and_filter, workdir)])
+    middle, [(pump, filter_values)] = ring_frequencies(workdir, vdd, band_runs(),
+                                                       also=[(pump_and_filter, workdir)])
+    middle_hz = [middle[(each, MIDDLE)][1] for each in range(calibration.BANDS)]
 
     # band search and gain trim
-    band = calibration.nearest_band([middle[(each, MIDDLE)][1] for each in range(calibration.BANDS)],
-                                    TARGET_HZ)
-    curve, _ = ring_frequencies(workdir, vdd, band)
+    # The logic's counts can fall one edge either way with the phase of its window. The loop runs
+    # the outcome of counts rounded down, and the others are only listed.
+    band = calibration.band_search(
+        lambda each, trial: math.floor(calibration.band_count(middle_hz[each], RATIO)))
+    others = calibration.search_outcomes(middle_hz, RATIO) - {band}
+    curve, _ = ring_frequencies(workdir, vdd, tap_runs(band, others))
     points = [curve[(band, tap)] for tap in range(len(TAPS))]
     low, high = points[0][1], points[-1][1]
     delta_count = calibration.trim_difference(low, high)
     code = calibration.pump_code(delta_count, RATIO)
+    outcomes = calibration.calibration_outcomes(
+        {each: curve[(each, 0)][1] for each in {band, *others}}, middle_hz,
+        {each: curve[(each, len(TAPS) - 1)][1] for each in {band, *others}}, RATIO)
+    if (band, code) not in outcomes:
+        raise BenchError(f"band {band} and code {code} are not among the outcomes {sorted(outcomes, key=str)}")
     vpreset = calibration.preset_voltage([v for v, _ in points], [f for _, f in points], TARGET_HZ)
 
     # closed loop from a known starting error
@@ -283,6 +316,13 @@ def main():
     settled = measure.settling_time(paired, errors, LOCK_BOUND)
     power = measure.average_power(time, raw["i(vdd)"], vdd, paired[-LAST_CYCLES - 1], paired[-1])
 
+    # detector pulses and preset hold
+    lock_edges = paired[-LAST_CYCLES:]
+    up_widths = pulse_widths(time, raw["v(xtop.up)"], vdd / 2, lock_edges, half_period, "up")
+    dn_widths = pulse_widths(time, raw["v(xtop.dn)"], vdd / 2, lock_edges, half_period, "dn")
+    vctrl = raw["v(vctrl)"]
+    droop = vctrl[0] - np.interp(T_DETECTOR, time, vctrl)
+
     # recorded for the model comparison and its tests
     state = {"vdd": vdd, "temp": temp, "band": band, "code": code, "vpreset": vpreset,
              "curve_v": [v for v, _ in points], "curve_hz": [f for _, f in points],
@@ -300,6 +340,12 @@ def main():
         "iu_ua": pump[0][0] * 1e6,
         "icp_ua": pump[code][0] * 1e6,
         "kvco_mhz_per_v": (high - low) / ((TAPS[-1] - TAPS[0]) * vdd) / 1e6,
+        "outcomes": len(outcomes),
+        "up_width_ps": np.mean(up_widths) * 1e12,
+        "up_width_max_ps": np.max(up_widths) * 1e12,
+        "dn_width_ps": np.mean(dn_widths) * 1e12,
+        "dn_width_max_ps": np.max(dn_widths) * 1e12,
+        "vctrl_droop_mv": droop * 1e3,
         "r_kohm": filter_values["r"] / 1e3,
         "c1_pf": filter_values["c1"] * 1e12,
         "c2_pf": filter_values["c2"] * 1e12,
@@ -310,6 +356,9 @@ def main():
         print("loop bench: the phase error never stayed within 150 ps", file=sys.stderr)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = cpu.ru_utime + cpu.ru_stime - start.ru_utime - start.ru_stime
+    listed = " ".join(f"({each}, {'cal_error' if value is None else value})"
+                      for each, value in sorted(outcomes, key=lambda pair: (pair[0], pair[1] is None, pair[1] or 0)))
+    print(f"calibration outcomes (band, pump code): {listed}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()

@@ -20,9 +20,9 @@
 
 * The loop bench replaces these with the calibrated band and pump code and the preset for
 * 1000 MHz. The values here are the ones it found at the typical corner.
-.param b3=1 b2=1 b1=0 b0=1
-.param c3=0 c2=1 c1=1 c0=1
-.param vpreset=0.9706
+.param b3=1 b2=1 b1=1 b0=0
+.param c3=1 c2=0 c1=0 c0=1
+.param vpreset=0.7556
 .param trst=150n tpfd=149n tstop=1.8u start_error=1n
 .csparam vdd_cs={vdd} tstop_cs={tstop} trst_cs={trst} start_error_cs={start_error}
 
@@ -55,10 +55,10 @@ vhi sel_hi 0 0
 vselbyp sel_byp 0 0
 vpwclr pw_clr 0 0
 
-* start-up: bias settled in the operating point, ring enabled, divider released, then the detector
+* bias and ring enabled in the operating point as at release, then the detector and the divider
 vbias_en bias_en 0 {vdd}
-ven en 0 pwl(0 0 1n 0 1.1n {vdd})
-vpor por 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+ven en 0 {vdd}
+vpor por 0 0
 vrst div_rst 0 pwl(0 {vdd} {trst} {vdd} {trst+0.1n} 0)
 vpfden pfd_en 0 pwl(0 0 {tpfd} 0 {tpfd+0.1n} {vdd})
 
@@ -70,9 +70,11 @@ xtop ref_clk bypass_clk por sel_byp bias_en en pfd_en sel_lo sel_mid sel_hi
 * output load
 cload clk_out 0 200f
 
-.ic v(vctrl)={vpreset} v(xtop.zero)={vpreset}
+* The ring's last stage is held low in the operating point, as the parked ring has it, so that the
+* ring starts at once and not from its balanced point. Enabling it inside the run kicked vctrl.
+.ic v(vctrl)={vpreset} v(xtop.zero)={vpreset} v(xtop.xvco.n3)=0
 .option method=trap klu
-.save v(ref_clk) v(div_clk) v(vctrl) v(clk_out) i(vdd)
+.save v(ref_clk) v(div_clk) v(vctrl) v(clk_out) v(xtop.up) v(xtop.dn) i(vdd)
 .control
 set noaskquit
 let half = 0.5*vdd_cs
@@ -93,7 +95,7 @@ echo "divider_first_edge $&edge"
 let ref_start = edge + start_error_cs - 50p
 alter @vref[pulse] = [ 0 $&vdd_cs $&ref_start 100p 100p 12.4n 25n ]
 resume
-write loop.raw v(ref_clk) v(div_clk) v(vctrl) v(clk_out) i(vdd)
+write loop.raw v(ref_clk) v(div_clk) v(vctrl) v(clk_out) v(xtop.up) v(xtop.dn) i(vdd)
 quit 0
 .endc
 .end

@@ -30,7 +30,7 @@ vctrl vctrl 0 {0.5*vdd}
 
 * closed-loop settings, detector off
 vbias_en bias_en 0 {vdd}
-ven en 0 pwl(0 0 1n 0 1.1n {vdd})
+ven en 0 {vdd}
 vpfden pfd_en 0 0
 vrst div_rst 0 {vdd}
 vc3 icp[3] 0 0
@@ -57,6 +57,8 @@ xtop ref_clk bypass_clk por sel_byp bias_en en pfd_en sel_lo sel_mid sel_hi
 + clk_out on_byp div_clk pout pw_long vctrl vdd 0 clkgen_analog
 cload clk_out 0 200f
 
+* the ring starts from its parked state, with the bias settled as in the closed loop
+.ic v(xtop.xvco.n3)=0
 .option method=trap
 .save v(xtop.ring) v(vctrl)
 .tran 20p {tstop}
