@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import calibration, measure, spice  # noqa: E402
+from model.loop import Loop, Parameters, Ring  # noqa: E402
 
 RATIO = 25
 TARGET_HZ = RATIO * calibration.F_REF
@@ -206,8 +207,6 @@ def loop_params(band, code, vpreset, tstop):
 
 def model_response(state, cycles):
     """Phase error of the sampled model at each reference edge, from the transistor run's start."""
-    from model.loop import Loop, Parameters, Ring
-
     band, code = state["band"], state["code"]
     curves = {band: (np.array(state["curve_v"]), np.array(state["curve_hz"]))}
 
@@ -289,7 +288,14 @@ def main():
         {each: curve[(each, len(TAPS) - 1)][1] for each in {band, *others}}, RATIO)
     if (band, code) not in outcomes:
         raise BenchError(f"band {band} and code {code} are not among the outcomes {sorted(outcomes, key=str)}")
-    vpreset = calibration.preset_voltage([v for v, _ in points], [f for _, f in points], TARGET_HZ)
+
+    # The preset is read from the model's own curve through the taps. A quadratic fit missed
+    # 1000 MHz by 3 MHz at tt, where band 14 locks near the 0.35 tap, and the loop then had to
+    # charge C1 with a tail through the filter zero.
+    if not low < TARGET_HZ < high:
+        raise BenchError(f"band {band} spans {low / 1e6:.1f} to {high / 1e6:.1f} MHz, "
+                         f"not {TARGET_HZ / 1e6:.0f} MHz")
+    vpreset = Ring({band: ([v for v, _ in points], [f for _, f in points])}).voltage(band, TARGET_HZ)
 
     # closed loop from a known starting error
     # The run stops at the divider's first edge after release and places the reference then.
