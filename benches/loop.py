@@ -27,9 +27,9 @@ START_ERROR = 1e-9
 START_TOLERANCE = 20e-12
 T_RESET = 150e-9
 T_DETECTOR = 149e-9
-# Every run starts from its operating point with the ring parked and the bias settled. The band
-# search needs the ring within 500 ppm of its settled frequency, and at tt it runs 170 ppm low 60 ns
-# after the start. The taps give the preset and the model's curve, so they wait the 150 ns that the
+# Every run starts from its operating point with the ring parked and the bias and floor filter
+# settled. The band search needs the ring within 500 ppm of its settled frequency, and at tt it is
+# within 200 ppm from 30 ns after the start. The taps give the preset and the model's curve, so they wait the 150 ns that the
 # closed loop waits before release. The trim ends of the other bands that the search can return only
 # list the outcomes, so they start at 60 ns as well.
 RING_SETTLE = 60e-9
@@ -38,6 +38,8 @@ RING_STEP = 20e-9
 RING_GUARD = 4e-9
 BAND_RUNS = 3
 T_STOP = 1.8e-6
+FILTER_WINDOW = 100e-9
+FILTER_MOVE = 1e-3
 LEAVES = ("bias", "pfd", "cp", "lf", "vset", "vco", "presc45", "scount", "pcount", "tspc_dff", "tg_latch", "outbuf", "pwd")
 
 
@@ -329,6 +331,14 @@ def main():
     vctrl = raw["v(vctrl)"]
     droop = vctrl[0] - np.interp(T_DETECTOR, time, vctrl)
 
+    # floor filter settled from the start
+    line = raw["v(xtop.xvco.ibf)"]
+    early = time <= FILTER_WINDOW
+    filter_move = float(np.max(np.abs(line[early] - line[0])))
+    if not filter_move <= FILTER_MOVE:
+        raise BenchError(f"the floor filter moved {filter_move * 1e3:.3f} mV in the first "
+                         f"{FILTER_WINDOW * 1e9:.0f} ns, more than {FILTER_MOVE * 1e3:.0f} mV")
+
     # recorded for the model comparison and its tests
     state = {"vdd": vdd, "temp": temp, "band": band, "code": code, "vpreset": vpreset,
              "curve_v": [v for v, _ in points], "curve_hz": [f for _, f in points],
@@ -352,6 +362,7 @@ def main():
         "dn_width_ps": np.mean(dn_widths) * 1e12,
         "dn_width_max_ps": np.max(dn_widths) * 1e12,
         "vctrl_droop_mv": droop * 1e3,
+        "filter_move_mv": filter_move * 1e3,
         "r_kohm": filter_values["r"] / 1e3,
         "c1_pf": filter_values["c1"] * 1e12,
         "c2_pf": filter_values["c2"] * 1e12,

@@ -55,7 +55,8 @@ vhi sel_hi 0 0
 vselbyp sel_byp 0 0
 vpwclr pw_clr 0 0
 
-* bias and ring enabled in the operating point as at release, then the detector and the divider
+* The operating point has bias_en and en high and por low, as the sequence leaves them from the
+* ring check on, so the floor filter starts settled. The detector and the divider follow.
 vbias_en bias_en 0 {vdd}
 ven en 0 {vdd}
 vpor por 0 0
@@ -74,7 +75,7 @@ cload clk_out 0 200f
 * ring starts at once and not from its balanced point. Enabling it inside the run kicked vctrl.
 .ic v(vctrl)={vpreset} v(xtop.zero)={vpreset} v(xtop.xvco.n3)=0
 .option method=trap klu
-.save v(ref_clk) v(div_clk) v(vctrl) v(clk_out) v(xtop.up) v(xtop.dn) i(vdd)
+.save v(ref_clk) v(div_clk) v(vctrl) v(clk_out) v(xtop.up) v(xtop.dn) v(xtop.xvco.ibf) i(vdd)
 .control
 set noaskquit
 let half = 0.5*vdd_cs
@@ -95,7 +96,7 @@ echo "divider_first_edge $&edge"
 let ref_start = edge + start_error_cs - 50p
 alter @vref[pulse] = [ 0 $&vdd_cs $&ref_start 100p 100p 12.4n 25n ]
 resume
-write loop.raw v(ref_clk) v(div_clk) v(vctrl) v(clk_out) v(xtop.up) v(xtop.dn) i(vdd)
+write loop.raw v(ref_clk) v(div_clk) v(vctrl) v(clk_out) v(xtop.up) v(xtop.dn) v(xtop.xvco.ibf) i(vdd)
 quit 0
 .endc
 .end
