@@ -27,11 +27,12 @@ START_ERROR = 1e-9
 START_TOLERANCE = 20e-12
 T_RESET = 150e-9
 T_DETECTOR = 149e-9
-# Every run starts from its operating point with the ring parked and the bias and floor filter
-# settled. The band search needs the ring within 500 ppm of its settled frequency, and at tt it is
-# within 200 ppm from 30 ns after the start. The taps give the preset and the model's curve, so they wait the 150 ns that the
-# closed loop waits before release. The trim ends of the other bands that the search can return only
-# list the outcomes, so they start at 60 ns as well.
+# Every run starts from its operating point with the bias and floor filter settled and the ring's
+# stage at mid-supply. At tt the ring then runs 790 ppm below its frequency at 1 us after 60 ns,
+# which moves a band count by under 0.03 of an edge, and 340 ppm below after 150 ns. The taps give
+# the preset and the model's curve, so they wait the 150 ns that the closed loop waits before
+# release. The trim ends of the other bands that the search can return only list the outcomes, so
+# they start at 60 ns as well.
 RING_SETTLE = 60e-9
 TAP_SETTLE = 150e-9
 RING_STEP = 20e-9

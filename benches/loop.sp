@@ -71,9 +71,10 @@ xtop ref_clk bypass_clk por sel_byp bias_en en pfd_en sel_lo sel_mid sel_hi
 * output load
 cload clk_out 0 200f
 
-* The ring's last stage is held low in the operating point, as the parked ring has it, so that the
-* ring starts at once and not from its balanced point. Enabling it inside the run kicked vctrl.
-.ic v(vctrl)={vpreset} v(xtop.zero)={vpreset} v(xtop.xvco.n3)=0
+* The ring's last stage is held at mid-supply in the operating point, so that the ring starts at once
+* and the tied plates of its off bank start near their running level. From the parked state they took
+* 0.6 us to settle and the ring drifted 0.15% after release. Enabling the ring inside the run kicked vctrl.
+.ic v(vctrl)={vpreset} v(xtop.zero)={vpreset} v(xtop.xvco.n3)={0.5*vdd}
 .option method=trap klu
 .save v(ref_clk) v(div_clk) v(vctrl) v(clk_out) v(xtop.up) v(xtop.dn) v(xtop.xvco.ibf) i(vdd)
 .control

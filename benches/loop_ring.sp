@@ -57,8 +57,8 @@ xtop ref_clk bypass_clk por sel_byp bias_en en pfd_en sel_lo sel_mid sel_hi
 + clk_out on_byp div_clk pout pw_long vctrl vdd 0 clkgen_analog
 cload clk_out 0 200f
 
-* the ring starts from its parked state, with the bias settled as in the closed loop
-.ic v(xtop.xvco.n3)=0
+* ring started from mid-supply as in the closed loop
+.ic v(xtop.xvco.n3)={0.5*vdd}
 .option method=trap
 .save v(xtop.ring) v(vctrl)
 .tran 20p {tstop}
