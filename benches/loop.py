@@ -28,7 +28,7 @@ START_TOLERANCE = 20e-12
 T_RESET = 150e-9
 T_DETECTOR = 149e-9
 # Every run starts from its operating point with the bias and floor filter settled and the ring's
-# stage at mid-supply. At tt the ring then runs 790 ppm below its frequency at 1 us after 60 ns,
+# last stage at mid-supply. At tt the ring then runs 790 ppm below its frequency at 1 us after 60 ns,
 # which moves a band count by under 0.03 of an edge, and 340 ppm below after 150 ns. The taps give
 # the preset and the model's curve, so they wait the 150 ns that the closed loop waits before
 # release. The trim ends of the other bands that the search can return only list the outcomes, so
