@@ -21,8 +21,8 @@
 * The loop bench replaces these with the calibrated band and pump code and the preset for
 * 1000 MHz. The values here are the ones it found at the typical corner.
 .param b3=1 b2=1 b1=1 b0=0
-.param c3=1 c2=0 c1=0 c0=1
-.param vpreset=0.7611
+.param c3=1 c2=0 c1=0 c0=0
+.param vpreset=0.7837
 .param trst=150n tpfd=149n tstop=1.8u start_error=1n
 .csparam vdd_cs={vdd} tstop_cs={tstop} trst_cs={trst} start_error_cs={start_error}
 
@@ -72,8 +72,9 @@ xtop ref_clk bypass_clk por sel_byp bias_en en pfd_en sel_lo sel_mid sel_hi
 cload clk_out 0 200f
 
 * The ring's last stage is held at mid-supply in the operating point, so that the ring starts at once
-* and the tied plates of its off bank start near their running level. From the parked state they took
-* 0.6 us to settle and the ring drifted 0.15% after release. Enabling the ring inside the run kicked vctrl.
+* and the tied plates of its off bank start near their running level. From the parked state each
+* plate started about 0.45 V below it and the ring drifted 0.15% after release. Enabling the ring inside
+* the run kicked vctrl.
 .ic v(vctrl)={vpreset} v(xtop.zero)={vpreset} v(xtop.xvco.n3)={0.5*vdd}
 .option method=trap klu
 .save v(ref_clk) v(div_clk) v(vctrl) v(clk_out) v(xtop.up) v(xtop.dn) v(xtop.xvco.ibf) i(vdd)
