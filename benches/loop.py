@@ -268,7 +268,6 @@ def model_error_pct(state, errors):
 def main():
     workdir, vdd = environment()
     temp = float(os.environ["SIGNOFF_TEMP"])
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # ring, pump and filter at this corner
     middle, [(pump, filter_values)] = ring_frequencies(workdir, vdd, band_runs(),
@@ -372,8 +371,8 @@ def main():
         figures["settle_us"] = (settled - paired[0]) * 1e6
     else:
         print("loop bench: the phase error never stayed within 150 ps", file=sys.stderr)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = cpu.ru_utime + cpu.ru_stime - start.ru_utime - start.ru_stime
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figures["cpu_s"] = sum(each.ru_utime + each.ru_stime for each in usage)
     listed = " ".join(f"({each}, {'cal_error' if value is None else value})"
                       for each, value in sorted(outcomes, key=lambda pair: (pair[0], pair[1] is None, pair[1] or 0)))
     print(f"calibration outcomes (band, pump code): {listed}")
