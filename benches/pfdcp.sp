@@ -50,29 +50,26 @@ set numdgt=10
 let high_level = vdd_value
 let half = vdd_value/2
 
-* The ladder's switches add about 0.3 pF to vctrl, so nominal C2 and C1 misweigh the two
-* nodes while vctrl and zero relax from the release (about 46 ns, each cycle leaves 0.58 of it).
-* The charge of cycles 2 to 5 is therefore fitted as a constant plus a multiple of the change
-* in vctrl - zero, and the constant is taken. At tt it agreed with ten settled cycles within 0.1 ps.
+* the ladder's switches add about 0.3 pF to vctrl, so c1 and c2 misweigh the two nodes while they
+* relax from the release. The charge of cycles 2 to 5 is fitted as a constant plus a multiple of
+* the change in vctrl - zero, and the constant is taken (within 0.1 ps of ten settled cycles at tt).
 let step = 0.25n
 let first_read = 22.5n
 let cycle = 25n
 let tstop = 172.5n
 
-* reltol is 1e-4 because with the default the charge jumped from run to run by up to 5 ps of
-* offset, as the time steps fell differently on the pulse edges. The maximum step is then 50 ps.
+* reltol 1e-4 and a 50 ps step, since with the default the charge moved by up to 5 ps of offset
+* from run to run as the steps fell differently on the pulse edges
 let tmax = 50p
 
-* A secant step from a run near the zero moves the offset by charge/slope, and the slope
-* changes across the zero only by the up/down mismatch, so the search stops at a step under 2 ps.
+* secant search on the offset, stopped at a step under 2 ps
 let tolerance = 2e-12
 
-* The gain trim picks codes 3 to 12 over the corners and ratios, and the zero moves with the pump
-* current, so both ends are judged. Code 12 goes first. Code 3 then starts each window end from
-* code 12's zero, with code 12's slope scaled by the current, and needs two or three runs.
+* the trim picks codes 4 to 15 over the corners and ratios, and the zero moves with the pump
+* current, so both ends are judged. Code 4 starts from code 15's zero and scaled slope.
 set failed = 0
 set first_code = 1
-foreach code 12 3
+foreach code 15 4
   let code_value = $code
   let v3 = floor(code_value/8)*high_level
   let v2 = (floor(code_value/4) - 2*floor(code_value/8))*high_level
