@@ -53,9 +53,10 @@ xbuf ring vss vss vss clk_out on_byp vdd vss outbuf
 cload clk_out 0 200f
 cw_ring ring 0 22f
 
-* started by one node from the operating point, where bias_en is high and the floor filter settled,
-* with por low and outbuf on the ring
-.ic v(xvco.n1)=0
+* started from the operating point with the last stage at mid-supply, where bias_en is high, the
+* floor filter settled and the tied bank plates near their running level, with por low and outbuf
+* on the ring
+.ic v(xvco.n3)={0.5*vdd}
 .ic v(xbuf.xvco_sync.a)=0 v(xbuf.xvco_sync.b)={vdd} v(xbuf.vco_sync_qb)=0
 .ic v(xbuf.xvco_en.a)=0 v(xbuf.xvco_en.b)={vdd} v(xbuf.vco_en_qb)=0
 .ic v(xbuf.byp_sync_m)=0 v(xbuf.byp_sync_n)={vdd} v(xbuf.byp_en_m)=0 v(xbuf.byp_en_n)={vdd}
