@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases through the requirements and the plan. A second reading of the plan added cases 10 to 13, and a review of the first closed loop added cases 14 to 21. Each finding below was fixed in the plan or in the design, and no limit of the specification was eased. The passive corners used in the review are res_high_po at 1.207 (slow) and 0.827 (fast) of nominal and cap_mim_m3_1 at 1.115 and 0.89.
+The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases through the requirements and the plan. A second reading of the plan added cases 10 to 13, a review of the first closed loop added cases 14 to 22, and a review of the logic, the model and the corners added cases 23 to 45. Each row says whether its finding is fixed. The rows marked open are not, and no limit of the specification was eased for any of them. The passive corners used in the review are res_high_po at 1.207 (slow) and 0.827 (fast) of nominal and cap_mim_m3_1 at 1.115 and 0.89.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 3
      - A trim count difference of about 31 counts carried ±6.5% of quantisation, so the trimmed spread reached 2.37:1.
      - degrades margin
-     - Each tap is counted over 48 reference cycles (ΔC about 65). Trim rule (code + 1)·ΔC = 26·N.
+     - Each tap is counted over 48 reference cycles (ΔC about 65). Trim rule (code + 1)·ΔC = 26·N, raised to 33·N for the jitter (row 30).
      - the loop bench applies the rule at each corner; tests/test_calibration.py checks the rule
    * - 4
      - The trim's upper-tap count at N = 25 on the slow corner and the first pump pulse reach 1.3 GHz, above the 1.15 GHz divider check, and the trim counter's clock was timed at 250 MHz.
@@ -85,7 +85,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 15
      - Every schematic was written by a script onto a grid of devices with a label on every pin and no wires.
      - a designer cannot review or edit a cell
-     - The script is retired and the .sch files are the sources. cp, lf, outbuf, pfd, vset, presc45, scount and pcount are redrawn with wires, titled groups and size reasons, and outbuf's flip-flop and latch are cells of their own (tspc_dff, tg_latch). vco and bias are still to be redrawn.
+     - The script is retired and the .sch files are the sources. cp, lf, outbuf, pfd, vset, presc45, scount and pcount are redrawn with wires, titled groups and size reasons, and outbuf's flip-flop and latch are cells of their own (tspc_dff, tg_latch). vco and bias are redrawn the same way, so every cell is now drawn with wires.
      - reading each redrawn schematic as an exported picture; netlists compared with the landed ones (same devices, sizes and connectivity after renaming internal nets, outbuf after flattening); div_1150mhz at slow and pfdcp at tt gave identical figures on the redrawn pfd and divider cells
    * - 16
      - CI took 41 to 43 minutes on 8 cores and about 240 CPU-minutes, and up to 670 CPU-minutes on a loaded machine, mostly in the 30 pfdcp samples.
@@ -105,7 +105,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 19
      - At ss, 1.71 V and −40 C band 15 reaches only 572 to 818 MHz, through the beta multiplier, the floor mirror's headroom and the V-I converter's threshold.
      - blocks range_high and band_overlap at a crossing
-     - The reworked ring above reaches 248.9 to 1032 MHz there with 69.5% overlap in a development run (schematic), but its floor is 206.3 MHz against 250, and it is not landed.
+     - The reworked ring above reaches 248.9 to 1032 MHz there with 69.5% overlap in a development run (schematic), but its floor is 206.3 MHz against 250, and it is not landed. The landed ring with the floor filter and tied plates reaches 200.1 to 902.0 MHz there, with its floor at 197.1 MHz (development run of vco.sp in plain ngspice at ss, 1.71 V, −40 C, schematic).
      - open; project rows on the vco bench at ss, 1.71 V and −40 C
    * - 20
      - The trim counts the ring's average gain over the window, while the loop runs on the local gain at its lock voltage, 0.70 to 0.82 of the average at the low end.
@@ -120,5 +120,120 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 22
      - The jitter estimate at the slow corner (model, sign-off run at commit 5aedab4) gives 151 ps at 1000 MHz, against 15 ps. The bias cell's beta-multiplier core, mirrored into every ring stage through ib_vco and the floor mirror, makes nearly all of it, while the ring's own devices give 7 ps.
      - blocks jitter
-     - Not fixed in the landed ring. A 5 kHz RC filter on the floor and offset mirrors' gates, switched past for 0.3 us after the ring is enabled, brought a reworked ring to 44.7 ps in development runs (model estimate on schematic decks), and lengthening its vbn diode and vbn-to-vbp mirror to 1 um brought it to 25.4 ps. The rest is flicker noise of those two devices, and 15 ps needs them about 2.5 um long with the ring re-centred.
-     - row jitter (model bench at slow)
+     - Taken up again on the landed ring in row 30. On the reworked ring, not landed, a 5 kHz RC filter on the floor and offset mirrors' gates brought the estimate to 44.7 ps in development runs (model estimate on schematic decks), and lengthening its vbn diode and vbn-to-vbp mirror to 1 um to 25.4 ps.
+     - see row 30
+   * - 23
+     - Locked at N = 23 with a 100 MHz bypass clock, a 100 ns rst_n pulse stopped the ring, loaded band 8 and N = 20 and raised por at the next reference edge while on_byp was still 0, so clk_out was cut on the ring.
+     - glitches the system clock
+     - Every reset and disable leaves through the stop step. band, icp, p, s, pfd_en, div_rst, en, bias_en and por hold until the bypass clock has seen on_byp and sel_byp high together for four cycles, or eight cycles with the ring stopped.
+     - logic bench cases short_reset_while_locked and stop_while_on_ring (tb/test_ctrl.py), and the monitor on every case
+   * - 24
+     - A start after a loss of reference cleared lor in the div_clk domain while pll_selected cleared only on ref_clk, so sel_byp fell for 100 ns with the reference absent, and for 4 to 20 ns at two of six phases with it back.
+     - glitches the system clock
+     - lor clears the ring selection at once. lor is cleared from the bypass step through two bypass_clk flip-flops, and the bypass step is left only once ref_clk sees lor low.
+     - logic bench cases reference_lost_and_back (six return phases, run to lock and handover) and start_with_reference_absent
+   * - 25
+     - A reset 10 ns after the first bypass edge after lock read a stale on_byp = 1 and stopped the ring at once. The disable path had the same race.
+     - glitches the system clock
+     - on_byp counts only together with four bypass cycles of sel_byp high. The timeout serves a stopped ring alone.
+     - logic bench case stop_just_after_lock (reset and disable, 10, 30 and 100 ns bypass periods, 0 to 40 ns after lock)
+   * - 26
+     - Every output was unknown for 8 bypass cycles of a power-up reset, and the reset test sampled once, 64 cycles after release.
+     - unknown outputs at power-up
+     - A separate power-on reset input (power_on_n) clears every register at once. The reset test counts an X or Z on any output at every output change from the start of the power-on reset.
+     - row logic_reset (tb/test_reset.py) and logic bench case power_up
+   * - 27
+     - A disable with the reference absent never stopped the ring, a reference lost during calibration stalled the sequence without lor, ring_ok stayed 1 after a trim cal_error, pfd_en and div_rst moved before on_byp, and RATIO, BAND and ICP crossed into ref_clk bit by bit.
+     - stuck ring, mixed ratio
+     - A bypass-clocked stop ends the ring without the reference. A fall of the bypass-timed ref_present during calibration raises lor and ends on bypass. ring_ok follows the ring. pfd_en and div_rst wait for on_byp. A start takes manual, RATIO, BAND and ICP into ref_clk as one word behind a toggle with an acknowledge.
+     - logic bench cases disable_with_reference_absent, reference_lost_during_calibration (band count and trim count), no_band_reaches, word_taken_at_start (five write phases) and the monitor
+   * - 28
+     - The model picked the band nearest the target at the middle tap, while the logic's binary search cannot return to an early trial. They differed at 4, 5 and 4 of 10 ratios at tt, slow and fast, and bandwidth_min at slow on the logic's bands was 1.074 MHz, not 1.177.
+     - hides a bandwidth figure
+     - model/calibration.py runs the logic's search and trim, and the model bench judges every band and code that they can reach.
+     - rows bandwidth_min, bandwidth_max, phase_margin and lock_time (model bench); the logic bench asserts its band and code are among those the model can reach
+   * - 29
+     - lock_time added the acquisition to 72 cycles and counted from the start write, while the logic needs two clean 36-cycle windows counted from the release, and the RTL bench locked in 13.35 us at tt, N = 16, against 12.60 us.
+     - understates lock_time
+     - The model counts from reset through the stop step and the sequence (model/sequence.py) and places the lock windows as the logic does.
+     - row lock_time (model bench); tests/test_loop.py checks the windows against model/sequence.py
+   * - 30
+     - The jitter estimate at slow was 151 ps, 97% of it noise from the bias core and xmpb carried by the floor mirror into every stage.
+     - blocks jitter
+     - A 5 kHz RC (MIM to vdd and res_high_po) on the floor mirror's gate line, switched past while por is high, xmnn and xmnp lengthened to 1 um, and the trim constant raised from 26 to 33, about 1.27 times the pump current.
+     - row jitter, on the jitter bench at slow (JITTER_FIGURE)
+   * - 31
+     - The switch-side plates of the off bank capacitors floated, pumped up from −0.655 V to −0.278 V in 0.55 us at ss, 1.71 V and 125 C, and moved the ring 1005.2 to 1006.9 MHz, so the curves depended on the order of the bands.
+     - moves the lock voltage
+     - Each bit's switch-side plates are tied, while that bit is off, to 0.4 of vdd through res_high_po scaled with the plate (1 MOhm on the unit plate to 125 kOhm on the 8-unit plate), from a 30 over 20 kOhm divider (34 uA at tt). Ties of 1 MOhm or more on every plate left the shift at 0.198 to 0.338% after the band search's 100 ns, because the 8-unit plate needs about 165 ns through 1 MOhm. The ties cost 0.9% of band 15 at tt and 1.4% at slow.
+     - project row band_entry_shift (vco bench at slow, ENTRY_FIGURE)
+   * - 32
+     - Calibrated at each corner's temperature, the window holds 28 C of cooling at slow, 40 C at tt and 52 C of heating at fast, and 5% supply sag takes 50 of tt's 95 MHz.
+     - loses lock on a temperature drift
+     - Not fixed here. The model bench prints the drift held after calibration (drift_held_c). Window comparators and a recalibration by the bring-up code are planned with the bring-up code, and the ring's temperature coefficient with the reworked ring.
+     - open; model bench figure drift_held_c, no row
+   * - 33
+     - The slow loop's figure was its settling tail, up and dn were not saved, and the vset ladder was off while the ring started, so vctrl drooped 9.5 mV.
+     - hides the locked pulse widths
+     - up and dn are saved and their widths at lock printed. The bench starts from an operating point with bias_en and en high and por low, so the ring's start no longer pulls vctrl down (under 0.02 mV at every corner). The preset is not held through the vset ladder, because its middle tap (0.5·vdd) is not the band's 1000 MHz voltage (0.76 to 0.88 V), and a start from the tap misses 150 ps within the run in the model (2.3 ns over the last 20 cycles at tt). The start from the middle tap, as the logic releases the loop, is the model's lock_time.
+     - loop bench figures up_width_ps, dn_width_ps and vctrl_droop_mv at tt, slow and fast
+   * - 34
+     - The ramp and swapped-pump tests exercised measurement helpers that no bench called, and the ramp stopped at 90 ps, under the 150 ps bound.
+     - tests miss the benches' code
+     - The ramp runs at 10 ps a cycle over 30 cycles through crossings, paired_errors and largest_recent and must pass 150 ps. Both pump readers refuse a swapped up and down through one check in model/measure.py. The unused helpers are removed.
+     - tests/test_measure.py
+   * - 35
+     - CPU time was counted two ways: the deck rows were wall time under a load of about 13, the scripts counted only their children, and the printed total exceeded time(1) for the whole run.
+     - misstates the CI budget
+     - Each ngspice run of a command bench reports its own CPU time from its process, each script adds its own, and .ci/run prints time(1) for the whole of make test beside the sum. Deck runs print no CPU time of their own in ngspice 45 (rusage gives wall time), so their rows stay wall-time bounds and are marked as such.
+     - tests/test_spice.py and tests/test_runtimes.py; the .ci/run printout
+   * - 36
+     - Several documents said more than was run: jitter attempts cited from failure notes that did not hold them, a datasheet range over conditions the slow and cold crossing misses, every finding called fixed while 18, 19, 21 and 22 were open, flow rows that called the logic unbuilt, a false comment on bench order, and a test that asserted the locked agreement bar on a committed trace.
+     - misleads a user
+     - Each sentence is mended, and tests/test_loop_agreement.py tests the comparison on traces with a known gap.
+     - reading the README, datasheet, design review, pending list and signoff/clkgen.toml against the runs they name
+   * - 37
+     - The filter-capacitor fault reran the whole model bench, slow jitter estimate included, so the faults check took 427 s.
+     - CI time
+     - The jitter estimate is its own command bench, run at slow only.
+     - the faults check's time in the .ci/run printout
+   * - 38
+     - vco.sp left out the 22 fF ring route and the jitter decks loaded the ring with one inverter, so band 15 at 0.65 vdd, tt read 1364.3 against 1356.7 MHz in the top.
+     - misstates range and noise
+     - vco.sp, model_ring.sp and the jitter decks load the ring with outbuf's gated input pair and the 22 fF route, as the top does.
+     - rows range_low to duty_high (vco bench)
+   * - 39
+     - make loop on a fresh clone ran 14 minutes of simulation and then failed for want of scipy, because only .ci/run made build/venv.
+     - a user cannot run the README's commands
+     - The Makefile makes build/venv from requirements.txt for every target that runs Python, .ci/run calls make test with no install of its own, and each bench script imports its packages before its first simulation. control, which nothing imports, leaves requirements.txt.
+     - .ci/run on a clean clone with an empty HOME
+   * - 40
+     - The floor filter could not settle at start-up, because ibg was held at vdd until en and bias_en rose with en, so ib_vco alone had to pull a 10 pF line down by a PMOS Vsg in the 0.4 us before the ring check.
+     - moves the ring through calibration
+     - The floor is gated at its output device only, ibg and the filter are biased from bias_en, which rises 32 reference cycles (0.8 us) before en, the filter is switched past while por is high, and its MIM returns to vdd. Benches start from the settled line.
+     - logic bench (bias step before en, por until ring_ok); vco bench (FILTER_FIGURE); loop bench figure filter_move_mv
+   * - 41
+     - lor was clocked by div_clk, which has no edges after a loss while the divider is held or the ring off, so a start after the reference returned left lor at 1, pfd_en low and sel_byp high for good.
+     - stuck on bypass
+     - lor is cleared through bypass_clk, the bypass step is left once ref_clk sees lor low, and a loss during calibration is seen on the bypass-timed ref_present.
+     - logic bench cases reference_lost_and_back and reference_lost_during_calibration, run to lock and handover
+   * - 42
+     - Holding the ring-side outputs through a reset left them unknown from 100 ns to 400 or 800 ns of a power-up with a 10 MHz bypass clock, and a held por did not force the mux then.
+     - unknown outputs at power-up
+     - power_on_n clears them at once, and rst_n alone takes the held stop path.
+     - row logic_reset and logic bench case power_up
+   * - 43
+     - Each band count varies by one with the phase of the count window, so at slow, N = 16 the search returns band 11 in about 7% of phases, and 7 of 30 cases had two possible outcomes.
+     - hides a bandwidth figure
+     - The model returns every band and code reachable with each count rounded either way, and the model and jitter benches judge the worst.
+     - model and jitter benches; tests/test_calibration.py; the logic bench asserts its outcome is in the set, exactly where it has one member
+   * - 44
+     - The search compared the last trial only with the one before, so it never returned bands 4, 8 and 12, and left 742 to 751 MHz uncovered at slow.
+     - a ratio without a band after drift
+     - The search keeps the best band over all four trials.
+     - logic bench case band_at_centre (all 16 bands); tests/test_calibration.py
+   * - 45
+     - By design the ring runs free on clk_out for up to 7 divider cycles before lor, and on_byp then needs up to 200 ns, so a strict monitor would fail the loss-of-reference handover.
+     - false failure
+     - The monitor allows a ring with pfd_en low on clk_out only from lor to on_byp, and checks a stopped ring strictly.
+     - the logic bench's monitor, asserted at every change of en, pfd_en, sel_byp and on_byp in every case

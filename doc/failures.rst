@@ -46,10 +46,30 @@ Longer time step spoiled the loop
 
 To shorten the closed loop's run, its transient step was raised from 20 to 50 ps. The run took 27% less CPU, but the phase error at tt grew from 10 to 181 ps and model_error_pct to 55%, because the detector's 300 ps pulses were no longer resolved and the pump's charge came out wrong. The step stays at 20 ps, and the run was shortened instead by dropping the separate release run (it now stops at the divider's first edge and places the reference then) and by the KLU solver, which gave the same figures.
 
+Preset near the lower tap
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the logic's own search the loop bench at tt took band 14, whose 1000 MHz point lies near the 0.35 tap. The quadratic through the measured taps missed 1000 MHz there by about 3 MHz, so the loop overshot to +472 ps, charged C1 through the filter zero and ended at 134.6 ps with a 1.1 us settle. The preset is now read from the model's own curve through the taps, which gave 21.0 ps on the same ring.
+
+Tied bank plates after a parked start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the first ring with tied bank plates the loop bench started the ring with one stage held low, so the off plates began about 0.45 V below their running level. The ring ran about 0.2% fast and settled over 0.8 us, and the slow loop tracked that drift to 218.9 ps and 21.4% against the model. The operating point now holds the ring's last stage at mid-supply, and the slow loop gave 39.5 ps and 15.6%, then 55.6 ps and 4.3% with the later ties.
+
+vctrl pulled down when the ring was enabled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench enabled the ring 1 ns into each run. The ring's first current pulled vctrl down 12.6 mV, and 1.3 mV was left at release at tt. bias_en and en are now high and por low in the operating point, and the droop is under 0.02 mV at every corner.
+
 Bench CPU read from wall time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .ci/run took each run folder's wall time as its CPU time, which held while every run was one single-threaded ngspice. Once the model and loop benches ran three at a time it undercounted them (146.1 against 158.6 CPU-minutes in the run at a4a367a). A command bench's own printed cpu_s, the CPU of all its ngspice runs, is now taken where it prints one.
+
+Deck runs report no CPU time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice's rusage totaltime was meant to give each deck run its own CPU time, but under load its "Total analysis time" doubled for two runs sharing one core, so it is wall time, and rusage cputime prints nothing in batch mode. The command benches now count each ngspice run's CPU from its process (model/spice.py) and add their own, while a deck run keeps its wall time as an upper bound, marked as such, and .ci/run prints time(1) for the whole of make test beside the sum.
 
 Ring oscillator
 ---------------
@@ -82,7 +102,7 @@ With stand-in loads band 0 at 0.35 of vdd ran at 614 MHz at the fast corner, and
 Static current with the ring disabled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With en low the cell still drew 1.15 uA at the typical corner, rising with vdd at about 90 mV a decade. Only n3 was parked, so n1 and n2 floated near mid-supply and the dummy squarer inverters conducted. n1 is now parked high and n2 low as well. The ib_vco diode also passed the 20 uA of the bias cell whenever the bias stayed enabled, so it now has an NMOS enable switch. An NMOS is used because the diode node sits near 0.6 V, where a PMOS switch hardly conducts. The disabled cell draws 2 nA at the typical corner and 35 nA at the slow corner.
+With en low the cell still drew 1.15 uA at the typical corner, rising with vdd at about 90 mV a decade. Only n3 was parked, so n1 and n2 floated near mid-supply and the dummy squarer inverters conducted. n1 is now parked high and n2 low as well. The ib_vco diode also passed the 20 uA of the bias cell whenever the bias stayed enabled, so it now has an NMOS enable switch, which follows bias_en since the floor filter was added. An NMOS is used because the diode node sits near 0.6 V, where a PMOS switch hardly conducts. The disabled cell draws 2 nA at the typical corner and 35 nA at the slow corner.
 
 Band overlap at the slow corner down to 15.3%
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -98,6 +118,31 @@ Bias noise dominates the jitter estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first jitter estimate at the slow corner gave 160 ps rms at 1000 MHz and 154 ps at 640 MHz, against 15 ps. The ring's own devices gave only 7.8 and 6.9 ps, but the noise shared by every stage, referred to vctrl, was about 1.2 uV/√Hz white with a flicker part above it. A .noise of vbn and vbp referred to vctrl gave the same, 1.75 uV/√Hz at 1 MHz and 1.14 uV/√Hz at 10 MHz. Its largest sources are the 5 uA beta-multiplier core of the bias cell (its nfet diode first) and the vbn and vbp mirrors, which the ib_vco and floor mirrors carry into the ring's starving current. No fix is made yet. The ring's floor current must come from a quieter source, or the bias must be filtered well below the loop bandwidth before it is mirrored up. The estimate is rerun when the reworked ring and bias land.
+
+Lumped tie resistor loaded the bank plates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A single 1 MOhm res_high_po from each off plate to mid-supply put 19 fF on the plate, because the kit's model places half of a resistor's capacitance at each end, and band 15 at tt fell from 1364 to 839 MHz. Each tie is drawn as 16 segments in series, and the ties cost about 0.9% of band 15 at tt and 1.4% at slow.
+
+Long mirror diodes starved the ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With xmnn and xmnp at 33/1 in place of 10/0.3, vbn sat 57 mV lower than with the short diode, and band 15 at tt fell from 1364 to 1091 MHz. At 21.5/1 and 21/1 the starving currents are within 5% of the landed ring's over the control window.
+
+Mid-supply divider drew current while idle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first mid-supply divider for the plate ties was switched off at its foot, so with bias_en low its upper resistor fed the ties into the closed bank switches, 8.5 uA at tt. A PMOS header now turns it off, and the disabled cell draws 2.8 nA at tt.
+
+Band entered from below not settled in 100 ns
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 1 MOhm on every plate the band-entry shift at slow (band 8 at 0.65 of vdd, entered from band 7) was 0.198% with the ties on one mid-supply from 2 x 100 kOhm, 0.338% with the ties switched per bit from 2 x 500 kOhm, and 0.216% with 2 x 20 kOhm, against 0.1%. Ties behind closed switches pulled the shared mid-supply to 0.62 V at band 8, the 8-unit plate needs about 165 ns through 1 MOhm, and a high-value divider cannot give the charge that a freed plate needs. The ties are now scaled with their plates (1 MOhm on the unit plate down to 125 kOhm on the 8-unit plate), switched per bit, and fed from 0.4 of vdd by a 30 over 20 kOhm divider (34 uA at tt), because a freed plate starts at vss. The shift is 0.032% at slow.
+
+Bench vectors lost between runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vco bench's first band-entry section made its vectors after a run had finished, so they belonged to that run's plot and were gone after the next reset, and overlap and floor were lost with them. They are now made before the first run.
 
 Divider
 -------
@@ -324,6 +369,11 @@ Other changes made with these
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The gain code's division took a number of cycles that depended on its result. It now takes 17 cycles every time, so the sequence has a fixed length that the loop model can use. A failed ring check or trim check now stops the sequence and the ring, where it used to go on to the lock windows with the lock flag blocked. The pulse-width flag was sampled on ref_clk only, so a pulse of a few nanoseconds could fall between two samples. Each rising edge of pw_long now also flips a toggle that ref_clk samples.
+Restart from a running ring stuck in the bias step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After a loss of reference, with the reference back at two of six phases, a start stayed in the bias step for 1186 cycles. The bypass step turned the bias off and left in the same reference cycle, so the bias was low for one reference cycle, shorter than a bypass cycle, and the bypass-clocked ring stop, which clears only once it sees the bias off, held bias_en low for good. The bypass step now also waits for the synchronised ring stop to clear (reference_lost_and_back).
+
 Testbenches
 -----------
 
@@ -372,6 +422,31 @@ Edge bench too short at N = 16
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At 640 MHz and N = 16 the edge bench ended at 90 ns before the divider edge that follows the reference edge, so dn never rose in it and the estimate stopped. The run is 100 ns long, and a divider edge falls within every 25 ns.
+
+Band search tie at the top of a window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the model of the landed ring at the slow corner, N = 25 can read 30 at band 14 and 34 at band 15, both two counts from 32, and the search keeps the earlier trial on a tie. Band 14 then locks near its 0.65 tap (1001.7 MHz there) and holds only 1 C of cooling after calibration, against about 28 C at band 15. No row covers drift, and the fix, a finer band count or a tie rule towards the band whose window centre is nearer, is not made yet.
+
+Trim code held at its top at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the trim constant raised from 26 to 33 for the jitter, the rule asks for code + 1 of 15.75 to 17.2 at N = 21 to 25 at the slow corner, and the divider caps it at 16, so those ratios run a little below the trimmed bandwidth. The least bandwidth at slow, 1.26 MHz on the landed ring, comes from that cap and is still above 0.8 MHz.
+
+Taps read just after a band change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The jitter bench's first tap run measured each band's 0.35 and 0.65 taps as the first window after a band change. On the untied plates of the landed ring band 10 read 496.9 MHz at 0.35 of vdd in place of 562.8 MHz, the trim picked codes 8 and 9 in place of 13 and 14, and the estimate read 190 ps. Each band's run now starts and ends one step beyond the taps, and the taps agree with the nine-point curves within 0.1%.
+
+Noise totals matched in quadratic time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+read_noise_totals compared every device name with every other, about 40 CPU-seconds a band and 3 CPU-minutes of the jitter bench's first run. Names are now matched through a lookup of their prefixes, with the same results.
+
+One noise fit across the floor filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the ring with the floor filter the estimate first read 40.7 ps, because one fit of white plus 1/f noise from 1 kHz to 1 MHz put the filtered bias core, which falls as 1/f³ above 5 kHz, 25 dB above the simulated total between 100 kHz and 1 MHz. The ring's noise runs now cover the three decades from 10 kHz to 10 MHz, each fitted on its own and blended between band centres.
 
 Integration
 -----------
