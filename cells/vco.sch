@@ -270,15 +270,15 @@ T {W 4: enable switch,
 T {vbn and vbp mirrors} 1000 1300 0 0 0.4 0.4 {}
 N 1000 1600 1460 1600 {}
 C {lab_pin.sym} 1000 1600 0 0 {name=l47 lab=vbn}
-C {sky130_fd_pr/nfet3_01v8.sym} 1100 1800 0 0 {name=mnn body=vss W=21.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 1800 0 0 {name=mnn body=vss W=36 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1120 1770 1120 1600 {}
 N 1080 1800 1060 1800 {}
 N 1060 1800 1060 1600 {}
 N 1120 1830 1120 2000 {}
-T {W 21.5 L 1: 231 uA, vbn 0.87 V (tt).
-Long for flicker. W keeps the starving
-nmos current within 5% of the shorter
-10/0.3 diode's over the window} 1000 2020 0 0 0.2 0.2 {}
+T {W 36 L 2: 231 uA, vbn 0.87 V (tt).
+Long for flicker. W keeps the ring within
+2.1% of the 21.5/1 diode's at 0.35 and
+0.65 of vdd (bands 8, 13, 15 at tt)} 1000 2020 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 1700 0 0 {name=cwvbn m=1 value=10f}
 N 1200 1670 1200 1600 {}
 N 1200 1730 1200 2000 {}
@@ -287,15 +287,15 @@ N 1320 1770 1320 1600 {}
 N 1280 1800 1240 1800 {}
 C {lab_pin.sym} 1240 1800 0 0 {name=l48 lab=enb}
 N 1320 1830 1320 2000 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1500 1800 0 0 {name=mnp body=vss W=21 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 1800 0 0 {name=mnp body=vss W=35 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1480 1800 1460 1800 {}
 N 1460 1800 1460 1600 {}
 N 1520 1770 1520 1650 {}
 N 1520 1650 1920 1650 {}
 C {lab_wire.sym} 1600 1650 0 0 {name=lw9 lab=vbp}
 N 1520 1830 1520 2000 {}
-T {W 21 L 1: copies 223 uA into vbp,
-the starving pmos current within 1%} 1540 2020 0 0 0.2 0.2 {}
+T {W 35 L 2: copies 222 uA into vbp,
+the starving pmos current within 0.3%} 1540 2020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1700 1500 0 0 {name=mdp body=vdd W=28 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1720 1470 1720 1400 {}
 N 1720 1530 1720 1650 {}
