@@ -285,9 +285,9 @@ def main():
     low, high = points[0][1], points[-1][1]
     delta_count = calibration.trim_difference(low, high)
     code = calibration.pump_code(delta_count, RATIO)
-    outcomes = calibration.calibration_outcomes(
-        {each: curve[(each, 0)][1] for each in {band, *others}}, middle_hz,
-        {each: curve[(each, len(TAPS) - 1)][1] for each in {band, *others}}, RATIO)
+    outcomes = {(each, reached)
+                for each in {band, *others}
+                for reached in calibration.trim_outcomes(curve[(each, 0)][1], curve[(each, len(TAPS) - 1)][1], RATIO)}
     if (band, code) not in outcomes:
         raise BenchError(f"band {band} and code {code} are not among the outcomes {sorted(outcomes, key=str)}")
 
