@@ -1,7 +1,7 @@
 clkgen datasheet
 ================
 
-clkgen multiplies a 40 MHz reference by N = 16 to 25 to give 640 to 1000 MHz on SKY130 at 1.71 to 1.89 V and −40 to 125 C. The loop is a charge-pump PLL around a three-stage current-starved ring with a 4-bit MIM bank. The band is chosen by counting, and the pump current is trimmed so that Icp·Kvco/N is the same for every ratio, band and corner.
+clkgen multiplies a 40 MHz reference by N = 16 to 25 to give 640 to 1000 MHz on SKY130. It is designed for 1.71 to 1.89 V and −40 to 125 C, and meets its range at the three sign-off corners below. At the slow and cold crossing (ss, 1.71 V, −40 C) the ring reaches only 902 MHz, so that combination is not covered yet (signoff/pending). The loop is a charge-pump PLL around a three-stage current-starved ring with a 4-bit MIM bank. The band is chosen by counting, and the pump current is trimmed so that Icp·Kvco/N is the same for every ratio, band and corner.
 
 Every figure below names the run that made it. "Schematic" means the kit's transistors, resistors and capacitors from the xschem netlists, with estimated wire loads and no extracted layout. "Model" means the sampled loop model (model/loop.py) fed with block benches run at the same corner. No figure here comes from an extracted layout.
 
@@ -141,15 +141,88 @@ The registers are written on bus_clk. STATUS reaches the bus through two bus_clk
      - 0x00
      - ref_present follows the reference live, timed in bypass_clk; lor stays set until the next start
 
+Control logic ports
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - power_on_n
+     - in
+     - power-on reset, active low, clears every register at once; for power-up only, since it cuts a clk_out that is on the ring
+   * - rst_n
+     - in
+     - reset, active low; the output is handed to bypass_clk before the ring stops
+   * - ref_clk, bypass_clk, bus_clk
+     - in
+     - reference, bypass clock (always running) and register clock
+   * - div_clk, pout
+     - in
+     - divider output and prescaler output, counted by the band search and the trim
+   * - on_byp, pw_long
+     - in
+     - mux status and the pulse-width detector's flag
+   * - reg_addr, reg_wdata, reg_we, reg_rdata
+     - in, out
+     - register bus
+   * - lock, lor
+     - out
+     - lock flag and loss of reference
+   * - bias_en, en, pfd_en, por, sel_byp
+     - out
+     - bias and ring enables, detector enable, mux reset and bypass select
+   * - sel_lo, sel_mid, sel_hi, band, icp, p, s, div_rst
+     - out
+     - preset taps, band, pump code, divider words and divider reset
+
 Start-up sequence
 -----------------
 
-The control logic runs the sequence on ref_clk, in the steps of model/sequence.py, which the logic bench checks against the RTL cycle by cycle. A start first moves the output to the bypass clock and waits for on_byp. The bias then has 16 reference cycles, the ring check 8, each of the four band halvings 42 (4 to settle, 32 to count divider edges, 6 to decide), each trim tap 64 (12 to settle, 48 to count prescaler edges, 4 to read), the code division 18 and the return to the middle tap 12. The detector and pump are released 354 reference cycles (8.85 us) after the start write. Lock rises after two windows of 32 divider cycles with equal counts and no pw_long, 72 cycles in all. If the ring check fails, no band reaches the ratio, or the target count does not lie between the two trim counts, the sequence stops with cal_error and never raises lock.
+The control logic runs the sequence on ref_clk, in the steps of model/sequence.py. Every reset and every disable first passes through the stop step, in which the ring-side outputs (band, icp, p, s, pfd_en, div_rst, en, bias_en and por) hold until the bypass clock has seen on_byp and sel_byp high together for four cycles, or for eight cycles with the ring stopped. After a power-on reset released with rst_n, the stop step takes 31 reference cycles with a 10 MHz bypass clock. A start then moves the output to the bypass clock, waits for on_byp, and takes manual, RATIO, BAND and ICP into ref_clk as one word.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Reference cycles
+     - Outputs
+   * - stop (from reset)
+     - 31
+     - ring-side outputs held
+   * - start and bypass
+     - 4
+     - sel_byp high, until on_byp
+   * - bias
+     - 32
+     - bias_en high, en low, por high (the ring's floor filter is switched past)
+   * - ring settle, count and check
+     - 24
+     - en high; a ring slower than 10 prescaler edges in 4 cycles ends in cal_error
+   * - band search, four trials
+     - 4 × 42
+     - 4 to settle, 32 to count divider edges, 6 to decide
+   * - trim, low and high taps
+     - 2 × 64
+     - 12 to settle, 48 to count prescaler edges at /4, 4 to read
+   * - trim and code division
+     - 18
+     -
+   * - final settle
+     - 12
+     - middle tap
+   * - lock windows
+     - 36 each
+     - 32 to count divider edges, 4 to decide
+
+The detector and pump are released 417 reference cycles (10.4 us) after the release of reset. Lock rises at the end of the second of two consecutive windows with 32 divider edges and no pw_long, counted from the release, so a loop that has acquired after k windows locks (k + 2)·36 cycles after the release. If the ring check fails, no band reaches the ratio, or the target count does not lie between the two trim counts, the sequence stops with cal_error, the ring stops, ring_ok falls, and lock never rises. A reference lost during calibration, seen by the bypass-timed ref_present, raises lor and ends the sequence on bypass. lor clears the ring selection at once and is cleared through bypass_clk at the next start.
 
 Calibration
 -----------
 
-The band is the one whose frequency at the middle tap (0.50·vdd) lies nearest N·40 MHz. The pump code follows (code + 1)·ΔC = 26·N, where ΔC is the difference of the prescaler's /4 edge counts over 48 reference cycles at the 0.65 and 0.35 taps. The loop bench applies both rules at each corner to a tuning curve it measures itself, and starts the closed loop from the control voltage that the curve gives for 1000 MHz.
+The band search starts at band 8 and moves by 4, 2 and 1. At each trial it counts divider edges over 32 reference cycles, and it keeps the band whose count came nearest 32 over all four trials, the earlier one on a tie. When the last trial is band 1 and still fast, band 0 is taken. The pump code follows (code + 1)·ΔC = 33·N, rounded half up and held at 15, where ΔC is the difference of the prescaler's /4 edge counts over 48 reference cycles at the 0.65 and 0.35 taps. Each count can fall one edge either way with the phase of its window, so model/calibration.py returns every band and code that the logic can reach, and the model and jitter benches judge the worst of them. The loop bench runs the outcome with every count rounded down and lists the others.
 
 Results against the specification are in the README's table. The sections below give the block figures behind them, from the same sign-off run (`signoff run signoff/clkgen.toml` by `.ci/run` in a clean clone, 2026-12-23, commit a4a367a), schematic netlists throughout. The Iu·R figures are the only exception, as they say.
 
@@ -443,53 +516,55 @@ The drift held is the design review's concern about temperature: a part calibrat
 Jitter
 ------
 
-The integrated jitter is an estimate from simulated sensitivities and device noise (model), not a measurement, because ngspice has no periodic noise analysis and its devices are silent in transient. The reference source's own noise is left out.
+The integrated jitter is an estimate from simulated sensitivities and device noise (model), not a measurement, because ngspice has no periodic noise analysis and its devices are silent in transient. The reference source's own noise is left out. The jitter bench (benches/jitter.py) makes it at the slow corner for 640 and 1000 MHz (N = 16 and 25), at every band and pump code that the logic's search and trim can reach, and judges the worst.
 
-The ring's impulse sensitivity function is found from 30 kicks of 5 fC into one ring node, one transient for each node, with the ring at the band and control voltage of the output frequency. Each kick lands at a different phase of the cycle, and the lasting shift of the ring's edges after it gives the phase shift per unit charge. The noise comes from .noise at 12 bias points of the cycle, where the three ring nodes are held at the voltages that they pass through together and each node's noise current is read through its holding source. Noise that reaches only one node belongs to that stage and is weighted over the cycle by the node's sensitivity, following Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators" (IEEE JSSC, 1998). Noise that reaches every node comes from the shared bias (bias cell, V-I converter and the ring's mirrors) and is referred to vctrl through each node's current gain. The pump's noise is taken with up and down both on, for the reset pulse of each reference period, and the filter's from .noise of the filter at the lock voltage. The detector and divider add timing noise to the edges that the pump compares. A transient of the divider at the output frequency and ratio, with the detector as its load and one reference edge between two divider edges, gives every node that drives a gate and crosses mid-supply between the input edge and the detector's output (10 nodes from the reference to up, 23 to 26 from the ring's edge through the divider to dn). Each node is then held, with every other node, at its voltage at the crossing, and its capacitance and noise current come from an .ac and a .noise run. A white noise current W moves the crossing by (W/2)·τ/I² in variance and a flicker current F/f by (τ/I)²·F/f, where I is the node's charging current and τ its time to mid-supply. Side branches that switch in the same window are counted as if they lay on the path, so the figure is high. The ring, bias and filter noise is high-passed by 1/(1 + L) and the pump, detector and divider noise low-passed by L/(1 + L), where L is the sampled loop model's open-loop gain. The results are integrated from 10 kHz to 20 MHz.
+The ring's impulse sensitivity comes from 20 kicks of 5 fC into each ring node, each at a different phase of the cycle, with the ring at the band and lock voltage of the output frequency. Its noise comes from .noise at 12 bias points of the cycle, where the ring nodes are held at the voltages that they pass through together. Noise that reaches one node belongs to that stage and is weighted by the node's sensitivity, following Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators" (IEEE JSSC, 1998). Noise that reaches every node comes from the devices that all stages share (the bias, the floor mirror, the V-I converter and the vbn and vbp mirrors) and is referred to vctrl. It is fitted in the three decades from 10 kHz to 10 MHz separately, because the floor filter shapes it.
 
-The model bench runs the estimate at the slow corner for N = 16 and 25, with the band, pump code, lock voltage and loop of each ratio from its own measurements (run folder build/signoff/clkgen/spec/model/slow/jitter of the sign-off run named above). In a development run, kicks of 2.5 and 10 fC into n1 at 1000 MHz gave rms sensitivities of 5.47 and 5.66 rad/pC, within 3.5%, so the 5 fC kicks are in the linear range. The mean sensitivity, which sets the flicker upconversion, moved from −0.77 to −0.50 rad/pC between them and is the least certain figure.
+The pump's noise is taken with up and down both on for the reset pulse of each reference period, and the filter's from .noise at the lock voltage. The detector and divider add timing noise to the edges that the pump compares, found node by node along each path from the nodes' noise currents, capacitances and slews. Ring, shared and filter noise are high-passed by 1/(1 + L) and pump, detector and divider noise low-passed by L/(1 + L), where L is the sampled loop model's open-loop gain, and the sum is integrated from 10 kHz to 20 MHz.
+
+The figures below come from a development run of the jitter bench at the slow corner on commit 092bd4f (`signoff sim signoff/clkgen.toml jitter --corner slow`, schematic decks, 790 CPU-seconds).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure, slow corner
-     - 640 MHz (band 10, code 11)
-     - 1000 MHz (band 15, code 12)
+     - 640 MHz (band 10, code 12)
+     - 1000 MHz (band 15, code 13)
    * - Free-running ring at 1 MHz offset (dBc/Hz)
-     - −100.2
-     - −95.4
-   * - Ring 1/f³ corner (MHz)
-     - 1.7
-     - 1.9
+     - −99.6
+     - −94.9
+   * - Ring 1/f³ corner, node n1 (MHz)
+     - 2.9
+     - 3.0
    * - Γrms, Γdc of node n1
-     - 1.48, −0.06
-     - 1.60, −0.15
-   * - Shared bias noise referred to vctrl, white (nV/√Hz)
-     - 1089
-     - 1213
-   * - Jitter from the ring (ps rms)
-     - 6.3
-     - 7.1
-   * - Jitter from the shared bias (ps rms)
-     - 147.3
-     - 151.0
-   * - Jitter from the filter resistor (ps rms)
+     - 1.48, 0.09
+     - 1.59, 0.05
+   * - Shared noise referred to vctrl at 1 MHz (nV/√Hz)
+     - 110
+     - 114
+   * - From the ring's own devices (ps rms)
+     - 5.8
+     - 6.4
+   * - From the shared devices (ps rms)
+     - 12.2
+     - 11.9
+   * - From the filter resistor (ps rms)
      - 1.9
      - 1.7
-   * - Jitter from the pump (ps rms)
-     - 1.7
-     - 1.6
-   * - Jitter from the detector, reference to up (ps rms)
-     - 0.31
-     - 0.30
-   * - Jitter from the divider, ring to dn (ps rms)
+   * - From the pump (ps rms)
+     - 1.8
+     - 1.8
+   * - From the detector, reference to up (ps rms)
+     - 0.34
+     - 0.32
+   * - From the divider, ring to dn (ps rms)
+     - 0.53
      - 0.50
-     - 0.47
    * - Total (ps rms), against 15 ps
-     - 147.5
-     - 151.2
+     - 13.8
+     - 13.7
 
-The row is not met. Most of the shared bias noise is the flicker and thermal noise of the bias cell's beta-multiplier core (its two diodes, mirrors and resistor), which the ib_vco mirror and the ring's floor mirror carry into every stage. The ring alone is within the budget of −94 dBc/Hz at 1 MHz, but its 1/f³ corner lies above the 1 MHz planned. doc/plots/phase_noise.png shows the output phase noise by source at 1000 MHz.
+The row is met with 8% to spare. The shared part is now mostly the flicker noise of the vbn diode xmnn (48% at 640 MHz) and its mirror xmnp (20%), then the floor mirror xmpf (12%) and the vbp diode xmdp (9%). The bias cell's core, which gave 151 ps before the ring's floor filter, no longer appears among them. At 1000 MHz the worst outcome is band 15 at code 13, of the four that the search and trim can reach. doc/plots/phase_noise.png shows the output phase noise by source at 640 MHz, drawn by `model/plots.py phase_noise` from the same run.
 
 .. image:: plots/phase_noise.png
 

@@ -70,18 +70,18 @@ The datasheet gives the start-up sequence that a start runs, step by step in ref
 
 ## Tools
 
-The project needs these tools, which the machine provides and CI does not install: `signoff` (the project's sign-off command), ngspice 45, xschem, Icarus Verilog 13 (iverilog and vvp, for the logic bench), and the sky130A PDK under `$PDK_ROOT`. Python 3.11 with the packages of requirements.txt runs the benches' scripts, the tests and the plots.
+The project needs these tools, which the machine provides and CI does not install: `signoff` (the project's sign-off command), ngspice 45, xschem, Icarus Verilog 13 (iverilog and vvp, for the logic bench), and the sky130A PDK under `$PDK_ROOT`. Python 3.11 runs the benches' scripts, the tests and the plots, with the packages of requirements.txt, which the Makefile installs in build/venv. `.ci/run` installs make and GNU time (for `/usr/bin/time`) from Debian's packages where they are missing.
 
 `signoff run signoff/clkgen.toml` judges every row of the specification at the typical, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## Use
 
-With the packages of requirements.txt installed (`python3 -m pip install -r requirements.txt`, which `.ci/run` does in build/venv), two commands do the rest: `make loop` runs the main job and `make test` passes the tests.
+On a fresh clone two commands are the whole set-up: `make loop` runs the main job and `make test` passes the tests. Every target that runs Python first makes build/venv from requirements.txt, and runs the bench scripts and signoff's commands with it.
 
 | Command | What it does |
 |---|---|
-| `make loop` | netlists the cells, runs the loop bench at the typical corner (ring tuning curve, pump current, band and trim codes, then the closed transistor loop at N = 25) and draws doc/plots/lock_transient.png |
-| `make test` | the unit tests of the measurement code and calibration rules, then `signoff run signoff/clkgen.toml` whole |
+| `make loop` | makes build/venv, netlists the cells, runs the loop bench at the typical corner (ring tuning curve, pump current, the logic's band search and trim, then the closed transistor loop at N = 25) and draws doc/plots/lock_transient.png |
+| `make test` | makes build/venv, runs the unit tests of the measurement code, calibration rules, model and runner, then `signoff run signoff/clkgen.toml` whole |
 | `make corners` | runs the model bench at tt, slow and fast and copies the measured parameters that the logic bench reads into model/corners/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
 | `ngspice -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (every deck in benches/) |
