@@ -117,7 +117,7 @@ At the slow process, 1.71 V and -40 C, band 15 at 0.65 of vdd reaches only 831 M
 Bias noise dominates the jitter estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first jitter estimate at the slow corner gave 160 ps rms at 1000 MHz and 154 ps at 640 MHz, against 15 ps. The ring's own devices gave only 7.8 and 6.9 ps, but the noise shared by every stage, referred to vctrl, was about 1.2 uV/√Hz white with a flicker part above it. A .noise of vbn and vbp referred to vctrl gave the same, 1.75 uV/√Hz at 1 MHz and 1.14 uV/√Hz at 10 MHz. Its largest sources are the 5 uA beta-multiplier core of the bias cell (its nfet diode first) and the vbn and vbp mirrors, which the ib_vco and floor mirrors carry into the ring's starving current. No fix is made yet. The ring's floor current must come from a quieter source, or the bias must be filtered well below the loop bandwidth before it is mirrored up. The estimate is rerun when the reworked ring and bias land.
+The first jitter estimate at the slow corner gave 160 ps rms at 1000 MHz and 154 ps at 640 MHz, against 15 ps. The ring's own devices gave only 7.8 and 6.9 ps, but the noise shared by every stage, referred to vctrl, was about 1.2 uV/√Hz white with a flicker part above it. A .noise of vbn and vbp referred to vctrl gave the same, 1.75 uV/√Hz at 1 MHz and 1.14 uV/√Hz at 10 MHz. Its largest sources are the 5 uA beta-multiplier core of the bias cell (its nfet diode first) and the vbn and vbp mirrors, which the ib_vco and floor mirrors carry into the ring's starving current. The floor line is now filtered at 5 kHz and the ring's mirrors are longer, as the next entry says.
 
 Lumped tie resistor loaded the bank plates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -143,6 +143,11 @@ Bench vectors lost between runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The vco bench's first band-entry section made its vectors after a run had finished, so they belonged to that run's plot and were gone after the next reset, and overlap and floor were lost with them. They are now made before the first run.
+
+Mirror flicker after the floor filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three attempts were recorded on the jitter bench at the slow corner, each at the worst band and code that the search and trim can reach. On the landed ring the estimate was 133.0 ps at 640 MHz with the trim constant at 33 (153.0 ps at 26). With the floor line filtered at 5 kHz and xmnn and xmnp at 21.5/1 and 21/1 it fell to 18.2 ps (21.8 ps at a trim constant of 26, so the raised pump current stays). The shared part was then 59% xmnn and 26% xmnp, mostly flicker. At 36/2 and 35/2 it fell to 13.8 ps, and at 51.5/3 and 50/3 to 13.4 ps. Neither fell as far as the 1/(W·L) scaling of flicker promised (about 11 ps at L = 2), and at L = 3 xmnn still makes 41% of the shared noise, with the floor mirror xmpf and the vbp diode xmdp next. The 2 um mirrors are kept, because at 3 um the fast corner's duty_high rose to 52.6% against 53% and vbn took 9 ns, not 7, to settle after a step at slow. A longer xmdp could not be brought back to the landed current by its width, since the PMOS threshold changes with length between 0.3 and 0.6 um.
 
 Divider
 -------
@@ -447,6 +452,11 @@ One noise fit across the floor filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 On the ring with the floor filter the estimate first read 40.7 ps, because one fit of white plus 1/f noise from 1 kHz to 1 MHz put the filtered bias core, which falls as 1/f³ above 5 kHz, 25 dB above the simulated total between 100 kHz and 1 MHz. The ring's noise runs now cover the three decades from 10 kHz to 10 MHz, each fitted on its own and blended between band centres.
+
+Model ring curves split over three runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To shorten the model bench, its ring curves were run as three parts side by side (bands 0 to 5, 6 to 10 and 11 to 15), which took 2.5 minutes of wall time at slow in place of about 6. Started from the parked ring, the first band of each part read up to 0.22% off the single run. With the last stage started at mid-supply, bands 0 to 10 agreed within 0.03%, but bands 11 to 15 still read 0.09 to 0.19% off, and the count difference of five ratios moved by one. The cause was not found, so the curves stay one run.
 
 Integration
 -----------
