@@ -44,7 +44,8 @@ loop: cells venv
 	$(PYTHON) model/plots.py lock $(LOOP_RUN) doc/plots/lock_transient.png
 
 # the model's measured parameters, which the logic bench reads; the rows are judged by
-# signoff run, so a row missed here (jitter, judged at slow only) does not stop the copy
+# signoff run, so a row that the model bench no longer feeds (the locked jitter row) does
+# not stop the copy
 corners: cells venv
 	-signoff sim $(CONFIG) model --corner tt,slow,fast
 	for corner in tt slow fast; do cp build/signoff/clkgen.sim.model/spec/model/$$corner/$$corner.json model/corners/; done
