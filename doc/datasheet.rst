@@ -224,12 +224,14 @@ Calibration
 
 The band search starts at band 8 and moves by 4, 2 and 1. At each trial it counts divider edges over 32 reference cycles, and it keeps the band whose count came nearest 32 over all four trials, the earlier one on a tie. When the last trial is band 1 and still fast, band 0 is taken. The pump code follows (code + 1)·ΔC = 33·N, rounded half up and held at 15, where ΔC is the difference of the prescaler's /4 edge counts over 48 reference cycles at the 0.65 and 0.35 taps. Each count can fall one edge either way with the phase of its window, so model/calibration.py returns every band and code that the logic can reach, and the model and jitter benches judge the worst of them. The loop bench runs the outcome with every count rounded down and lists the others.
 
-Results against the specification are in the README's table. The sections below give the block figures behind them, from the same sign-off run (`signoff run signoff/clkgen.toml` by `.ci/run` in a clean clone, 2026-12-23, commit a4a367a), schematic netlists throughout. The Iu·R figures are the only exception, as they say.
+Results against the specification are in the README's table. The sections below give the block figures behind them, schematic netlists throughout. The ring, closed loop, loop model and jitter figures come from development runs of each bench (`signoff sim signoff/clkgen.toml BENCH --corner CORNER`) on commit 092bd4f, the circuit of this release. The pump, output mux and pulse-width detector did not change since the sign-off run at commit a4a367a (`signoff run` by `.ci/run` in a clean clone, 2026-12-23), and their figures come from that run. The Iu·R figures are the only exception, as they say.
 
 Ring tuning range
 -----------------
 
-Frequency in MHz of each band at 0.35 and 0.65 of vdd, measured at clk_out with the ring loaded by the prescaler and the output mux (vco bench). With vctrl at 0 V band 0 runs at 322 (tt), 287 (slow) and 386 MHz (fast), and the duty cycle at clk_out stays within 49.5 to 51.1% over every case.
+The ring's range is set by V-I conversion of vctrl plus a floor current from the bias cell, summed in the vbn diode xmnn (36/2) and mirrored to the vbp diode by xmnp (35/2), which starve the three stages. The floor current's gate line is filtered at 5 kHz (3.2 MOhm of res_high_po and 10 pF of MIM to vdd) and switched past while por is high, so it settles before the ring check and then keeps the bias cell's noise out of the ring. The floor is gated by en at its output device only, and the line is biased from bias_en, which the logic raises 0.8 us before en. The switch-side plates of each off bank bit are tied to 0.4 of vdd through res_high_po scaled with the plate, so a band entered from either side settles within the band search's 100 ns.
+
+Frequency in MHz of each band at 0.35 and 0.65 of vdd, measured at clk_out with the ring loaded as in the top level by the prescaler, the output mux and the 22 fF route (vco bench, development runs on commit 092bd4f). With vctrl at 0 V band 0 runs at 305 (tt), 285 (slow) and 337 MHz (fast), and the duty cycle at clk_out stays within 48.4 to 52.1% over every case. Band 8 at 0.65 of vdd entered from band 9 or band 7 is within 0.012%, 0.033% and 0.011% of its frequency run alone, 100 ns after the step.
 
 .. list-table::
    :header-rows: 1
@@ -239,78 +241,78 @@ Frequency in MHz of each band at 0.35 and 0.65 of vdd, measured at clk_out with 
      - slow
      - fast
    * - 0
-     - 339 to 462
-     - 301 to 371
-     - 409 to 623
+     - 325 to 471
+     - 302 to 382
+     - 364 to 617
    * - 1
-     - 355 to 484
-     - 316 to 389
-     - 429 to 652
+     - 340 to 492
+     - 315 to 399
+     - 379 to 643
    * - 2
-     - 374 to 509
-     - 332 to 409
-     - 450 to 684
+     - 357 to 517
+     - 332 to 419
+     - 398 to 676
    * - 3
-     - 393 to 535
-     - 350 to 430
-     - 474 to 719
+     - 375 to 542
+     - 349 to 440
+     - 418 to 708
    * - 4
-     - 416 to 565
-     - 371 to 455
-     - 501 to 758
+     - 398 to 574
+     - 370 to 467
+     - 443 to 749
    * - 5
-     - 441 to 597
-     - 393 to 482
-     - 530 to 801
+     - 420 to 606
+     - 391 to 493
+     - 467 to 789
    * - 6
-     - 469 to 635
-     - 419 to 512
-     - 563 to 849
+     - 447 to 644
+     - 417 to 524
+     - 496 to 838
    * - 7
-     - 500 to 676
-     - 447 to 546
-     - 601 to 902
+     - 475 to 683
+     - 444 to 556
+     - 527 to 888
    * - 8
-     - 537 to 724
-     - 481 to 587
-     - 647 to 969
+     - 516 to 738
+     - 483 to 604
+     - 573 to 961
    * - 9
-     - 579 to 778
-     - 519 to 632
-     - 697 to 1039
+     - 553 to 790
+     - 518 to 647
+     - 614 to 1027
    * - 10
-     - 628 to 840
-     - 564 to 684
-     - 755 to 1120
+     - 601 to 855
+     - 564 to 701
+     - 666 to 1110
    * - 11
-     - 684 to 912
-     - 615 to 744
-     - 824 to 1214
+     - 652 to 924
+     - 612 to 758
+     - 722 to 1199
    * - 12
-     - 754 to 999
-     - 680 to 820
-     - 907 to 1326
+     - 722 to 1017
+     - 682 to 840
+     - 798 to 1316
    * - 13
-     - 835 to 1099
-     - 754 to 903
-     - 1006 to 1455
+     - 797 to 1114
+     - 751 to 920
+     - 881 to 1439
    * - 14
-     - 936 to 1221
-     - 846 to 1006
-     - 1127 to 1609
+     - 896 to 1241
+     - 845 to 1027
+     - 990 to 1596
    * - 15
-     - 1058 to 1364
-     - 952 to 1123
-     - 1276 to 1791
+     - 1008 to 1379
+     - 946 to 1138
+     - 1119 to 1771
 
-doc/plots/tuning.png is drawn by `model/plots.py tuning` from the vco runs of the sign-off run at commit a4a367a (schematic).
+doc/plots/tuning.png is drawn by `model/plots.py tuning` from the same three vco runs (schematic).
 
 .. image:: plots/tuning.png
 
 Pump current
 ------------
 
-Pump current in uA into 0.50·vdd with up or down held on, from the bias cell's unit current (loop bench's pump run).
+Pump current in uA into 0.50·vdd with up or down held on, from the bias cell's unit current (loop bench's pump run in the sign-off run at a4a367a; the pump and bias are unchanged since).
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +339,7 @@ The unit current follows vdd/R of a res_high_po matched to the filter's resistor
 Static phase error
 ------------------
 
-The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd, at pump codes 12 and 3, the highest and lowest that the gain trim picks over the corners and ratios. For code 12 it brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. Code 3 starts from code 12's zero at each end of the window, with code 12's slope scaled by the current. A search stops when its next step is under 2 ps, which took 9 to 13 runs a sample. Over the 10 mismatch samples of the sign-off run the worst magnitude was 100.8 ps (tt), 114.3 ps (slow) and 82.6 ps (fast), against 89.7, 105.8 and 75.4 ps at code 7 in the earlier sign-off run at commit 5aedab4. Code 12 was the worse of the two in 18 of the 30 samples and code 3 in 12. From code 12 to code 3 the zero moved by −52.7 to +21.1 ps. About 60 ps of it is systematic: the detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs.
+The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd, at pump codes 15 and 4, the highest and lowest that the gain trim picks over the corners and ratios with the trim constant at 33. For code 15 it brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. Code 4 starts from code 15's zero at each end of the window, with code 15's slope scaled by the current. A search stops when its next step is under 2 ps. Without mismatch at tt, in a development run on commit 9f4886d, the worst magnitude was 64.5 ps (code 4 at the 0.65 tap). The 10-sample figures at each corner are in the README's table. About 60 ps of the offset is systematic: the detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs.
 
 Output mux
 ----------
@@ -371,7 +373,7 @@ With the ring stopped and por asserted, clk_out follows bypass_clk at every corn
 Closed loop
 -----------
 
-The loop bench measures the ring inside the whole analog core at every band and then at five taps of the chosen band, the pump at every code, and the lf cell's R, C1 and C2, and applies the band and trim rules for N = 25. Each band or tap gets 20 ns, of which the last 16 ns are timed. The band search starts 60 ns after the ring is enabled and is split over three runs, which go beside the pump's run. The taps start 150 ns after the enable, as long as the closed loop waits before release. In development runs (schematic) against the earlier single runs with 30 ns steps, the band, ΔC and pump code were the same at tt, slow and fast, and the preset moved by +0.02, +0.07 and +0.02 mV. The closed loop (schematic) starts with vctrl preset to the voltage that the measured curve gives for 1000 MHz. Its run stops at the divider's first edge after release, places the reference's edge 1.0 ns after it and runs on to 1.8 us, using the KLU solver. In development runs of the loop bench at slow (schematic), this gave 95.8 ps against 95.3 ps from the earlier pair of runs (a release run with no reference, then the loop repeating its start), and KLU gave the same figures as the default solver to the printed digit, with 12% less CPU. The detector is enabled at 149 ns, before the divider is released at 150 ns.
+The loop bench measures the ring inside the whole analog core at every band's middle tap, runs the logic's band search on those frequencies with every count rounded down, measures the chosen band at five taps and the pump at every code, and applies the trim rule for N = 25. It lists the other bands and codes that the search and trim could reach with a count one edge off, and runs only the rounded-down one. Each band or tap gets 20 ns, of which the last 16 ns are timed. The closed loop (schematic) starts from an operating point with bias_en and en high, por low, the ring's last stage at mid-supply and vctrl at the voltage that the model's curve through the five taps gives for 1000 MHz, so the floor filter's line and the tied bank plates start settled. Its run stops at the divider's first edge after release, places the reference's edge 1.0 ns after it and runs on to 1.8 us with the KLU solver, saving up and dn. The figures below come from development runs of the loop bench on commit 092bd4f. vctrl moved less than 0.02 mV before release, and the floor filter's line less than 0.001 mV in the first 100 ns.
 
 .. list-table::
    :header-rows: 1
@@ -381,55 +383,63 @@ The loop bench measures the ring inside the whole analog core at every band and 
      - slow
      - fast
    * - Band chosen
-     - 13
+     - 14
      - 15
-     - 11
+     - 12
    * - Ring gain over the window (MHz/V)
-     - 489
-     - 332
-     - 687
+     - 637
+     - 373
+     - 910
    * - ΔC (counts)
-     - 79
-     - 51
-     - 116
+     - 103
+     - 57
+     - 155
    * - Pump code
      - 7
-     - 12
-     - 5
+     - 13
+     - 4
    * - Unit current Iu (uA)
      - 1.617
      - 1.287
      - 2.031
    * - vctrl preset (V)
-     - 0.971
-     - 0.740
-     - 0.924
+     - 0.805
+     - 0.754
+     - 0.894
    * - Starting phase error (ns)
-     - −1.003
-     - −1.003
-     - −1.003
+     - −1.002
+     - −1.002
+     - −1.002
    * - Within 150 ps from the first reference edge (us)
-     - 0.43
-     - 0.93
-     - 0.93
+     - 0.25
+     - 0.23
+     - 0.65
    * - Largest phase error, last 20 cycles (ps)
-     - 8.1
-     - 95.8
-     - 87.1
+     - 39.7
+     - 52.5
+     - 67.6
    * - Supply power, last 20 cycles (mW)
-     - 4.62
-     - 3.89
-     - 5.17
+     - 4.41
+     - 3.99
+     - 5.12
    * - model_error_pct
-     - 5.9
-     - 14.0
-     - 13.6
+     - 9.1
+     - 5.1
+     - 3.9
+   * - up pulse at lock, mean / largest (ps)
+     - 361 / 368
+     - 412 / 420
+     - 327 / 350
+   * - dn pulse at lock, mean / largest (ps)
+     - 304 / 305
+     - 332 / 332
+     - 266 / 268
    * - CPU time of the bench (s)
-     - 690
-     - 636
-     - 764
+     - 901
+     - 850
+     - 982
 
-model_error_pct compares the loop model with the schematic transistors on the same run. doc/plots/lock_transient.png shows the tt run. The model is started from the same band, pump code, vctrl, zero node and starting error, with the ring's curve at the five taps, the pump's currents at the code used and the kit's R, C1 and C2 from the same bench, and the figure is the largest difference between the two phase errors at any reference edge, as a share of the starting error. A factor of 2 in the pump current or in the ring's gain of the model gives 36 to 51% against the tt run's trace (tests/test_loop_agreement.py). At slow and fast most of the difference is a lock voltage about 4 mV apart, because the model interpolates the five taps where the preset comes from a quadratic fit, and the model leaves out the estimated wire capacitance on vctrl and the zero node.
+model_error_pct compares the loop model with the schematic transistors on the same run. doc/plots/lock_transient.png shows the tt run, drawn by `model/plots.py lock`. The model is started from the same band, pump code, vctrl, zero node and starting error, with the ring's curve at the five taps, the pump's currents at the code used and the kit's R, C1 and C2 from the same bench, and the figure is the largest difference between the two phase errors at any reference edge, as a share of the starting error. tests/test_loop_agreement.py checks the comparison on traces with a known gap.
 
 .. image:: plots/lock_transient.png
 
@@ -457,7 +467,7 @@ The pulse-width detector (pwd) flags any up or dn pulse longer than its threshol
 Loop model
 ----------
 
-The model bench measures at its corner every band's tuning curve at nine points from 0.30 to 0.70 of vdd, the pump at every code, the kit's R, C1 and C2, the detector's reset pulse and the pump's ripple, the divider's latency and the pulse-width threshold. It calibrates every ratio from 16 to 25 by the band and trim rules, and runs the sampled loop model (model figures, from schematic block benches) on the ring's local gain at each ratio's lock voltage. Bandwidth is the closed-loop −3 dB frequency. Phase margin is read at the open-loop unity-gain frequency and includes the 40 MHz sampling and the divider's latency. Lock time runs from the start write through the control logic's sequence and both calibrations to the lock flag. It adds the 354 reference cycles of the sequence, the slowest acquisition from the middle tap over 16 starting phases and every ratio, and the 72 cycles of the lock count. Acquisition ends when the phase error stays inside the pulse-width threshold less the reset pulse. The reference spur treats the pump's measured ripple at 40 MHz, through the filter and the ring's local gain, as narrow-band frequency modulation. The drift held is the largest temperature change from the calibration temperature for which every ratio's target still lies inside the 0.35 to 0.65 window of its calibrated band, from ring curves at −40, 27 and 125 C.
+The model bench measures at its corner every band's tuning curve at nine points from 0.30 to 0.70 of vdd (one run, started with the ring's last stage at mid-supply), the pump at every code, the kit's R, C1 and C2, the detector's reset pulse and the pump's ripple, the divider's latency and the pulse-width threshold. For every ratio from 16 to 25 it runs the logic's band search and trim on those curves with each count rounded either way, and judges every band and code that they can reach on the sampled loop model (model figures, from schematic block benches) at the ring's local gain at each lock voltage. Bandwidth is the closed-loop −3 dB frequency. Phase margin is read at the open-loop unity-gain frequency and includes the 40 MHz sampling and the divider's latency. Lock time runs from the release of reset through the stop step, the sequence and both calibrations (417 reference cycles) to the lock flag, with the lock windows placed as the logic places them after the slowest acquisition from the middle tap over 16 starting phases, every ratio and every outcome. Acquisition ends when the phase error stays inside the pulse-width threshold less the reset pulse. The reference spur treats the pump's measured ripple at 40 MHz, through the filter and the ring's local gain, as narrow-band frequency modulation. The drift held is the largest temperature change from the calibration temperature for which every ratio's target still lies inside the 0.35 to 0.65 window of its calibrated band, from ring curves at −40, 27 and 125 C. The figures below come from development runs of the model bench on commit 092bd4f.
 
 .. list-table::
    :header-rows: 1
@@ -467,29 +477,29 @@ The model bench measures at its corner every band's tuning curve at nine points 
      - slow
      - fast
    * - Bandwidth, least / greatest (MHz)
-     - 1.162 / 1.296
-     - 1.177 / 1.300
-     - 1.150 / 1.345
+     - 1.426 / 1.713
+     - 1.364 / 1.705
+     - 1.452 / 1.755
    * - Phase margin, least (deg)
-     - 64.7
-     - 64.1
-     - 63.0
+     - 64.0
+     - 62.0
+     - 64.2
    * - Acquisition, slowest (us)
-     - 1.95
+     - 1.98
      - 2.18
-     - 1.53
-   * - Lock time, worst ratio (us)
-     - 12.60
-     - 12.83
-     - 12.18
+     - 1.45
+   * - Lock time from reset, worst ratio (us)
+     - 14.93
+     - 14.93
+     - 14.03
    * - Reference spur (dBc)
-     - −77.5
-     - −80.1
-     - −74.8
+     - −75.1
+     - −78.9
+     - −72.2
    * - Temperature drift held (C)
-     - 40
-     - 28 (cooling)
-     - 52 (heating)
+     - 29
+     - 11 (cooling)
+     - 38 (heating)
    * - R, C1, C2 (kOhm, pF, pF)
      - 19.99, 41.98, 2.108
      - 23.95, 47.10, 2.365
@@ -502,16 +512,16 @@ The model bench measures at its corner every band's tuning curve at nine points 
      - 645
      - 824
      - 524
-   * - Pump codes for N = 16 and 25
-     - 6, 7
-     - 11, 12
-     - 4, 5
+   * - Pump codes for N = 16 and 25, counts rounded down
+     - 7, 7
+     - 12, 13
+     - 4, 4
    * - CPU time of the bench (s)
-     - 343
-     - 595 (jitter included)
-     - 427
+     - 423
+     - 391
+     - 520
 
-The drift held is the design review's concern about temperature: a part calibrated at one end of the range cannot follow a die temperature change of more than 28 to 52 C without calibrating again.
+The drift held is the design review's concern about temperature: a part calibrated at one end of the range cannot follow a die temperature change of more than 11 to 38 C without calibrating again. At slow it is smallest because the band search can keep, on a tie, a band whose window ends close to the target.
 
 Jitter
 ------
@@ -571,4 +581,4 @@ The row is met with 8% to spare. The shared part is now mostly the flicker noise
 Not characterised yet
 ---------------------
 
-Loss of reference (lor_detect, lor_handover) needs the lor bench, with the detector's RTL co-simulated in the transistor loop, which is not built yet. The logic's timing and routing need its OpenROAD flow, also not built. The divider rows hold the schematic prescaler until presc45 is drawn and extracted. The crossings (slow and cold, fast and hot at low supply, passives against transistors) were run by hand for some blocks only, as signoff/pending lists.
+Loss of reference (lor_detect, lor_handover) needs the lor bench, with the control logic co-simulated in the transistor loop, which is not built yet. The logic's timing and routing need its OpenROAD flow script, also not built. The divider rows hold the schematic prescaler until presc45 is drawn and extracted. The crossings (slow and cold, fast and hot at low supply, passives against transistors) were run by hand for some blocks only, as signoff/pending lists.
