@@ -10,6 +10,7 @@ from cocotb.triggers import (FallingEdge, First, ReadOnly, RisingEdge,
                              Timer)
 
 from analog import field, level, start
+from bus import write
 from model import calibration, sequence
 from model.loop import Ring, parameters_from
 
@@ -61,15 +62,6 @@ def now_ns():
 
 
 # bus
-
-async def write(dut, address, data):
-    await FallingEdge(dut.bus_clk)
-    dut.reg_addr.value = address
-    dut.reg_wdata.value = data
-    dut.reg_we.value = 1
-    await FallingEdge(dut.bus_clk)
-    dut.reg_we.value = 0
-
 
 async def read(dut, address):
     await FallingEdge(dut.bus_clk)
@@ -654,14 +646,20 @@ async def reference_lost_and_back(dut, phase):
     monitor.check(analog)
 
 
-@cocotb.test()
-async def start_with_reference_absent(dut):
+async def locked_then_reference_lost(dut):
+    """Locked at N = 20 and handed over, then the reference stops low until lor."""
     parameters, ring, analog, monitor = await bring_up(dut)
     await run_sequence(dut, 20)
     await lock_and_hand_over(dut, monitor)
     await FallingEdge(dut.ref_clk)
     analog.stop_reference()
     assert await wait_for(dut, dut.lor, 40), "no lor"
+    return analog, monitor
+
+
+@cocotb.test()
+async def start_with_reference_absent(dut):
+    analog, monitor = await locked_then_reference_lost(dut)
 
     # the start waits for the reference, with the output held on bypass
     await write(dut, CTRL, ENABLE | START)
@@ -778,12 +776,7 @@ async def stop_just_after_lock(dut, action, bypass_ns, delay_ns):
 
 @cocotb.test()
 async def disable_with_reference_absent(dut):
-    parameters, ring, analog, monitor = await bring_up(dut)
-    await run_sequence(dut, 20)
-    await lock_and_hand_over(dut, monitor)
-    await FallingEdge(dut.ref_clk)
-    analog.stop_reference()
-    assert await wait_for(dut, dut.lor, 40), "no lor"
+    analog, monitor = await locked_then_reference_lost(dut)
     await write(dut, CTRL, 0)
     assert await stopped(dut), "disable did not stop the ring with the reference absent"
 

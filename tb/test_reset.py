@@ -1,6 +1,8 @@
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, Timer
+from cocotb.triggers import ClockCycles, First, ReadOnly, Timer
+
+from bus import write
 
 outputs = ["reg_rdata", "lock", "lor", "bias_en", "en", "pfd_en", "sel_lo",
            "sel_mid", "sel_hi", "band", "icp", "p", "s", "div_rst", "sel_byp", "por"]
@@ -30,15 +32,6 @@ class UnknownCount:
             await First(*edges)
             await ReadOnly()
             self.sample()
-
-
-async def write(dut, address, data):
-    await FallingEdge(dut.bus_clk)
-    dut.reg_addr.value = address
-    dut.reg_wdata.value = data
-    dut.reg_we.value = 1
-    await FallingEdge(dut.bus_clk)
-    dut.reg_we.value = 0
 
 
 # on_byp stays low, so every stop ends on the timeout for a stopped ring
