@@ -160,13 +160,13 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 30
      - The jitter estimate at slow was 151 ps, 97% of it noise from the bias core and xmpb carried by the floor mirror into every stage.
      - blocks jitter
-     - A 5 kHz RC (MIM to vdd and res_high_po) on the floor mirror's gate line, switched past while por is high, xmnn and xmnp lengthened to 1 um, and the trim constant raised from 26 to 33, about 1.27 times the pump current.
-     - row jitter, on the jitter bench at slow (JITTER_FIGURE)
+     - A 5 kHz RC (10 pF of MIM to vdd and 3.2 MOhm of res_high_po) on the floor mirror's gate line, switched past while por is high, xmnn and xmnp lengthened to 36/2 and 35/2 with the starving currents kept within 4% of the landed ring's, and the trim constant raised from 26 to 33, about 1.27 times the pump current. With the mirrors at 1 um the estimate was 18.2 ps, and at 3 um 13.4 ps with less duty margin at fast (doc/failures.rst).
+     - project row jitter_estimate on the jitter bench at slow, 13.8 ps at 640 MHz and 13.7 ps at 1000 MHz in a development run on commit 092bd4f (model estimate); the locked row jitter still names the model bench
    * - 31
      - The switch-side plates of the off bank capacitors floated, pumped up from −0.655 V to −0.278 V in 0.55 us at ss, 1.71 V and 125 C, and moved the ring 1005.2 to 1006.9 MHz, so the curves depended on the order of the bands.
      - moves the lock voltage
      - Each bit's switch-side plates are tied, while that bit is off, to 0.4 of vdd through res_high_po scaled with the plate (1 MOhm on the unit plate to 125 kOhm on the 8-unit plate), from a 30 over 20 kOhm divider (34 uA at tt). Ties of 1 MOhm or more on every plate left the shift at 0.198 to 0.338% after the band search's 100 ns, because the 8-unit plate needs about 165 ns through 1 MOhm. The ties cost 0.9% of band 15 at tt and 1.4% at slow.
-     - project row band_entry_shift (vco bench at slow, ENTRY_FIGURE)
+     - project row band_entry_shift (vco bench at slow), 0.033% in a development run on commit 092bd4f (schematic)
    * - 32
      - Calibrated at each corner's temperature, the window holds 28 C of cooling at slow, 40 C at tt and 52 C of heating at fast, and 5% supply sag takes 50 of tt's 95 MHz.
      - loses lock on a temperature drift
@@ -211,7 +211,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - The floor filter could not settle at start-up, because ibg was held at vdd until en and bias_en rose with en, so ib_vco alone had to pull a 10 pF line down by a PMOS Vsg in the 0.4 us before the ring check.
      - moves the ring through calibration
      - The floor is gated at its output device only, ibg and the filter are biased from bias_en, which rises 32 reference cycles (0.8 us) before en, the filter is switched past while por is high, and its MIM returns to vdd. Benches start from the settled line.
-     - logic bench (bias step before en, por until ring_ok); vco bench (FILTER_FIGURE); loop bench figure filter_move_mv
+     - logic bench (bias step before en, por until ring_ok); the line settles within 1 mV 1.05 us (tt) and 1.33 us (slow) after bias_en with por high, inside the 1.4 us to the end of the ring check (development runs on commit f4cdaf3, schematic); loop bench figure filter_move_mv
    * - 41
      - lor was clocked by div_clk, which has no edges after a loss while the divider is held or the ring off, so a start after the reference returned left lor at 1, pfd_en low and sel_byp high for good.
      - stuck on bypass
