@@ -50,11 +50,13 @@ Every figure in this table comes from one run of `signoff run signoff/clkgen.tom
 | lor_detect, lor_handover | | | | | lor | | bench not built |
 | logic_setup_slack, logic_hold_slack, logic_route | | | | | flow | | flow not built |
 
-The closed loop runs on transistors at N = 25 from the band, pump code and control voltage that the calibration rules give on the ring and pump measured in the same run. The run stops at the divider's first edge after release and places the reference 1.0 ns after it, so the starting error is the same at every corner. It stays within 150 ps from 0.43, 0.93 and 0.93 us after the first reference edge at tt, slow and fast. doc/plots/lock_transient.png shows the loop at the typical corner, drawn by `model/plots.py lock` from the loop bench's tt run of the same sign-off run (schematic).
+The closed loop runs on transistors at N = 25 from the band and pump code that the control logic's own search and trim give on the ring and pump measured in the same run, with vctrl preset to the ring's 1000 MHz voltage. The run stops at the divider's first edge after release and places the reference 1.0 ns after it, so the starting error is the same at every corner. doc/plots/lock_transient.png shows the loop at the typical corner, drawn by `model/plots.py lock` from a development run of the loop bench at tt on commit 092bd4f (schematic).
 
 ![lock transient](doc/plots/lock_transient.png)
 
-The jitter estimate at the slow corner is far over its limit, and doc/plots/phase_noise.png, drawn from the model bench's slow run of the same sign-off run (model estimate), shows why: the noise of the bias cell's core, mirrored into every ring stage, makes nearly all of it. Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the block figures behind the table, the registers and the start-up sequence, the design review is in doc/design_review.rst and the design failures met on the way are in doc/failures.rst.
+The jitter estimate comes from the jitter bench at the slow corner, at the worst band and pump code that the logic can pick for 640 and 1000 MHz. The ring's floor current is filtered at 5 kHz and its vbn and vbp mirrors are 2 um long, which brought the estimate from 151 ps to under 15 ps. doc/plots/phase_noise.png shows the output phase noise by source at 640 MHz, drawn from a development run of the jitter bench on commit 092bd4f (model estimate). The locked jitter row still names the model bench, which no longer runs the estimate, so it is listed as open, and the project's row jitter_estimate judges the same limit on the jitter bench.
+
+Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the block figures behind the table, the ports, registers and start-up sequence, the design review is in doc/design_review.rst and the design failures met on the way are in doc/failures.rst.
 
 ## Registers
 
