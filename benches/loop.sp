@@ -21,8 +21,8 @@
 * The loop bench replaces these with the calibrated band and pump code and the preset for
 * 1000 MHz. The values here are the ones it found at the typical corner.
 .param b3=1 b2=1 b1=1 b0=0
-.param c3=1 c2=0 c1=0 c0=0
-.param vpreset=0.7869
+.param c3=0 c2=1 c1=1 c0=1
+.param vpreset=0.8049
 .param trst=150n tpfd=149n tstop=1.8u start_error=1n
 .csparam vdd_cs={vdd} tstop_cs={tstop} trst_cs={trst} start_error_cs={start_error}
 
