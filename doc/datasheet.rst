@@ -339,7 +339,7 @@ The unit current follows vdd/R of a res_high_po matched to the filter's resistor
 Static phase error
 ------------------
 
-The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd, at pump codes 15 and 4, the highest and lowest that the gain trim picks over the corners and ratios with the trim constant at 33. For code 15 it brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. Code 4 starts from code 15's zero at each end of the window, with code 15's slope scaled by the current. A search stops when its next step is under 2 ps. Without mismatch at tt, in a development run on commit 9f4886d, the worst magnitude was 64.5 ps (code 4 at the 0.65 tap). The 10-sample figures at each corner are in the README's table. About 60 ps of the offset is systematic: the detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs.
+The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd, at pump codes 15 and 4, the highest and lowest that the gain trim picks over the corners and ratios with the trim constant at 33. For code 15 it brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. Code 4 starts from code 15's zero at each end of the window, with code 15's slope scaled by the current. A search stops when its next step is under 2 ps. Without mismatch at tt, in a development run on commit 9f4886d, the worst magnitude was 64.5 ps (code 4 at the 0.65 tap). Over the 10 mismatch samples of the sign-off run at commit bf1c46a (`signoff run` by `.ci/run` in a clean clone) the worst magnitude was 101.0 ps (tt), 116.0 ps (slow) and 83.6 ps (fast). About 60 ps of the offset is systematic: the detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs.
 
 Output mux
 ----------

@@ -196,7 +196,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - The filter-capacitor fault reran the whole model bench, slow jitter estimate included, so the faults check took 427 s.
      - CI time
      - The jitter estimate is its own command bench, run at slow only.
-     - the faults check's time in the .ci/run printout
+     - the faults check took 408 s in .ci/run at commit bf1c46a
    * - 38
      - vco.sp left out the 22 fF ring route and the jitter decks loaded the ring with one inverter, so band 15 at 0.65 vdd, tt read 1364.3 against 1356.7 MHz in the top.
      - misstates range and noise

@@ -15,40 +15,44 @@ clkgen is a 640 to 1000 MHz integer-N clock synthesizer for the general clock ge
 
 ## Results
 
-Every figure in this table comes from one run of `signoff run signoff/clkgen.toml`, made by `.ci/run` in a clean clone on 2026-12-23 at commit a4a367a, and is the worst value over the corners and mismatch samples that the row names. That run ended in SIGNOFF OPEN: every failing item is on the pending list. Rows named mux_* and pwd_* are the project's own. The Kind column says where each figure comes from. Schematic figures are simulated (the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads, and no extracted layout). Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
+Every figure in this table comes from one run of `signoff run signoff/clkgen.toml`, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-23 at commit bf1c46a, and is the worst value over the corners and mismatch samples that the row names. That run ended in SIGNOFF OPEN: every failing item is on the pending list. Rows named mux_*, pwd_*, jitter_estimate and band_entry_shift are the project's own. The Kind column says where each figure comes from. Schematic figures are simulated (the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads, and no extracted layout). Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
 
 | Row | Limit | tt | slow | fast | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| range_low (MHz) | at most 640 | 339.1 | 301.2 | 409.3 | vco | schematic | met |
-| range_high (MHz) | at least 1000 | 1364.3 | 1122.5 | 1790.5 | vco | schematic | met |
-| band_overlap (%) | at least 15 | 57.3 | 33.4 | 69.1 | vco | schematic | met |
-| ring_floor (MHz) | at least 250 | 322.5 | 286.9 | 386.1 | vco | schematic | met |
-| duty_low (%) | at least 47 | 49.98 | 49.55 | 49.72 | vco | schematic | met |
-| duty_high (%) | at most 53 | 51.04 | 50.06 | 50.91 | vco | schematic | met |
+| range_low (MHz) | at most 640 | 325.3 | 301.8 | 363.7 | vco | schematic | met |
+| range_high (MHz) | at least 1000 | 1379.2 | 1138.5 | 1771.0 | vco | schematic | met |
+| band_overlap (%) | at least 15 | 67.4 | 44.3 | 78.7 | vco | schematic | met |
+| ring_floor (MHz) | at least 250 | 305.4 | 284.9 | 337.0 | vco | schematic | met |
+| duty_low (%) | at least 47 | 48.99 | 48.44 | 48.67 | vco | schematic | met |
+| duty_high (%) | at most 53 | 50.85 | 49.53 | 52.10 | vco | schematic | met |
+| band_entry_shift (%) | at most 0.1 | | 0.033 | | vco | schematic | met |
 | divide_100mhz (ratios) | 10 | | | 10 (125 C) | div_100mhz | schematic | met |
 | divide_1150mhz (ratios) | 10 | | 10 | | div_1150mhz | schematic | met |
 | divide_1300mhz (ratios) | 10 | | 10 | | div_1300mhz | schematic | met |
-| static_phase_error (ps), 10 mismatch samples, pump codes 12 and 3 | at most 150 | 100.8 | 114.3 | 82.6 | pfdcp | schematic | met |
-| bandwidth_min (MHz) | at least 0.8 | 1.162 | 1.177 | 1.150 | model | model | met |
-| bandwidth_max (MHz) | at most 2.0 | 1.296 | 1.300 | 1.345 | model | model | met |
-| phase_margin (deg) | at least 50 | 64.7 | 64.1 | 63.0 | model | model | met |
-| lock_time (us) | at most 16 | 12.60 | 12.83 | 12.18 | model | model | met |
-| jitter (ps) | at most 15 | | 151.2 | | model | model estimate | open |
-| ref_spur (dBc), stretch | at most −35 | −77.5 | −80.1 | −74.8 | model | model | met |
-| lock_typical (ps) | at most 150 | 8.1 | | | loop | schematic | met |
-| lock_corners (ps) | at most 150 | 8.1 | 95.8 | 87.1 | loop | schematic | met |
-| power (mW) | at most 16 | 4.62 | | | loop | schematic | met |
-| model_agreement (%) | at most 20 | 5.9 | 14.0 | 13.6 | loop | schematic and model | met |
+| static_phase_error (ps), 10 mismatch samples, pump codes 15 and 4 | at most 150 | 101.0 | 116.0 | 83.6 | pfdcp | schematic | met |
+| bandwidth_min (MHz) | at least 0.8 | 1.426 | 1.364 | 1.452 | model | model | met |
+| bandwidth_max (MHz) | at most 2.0 | 1.713 | 1.705 | 1.755 | model | model | met |
+| phase_margin (deg) | at least 50 | 64.0 | 62.0 | 64.2 | model | model | met |
+| lock_time (us), from reset | at most 16 | 14.93 | 14.93 | 14.03 | model | model | met |
+| jitter (ps) | at most 15 | | not printed | | model | model estimate | open: the locked row names the model bench |
+| jitter_estimate (ps) | at most 15 | | 13.77 | | jitter | model estimate | met |
+| ref_spur (dBc), stretch | at most −35 | −75.1 | −78.9 | −72.2 | model | model | met |
+| lock_typical (ps) | at most 150 | 39.7 | | | loop | schematic | met |
+| lock_corners (ps) | at most 150 | 39.7 | 52.5 | 67.6 | loop | schematic | met |
+| power (mW) | at most 16 | 4.41 | | | loop | schematic | met |
+| model_agreement (%) | at most 20 | 9.1 | 5.1 | 3.9 | loop | schematic and model | met |
 | logic_bench (failures) | 0 | 0 | | | logic | RTL | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic | RTL | met |
 | mux_stopped_ring | 1 | 1 | 1 | 1 | outbuf | schematic | met |
 | mux_handover (share of period) | at least 0.45 | 0.498 | 0.497 | 0.499 | outbuf | schematic | met |
 | mux_duty_error (%) | at most 1.5 | 0.22 | 0.23 | 0.10 | outbuf | schematic | met |
 | mux_ring_enable_delay (ps) | at most 400 | 214 | 266 | 174 | outbuf | schematic | met |
-| pwd_threshold (ns) | 0.8 to 3 | 1.53 | 2.27 | 1.52 | pwd | schematic | met |
+| pwd_threshold (ns) | 0.8 to 3 | 1.54 | 2.27 | 1.52 | pwd | schematic | met |
 | pwd_flags | 1 | 1 | 1 | 1 | pwd | schematic | met |
 | lor_detect, lor_handover | | | | | lor | | bench not built |
 | logic_setup_slack, logic_hold_slack, logic_route | | | | | flow | | flow not built |
+
+Each of the 45 row figures of the vco, loop, model, jitter and logic benches equals, as printed, the one of the development runs of the same benches on commit 092bd4f, which the datasheet and plots name.
 
 The closed loop runs on transistors at N = 25 from the band and pump code that the control logic's own search and trim give on the ring and pump measured in the same run, with vctrl preset to the ring's 1000 MHz voltage. The run stops at the divider's first edge after release and places the reference 1.0 ns after it, so the starting error is the same at every corner. doc/plots/lock_transient.png shows the loop at the typical corner, drawn by `model/plots.py lock` from a development run of the loop bench at tt on commit 092bd4f (schematic).
 
@@ -87,7 +91,7 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | `make corners` | runs the model bench at tt, slow and fast and copies the measured parameters that the logic bench reads into model/corners/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
 | `ngspice -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (every deck in benches/) |
-| `bash .ci/run` | what CI runs: installs the Python packages in build/venv, prints signoff/pending and runs `make test`; 29 to 31 minutes on 8 cores (158 to 166 CPU-minutes), most of it the closed loop and the model bench at three corners and the model bench again under the planted filter fault |
+| `bash .ci/run` | what CI runs: prints signoff/pending and runs `make test` under time(1), then prints the wall and CPU time of the whole run and each bench's CPU time; 31 min 22 s on 8 cores and 185.5 CPU-minutes by time(1) at commit bf1c46a, most of it the closed loop, the model bench and the 30 pfdcp samples, and the model bench again at three corners under the planted filter fault |
 
 ## Layout
 
