@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - CI took 41 to 43 minutes on 8 cores and about 240 CPU-minutes, and up to 670 CPU-minutes on a loaded machine, mostly in the 30 pfdcp samples.
      - blocks every later landing
      - pfdcp finds the zero of the pump charge with a ±200 ps bracket and secant steps on 172.5 ns runs (about 0.7 CPU-minutes a sample, 4.3 before), the loop run is 1.8 us, and .ci/run prints its wall time and each bench's CPU time. The model and loop benches run their independent ngspice runs three at a time, and the loop bench's ring runs take 20 ns a step, with the band search starting 60 ns after the ring is enabled. The closed-loop run places the reference itself at the divider's first edge, with no separate release run, and uses KLU.
-     - .ci/run on clean clones of commits a4a367a and f4b6b20: 29 min 1 s and 30 min 46 s on 8 cores, 158.6 and 166.2 CPU-minutes, with pfdcp at two pump codes; still open at the 30-minute limit
+     - .ci/run on clean clones of commits a4a367a and f4b6b20: 29 min 1 s and 30 min 46 s on 8 cores, 158.6 and 166.2 CPU-minutes, with pfdcp at two pump codes, and 31 min 22 s and 185.5 CPU-minutes by time(1) at commit bf1c46a with the jitter bench added; still open over the 30-minute limit
    * - 17
      - The decks had no .lib, .include or vdd of their own, and the three divider decks were copies.
      - a designer cannot rerun a bench by hand
