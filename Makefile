@@ -4,6 +4,8 @@ PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells'
 CONFIG := signoff/clkgen.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 LOOP_RUN := build/signoff/clkgen.sim.loop/spec/loop/tt
 
 CELLS := $(patsubst cells/%.sch,build/%.spice,$(wildcard cells/*.sch))
@@ -11,7 +13,7 @@ CELLS := $(patsubst cells/%.sch,build/%.spice,$(wildcard cells/*.sch))
 # every bench script and signoff's commands run the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cells venv unit test loop corners behavioural clean
+.PHONY: all cells venv unit test layout layout_plot loop corners behavioural clean
 
 all: cells venv
 
@@ -33,11 +35,24 @@ build/%.spice: cells/%.sch
 # outbuf's flip-flops and latches are leaf cells of their own, so their symbols keep them out of its netlist
 build/outbuf.spice: cells/tspc_dff.sym cells/tg_latch.sym
 
+# magic reads stdin after a failed script, so it gets none, and a run that stops early leaves no layout
+layout: build/presc45.gds
+
+build/presc45.gds: layout/presc45.tcl
+	@mkdir -p build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/presc45_layout.log 2>&1
+	@test -s $@ || { tail -20 build/presc45_layout.log; echo "magic wrote no $@"; exit 1; }
+
+layout_plot: build/presc45.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/plots/presc45_layout.png
+
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-test: cells unit
+test: cells unit layout
 	signoff run $(CONFIG)
+	signoff run signoff/presc45.toml
 
 loop: cells venv
 	signoff sim $(CONFIG) loop --corner tt

@@ -48,9 +48,6 @@ T {M20 W 1.5 drives flip-
 flop A and the route. M21 lvt
 clocked, M22 in series
 balances the pull-up} 1120 1180 0 0 0.2 0.2 {}
-T {Wire loads: clk 3 gates
-and 10 um, ab and b 2 and
-8 um, c 1 and 6 um} -40 1180 0 0 0.2 0.2 {}
 T {output buffer} 1520 500 0 0 0.4 0.4 {}
 T {M32 W 0.84 keeps the load on ab light.
 Taper of 2.4 to M36 W 5, which drives
@@ -97,10 +94,6 @@ C {sky130_fd_pr/pfet3_01v8.sym} 1820 800 0 0 {name=M34 body=vdd W=2 L=0.15 nf=1 
 C {sky130_fd_pr/nfet3_01v8.sym} 1820 960 0 0 {name=M35 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 2080 800 0 0 {name=M36 body=vdd W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 2080 960 0 0 {name=M37 body=vss W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} -60 230 0 0 {name=cw_clk m=1 value=5f}
-C {devices/capa.sym} 1120 230 0 0 {name=cw_ab m=1 value=3.6f}
-C {devices/capa.sym} 2060 230 0 0 {name=cw_b m=1 value=3.6f}
-C {devices/capa.sym} 1320 1030 0 0 {name=cw_c m=1 value=2.2f}
 N 20 -30 20 -100 {}
 N 20 30 20 50 {}
 N 20 110 20 130 {}
@@ -111,8 +104,6 @@ N -40 80 -20 80 {}
 C {lab_pin.sym} -40 80 0 0 {name=lp7 lab=b}
 N -60 160 -20 160 {}
 C {lab_pin.sym} -60 160 0 0 {name=lp9 lab=clk}
-N -60 160 -60 200 {}
-N -60 260 -60 340 {}
 N 320 -30 320 -100 {}
 N 320 30 320 130 {}
 N 320 190 320 340 {}
@@ -158,8 +149,6 @@ N 1180 120 1180 160 {}
 N 1180 0 1280 0 {}
 N 1180 160 1280 160 {}
 C {lab_wire.sym} 980 120 0 0 {name=lw56 lab=ab}
-N 1120 120 1120 200 {}
-N 1120 260 1120 340 {}
 N 1620 -30 1620 -100 {}
 N 1620 30 1620 130 {}
 N 1620 190 1620 210 {}
@@ -186,8 +175,6 @@ C {lab_wire.sym} 1380 120 0 0 {name=lw81 lab=bx}
 C {lab_wire.sym} 1680 120 0 0 {name=lw82 lab=by}
 N 1920 120 2120 120 {}
 C {lab_pin.sym} 2120 120 0 1 {name=lp84 lab=b}
-N 2060 120 2060 200 {}
-N 2060 260 2060 340 {}
 N -400 -100 2200 -100 {}
 N -200 340 2200 340 {}
 N 20 770 20 700 {}
@@ -238,8 +225,6 @@ C {lab_wire.sym} 640 920 0 0 {name=lw133 lab=cy}
 C {lab_wire.sym} 940 920 0 0 {name=lw134 lab=cz}
 N 1180 920 1380 920 {}
 C {lab_pin.sym} 1380 920 0 1 {name=lp136 lab=c}
-N 1320 920 1320 1000 {}
-N 1320 1060 1320 1140 {}
 N 1580 770 1580 700 {}
 N 1580 990 1580 1140 {}
 N 1580 830 1580 930 {}
