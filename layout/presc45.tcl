@@ -73,12 +73,13 @@ proc run {y x1 x2} {
     rect metal2 [expr {$x1 - 0.16}] [expr {$y - 0.13}] [expr {$x2 + 0.16}] [expr {$y + 0.13}]
 }
 
-# stubs into the channel: from a pmos gate or an nmos gate to a track, or through
-# from the pmos drain to the nmos drain
+# device centres sit on whole microns, with a lane 0.22 to each side
 proc center {lane} {
     return [expr {$lane - floor($lane) < 0.5 ? $lane - 0.22 : $lane + 0.22}]
 }
 
+# stubs into the channel: from a pmos gate or an nmos gate to a track, or through
+# from the pmos drain to the nmos drain
 proc pstub {lane y} {
     gate [center $lane] $lane $::yp
     strip $lane [expr {$y - 0.16}] $::yp
@@ -179,6 +180,7 @@ rect nsubdiffcont 0.42 8.555 28.58 8.725
 rect mcon 0.42 8.555 28.58 8.725
 rect locali 0.34 8.555 28.66 8.725
 
+# source strips to the rails
 to_vdd 0.78 1.5
 to_vss 1.78 1
 to_vdd 2.78 0.5
