@@ -35,7 +35,7 @@ xpfd ref div en up upb dn dnb vdd 0 pfd
 cw_div div 0 12f
 cw_pout pout 0 5f
 
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 set noaskquit

@@ -59,7 +59,7 @@ cload clk_out 0 200f
 
 * ring started from mid-supply as in the closed loop
 .ic v(xtop.xvco.n3)={0.5*vdd}
-.option method=trap
+.option method=trap klu
 .save v(xtop.ring) v(vctrl)
 .tran 20p {tstop}
 .control

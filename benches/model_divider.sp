@@ -9,7 +9,7 @@ model_divider: latency from the ring edge that ends a count to the divider's ris
 .param fin=400meg
 .csparam tin={1/fin}
 .csparam vdd_cs={vdd}
-.option method=trap
+.option method=trap klu
 
 vdd vdd 0 {vdd}
 

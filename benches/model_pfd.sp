@@ -5,7 +5,7 @@ model_pfd: the detector's reset pulse and the pump's current ripple, with refere
 .include build/cp.spice
 .param vdd=1.8
 .csparam vdd_cs={vdd}
-.option method=trap
+.option method=trap klu
 
 vvdd vdd 0 {vdd}
 

@@ -12,7 +12,7 @@ model_ring: tuning curve of every band, one control voltage after another in one
 * vctrl never steps by more than one point and a band change leaves it where it was.
 .param points=9 low=0.30 high=0.70 first=0 bands=16 tstart=20n twin=14n
 .param tstop={tstart + bands*points*twin}
-.option method=trap
+.option method=trap klu
 
 vvdd vdd 0 {vdd}
 vgnd vss 0 0

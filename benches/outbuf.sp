@@ -5,7 +5,7 @@ outbuf: clock mux hand-over, output duty and stopped ring
 .include build/outbuf.spice
 .param vdd=1.8
 
-.option method=trap
+.option method=trap klu
 .param tvco=1n tbyp=100.37n duty=0.5 park_low=0 park_high=1
 .param tpor=250n ts1=330n ts2=710n ts3=1060n ts4=1450n
 

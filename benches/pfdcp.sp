@@ -7,7 +7,7 @@ pfdcp: static phase error of detector and pump at both ends of the control windo
 .include build/vset.spice
 .param vdd=1.8
 
-.option method=trap reltol=1e-4
+.option method=trap klu reltol=1e-4
 .csparam vdd_value={vdd}
 
 vvdd vdd 0 {vdd}

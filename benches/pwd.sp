@@ -7,7 +7,7 @@ pwd: pulse-width detector threshold, fed by the phase detector and loaded by the
 .include build/vset.spice
 .include build/pwd.spice
 .param vdd=1.8
-.option method=trap
+.option method=trap klu
 .csparam vdd_value={vdd}
 
 vvdd vdd 0 {vdd}

@@ -8,7 +8,7 @@ vco: tuning range, band overlap, floor, clk_out duty and band entry shift
 .include build/outbuf.spice
 .param vdd=1.8
 
-.option method=trap
+.option method=trap klu
 .param frac=0.35 b0=0 b1=0 b2=0 b3=0
 .param e0=0 e1=0 e2=0 e3=0 switch_time=20n
 
