@@ -167,6 +167,11 @@ Program counter locked in the illegal pair of states at P = 6
 
 In the closed loop at the typical corner the divider was released from rst after about two prescaler cycles, while the ring was still starting, and pcount then divided by 2 in place of 6, so the divider divided by 8 in place of 25. At P = 6 the counter is a plain three-bit Johnson counter, and states 010 and 101 form a second loop that never passes through state 000, so load was never asserted. Started in 010 or 101 by .ic on its state nodes and clocked at 325 MHz, the counter stayed in that loop for all 30 cycles simulated at the typical corner. The b term of the a input is now gated by p1ab = !(p[1] & a) in place of !p[1], so at P = 6 flip-flop a loads !c & !(b & !a). This leaves the legal sequence unchanged and sends 010 to 001 and 101 to 010, so every state joins the count within three clock edges. At P = 4 and 5 p1ab is held high by p[1], and the counter behaves as before. The gate takes the place of the p[1] inverter, so the stacks of flip-flop a keep their depth. Started in each illegal state at P = 4, 5 and 6, the counter joined the count within three clock edges at the typical, slow and fast corners and at the fast corner at 125 C, and div then rose every P clock edges.
 
+Tap contacts without local interconnect overlap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first prescaler layout had 16 li.5 errors in Magic's full rules, at the ends of the substrate and well tap strips under the rails. The strips' local interconnect covered their contacts exactly, with none of the 0.08 um overlap that the rule asks for at the ends. The strips' local interconnect now runs 0.08 um past their last contacts at both ends, and DRC is clean in Magic and in the kit's KLayout deck.
+
 Bias, pump and filter
 ---------------------
 
