@@ -3,7 +3,7 @@ clkgen datasheet
 
 clkgen multiplies a 40 MHz reference by N = 16 to 25 to give 640 to 1000 MHz on SKY130. It is designed for 1.71 to 1.89 V and −40 to 125 C, and meets its range at the three sign-off corners below. At the slow and cold crossing (ss, 1.71 V, −40 C) the ring reaches only 902 MHz, so that combination is not covered yet (signoff/pending). The loop is a charge-pump PLL around a three-stage current-starved ring with a 4-bit MIM bank. The band is chosen by counting, and the pump current is trimmed so that Icp·Kvco/N is the same for every ratio, band and corner.
 
-Every figure below names the run that made it. "Schematic" means the kit's transistors, resistors and capacitors from the xschem netlists, with estimated wire loads and no extracted layout. "Model" means the sampled loop model (model/loop.py) fed with block benches run at the same corner. No figure here comes from an extracted layout.
+Every figure below names the run that made it. "Schematic" means the kit's transistors, resistors and capacitors from the xschem netlists, with estimated wire loads. The prescaler presc45 is drawn, and every bench that holds it simulates its extracted netlist (capacitance only) in place of the schematic, so the divider, ring, loop, model and jitter figures are schematic with the extracted prescaler. "Extracted" marks a figure of the drawn block alone. "Model" means the sampled loop model (model/loop.py) fed with block benches run at the same corner.
 
 Operating conditions
 --------------------
@@ -309,6 +309,42 @@ doc/plots/tuning.png is drawn by `model/plots.py tuning` from the same three vco
 
 .. image:: plots/tuning.png
 
+Divider
+-------
+
+The divider is a pulse-swallow divider with N = 4P + S. The dual-modulus prescaler presc45 divides the ring by 5 while the swallow counter scount holds mc high and by 4 otherwise, and the program counter pcount divides the prescaler's output by P = 4 to 6 and reloads scount with S = 0 to 3 at the end of each count. In the prescaler flip-flops A and C are E-TSPC, A with the NOR of b and c at its input and C with the 4/5 control, and flip-flop B is TSPC. nfet_01v8_lvt appears only in the prescaler's clocked and evaluating devices. The counters are TSPC with regular devices and lengthened clocked pull-ups against leakage at 100 MHz.
+
+The prescaler is drawn by layout/presc45.tcl, a Magic script that places the kit's generated devices with the W, L and flavour of the schematic and wires them at fixed coordinates. Flip-flop A, flip-flop C, flip-flop B and the output buffer lie left to right, the PMOS row in one n-well under the vdd rail and the NMOS row over the vss rail, with the crossing wires on metal2 in the channel between them. The clock runs on one metal2 track fed at its middle. The cell is 271.3 um², and `signoff run signoff/presc45.toml` finds no DRC error in Magic's full rules or the kit's KLayout deck and matches it to the schematic in LVS. The counters are not drawn and keep their estimated wire loads.
+
+.. list-table:: Extracted wiring of presc45 (capacitance to ground and coupling), against the schematic's former estimates
+   :header-rows: 1
+
+   * - Net
+     - Extracted (fF)
+     - Estimate (fF)
+   * - clk
+     - 12.1
+     - 5.0
+   * - ab
+     - 6.0
+     - 3.6
+   * - b
+     - 6.0
+     - 3.6
+   * - c
+     - 4.2
+     - 2.2
+   * - out
+     - 2.4
+     - none
+   * - mc
+     - 0.8
+     - none
+
+The block's own row (prescaler_ratios) drives presc45 at 1.3 GHz from a kit inverter pair and loads it with the clock pins of scount and pcount and the pout route. On the extracted netlist every output period is within 0.008 input periods of 4 input periods with mc low and of 5 with mc high, at all three corners. In development runs at the slow corner (`signoff sim signoff/presc45.toml presc45 --at fin=...` on commit 046f010) the extracted prescaler divided correctly up to 2.6 GHz and stopped at 2.8 GHz, where the schematic without wire loads still divided. On the extracted prescaler the divider's first output edge comes about 74 ps later at the slow corner than on the schematic with estimated wire loads, and every ratio from 16 to 25 is still counted exactly at 100 MHz (fast, 125 C), 1.15 GHz and 1.3 GHz (slow). doc/plots/presc45_layout.png is drawn by `make layout_plot`.
+
+.. image:: plots/presc45_layout.png
+
 Pump current
 ------------
 
@@ -581,4 +617,4 @@ The row is met with 8% to spare. The shared part is now mostly the flicker noise
 Not characterised yet
 ---------------------
 
-Loss of reference (lor_detect, lor_handover) needs the lor bench, with the control logic co-simulated in the transistor loop, which is not built yet. The logic's timing and routing need its OpenROAD flow script, also not built. The divider rows hold the schematic prescaler until presc45 is drawn and extracted. The crossings (slow and cold, fast and hot at low supply, passives against transistors) were run by hand for some blocks only, as signoff/pending lists.
+Loss of reference (lor_detect, lor_handover) needs the lor bench, with the control logic co-simulated in the transistor loop, which is not built yet. The logic's timing and routing need its OpenROAD flow script, also not built. The crossings (slow and cold, fast and hot at low supply, passives against transistors) were run by hand for some blocks only, as signoff/pending lists.

@@ -16,12 +16,12 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - The loop was sized for a 1.3 MHz open-loop crossover while the rows judge the closed-loop −3 dB bandwidth, 1.6 to 1.8 times higher. The nominal loop reached 2.2 MHz and the trimmed spread 3.4 MHz.
      - blocks bandwidth_max
      - Bandwidth means the closed-loop −3 dB point. Crossover 0.8 MHz, Iu = 1.6 uA, R = 20 kOhm, C1 = 42 pF, C2 = 2.1 pF.
-     - rows bandwidth_min, bandwidth_max, phase_margin (model, not built yet)
+     - rows bandwidth_min, bandwidth_max, phase_margin (model bench)
    * - 2
      - A ring at −90 dBc/Hz at 1 MHz with a 0.8 MHz closed loop gives 14 ps alone and up to 19 ps in total.
      - blocks jitter
      - Ring budget −94 dBc/Hz at 1 MHz, 1 GHz, slow corner, with its 1/f³ corner below 1 MHz. About 4 mW for ring and V-I converter.
-     - row jitter (model, not built yet)
+     - rows jitter and jitter_estimate (jitter bench, model estimate)
    * - 3
      - A trim count difference of about 31 counts carried ±6.5% of quantisation, so the trimmed spread reached 2.37:1.
      - degrades margin
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - The trim's upper-tap count at N = 25 on the slow corner and the first pump pulse reach 1.3 GHz, above the 1.15 GHz divider check, and the trim counter's clock was timed at 250 MHz.
      - degrades margin
      - The divider counts every ratio at 1.3 GHz at the slow corner. The trim counter's clock is constrained at 330 MHz.
-     - row divide_1300mhz; the flow's timing (logic, not built yet)
+     - row divide_1300mhz on the extracted prescaler; the flow's timing (not built yet)
    * - 5
      - After a lost reference DN stays on for up to seven divider cycles and drags vctrl below the window. An NMOS-input V-I converter cuts off, div_clk stops and lor is never raised.
      - blocks lor_detect, lor_handover

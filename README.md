@@ -76,9 +76,9 @@ The datasheet gives the start-up sequence that a start runs, step by step in ref
 
 ## Tools
 
-The project needs these tools, which the machine provides and CI does not install: `signoff` (the project's sign-off command), ngspice 45, xschem, Icarus Verilog 13 (iverilog and vvp, for the logic bench), and the sky130A PDK under `$PDK_ROOT`. Python 3.11 runs the benches' scripts, the tests and the plots, with the packages of requirements.txt, which the Makefile installs in build/venv. `.ci/run` installs make and GNU time (for `/usr/bin/time`) from Debian's packages where they are missing.
+The project needs these tools, which the machine provides and CI does not install: `signoff` (the project's sign-off command), ngspice 45, xschem, Magic (which draws the prescaler and, through signoff, checks and extracts it with Netgen and KLayout's deck), Icarus Verilog 13 (iverilog and vvp, for the logic bench), and the sky130A PDK under `$PDK_ROOT`. The layout plot uses the klayout module of `$PYTHON_EXE`. Python 3.11 runs the benches' scripts, the tests and the plots, with the packages of requirements.txt, which the Makefile installs in build/venv. `.ci/run` installs make and GNU time (for `/usr/bin/time`) from Debian's packages where they are missing.
 
-`signoff run signoff/clkgen.toml` judges every row of the specification at the typical, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+`signoff run signoff/clkgen.toml` judges every row of the specification at the typical, slow and fast corners. `signoff run signoff/presc45.toml` signs off the drawn prescaler alone: DRC, LVS against its schematic, extraction and its own row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## Use
 
@@ -87,7 +87,9 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | Command | What it does |
 |---|---|
 | `make loop` | makes build/venv, netlists the cells, runs the loop bench at the typical corner (ring tuning curve, pump current, the logic's band search and trim, then the closed transistor loop at N = 25) and draws doc/plots/lock_transient.png |
-| `make test` | makes build/venv, runs the unit tests of the measurement code, calibration rules, model and runner, then `signoff run signoff/clkgen.toml` whole |
+| `make test` | makes build/venv, draws the prescaler, runs the unit tests of the measurement code, calibration rules, model and runner, then `signoff run` whole on signoff/clkgen.toml and signoff/presc45.toml |
+| `make layout` | draws presc45 with layout/presc45.tcl in Magic, into build/presc45.gds |
+| `make layout_plot` | draws doc/plots/presc45_layout.png from that layout with KLayout |
 | `make corners` | runs the model bench at tt, slow and fast and copies the measured parameters that the logic bench reads into model/corners/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
 | `ngspice -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (every deck in benches/) |
@@ -101,8 +103,9 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | rtl/ | control logic in SystemVerilog |
 | tb/ | the logic's cocotb bench around the loop model (tb/test_ctrl.py) and its reset test, both run by benches/logic.py on Icarus |
 | spice/ | hand-written SPICE above the leaves (divider, analog top level) |
+| layout/ | the prescaler's Magic script and its plot script |
 | benches/ | ngspice decks and the loop bench script |
 | model/ | sampled loop model, jitter estimate, calibration rules, measurement code, plots, and the measured corner parameters (model/corners/, written by `make corners`) |
-| signoff/ | sign-off configuration, its locked limits and the pending list |
+| signoff/ | sign-off configurations (the design, and the drawn prescaler alone), the locked limits, the planted faults and the pending list |
 | doc/ | datasheet, design review, failure notes and plots |
 | tests/ | unit tests, with their inputs in tests/cases/ |
