@@ -11,7 +11,7 @@ CELLS := $(patsubst cells/%.sch,build/%.spice,$(wildcard cells/*.sch))
 # every bench script and signoff's commands run the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cells venv unit test loop corners behavioural clean
+.PHONY: all cells venv unit test loop lor-return corners behavioural clean
 
 all: cells venv
 
@@ -42,6 +42,10 @@ test: cells unit
 loop: cells venv
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) model/plots.py lock $(LOOP_RUN) doc/plots/lock_transient.png
+
+# the reference back after the loss of reference, outside CI
+lor-return: cells venv
+	LOR_RETURN=1 signoff sim $(CONFIG) lor --corner tt --out build/signoff/lor_return
 
 # the model's measured parameters, which the logic bench reads; the rows are judged by
 # signoff run, so a row that the model bench no longer feeds (the locked jitter row) does
