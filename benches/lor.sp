@@ -106,6 +106,10 @@ cload clk_out 0 200f
 .control
 set noaskquit
 set num_threads=1
+
+* ngspice lowers trtol from 7 to 1 for XSPICE devices, and the ring then ran 0.5% below the
+* frequency that the preset run measured at tt, so the step control of the ring and loop decks is kept
+set xtrtol=7
 let half = 0.5*vdd_cs
 
 shell iverilog -g2012 -s lor_top -o lor_ctrl.vvp tb/lor_top.sv rtl/ctrl.sv
