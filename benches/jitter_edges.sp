@@ -11,7 +11,7 @@
 .param fin=1000meg tref=70n tstop=100n
 .param p2=1 p1=1 p0=0 s1=0 s0=1
 .csparam tin={1/fin} tstop={tstop}
-.option method=trap klu
+.option method=trap
 
 vdd vdd 0 {vdd}
 

@@ -54,7 +54,7 @@ ikick3 0 xvco.n3 pulse(0 {(node == 3) ? kick_a : 0} {kick_start} {edge} {edge} {
 
 * started by one node from the operating point, where bias_en is high and the floor filter settled
 .ic v(xvco.n1)=0
-.option method=trap klu
+.option method=trap
 .save v(xvco.n1) v(xvco.n2) v(xvco.n3)
 .tran {tstep} {tstop} 0 {tstep}
 .control
