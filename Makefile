@@ -13,9 +13,9 @@ CELLS := $(patsubst cells/%.sch,build/%.spice,$(wildcard cells/*.sch))
 # every bench script and signoff's commands run the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cells venv unit test layout layout_plot loop lor-return corners behavioural clean
+.PHONY: all cells venv sw unit test layout layout_plot loop lor-return corners behavioural clean
 
-all: cells venv
+all: cells venv sw
 
 cells: $(CELLS)
 
@@ -47,7 +47,14 @@ build/presc45.gds: layout/presc45.tcl
 layout_plot: build/presc45.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/plots/presc45_layout.png
 
-unit: venv
+# the bring-up code, loaded by its tests through ctypes
+sw: build/sw/libclkgen.so
+
+build/sw/libclkgen.so: sw/clkgen.c sw/clkgen.h
+	@mkdir -p build/sw
+	g++ -O2 -Wall -Wextra -Werror -fPIC -shared -o $@ sw/clkgen.c
+
+unit: venv sw
 	$(PYTHON) -m pytest -q tests
 
 test: cells unit layout

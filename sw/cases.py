@@ -1,0 +1,110 @@
+import json
+from pathlib import Path
+
+from model.control import BAND, CTRL, ICP, RATIO, STATUS, Control, HeldRing, cooling_scale, no_band_scale
+from model.loop import Ring, parameters_from
+from sw.clkgen import BringUp, decisions
+
+root = Path(__file__).resolve().parent.parent
+CASES = root / "tests" / "cases" / "bringup.json"
+STATUS_BITS = ("lock", "lor", "cal_done", "cal_error", "on_bypass", "ring_ok", "bad_ratio", "ref_present")
+REGISTERS = {"ctrl": CTRL, "ratio": RATIO, "band": BAND, "icp": ICP}
+ACTIONS = {"bring_up", "watch", "hold", "stop_reference", "reference_back_us", "cool_to"}
+SETTLE_CYCLES = 64
+
+# the logic bench's power-on reset and rst_n take 1.2 us before the bus is used
+RESET_PS = 1_200_000
+
+
+def load(path=CASES):
+    cases = json.loads(Path(path).read_text())
+    names = [case["name"] for case in cases]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: case names repeat")
+    for case in cases:
+        unknown = {action for action, *_ in case["steps"]} - ACTIONS
+        if unknown:
+            raise ValueError(f"{case['name']}: unknown steps {sorted(unknown)}")
+        if not set(case["status"]) <= set(STATUS_BITS):
+            raise ValueError(f"{case['name']}: unknown STATUS bits in {case['status']}")
+    return cases
+
+
+def status_word(names):
+    return sum(1 << STATUS_BITS.index(name) for name in names)
+
+
+def bit_names(status):
+    return [name for bit, name in enumerate(STATUS_BITS) if status >> bit & 1]
+
+
+def corner_data(corner):
+    return json.loads((root / "model" / "corners" / f"{corner}.json").read_text())
+
+
+def corner(case):
+    """The case's corner data, measured parameters and ring."""
+    data = corner_data(case["corner"])
+    parameters = parameters_from(data, f"{case['corner']}.json", unmeasured=("pwd_threshold_s",))
+    ring = Ring(parameters.curves)
+    if case.get("ring") == "no_band":
+        ratio = case["steps"][0][1]
+        ring = HeldRing(ring, no_band_scale(ring, parameters.vdd, ratio, parameters.f_ref))
+    return data, parameters, ring
+
+
+def run(case, bus, data, library=None, **limits):
+    """Run the case's steps through the bring-up code on a bus that also moves the reference
+    and the ring: read, write and wait, stop_reference(), start_reference(delay_ps) and
+    drift(scale)."""
+    part = BringUp(bus.read, bus.write, bus.wait, library, **limits)
+    outcomes, bands = [], []
+    for action, *arguments in case["steps"]:
+        if action == "bring_up":
+            outcomes.append(part.bring_up(arguments[0]))
+            bands.append(bus.read(BAND))
+        elif action == "watch":
+            outcomes.append(part.watch())
+            bands.append(bus.read(BAND))
+        elif action == "hold":
+            bus.wait(arguments[0])
+        elif action == "stop_reference":
+            bus.stop_reference()
+        elif action == "reference_back_us":
+            bus.start_reference(round(arguments[0] * 1e6))
+        elif action == "cool_to":
+            band = bus.read(BAND)
+            bus.drift(cooling_scale(data["window_ends_hz"], band, data["temp"], arguments[0]))
+    bus.wait(SETTLE_CYCLES)
+    log = part.log()
+    return {"outcomes": outcomes,
+            "bands": bands,
+            "status": bus.read(STATUS),
+            "registers": {name: bus.read(address) for name, address in REGISTERS.items()},
+            "log": log,
+            "decisions": decisions(log)}
+
+
+def run_on_model(case, library=None, **limits):
+    data, parameters, ring = corner(case)
+    control = Control(parameters, ring)
+    control.advance(RESET_PS)
+    result = run(case, control, data, library, **limits)
+    result["time_us"] = control.now / 1e6
+    return result
+
+
+def problems(case, result):
+    """What the result misses of the case's expected outcomes, STATUS, registers and bands."""
+    found = []
+    if result["outcomes"] != case["outcomes"]:
+        found.append(f"outcomes {result['outcomes']}, expected {case['outcomes']}")
+    if result["status"] != status_word(case["status"]):
+        found.append(f"STATUS {result['status']:#04x} ({', '.join(bit_names(result['status']))}), "
+                     f"expected {status_word(case['status']):#04x} ({', '.join(case['status'])})")
+    for name, value in case.get("registers", {}).items():
+        if result["registers"][name] != value:
+            found.append(f"{name.upper()} reads {result['registers'][name]}, expected {value}")
+    if case.get("band_moves") == "up" and not result["bands"][-1] > result["bands"][0]:
+        found.append(f"bands {result['bands']} did not move up")
+    return found

@@ -1,0 +1,309 @@
+#include "clkgen.h"
+
+enum poll_result {
+    POLL_FAULT = -1,
+    POLL_SPENT = 0,
+    POLL_MET = 1
+};
+
+static const char *const status_names[CLKGEN_STATUS_COUNT] = {
+    "locked",
+    "reference_recovered",
+    "recalibrated",
+    "refused_ratio",
+    "calibration_error",
+    "start_timeout",
+    "calibration_timeout",
+    "lock_timeout",
+    "handover_timeout",
+    "bypass_timeout",
+    "no_reference",
+    "bus_error",
+};
+
+static const char *const step_names[CLKGEN_STEP_COUNT] = {
+    "ratio",
+    "reference",
+    "start",
+    "calibration",
+    "lock",
+    "ring",
+    "watch",
+    "bypass",
+};
+
+const char *clkgen_status_name(int status)
+{
+    if (status < 0 || status >= CLKGEN_STATUS_COUNT)
+        return "unknown";
+    return status_names[status];
+}
+
+const char *clkgen_step_name(int step)
+{
+    if (step < 0 || step >= CLKGEN_STEP_COUNT)
+        return "unknown";
+    return step_names[step];
+}
+
+size_t clkgen_size(void)
+{
+    return sizeof(struct clkgen);
+}
+
+struct clkgen_limits clkgen_default_limits(void)
+{
+    struct clkgen_limits limits;
+
+    limits.poll_cycles = 16;
+    limits.start_polls = 8;
+    limits.calibration_polls = 64;
+    limits.lock_polls = 64;
+    limits.handover_polls = 16;
+    limits.reference_polls = 256;
+    limits.present_polls = 8;
+    limits.watch_polls = 256;
+    limits.restarts = 2;
+    return limits;
+}
+
+void clkgen_init(struct clkgen *part, const struct clkgen_shim *shim)
+{
+    part->shim = *shim;
+    part->limits = clkgen_default_limits();
+    part->log.count = 0;
+    part->log.dropped = 0;
+}
+
+/* bus access */
+
+static void record(struct clkgen *part, enum clkgen_step step, uint8_t status, uint8_t mask,
+                   int met, unsigned polls)
+{
+    struct clkgen_entry *entry;
+
+    if (part->log.count >= CLKGEN_LOG_ENTRIES) {
+        part->log.dropped++;
+        return;
+    }
+    entry = &part->log.entries[part->log.count++];
+    entry->step = (uint8_t)step;
+    entry->status = status;
+    entry->mask = mask;
+    entry->met = (uint8_t)(met != 0);
+    entry->polls = (uint16_t)(polls > 0xffffu ? 0xffffu : polls);
+}
+
+static int read_status(struct clkgen *part, uint8_t *status)
+{
+    int value = part->shim.read(part->shim.context, CLKGEN_STATUS);
+
+    if (value < 0 || value > 0xff)
+        return -1;
+    *status = (uint8_t)value;
+    return 0;
+}
+
+static int write_register(struct clkgen *part, unsigned address, unsigned value)
+{
+    return part->shim.write(part->shim.context, address, value) < 0 ? -1 : 0;
+}
+
+static int pause(struct clkgen *part)
+{
+    return part->shim.wait(part->shim.context, part->limits.poll_cycles) < 0 ? -1 : 0;
+}
+
+/* until one bit of set is high (or set is 0) and every bit of clear is low */
+static enum poll_result poll(struct clkgen *part, enum clkgen_step step, uint8_t set, uint8_t clear,
+                             uint8_t mask, unsigned polls, uint8_t *status)
+{
+    unsigned count;
+
+    for (count = 1;; count++) {
+        if (read_status(part, status) < 0)
+            return POLL_FAULT;
+        if ((set == 0 || (*status & set) != 0) && (*status & clear) == 0) {
+            record(part, step, *status, mask, 1, count);
+            return POLL_MET;
+        }
+        if (count >= polls) {
+            record(part, step, *status, mask, 0, count);
+            return POLL_SPENT;
+        }
+        if (pause(part) < 0)
+            return POLL_FAULT;
+    }
+}
+
+/* ref_present takes 16 bypass cycles to fall (1.6 us at 10 MHz), so a single read can still
+   show a reference that has just gone. The reference counts as back only after present_polls
+   reads in a row, which span longer than that. */
+static enum poll_result wait_for_reference(struct clkgen *part, uint8_t *status)
+{
+    unsigned count;
+    unsigned present = 0;
+
+    for (count = 1;; count++) {
+        if (read_status(part, status) < 0)
+            return POLL_FAULT;
+        present = (*status & CLKGEN_REF_PRESENT) ? present + 1 : 0;
+        if (present >= part->limits.present_polls) {
+            record(part, CLKGEN_STEP_REFERENCE, *status, CLKGEN_REF_PRESENT, 1, count);
+            return POLL_MET;
+        }
+        if (count >= part->limits.reference_polls) {
+            record(part, CLKGEN_STEP_REFERENCE, *status, CLKGEN_REF_PRESENT, 0, count);
+            return POLL_SPENT;
+        }
+        if (pause(part) < 0)
+            return POLL_FAULT;
+    }
+}
+
+/* calibration */
+
+/* one start, from the write to the output on the ring; *lost is set when lor ends it */
+static enum clkgen_status calibrate(struct clkgen *part, unsigned control, int *lost)
+{
+    uint8_t status;
+    enum poll_result result;
+
+    *lost = 0;
+    if (write_register(part, CLKGEN_CTRL, control | CLKGEN_START) < 0)
+        return CLKGEN_BUS_ERROR;
+
+    /* the last calibration's flags and lor hold until the reference domain takes the start */
+    result = poll(part, CLKGEN_STEP_START, 0,
+                  CLKGEN_CAL_DONE | CLKGEN_CAL_ERROR | CLKGEN_LOCK | CLKGEN_LOR,
+                  CLKGEN_CAL_DONE | CLKGEN_CAL_ERROR | CLKGEN_LOCK | CLKGEN_LOR,
+                  part->limits.start_polls, &status);
+    if (result == POLL_FAULT)
+        return CLKGEN_BUS_ERROR;
+    if (result == POLL_SPENT)
+        return CLKGEN_START_TIMEOUT;
+
+    /* band search and gain trim */
+    result = poll(part, CLKGEN_STEP_CALIBRATION, CLKGEN_CAL_DONE | CLKGEN_CAL_ERROR | CLKGEN_LOR, 0,
+                  CLKGEN_CAL_DONE | CLKGEN_CAL_ERROR | CLKGEN_LOR, part->limits.calibration_polls,
+                  &status);
+    if (result == POLL_FAULT)
+        return CLKGEN_BUS_ERROR;
+    if (result == POLL_SPENT)
+        return CLKGEN_CALIBRATION_TIMEOUT;
+    if (status & CLKGEN_LOR) {
+        *lost = 1;
+        return CLKGEN_NO_REFERENCE;
+    }
+    if (status & CLKGEN_CAL_ERROR)
+        return CLKGEN_CALIBRATION_ERROR;
+
+    result = poll(part, CLKGEN_STEP_LOCK, CLKGEN_LOCK | CLKGEN_LOR, 0, CLKGEN_LOCK | CLKGEN_LOR,
+                  part->limits.lock_polls, &status);
+    if (result == POLL_FAULT)
+        return CLKGEN_BUS_ERROR;
+    if (result == POLL_SPENT)
+        return CLKGEN_LOCK_TIMEOUT;
+    if (status & CLKGEN_LOR) {
+        *lost = 1;
+        return CLKGEN_NO_REFERENCE;
+    }
+
+    /* the logic hands the output to the ring at lock, unless bypass is forced */
+    if ((control & CLKGEN_BYPASS) && write_register(part, CLKGEN_CTRL, control & ~CLKGEN_BYPASS) < 0)
+        return CLKGEN_BUS_ERROR;
+    result = poll(part, CLKGEN_STEP_RING, 0, CLKGEN_ON_BYPASS, CLKGEN_ON_BYPASS,
+                  part->limits.handover_polls, &status);
+    if (result == POLL_FAULT)
+        return CLKGEN_BUS_ERROR;
+    if (result == POLL_SPENT)
+        return CLKGEN_HANDOVER_TIMEOUT;
+    return CLKGEN_LOCKED;
+}
+
+/* a reference lost during calibration ends the sequence with lor, so the start is repeated
+   once the reference is back, at most limits.restarts times */
+static enum clkgen_status calibrate_with_restarts(struct clkgen *part, unsigned control)
+{
+    enum clkgen_status outcome;
+    enum poll_result result;
+    uint8_t status;
+    unsigned restart;
+    int lost;
+
+    for (restart = 0;; restart++) {
+        outcome = calibrate(part, control, &lost);
+        if (!lost || restart >= part->limits.restarts)
+            return outcome;
+        result = wait_for_reference(part, &status);
+        if (result == POLL_FAULT)
+            return CLKGEN_BUS_ERROR;
+        if (result == POLL_SPENT)
+            return CLKGEN_NO_REFERENCE;
+    }
+}
+
+/* public calls */
+
+enum clkgen_status clkgen_bring_up(struct clkgen *part, unsigned ratio)
+{
+    uint8_t status;
+    enum poll_result result;
+
+    if (ratio > 0xffu)
+        return CLKGEN_REFUSED_RATIO;
+
+    /* a refused ratio leaves RATIO as it was and sets bad_ratio at once, so nothing is started */
+    if (write_register(part, CLKGEN_RATIO, ratio) < 0 || read_status(part, &status) < 0)
+        return CLKGEN_BUS_ERROR;
+    record(part, CLKGEN_STEP_RATIO, status, CLKGEN_BAD_RATIO, !(status & CLKGEN_BAD_RATIO), 1);
+    if (status & CLKGEN_BAD_RATIO)
+        return CLKGEN_REFUSED_RATIO;
+
+    result = wait_for_reference(part, &status);
+    if (result == POLL_FAULT)
+        return CLKGEN_BUS_ERROR;
+    if (result == POLL_SPENT)
+        return CLKGEN_NO_REFERENCE;
+
+    return calibrate_with_restarts(part, CLKGEN_ENABLE);
+}
+
+/* a lost lock, from a lost reference or from a drift that the loop cannot follow, is
+   recalibrated with the output forced to the bypass clock and confirmed there first. lor has
+   already moved it, but after a drift the output is still on a ring that is off frequency. */
+enum clkgen_status clkgen_watch(struct clkgen *part)
+{
+    uint8_t status;
+    enum poll_result result;
+    enum clkgen_status outcome;
+    int reference_lost;
+
+    result = poll(part, CLKGEN_STEP_WATCH, 0, CLKGEN_LOCK, CLKGEN_LOCK | CLKGEN_LOR,
+                  part->limits.watch_polls, &status);
+    if (result == POLL_FAULT)
+        return CLKGEN_BUS_ERROR;
+    if (result == POLL_SPENT)
+        return CLKGEN_LOCKED;
+    reference_lost = (status & CLKGEN_LOR) != 0;
+
+    if (write_register(part, CLKGEN_CTRL, CLKGEN_ENABLE | CLKGEN_BYPASS) < 0)
+        return CLKGEN_BUS_ERROR;
+    result = poll(part, CLKGEN_STEP_BYPASS, CLKGEN_ON_BYPASS, 0, CLKGEN_ON_BYPASS,
+                  part->limits.handover_polls, &status);
+    if (result == POLL_FAULT)
+        return CLKGEN_BUS_ERROR;
+    if (result == POLL_SPENT)
+        return CLKGEN_BYPASS_TIMEOUT;
+
+    result = wait_for_reference(part, &status);
+    if (result == POLL_FAULT)
+        return CLKGEN_BUS_ERROR;
+    if (result == POLL_SPENT)
+        return CLKGEN_NO_REFERENCE;
+
+    outcome = calibrate_with_restarts(part, CLKGEN_ENABLE | CLKGEN_BYPASS);
+    if (outcome != CLKGEN_LOCKED)
+        return outcome;
+    return reference_lost ? CLKGEN_REFERENCE_RECOVERED : CLKGEN_RECALIBRATED;
+}
