@@ -27,6 +27,7 @@ ABSENT_CYCLES = 16
 PRESENT_CYCLES = 3
 REFERENCE_MARKER = 4
 WINDOW = sequence.LOCK_WINDOW + sequence.LOCK_DRAIN
+READ_DELAY_PS = 1000
 
 
 def steps_between(first, last):
@@ -55,7 +56,7 @@ class Control:
     The registers and STATUS follow the bus, the sequence runs the steps of model/sequence.py
     on the reference, the band search and trim come from model/calibration.py with every count
     rounded down, and lock comes from the sampled loop of model/loop.py judged in the logic's
-    36-cycle windows. The three bus calls advance time as the bus would.
+    36-cycle windows. The three bus calls advance time as the logic bench's bus does.
     """
 
     def __init__(self, parameters, ring, bus_hz=50e6, bypass_hz=1e9 / 30, reference=True):
@@ -68,7 +69,6 @@ class Control:
         self.now = 0
         self._queue = []
         self._order = itertools.count()
-        self._history = [(0, 0)]
 
         # bus registers
         self.bypass = self.manual = self.enable = False
@@ -94,14 +94,17 @@ class Control:
         self.reference = False
         self.reference_epoch = 0
         self.origin = None
+        self.falls = 0
         self.ref_present = False
         self.lor = False
         self.selected_bypass = True
         self.on_bypass = True
         self.lor_in_calibration = False
+        self._history = [(0, self.flags())]
 
+        # the logic bench's reference rises first one period after the start
         if reference:
-            self.start_reference()
+            self.start_reference(self.t_ref)
 
     # events
 
@@ -136,19 +139,28 @@ class Control:
             self._history.append((self.now, flags))
 
     def status(self):
-        """STATUS as the bus reads it now, through its two bus_clk flip-flops."""
-        seen = self.now - STATUS_SYNC * self.t_bus
+        """STATUS as the bus reads it now, through two bus_clk flip-flops, so as it stood
+        before the rising edge ahead of the last one."""
+        seen = (self.now // self.t_bus - (STATUS_SYNC - 1)) * self.t_bus
         flags = 0
         for time, value in self._history:
-            if time > seen:
+            if time >= seen:
                 break
             flags = value
         return flags | (BAD_RATIO if self.bad_ratio else 0)
 
-    # bus
+    # bus, timed as the logic bench drives it: reads 1 ns after a falling edge of bus_clk,
+    # writes from one falling edge to the next, and waits that end on a rising edge
+
+    def rising_edge(self, cycles=1):
+        return (self.now // self.t_bus + cycles) * self.t_bus
+
+    def falling_edge(self):
+        half = self.t_bus // 2
+        return ((self.now - half) // self.t_bus + 1) * self.t_bus + half
 
     def read(self, address):
-        self.advance(self.now + self.t_bus)
+        self.advance(self.falling_edge() + READ_DELAY_PS)
         if address == CTRL:
             return (BYPASS if self.bypass else 0) | (MANUAL if self.manual else 0) | (ENABLE if self.enable else 0)
         if address == RATIO:
@@ -162,7 +174,8 @@ class Control:
         return 0
 
     def write(self, address, value):
-        self.advance(self.now + self.t_bus)
+        self.advance(self.falling_edge())
+        self.advance(self.rising_edge())
         if address == CTRL:
             self.bypass, self.manual, self.enable = bool(value & BYPASS), bool(value & MANUAL), bool(value & ENABLE)
             bypass, enable = self.bypass, self.enable
@@ -180,10 +193,11 @@ class Control:
         elif address == ICP:
             self.icp = value & 0xF
         self._note()
-        self.advance(self.now + self.t_bus)
+        self.advance(self.falling_edge())
 
     def wait(self, cycles):
-        self.advance(self.now + cycles * self.t_bus)
+        if cycles:
+            self.advance(self.rising_edge(cycles))
 
     # reference
 
@@ -200,34 +214,51 @@ class Control:
         else:
             self.waiting.append((cycles, action))
 
+    def falls_since_origin(self):
+        half = self.t_ref // 2
+        if self.now < self.origin + half:
+            return 0
+        return (self.now - self.origin - half) // self.t_ref + 1
+
     def start_reference(self, delay_ps=0):
+        """The reference runs again, with its first rising edge delay_ps from now."""
         def start():
             self.reference = True
             self.reference_epoch += 1
             self.origin = self.now
             epoch = self.reference_epoch
-            self.at(self.now + REFERENCE_MARKER * self.t_ref + PRESENT_CYCLES * self.t_bypass,
-                    lambda: self.reference_seen(epoch))
+
+            # ref_present rises when bit 2 of the count of falling edges toggles, which the
+            # bypass domain sees through its flip-flops
+            needed = REFERENCE_MARKER - self.falls % REFERENCE_MARKER
+            toggle = self.origin + (needed - 1) * self.t_ref + self.t_ref // 2
+            self.at(toggle + PRESENT_CYCLES * self.t_bypass, lambda: self.reference_seen(epoch))
             waiting, self.waiting = self.waiting, []
             for cycles, action in waiting:
                 self.at(self.reference_edge(cycles), action)
             self.resume()
         self.at(self.now + delay_ps, start)
 
-    def stop_reference(self, delay_ps=0):
-        def stop():
-            self.reference = False
-            self.reference_epoch += 1
-            self.generation += 1
-            epoch = self.reference_epoch
+    def stop_reference(self):
+        """The reference stops low, just after its next falling edge, which the bus waits for."""
+        if not self.reference:
+            return
+        self.advance(self.origin + self.falls_since_origin() * self.t_ref + self.t_ref // 2)
+        run = self.falls_since_origin()
+        self.falls += run
+        self.reference = False
+        self.reference_epoch += 1
+        self.generation += 1
+        epoch = self.reference_epoch
 
-            # ref_present falls 16 bypass cycles after the last edge of the reference divided by 8
-            self.at(self.now + REFERENCE_MARKER * self.t_ref // 2 + (ABSENT_CYCLES + 2) * self.t_bypass,
-                    lambda: self.reference_absent(epoch))
-            if self.step == "released":
-                self.catch_up(self.now)
-                self.at(self.now + LOR_DIVIDER_CYCLES * self.t_ref, lambda: self.raise_lor(epoch))
-        self.at(self.now + delay_ps, stop)
+        # ref_present falls 16 bypass cycles after the bypass domain saw bit 2 of the count toggle
+        since_toggle = self.falls % REFERENCE_MARKER
+        toggle = self.origin + max(run - since_toggle - 1, 0) * self.t_ref + self.t_ref // 2
+        self.at(max(toggle + (ABSENT_CYCLES + 2) * self.t_bypass, self.now), lambda: self.reference_absent(epoch))
+        if self.step == "released":
+            self.catch_up(self.now)
+            self.at(self.now + LOR_DIVIDER_CYCLES * self.t_ref, lambda: self.raise_lor(epoch))
+        self._note()
 
     def reference_seen(self, epoch):
         if epoch == self.reference_epoch:
@@ -288,10 +319,12 @@ class Control:
         self.loop = None
         self.select()
 
-        # a running ring or a latched lor goes through the held stop before the bias comes back
+        # a running ring goes through the held stop, and then ring_stop is raised and cleared
+        # through two bypass and two pairs of reference flip-flops before the bias comes back
         cycles = 1
         if self.ring_running or self.lor:
-            cycles = sequence.stop_cycles(self.bypass_hz)
+            cycles = (sequence.stop_cycles(self.bypass_hz) + math.ceil(REQUEST_SYNC * self.t_bypass / self.t_ref)
+                      + 2 * REQUEST_SYNC)
         if self.lor:
             self.at(self.now + self.t_ref + LOR_CLEAR_CYCLES * self.t_bypass, self.clear_lor)
         self.step = "bypass"

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from model.control import BAND, CTRL, ICP, RATIO, STATUS, Control, HeldRing, cooling_scale, no_band_scale
 from model.loop import Ring, parameters_from
-from sw.clkgen import BringUp, decisions
+from sw.clkgen import BringUp
 
 root = Path(__file__).resolve().parent.parent
 CASES = root / "tests" / "cases" / "bringup.json"
@@ -81,16 +81,15 @@ def run(case, bus, data, library=None, **limits):
             "bands": bands,
             "status": bus.read(STATUS),
             "registers": {name: bus.read(address) for name, address in REGISTERS.items()},
-            "log": log,
-            "decisions": decisions(log)}
+            "log": log}
 
 
 def run_on_model(case, library=None, **limits):
     data, parameters, ring = corner(case)
-    control = Control(parameters, ring)
+    control = Control(parameters, ring, reference=case.get("reference", True))
     control.advance(RESET_PS)
     result = run(case, control, data, library, **limits)
-    result["time_us"] = control.now / 1e6
+    result["time_us"] = (control.now - RESET_PS) / 1e6
     return result
 
 
@@ -107,4 +106,23 @@ def problems(case, result):
             found.append(f"{name.upper()} reads {result['registers'][name]}, expected {value}")
     if case.get("band_moves") == "up" and not result["bands"][-1] > result["bands"][0]:
         found.append(f"bands {result['bands']} did not move up")
+    return found
+
+
+def differences(rtl, model, polls=1):
+    """Where the model's run differs from the RTL's: the steps, the STATUS that ended each, the
+    final STATUS, or the polls of a step by more than the given count."""
+    found = []
+    steps = [(step, status, met) for step, status, _, met, _ in rtl["log"]]
+    expected = [(step, status, met) for step, status, _, met, _ in model["log"]]
+    if steps != expected:
+        found.append("steps and the STATUS ending each: "
+                     + ", ".join(f"{step} {status:#04x}" for step, status, _ in steps) + " on the RTL, "
+                     + ", ".join(f"{step} {status:#04x}" for step, status, _ in expected) + " on the model")
+    else:
+        for (step, _, _, _, count), (_, _, _, _, modelled) in zip(rtl["log"], model["log"]):
+            if abs(count - modelled) > polls:
+                found.append(f"{step} took {count} polls on the RTL and {modelled} on the model")
+    if rtl["status"] != model["status"]:
+        found.append(f"final STATUS {rtl['status']:#04x} on the RTL, {model['status']:#04x} on the model")
     return found

@@ -302,6 +302,8 @@ enum clkgen_status clkgen_watch(struct clkgen *part)
     if (result == POLL_SPENT)
         return CLKGEN_NO_REFERENCE;
 
+    /* the start keeps bypass set, because a write that clears it with the start reaches
+       sel_byp a reference cycle before the start clears the old ring selection */
     outcome = calibrate_with_restarts(part, CLKGEN_ENABLE | CLKGEN_BYPASS);
     if (outcome != CLKGEN_LOCKED)
         return outcome;

@@ -121,7 +121,3 @@ class BringUp:
                  bool(entry.met), entry.polls)
                 for entry in self.part.log.entries[:self.part.log.count]]
 
-
-def decisions(log):
-    """Each step with the STATUS bits that it decided on, which a timing difference cannot change."""
-    return [(step, status & mask, met) for step, status, mask, met, _ in log]

@@ -64,8 +64,8 @@ def save(name, result):
 @cocotb.parametrize(case=[cocotb.Param(value=case, name=case["name"]) for case in table])
 async def bring_up_on_rtl(dut, case):
     name = case["name"]
-    data, parameters, ring = cases.corner(case)
-    _, _, analog, monitor = await bring_up(dut, case["corner"], ring)
+    data, _, ring = cases.corner(case)
+    _, _, analog, monitor = await bring_up(dut, case["corner"], ring, reference=case.get("reference", True))
     started = get_sim_time(unit="us")
     result = await bridge(cases.run)(case, Simulated(dut, analog), data)
     result["time_us"] = get_sim_time(unit="us") - started
@@ -81,10 +81,6 @@ async def bring_up_on_rtl(dut, case):
         dut._log.info("  %-11s STATUS %#04x on %#04x %s after %d polls", step, status, mask,
                       "met" if met else "spent", polls)
 
-    found = cases.problems(case, result)
-    if result["decisions"] != model["decisions"]:
-        found.append(f"steps and STATUS bits {result['decisions']} on the RTL, {model['decisions']} on the model")
-    if result["status"] != model["status"]:
-        found.append(f"STATUS {result['status']:#04x} on the RTL, {model['status']:#04x} on the model")
+    found = cases.problems(case, result) + cases.differences(result, model)
     assert not found, "; ".join(found)
     monitor.check(analog)

@@ -196,6 +196,9 @@ def logic_bench():
 def rtl_results(library_path, tmp_path_factory):
     from cocotb_tools.runner import get_runner
 
+    # the runner hands sys.path to the simulator's Python, which must find model/ and sw/ from tb/
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     bench = logic_bench()
     build_dir = tmp_path_factory.mktemp("bringup_sim")
     results = build_dir / "results"

@@ -18,14 +18,18 @@ def tt():
 
 def test_status_reaches_the_bus_two_cycles_late():
     _, parameters = tt()
-    # ref_present rises four reference and three bypass cycles after the reference starts
-    rises = 4 * 25_000 + 3 * 30_000
-    early, late = Control(parameters, Ring(parameters.curves)), Control(parameters, Ring(parameters.curves))
-    early.advance(rises + 2 * 20_000 - 20_000 - 1)
-    late.advance(rises + 2 * 20_000 - 20_000)
-    assert not early.read(STATUS) & REF_PRESENT
-    assert late.read(STATUS) & REF_PRESENT
+    control = Control(parameters, Ring(parameters.curves))
 
+    # the fourth falling reference edge at 112.5 ns toggles the count's bit 2, ref_present rises
+    # three bypass cycles later at 202.5 ns, is taken at the bus edges of 220 and 240 ns and is
+    # read 1 ns after the next fall
+    reads = []
+    while control.now < 300_000:
+        present = control.read(STATUS) & REF_PRESENT
+        reads.append((control.now, present))
+    first = next(time for time, present in reads if present)
+    assert first == 251_000
+    assert all(not present for time, present in reads if time < first)
 
 def test_refused_ratio_keeps_the_register():
     _, parameters = tt()
