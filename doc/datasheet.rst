@@ -54,7 +54,7 @@ Sign-off corners
 Analog core ports
 -----------------
 
-The analog core (spice/clkgen_analog.spice) brings out the control words that the control logic (rtl/ctrl.sv) drives. The transistor benches drive them from sources, since the logic is not yet co-simulated with the transistors.
+The analog core (spice/clkgen_analog.spice) brings out the control words that the control logic (rtl/ctrl.sv) drives. The transistor benches drive them from sources, except in the lor bench, where the control logic itself drives sel_byp, pfd_en and div_rst.
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +178,31 @@ Control logic ports
      - out
      - preset taps, band, pump code, divider words and divider reset
 
+Control logic implementation
+----------------------------
+
+The control logic goes through the PDK's stock OpenROAD flow on sky130hd by one script (flow/run.py with flow/config.mk and flow/ctrl.sdc), from synthesis with Yosys's built-in SystemVerilog reader to detailed routing. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners together, with a 5% derate on every delay. The clocks are ref_clk at 40 MHz, bypass_clk at 100 MHz, pout at 330 MHz for the trim counter, div_clk at a quarter of that, bus_clk at 50 MHz with the bus inputs launched on its falling edge, and pw_long as a clock of its own. They are asynchronous to each other, because every crossing in the logic goes through two flip-flops or a toggle handshake. The release of rst_n and power_on_n is not timed (signoff/pending).
+
+.. list-table:: Routed control logic (flow bench, sign-off run at commit 25b8333)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup slack, slow corner (ns)
+     - 0.119
+   * - Worst hold slack, fast corner (ns)
+     - 0.179
+   * - Detailed-route DRC violations, unrouted nets, antenna nets
+     - 0, 0, 0
+   * - Standard cells, fill and taps left out
+     - 1501
+   * - Cell area and die area (um²)
+     - 15,788 and 35,340
+   * - Power at the slow corner with every clock at its constrained rate and default activity (mW)
+     - 1.92
+
+The power is an upper bound, because pout reaches 330 MHz only with the ring at 1.3 GHz and the counters count only inside their windows. The flow's own LVS target does not run as installed and is not used. The logic's equivalence with the RTL after synthesis is not checked.
+
 Start-up sequence
 -----------------
 
@@ -219,12 +244,68 @@ The control logic runs the sequence on ref_clk, in the steps of model/sequence.p
 
 The detector and pump are released 417 reference cycles (10.4 us) after the release of reset. Lock rises at the end of the second of two consecutive windows with 32 divider edges and no pw_long, counted from the release, so a loop that has acquired after k windows locks (k + 2)·36 cycles after the release. If the ring check fails, no band reaches the ratio, or the target count does not lie between the two trim counts, the sequence stops with cal_error, the ring stops, ring_ok falls, and lock never rises. A reference lost during calibration, seen by the bypass-timed ref_present, raises lor and ends the sequence on bypass. lor clears the ring selection at once and is cleared through bypass_clk at the next start.
 
+Bring-up code
+-------------
+
+The bring-up code (sw/clkgen.c, C that g++ builds) reaches the registers only through a shim of three calls: read a register, write a register, and let a number of bus_clk cycles pass. Every wait and time-out is a count of polls, with the default limits sized for a 50 MHz bus clock. clkgen_bring_up(part, ratio) writes RATIO and checks bad_ratio, waits for ref_present, starts the calibration with CTRL enable and start, polls cal_done and cal_error, polls lock and then confirms that on_bypass has fallen. clkgen_watch(part) is polled in operation. On lor or a fall of ref_present it waits for the reference to be present in eight reads in a row, because ref_present can take up to 1.6 us to fall, then calibrates again and moves the output back to the ring. On a loss of lock with the reference present, as after a temperature drift that the calibrated window cannot hold, it sets CTRL bypass, waits for on_bypass and calibrates again with bypass held through the start. A write that cleared bypass together with a start would drop sel_byp for about a reference cycle while an earlier ring selection still stands (signoff/pending).
+
+.. list-table:: Outcomes of the bring-up code
+   :header-rows: 1
+
+   * - Outcome
+     - Meaning
+   * - locked, reference_recovered, recalibrated
+     - the output runs on the ring at the programmed ratio
+   * - refused_ratio
+     - RATIO refused the value (bad_ratio), the part is left as it was
+   * - calibration_error
+     - cal_error: the ring check failed or no band reaches the ratio, the output stays on bypass
+   * - no_reference
+     - ref_present did not come within the poll limit, the output stays on bypass
+   * - start_timeout, calibration_timeout, lock_timeout, handover_timeout, bypass_timeout
+     - a step did not end within its poll limit
+   * - bus_error
+     - a shim call failed
+
+The code runs against a register-level model of the control logic (model/control.py, through ctypes) and against rtl/ctrl.sv under cocotb (tb/test_bringup.py, the C code in a thread and each shim call a bus access on the simulated logic), and tests/test_bringup.py runs both on the cases of tests/cases/bringup.json. In a development run on commit 6f7cd66 every case gave the same outcome on both, and the model ended every step on the same STATUS as the RTL.
+
+.. list-table:: Bring-up cases (development run on commit 6f7cd66)
+   :header-rows: 1
+
+   * - Case
+     - Outcome on the model and the RTL
+     - Final STATUS
+   * - N = 16 at tt
+     - locked
+     - 0xa5
+   * - N = 25 at tt and at slow
+     - locked
+     - 0xa5
+   * - RATIO = 26
+     - refused_ratio, RATIO stays 20
+     - 0xd0
+   * - N = 25 with no band reaching it
+     - calibration_error, on bypass
+     - 0x98
+   * - no reference at start
+     - no_reference
+     - 0x10
+   * - reference lost in lock, never back
+     - locked, then no_reference, on bypass
+     - 0x36
+   * - reference lost in lock for 5 us
+     - locked, then reference_recovered, back on the ring
+     - 0xa5
+   * - cooled to −40 C after calibration at tt
+     - locked, then recalibrated through bypass (band 11 to 14)
+     - 0xa5
+
 Calibration
 -----------
 
 The band search starts at band 8 and moves by 4, 2 and 1. At each trial it counts divider edges over 32 reference cycles, and it keeps the band whose count came nearest 32 over all four trials, the earlier one on a tie. When the last trial is band 1 and still fast, band 0 is taken. The pump code follows (code + 1)·ΔC = 33·N, rounded half up and held at 15, where ΔC is the difference of the prescaler's /4 edge counts over 48 reference cycles at the 0.65 and 0.35 taps. Each count can fall one edge either way with the phase of its window, so model/calibration.py returns every band and code that the logic can reach, and the model and jitter benches judge the worst of them. The loop bench runs the outcome with every count rounded down and lists the others.
 
-Results against the specification are in the README's table. The sections below give the block figures behind them, schematic netlists throughout. The ring, closed loop, loop model and jitter figures come from development runs of each bench (`signoff sim signoff/clkgen.toml BENCH --corner CORNER`) on commit 092bd4f, the circuit of this release. The pump, output mux and pulse-width detector did not change since the sign-off run at commit a4a367a (`signoff run` by `.ci/run` in a clean clone, 2026-12-23), and their figures come from that run. The Iu·R figures are the only exception, as they say.
+Results against the specification are in the README's table. The sections below give the block figures behind them. The ring, closed loop, loop model and jitter figures come from development runs of each bench (`signoff sim signoff/clkgen.toml BENCH --corner CORNER`) on commit 092bd4f, with the prescaler still a schematic with estimated wire loads. With the extracted prescaler the sign-off run at commit 25b8333 gave the same bands and pump codes, band-end frequencies within 0.3 MHz, closed-loop phase errors within 1.3 ps and the loop's power 2% higher (4.51 against 4.41 mW at tt). The divider and loss-of-reference figures come from runs on the extracted prescaler, as they say. The pump, output mux and pulse-width detector did not change since the sign-off run at commit a4a367a (`signoff run` by `.ci/run` in a clean clone, 2026-12-23), and their figures come from that run. The Iu·R figures are the only exception, as they say.
 
 Ring tuning range
 -----------------
@@ -341,7 +422,7 @@ The prescaler is drawn by layout/presc45.tcl, a Magic script that places the kit
      - 0.8
      - none
 
-The block's own row (prescaler_ratios) drives presc45 at 1.3 GHz from a kit inverter pair and loads it with the clock pins of scount and pcount and the pout route. On the extracted netlist every output period is within 0.008 input periods of 4 input periods with mc low and of 5 with mc high, at all three corners. In development runs at the slow corner (`signoff sim signoff/presc45.toml presc45 --at fin=...` on commit 046f010) the extracted prescaler divided correctly up to 2.6 GHz and stopped at 2.8 GHz, where the schematic without wire loads still divided. On the extracted prescaler the divider's first output edge comes about 74 ps later at the slow corner than on the schematic with estimated wire loads, and every ratio from 16 to 25 is still counted exactly at 100 MHz (fast, 125 C), 1.15 GHz and 1.3 GHz (slow). doc/plots/presc45_layout.png is drawn by `make layout_plot`.
+The block's own row (prescaler_ratios) drives presc45 at 1.3 GHz from a kit inverter pair and loads it with the clock pins of scount and pcount and the pout route. On the extracted netlist every output period is within 0.008 input periods of 4 input periods with mc low and of 5 with mc high, at all three corners (`signoff run signoff/presc45.toml` on commit 046f010). The sign-off run at commit 25b8333 met the row at every corner. In development runs at the slow corner (`signoff sim signoff/presc45.toml presc45 --at fin=...` on commit 046f010) the extracted prescaler divided correctly up to 2.6 GHz and stopped at 2.8 GHz, where the schematic without wire loads still divided. On the extracted prescaler the divider's first output edge comes about 74 ps later at the slow corner than on the schematic with estimated wire loads, and every ratio from 16 to 25 is still counted exactly at 100 MHz (fast, 125 C), 1.15 GHz and 1.3 GHz (slow). doc/plots/presc45_layout.png is drawn by `make layout_plot`.
 
 .. image:: plots/presc45_layout.png
 
@@ -478,6 +559,55 @@ The loop bench measures the ring inside the whole analog core at every band's mi
 model_error_pct compares the loop model with the schematic transistors on the same run. doc/plots/lock_transient.png shows the tt run, drawn by `model/plots.py lock`. The model is started from the same band, pump code, vctrl, zero node and starting error, with the ring's curve at the five taps, the pump's currents at the code used and the kit's R, C1 and C2 from the same bench, and the figure is the largest difference between the two phase errors at any reference edge, as a share of the starting error. tests/test_loop_agreement.py checks the comparison on traces with a known gap.
 
 .. image:: plots/lock_transient.png
+
+Loss of reference
+-----------------
+
+A toggle of ref_clk, launched on its falling edge, is brought into the div_clk domain through two flip-flops, and four divider cycles without a change raise lor. lor disables the detector at once, so the pump holds vctrl, and clears the ring selection, so sel_byp rises and the output mux hands clk_out to bypass_clk. Until lor the detector's dn stays on because no reference edge resets it, and vctrl falls, but the ring's floor current keeps div_clk running.
+
+The lor bench (benches/lor.py) runs the whole analog core on transistors at N = 25, with the prescaler extracted, and co-simulates rtl/ctrl.sv unchanged in ngspice's d_cosim through Icarus (tb/lor_top.sv). ctrl drives sel_byp, pfd_en and div_rst through bridges, and reads ref_clk, div_clk, pout, bypass_clk, on_byp and pw_long from the transistors. The band and pump code are the calibration's outcome at N = 25 from the corner file that the model bench wrote (model/corners/), and the bench measures the vctrl preset for 1000 MHz itself with one short ring run at that band. The logic reaches lock through its own bus writes and manual-mode sequence on fast clocks of the testbench during the first 149 ns, while the testbench holds the detector off and the divider in reset as the loop bench does. At 149 ns ctrl takes the transistors' clocks, and the run fails unless ctrl then drives exactly what the testbench held. The reference is placed at the divider's first edge, gives six edges and stops. The bypass clock is 64.7 MHz through 200 Ohm, 40 MHz times the golden ratio, so that no short run of its periods matches the reference's or the ring's.
+
+detect_cycles counts the divider's rising edges from the one paired with the first missing reference edge to the one that raises lor, both included. min_pulse_ratio is the shortest clk_out pulse, high or low, from the last reference edge to four bypass cycles after on_byp, each divided by the period of the slower of the two clocks that made its edges (the ring's own local period, or the bypass period). The run fails unless clk_out ends on the bypass clock with sel_byp, on_byp and lor high and pfd_en low.
+
+.. list-table:: Loss of reference on the transistor loop with co-simulated logic (sign-off run at commit 25b8333, extracted prescaler)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - detect_cycles (divider edges, at most 8)
+     - 7
+     - 7
+     - 7
+   * - min_pulse_ratio (at least 0.45)
+     - 0.487
+     - 0.488
+     - 0.480
+   * - First missing reference edge to lor (ns)
+     - 168.6
+     - 163.1
+     - 172.7
+   * - lor to on_byp (ns)
+     - 31.6
+     - 21.6
+     - 27.6
+   * - vctrl fall until lor (mV)
+     - 268
+     - 402
+     - 192
+   * - Phase error at the last reference edge (ps)
+     - 4.7
+     - 0.3
+     - 32.4
+   * - Band and pump code
+     - 14, 7
+     - 15, 13
+     - 12, 4
+
+The shortest pulse is the ring's own duty in the cycles around lor. Pulses bounded by a bypass edge are at least 0.499 of the bypass period, and the switch-over pulse lasts 26 to 38 ns.
+
+With the reference brought back 61 ns after lor at an unrelated phase (`make lor-return`, tt, development run on commit ad9f89c with the schematic prescaler), lor stays set, sel_byp stays high with no dip, pfd_en stays low and clk_out stays on the bypass clock through 15 reference edges. lor clears only at the next start, in its bypass step. That start is not simulated on transistors, because the testbench drives en and bias_en from sources.
 
 Pulse-width detector
 --------------------
@@ -617,4 +747,4 @@ The row is met with 8% to spare. The shared part is now mostly the flicker noise
 Not characterised yet
 ---------------------
 
-Loss of reference (lor_detect, lor_handover) needs the lor bench, with the control logic co-simulated in the transistor loop, which is not built yet. The logic's timing and routing need its OpenROAD flow script, also not built. The crossings (slow and cold, fast and hot at low supply, passives against transistors) were run by hand for some blocks only, as signoff/pending lists.
+The crossings (slow and cold, fast and hot at low supply, passives against transistors) were run by hand for some blocks only, as signoff/pending lists.

@@ -31,22 +31,22 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - The trim's upper-tap count at N = 25 on the slow corner and the first pump pulse reach 1.3 GHz, above the 1.15 GHz divider check, and the trim counter's clock was timed at 250 MHz.
      - degrades margin
      - The divider counts every ratio at 1.3 GHz at the slow corner. The trim counter's clock is constrained at 330 MHz.
-     - row divide_1300mhz on the extracted prescaler; the flow's timing (not built yet)
+     - row divide_1300mhz on the extracted prescaler; row logic_setup_slack, with pout at 330 MHz in the flow's constraints
    * - 5
      - After a lost reference DN stays on for up to seven divider cycles and drags vctrl below the window. An NMOS-input V-I converter cuts off, div_clk stops and lor is never raised.
      - blocks lor_detect, lor_handover
      - The V-I converter has a floor current, so the slowest band runs above 250 MHz with vctrl at 0 V. The lor bench is the whole loop started in lock.
-     - row ring_floor; rows lor_detect and lor_handover (lor bench, not built yet)
+     - row ring_floor; rows lor_detect and lor_handover (lor bench: the transistor loop with the logic co-simulated, vctrl falls by 190 to 400 mV before lor and div_clk runs on)
    * - 6
      - A 45 to 55% level shifter used the whole 0.45 pulse bound, and a kit flip-flop on the ring side switched inside the next high phase of a 1 GHz ring.
      - blocks lor_handover
      - Level shifter 48 to 52%, mux and buffer within 1.5%, clk_out 47 to 53%. Ring-side select flip-flops are the project's own TSPC cells.
-     - rows duty_low, duty_high, mux_handover, mux_duty_error and mux_ring_enable_delay
+     - rows duty_low, duty_high, mux_handover, mux_duty_error and mux_ring_enable_delay; row lor_handover, where the shortest pulse is the ring's own duty before lor
    * - 7
      - In lock the rising edges of ref_clk and div_clk coincide, so a reference toggle launched on the rising edge is sampled at its transition and lor rises at random.
      - false lor, lock_time missed
      - The reference toggle and the count-window gate are launched on ref_clk's falling edge.
-     - logic bench case of 10,000 locked cycles with coincident, jittered edges (tb/test_ctrl.py)
+     - logic bench case of 10,000 locked cycles with coincident, jittered edges (tb/test_ctrl.py); the lor bench, which fails if lor rises before the first missing reference edge of the transistor loop
    * - 8
      - A reset or disable while on the ring cuts a pulse or freezes clk_out.
      - glitch on warm reset
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - Software cannot see the reference return, and a reference missing at reset is never flagged because the sequencer runs on ref_clk.
      - bring-up hangs
      - lor is latched until start and clears lock. A live reference-present bit is timed from bypass_clk.
-     - logic bench cases of the reference lost and back and absent at reset (tb/test_ctrl.py); bring-up code not built yet
+     - logic bench cases of the reference lost and back and absent at reset (tb/test_ctrl.py); bring-up cases no_reference_at_start, reference_never_back and reference_back on the model and the RTL (tests/test_bringup.py)
    * - 13
      - The lock flag's 1.5 ns pulse check has no circuit behind it, so an unsettled loop 10 ns off can raise lock.
      - false lock
@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - CI took 41 to 43 minutes on 8 cores and about 240 CPU-minutes, and up to 670 CPU-minutes on a loaded machine, mostly in the 30 pfdcp samples.
      - blocks every later landing
      - pfdcp finds the zero of the pump charge with a ±200 ps bracket and secant steps on 172.5 ns runs (about 0.7 CPU-minutes a sample, 4.3 before), the loop run is 1.8 us, and .ci/run prints its wall time and each bench's CPU time. The model and loop benches run their independent ngspice runs three at a time, and the loop bench's ring runs take 20 ns a step, with the band search starting 60 ns after the ring is enabled. The closed-loop run places the reference itself at the divider's first edge, with no separate release run, and uses KLU.
-     - .ci/run on clean clones of commits a4a367a and f4b6b20: 29 min 1 s and 30 min 46 s on 8 cores, 158.6 and 166.2 CPU-minutes, with pfdcp at two pump codes, and 31 min 22 s and 185.5 CPU-minutes by time(1) at commit bf1c46a with the jitter bench added; still open over the 30-minute limit
+     - .ci/run on clean clones of commits a4a367a and f4b6b20: 29 min 1 s and 30 min 46 s on 8 cores, 158.6 and 166.2 CPU-minutes, with pfdcp at two pump codes, 31 min 22 s and 185.5 CPU-minutes by time(1) at commit bf1c46a with the jitter bench added, and 30 min 38 s and 195.1 CPU-minutes at commit 25b8333 with the transient decks on KLU and the lor and flow benches and the prescaler's sign-off added; still open over the 30-minute limit
    * - 17
      - The decks had no .lib, .include or vdd of their own, and the three divider decks were copies.
      - a designer cannot rerun a bench by hand

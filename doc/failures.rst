@@ -406,6 +406,40 @@ Divider testbench on every core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Run alone in ngspice, the 1.3 GHz divider testbench took 368 CPU-seconds in 189 s, because plain ngspice uses several threads where signoff's start-up file sets one. The shared body now sets num_threads=1 itself.
+Control logic implementation
+----------------------------
+
+Trim counter missed setup at 330 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first routed control logic missed setup at the slow corner by 0.268 ns on the trim counter, clocked by pout at 330 MHz. The counter's next count went through the whole 10-bit increment, the compare that holds it at all ones and the load of the window's first edge, about 2.5 ns of logic after a 0.89 ns clock-to-output, against a 3.03 ns period with the 5% derate. Letting the repair change cell footprints made it worse (−0.349 ns), and swapping the adder for a faster one after placement left −0.126 ns. A hold flag taken a count early left the increment itself at −0.079 ns. The counter's upper six bits now step on a registered flag that the lower four bits are all ones, so the two increments run side by side, and the routed slack is positive. A count through all 1023 values and the hold at all ones were checked against a plain counter in Icarus, and the logic bench still gives no failures.
+
+Flow settings the platform overrides
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The platform sets MATCH_CELL_FOOTPRINT after the design's configuration is read, so setting it in flow/config.mk had no effect until it was exported with override. That trial made the slack worse, and the setting is not used. In the OpenROAD installed here report_units rejects redirection (STA-0564) and report_worst_slack takes no corner, so the flow's figure hook writes the time unit itself and reports each corner with report_checks.
+
+Bring-up code and register model
+--------------------------------
+
+Register model finished calibration early
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first register-level model ended the calibration two polls before the RTL. Its reads and writes each took a whole bus cycle, where the cocotb bench reads 1 ns after a falling edge and its waits end on a rising edge, and it took the held stop of a running ring as 12 reference cycles, where the RTL takes 19 because ring_stop is raised and cleared through further flip-flops. Both are now timed as the RTL times them, and the model ends every step on the RTL's STATUS.
+
+Reference-present bit back one poll late
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the reference returned, the model raised ref_present one poll after the RTL. ref_present follows bit 2 of a count of falling reference edges, which freezes with the reference, so the delay after a return depends on where the count stopped. The model now keeps that count.
+
+Loss-of-reference bench
+-----------------------
+
+Step tolerance lowered by the co-simulation's bridges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first lor bench at tt the locked loop walked to a phase error of −69 ps over its six cycles before the reference stopped. ngspice lowers trtol from 7 to 1 once a circuit holds XSPICE devices, and with the tighter step the ring ran at 995.5 MHz at the preset that the ring run, at trtol 7, had measured for 1000 MHz. The lor deck sets xtrtol to 7, which keeps the step control of the loop decks, and the phase error at the stop fell to 13 ps and the CPU time at tt from 277 to 197 s.
+
 Loop model
 ----------
 

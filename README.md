@@ -15,32 +15,35 @@ clkgen is a 640 to 1000 MHz integer-N clock synthesizer for the general clock ge
 
 ## Results
 
-Every figure in this table comes from one run of `signoff run signoff/clkgen.toml`, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-23 at commit bf1c46a, and is the worst value over the corners and mismatch samples that the row names. That run ended in SIGNOFF OPEN: every failing item is on the pending list. Rows named mux_*, pwd_*, jitter_estimate and band_entry_shift are the project's own. The Kind column says where each figure comes from. Schematic figures are simulated (the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads, and no extracted layout). Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
+Every figure in this table comes from one run of `signoff run` on signoff/clkgen.toml and signoff/presc45.toml, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-23 at commit 25b8333, and is the worst value over the corners and mismatch samples that the row names. The design's run ended in SIGNOFF OPEN, with every failing item on the pending list, and the prescaler's in SIGNOFF PASS. Rows named mux_*, pwd_*, jitter_estimate, band_entry_shift and prescaler_ratios are the project's own. The Kind column says where each figure comes from. Schematic figures are simulated on the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads. The prescaler presc45 is drawn, and every bench that holds it simulates its extracted netlist (capacitance only), so schematic figures marked "extracted prescaler" include it. Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
 
 | Row | Limit | tt | slow | fast | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| range_low (MHz) | at most 640 | 325.3 | 301.8 | 363.7 | vco | schematic | met |
-| range_high (MHz) | at least 1000 | 1379.2 | 1138.5 | 1771.0 | vco | schematic | met |
-| band_overlap (%) | at least 15 | 67.4 | 44.3 | 78.7 | vco | schematic | met |
-| ring_floor (MHz) | at least 250 | 305.4 | 284.9 | 337.0 | vco | schematic | met |
-| duty_low (%) | at least 47 | 48.99 | 48.44 | 48.67 | vco | schematic | met |
-| duty_high (%) | at most 53 | 50.85 | 49.53 | 52.10 | vco | schematic | met |
-| band_entry_shift (%) | at most 0.1 | | 0.033 | | vco | schematic | met |
-| divide_100mhz (ratios) | 10 | | | 10 (125 C) | div_100mhz | schematic | met |
-| divide_1150mhz (ratios) | 10 | | 10 | | div_1150mhz | schematic | met |
-| divide_1300mhz (ratios) | 10 | | 10 | | div_1300mhz | schematic | met |
-| static_phase_error (ps), 10 mismatch samples, pump codes 15 and 4 | at most 150 | 101.0 | 116.0 | 83.6 | pfdcp | schematic | met |
-| bandwidth_min (MHz) | at least 0.8 | 1.426 | 1.364 | 1.452 | model | model | met |
-| bandwidth_max (MHz) | at most 2.0 | 1.713 | 1.705 | 1.755 | model | model | met |
-| phase_margin (deg) | at least 50 | 64.0 | 62.0 | 64.2 | model | model | met |
+| range_low (MHz) | at most 640 | 325.3 | 301.8 | 363.7 | vco | schematic, extracted prescaler | met |
+| range_high (MHz) | at least 1000 | 1379.3 | 1138.4 | 1770.7 | vco | schematic, extracted prescaler | met |
+| band_overlap (%) | at least 15 | 67.4 | 44.3 | 78.7 | vco | schematic, extracted prescaler | met |
+| ring_floor (MHz) | at least 250 | 305.4 | 284.9 | 337.1 | vco | schematic, extracted prescaler | met |
+| duty_low (%) | at least 47 | 48.71 | 48.27 | 48.23 | vco | schematic, extracted prescaler | met |
+| duty_high (%) | at most 53 | 50.80 | 49.55 | 52.08 | vco | schematic, extracted prescaler | met |
+| band_entry_shift (%) | at most 0.1 | | 0.024 | | vco | schematic, extracted prescaler | met |
+| divide_100mhz (ratios) | 10 | | | 10 (125 C) | div_100mhz | extracted prescaler, schematic counters | met |
+| divide_1150mhz (ratios) | 10 | | 10 | | div_1150mhz | extracted prescaler, schematic counters | met |
+| divide_1300mhz (ratios) | 10 | | 10 | | div_1300mhz | extracted prescaler, schematic counters | met |
+| prescaler_ratios (of 2), 1.3 GHz | 2 | 2 | 2 | 2 | presc45 | extracted | met |
+| static_phase_error (ps), 10 mismatch samples, pump codes 15 and 4 | at most 150 | 100.9 | 118.1 | 83.9 | pfdcp | schematic | met |
+| bandwidth_min (MHz) | at least 0.8 | 1.428 | 1.366 | 1.453 | model | model | met |
+| bandwidth_max (MHz) | at most 2.0 | 1.712 | 1.705 | 1.755 | model | model | met |
+| phase_margin (deg) | at least 50 | 64.0 | 61.9 | 64.2 | model | model | met |
 | lock_time (us), from reset | at most 16 | 14.93 | 14.93 | 14.03 | model | model | met |
 | jitter (ps) | at most 15 | | not printed | | model | model estimate | open: the locked row names the model bench |
-| jitter_estimate (ps) | at most 15 | | 13.77 | | jitter | model estimate | met |
+| jitter_estimate (ps) | at most 15 | | 13.78 | | jitter | model estimate | met |
 | ref_spur (dBc), stretch | at most −35 | −75.1 | −78.9 | −72.2 | model | model | met |
-| lock_typical (ps) | at most 150 | 39.7 | | | loop | schematic | met |
-| lock_corners (ps) | at most 150 | 39.7 | 52.5 | 67.6 | loop | schematic | met |
-| power (mW) | at most 16 | 4.41 | | | loop | schematic | met |
-| model_agreement (%) | at most 20 | 9.1 | 5.1 | 3.9 | loop | schematic and model | met |
+| lor_detect (divider cycles) | at most 8 | 7 | 7 | 7 | lor | schematic, extracted prescaler, co-simulated RTL | met |
+| lor_handover (share of period) | at least 0.45 | 0.487 | 0.488 | 0.480 | lor | schematic, extracted prescaler, co-simulated RTL | met |
+| lock_typical (ps) | at most 150 | 39.8 | | | loop | schematic, extracted prescaler | met |
+| lock_corners (ps) | at most 150 | 39.8 | 51.2 | 67.5 | loop | schematic, extracted prescaler | met |
+| power (mW) | at most 16 | 4.51 | | | loop | schematic, extracted prescaler | met |
+| model_agreement (%) | at most 20 | 8.9 | 5.3 | 3.9 | loop | schematic, extracted prescaler, and model | met |
 | logic_bench (failures) | 0 | 0 | | | logic | RTL | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic | RTL | met |
 | mux_stopped_ring | 1 | 1 | 1 | 1 | outbuf | schematic | met |
@@ -49,16 +52,23 @@ Every figure in this table comes from one run of `signoff run signoff/clkgen.tom
 | mux_ring_enable_delay (ps) | at most 400 | 214 | 266 | 174 | outbuf | schematic | met |
 | pwd_threshold (ns) | 0.8 to 3 | 1.54 | 2.27 | 1.52 | pwd | schematic | met |
 | pwd_flags | 1 | 1 | 1 | 1 | pwd | schematic | met |
-| lor_detect, lor_handover | | | | | lor | | bench not built |
-| logic_setup_slack, logic_hold_slack, logic_route | | | | | flow | | flow not built |
+| logic_setup_slack (ns) | at least 0 | | 0.119 | | flow | routed logic, slow and fast Liberty | met |
+| logic_hold_slack (ns) | at least 0 | | | 0.179 | flow | routed logic, slow and fast Liberty | met |
+| logic_route (violations) | 0 | 0 | | | flow | routed logic | met |
 
-Each of the 45 row figures of the vco, loop, model, jitter and logic benches equals, as printed, the one of the development runs of the same benches on commit 092bd4f, which the datasheet and plots name.
+The prescaler's own sign-off also finds no DRC error in Magic's full rules or the kit's KLayout deck, matches the layout to the schematic in LVS (37 devices), and catches the planted open via on its clock net.
 
 The closed loop runs on transistors at N = 25 from the band and pump code that the control logic's own search and trim give on the ring and pump measured in the same run, with vctrl preset to the ring's 1000 MHz voltage. The run stops at the divider's first edge after release and places the reference 1.0 ns after it, so the starting error is the same at every corner. doc/plots/lock_transient.png shows the loop at the typical corner, drawn by `model/plots.py lock` from a development run of the loop bench at tt on commit 092bd4f (schematic).
 
 ![lock transient](doc/plots/lock_transient.png)
 
 The jitter estimate comes from the jitter bench at the slow corner, at the worst band and pump code that the logic can pick for 640 and 1000 MHz. The ring's floor current is filtered at 5 kHz and its vbn and vbp mirrors are 2 um long, which brought the estimate from 151 ps to under 15 ps. doc/plots/phase_noise.png shows the output phase noise by source at 640 MHz, drawn from a development run of the jitter bench on commit 092bd4f (model estimate). The locked jitter row still names the model bench, which no longer runs the estimate, so it is listed as open, and the project's row jitter_estimate judges the same limit on the jitter bench.
+
+Loss of reference is judged on the same transistor core with the control logic itself (rtl/ctrl.sv) co-simulated in ngspice's d_cosim through Icarus. The loop starts in lock at N = 25, the reference stops after six edges, and the bench counts the divider edges until lor and measures every clk_out pulse through the hand-over to the bypass clock.
+
+The prescaler is drawn by a Magic script (layout/presc45.tcl). doc/plots/presc45_layout.png shows it, drawn by `make layout_plot`.
+
+![presc45 layout](doc/plots/presc45_layout.png)
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the block figures behind the table, the ports, registers and start-up sequence, the design review is in doc/design_review.rst and the design failures met on the way are in doc/failures.rst.
 
@@ -76,7 +86,7 @@ The datasheet gives the start-up sequence that a start runs, step by step in ref
 
 ## Tools
 
-The project needs these tools, which the machine provides and CI does not install: `signoff` (the project's sign-off command), ngspice 45, xschem, Magic (which draws the prescaler and, through signoff, checks and extracts it with Netgen and KLayout's deck), Icarus Verilog 13 (iverilog and vvp, for the logic bench), and the sky130A PDK under `$PDK_ROOT`. The layout plot uses the klayout module of `$PYTHON_EXE`. Python 3.11 runs the benches' scripts, the tests and the plots, with the packages of requirements.txt, which the Makefile installs in build/venv. `.ci/run` installs make and GNU time (for `/usr/bin/time`) from Debian's packages where they are missing.
+The project needs these tools, which the machine provides and CI does not install: `signoff` (the project's sign-off command), ngspice 45, xschem, Magic (which draws the prescaler and, through signoff, checks and extracts it with Netgen and KLayout's deck), Icarus Verilog 13 (iverilog and vvp, for the logic bench and the co-simulation of the lor bench), the OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD (for the flow bench), and the sky130A PDK under `$PDK_ROOT`. The layout plot uses the klayout module of `$PYTHON_EXE`. Python 3.11 runs the benches' scripts, the tests and the plots, with the packages of requirements.txt, which the Makefile installs in build/venv. `.ci/run` installs make, g++ (for the bring-up code) and GNU time (for `/usr/bin/time`) from Debian's packages where they are missing.
 
 `signoff run signoff/clkgen.toml` judges every row of the specification at the typical, slow and fast corners. `signoff run signoff/presc45.toml` signs off the drawn prescaler alone: DRC, LVS against its schematic, extraction and its own row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
@@ -88,12 +98,13 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 |---|---|
 | `make loop` | makes build/venv, netlists the cells, runs the loop bench at the typical corner (ring tuning curve, pump current, the logic's band search and trim, then the closed transistor loop at N = 25) and draws doc/plots/lock_transient.png |
 | `make test` | makes build/venv, draws the prescaler, runs the unit tests of the measurement code, calibration rules, model and runner, then `signoff run` whole on signoff/clkgen.toml and signoff/presc45.toml |
+| `make sw` | builds the bring-up code (sw/) with g++ into build/sw/libclkgen.so, which the unit tests run against the register model and, under cocotb, against the RTL |
 | `make layout` | draws presc45 with layout/presc45.tcl in Magic, into build/presc45.gds |
 | `make layout_plot` | draws doc/plots/presc45_layout.png from that layout with KLayout |
 | `make corners` | runs the model bench at tt, slow and fast and copies the measured parameters that the logic bench reads into model/corners/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
 | `ngspice -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (every deck in benches/) |
-| `bash .ci/run` | what CI runs: prints signoff/pending and runs `make test` under time(1), then prints the wall and CPU time of the whole run and each bench's CPU time; 31 min 22 s on 8 cores and 185.5 CPU-minutes by time(1) at commit bf1c46a, most of it the closed loop, the model bench and the 30 pfdcp samples, and the model bench again at three corners under the planted filter fault |
+| `bash .ci/run` | what CI runs: prints signoff/pending and runs `make test` under time(1), then prints the wall and CPU time of the whole run and each bench's CPU time; 30 min 38 s on 8 cores and 195.1 CPU-minutes by time(1) at commit 25b8333, most of it the closed loop, the model bench and the 30 pfdcp samples, and the model bench again at three corners under the planted filter fault |
 
 ## Layout
 
@@ -102,10 +113,12 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | cells/ | leaf cells as xschem schematics, netlisted by make into build/ |
 | rtl/ | control logic in SystemVerilog |
 | tb/ | the logic's cocotb bench around the loop model (tb/test_ctrl.py) and its reset test, both run by benches/logic.py on Icarus |
+| sw/ | bring-up code in C with its register shim, its Python binding and the cases run against the model and the RTL |
 | spice/ | hand-written SPICE above the leaves (divider, analog top level) |
 | layout/ | the prescaler's Magic script and its plot script |
+| flow/ | the control logic's OpenROAD flow script, its design configuration, constraints and report reader |
 | benches/ | ngspice decks and the loop bench script |
-| model/ | sampled loop model, jitter estimate, calibration rules, measurement code, plots, and the measured corner parameters (model/corners/, written by `make corners`) |
+| model/ | sampled loop model, register-level model of the control logic (model/control.py), jitter estimate, calibration rules, measurement code, plots, and the measured corner parameters (model/corners/, written by `make corners`) |
 | signoff/ | sign-off configurations (the design, and the drawn prescaler alone), the locked limits, the planted faults and the pending list |
 | doc/ | datasheet, design review, failure notes and plots |
 | tests/ | unit tests, with their inputs in tests/cases/ |
