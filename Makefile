@@ -13,7 +13,7 @@ CELLS := $(patsubst cells/%.sch,build/%.spice,$(wildcard cells/*.sch))
 # every bench script and signoff's commands run the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cells venv sw unit test layout layout_plot loop lor-return corners behavioural clean
+.PHONY: all cells venv sw unit test layout layout_plot loop lor-return corners crossings behavioural clean
 
 all: cells venv sw
 
@@ -75,6 +75,29 @@ lor-return: cells venv
 corners: cells venv
 	-signoff sim $(CONFIG) model --corner tt,slow,fast
 	for corner in tt slow fast; do cp build/signoff/clkgen.sim.model/spec/model/$$corner/$$corner.json model/corners/; done
+
+# each block's shortest bench at the crossings the corners leave out: slow and cold, and fast
+# and hot at low supply; every row line is kept in build/crossings/rows.txt, misses included, and
+# pfdcp runs without mismatch, so its row is not judged and its figures are kept instead
+CROSSINGS := slow_cold:slow:temp=-40 fast_hot_low:fast:vdd=1.71+temp=125
+CROSSING_BENCHES := vco div_1150mhz pfdcp outbuf pwd lor
+
+crossings: cells venv sw layout
+	@mkdir -p build/crossings
+	@rm -f build/crossings/rows.txt
+	@for crossing in $(CROSSINGS); do \
+	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; \
+	  at=$$(echo $${rest#*:} | sed 's/^/--at /; s/+/ --at /g'); \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner $$at --samples 0 --out build/crossings/$$bench-$$name \
+	      > build/crossings/$$bench-$$name.log 2>&1 & \
+	  done; \
+	  signoff sim signoff/presc45.toml presc45 --corner $$corner $$at --out build/crossings/presc45-$$name \
+	    > build/crossings/presc45-$$name.log 2>&1 & \
+	done; wait
+	@for log in build/crossings/*.log; do \
+	  grep -H '^row ' $$log || echo "$$log: no row line, $$(tail -n 2 $$log | head -n 1)"; \
+	done | tee build/crossings/rows.txt
 
 behavioural:
 	@mkdir -p build/behavioural

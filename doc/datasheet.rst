@@ -744,7 +744,42 @@ The row is met with 8% to spare. The shared part is now mostly the flicker noise
 
 .. image:: plots/phase_noise.png
 
+Crossings
+---------
+
+`make crossings` runs each block's shortest bench once at slow and cold (ss, 1.71 V, −40 C, passives high) and at fast and hot with low supply (ff, 1.71 V, 125 C, passives low), through `signoff sim` with the sign-off corner's process and passives and the crossing's supply and temperature, and keeps every row line in build/crossings/rows.txt. The results below come from one run of the target on commit 4a95337 with its summary fixed afterwards. The prescaler is extracted there too.
+
+.. list-table:: Crossing runs (make crossings, commit 4a95337)
+   :header-rows: 1
+
+   * - Bench
+     - ss, 1.71 V, −40 C
+     - ff, 1.71 V, 125 C
+   * - vco
+     - fails: no clk_out edge at band 0 and 0.35 of vdd, so no ring row is measured
+     - duty_low missed (46.81% against 47%); range 615.7 to 1873.2 MHz, overlap 27.7%, floor 585.6 MHz, duty_high 48.5% and band entry 0.013% met
+   * - div_1150mhz
+     - 10 ratios, met
+     - 10 ratios, met
+   * - presc45 (extracted)
+     - both ratios, met
+     - both ratios, met
+   * - pfdcp, without mismatch
+     - 52.8 ps; reset pulse 450 to 456 ps
+     - 56.3 ps
+   * - outbuf
+     - every row met (shortest hand-over pulse 0.491, duty error 0.92%, enable delay 287 ps)
+     - every row met (0.497, 0.25%, 212 ps)
+   * - pwd
+     - threshold 2.11 ns, flags met
+     - threshold 1.47 ns, flags met
+   * - lor
+     - fails: the preset run finds no whole ring cycle at the slow corner file's band
+     - fails: the fast corner file's band 12 would need vctrl at −0.15 V for 1000 MHz, because the bench takes band and code from the sign-off corner's file and not from a calibration at the crossing
+
+The ring's misses at both crossings and the lor bench's start at a crossing are open (signoff/pending). The passives against the transistors (ss with low res and cap, ff with high) were not run, because `signoff sim` sets the passives only through a configuration's corners.
+
 Not characterised yet
 ---------------------
 
-The crossings (slow and cold, fast and hot at low supply, passives against transistors) were run by hand for some blocks only, as signoff/pending lists.
+The passives against the transistors are not run at the crossings, as signoff/pending lists.

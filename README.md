@@ -101,6 +101,7 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | `make sw` | builds the bring-up code (sw/) with g++ into build/sw/libclkgen.so, which the unit tests run against the register model and, under cocotb, against the RTL |
 | `make layout` | draws presc45 with layout/presc45.tcl in Magic, into build/presc45.gds |
 | `make layout_plot` | draws doc/plots/presc45_layout.png from that layout with KLayout |
+| `make crossings` | runs each block's shortest bench at slow and cold and at fast and hot with low supply, outside CI, and keeps every row line in build/crossings/rows.txt |
 | `make corners` | runs the model bench at tt, slow and fast and copies the measured parameters that the logic bench reads into model/corners/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
 | `ngspice -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (every deck in benches/) |
