@@ -183,7 +183,7 @@ Control logic implementation
 
 The control logic goes through the PDK's stock OpenROAD flow on sky130hd by one script (flow/run.py with flow/config.mk and flow/ctrl.sdc), from synthesis with Yosys's built-in SystemVerilog reader to detailed routing. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners together, with a 5% derate on every delay. The clocks are ref_clk at 40 MHz, bypass_clk at 100 MHz, pout at 330 MHz for the trim counter, div_clk at a quarter of that, bus_clk at 50 MHz with the bus inputs launched on its falling edge, and pw_long as a clock of its own. They are asynchronous to each other, because every crossing in the logic goes through two flip-flops or a toggle handshake. The release of rst_n and power_on_n is not timed (signoff/pending).
 
-.. list-table:: Routed control logic (flow bench, sign-off run at commit 25b8333)
+.. list-table:: Routed control logic (flow bench, routed layout of the logic, sign-off run at commit 25b8333)
    :header-rows: 1
 
    * - Figure
@@ -397,7 +397,7 @@ The divider is a pulse-swallow divider with N = 4P + S. The dual-modulus prescal
 
 The prescaler is drawn by layout/presc45.tcl, a Magic script that places the kit's generated devices with the W, L and flavour of the schematic and wires them at fixed coordinates. Flip-flop A, flip-flop C, flip-flop B and the output buffer lie left to right, the PMOS row in one n-well under the vdd rail and the NMOS row over the vss rail, with the crossing wires on metal2 in the channel between them. The clock runs on one metal2 track fed at its middle. The cell is 271.3 um², and `signoff run signoff/presc45.toml` finds no DRC error in Magic's full rules or the kit's KLayout deck and matches it to the schematic in LVS. The counters are not drawn and keep their estimated wire loads.
 
-.. list-table:: Extracted wiring of presc45 (capacitance to ground and coupling), against the schematic's former estimates
+.. list-table:: Extracted wiring of presc45 (capacitance to ground and coupling, `signoff run signoff/presc45.toml` on commit 046f010), against the schematic's former estimates
    :header-rows: 1
 
    * - Net
@@ -422,7 +422,7 @@ The prescaler is drawn by layout/presc45.tcl, a Magic script that places the kit
      - 0.8
      - none
 
-The block's own row (prescaler_ratios) drives presc45 at 1.3 GHz from a kit inverter pair and loads it with the clock pins of scount and pcount and the pout route. On the extracted netlist every output period is within 0.008 input periods of 4 input periods with mc low and of 5 with mc high, at all three corners (`signoff run signoff/presc45.toml` on commit 046f010). The sign-off run at commit 25b8333 met the row at every corner. In development runs at the slow corner (`signoff sim signoff/presc45.toml presc45 --at fin=...` on commit 046f010) the extracted prescaler divided correctly up to 2.6 GHz and stopped at 2.8 GHz, where the schematic without wire loads still divided. On the extracted prescaler the divider's first output edge comes about 74 ps later at the slow corner than on the schematic with estimated wire loads, and every ratio from 16 to 25 is still counted exactly at 100 MHz (fast, 125 C), 1.15 GHz and 1.3 GHz (slow). doc/plots/presc45_layout.png is drawn by `make layout_plot`.
+The block's own row (prescaler_ratios) drives presc45 at 1.3 GHz from a kit inverter pair and loads it with the clock pins of scount and pcount and the pout route. On the extracted netlist every output period is within 0.008 input periods of 4 input periods with mc low and of 5 with mc high, at all three corners (`signoff run signoff/presc45.toml` on commit 046f010). The sign-off run at commit 25b8333 met the row at every corner. In development runs at the slow corner (`signoff sim signoff/presc45.toml presc45 --at fin=...` on commit 046f010) the extracted prescaler divided correctly up to 2.6 GHz and stopped at 2.8 GHz, where the schematic without wire loads still divided. In development runs of the divider decks on commit fc224f4 the divider's first output edge came about 74 ps later at the slow corner on the extracted prescaler than on the schematic with estimated wire loads, and every ratio from 16 to 25 is still counted exactly at 100 MHz (fast, 125 C), 1.15 GHz and 1.3 GHz (slow). doc/plots/presc45_layout.png is drawn by `make layout_plot`.
 
 .. image:: plots/presc45_layout.png
 
@@ -605,7 +605,7 @@ detect_cycles counts the divider's rising edges from the one paired with the fir
      - 15, 13
      - 12, 4
 
-The shortest pulse is the ring's own duty in the cycles around lor. Pulses bounded by a bypass edge are at least 0.499 of the bypass period, and the switch-over pulse lasts 26 to 38 ns.
+The shortest pulse is the ring's own duty in the cycles around lor. In development runs of the lor bench on commit ad9f89c (schematic prescaler) pulses bounded by a bypass edge were at least 0.499 of the bypass period, and the switch-over pulse lasted 26 to 38 ns.
 
 With the reference brought back 61 ns after lor at an unrelated phase (`make lor-return`, tt, development run on commit ad9f89c with the schematic prescaler), lor stays set, sel_byp stays high with no dip, pfd_en stays low and clk_out stays on the bypass clock through 15 reference edges. lor clears only at the next start, in its bypass step. That start is not simulated on transistors, because the testbench drives en and bias_en from sources.
 

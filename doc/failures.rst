@@ -170,7 +170,7 @@ In the closed loop at the typical corner the divider was released from rst after
 Tap contacts without local interconnect overlap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first prescaler layout had 16 li.5 errors in Magic's full rules, at the ends of the substrate and well tap strips under the rails. The strips' local interconnect covered their contacts exactly, with none of the 0.08 um overlap that the rule asks for at the ends. The strips' local interconnect now runs 0.08 um past their last contacts at both ends, and DRC is clean in Magic and in the kit's KLayout deck.
+The first prescaler layout had 16 li.5 errors (development run of `signoff run signoff/presc45.toml`) in Magic's full rules, at the ends of the substrate and well tap strips under the rails. The strips' local interconnect covered their contacts exactly, with none of the 0.08 um overlap that the rule asks for at the ends. The strips' local interconnect now runs 0.08 um past their last contacts at both ends, and DRC is clean in Magic and in the kit's KLayout deck.
 
 Bias, pump and filter
 ---------------------
@@ -412,12 +412,22 @@ Control logic implementation
 Trim counter missed setup at 330 MHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first routed control logic missed setup at the slow corner by 0.268 ns on the trim counter, clocked by pout at 330 MHz. The counter's next count went through the whole 10-bit increment, the compare that holds it at all ones and the load of the window's first edge, about 2.5 ns of logic after a 0.89 ns clock-to-output, against a 3.03 ns period with the 5% derate. Letting the repair change cell footprints made it worse (−0.349 ns), and swapping the adder for a faster one after placement left −0.126 ns. A hold flag taken a count early left the increment itself at −0.079 ns. The counter's upper six bits now step on a registered flag that the lower four bits are all ones, so the two increments run side by side, and the routed slack is positive. A count through all 1023 values and the hold at all ones were checked against a plain counter in Icarus, and the logic bench still gives no failures.
+In development runs of the flow bench on commits b7a6054 and after, the first routed control logic missed setup at the slow corner by 0.268 ns on the trim counter, clocked by pout at 330 MHz. The counter's next count went through the whole 10-bit increment, the compare that holds it at all ones and the load of the window's first edge, about 2.5 ns of logic after a 0.89 ns clock-to-output, against a 3.03 ns period with the 5% derate. Letting the repair change cell footprints made it worse (−0.349 ns), and swapping the adder for a faster one after placement left −0.126 ns. A hold flag taken a count early left the increment itself at −0.079 ns. The counter's upper six bits now step on a registered flag that the lower four bits are all ones, so the two increments run side by side, and the routed slack is +0.119 ns at the slow corner in the sign-off run at commit 25b8333. A count through all 1023 values and the hold at all ones were checked against a plain counter in Icarus, and the logic bench still gives no failures.
 
 Flow settings the platform overrides
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The platform sets MATCH_CELL_FOOTPRINT after the design's configuration is read, so setting it in flow/config.mk had no effect until it was exported with override. That trial made the slack worse, and the setting is not used. In the OpenROAD installed here report_units rejects redirection (STA-0564) and report_worst_slack takes no corner, so the flow's figure hook writes the time unit itself and reports each corner with report_checks.
+
+Jitter edge deck stopped under KLU
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the transient decks were moved to the KLU solver to shorten CI, the jitter decks were moved too. The edge deck also carries the .noise runs of the divider and detector paths, which ngspice refuses under KLU, so the jitter bench failed in the CI run at commit 7c1454b. The jitter decks are back on the default solver, and the jitter bench at slow gave 13.78 ps again.
+
+The lor bench imported the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With benches/ ahead of the project root on the import path, benches/model.py stood in for the model package, and the lor bench failed to import the measurement code. The bench now puts the root first and imports the loop bench's helpers through its own folder only.
 
 Bring-up code and register model
 --------------------------------
@@ -438,7 +448,7 @@ Loss-of-reference bench
 Step tolerance lowered by the co-simulation's bridges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the first lor bench at tt the locked loop walked to a phase error of −69 ps over its six cycles before the reference stopped. ngspice lowers trtol from 7 to 1 once a circuit holds XSPICE devices, and with the tighter step the ring ran at 995.5 MHz at the preset that the ring run, at trtol 7, had measured for 1000 MHz. The lor deck sets xtrtol to 7, which keeps the step control of the loop decks, and the phase error at the stop fell to 13 ps and the CPU time at tt from 277 to 197 s.
+In the first lor bench at tt (development run on commit bbb400c) the locked loop walked to a phase error of −69 ps over its six cycles before the reference stopped. ngspice lowers trtol from 7 to 1 once a circuit holds XSPICE devices, and with the tighter step the ring ran at 995.5 MHz at the preset that the ring run, at trtol 7, had measured for 1000 MHz. The lor deck sets xtrtol to 7, which keeps the step control of the loop decks, and the phase error at the stop fell to 13 ps and the CPU time at tt from 277 to 197 s.
 
 Loop model
 ----------
