@@ -14,18 +14,19 @@ from model import calibration, handover, measure, spice  # noqa: E402
 from model.loop import Ring  # noqa: E402
 import loop  # noqa: E402
 
-RATIO = 25
-TARGET_HZ = RATIO * calibration.F_REF
+# N, the target and the preset run's timing are the loop bench's, so both start the same loop
+RATIO = loop.RATIO
+TARGET_HZ = loop.TARGET_HZ
 BYPASS_PERIOD = 15.45e-9
 LOCKED_CYCLES = 6
 SETTLE_CYCLES = 4
 RETURN_SETTLE_CYCLES = 26
 RETURN_DELAY = 61.3e-9
-T_HANDOVER = 149e-9
+T_HANDOVER = loop.T_DETECTOR
 T_STOP = 1.2e-6
-PRESET_SETTLE = 150e-9
-PRESET_WINDOW = 20e-9
-PRESET_GUARD = 4e-9
+PRESET_SETTLE = loop.TAP_SETTLE
+PRESET_WINDOW = loop.RING_STEP
+PRESET_GUARD = loop.RING_GUARD
 PRESET_SPAN = 0.025
 LOGIC_ERROR = re.compile(r"^lor_top: error", re.M)
 
