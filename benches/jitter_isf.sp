@@ -58,6 +58,8 @@ ikick3 0 xvco.n3 pulse(0 {(node == 3) ? kick_a : 0} {kick_start} {edge} {edge} {
 .save v(xvco.n1) v(xvco.n2) v(xvco.n3)
 .tran {tstep} {tstop} 0 {tstep}
 .control
+* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
+pre_set ng_nomodcheck
 run
 write jitter_isf.raw v(xvco.n1) v(xvco.n2) v(xvco.n3)
 quit 0

@@ -51,6 +51,8 @@ hsense2 sense2 0 vhold2 1
 hsense3 sense3 0 vhold3 1
 
 .control
+* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
+pre_set ng_nomodcheck
 set noaskquit
 let omega = 2*pi*f_node
 

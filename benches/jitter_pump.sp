@@ -27,6 +27,8 @@ xbias vdd ib_cp vdd ib_amp vdd vdd 0 bias
 xcp up upb dn dnb icp[3] icp[2] icp[1] icp[0] ib_cp ib_amp out vdd 0 cp
 
 .control
+* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
+pre_set ng_nomodcheck
 set noaskquit
 set wr_singlescale
 noise v(sense) vout dec 10 $&f_low $&f_high

@@ -79,6 +79,8 @@ cload clk_out 0 200f
 .option method=trap klu
 .save v(ref_clk) v(div_clk) v(vctrl) v(clk_out) v(xtop.up) v(xtop.dn) v(xtop.xvco.ibf) i(vdd)
 .control
+* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
+pre_set ng_nomodcheck
 set noaskquit
 let half = 0.5*vdd_cs
 

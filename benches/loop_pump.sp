@@ -26,6 +26,8 @@ vfz fz 0 dc {0.5*vdd-0.1} ac 0
 xlf fr fz vdd 0 lf
 
 .control
+* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
+pre_set ng_nomodcheck
 set noaskquit
 let vdd = vdd_cs
 

@@ -104,6 +104,8 @@ cload clk_out 0 200f
 + v(handed) v(fault) v(bypass_clk) v(xtop.ring) v(xtop.xout.vco_en) v(xtop.xout.byp_en) v(xtop.up)
 + v(xtop.dn) i(vdd)
 .control
+* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
+pre_set ng_nomodcheck
 set noaskquit
 set num_threads=1
 

@@ -31,6 +31,8 @@ cw_dn dn 0 6f
 cw_dnb dnb 0 6f
 
 .control
+* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
+pre_set ng_nomodcheck
 set num_threads=1
 set noaskquit
 tran 5p 80n

@@ -22,6 +22,8 @@ xload_buf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=4 ad=1.16 as=1.16 
 xcp up upb dn dnb icp[3] icp[2] icp[1] icp[0] ib_cp ib_amp out vdd 0 cp
 
 .control
+* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
+pre_set ng_nomodcheck
 set num_threads=1
 set noaskquit
 let vdd = vdd_cs

@@ -64,6 +64,8 @@ cw_ring ring 0 22f
 
 .tran 20p {tstop}
 .control
+* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
+pre_set ng_nomodcheck
 set num_threads=1
 run
 write model_ring.raw v(ring) v(vctrl) v(index)

@@ -45,6 +45,8 @@ xlf vctrl zero vdd 0 lf
 xvset sel_lo sel_mid sel_hi vctrl zero vdd 0 vset
 
 .control
+* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
+pre_set ng_nomodcheck
 set num_threads=1
 set numdgt=10
 let high_level = vdd_value

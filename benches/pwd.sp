@@ -48,6 +48,8 @@ cw_dnb dnb 0 6f
 cw_long pw_long 0 10f
 
 .control
+* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
+pre_set ng_nomodcheck
 set num_threads=1
 set numdgt=6
 let high_level = vdd_value

@@ -49,6 +49,8 @@ cload clk_out 0 200f
 .ic v(xbuf.byp_hold_m)=0 v(xbuf.byp_hold_n)={vdd}
 
 .control
+* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
+pre_set ng_nomodcheck
 set num_threads=1
 
 * cases 0 to 31 are band c/2 at 0.35 and 0.65 of vdd, case 32 is band 0 at 0 V

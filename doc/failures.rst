@@ -220,6 +220,11 @@ Static phase error of 60 ps at the top of the window
 
 The detector and pump testbench gave 12.9 and 59.9 ps at tt at the low and high window ends. A pump into a held node, driven by the detector at zero phase offset, gave the same 13 and 68 ps, and so did the detector's recorded outputs replayed into the pump from ideal sources. With 50 ps ideal complementary pulses the pump alone gave 1.4 and 7.7 ps. The cause is the skew between the detector's complementary outputs. At the end of a pulse upb and dnb switch about 18 ps before up and dn (upb is low for 302 ps while dn is high for 321 ps at tt). The up output switch followed upb and the dn output switch followed dn, so the two pairs saw opposite skews, and at the end of each pulse the PMOS pair broke before it made while the NMOS pair made before it broke. The up current was then held on the steering node and released into the replica. Replaying upb and dnb as exact complements of up and dn lowered the error to 8 and 27 ps. A candidate places local drivers in the pump. The up pair is driven from up and upb through one inverter each, with fast rise and slow fall. The dn pair is driven from dn and dnb through two inverters each, with fast fall and slow rise in the last stage. Both pairs therefore follow the same detector edges, and each pair breaks before it makes by a similar skew. The steering switches are narrowed from 2 to 1 um to reduce their channel charge. Into a held node, before the wire loads of the driver outputs were added, the candidate gave -5 and 8 ps at the slow corner and -14 and -6 ps at the fast corner. Its static up and down currents differ by at most 2% at codes 0 and 15 at tt, slow, fast, the slow process at -40 C and the fast process at 125 C (1.9% at code 0 at the slow process and -40 C). The candidate is not yet in the cell, because its charge against phase offset is not monotonic at the testbench's 20 ps maximum step. Jumps of about 0.17 fC per cycle (about 13 ps) stopped the testbench's search at the high window end without convergence at tt. With a 5 ps step the same held-node sweep is monotonic and crosses zero near -15 ps. Lengthening the driver devices to 0.4 um slowed the edges enough for a monotonic curve at 20 ps, but it moved the balance to about 3 fC per cycle of excess up charge, so the driver skew must be set again for that length.
 
+Bias route loads counted twice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The top level added 21 to 31 fF of route on ib_cp, ib_amp and ib_vco, while the bias cell already carries its 21 fF estimate for 100 um of route on each output. The loop and model benches ran with about twice the estimated load on those lines. The top level's three capacitors are removed, so the estimate stands once, in the cell that every block bench also holds.
+
 Phase detector and preset ladder
 --------------------------------
 
@@ -587,6 +592,11 @@ For the jitter row the ring's bias mirrors were first lengthened together, diode
 
 Schematics
 ----------
+
+Decks alone at the ss corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A deck run alone in plain ngspice with the ss models stopped on the kit's model check of the bias cell's xm26 (L 20, W 0.42), whose Pclm comes out below zero. signoff's runs and the Python benches switch the check off in their start-up file. Each deck's control block now starts with pre_set ng_nomodcheck, which ngspice carries out before it parses the circuit, so the vco deck with its .lib line set to ss runs alone past the parse.
 
 Global supply from the stock symbols
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -30,7 +30,7 @@ cw_zero zero vss 22f
 cw_ring ring vss 22f
 cw_div div_clk vss 12f
 cw_pwlong pw_long vss 8f
-cw_ibcp ib_cp vss 21f
-cw_ibamp ib_amp vss 21f
-cw_ibvco ib_vco vss 31f
+
+* the bias outputs carry their 100 um route estimates inside the bias cell, so none is added here.
+* ib_buf is spare, because outbuf takes no bias, and its mirror only pulls the open net to vss.
 .ends
