@@ -70,8 +70,7 @@ lor-return: cells venv
 	LOR_RETURN=1 signoff sim $(CONFIG) lor --corner tt --out build/signoff/lor_return
 
 # the model's measured parameters, which the logic bench reads; the rows are judged by
-# signoff run, so a row that the model bench no longer feeds (the locked jitter row) does
-# not stop the copy
+# signoff run, so a missed row does not stop the copy
 corners: cells venv
 	-signoff sim $(CONFIG) model --corner tt,slow,fast
 	for corner in tt slow fast; do cp build/signoff/clkgen.sim.model/spec/model/$$corner/$$corner.json model/corners/; done

@@ -1,7 +1,7 @@
 * ring node noise at one bias point of the cycle
 * The three ring nodes are held at the voltages that they pass through together at one phase of the
 * cycle, and each node's noise current is read through its holding source. Per-device totals go to
-* jitter_noise_N.txt for the three nodes, and each node's capacitance to the log.
+* jitter_noise_B_N.txt for noise band B and node N, and each node's capacitance to the log.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/bias.spice
 .include build/vco.spice
@@ -10,8 +10,8 @@
 
 .param vctrl_v=0.9 b3=1 b2=0 b1=0 b0=0
 .param v1=0.3 v2=1.5 v3=0.9
-.param f_low=1e3 f_high=1e6 f_node=1e9
-.csparam f_low={f_low} f_high={f_high} f_node={f_node}
+.param f_0=1e4 f_1=1e5 f_2=1e6 f_3=1e7 f_node=1e9
+.csparam f_0={f_0} f_1={f_1} f_2={f_2} f_3={f_3} f_node={f_node}
 
 vdd vdd 0 {vdd}
 
@@ -71,10 +71,18 @@ alter vhold2 acmag = 0
 alter vhold3 acmag = 0
 alter vvctrl acmag = 1
 
-* noise currents over a band below every pole
+* noise currents in each band
 foreach node 1 2 3
-  noise v(sense$node) vvctrl dec 5 $&f_low $&f_high 1
-  print all > jitter_noise_{$node}.txt
+  noise v(sense$node) vvctrl dec 5 $&f_0 $&f_1 1
+  print all > jitter_noise_0_{$node}.txt
+end
+foreach node 1 2 3
+  noise v(sense$node) vvctrl dec 5 $&f_1 $&f_2 1
+  print all > jitter_noise_1_{$node}.txt
+end
+foreach node 1 2 3
+  noise v(sense$node) vvctrl dec 5 $&f_2 $&f_3 1
+  print all > jitter_noise_2_{$node}.txt
 end
 quit 0
 .endc

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import json
+import math
 import os
 import re
 import resource
@@ -13,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 
 import loop as bench  # noqa: E402
-from model import calibration, measure, sequence, spice  # noqa: E402
+from model import calibration, jitter, measure, sequence, spice  # noqa: E402
 from model.loop import Loop, Ring, parameters_from  # noqa: E402
 
 RATIOS = range(16, 26)
@@ -28,6 +29,9 @@ RIPPLE_START = 52.5e-9
 RIPPLE_EDGE = 55e-9
 START_PHASES = 16
 ACQUISITION_CYCLES = 800
+JITTER_CORNER = "slow"
+JITTER_RATIOS = (16, 25)
+JITTER_SOURCES = ("ring", "bias", "filter", "pump", "detector", "divider", "total")
 GENERATED_BY = ("benches/model.py, from the block benches at this corner, copied here by make corners "
                 "(signoff sim signoff/clkgen.toml model --corner CORNER); generated, not edited by hand")
 
@@ -241,6 +245,37 @@ def lock_time(cases, ring, parameters, vdd, threshold, reset):
             "lock_time_us": (sequence.release_cycles() + lock) * parameters.t_ref * 1e6}
 
 
+def jitter_cases(cases):
+    """(band, lock voltage, loop) of every band and code that the search and trim can reach at 640 and
+    1000 MHz, taken from the cases that the loop figures judge."""
+    chosen = []
+    for ratio in JITTER_RATIOS:
+        found = [(case["band"], case["loop"].v_lock, case["loop"]) for case in cases if case["ratio"] == ratio]
+        if not found:
+            raise bench.BenchError(f"N = {ratio} has no calibration outcome for the jitter estimate")
+        chosen += found
+    return chosen
+
+
+def checked_jitter(figures):
+    """The figures, once every one that the jitter row and its shares need is there and finite."""
+    needed = ["jitter_ps"]
+    for ratio in JITTER_RATIOS:
+        name = jitter.mhz(ratio * calibration.F_REF)
+        needed += [f"jitter_{source}_ps_{name}" for source in JITTER_SOURCES]
+        needed += [f"band_{name}", f"code_{name}"]
+    missing = [name for name in needed
+               if not isinstance(figures.get(name), (int, float)) or not math.isfinite(figures[name])]
+    if missing:
+        raise bench.BenchError(f"no finite value for {', '.join(missing)}")
+    return figures
+
+
+def jitter_estimate(workdir, vdd, cases):
+    """Noise and sensitivity runs at every jitter case, on the block measurements of this bench."""
+    return checked_jitter(jitter.run(workdir / "jitter", vdd, jitter_cases(cases)))
+
+
 def main():
     workdir, vdd = bench.environment()
     corner = os.environ["SIGNOFF_CORNER"]
@@ -296,11 +331,13 @@ def main():
             cases.append({"ratio": ratio, "band": band, "code": code, "loop": loop, "bw": loop.bandwidth(),
                           "pm": loop.phase_margin(), "spur": loop.spur_dbc(ripple)})
 
-    # window ends at other temperatures beside the lock time
+    # window ends at other temperatures beside the lock time and, at slow, the jitter estimate
     used = sorted({case["band"] for case in cases})
     calls = [(other_temperatures, workdir, vdd, temp, range(used[0], used[-1] + 1))]
     if threshold is not None:
         calls.append((lock_time, cases, ring, parameters, vdd, threshold, reset))
+    if corner == JITTER_CORNER:
+        calls.append((jitter_estimate, workdir, vdd, cases))
     others, *extra = spice.side_by_side(calls)
     windows.update(others)
 
@@ -342,11 +379,14 @@ def main():
               f"{case['bw'] / 1e6:.4f} MHz, {case['pm']:.2f} deg, {case['spur']:.1f} dBc", file=sys.stderr)
     for name, why in missing:
         print(f"model bench: {name} not given, because {why}", file=sys.stderr)
+    if corner == JITTER_CORNER:
+        print((workdir / "jitter" / "noise_devices.txt").read_text(), end="", file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (bench.BenchError, measure.RawError, ValueError, KeyError, OSError) as error:
+    except (bench.BenchError, jitter.JitterError, spice.SpiceError, measure.RawError, ValueError, KeyError,
+            OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

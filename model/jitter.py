@@ -252,13 +252,21 @@ def ring_source(workdir, vdd, band, vctrl, f_out, header, netlist):
     spice.side_by_side(calls)
     per_node, waveforms = read_sensitivity(workdir, vdd, period)
 
+    # every noise band in one run, which shares the load, operating point and capacitance of a bias point
     calls = []
     for point, held in enumerate(bias_points(*waveforms, vdd, period)):
-        for band, (low, high) in enumerate(RING_NOISE_BANDS):
-            calls.append((run_deck, workdir / f"noise_{point:02d}_{band}", "jitter_noise.sp", "jitter_noise",
-                          header, netlist, {**node_params, **held, "f_low": low, "f_high": high}))
+        calls.append((run_deck, workdir / f"noise_{point:02d}", "jitter_noise.sp", "jitter_noise",
+                      header, netlist, {**node_params, **held, **band_edges()}))
     spice.side_by_side(calls)
     return read_ring_noise(workdir, vdd, per_node, waveforms[2])
+
+
+def band_edges():
+    """Edges of the ring's noise bands as the noise deck's f_0 to f_3."""
+    edges = [RING_NOISE_BANDS[0][0]] + [high for _, high in RING_NOISE_BANDS]
+    if len(RING_NOISE_BANDS) != 3 or [low for low, _ in RING_NOISE_BANDS] != edges[:-1]:
+        raise JitterError("the noise deck takes three adjoining bands")
+    return {f"f_{index}": value for index, value in enumerate(edges)}
 
 
 def read_sensitivity(workdir, vdd, period):
@@ -326,18 +334,18 @@ def read_ring_noise(workdir, vdd, per_node, measured):
     gains = [[] for _ in RING_NOISE_BANDS]
     capacitance = {node: [] for node in NODES}
     for point in range(BIAS_POINTS):
+        folder = workdir / f"noise_{point:02d}"
+        try:
+            log = (folder / "jitter_noise.log").read_text(errors="replace")
+        except OSError as error:
+            raise JitterError(f"{folder}: noise run log cannot be read ({error.strerror})") from None
+        for line in log.splitlines():
+            match = re.match(r"^node_c (\d) (\S+)$", line.strip())
+            if match:
+                capacitance[int(match[1])].append(float(match[2]))
         for band in range(len(RING_NOISE_BANDS)):
-            folder = workdir / f"noise_{point:02d}_{band}"
-            try:
-                log = (folder / "jitter_noise.log").read_text(errors="replace")
-            except OSError as error:
-                raise JitterError(f"{folder}: noise run log cannot be read ({error.strerror})") from None
-            for line in log.splitlines():
-                match = re.match(r"^node_c (\d) (\S+)$", line.strip())
-                if match and band == 0:
-                    capacitance[int(match[1])].append(float(match[2]))
             for node in NODES:
-                devices, gain_squared = read_noise_totals(folder / f"jitter_noise_{node}.txt")
+                devices, gain_squared = read_noise_totals(folder / f"jitter_noise_{band}_{node}.txt")
                 noise[band][node].append(devices)
                 gains[band].append(gain_squared)
     if any(len(values) != BIAS_POINTS for values in capacitance.values()):

@@ -13,8 +13,8 @@ from model import jitter  # noqa: E402
 F_OUT = 1e9
 
 
-def jitter_bench():
-    spec = importlib.util.spec_from_file_location("jitter_bench", ROOT / "benches" / "jitter.py")
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -118,38 +118,53 @@ def test_worst_outcome_in_both_orders():
 def bench_figures(bench):
     figures = {"jitter_ps": 14.5}
     for name in ("640", "1000"):
-        figures.update({f"jitter_{source}_ps_{name}": 1.0 for source in bench.SOURCES})
+        figures.update({f"jitter_{source}_ps_{name}": 1.0 for source in bench.JITTER_SOURCES})
         figures.update({f"band_{name}": 10, f"code_{name}": 13})
     return figures
 
 
 def test_bench_figures_missing_or_not_finite_fail():
-    bench = jitter_bench()
+    bench = model_bench()
     figures = bench_figures(bench)
-    assert bench.checked(figures) is figures
+    assert bench.checked_jitter(figures) is figures
     del figures["jitter_pump_ps_1000"]
     with pytest.raises(bench.bench.BenchError, match="jitter_pump_ps_1000"):
-        bench.checked(figures)
+        bench.checked_jitter(figures)
     figures = bench_figures(bench)
     figures["jitter_bias_ps_640"] = float("nan")
     with pytest.raises(bench.bench.BenchError, match="jitter_bias_ps_640"):
-        bench.checked(figures)
+        bench.checked_jitter(figures)
 
 
-def test_cal_error_outcomes_are_counted_not_judged():
-    bench = jitter_bench()
-    # band 8 runs at 640 MHz on its middle tap
-    middle = [400e6 + 30e6 * band for band in range(16)]
-    low = [value - 20e6 for value in middle]
-    high = [value + 20e6 for value in middle]
-    picks, errors = bench.calibration_picks([low, middle, high], 16)
-    assert picks and errors == 0
+class Locked:
+    def __init__(self, v_lock):
+        self.v_lock = v_lock
 
-    # a window that starts above the target fails the trim in every count phase
-    low = [value + 5e6 for value in middle]
-    high = [value + 10e6 for value in middle]
-    picks, errors = bench.calibration_picks([low, middle, high], 16)
-    assert picks == [] and errors > 0
+
+def outcome(ratio, band, code):
+    return {"ratio": ratio, "band": band, "code": code, "loop": Locked(0.5 + band / 100)}
+
+
+def test_every_outcome_at_640_and_1000_mhz_is_estimated():
+    bench = model_bench()
+    cases = [outcome(25, 14, 14), outcome(16, 10, 12), outcome(20, 12, 9), outcome(25, 14, 15),
+             outcome(25, 15, 13), outcome(17, 11, 12)]
+    chosen = bench.jitter_cases(cases)
+    assert [(band, vctrl) for band, vctrl, _ in chosen] == [(10, 0.6), (14, 0.64), (14, 0.64), (15, 0.65)]
+    assert [loop for _, _, loop in chosen] == [cases[index]["loop"] for index in (1, 0, 3, 4)]
+
+
+def test_a_ratio_without_outcomes_fails_the_estimate():
+    bench = model_bench()
+    with pytest.raises(bench.bench.BenchError, match="N = 25"):
+        bench.jitter_cases([outcome(16, 10, 12), outcome(24, 14, 15)])
+
+
+def test_noise_band_edges_follow_the_bands():
+    assert jitter.band_edges() == {"f_0": 1e4, "f_1": 1e5, "f_2": 1e6, "f_3": 1e7}
+    deck = (ROOT / "benches" / "jitter_noise.sp").read_text()
+    for band in range(len(jitter.RING_NOISE_BANDS)):
+        assert f"$&f_{band} $&f_{band + 1} 1" in deck and f"jitter_noise_{band}_{{$node}}.txt" in deck
 
 
 NOISE_TOTALS = """inoise_total = 2.0e-03
