@@ -303,9 +303,9 @@ The code runs against a register-level model of the control logic (model/control
 Calibration
 -----------
 
-The band search starts at band 8 and moves by 4, 2 and 1. At each trial it counts divider edges over 32 reference cycles, and it keeps the band whose count came nearest 32 over all four trials, the earlier one on a tie. When the last trial is band 1 and still fast, band 0 is taken. The pump code follows (code + 1)·ΔC = 33·N, rounded half up and held at 15, where ΔC is the difference of the prescaler's /4 edge counts over 48 reference cycles at the 0.65 and 0.35 taps. Each count can fall one edge either way with the phase of its window, so model/calibration.py returns every band and code that the logic can reach, and the model and jitter benches judge the worst of them. The loop bench runs the outcome with every count rounded down and lists the others.
+The band search starts at band 8 and moves by 4, 2 and 1. At each trial it counts divider edges over 32 reference cycles, and it keeps the band whose count came nearest 32 over all four trials, the earlier one on a tie. When the last trial is band 1 and still fast, band 0 is taken. The pump code follows (code + 1)·ΔC = 33·N, rounded half up and held at 15, where ΔC is the difference of the prescaler's /4 edge counts over 48 reference cycles at the 0.65 and 0.35 taps. Each count can fall one edge either way with the phase of its window, so model/calibration.py returns every band and code that the logic can reach, and the model bench judges the worst of them, for the loop at every ratio and for the jitter at 640 and 1000 MHz. The loop bench runs the outcome with every count rounded down and lists the others.
 
-Results against the specification are in the README's table. The sections below give the block figures behind them. The ring, closed loop, loop model and jitter figures come from development runs of each bench (`signoff sim signoff/clkgen.toml BENCH --corner CORNER`) on commit 092bd4f, with the prescaler still a schematic with estimated wire loads. With the extracted prescaler the sign-off run at commit 25b8333 gave the same bands and pump codes, band-end frequencies within 0.3 MHz, closed-loop phase errors within 1.3 ps and the loop's power 2% higher (4.51 against 4.41 mW at tt). The divider and loss-of-reference figures come from runs on the extracted prescaler, as they say. The pump, output mux and pulse-width detector did not change since the sign-off run at commit a4a367a (`signoff run` by `.ci/run` in a clean clone, 2026-12-23), and their figures come from that run. The Iu·R figures are the only exception, as they say.
+Results against the specification are in the README's table. The sections below give the block figures behind them. The ring, closed loop and loop model figures come from development runs of each bench (`signoff sim signoff/clkgen.toml BENCH --corner CORNER`) on commit 092bd4f, with the prescaler still a schematic with estimated wire loads. The jitter figures come from a later run on the extracted prescaler, as the jitter section says. With the extracted prescaler the sign-off run at commit 25b8333 gave the same bands and pump codes, band-end frequencies within 0.3 MHz, closed-loop phase errors within 1.3 ps and the loop's power 2% higher (4.51 against 4.41 mW at tt). The divider and loss-of-reference figures come from runs on the extracted prescaler, as they say. The pump, output mux and pulse-width detector did not change since the sign-off run at commit a4a367a (`signoff run` by `.ci/run` in a clean clone, 2026-12-23), and their figures come from that run. The Iu·R figures are the only exception, as they say.
 
 Ring tuning range
 -----------------
@@ -692,13 +692,13 @@ The drift held is the design review's concern about temperature: a part calibrat
 Jitter
 ------
 
-The integrated jitter is an estimate from simulated sensitivities and device noise (model), not a measurement, because ngspice has no periodic noise analysis and its devices are silent in transient. The reference source's own noise is left out. The jitter bench (benches/jitter.py) makes it at the slow corner for 640 and 1000 MHz (N = 16 and 25), at every band and pump code that the logic's search and trim can reach, and judges the worst.
+The integrated jitter is an estimate from simulated sensitivities and device noise (model), not a measurement, because ngspice has no periodic noise analysis and its devices are silent in transient. The reference source's own noise is left out. The model bench makes it at the slow corner only, for 640 and 1000 MHz (N = 16 and 25), at every band and pump code that the logic's search and trim can reach, and judges the worst. Each case uses the same sampled loop as the bandwidth and phase margin rows, built on the bench's own ring curves, pump currents, filter values, reset pulse and divider latency, so the estimate adds only its own noise and sensitivity runs. At tt and fast the bench runs no jitter estimate.
 
-The ring's impulse sensitivity comes from 20 kicks of 5 fC into each ring node, each at a different phase of the cycle, with the ring at the band and lock voltage of the output frequency. Its noise comes from .noise at 12 bias points of the cycle, where the ring nodes are held at the voltages that they pass through together. Noise that reaches one node belongs to that stage and is weighted by the node's sensitivity, following Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators" (IEEE JSSC, 1998). Noise that reaches every node comes from the devices that all stages share (the bias, the floor mirror, the V-I converter and the vbn and vbp mirrors) and is referred to vctrl. It is fitted in the three decades from 10 kHz to 10 MHz separately, because the floor filter shapes it.
+The ring's impulse sensitivity comes from 20 kicks of 5 fC into each ring node, each at a different phase of the cycle, with the ring at the band and lock voltage of the output frequency. Its noise comes from .noise at 12 bias points of the cycle, where the ring nodes are held at the voltages that they pass through together. Noise that reaches one node belongs to that stage and is weighted by the node's sensitivity, following Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators" (IEEE JSSC, 1998). Noise that reaches every node comes from the devices that all stages share (the bias, the floor mirror, the V-I converter and the vbn and vbp mirrors) and is referred to vctrl. It is fitted in the three decades from 10 kHz to 10 MHz separately, because the floor filter shapes it. One ngspice run at each bias point covers the three decades.
 
 The pump's noise is taken with up and down both on for the reset pulse of each reference period, and the filter's from .noise at the lock voltage. The detector and divider add timing noise to the edges that the pump compares, found node by node along each path from the nodes' noise currents, capacitances and slews. Ring, shared and filter noise are high-passed by 1/(1 + L) and pump, detector and divider noise low-passed by L/(1 + L), where L is the sampled loop model's open-loop gain, and the sum is integrated from 10 kHz to 20 MHz.
 
-The figures below come from a development run of the jitter bench at the slow corner on commit 092bd4f (`signoff sim signoff/clkgen.toml jitter --corner slow`, schematic decks, 790 CPU-seconds).
+The figures below come from a development run of the model bench at the slow corner on commit 0282ae7 (`signoff sim signoff/clkgen.toml model --corner slow --out build/runs/new_model_slow`, schematic decks with the extracted prescaler).
 
 .. list-table::
    :header-rows: 1
@@ -711,36 +711,61 @@ The figures below come from a development run of the jitter bench at the slow co
      - −94.9
    * - Ring 1/f³ corner, node n1 (MHz)
      - 2.9
-     - 3.0
+     - 3.4
    * - Γrms, Γdc of node n1
-     - 1.48, 0.09
-     - 1.59, 0.05
+     - 1.50, 0.10
+     - 1.53, −0.01
    * - Shared noise referred to vctrl at 1 MHz (nV/√Hz)
      - 110
      - 114
    * - From the ring's own devices (ps rms)
-     - 5.8
-     - 6.4
+     - 5.6
+     - 6.3
    * - From the shared devices (ps rms)
-     - 12.2
-     - 11.9
+     - 12.4
+     - 12.0
    * - From the filter resistor (ps rms)
      - 1.9
-     - 1.7
+     - 1.8
    * - From the pump (ps rms)
      - 1.8
      - 1.8
    * - From the detector, reference to up (ps rms)
      - 0.34
-     - 0.32
+     - 0.33
    * - From the divider, ring to dn (ps rms)
-     - 0.53
-     - 0.50
+     - 0.55
+     - 0.52
    * - Total (ps rms), against 15 ps
-     - 13.8
-     - 13.7
+     - 13.91
+     - 13.80
 
-The row is met with 8% to spare. The shared part is now mostly the flicker noise of the vbn diode xmnn (48% at 640 MHz) and its mirror xmnp (20%), then the floor mirror xmpf (12%) and the vbp diode xmdp (9%). The bias cell's core, which gave 151 ps before the ring's floor filter, no longer appears among them. At 1000 MHz the worst outcome is band 15 at code 13, of the four that the search and trim can reach. doc/plots/phase_noise.png shows the output phase noise by source at 640 MHz, drawn by `model/plots.py phase_noise` from the same run.
+The row is met with 7% to spare. The shared part is mostly the flicker noise of the vbn diode xmnn (48% at 640 MHz) and its mirror xmnp (20%), then the floor mirror xmpf (12%) and the vbp diode xmdp (9%). The bias cell's core, which gave 151 ps before the ring's floor filter, no longer appears among them. At 1000 MHz the worst outcome is band 15 at code 13, of the four that the search and trim can reach.
+
+The separate jitter bench that made the estimate before gave 13.78 and 13.73 ps at commit 9572155 (`signoff sim signoff/clkgen.toml jitter --corner slow --out build/runs/base_jitter_slow`). Its ring model held only the three calibration taps of each band, and the model bench's nine-point curves place the lock voltage of band 10 at 0.881 V in place of 0.883 V with a local gain of 280 in place of 266 MHz/V. The taps of the two ring runs agree within 0.05%. Judged again with the three-tap loops on this run's own noise and sensitivity files (a script outside the project, no new simulation), the totals are 13.77 and 13.71 ps, so the loops, not the run structure, moved them by 0.9% and 0.5%.
+
+The estimate's runs cost the following in the same run. The model bench took 690.8 CPU-seconds in all, against 318.5 without the estimate at commit 9572155 (`signoff sim signoff/clkgen.toml model --corner slow --out build/runs/base_model_slow`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Count
+     - CPU-seconds
+   * - Ring kicks, one transient for each node and band
+     - 9
+     - 294.6
+   * - Ring noise, one for each bias point and band
+     - 36
+     - 74.5
+   * - Detector and divider edges, transient and held noise
+     - 6
+     - 29.9
+   * - Pump and filter noise
+     - 8
+     - 2.2
+
+The jitter bench ran each noise decade at each bias point as a run of its own (108 runs, 168.0 CPU-seconds at commit 9572155), loading the circuit and solving the same operating point and node capacitances three times. The three decades now run in one deck, whose noise totals were byte-identical to the separate runs' at one bias point of band 10. The jitter bench's own ring, pump, filter, detector and divider runs (131.1 CPU-seconds) are gone, because the model bench's measurements are used. doc/plots/phase_noise.png shows the output phase noise by source at 640 MHz, drawn by `model/plots.py phase_noise` from the same run.
 
 .. image:: plots/phase_noise.png
 

@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - A ring at −90 dBc/Hz at 1 MHz with a 0.8 MHz closed loop gives 14 ps alone and up to 19 ps in total.
      - blocks jitter
      - Ring budget −94 dBc/Hz at 1 MHz, 1 GHz, slow corner, with its 1/f³ corner below 1 MHz. About 4 mW for ring and V-I converter.
-     - rows jitter and jitter_estimate (jitter bench, model estimate)
+     - row jitter (model bench at slow, model estimate)
    * - 3
      - A trim count difference of about 31 counts carried ±6.5% of quantisation, so the trimmed spread reached 2.37:1.
      - degrades margin
@@ -161,7 +161,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - The jitter estimate at slow was 151 ps, 97% of it noise from the bias core and xmpb carried by the floor mirror into every stage.
      - blocks jitter
      - A 5 kHz RC (10 pF of MIM to vdd and 3.2 MOhm of res_high_po) on the floor mirror's gate line, switched past while por is high, xmnn and xmnp lengthened to 36/2 and 35/2 with the starving currents kept within 4% of the landed ring's, and the trim constant raised from 26 to 33, about 1.27 times the pump current. With the mirrors at 1 um the estimate was 18.2 ps, and at 3 um 13.4 ps with less duty margin at fast (doc/failures.rst).
-     - project row jitter_estimate on the jitter bench at slow, 13.8 ps at 640 MHz and 13.7 ps at 1000 MHz in a development run on commit 092bd4f (model estimate); the locked row jitter still names the model bench
+     - row jitter on the model bench at slow, 13.91 ps at 640 MHz and 13.80 ps at 1000 MHz in a development run on commit 0282ae7 (model estimate)
    * - 31
      - The switch-side plates of the off bank capacitors floated, pumped up from −0.655 V to −0.278 V in 0.55 us at ss, 1.71 V and 125 C, and moved the ring 1005.2 to 1006.9 MHz, so the curves depended on the order of the bands.
      - moves the lock voltage
@@ -195,8 +195,8 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 37
      - The filter-capacitor fault reran the whole model bench, slow jitter estimate included, so the faults check took 427 s.
      - CI time
-     - The jitter estimate is its own command bench, run at slow only.
-     - the faults check took 408 s in .ci/run at commit bf1c46a
+     - Open in part. The estimate was first moved to a command bench of its own and is now back in the model bench at slow, because the locked jitter row reads that bench, so the fault reruns it there. It reuses the model bench's block runs, and each bias point's three noise decades run in one deck, which cut the ring noise runs from 168.0 to 74.5 CPU-seconds.
+     - the faults check took 408 s in .ci/run at commit bf1c46a with the estimate in its own bench; not timed in CI since the estimate moved back
    * - 38
      - vco.sp left out the 22 fF ring route and the jitter decks loaded the ring with one inverter, so band 15 at 0.65 vdd, tt read 1364.3 against 1356.7 MHz in the top.
      - misstates range and noise
@@ -225,8 +225,8 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 43
      - Each band count varies by one with the phase of the count window, so at slow, N = 16 the search returns band 11 in about 7% of phases, and 7 of 30 cases had two possible outcomes.
      - hides a bandwidth figure
-     - The model returns every band and code reachable with each count rounded either way, and the model and jitter benches judge the worst.
-     - model and jitter benches; tests/test_calibration.py; the logic bench asserts its outcome is in the set, exactly where it has one member
+     - The model returns every band and code reachable with each count rounded either way, and the model bench judges the worst, for the jitter as well.
+     - model bench; tests/test_calibration.py; the logic bench asserts its outcome is in the set, exactly where it has one member
    * - 44
      - The search compared the last trial only with the one before, so it never returned bands 4, 8 and 12, and left 742 to 751 MHz uncovered at slow.
      - a ratio without a band after drift

@@ -252,7 +252,7 @@ def ring_source(workdir, vdd, band, vctrl, f_out, header, netlist):
     spice.side_by_side(calls)
     per_node, waveforms = read_sensitivity(workdir, vdd, period)
 
-    # every noise band in one run, which shares the load, operating point and capacitance of a bias point
+    # the three bands of a bias point in one run, so the load and capacitance runs are made once
     calls = []
     for point, held in enumerate(bias_points(*waveforms, vdd, period)):
         calls.append((run_deck, workdir / f"noise_{point:02d}", "jitter_noise.sp", "jitter_noise",

@@ -35,8 +35,8 @@ Every figure in this table comes from one run of `signoff run` on signoff/clkgen
 | bandwidth_max (MHz) | at most 2.0 | 1.712 | 1.705 | 1.755 | model | model | met |
 | phase_margin (deg) | at least 50 | 64.0 | 61.9 | 64.2 | model | model | met |
 | lock_time (us), from reset | at most 16 | 14.93 | 14.93 | 14.03 | model | model | met |
-| jitter (ps) | at most 15 | | not printed | | model | model estimate | open: the locked row names the model bench |
-| jitter_estimate (ps) | at most 15 | | 13.78 | | jitter | model estimate | met |
+| jitter (ps) | at most 15 | | not printed | | model | model estimate | open in this run, met since (below) |
+| jitter_estimate (ps) | at most 15 | | 13.78 | | jitter | model estimate | met, row and bench since removed |
 | ref_spur (dBc), stretch | at most −35 | −75.1 | −78.9 | −72.2 | model | model | met |
 | lor_detect (divider cycles) | at most 8 | 7 | 7 | 7 | lor | schematic, extracted prescaler, co-simulated RTL | met |
 | lor_handover (share of period) | at least 0.45 | 0.487 | 0.488 | 0.480 | lor | schematic, extracted prescaler, co-simulated RTL | met |
@@ -62,7 +62,7 @@ The closed loop runs on transistors at N = 25 from the band and pump code that t
 
 ![lock transient](doc/plots/lock_transient.png)
 
-The jitter estimate comes from the jitter bench at the slow corner, at the worst band and pump code that the logic can pick for 640 and 1000 MHz. The ring's floor current is filtered at 5 kHz and its vbn and vbp mirrors are 2 um long, which brought the estimate from 151 ps to under 15 ps. doc/plots/phase_noise.png shows the output phase noise by source at 640 MHz, drawn from a development run of the jitter bench on commit 092bd4f (model estimate). The locked jitter row still names the model bench, which no longer runs the estimate, so it is listed as open, and the project's row jitter_estimate judges the same limit on the jitter bench.
+Since that run the jitter estimate runs inside the model bench at the slow corner, on the ring curves, pump currents, filter values, reset pulse and divider latency that the bench measures for its loop rows, and the locked jitter row judges it there. The jitter bench and its row jitter_estimate are removed. A development run of the model bench at slow on commit 0282ae7 (`signoff sim signoff/clkgen.toml model --corner slow --out build/runs/new_model_slow`) gave 13.91 ps at 640 MHz and 13.80 ps at 1000 MHz (model estimate), against the row's 15 ps, and 690.8 CPU-seconds for the whole bench. The estimate is judged at the worst band and pump code that the logic can pick for each frequency. The ring's floor current is filtered at 5 kHz and its vbn and vbp mirrors are 2 um long, which brought the estimate from 151 ps to under 15 ps. doc/plots/phase_noise.png shows the output phase noise by source at 640 MHz, drawn from that run.
 
 Loss of reference is judged on the same transistor core with the control logic itself (rtl/ctrl.sv) co-simulated in ngspice's d_cosim through Icarus. The loop starts in lock at N = 25, the reference stops after six edges, and the bench counts the divider edges until lor and measures every clk_out pulse through the hand-over to the bypass clock.
 
@@ -102,7 +102,7 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | `make layout` | draws presc45 with layout/presc45.tcl in Magic, into build/presc45.gds |
 | `make layout_plot` | draws doc/plots/presc45_layout.png from that layout with KLayout |
 | `make crossings` | runs each block's shortest bench at slow and cold and at fast and hot with low supply, outside CI, and keeps every row line in build/crossings/rows.txt |
-| `make corners` | runs the model bench at tt, slow and fast and copies the measured parameters that the logic bench reads into model/corners/ |
+| `make corners` | runs the model bench at tt, slow and fast (the jitter estimate included at slow) and copies the measured parameters that the logic bench reads into model/corners/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
 | `ngspice -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (every deck in benches/) |
 | `bash .ci/run` | what CI runs: prints signoff/pending and runs `make test` under time(1), then prints the wall and CPU time of the whole run and each bench's CPU time; 30 min 38 s on 8 cores and 195.1 CPU-minutes by time(1) at commit 25b8333, most of it the closed loop, the model bench and the 30 pfdcp samples, and the model bench again at three corners under the planted filter fault |
