@@ -13,7 +13,7 @@ CELLS := $(patsubst cells/%.sch,build/%.spice,$(wildcard cells/*.sch))
 # every bench script and signoff's commands run the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cells venv sw unit test layout layout_plot loop lor-return corners crossings behavioural clean
+.PHONY: all cells venv sw unit test layout layout_plot loop lor-return corners crossings behavioural power clean
 
 all: cells venv sw
 
@@ -98,6 +98,14 @@ crossings: cells venv sw layout
 	@for log in build/crossings/*.log; do \
 	  grep -H '^row ' $$log || echo "$$log: no row line, $$(tail -n 2 $$log | head -n 1)"; \
 	done | tee build/crossings/rows.txt
+
+# supply power by block in the locked loop at tt, outside CI, on the prescaler's schematic
+power: cells
+	@mkdir -p build/power
+	ngspice -b benches/power.sp > build/power/power.log 2>&1 || { tail -20 build/power/power.log; exit 1; }
+	@! grep -i 'timestep too small\|singular\|aborted' build/power/power.log
+	@test $$(grep -c '^power_.*_mw = ' build/power/power.log) -eq 10 || { tail -20 build/power/power.log; echo "power.sp printed no full split"; exit 1; }
+	@grep '^power_\|^final_phase_error_ps\|^divider_first_edge\|^Total CPU' build/power/power.log
 
 behavioural:
 	@mkdir -p build/behavioural
