@@ -102,10 +102,10 @@ crossings: cells venv sw layout
 # supply power by block in the locked loop at tt, outside CI, on the prescaler's schematic
 power: cells
 	@mkdir -p build/power
-	ngspice -b benches/power.sp > build/power/power.log 2>&1 || { tail -20 build/power/power.log; exit 1; }
+	ngspice -D ngbehavior=hsa -b benches/power.sp > build/power/power.log 2>&1 || { tail -20 build/power/power.log; exit 1; }
 	@! grep -i 'timestep too small\|singular\|aborted' build/power/power.log
 	@test $$(grep -c '^power_.*_mw = ' build/power/power.log) -eq 10 || { tail -20 build/power/power.log; echo "power.sp printed no full split"; exit 1; }
-	@grep '^power_\|^final_phase_error_ps\|^divider_first_edge\|^Total CPU' build/power/power.log
+	@grep '^power_\|^final_phase_error_ps\|^divider_first_edge\|^Total analysis time' build/power/power.log
 
 behavioural:
 	@mkdir -p build/behavioural

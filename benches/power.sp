@@ -1,4 +1,6 @@
 * clkgen power by block, closed loop on transistors at N = 25
+* Run it as ngspice -D ngbehavior=hsa -b benches/power.sp (make power), because the benches' own
+* init file sets hsa. Without it the kit reads differently and the ring runs 0.6% slow at the preset.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/bias.spice
 .include build/pfd.spice
@@ -159,7 +161,7 @@ foreach block bias pfd cp lf vset pwd vco divider outbuf
   echo "power_{$block}_mw = $&power_mw"
 end
 echo "power_total_mw = $&total"
-rusage cputime
+rusage time
 quit 0
 .endc
 .end
