@@ -744,6 +744,67 @@ The row is met with 8% to spare. The shared part is now mostly the flicker noise
 
 .. image:: plots/phase_noise.png
 
+Power
+-----
+
+The specification's power row is judged on the loop bench's whole-supply figure (loop.power_mw), the average power that the analog core draws from vdd over the last 20 reference cycles of the closed loop at N = 25 (1000 MHz) at the typical corner, with 200 fF on clk_out. It was 4.51 mW in the sign-off run at commit 25b8333 (extracted prescaler) and 4.41 mW in the development run on commit 092bd4f (schematic prescaler with estimated wire loads), against at most 16 mW.
+
+The split by block comes from the power deck (benches/power.sp). It holds the blocks of the analog core wired as the top level wires them, with the same route estimates and the 200 fF load, but every block's vdd pin is fed from a supply source of its own at 1.8 V. The loop is started as the loop deck starts it, from band 14, pump code 7 and vctrl at 0.8049 V, with the reference placed 1.0 ns after the divider's first edge, and runs to 1.2 us. Each supply's power is averaged over the last 20 reference cycles, from 0.681 to 1.181 us, where the phase error at the last reference edge is 43 ps. `make power` runs the deck in ngspice with ngbehavior set to hsa, as the benches' own runs set it, and writes its log to build/power/power.log. The run takes about 4.3 CPU-minutes. The deck simulates the prescaler's schematic, which carries no wire loads since the prescaler was drawn, while every signoff bench that holds the prescaler simulates its extraction.
+
+Each figure is the power through the block's own vdd pin. The bias cell's outputs are NMOS sinks, and the currents that it sets for the pump and the ring are drawn through the pump's and the ring's supplies and counted there. The filter has no path to vdd and the preset ladder is off in lock, which leaves only leakage in their row.
+
+.. list-table:: Power at 1000 MHz, typical corner
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+     - Kind
+     - Run
+   * - Bias (bias)
+     - 0.049
+     - schematic
+     - `make power`, commit 2f3dc7d
+   * - Detector and pump (pfd, cp)
+     - 0.152 (0.064 and 0.088)
+     - schematic
+     - `make power`, commit 2f3dc7d
+   * - Filter and ladder (lf, vset)
+     - under 0.001
+     - schematic
+     - `make power`, commit 2f3dc7d
+   * - Pulse-width detector (pwd)
+     - 0.004
+     - schematic
+     - `make power`, commit 2f3dc7d
+   * - Ring with level shifter (vco)
+     - 2.651
+     - schematic
+     - `make power`, commit 2f3dc7d
+   * - Divider, prescaler and counters (divider)
+     - 0.474
+     - schematic, prescaler without wire loads
+     - `make power`, commit 2f3dc7d
+   * - Output mux and buffer into 200 fF (outbuf)
+     - 1.060
+     - schematic
+     - `make power`, commit 2f3dc7d
+   * - Analog core
+     - 4.390
+     - schematic
+     - `make power`, commit 2f3dc7d
+   * - Control logic
+     - 1.92
+     - flow, slow Liberty corner
+     - flow bench (`python3 flow/run.py`) in `signoff run signoff/clkgen.toml`, commit 25b8333
+   * - Total
+     - 6.31
+     - schematic and flow
+     - sum of the two rows above
+
+The analog core's sum is 0.5% below the loop bench's 4.41 mW on the schematic prescaler with estimated wire loads and 2.7% below its 4.51 mW on the extracted prescaler. The deck's netlist differs from the sign-off run's only in the prescaler and in the route capacitance of the bias outputs, which carry no current in lock, so the 0.12 mW gap is attributed to the prescaler's extraction. Every analog row lies within its share of the budget in the clkgen architecture ("Budgets at the typical corner").
+
+The control logic's figure is the flow's own power report at the slow Liberty corner (ss, 100 C, 1.60 V) with every clock at its constrained rate and default activity. It replaces the architecture's estimate of 0.5 mW for the logic. It is an upper bound, as the control logic implementation above explains, and it is taken at another corner than the analog rows. The total of 6.31 mW is therefore an upper bound as well.
+
 Crossings
 ---------
 

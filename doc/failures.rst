@@ -71,6 +71,11 @@ Deck runs report no CPU time
 
 ngspice's rusage totaltime was meant to give each deck run its own CPU time, but under load its "Total analysis time" doubled for two runs sharing one core, so it is wall time, and rusage cputime prints nothing in batch mode. The command benches now count each ngspice run's CPU from its process (model/spice.py) and add their own, while a deck run keeps its wall time as an upper bound, marked as such, and .ci/run prints time(1) for the whole of make test beside the sum.
 
+Power deck off lock in plain ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run of the power deck at tt, started from the loop deck's band 14, pump code 7 and 0.8049 V, was still 337 ps off at about 1.18 us and 148 ps off at 1.73 us. vctrl settled at 0.8126 V after an overshoot to +804 ps, and the rest of the error decayed through the filter zero. The benches' runs read the kit with ngbehavior set to hsa (model/spice.py's init file), and a plain ngspice run without it put the ring at 994.8 MHz against 1000.8 MHz at the same band and vctrl. make power now passes -D ngbehavior=hsa, and the loop then ended 43 ps off at 1.18 us.
+
 Ring oscillator
 ---------------
 

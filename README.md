@@ -103,6 +103,7 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | `make layout_plot` | draws doc/plots/presc45_layout.png from that layout with KLayout |
 | `make crossings` | runs each block's shortest bench at slow and cold and at fast and hot with low supply, outside CI, and keeps every row line in build/crossings/rows.txt |
 | `make corners` | runs the model bench at tt, slow and fast and copies the measured parameters that the logic bench reads into model/corners/ |
+| `make power` | runs benches/power.sp at the typical corner in plain ngspice, outside CI: the closed loop at N = 25 with every analog block on its own supply, printing each block's power over the last 20 reference cycles and their sum, with the log in build/power/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
 | `ngspice -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (every deck in benches/; another corner by the process name on its .lib line) |
 | `bash .ci/run` | what CI runs: prints signoff/pending and runs `make test` under time(1), then prints the wall and CPU time of the whole run and each bench's CPU time; 30 min 38 s on 8 cores and 195.1 CPU-minutes by time(1) at commit 25b8333, most of it the closed loop, the model bench and the 30 pfdcp samples, and the model bench again at three corners under the planted filter fault |
