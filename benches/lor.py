@@ -109,8 +109,8 @@ def main():
     vpreset, frequencies = preset(workdir, vdd, band, guess)
 
     # the loop started in lock, the reference stopped, the logic co-simulated
-    compile_line = (f"shell iverilog -g2012 -s lor_top -o lor_ctrl.vvp {ROOT / 'tb' / 'lor_top.sv'} "
-                    f"{ROOT / 'rtl' / 'ctrl.sv'}")
+    sources = " ".join(str(path) for path in [ROOT / "tb" / "lor_top.sv", *sorted((ROOT / "rtl").glob("*.sv"))])
+    compile_line = f"shell iverilog -g2012 -s lor_top -o lor_ctrl.vvp {sources}"
     text = loop.run_deck(workdir / "lor", "lor.sp", "lor", lor_params(band, code, vpreset, returning),
                          {"shell": compile_line})
     errors = LOGIC_ERROR.findall(text)

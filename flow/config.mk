@@ -6,7 +6,7 @@ export DESIGN_NAME = ctrl
 export DESIGN_NICKNAME = ctrl
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/ctrl.sv
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export SDC_FILE = $(FLOW_DIR)/ctrl.sdc
 
 # synthesis

@@ -50,9 +50,20 @@ set_output_delay [expr {0.5 * $ref_period}] -clock ref_clk $ring_outputs
 
 # asynchronous inputs
 
-# on_byp enters through two bypass_clk flip-flops, and the resets come from the system with no
-# relation to these clocks, so neither is timed
-set_false_path -from [get_ports {on_byp rst_n power_on_n}]
+# on_byp enters through two bypass_clk flip-flops
+set_false_path -from [get_ports on_byp]
+
+# reset release
+
+# rst_n and power_on_n reach only the clears of the reset synchronizers. Every other clear is
+# released by the synchronizer of its own clock, so its recovery and removal are timed with
+# the setup and hold paths, and the variable below keeps OpenSTA's checks of them on. The
+# clears that come from another domain (lor, pfd_en into div_clk, lor's clear from bypass_clk,
+# and the reference domain's release of pw_long's toggle) are cut by the clock groups. Each
+# clears one flip-flop or a counter that starts over, so a release near a clock edge costs at
+# most one count or one lock window.
+set ::sta_recovery_removal_checks_enabled 1
+set_false_path -from [get_ports {rst_n power_on_n}]
 
 # environment
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]

@@ -19,6 +19,7 @@ RING_MINIMUM = 10
 # crossings, in cycles of the clock that takes them
 START_SYNC = 3
 REQUEST_SYNC = 2
+ACK_BUS_CYCLES = 3
 MUX_CYCLES = 2
 STATUS_SYNC = 2
 LOR_CLEAR_CYCLES = 3
@@ -72,6 +73,7 @@ class Control:
 
         # bus registers
         self.bypass = self.manual = self.enable = False
+        self.ctrl_writes = 0
         self.ratio = RATIO_RESET
         self.band = BAND_RESET
         self.icp = ICP_RESET
@@ -177,12 +179,17 @@ class Control:
         self.advance(self.falling_edge())
         self.advance(self.rising_edge())
         if address == CTRL:
+            held = self.bypass and bool(value & START)
             self.bypass, self.manual, self.enable = bool(value & BYPASS), bool(value & MANUAL), bool(value & ENABLE)
             bypass, enable = self.bypass, self.enable
-            self.in_reference(REQUEST_SYNC, lambda: self.take_requests(bypass, enable))
+            self.ctrl_writes += 1
+            writes = self.ctrl_writes
+            self.in_reference(REQUEST_SYNC, lambda: self.take_requests(bypass or held, enable))
             if value & START:
                 self.word = (bool(value & MANUAL), self.ratio, self.band, self.icp)
                 self.in_reference(START_SYNC, self.start_taken)
+            if held and not bypass:
+                self.in_reference(START_SYNC, lambda: self.release_bypass(writes, enable))
         elif address == RATIO:
             if value in RATIO_RANGE:
                 self.ratio, self.bad_ratio = value, False
@@ -309,6 +316,14 @@ class Control:
             self.pll_selected = False
             self.at(self.now + sequence.stop_cycles(self.bypass_hz) * self.t_ref, self.stop_ring, sequenced=True)
         self.select()
+
+    def release_bypass(self, writes, enable):
+        """A bypass request held through a start falls once the start's acknowledgment has come
+        back to the bus, unless a later CTRL write has sent a request of its own."""
+        def release():
+            if writes == self.ctrl_writes:
+                self.take_requests(False, enable)
+        self.at(self.now + ACK_BUS_CYCLES * self.t_bus, lambda: self.in_reference(REQUEST_SYNC, release))
 
     def start_taken(self):
         if not self.enable_ref:

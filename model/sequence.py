@@ -7,24 +7,27 @@ BAND_TRIALS = 4
 LOCK_WINDOW = 32
 LOCK_DRAIN = 4
 LOCK_WINDOWS = 2
+RESET_SYNC = 2
 
 
-def stop_cycles(bypass_hz=SLOWEST_BYPASS_HZ):
-    """Reference cycles of the stop step after a power-on reset released together with rst_n.
+def stop_cycles(bypass_hz=SLOWEST_BYPASS_HZ, from_reset=False):
+    """Reference cycles of the stop step when on_byp is already high, as after a power-on reset
+    released together with rst_n (from_reset), where por forces the mux.
 
-    por forces the mux at power-up, so on_byp is high at once and the step ends before the
-    eight-cycle timeout. The logic takes two bypass cycles to synchronize on_byp, four with
-    it and sel_byp high, and one to register the end, then two reference flip-flops and the
-    step change.
+    The step ends before the eight-cycle timeout. The logic takes two bypass cycles to
+    synchronize on_byp, four with it and sel_byp high, and one to register the end, then two
+    reference flip-flops and the step change. After a reset the bypass domain's own reset is
+    released first, on its second edge.
     """
-    return math.ceil((2 + HELD_BYPASS_CYCLES + 1) * REF_HZ / bypass_hz) + 3
+    bypass_cycles = 2 + HELD_BYPASS_CYCLES + 1 + (RESET_SYNC if from_reset else 0)
+    return math.ceil(bypass_cycles * REF_HZ / bypass_hz) + 3
 
 
 # start counts from the bus write to the first sequencer step and overlaps the stop step
 # when the write comes early, so the sum is a bound; bypass is one cycle when the ring is
 # already stopped and lor is low
 STEPS = (
-    ("stop", stop_cycles()),
+    ("stop", stop_cycles(from_reset=True)),
     ("start", 3),
     ("bypass", 1),
     ("bias", 32),

@@ -83,7 +83,30 @@ module ctrl (
   localparam [4:0] step_lock_decide  = 5'd19;
   localparam [4:0] step_stop         = 5'd20;
 
+  // reset release
+
   wire reset_n = rst_n & power_on_n;
+
+  logic bus_reset_n;
+  logic ref_reset_n;
+  logic ref_power_on_n;
+  logic bypass_power_on_n;
+  logic div_reset_n;
+  logic div_power_on_n;
+  logic pout_reset_n;
+
+  reset_sync bus_reset (.clk(bus_clk), .rst_n(reset_n), .sync_rst_n(bus_reset_n));
+
+  // the falling-edge flip-flops of ref_clk take the same release, half a cycle after it
+  reset_sync ref_reset (.clk(ref_clk), .rst_n(reset_n), .sync_rst_n(ref_reset_n));
+  reset_sync ref_power_on (.clk(ref_clk), .rst_n(power_on_n), .sync_rst_n(ref_power_on_n));
+  reset_sync bypass_power_on (.clk(bypass_clk), .rst_n(power_on_n), .sync_rst_n(bypass_power_on_n));
+
+  // div_clk and pout only run with the ring, so their domains stay cleared until the ring's
+  // first edges, well before a count gate can open
+  reset_sync div_reset (.clk(div_clk), .rst_n(reset_n), .sync_rst_n(div_reset_n));
+  reset_sync div_power_on (.clk(div_clk), .rst_n(power_on_n), .sync_rst_n(div_power_on_n));
+  reset_sync pout_reset (.clk(pout), .rst_n(reset_n), .sync_rst_n(pout_reset_n));
 
   // bus registers
 
@@ -101,12 +124,14 @@ module ctrl (
   logic        start_ack;
   logic [1:0]  start_ack_bus;
   logic [13:0] start_word;
+  logic        bypass_request;
 
-  wire start_write = reg_we && reg_addr == addr_ctrl && reg_wdata[0];
+  wire ctrl_write  = reg_we && reg_addr == addr_ctrl;
+  wire start_write = ctrl_write && reg_wdata[0];
   wire start_free  = start_toggle == start_ack_bus[1];
 
-  always_ff @(posedge bus_clk or negedge reset_n) begin
-    if (!reset_n) begin
+  always_ff @(posedge bus_clk or negedge bus_reset_n) begin
+    if (!bus_reset_n) begin
       ctrl_bypass   <= 1'b0;
       ctrl_manual   <= 1'b0;
       ctrl_enable   <= 1'b0;
@@ -140,21 +165,30 @@ module ctrl (
   end
 
   // the found codes are static once cal_done is set, so they are read across directly
-  always_ff @(posedge bus_clk or negedge reset_n) begin
-    if (!reset_n) cal_done_bus <= 1'b0;
-    else          cal_done_bus <= status_bus[2];
+  always_ff @(posedge bus_clk or negedge bus_reset_n) begin
+    if (!bus_reset_n) cal_done_bus <= 1'b0;
+    else              cal_done_bus <= status_bus[2];
   end
 
   // start word, held until the reference domain has taken it
 
-  always_ff @(posedge bus_clk or negedge reset_n) begin
-    if (!reset_n) begin
-      start_toggle  <= 1'b0;
-      start_pending <= 1'b0;
-      start_ack_bus <= 2'b0;
-      start_word    <= {1'b0, 5'(ratio_default), 4'(band_default), 4'(icp_default)};
+  always_ff @(posedge bus_clk or negedge bus_reset_n) begin
+    if (!bus_reset_n) begin
+      start_toggle   <= 1'b0;
+      start_pending  <= 1'b0;
+      start_ack_bus  <= 2'b0;
+      start_word     <= {1'b0, 5'(ratio_default), 4'(band_default), 4'(icp_default)};
+      bypass_request <= 1'b0;
     end else begin
       start_ack_bus <= {start_ack_bus[0], start_ack};
+
+      // The start crosses one flip-flop later than the bypass request, so a write that clears
+      // bypass with a start would drop sel_byp for a reference cycle under an earlier lock's ring
+      // selection. A raised request is held until the reference domain has acknowledged the
+      // start, by which time that selection is cleared.
+      bypass_request <= (ctrl_write ? reg_wdata[1] : ctrl_bypass) ||
+                        (bypass_request && (start_write || start_pending || !start_free));
+
       if (start_write && start_free) begin
         start_word   <= {reg_wdata[2], ratio, band_register, icp_register};
         start_toggle <= ~start_toggle;
@@ -186,8 +220,8 @@ module ctrl (
   logic       ref_toggle;
   logic [2:0] ref_divided;
 
-  always_ff @(negedge ref_clk or negedge power_on_n) begin
-    if (!power_on_n) begin
+  always_ff @(negedge ref_clk or negedge ref_power_on_n) begin
+    if (!ref_power_on_n) begin
       ref_toggle  <= 1'b0;
       ref_divided <= 3'b0;
     end else begin
@@ -200,9 +234,12 @@ module ctrl (
 
   logic pw_long_toggle;
 
-  always_ff @(posedge pw_long or negedge reset_n) begin
-    if (!reset_n) pw_long_toggle <= 1'b0;
-    else          pw_long_toggle <= ~pw_long_toggle;
+  // pw_long may never pulse, so no synchronizer of its own could release this flip-flop. It is
+  // released from the reference domain instead, and a release that meets a pulse costs at most
+  // one spurious toggle, which spoils one lock window.
+  always_ff @(posedge pw_long or negedge ref_reset_n) begin
+    if (!ref_reset_n) pw_long_toggle <= 1'b0;
+    else              pw_long_toggle <= ~pw_long_toggle;
   end
 
   // requests into ref domain
@@ -218,8 +255,8 @@ module ctrl (
   logic [1:0] done_ref;
   logic [1:0] stop_ref;
 
-  always_ff @(posedge ref_clk or negedge reset_n) begin
-    if (!reset_n) begin
+  always_ff @(posedge ref_clk or negedge ref_reset_n) begin
+    if (!ref_reset_n) begin
       start_ref     <= 3'b0;
       enable_ref    <= 2'b0;
       bypass_ref    <= 2'b0;
@@ -231,7 +268,7 @@ module ctrl (
     end else begin
       start_ref     <= {start_ref[1:0], start_toggle};
       enable_ref    <= {enable_ref[0], ctrl_enable};
-      bypass_ref    <= {bypass_ref[0], ctrl_bypass};
+      bypass_ref    <= {bypass_ref[0], bypass_request};
       pw_long_ref   <= {pw_long_ref[0], pw_long};
       pw_toggle_ref <= {pw_toggle_ref[1:0], pw_long_toggle};
       lor_ref       <= {lor_ref[0], lor};
@@ -253,19 +290,21 @@ module ctrl (
   logic [7:0] div_count;
 
   gated_counter #(.width(10)) pout_counter (
-    .ref_clk (ref_clk),
-    .clk     (pout),
-    .rst_n   (reset_n),
-    .request (pout_request),
-    .count   (pout_count)
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_reset_n),
+    .clk       (pout),
+    .rst_n     (pout_reset_n),
+    .request   (pout_request),
+    .count     (pout_count)
   );
 
   gated_counter #(.width(8)) div_counter (
-    .ref_clk (ref_clk),
-    .clk     (div_clk),
-    .rst_n   (reset_n),
-    .request (div_request),
-    .count   (div_count)
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_reset_n),
+    .clk       (div_clk),
+    .rst_n     (div_reset_n),
+    .request   (div_request),
+    .count     (div_count)
   );
 
   // loss of reference in lock
@@ -277,8 +316,8 @@ module ctrl (
   logic       lor_div;
   logic       lor_bypass;
   wire        ref_changed = ref_div_sync[2] ^ ref_div_sync[1];
-  wire        quiet_rst_n = power_on_n & pfd_en_state;
-  wire        lor_rst_n   = power_on_n & ~lor_clear;
+  wire        quiet_rst_n = div_power_on_n & pfd_en_state;
+  wire        lor_rst_n   = div_power_on_n & ~lor_clear;
 
   // armed only with the detector released, because away from lock div_clk can sample the
   // toggle at an alias of its rate and see no change for many cycles
@@ -314,8 +353,8 @@ module ctrl (
   wire        ref_edge = ref_bypass_sync[2] ^ ref_bypass_sync[1];
   wire        ref_lost = ref_present && !ref_edge && absent_count == 4'(absent_cycles - 1);
 
-  always_ff @(posedge bypass_clk or negedge power_on_n) begin
-    if (!power_on_n) begin
+  always_ff @(posedge bypass_clk or negedge bypass_power_on_n) begin
+    if (!bypass_power_on_n) begin
       ref_bypass_sync <= 3'b0;
       absent_count    <= 4'd0;
       ref_present     <= 1'b0;
@@ -358,8 +397,8 @@ module ctrl (
   wire safe        = stop_wanted && (held_count == 3'(held_cycles) || stopped_count == 4'(shutdown_cycles));
 
   // the sel_byp synchronizer starts high because sel_byp is high throughout a power-on reset
-  always_ff @(posedge bypass_clk or negedge power_on_n) begin
-    if (!power_on_n) begin
+  always_ff @(posedge bypass_clk or negedge bypass_power_on_n) begin
+    if (!bypass_power_on_n) begin
       sel_byp_bypass     <= 2'b11;
       on_byp_bypass      <= 2'b0;
       run_bypass         <= 2'b0;
@@ -439,8 +478,8 @@ module ctrl (
   wire       lock_found   = window_end && window_good && good_windows == 2'(lock_windows - 1);
   wire       start_taken  = start_request && enable_ref[1];
 
-  always_ff @(posedge ref_clk or negedge reset_n) begin
-    if (!reset_n) begin
+  always_ff @(posedge ref_clk or negedge ref_reset_n) begin
+    if (!ref_reset_n) begin
       step         <= step_stop;
       timer        <= 8'd0;
       ratio_ref    <= 5'(ratio_default);
@@ -691,7 +730,7 @@ module ctrl (
   end
 
   // ring selection, dropped at once by lor
-  wire select_rst_n = reset_n & ~lor;
+  wire select_rst_n = ref_reset_n & ~lor;
 
   always_ff @(posedge ref_clk or negedge select_rst_n) begin
     if (!select_rst_n)
@@ -714,8 +753,8 @@ module ctrl (
   logic div_rst_state;
   logic ring_checked;
 
-  always_ff @(posedge ref_clk or negedge reset_n) begin
-    if (!reset_n) begin
+  always_ff @(posedge ref_clk or negedge ref_reset_n) begin
+    if (!ref_reset_n) begin
       pout_request  <= 1'b0;
       div_request   <= 1'b0;
       run_request   <= 1'b0;
@@ -732,8 +771,8 @@ module ctrl (
 
   // nothing that sets the ring's frequency may change until the output is confirmed on
   // the bypass clock, so only a power-on reset clears these at once
-  always_ff @(posedge ref_clk or negedge power_on_n) begin
-    if (!power_on_n) begin
+  always_ff @(posedge ref_clk or negedge ref_power_on_n) begin
+    if (!ref_power_on_n) begin
       sel_lo        <= 1'b0;
       sel_mid       <= 1'b1;
       sel_hi        <= 1'b0;
@@ -774,8 +813,8 @@ module ctrl (
 
   logic [7:0] status_sync [2];
 
-  always_ff @(posedge bus_clk or negedge reset_n) begin
-    if (!reset_n) begin
+  always_ff @(posedge bus_clk or negedge bus_reset_n) begin
+    if (!bus_reset_n) begin
       status_sync[0] <= 8'b0;
       status_sync[1] <= 8'b0;
     end else begin
@@ -785,57 +824,5 @@ module ctrl (
   end
 
   assign status_bus = status_sync[1];
-
-endmodule
-
-// the gate is launched on ref_clk's falling edge, because in lock the counted clock's rising
-// edges coincide with ref_clk's
-module gated_counter #(
-  parameter int width = 8
-) (
-  input  logic             ref_clk,
-  input  logic             clk,
-  input  logic             rst_n,
-  input  logic             request,
-  output logic [width-1:0] count
-);
-
-  logic       gate;
-  logic [2:0] gate_sync;
-
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n) gate <= 1'b0;
-    else        gate <= request;
-  end
-
-  // At the trim counter's 330 MHz a whole-width increment missed setup at the slow corner, so
-  // the upper bits step on a registered flag that the lower bits are all ones, and the hold at
-  // all ones is flagged a count early.
-  localparam int low_width = 4;
-
-  logic full;
-  logic low_full;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      gate_sync <= 3'b0;
-      count     <= '0;
-      full      <= 1'b0;
-      low_full  <= 1'b0;
-    end else begin
-      gate_sync <= {gate_sync[1:0], gate};
-      if (gate_sync[1] && !gate_sync[2]) begin
-        count    <= width'(1);
-        full     <= 1'b0;
-        low_full <= 1'b0;
-      end else if (gate_sync[1] && !full) begin
-        count[low_width-1:0] <= count[low_width-1:0] + low_width'(1);
-        if (low_full)
-          count[width-1:low_width] <= count[width-1:low_width] + (width - low_width)'(1);
-        low_full <= count[low_width-1:0] == {{(low_width - 1){1'b1}}, 1'b0};
-        full     <= count == {{(width - 1){1'b1}}, 1'b0};
-      end
-    end
-  end
 
 endmodule

@@ -302,8 +302,8 @@ enum clkgen_status clkgen_watch(struct clkgen *part)
     if (result == POLL_SPENT)
         return CLKGEN_NO_REFERENCE;
 
-    /* the start keeps bypass set, because a write that clears it with the start reaches
-       sel_byp a reference cycle before the start clears the old ring selection */
+    /* bypass stays set through the start, so the output goes back to the ring only once lock
+       has been read */
     outcome = calibrate_with_restarts(part, CLKGEN_ENABLE | CLKGEN_BYPASS);
     if (outcome != CLKGEN_LOCKED)
         return outcome;

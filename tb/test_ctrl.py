@@ -605,6 +605,43 @@ async def ratio_change_while_locked(dut):
     monitor.check(analog)
 
 
+async def select_falls(dut, falls):
+    while True:
+        await FallingEdge(dut.sel_byp)
+        falls.append(now_ns())
+
+
+# a lock reached with bypass forced leaves the ring selected behind it, so the start that
+# clears bypass must keep sel_byp high until it has dropped that selection
+@cocotb.test()
+@cocotb.parametrize(delay_ns=[0, 5, 10, 15, 20])
+async def bypass_cleared_with_start(dut, delay_ns):
+    parameters, ring, analog, monitor = await bring_up(dut)
+    await run_sequence(dut, 20, ENABLE | BYPASS)
+    assert await wait_for(dut, dut.lock), f"no lock with bypass forced, {monitor.trace()}"
+    for _ in range(60):
+        await RisingEdge(dut.ref_clk)
+    assert int(dut.sel_byp.value) and int(dut.on_byp.value), "output left the bypass clock while forced"
+
+    await RisingEdge(dut.ref_clk)
+    if delay_ns:
+        await Timer(delay_ns, unit="ns")
+    falls = []
+    watch = cocotb.start_soon(select_falls(dut, falls))
+    await write(dut, CTRL, ENABLE | START)
+    assert await wait_for(dut, dut.lock, 8, value=0), "start did not clear lock"
+    await First(RisingEdge(dut.lock), Timer(LOCK_WAIT_CYCLES * REF_PERIOD_NS, unit="ns"))
+    assert int(dut.lock.value), f"no lock after the start, {monitor.trace()}"
+    locked = now_ns()
+    await ReadOnly()
+    watch.cancel()
+    early = [time for time in falls if time < locked]
+    assert not early, f"sel_byp fell at {', '.join(f'{time:.1f}' for time in early)} ns, before the new lock"
+    await RisingEdge(dut.ref_clk)
+    assert await handed_over(dut), "output not handed to the ring"
+    monitor.check(analog)
+
+
 @cocotb.test()
 @cocotb.parametrize(phase=list(range(6)))
 async def reference_lost_and_back(dut, phase):

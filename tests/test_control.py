@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from model import calibration, sequence
-from model.control import (BAND, CTRL, ENABLE, LOCK, ON_BYPASS, RATIO, REF_PRESENT, START, STATUS, BAD_RATIO,
-                           CAL_DONE, Control, HeldRing, cooling_scale, no_band_scale)
+from model.control import (BAND, BYPASS, CTRL, ENABLE, LOCK, ON_BYPASS, RATIO, REF_PRESENT, START, STATUS,
+                           BAD_RATIO, CAL_DONE, Control, HeldRing, cooling_scale, no_band_scale)
 from model.loop import Loop, Ring, parameters_from
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -82,6 +82,29 @@ def test_output_leaves_bypass_only_after_lock():
     assert seen[first_ring] & LOCK and all(status & ON_BYPASS for status in seen[:first_ring])
     assert control.read(BAND) in {band for band, _ in calibration.calibration_outcomes(
         *(control.tap_frequencies(tap) for tap in (0.35, 0.50, 0.65)), 16)}
+
+
+def test_bypass_cleared_with_a_start_holds_the_select():
+    _, parameters = tt()
+    control = Control(parameters, Ring(parameters.curves))
+    control.advance(1_000_000)
+    control.write(RATIO, 20)
+    control.write(CTRL, ENABLE | BYPASS | START)
+    while not control.lock_state:
+        control.advance(control.now + 25_000)
+    control.wait(20)
+    assert control.pll_selected and control.selected_bypass
+
+    control.write(CTRL, ENABLE | START)
+    selects = []
+    while control.lock_state or not control.cal_done:
+        control.advance(control.now + 1_000)
+        selects.append(control.selected_bypass)
+    while not control.lock_state:
+        control.advance(control.now + 1_000)
+        selects.append(control.selected_bypass)
+    assert all(selects[:-1]), "the select left the bypass clock before the new lock"
+    assert not control.bypass_ref and not selects[-1]
 
 
 def test_held_ring_stops_at_the_measured_points():
