@@ -18,6 +18,7 @@ module lor_top (
   localparam time bypass_half = 260;
   localparam time power_on    = 2000;
   localparam locked_cycles    = 4;
+  localparam release_cycles   = 2;
 
   // transistor side
 
@@ -126,6 +127,9 @@ module lor_top (
     power_on_n = 1'b1;
     #1 power_on_n = 1'b0;
     #(power_on) power_on_n = 1'b1;
+
+    // the bus domain's reset synchroniser drops writes until its second edge
+    repeat (release_cycles) @(posedge bus_clk);
     write_register(addr_ratio, 8'(4 * deck_p + deck_s));
     write_register(addr_band, 8'(deck_band));
     write_register(addr_icp, 8'(deck_icp));
