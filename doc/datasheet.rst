@@ -54,7 +54,7 @@ Sign-off corners
 Analog core ports
 -----------------
 
-The analog core (spice/clkgen_analog.spice) brings out the control words that the control logic (rtl/ctrl.sv) drives. The transistor benches drive them from sources, except in the lor bench, where the control logic itself drives sel_byp, pfd_en and div_rst.
+The analog core (spice/clkgen_analog.spice) brings out the control words that the control logic (rtl/ctrl.sv and the modules beside it in rtl/) drives. The transistor benches drive them from sources, except in the lor bench, where the control logic itself drives sel_byp, pfd_en and div_rst.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The analog core (spice/clkgen_analog.spice) brings out the control words that th
 Registers
 ---------
 
-The registers are written on bus_clk. STATUS reaches the bus through two bus_clk flip-flops, and unused addresses read 0.
+The registers are written on bus_clk. A write is taken from the third rising edge of bus_clk after the release of a reset, since the bus domain's reset synchroniser drops earlier ones. STATUS reaches the bus through two bus_clk flip-flops, and unused addresses read 0.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ The registers are written on bus_clk. STATUS reaches the bus through two bus_clk
      - CTRL
      - 0 start, 1 bypass, 2 manual, 3 enable
      - 0x00
-     - start clears itself and reads 0
+     - start clears itself and reads 0; bypass holds sel_byp high, and a bypass cleared in the same write as a start is released only after the start has cleared the earlier ring selection
    * - 1
      - RATIO
      - 4:0 N
@@ -178,35 +178,83 @@ Control logic ports
      - out
      - preset taps, band, pump code, divider words and divider reset
 
-Control logic implementation
-----------------------------
+Control logic resets
+--------------------
 
-The control logic goes through the PDK's stock OpenROAD flow on sky130hd by one script (flow/run.py with flow/config.mk and flow/ctrl.sdc), from synthesis with Yosys's built-in SystemVerilog reader to detailed routing. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners together, with a 5% derate on every delay. The clocks are ref_clk at 40 MHz, bypass_clk at 100 MHz, pout at 330 MHz for the trim counter, div_clk at a quarter of that, bus_clk at 50 MHz with the bus inputs launched on its falling edge, and pw_long as a clock of its own. They are asynchronous to each other, because every crossing in the logic goes through two flip-flops or a toggle handshake. The release of rst_n and power_on_n is not timed (signoff/pending).
+power_on_n and rst_n clear every clock domain at once and are released through a reset synchroniser of that domain (rtl/reset_sync.sv), two flip-flops of the domain's clock that the reset clears. rst_n acts together with power_on_n, and the flip-flops that only power_on_n clears are listed apart. The falling-edge flip-flops of ref_clk take the rising-edge release half a cycle later.
 
-.. list-table:: Routed control logic (flow bench, routed layout of the logic, sign-off run at commit 25b8333)
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Cleared by power_on_n alone
+     - Cleared by either reset
+   * - bus_clk
+     -
+     - registers, start handshake and bypass request, STATUS synchroniser
+   * - ref_clk
+     - ring-side outputs (band, icp, p, s, taps, pfd_en, div_rst, en, bias_en, por), reference edge markers
+     - sequencer, synchronisers of the other domains' requests, ring selection, count gates, pw_long's toggle
+   * - bypass_clk
+     - reference presence, lor during calibration, hand-over and ring stop
+     -
+   * - div_clk
+     - loss-of-reference detector
+     - divider edge counter
+   * - pout
+     -
+     - prescaler edge counter
+
+div_clk and pout run only with the ring, so their domains stay cleared until the ring's first two edges, which come before any count gate opens. pw_long may never pulse, so its toggle is released by the reference domain's synchroniser, and a release that meets a pulse gives at most one spurious toggle, which spoils one lock window. After a power-on reset released together with rst_n the bypass domain's release adds two bypass cycles to the stop step.
+
+Control logic verification
+--------------------------
+
+The logic bench (benches/logic.py) runs the cocotb cases of tb/test_ctrl.py in Icarus around the loop model, with the corner parameters of model/corners/, and the reset test of tb/test_reset.py, which counts an X or Z on any output at every output change from the start of a power-on reset. A monitor on every case fails a ring control that changes while clk_out can be on the ring, a fall of sel_byp without lock and a stopped ring under the output. bypass_cleared_with_start locks with CTRL bypass set, then clears bypass in the same write as a start at five phases of the write against ref_clk, and fails if sel_byp falls before the new lock.
+
+.. list-table:: Logic bench (development run on commit cb9f0ce, `signoff sim signoff/clkgen.toml logic`, 28.2 CPU-seconds)
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Worst setup slack, slow corner (ns)
-     - 0.119
-   * - Worst hold slack, fast corner (ns)
-     - 0.179
+   * - Cases failed, of 78
+     - 0
+   * - Unknown outputs in the reset test
+     - 0
+
+With the planted fault count_gate_rising_edge applied to a copy of commit 8caeaaf, whose RTL is the same, the bench failed 4 cases: lock_at_corner at the fast corner for N = 16, 20 and 25, and long_lock_with_jitter.
+
+Control logic implementation
+----------------------------
+
+The control logic goes through the PDK's stock OpenROAD flow on sky130hd by one script (flow/run.py with flow/config.mk and flow/ctrl.sdc), from synthesis with Yosys's built-in SystemVerilog reader to detailed routing. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners together, with a 5% derate on every delay. The clocks are ref_clk at 40 MHz, bypass_clk at 100 MHz, pout at 330 MHz for the trim counter, div_clk at a quarter of that, bus_clk at 50 MHz with the bus inputs launched on its falling edge, and pw_long as a clock of its own. They are asynchronous to each other, because every crossing in the logic goes through two flip-flops or a toggle handshake. rst_n and power_on_n reach only the reset synchronisers, and the release of every other clear from its own domain's synchroniser is timed as recovery and removal with that clock's setup and hold paths. The clears that come from another domain (lor, pfd_en into div_clk, lor's clear from bypass_clk and pw_long's toggle) are cut by the clock groups.
+
+.. list-table:: Routed control logic (flow bench, routed layout of the logic, development run on commit 8caeaaf, `signoff sim signoff/clkgen.toml flow` on one core, 377.5 CPU-seconds)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup or recovery slack, slow corner (ns)
+     - 0.193
+   * - Worst hold or removal slack, fast corner (ns)
+     - 0.093
    * - Detailed-route DRC violations, unrouted nets, antenna nets
      - 0, 0, 0
    * - Standard cells, fill and taps left out
-     - 1501
+     - 1518
    * - Cell area and die area (um²)
-     - 15,788 and 35,340
+     - 16,262 and 36,292
    * - Power at the slow corner with every clock at its constrained rate and default activity (mW)
-     - 1.92
+     - 2.00
+
+The worst setup path is still the trim counter's increment at pout's 330 MHz, and the worst hold path is the removal check of the reference domain's power-on release at pfd_en's flip-flop. The release into the trim counter meets recovery with 2.06 ns to spare at the slow corner. In the sign-off run at commit 25b8333, before the reset synchronisers, the slacks were 0.119 and 0.179 ns with 1501 cells.
 
 The power is an upper bound, because pout reaches 330 MHz only with the ring at 1.3 GHz and the counters count only inside their windows. The flow's own LVS target does not run as installed and is not used. The logic's equivalence with the RTL after synthesis is not checked.
 
 Start-up sequence
 -----------------
 
-The control logic runs the sequence on ref_clk, in the steps of model/sequence.py. Every reset and every disable first passes through the stop step, in which the ring-side outputs (band, icp, p, s, pfd_en, div_rst, en, bias_en and por) hold until the bypass clock has seen on_byp and sel_byp high together for four cycles, or for eight cycles with the ring stopped. After a power-on reset released with rst_n, the stop step takes 31 reference cycles with a 10 MHz bypass clock. A start then moves the output to the bypass clock, waits for on_byp, and takes manual, RATIO, BAND and ICP into ref_clk as one word.
+The control logic runs the sequence on ref_clk, in the steps of model/sequence.py. Every reset and every disable first passes through the stop step, in which the ring-side outputs (band, icp, p, s, pfd_en, div_rst, en, bias_en and por) hold until the bypass clock has seen on_byp and sel_byp high together for four cycles, or for eight cycles with the ring stopped. After a power-on reset released with rst_n, the stop step takes 39 reference cycles with a 10 MHz bypass clock. A start then moves the output to the bypass clock, waits for on_byp, and takes manual, RATIO, BAND and ICP into ref_clk as one word.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +263,7 @@ The control logic runs the sequence on ref_clk, in the steps of model/sequence.p
      - Reference cycles
      - Outputs
    * - stop (from reset)
-     - 31
+     - 39
      - ring-side outputs held
    * - start and bypass
      - 4
@@ -242,12 +290,12 @@ The control logic runs the sequence on ref_clk, in the steps of model/sequence.p
      - 36 each
      - 32 to count divider edges, 4 to decide
 
-The detector and pump are released 417 reference cycles (10.4 us) after the release of reset. Lock rises at the end of the second of two consecutive windows with 32 divider edges and no pw_long, counted from the release, so a loop that has acquired after k windows locks (k + 2)·36 cycles after the release. If the ring check fails, no band reaches the ratio, or the target count does not lie between the two trim counts, the sequence stops with cal_error, the ring stops, ring_ok falls, and lock never rises. A reference lost during calibration, seen by the bypass-timed ref_present, raises lor and ends the sequence on bypass. lor clears the ring selection at once and is cleared through bypass_clk at the next start.
+The detector and pump are released 425 reference cycles (10.6 us) after the release of reset. Lock rises at the end of the second of two consecutive windows with 32 divider edges and no pw_long, counted from the release, so a loop that has acquired after k windows locks (k + 2)·36 cycles after the release. If the ring check fails, no band reaches the ratio, or the target count does not lie between the two trim counts, the sequence stops with cal_error, the ring stops, ring_ok falls, and lock never rises. A reference lost during calibration, seen by the bypass-timed ref_present, raises lor and ends the sequence on bypass. lor clears the ring selection at once and is cleared through bypass_clk at the next start.
 
 Bring-up code
 -------------
 
-The bring-up code (sw/clkgen.c, C that g++ builds) reaches the registers only through a shim of three calls: read a register, write a register, and let a number of bus_clk cycles pass. Every wait and time-out is a count of polls, with the default limits sized for a 50 MHz bus clock. clkgen_bring_up(part, ratio) writes RATIO and checks bad_ratio, waits for ref_present, starts the calibration with CTRL enable and start, polls cal_done and cal_error, polls lock and then confirms that on_bypass has fallen. clkgen_watch(part) is polled in operation. On lor or a fall of ref_present it waits for the reference to be present in eight reads in a row, because ref_present can take up to 1.6 us to fall, then calibrates again and moves the output back to the ring. On a loss of lock with the reference present, as after a temperature drift that the calibrated window cannot hold, it sets CTRL bypass, waits for on_bypass and calibrates again with bypass held through the start. A write that cleared bypass together with a start would drop sel_byp for about a reference cycle while an earlier ring selection still stands (signoff/pending).
+The bring-up code (sw/clkgen.c, C that g++ builds) reaches the registers only through a shim of three calls: read a register, write a register, and let a number of bus_clk cycles pass. Every wait and time-out is a count of polls, with the default limits sized for a 50 MHz bus clock. clkgen_bring_up(part, ratio) writes RATIO and checks bad_ratio, waits for ref_present, starts the calibration with CTRL enable and start, polls cal_done and cal_error, polls lock and then confirms that on_bypass has fallen. clkgen_watch(part) is polled in operation. On lor or a fall of ref_present it waits for the reference to be present in eight reads in a row, because ref_present can take up to 1.6 us to fall, then calibrates again and moves the output back to the ring. On a loss of lock with the reference present, as after a temperature drift that the calibrated window cannot hold, it sets CTRL bypass, waits for on_bypass and calibrates again with bypass held through the start, so the output goes back to the ring only after the code has read lock.
 
 .. list-table:: Outcomes of the bring-up code
    :header-rows: 1
@@ -267,7 +315,7 @@ The bring-up code (sw/clkgen.c, C that g++ builds) reaches the registers only th
    * - bus_error
      - a shim call failed
 
-The code runs against a register-level model of the control logic (model/control.py, through ctypes) and against rtl/ctrl.sv under cocotb (tb/test_bringup.py, the C code in a thread and each shim call a bus access on the simulated logic), and tests/test_bringup.py runs both on the cases of tests/cases/bringup.json. In a development run on commit 6f7cd66 every case gave the same outcome on both, and the model ended every step on the same STATUS as the RTL.
+The code runs against a register-level model of the control logic (model/control.py, through ctypes) and against the RTL under cocotb (tb/test_bringup.py, the C code in a thread and each shim call a bus access on the simulated logic), and tests/test_bringup.py runs both on the cases of tests/cases/bringup.json. In a development run on commit 6f7cd66 every case gave the same outcome on both, and the model ended every step on the same STATUS as the RTL.
 
 .. list-table:: Bring-up cases (development run on commit 6f7cd66)
    :header-rows: 1
@@ -565,7 +613,7 @@ Loss of reference
 
 A toggle of ref_clk, launched on its falling edge, is brought into the div_clk domain through two flip-flops, and four divider cycles without a change raise lor. lor disables the detector at once, so the pump holds vctrl, and clears the ring selection, so sel_byp rises and the output mux hands clk_out to bypass_clk. Until lor the detector's dn stays on because no reference edge resets it, and vctrl falls, but the ring's floor current keeps div_clk running.
 
-The lor bench (benches/lor.py) runs the whole analog core on transistors at N = 25, with the prescaler extracted, and co-simulates rtl/ctrl.sv unchanged in ngspice's d_cosim through Icarus (tb/lor_top.sv). ctrl drives sel_byp, pfd_en and div_rst through bridges, and reads ref_clk, div_clk, pout, bypass_clk, on_byp and pw_long from the transistors. The band and pump code are the calibration's outcome at N = 25 from the corner file that the model bench wrote (model/corners/), and the bench measures the vctrl preset for 1000 MHz itself with one short ring run at that band. The logic reaches lock through its own bus writes and manual-mode sequence on fast clocks of the testbench during the first 149 ns, while the testbench holds the detector off and the divider in reset as the loop bench does. At 149 ns ctrl takes the transistors' clocks, and the run fails unless ctrl then drives exactly what the testbench held. The reference is placed at the divider's first edge, gives six edges and stops. The bypass clock is 64.7 MHz through 200 Ohm, 40 MHz times the golden ratio, so that no short run of its periods matches the reference's or the ring's.
+The lor bench (benches/lor.py) runs the whole analog core on transistors at N = 25, with the prescaler extracted, and co-simulates the control logic of rtl/ unchanged in ngspice's d_cosim through Icarus (tb/lor_top.sv). ctrl drives sel_byp, pfd_en and div_rst through bridges, and reads ref_clk, div_clk, pout, bypass_clk, on_byp and pw_long from the transistors. The band and pump code are the calibration's outcome at N = 25 from the corner file that the model bench wrote (model/corners/), and the bench measures the vctrl preset for 1000 MHz itself with one short ring run at that band. The logic reaches lock through its own bus writes and manual-mode sequence on fast clocks of the testbench during the first 149 ns, while the testbench holds the detector off and the divider in reset as the loop bench does. At 149 ns ctrl takes the transistors' clocks, and the run fails unless ctrl then drives exactly what the testbench held. The reference is placed at the divider's first edge, gives six edges and stops. The bypass clock is 64.7 MHz through 200 Ohm, 40 MHz times the golden ratio, so that no short run of its periods matches the reference's or the ring's.
 
 detect_cycles counts the divider's rising edges from the one paired with the first missing reference edge to the one that raises lor, both included. min_pulse_ratio is the shortest clk_out pulse, high or low, from the last reference edge to four bypass cycles after on_byp, each divided by the period of the slower of the two clocks that made its edges (the ring's own local period, or the bypass period). The run fails unless clk_out ends on the bypass clock with sel_byp, on_byp and lor high and pfd_en low.
 
@@ -605,6 +653,8 @@ detect_cycles counts the divider's rising edges from the one paired with the fir
      - 15, 13
      - 12, 4
 
+With the reset synchronisers, a development run of the lor bench at tt on commit cb9f0ce (`signoff sim signoff/clkgen.toml lor --corner tt`, 228 CPU-seconds) gave the same tt figures to the digits above.
+
 The shortest pulse is the ring's own duty in the cycles around lor. In development runs of the lor bench on commit ad9f89c (schematic prescaler) pulses bounded by a bypass edge were at least 0.499 of the bypass period, and the switch-over pulse lasted 26 to 38 ns.
 
 With the reference brought back 61 ns after lor at an unrelated phase (`make lor-return`, tt, development run on commit ad9f89c with the schematic prescaler), lor stays set, sel_byp stays high with no dip, pfd_en stays low and clk_out stays on the bypass clock through 15 reference edges. lor clears only at the next start, in its bypass step. That start is not simulated on transistors, because the testbench drives en and bias_en from sources.
@@ -633,7 +683,7 @@ The pulse-width detector (pwd) flags any up or dn pulse longer than its threshol
 Loop model
 ----------
 
-The model bench measures at its corner every band's tuning curve at nine points from 0.30 to 0.70 of vdd (one run, started with the ring's last stage at mid-supply), the pump at every code, the kit's R, C1 and C2, the detector's reset pulse and the pump's ripple, the divider's latency and the pulse-width threshold. For every ratio from 16 to 25 it runs the logic's band search and trim on those curves with each count rounded either way, and judges every band and code that they can reach on the sampled loop model (model figures, from schematic block benches) at the ring's local gain at each lock voltage. Bandwidth is the closed-loop −3 dB frequency. Phase margin is read at the open-loop unity-gain frequency and includes the 40 MHz sampling and the divider's latency. Lock time runs from the release of reset through the stop step, the sequence and both calibrations (417 reference cycles) to the lock flag, with the lock windows placed as the logic places them after the slowest acquisition from the middle tap over 16 starting phases, every ratio and every outcome. Acquisition ends when the phase error stays inside the pulse-width threshold less the reset pulse. The reference spur treats the pump's measured ripple at 40 MHz, through the filter and the ring's local gain, as narrow-band frequency modulation. The drift held is the largest temperature change from the calibration temperature for which every ratio's target still lies inside the 0.35 to 0.65 window of its calibrated band, from ring curves at −40, 27 and 125 C. The figures below come from development runs of the model bench on commit 092bd4f.
+The model bench measures at its corner every band's tuning curve at nine points from 0.30 to 0.70 of vdd (one run, started with the ring's last stage at mid-supply), the pump at every code, the kit's R, C1 and C2, the detector's reset pulse and the pump's ripple, the divider's latency and the pulse-width threshold. For every ratio from 16 to 25 it runs the logic's band search and trim on those curves with each count rounded either way, and judges every band and code that they can reach on the sampled loop model (model figures, from schematic block benches) at the ring's local gain at each lock voltage. Bandwidth is the closed-loop −3 dB frequency. Phase margin is read at the open-loop unity-gain frequency and includes the 40 MHz sampling and the divider's latency. Lock time runs from the release of reset through the stop step, the sequence and both calibrations (425 reference cycles, 417 before the reset synchronisers) to the lock flag, with the lock windows placed as the logic places them after the slowest acquisition from the middle tap over 16 starting phases, every ratio and every outcome. Acquisition ends when the phase error stays inside the pulse-width threshold less the reset pulse. The reference spur treats the pump's measured ripple at 40 MHz, through the filter and the ring's local gain, as narrow-band frequency modulation. The drift held is the largest temperature change from the calibration temperature for which every ratio's target still lies inside the 0.35 to 0.65 window of its calibrated band, from ring curves at −40, 27 and 125 C. The figures below come from development runs of the model bench on commit 092bd4f.
 
 .. list-table::
    :header-rows: 1
@@ -686,6 +736,8 @@ The model bench measures at its corner every band's tuning curve at nine points 
      - 423
      - 391
      - 520
+
+The runs above predate the reset synchronisers, which lengthen the stop step after a reset by eight reference cycles. With model/sequence.py as it now stands the same runs give lock times 0.20 us longer (15.13, 15.13 and 14.23 us at tt, slow and fast), still within the 16 us limit. The model bench has not been run again for this.
 
 The drift held is the design review's concern about temperature: a part calibrated at one end of the range cannot follow a die temperature change of more than 11 to 38 C without calibrating again. At slow it is smallest because the band search can keep, on a tie, a band whose window ends close to the target.
 

@@ -384,6 +384,26 @@ Restart from a running ring stuck in the bias step
 
 After a loss of reference, with the reference back at two of six phases, a start stayed in the bias step for 1186 cycles. The bypass step turned the bias off and left in the same reference cycle, so the bias was low for one reference cycle, shorter than a bypass cycle, and the bypass-clocked ring stop, which clears only once it sees the bias off, held bias_en low for good. The bypass step now also waits for the synchronised ring stop to clear (reference_lost_and_back).
 
+sel_byp dropped by a start that cleared bypass
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Found while writing the bring-up code. After a lock reached with CTRL bypass set, the ring selection stands behind the forced bypass. A write that cleared bypass together with a start dropped sel_byp for one reference cycle, because the bypass request crossed into ref_clk through two flip-flops and the start, which clears the selection, through three. A raised bypass request is now held in the bus domain until the start's acknowledgment has come back, by which time the selection is cleared (bypass_cleared_with_start, which failed at all five write phases before the change).
+
+Bypass request raised by every start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first version of that fix held the bypass request high whenever a start was in flight, also with bypass clear. A start while locked then raised sel_byp a reference cycle before it cleared lock, and ratio_change_while_locked failed. Only a request that is already raised is now held.
+
+RATIO write lost after the reset release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the reset synchronisers in place the lor bench at tt failed its hand-over check, because the logic had locked at N = 20 where the deck holds N = 25. The testbench wrote RATIO on the first bus_clk edge after power_on_n rose, while the bus domain was still held by its synchroniser, so the write was dropped and RATIO kept its reset value. The testbench now waits two bus_clk edges after the release, and the datasheet gives the first edge at which a write is taken.
+
+Stop step after reset longer than the model's
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the reset synchronisers in place, power_up found the stop step after a power-on reset at 38.96 reference cycles against the 31 of model/sequence.py, because the bypass domain is now released on its second edge, 200 ns at 10 MHz. The model's stop step after a reset counts these two bypass cycles and is now 39 cycles.
+
 Testbenches
 -----------
 
@@ -413,6 +433,11 @@ Trim counter missed setup at 330 MHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In development runs of the flow bench on commits b7a6054 and after, the first routed control logic missed setup at the slow corner by 0.268 ns on the trim counter, clocked by pout at 330 MHz. The counter's next count went through the whole 10-bit increment, the compare that holds it at all ones and the load of the window's first edge, about 2.5 ns of logic after a 0.89 ns clock-to-output, against a 3.03 ns period with the 5% derate. Letting the repair change cell footprints made it worse (−0.349 ns), and swapping the adder for a faster one after placement left −0.126 ns. A hold flag taken a count early left the increment itself at −0.079 ns. The counter's upper six bits now step on a registered flag that the lower four bits are all ones, so the two increments run side by side, and the routed slack is +0.119 ns at the slow corner in the sign-off run at commit 25b8333. A count through all 1023 values and the hold at all ones were checked against a plain counter in Icarus, and the logic bench still gives no failures.
+
+Reset release untimed
+~~~~~~~~~~~~~~~~~~~~~
+
+Found while writing the flow. rst_n and power_on_n reached the asynchronous clears of every clock domain directly, so the constraints could only leave their release untimed, and a release near a clock edge could leave part of a domain's flip-flops cleared and part running. Each domain now has a reset synchroniser of its own clock, and the release from it is timed as recovery and removal.
 
 Flow settings the platform overrides
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -64,7 +64,7 @@ The closed loop runs on transistors at N = 25 from the band and pump code that t
 
 The jitter estimate comes from the jitter bench at the slow corner, at the worst band and pump code that the logic can pick for 640 and 1000 MHz. The ring's floor current is filtered at 5 kHz and its vbn and vbp mirrors are 2 um long, which brought the estimate from 151 ps to under 15 ps. doc/plots/phase_noise.png shows the output phase noise by source at 640 MHz, drawn from a development run of the jitter bench on commit 092bd4f (model estimate). The locked jitter row still names the model bench, which no longer runs the estimate, so it is listed as open, and the project's row jitter_estimate judges the same limit on the jitter bench.
 
-Loss of reference is judged on the same transistor core with the control logic itself (rtl/ctrl.sv) co-simulated in ngspice's d_cosim through Icarus. The loop starts in lock at N = 25, the reference stops after six edges, and the bench counts the divider edges until lor and measures every clk_out pulse through the hand-over to the bypass clock.
+Loss of reference is judged on the same transistor core with the control logic itself (rtl/) co-simulated in ngspice's d_cosim through Icarus. The loop starts in lock at N = 25, the reference stops after six edges, and the bench counts the divider edges until lor and measures every clk_out pulse through the hand-over to the bypass clock.
 
 The prescaler is drawn by a Magic script (layout/presc45.tcl). doc/plots/presc45_layout.png shows it, drawn by `make layout_plot`.
 
@@ -112,7 +112,7 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, netlisted by make into build/ |
-| rtl/ | control logic in SystemVerilog |
+| rtl/ | control logic in SystemVerilog, one module a file (ctrl, gated_counter, reset_sync) |
 | tb/ | the logic's cocotb bench around the loop model (tb/test_ctrl.py) and its reset test, both run by benches/logic.py on Icarus |
 | sw/ | bring-up code in C with its register shim, its Python binding and the cases run against the model and the RTL |
 | spice/ | hand-written SPICE above the leaves (divider, analog top level) |
