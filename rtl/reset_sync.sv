@@ -1,4 +1,3 @@
-// asserted at once, released on the second rising edge of clk
 module reset_sync (
   input  logic clk,
   input  logic rst_n,
