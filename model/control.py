@@ -187,7 +187,7 @@ class Control:
             self.in_reference(REQUEST_SYNC, lambda: self.take_requests(bypass or held, enable))
             if value & START:
                 self.word = (bool(value & MANUAL), self.ratio, self.band, self.icp)
-                self.in_reference(START_SYNC, self.start_taken)
+                self.in_reference(START_SYNC, lambda: self.start_taken(enable))
             if held and not bypass:
                 self.in_reference(START_SYNC, lambda: self.release_bypass(writes, enable))
         elif address == RATIO:
@@ -325,14 +325,21 @@ class Control:
                 self.take_requests(False, enable)
         self.at(self.now + ACK_BUS_CYCLES * self.t_bus, lambda: self.in_reference(REQUEST_SYNC, release))
 
-    def start_taken(self):
-        if not self.enable_ref:
+    def start_taken(self, enable):
+        """The start is taken on the enable written with it, and a disable that has reached the
+        reference domain first sends it on to the stop step."""
+        if not enable:
             return
         self.generation += 1
         self.cal_done = self.cal_error = self.lock_state = False
         self.pll_selected = False
         self.loop = None
         self.select()
+        if not self.enable_ref:
+            self.step = "bypass"
+            cycles = sequence.stop_cycles(self.bypass_hz) if self.ring_running else 2
+            self.at(self.now + cycles * self.t_ref, self.stop_ring, sequenced=True)
+            return
 
         # a running ring goes through the held stop, and then ring_stop is raised and cleared
         # through two bypass and two pairs of reference flip-flops before the bias comes back

@@ -123,7 +123,7 @@ module ctrl (
   logic        start_pending;
   logic        start_ack;
   logic [1:0]  start_ack_bus;
-  logic [13:0] start_word;
+  logic [14:0] start_word;
   logic        bypass_request;
 
   wire ctrl_write  = reg_we && reg_addr == addr_ctrl;
@@ -177,7 +177,7 @@ module ctrl (
       start_toggle   <= 1'b0;
       start_pending  <= 1'b0;
       start_ack_bus  <= 2'b0;
-      start_word     <= {1'b0, 5'(ratio_default), 4'(band_default), 4'(icp_default)};
+      start_word     <= {2'b0, 5'(ratio_default), 4'(band_default), 4'(icp_default)};
       bypass_request <= 1'b0;
     end else begin
       start_ack_bus <= {start_ack_bus[0], start_ack};
@@ -190,12 +190,12 @@ module ctrl (
                         (bypass_request && (start_write || start_pending || !start_free));
 
       if (start_write && start_free) begin
-        start_word   <= {reg_wdata[2], ratio, band_register, icp_register};
+        start_word   <= {reg_wdata[3:2], ratio, band_register, icp_register};
         start_toggle <= ~start_toggle;
       end else if (start_write) begin
         start_pending <= 1'b1;
       end else if (start_pending && start_free) begin
-        start_word    <= {ctrl_manual, ratio, band_register, icp_register};
+        start_word    <= {ctrl_enable, ctrl_manual, ratio, band_register, icp_register};
         start_toggle  <= ~start_toggle;
         start_pending <= 1'b0;
       end
@@ -476,7 +476,9 @@ module ctrl (
   wire       window_good  = div_count == 8'(lock_count_cycles) && !pw_long_seen && !pw_long_event &&
                             !lor_ref[1];
   wire       lock_found   = window_end && window_good && good_windows == 2'(lock_windows - 1);
-  wire       start_taken  = start_request && enable_ref[1];
+  // The start is taken on the enable written with it, because the enable's synchronizer can
+  // resolve a cycle after the start toggle's and would drop a start that the bus saw acknowledged.
+  wire       start_taken  = start_request && start_word[14];
 
   always_ff @(posedge ref_clk or negedge ref_reset_n) begin
     if (!ref_reset_n) begin

@@ -5,6 +5,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
+from cocotb.handle import Force, Release
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import (FallingEdge, First, ReadOnly, RisingEdge,
                              Timer)
@@ -580,6 +581,55 @@ async def word_taken_at_start(dut, delay_cycles):
     monitor.check(analog)
 
 
+async def enable_resolved_late(dut, premise, disable):
+    """Holds the enable's first synchronizer flip-flop low for one more reference cycle after it
+    takes the enable, or until the enable has been written low again."""
+    await RisingEdge(dut.ctrl_enable)
+    await ReadOnly()
+    toggle = int(dut.start_toggle.value)
+    await dut.enable_ref.value_change
+    await ReadOnly()
+    premise.append(int(dut.enable_ref.value) == 1 and int(dut.start_ref.value) & 1 == toggle)
+    await Timer(1, unit="ns")
+    dut.enable_ref.value = Force(0)
+    if disable:
+        await FallingEdge(dut.ctrl_enable)
+    await FallingEdge(dut.ref_clk)
+    dut.enable_ref.value = Release()
+
+
+# Icarus has no metastability, so the case forces the late resolution of the enable that the
+# bring-up code writes together with start from a disabled state
+@cocotb.test()
+@cocotb.parametrize(then=["run", "disable"], delay_ns=[0, 5, 10, 15, 20])
+async def start_with_late_enable(dut, then, delay_ns):
+    parameters, ring, analog, monitor = await bring_up(dut)
+    assert await wait_for_step(dut, ["idle"], 100), f"stop step not left, {monitor.trace()}"
+    await write(dut, RATIO, 20)
+    await RisingEdge(dut.ref_clk)
+    if delay_ns:
+        await Timer(delay_ns, unit="ns")
+    premise = []
+    late = cocotb.start_soon(enable_resolved_late(dut, premise, then == "disable"))
+    await write(dut, CTRL, ENABLE | START)
+    if then == "disable":
+        await write(dut, CTRL, 0)
+    await late
+    assert premise == [True], "enable and start toggle not taken at the same reference edge"
+
+    if then == "run":
+        assert await wait_for_step(dut, ["bypass"], 8), f"start dropped, {monitor.trace()}"
+        await lock_and_hand_over(dut, monitor)
+    else:
+        for _ in range(100):
+            await RisingEdge(dut.ref_clk)
+        names = {name for name, _ in monitor.steps}
+        assert STEP_NAMES[int(dut.step.value)] == "idle" and "bias" not in names, \
+            f"sequence ran with enable low, {monitor.trace()}"
+        assert not int(dut.en.value) and not int(dut.bias_en.value) and int(dut.sel_byp.value)
+    monitor.check(analog)
+
+
 @cocotb.test()
 async def ratio_change_while_locked(dut):
     parameters, ring, analog, monitor = await bring_up(dut)
@@ -707,6 +757,21 @@ async def start_with_reference_absent(dut):
     analog.start_reference(delay_ps=7000)
     await lock_and_hand_over(dut, monitor)
     assert not await status(dut) & LOR
+    monitor.check(analog)
+
+
+# the disable reaches the reference domain with the start, which still clears the flags
+@cocotb.test()
+async def start_cancelled_with_reference_absent(dut):
+    analog, monitor = await locked_then_reference_lost(dut)
+    await write(dut, CTRL, ENABLE | START)
+    await write(dut, CTRL, 0)
+    analog.start_reference(delay_ps=7000)
+    assert await wait_for_step(dut, ["bypass"], 8), f"start dropped, {monitor.trace()}"
+    assert await stopped(dut), "ring not stopped on bypass"
+    assert await wait_for_step(dut, ["idle"], 40), f"sequence not idle, {monitor.trace()}"
+    state = await status(dut)
+    assert not state & (LOCK | CAL_DONE), f"STATUS {state:#04x}"
     monitor.check(analog)
 
 

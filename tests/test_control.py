@@ -107,6 +107,36 @@ def test_bypass_cleared_with_a_start_holds_the_select():
     assert not control.bypass_ref and not selects[-1]
 
 
+def test_start_without_enable_is_not_taken():
+    _, parameters = tt()
+    control = Control(parameters, Ring(parameters.curves))
+    control.advance(1_000_000)
+    control.write(CTRL, ENABLE)
+    control.wait(10)
+    control.write(CTRL, START)
+    control.wait(40)
+    assert control.step == "idle" and not control.ring_running
+
+
+# with the reference stopped the disable and the start reach the reference domain together, and
+# the start, taken on its own enable, clears the flags before the stop step
+def test_start_cancelled_while_the_reference_is_absent():
+    _, parameters = tt()
+    control = Control(parameters, Ring(parameters.curves))
+    control.advance(1_000_000)
+    control.write(RATIO, 20)
+    control.write(CTRL, ENABLE | START)
+    while not control.lock_state:
+        control.advance(control.now + 25_000)
+    control.stop_reference()
+    control.write(CTRL, ENABLE | START)
+    control.write(CTRL, 0)
+    control.start_reference(5_000)
+    control.advance(control.now + 3_000_000)
+    assert control.step == "idle" and not control.ring_running
+    assert not control.read(STATUS) & (LOCK | CAL_DONE)
+
+
 def test_held_ring_stops_at_the_measured_points():
     _, parameters = tt()
     ring = Ring(parameters.curves)
