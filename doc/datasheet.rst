@@ -119,7 +119,7 @@ The registers are written on bus_clk. A write is taken from the third rising edg
      - CTRL
      - 0 start, 1 bypass, 2 manual, 3 enable
      - 0x00
-     - start clears itself and reads 0; bypass holds sel_byp high, and a bypass cleared in the same write as a start is released only after the start has cleared the earlier ring selection
+     - start clears itself and reads 0, and is taken only when enable is set in the same write; bypass holds sel_byp high, and a bypass cleared in the same write as a start is released only after the start has cleared the earlier ring selection
    * - 1
      - RATIO
      - 4:0 N
@@ -210,44 +210,44 @@ div_clk and pout run only with the ring, so their domains stay cleared until the
 Control logic verification
 --------------------------
 
-The logic bench (benches/logic.py) runs the cocotb cases of tb/test_ctrl.py in Icarus around the loop model, with the corner parameters of model/corners/, and the reset test of tb/test_reset.py, which counts an X or Z on any output at every output change from the start of a power-on reset. A monitor on every case fails a ring control that changes while clk_out can be on the ring, a fall of sel_byp without lock and a stopped ring under the output. bypass_cleared_with_start locks with CTRL bypass set, then clears bypass in the same write as a start at five phases of the write against ref_clk, and fails if sel_byp falls before the new lock.
+The logic bench (benches/logic.py) runs the cocotb cases of tb/test_ctrl.py in Icarus around the loop model, with the corner parameters of model/corners/, and the reset test of tb/test_reset.py, which counts an X or Z on any output at every output change from the start of a power-on reset. A monitor on every case fails a ring control that changes while clk_out can be on the ring, a fall of sel_byp without lock and a stopped ring under the output. bypass_cleared_with_start locks with CTRL bypass set, then clears bypass in the same write as a start at five phases of the write against ref_clk, and fails if sel_byp falls before the new lock. start_with_late_enable covers a start written with enable from a disabled state, as the bring-up code writes it, when the enable's synchroniser resolves a reference cycle after the start toggle's. It writes both at five phases against ref_clk and holds the enable's first synchroniser flip-flop low for one more reference cycle through a force on the RTL, because Icarus has no metastability. It fails unless the start is taken and locks, and, with a disable written just after, unless the sequence ends idle without powering the ring. start_cancelled_with_reference_absent lets a disable reach ref_clk together with a start and fails unless the start still clears lock and cal_done before the stop step. With rtl/ctrl.sv of commit 898aabe in place the bench failed both, 6 of the 89 cases.
 
-.. list-table:: Logic bench (development run on commit cb9f0ce, `signoff sim signoff/clkgen.toml logic`, 28.2 CPU-seconds)
+.. list-table:: Logic bench (development run on commit 7c72637, `signoff sim signoff/clkgen.toml logic --corner tt`, 33.6 CPU-seconds)
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Cases failed, of 78
+   * - Cases failed, of 89
      - 0
    * - Unknown outputs in the reset test
      - 0
 
-With the planted fault count_gate_rising_edge applied to a copy of commit 8caeaaf, whose RTL is the same, the bench failed 4 cases: lock_at_corner at the fast corner for N = 16, 20 and 25, and long_lock_with_jitter.
+With the planted fault count_gate_rising_edge applied to a clone of commit 7c72637 (`patch -p1 < signoff/faults/count_gate_rising_edge.patch`, then the same command), the bench failed 4 cases: lock_at_corner at the fast corner for N = 16, 20 and 25, and long_lock_with_jitter.
 
 Control logic implementation
 ----------------------------
 
 The control logic goes through the PDK's stock OpenROAD flow on sky130hd by one script (flow/run.py with flow/config.mk and flow/ctrl.sdc), from synthesis with Yosys's built-in SystemVerilog reader to detailed routing. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners together, with a 5% derate on every delay. The clocks are ref_clk at 40 MHz, bypass_clk at 100 MHz, pout at 330 MHz for the trim counter, div_clk at a quarter of that, bus_clk at 50 MHz with the bus inputs launched on its falling edge, and pw_long as a clock of its own. They are asynchronous to each other, because every crossing in the logic goes through two flip-flops or a toggle handshake. rst_n and power_on_n reach only the reset synchronisers, and the release of every other clear from its own domain's synchroniser is timed as recovery and removal with that clock's setup and hold paths. The clears that come from another domain (lor, pfd_en into div_clk, lor's clear from bypass_clk and pw_long's toggle) are cut by the clock groups.
 
-.. list-table:: Routed control logic (flow bench, routed layout of the logic, development run on commit 8caeaaf, `signoff sim signoff/clkgen.toml flow` on one core, 377.5 CPU-seconds)
+.. list-table:: Routed control logic (flow bench, routed layout of the logic, development run on commit 7c72637, `signoff sim signoff/clkgen.toml flow --corner tt`, 750.3 CPU-seconds)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Worst setup or recovery slack, slow corner (ns)
-     - 0.193
+     - 0.155
    * - Worst hold or removal slack, fast corner (ns)
-     - 0.093
+     - 0.128
    * - Detailed-route DRC violations, unrouted nets, antenna nets
      - 0, 0, 0
    * - Standard cells, fill and taps left out
-     - 1518
+     - 1524
    * - Cell area and die area (um²)
-     - 16,262 and 36,292
+     - 16,363 and 36,481
    * - Power at the slow corner with every clock at its constrained rate and default activity (mW)
-     - 2.00
+     - 2.07
 
-The worst setup path is still the trim counter's increment at pout's 330 MHz, and the worst hold path is the removal check of the reference domain's power-on release at pfd_en's flip-flop. The release into the trim counter meets recovery with 2.06 ns to spare at the slow corner. In the sign-off run at commit 25b8333, before the reset synchronisers, the slacks were 0.119 and 0.179 ns with 1501 cells.
+The worst setup path is still the trim counter's increment at pout's 330 MHz, and the worst hold path is the removal check of the pout domain's release at the trim counter. The same release meets recovery with 2.11 ns to spare at the slow corner. In the sign-off run at commit 25b8333, before the reset synchronisers, the slacks were 0.119 and 0.179 ns with 1501 cells.
 
 The power is an upper bound, because pout reaches 330 MHz only with the ring at 1.3 GHz and the counters count only inside their windows. The flow's own LVS target does not run as installed and is not used. The logic's equivalence with the RTL after synthesis is not checked.
 

@@ -379,6 +379,7 @@ Other changes made with these
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The gain code's division took a number of cycles that depended on its result. It now takes 17 cycles every time, so the sequence has a fixed length that the loop model can use. A failed ring check or trim check now stops the sequence and the ring, where it used to go on to the lock windows with the lock flag blocked. The pulse-width flag was sampled on ref_clk only, so a pulse of a few nanoseconds could fall between two samples. Each rising edge of pw_long now also flips a toggle that ref_clk samples.
+
 Restart from a running ring stuck in the bias step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -404,6 +405,11 @@ Stop step after reset longer than the model's
 
 With the reset synchronisers in place, power_up found the stop step after a power-on reset at 38.96 reference cycles against the 31 of model/sequence.py, because the bypass domain is now released on its second edge, 200 ns at 10 MHz. The model's stop step after a reset counts these two bypass cycles and is now 39 cycles.
 
+Start dropped behind a late enable
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Found while holding the bypass request. The bring-up code writes enable and start in one CTRL write from a disabled state. Both crossed into ref_clk through two flip-flops, and the start was taken only if the synchronised enable was already high when the start toggle arrived. When the enable's first flip-flop resolved a cycle after the toggle's, the start was dropped although its acknowledgment reached the bus, and the bring-up code would have ended in start_timeout. Icarus has no metastability, so the logic bench did not show it. The start word now carries the enable bit of the write, and the start is taken on that bit. A disable that reaches ref_clk before or with the start sends the taken start on to the stop step, and the register model does the same (start_with_late_enable, which failed at all five write phases before the change, and start_cancelled_with_reference_absent).
+
 Testbenches
 -----------
 
@@ -426,6 +432,7 @@ Divider testbench on every core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Run alone in ngspice, the 1.3 GHz divider testbench took 368 CPU-seconds in 189 s, because plain ngspice uses several threads where signoff's start-up file sets one. The shared body now sets num_threads=1 itself.
+
 Control logic implementation
 ----------------------------
 
@@ -482,6 +489,7 @@ Reference spur from DC pump currents alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first model bench took the spur from the pump's up and down currents at each code, measured at DC, as rectangular pulses at the locked phase. At the typical corner that gave −149 dBc, because the up and down pulses nearly cancel and the DC currents leave out the switching transients. The bench now takes the pump current's component at 40 MHz from a transient of the detector and pump with coincident edges, with the mean charge of the period put back as a pulse at the reference edge, where the loop's static phase error places it. The spur is −77.5, −80.1 and −74.8 dBc at tt, slow and fast from that run.
+
 Noise totals read as powers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
