@@ -5,6 +5,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
+from cocotb.handle import Force, Release
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import (FallingEdge, First, ReadOnly, RisingEdge,
                              Timer)
@@ -580,6 +581,55 @@ async def word_taken_at_start(dut, delay_cycles):
     monitor.check(analog)
 
 
+async def enable_resolved_late(dut, premise, disable):
+    """Holds the enable's first synchronizer flip-flop low for one more reference cycle after it
+    takes the enable, or until the enable has been written low again."""
+    await RisingEdge(dut.ctrl_enable)
+    await ReadOnly()
+    toggle = int(dut.start_toggle.value)
+    await dut.enable_ref.value_change
+    await ReadOnly()
+    premise.append(int(dut.enable_ref.value) == 1 and int(dut.start_ref.value) & 1 == toggle)
+    await Timer(1, unit="ns")
+    dut.enable_ref.value = Force(0)
+    if disable:
+        await FallingEdge(dut.ctrl_enable)
+    await FallingEdge(dut.ref_clk)
+    dut.enable_ref.value = Release()
+
+
+# Icarus has no metastability, so the case forces the late resolution of the enable that the
+# bring-up code writes together with start from a disabled state
+@cocotb.test()
+@cocotb.parametrize(then=["run", "disable"], delay_ns=[0, 5, 10, 15, 20])
+async def start_with_late_enable(dut, then, delay_ns):
+    parameters, ring, analog, monitor = await bring_up(dut)
+    assert await wait_for_step(dut, ["idle"], 100), f"stop step not left, {monitor.trace()}"
+    await write(dut, RATIO, 20)
+    await RisingEdge(dut.ref_clk)
+    if delay_ns:
+        await Timer(delay_ns, unit="ns")
+    premise = []
+    late = cocotb.start_soon(enable_resolved_late(dut, premise, then == "disable"))
+    await write(dut, CTRL, ENABLE | START)
+    if then == "disable":
+        await write(dut, CTRL, 0)
+    await late
+    assert premise == [True], "enable and start toggle not taken at the same reference edge"
+
+    if then == "run":
+        assert await wait_for_step(dut, ["bypass"], 8), f"start dropped, {monitor.trace()}"
+        await lock_and_hand_over(dut, monitor)
+    else:
+        for _ in range(100):
+            await RisingEdge(dut.ref_clk)
+        names = {name for name, _ in monitor.steps}
+        assert STEP_NAMES[int(dut.step.value)] == "idle" and "bias" not in names, \
+            f"sequence ran with enable low, {monitor.trace()}"
+        assert not int(dut.en.value) and not int(dut.bias_en.value) and int(dut.sel_byp.value)
+    monitor.check(analog)
+
+
 @cocotb.test()
 async def ratio_change_while_locked(dut):
     parameters, ring, analog, monitor = await bring_up(dut)
@@ -601,6 +651,43 @@ async def ratio_change_while_locked(dut):
     assert 4 * int(dut.p.value) + int(dut.s.value) == 24
     check_calibration(dut, ring, parameters, 24)
     assert int(dut.div_count.value) == 32
+    assert await handed_over(dut), "output not handed to the ring"
+    monitor.check(analog)
+
+
+async def select_falls(dut, falls):
+    while True:
+        await FallingEdge(dut.sel_byp)
+        falls.append(now_ns())
+
+
+# a lock reached with bypass forced leaves the ring selected behind it, so the start that
+# clears bypass must keep sel_byp high until it has dropped that selection
+@cocotb.test()
+@cocotb.parametrize(delay_ns=[0, 5, 10, 15, 20])
+async def bypass_cleared_with_start(dut, delay_ns):
+    parameters, ring, analog, monitor = await bring_up(dut)
+    await run_sequence(dut, 20, ENABLE | BYPASS)
+    assert await wait_for(dut, dut.lock), f"no lock with bypass forced, {monitor.trace()}"
+    for _ in range(60):
+        await RisingEdge(dut.ref_clk)
+    assert int(dut.sel_byp.value) and int(dut.on_byp.value), "output left the bypass clock while forced"
+
+    await RisingEdge(dut.ref_clk)
+    if delay_ns:
+        await Timer(delay_ns, unit="ns")
+    falls = []
+    watch = cocotb.start_soon(select_falls(dut, falls))
+    await write(dut, CTRL, ENABLE | START)
+    assert await wait_for(dut, dut.lock, 8, value=0), "start did not clear lock"
+    await First(RisingEdge(dut.lock), Timer(LOCK_WAIT_CYCLES * REF_PERIOD_NS, unit="ns"))
+    assert int(dut.lock.value), f"no lock after the start, {monitor.trace()}"
+    locked = now_ns()
+    await ReadOnly()
+    watch.cancel()
+    early = [time for time in falls if time < locked]
+    assert not early, f"sel_byp fell at {', '.join(f'{time:.1f}' for time in early)} ns, before the new lock"
+    await RisingEdge(dut.ref_clk)
     assert await handed_over(dut), "output not handed to the ring"
     monitor.check(analog)
 
@@ -670,6 +757,21 @@ async def start_with_reference_absent(dut):
     analog.start_reference(delay_ps=7000)
     await lock_and_hand_over(dut, monitor)
     assert not await status(dut) & LOR
+    monitor.check(analog)
+
+
+# the disable reaches the reference domain with the start, which still clears the flags
+@cocotb.test()
+async def start_cancelled_with_reference_absent(dut):
+    analog, monitor = await locked_then_reference_lost(dut)
+    await write(dut, CTRL, ENABLE | START)
+    await write(dut, CTRL, 0)
+    analog.start_reference(delay_ps=7000)
+    assert await wait_for_step(dut, ["bypass"], 8), f"start dropped, {monitor.trace()}"
+    assert await stopped(dut), "ring not stopped on bypass"
+    assert await wait_for_step(dut, ["idle"], 40), f"sequence not idle, {monitor.trace()}"
+    state = await status(dut)
+    assert not state & (LOCK | CAL_DONE), f"STATUS {state:#04x}"
     monitor.check(analog)
 
 
