@@ -56,13 +56,18 @@ let high_level = vdd_value
 let half = vdd_value/2
 set failed = 0
 
-* Pulses of growing width come from a lagging clock whose period is longer by the step, with a
-* clear before each reference edge. A coarse run in 100 ps steps finds the threshold, and runs
-* in 20 ps steps around it give the figure for up and for dn.
-let period = 5n
+* Pulses of growing width come from a lagging clock whose period is longer by the step. A coarse
+* run in 100 ps steps finds the threshold, and runs in 20 ps steps around it give the figure for
+* up and for dn, with the time step held to 20 ps so that the measured widths step evenly.
+* Every pulse is read 4.9 ns after its edge and cleared from 5 ns, so the clear ends 1.8 ns before
+* the next pulse. A clear that overlaps a pulse hides the set of any pulse whose setb recovers
+* before the clear ends.
+let period = 8n
 let first = 12n
-let first_clear = 8n
+let clear_delay = 5n
+let first_clear = first - period + clear_delay
 let tmax = 50p
+let fine_max = 20p
 let runs = 3
 set coarse = 0
 set sweep_ok = 1
@@ -76,8 +81,8 @@ while run < runs
     let cycles = 29
   else
     let step = 20p
-    let start = $coarse - 0.2n
-    let cycles = 20
+    let start = $coarse - 60p
+    let cycles = 12
     if run eq 1
       set side = up
       set direction = 1
@@ -88,23 +93,28 @@ while run < runs
   end
   let lag_period = period + step
   let lag_first = first + start
+  let high_time = period/2 - 80p
   if $direction eq 1
-    alter @vref[pulse] = [ 0 $&high_level $&first 80p 80p 2.42n $&period ]
-    alter @vdiv[pulse] = [ 0 $&high_level $&lag_first 80p 80p 2.42n $&lag_period ]
+    alter @vref[pulse] = [ 0 $&high_level $&first 80p 80p $&high_time $&period ]
+    alter @vdiv[pulse] = [ 0 $&high_level $&lag_first 80p 80p $&high_time $&lag_period ]
   else
-    alter @vref[pulse] = [ 0 $&high_level $&lag_first 80p 80p 2.42n $&lag_period ]
-    alter @vdiv[pulse] = [ 0 $&high_level $&first 80p 80p 2.42n $&period ]
+    alter @vref[pulse] = [ 0 $&high_level $&lag_first 80p 80p $&high_time $&lag_period ]
+    alter @vdiv[pulse] = [ 0 $&high_level $&first 80p 80p $&high_time $&period ]
   end
   alter @vclr[pulse] = [ 0 $&high_level $&first_clear 100p 100p 1n $&period ]
   let stop = first + cycles*period
-  tran 20p $&stop 0 $&tmax
+  if run eq 0
+    tran 20p $&stop 0 $&tmax
+  else
+    tran 20p $&stop 0 $&fine_max
+  end
 
-  * pw_long read before each clear, then the first pulse that sets it
+  * pw_long after each pulse, then the first pulse that sets it
   let index = -1
   let errors = 0
   let k = 0
   while k < cycles
-    let sample = first_clear + (k + 1)*period - 0.1n
+    let sample = first + k*period + clear_delay - 0.1n
     meas tran level find v(pw_long) at=$&sample
     if level > half
       if index < 0
