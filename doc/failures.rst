@@ -327,6 +327,11 @@ Latch set at power-up
 
 The NAND latch came out of the operating point with pw_long high, and the first clear of the sweep came after the first pulse, so the first cycle read as set and the sweep looked as if it fell back below the threshold. The bench now clears the latch before the first reference edge. The logic must likewise clear pw_long before it first reads it.
 
+Threshold read through an overlapping clear
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pwd bench's clear ran from 1.0 to 2.2 ns after each reference edge of the threshold sweep, so it overlapped the pulse under test, and a pulse showed as setting pw_long only if setb was still low when the clear ended. The printed threshold could not read much below 1.3 to 1.5 ns: 1.52 ns at fast, where a development deck with one clear before a single pulse set pw_long with a 1.08 ns pulse and not with 0.88 ns. The sweep now runs at an 8 ns period, reads pw_long 4.9 ns after each edge and clears from 5 ns, 1.8 ns before the next pulse, with the fine runs held to a 20 ps time step. On commit f7b0812 (`signoff sim signoff/clkgen.toml pwd --corner CORNER`) the bench gives 1.50 ns at tt and 1.03 ns at fast, where it gave 1.54 and 1.52 ns before.
+
 Measurement code
 ----------------
 
