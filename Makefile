@@ -76,27 +76,44 @@ corners: cells venv
 	-signoff sim $(CONFIG) model --corner tt,slow,fast
 	for corner in tt slow fast; do cp build/signoff/clkgen.sim.model/spec/model/$$corner/$$corner.json model/corners/; done
 
-# each block's shortest bench at the crossings the corners leave out: slow and cold, and fast
-# and hot at low supply; every row line is kept in build/crossings/rows.txt, misses included, and
-# pfdcp runs without mismatch, so its row is not judged and its figures are kept instead
-CROSSINGS := slow_cold:slow:temp=-40 fast_hot_low:fast:vdd=1.71+temp=125
-CROSSING_BENCHES := vco div_1150mhz pfdcp outbuf pwd lor
+# each block's shortest bench at the crossings that the sign-off corners leave out, which
+# benches/crossings.toml names; every figure and row line is kept in build/crossings/rows.txt,
+# misses included. pfdcp runs without mismatch, so its row is not judged and its figures are kept
+# instead. The lor bench starts from the corner file that the model bench writes at the same
+# crossing. A job runs one ngspice at a time, so CROSSING_JOBS is the number of cores taken.
+CROSSING_CONFIG := benches/crossings.toml
+CROSSING_CORNERS := slow_cold fast_hot_low slow_passives_low fast_passives_high
+CROSSING_BENCHES := vco div_1150mhz pfdcp outbuf pwd presc45
+CROSSING_JOBS ?= 2
+
+define CROSSING_JOB
+bench=$$1; corner=$$2; out=build/crossings/$$bench-$$corner
+case $$bench in
+  presc45)
+    signoff sim -j 1 benches/presc45_crossings.toml presc45 --corner $$corner --out $$out > $$out.log 2>&1 ;;
+  lor)
+    model=build/crossings/model-$$corner
+    signoff sim -j 1 $(CROSSING_CONFIG) model --corner $$corner --out $$model > $$model.log 2>&1
+    cp $$model/spec/model/$$corner/$$corner.json build/crossings/corners/ 2> /dev/null
+    CORNER_FILES=build/crossings/corners signoff sim -j 1 $(CROSSING_CONFIG) lor --corner $$corner --out $$out > $$out.log 2>&1 ;;
+  *)
+    signoff sim -j 1 $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 --out $$out > $$out.log 2>&1 ;;
+esac
+true
+endef
+export CROSSING_JOB
 
 crossings: cells venv sw layout
-	@mkdir -p build/crossings
-	@rm -f build/crossings/rows.txt
-	@for crossing in $(CROSSINGS); do \
-	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; \
-	  at=$$(echo $${rest#*:} | sed 's/^/--at /; s/+/ --at /g'); \
-	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner $$at --samples 0 --out build/crossings/$$bench-$$name \
-	      > build/crossings/$$bench-$$name.log 2>&1 & \
-	  done; \
-	  signoff sim signoff/presc45.toml presc45 --corner $$corner $$at --out build/crossings/presc45-$$name \
-	    > build/crossings/presc45-$$name.log 2>&1 & \
-	done; wait
+	@rm -rf build/crossings
+	@mkdir -p build/crossings/corners
+	@for corner in $(CROSSING_CORNERS); do \
+	  echo lor $$corner; \
+	  for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; \
+	done | SPICE_WORKERS=1 xargs -P $(CROSSING_JOBS) -L 1 sh -c "$$CROSSING_JOB" job
 	@for log in build/crossings/*.log; do \
-	  grep -H '^row ' $$log || echo "$$log: no row line, $$(tail -n 2 $$log | head -n 1)"; \
+	  name=$$(basename $$log .log); \
+	  grep -H -e '^row ' -e "^$${name%%-*} $${name#*-}" $$log \
+	    || echo "$$log: no figure or row line, $$(tail -n 2 $$log | head -n 1)"; \
 	done | tee build/crossings/rows.txt
 
 behavioural:

@@ -32,10 +32,11 @@ LOGIC_ERROR = re.compile(r"^lor_top: error", re.M)
 
 # How the start is found. The band and pump code are the calibration's outcome at N = 25 with
 # every count rounded down, as the model bench recorded it in model/corners/CORNER.json from
-# this corner's block benches. The preset is not taken from that file's curve: one short run of
-# the loop deck's own ring at that band measures the frequency 25 mV either side of the curve's
-# voltage for 1000 MHz, after the 150 ns that the loop runs before release, and the preset is
-# the straight line through the two.
+# this corner's block benches. A crossing has no file there, so make crossings first runs the
+# model bench at the crossing and names the folder of its file in CORNER_FILES. The preset is not
+# taken from that file's curve: one short run of the loop deck's own ring at that band measures
+# the frequency 25 mV either side of the curve's voltage for 1000 MHz, after the 150 ns that the
+# loop runs before release, and the preset is the straight line through the two.
 
 
 class BenchError(Exception):
@@ -43,7 +44,7 @@ class BenchError(Exception):
 
 
 def corner_start(corner):
-    path = ROOT / "model" / "corners" / f"{corner}.json"
+    path = ROOT / os.environ.get("CORNER_FILES", "model/corners") / f"{corner}.json"
     try:
         data = json.loads(path.read_text())
         trim = data["trims"][str(RATIO)]

@@ -19,7 +19,7 @@ setcs sourcepath = ( $sourcepath '{root}' )
 """
 
 # ngspice runs at one time in one bench, whatever the number of threads that wait on them
-WORKERS = 3
+WORKERS = int(os.environ.get("SPICE_WORKERS", "3"))
 _slots = threading.BoundedSemaphore(WORKERS)
 
 _spent = [0.0]
