@@ -40,19 +40,21 @@ because they are in series, so the AND is fast.
 M63, M64 W 1.68/0.84 drive the starved
 stage} -60 2380 0 0 0.2 0.2 {}
 T {M65 W 1.68 releases the reset fast. M66 W 1.68 switches
-above the starving devices. M67 W 8 L 0.5 mirrors the
-diode M75. M68 W 16 L 0.5 sits near threshold at
-vn, so it gives more current when hot. s1 carries 2 fF} 860 2380 0 0 0.2 0.2 {}
+above M67 (W 9 L 0.15), which mirrors the diode M75 at about
+100 uA. M68 W 1 L 0.7 is a gate capacitor on s1. Short
+starving devices keep net8 small, so s1 ramps through the
+NAND's threshold instead of sharing its charge with net8
+and leaving M69 near threshold at ss and -40 C.
+s1 carries 2 fF} 860 2380 0 0 0.2 0.2 {}
 T {r = NAND of s1 and en. en low holds r high,
 so both flip-flops stay reset. M69 to M72
 W 1.68: r drives both flip-flops, 5 fF (3 gates,
 10 um). M73, M74 W 1.68/0.84 drive rb to the
 two master gates, 4 fF} 1460 1650 0 0 0.2 0.2 {}
-T {R1 to R4 about 27 kOhm each: 10 uA into
-the diode M75 (W 4 L 0.5, the length of
-its mirror), vb = 0.70 V at tt. R5 to R11
-set vn = 2/7 of vdd, 0.51 V. C1 and C2
-hold vb and vn against gate kick} 2280 1650 0 0 0.2 0.2 {}
+T {R1 to R4 about 27 kOhm each: 9 uA into
+the diode M75 (W 1 L 0.15, the length of
+its mirror), vb = 0.79 V at tt. C1 holds
+vb against gate kick} 2280 1650 0 0 0.2 0.2 {}
 C {ipin.sym} -200 80 0 0 {name=p1 lab=ref}
 C {ipin.sym} -200 1080 0 0 {name=p2 lab=div}
 C {ipin.sym} -200 1940 0 0 {name=p3 lab=en}
@@ -138,8 +140,8 @@ C {sky130_fd_pr/pfet3_01v8.sym} 600 2000 0 0 {name=M63 body=vdd W=1.68 L=0.15 nf
 C {sky130_fd_pr/nfet3_01v8.sym} 600 2160 0 0 {name=M64 body=vss W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 900 2000 0 0 {name=M65 body=vdd W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 900 2160 0 0 {name=M66 body=vss W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 900 2240 0 0 {name=M67 body=vss W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1140 2240 0 0 {name=M68 body=vss W=16 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 900 2240 0 0 {name=M67 body=vss W=9 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1140 2240 0 0 {name=M68 body=vss W=1 L=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1500 2000 0 0 {name=M69 body=vdd W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1740 2000 0 0 {name=M70 body=vdd W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1500 2160 0 0 {name=M71 body=vss W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -153,16 +155,8 @@ C {sky130_fd_pr/res_high_po.sym} 2400 1810 0 0 {name=R1 W=0.5 L=40 model=res_hig
 C {sky130_fd_pr/res_high_po.sym} 2400 1870 0 0 {name=R2 W=0.5 L=40 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2400 1930 0 0 {name=R3 W=0.5 L=40 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2400 1990 0 0 {name=R4 W=0.5 L=40 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet3_01v8.sym} 2380 2090 0 0 {name=M75 body=vss W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2380 2090 0 0 {name=M75 body=vss W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 2160 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
-C {sky130_fd_pr/res_high_po.sym} 2800 1810 0 0 {name=R5 W=0.5 L=40 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2800 1870 0 0 {name=R6 W=0.5 L=40 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2800 1930 0 0 {name=R7 W=0.5 L=40 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2800 1990 0 0 {name=R8 W=0.5 L=40 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2800 2050 0 0 {name=R9 W=0.5 L=40 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2800 2110 0 0 {name=R10 W=0.5 L=40 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2800 2170 0 0 {name=R11 W=0.5 L=40 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2940 2210 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 N -300 -100 5100 -100 {}
 N -250 340 5140 340 {}
 N -200 80 80 80 {}
@@ -441,7 +435,7 @@ C {lab_wire.sym} 4740 1080 0 0 {name=lw274 lab=qc_d}
 N 4840 1080 5020 1080 {}
 N 4960 1080 4960 1170 {}
 N 4960 1230 4960 1340 {}
-N -300 1750 3100 1750 {}
+N -300 1750 2400 1750 {}
 N -300 2340 5140 2340 {}
 N 120 1970 120 1750 {}
 N 360 1970 360 1750 {}
@@ -469,8 +463,8 @@ C {lab_wire.sym} 300 2080 0 0 {name=lw302 lab=n1}
 N 920 1970 920 1750 {}
 N 920 2030 920 2130 {}
 N 920 2190 920 2210 {}
-N 920 2200 1160 2200 {}
 N 1160 2200 1160 2210 {}
+C {lab_pin.sym} 1160 2200 0 1 {name=lp384 lab=vss}
 N 920 2270 920 2340 {}
 N 1160 2270 1160 2340 {}
 N 620 2080 860 2080 {}
@@ -482,7 +476,7 @@ C {lab_wire.sym} 720 2080 0 0 {name=lw315 lab=m1}
 N 850 2240 880 2240 {}
 C {lab_pin.sym} 850 2240 0 0 {name=lp317 lab=vb}
 N 1090 2240 1120 2240 {}
-C {lab_pin.sym} 1090 2240 0 0 {name=lp319 lab=vn}
+C {lab_pin.sym} 1090 2240 0 0 {name=lp319 lab=s1}
 N 1520 1970 1520 1750 {}
 N 1760 1970 1760 1750 {}
 N 1520 2030 1520 2050 {}
@@ -532,21 +526,6 @@ N 2540 2030 2620 2030 {}
 C {lab_pin.sym} 2620 2030 0 1 {name=lp366 lab=vb}
 N 2380 1990 2300 1990 {}
 N 2300 1990 2300 2340 {}
-N 2800 1780 2800 1750 {}
-N 2800 2200 2800 2340 {}
-N 2780 1810 2780 1870 {}
-N 2780 1870 2780 1930 {}
-N 2780 1930 2780 1990 {}
-N 2780 1990 2780 2050 {}
-N 2780 2050 2780 2110 {}
-N 2780 2110 2780 2170 {}
-N 2780 2170 2740 2170 {}
-N 2740 2170 2740 2340 {}
-N 2800 2080 2940 2080 {}
-N 2940 2080 2940 2180 {}
-N 2940 2240 2940 2340 {}
-N 2940 2080 3020 2080 {}
-C {lab_pin.sym} 3020 2080 0 1 {name=lp383 lab=vn}
 N -300 -100 -300 900 {}
 N -300 900 -300 1750 {}
 N 5140 340 5140 1340 {}
