@@ -175,15 +175,26 @@ def window_hold(calibrated, windows, target):
     return held
 
 
+def window_ends(workdir, vdd, name, bands, temp):
+    """Window ends of the bands at another temperature, or why the ring gave none there."""
+    try:
+        part = ring_curves(workdir, vdd, name, 2, TAPS[0], TAPS[2], bands, temp)
+    except (bench.BenchError, measure.RawError, ValueError) as error:
+        return None, f"the ring at {temp:g} C gave no window ends ({error})"
+    return {band: list(part[band][1]) for band in part}, None
+
+
 def other_temperatures(workdir, vdd, temp, bands):
-    """Window ends of the given bands at each other temperature, at this corner's process and supply."""
+    """Window ends of the given bands at each other temperature, at this corner's process and supply,
+    and the reasons of the temperatures that gave none."""
     calls = []
     for other in TEMPERATURES:
         if abs(other - temp) > 0.5:
             name = f"model_ring_{other:+.0f}c".replace("+", "p").replace("-", "m")
-            calls.append((ring_curves, workdir, vdd, name, 2, TAPS[0], TAPS[2], bands, other))
-    ends = spice.side_by_side(calls)
-    return {call[-1]: {band: list(part[band][1]) for band in part} for call, part in zip(calls, ends)}
+            calls.append((window_ends, workdir, vdd, name, bands, other))
+    results = spice.side_by_side(calls)
+    ends = {call[-1]: part for call, (part, _) in zip(calls, results) if part is not None}
+    return ends, [reason for _, reason in results if reason]
 
 
 def calibrate(ring, vdd):
@@ -214,7 +225,9 @@ def worst_figures(cases):
         held = [case["held"][direction] for case in cases if direction in case["held"]]
         if held:
             figures[f"drift_{direction}_c"] = min(held)
-    figures["drift_held_c"] = min(value for key, value in figures.items() if key.startswith("drift_"))
+    drifts = [value for key, value in figures.items() if key.startswith("drift_")]
+    if drifts:
+        figures["drift_held_c"] = min(drifts)
     return figures
 
 
@@ -301,15 +314,21 @@ def main():
     calls = [(other_temperatures, workdir, vdd, temp, range(used[0], used[-1] + 1))]
     if threshold is not None:
         calls.append((lock_time, cases, ring, parameters, vdd, threshold, reset))
-    others, *extra = spice.side_by_side(calls)
+    (others, failed), *extra = spice.side_by_side(calls)
     windows.update(others)
+
+    # A ring that stops at another temperature leaves the drift figures out, because the loop at
+    # this corner does not depend on them, and a crossing still gets its corner file.
+    if failed:
+        missing.append(("drift_held_c", "; ".join(failed)))
+        data["missing"] = {name: why for name, why in missing}
 
     data["window_ends_hz"] = {f"{t:g}": {str(band): list(map(float, ends)) for band, ends in bands.items()}
                               for t, bands in sorted(windows.items())}
     (workdir / f"{corner}.json").write_text(json.dumps(data, indent=1) + "\n")
     for case in cases:
         target = case["ratio"] * calibration.F_REF
-        case["held"] = window_hold(temp, {t: windows[t][case["band"]] for t in windows}, target)
+        case["held"] = {} if failed else window_hold(temp, {t: windows[t][case["band"]] for t in windows}, target)
 
     figures = worst_figures(cases)
     for part in extra:

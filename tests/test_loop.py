@@ -272,6 +272,25 @@ def test_window_hold_both_ways():
     assert hold(-40, windows, 1050e6) == {"hot": 0}
 
 
+
+def test_stopped_ring_at_another_temperature_leaves_the_drift_out(tmp_path, monkeypatch):
+    model_bench = bench_module()
+
+    def ring_curves(workdir, vdd, name, points, low, high, bands, temp):
+        if temp < 0:
+            raise ValueError("fewer than two rising crossings of 0.855 in the window, so no whole cycle")
+        return {band: (None, [900e6 + band, 1100e6 + band]) for band in bands}
+
+    monkeypatch.setattr(model_bench, "ring_curves", ring_curves)
+    ends, failed = model_bench.other_temperatures(tmp_path, 1.71, 125.0, range(3, 5))
+    assert ends == {27.0: {3: [900e6 + 3, 1100e6 + 3], 4: [900e6 + 4, 1100e6 + 4]}}
+    assert len(failed) == 1 and failed[0].startswith("the ring at -40 C gave no window ends (fewer than two")
+
+    cases = [{"bw": 1.2e6, "pm": 64.0, "spur": -47.0, "held": {}}]
+    assert model_bench.worst_figures(cases) == {"bw_min_mhz": 1.2, "bw_max_mhz": 1.2, "pm_min_deg": 64.0,
+                                                "spur_dbc": -47.0}
+
+
 # judging the reachable outcomes
 
 def bench_ring(spacing):
