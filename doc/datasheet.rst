@@ -305,7 +305,7 @@ Calibration
 
 The band search starts at band 8 and moves by 4, 2 and 1. At each trial it counts divider edges over 32 reference cycles, and it keeps the band whose count came nearest 32 over all four trials, the earlier one on a tie. When the last trial is band 1 and still fast, band 0 is taken. The pump code follows (code + 1)·ΔC = 33·N, rounded half up and held at 15, where ΔC is the difference of the prescaler's /4 edge counts over 48 reference cycles at the 0.65 and 0.35 taps. Each count can fall one edge either way with the phase of its window, so model/calibration.py returns every band and code that the logic can reach, and the model and jitter benches judge the worst of them. The loop bench runs the outcome with every count rounded down and lists the others.
 
-Results against the specification are in the README's table. The sections below give the block figures behind them. The ring, closed loop, loop model and jitter figures come from development runs of each bench (`signoff sim signoff/clkgen.toml BENCH --corner CORNER`) on commit 092bd4f, with the prescaler still a schematic with estimated wire loads. With the extracted prescaler the sign-off run at commit 25b8333 gave the same bands and pump codes, band-end frequencies within 0.3 MHz, closed-loop phase errors within 1.3 ps and the loop's power 2% higher (4.51 against 4.41 mW at tt). The divider and loss-of-reference figures come from runs on the extracted prescaler, as they say. The pump, output mux and pulse-width detector did not change since the sign-off run at commit a4a367a (`signoff run` by `.ci/run` in a clean clone, 2026-12-23), and their figures come from that run. The Iu·R figures are the only exception, as they say.
+Results against the specification are in the README's table. The sections below give the block figures behind them. The ring, closed loop, loop model and jitter figures come from development runs of each bench (`signoff sim signoff/clkgen.toml BENCH --corner CORNER`) on commit 092bd4f, with the prescaler still a schematic with estimated wire loads. With the extracted prescaler the sign-off run at commit 25b8333 gave the same bands and pump codes, band-end frequencies within 0.3 MHz, closed-loop phase errors within 1.3 ps and the loop's power 2% higher (4.51 against 4.41 mW at tt). The divider and loss-of-reference figures come from runs on the extracted prescaler, as they say. The pump, output mux and pulse-width detector did not change since the sign-off run at commit a4a367a (`signoff run` by `.ci/run` in a clean clone, 2026-12-23), and their figures come from that run. The Iu·R figures are the only exception, as they say. The detector's reset delay changed at commit 0cb4a0b. The static phase error and reset pulse figures that name that commit were run on it, and the other figures that hold the detector (closed loop, model, loss of reference, jitter and pulse-width detector at the sign-off corners) were not rerun.
 
 Ring tuning range
 -----------------
@@ -457,6 +457,38 @@ Static phase error
 ------------------
 
 The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd, at pump codes 15 and 4, the highest and lowest that the gain trim picks over the corners and ratios with the trim constant at 33. For code 15 it brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. Code 4 starts from code 15's zero at each end of the window, with code 15's slope scaled by the current. A search stops when its next step is under 2 ps. Without mismatch at tt, in a development run on commit 9f4886d, the worst magnitude was 64.5 ps (code 4 at the 0.65 tap). Over the 10 mismatch samples of the sign-off run at commit bf1c46a (`signoff run` by `.ci/run` in a clean clone) the worst magnitude was 101.0 ps (tt), 116.0 ps (slow) and 83.6 ps (fast). About 60 ps of the offset is systematic: the detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs.
+
+The reset delay of commit 0cb4a0b lengthens the reset pulse by about 15 ps at tt. Over the 10 mismatch samples at tt (`signoff sim -j 2 signoff/clkgen.toml pfdcp --corner tt`) the worst magnitude on that commit was 112.2 ps, and the reset pulse ranged from 296 to 331 ps (up) and from 285 to 368 ps (dn). The slow and fast corners were not run with mismatch on that commit. The table gives the reset pulse and static phase error without mismatch (`signoff sim benches/crossings.toml pfdcp --corner CORNER --samples 0`, commit 0cb4a0b).
+
+.. list-table:: Reset pulse and static phase error without mismatch (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Reset pulse, up / dn (ps)
+     - Static phase error, worst (ps)
+   * - tt
+     - 317 / 324
+     - 67.7
+   * - slow
+     - 360 / 365
+     - 71.4
+   * - fast
+     - 259 / 266
+     - 58.4
+   * - slow_cold (ss, 1.71 V, −40 C, passives high)
+     - 384 / 391
+     - 52.8
+   * - fast_hot_low (ff, 1.71 V, 125 C, passives low)
+     - 294 / 298
+     - 60.4
+   * - slow_passives_low (ss, 1.71 V, 125 C, passives low)
+     - 334 / 338
+     - 77.1
+   * - fast_passives_high (ff, 1.89 V, −40 C, passives high)
+     - 286 / 291
+     - 60.7
+
+The delay is a starved inverter. A short mirror (M67, 9/0.15 um) of a resistor-fed diode discharges s1 through the switch M66, and the NAND with en that makes r trips on the ramp. The failure notes give the earlier circuits and why the ramp replaced them.
 
 Output mux
 ----------

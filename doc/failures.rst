@@ -71,6 +71,11 @@ Deck runs report no CPU time
 
 ngspice's rusage totaltime was meant to give each deck run its own CPU time, but under load its "Total analysis time" doubled for two runs sharing one core, so it is wall time, and rusage cputime prints nothing in batch mode. The command benches now count each ngspice run's CPU from its process (model/spice.py) and add their own, while a deck run keeps its wall time as an upper bound, marked as such, and .ci/run prints time(1) for the whole of make test beside the sum.
 
+Model bench stopped at a crossing by its drift runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff, 1.71 V and 125 C (make crossings on commit 0cb4a0b, stopped before it finished) the model bench measured the ring, the loop and the calibration, and then failed in its drift runs, which repeat the used bands at the same process and supply at -40 C and 27 C. At ff, 1.71 V and -40 C bands 0 to 8 ran less than one whole cycle in the 9 ns window at the 0.35 tap (read from the run's raw file), so the bench wrote no corner file and the lor bench could not start there. A ring that stops at another temperature now leaves the drift figures out with the reason, which the bench prints and writes into the corner file under "missing". At the sign-off corners, where those runs give window ends, nothing changes. The ring's stop at ff, 1.71 V and -40 C is open (signoff/pending).
+
 Ring oscillator
 ---------------
 
@@ -232,6 +237,21 @@ Reset delay spread with a plain mirror
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the mirror alone the up and dn pulses were 278, 328 and 232 ps at tt, slow and fast, a spread of 1.41 against the 1.6 that 250 to 400 ps allows, with the fast corner under 250 ps. The near-threshold device in parallel brings the spread to 1.28 (320, 357 and 278 ps into 6 fF loads).
+
+Reset pulse stretched at ss, 1.71 V and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the mirror and the near-threshold device the reset pulse (pfdcp's reset_up and reset_dn, without mismatch) was 302 to 309 ps at tt, 330 to 335 ps at slow and 266 to 271 ps at fast, but 450 to 456 ps at ss, 1.71 V and -40 C, against the 250 to 400 ps planned for every corner. When M66 turned on, s1 shared its charge with the drains of the two wide starving devices on net8 and fell at once to about 0.43 V. Both nodes then discharged at under 1 mV/ps, and r rose only as the NAND's PMOS M69 gained overdrive. At ss and -40 C that took 253 ps from s1 to r, against 152 ps at slow. The supply decides most of it: the same cold ss case at 1.89 V gave 342 ps, and ff at -40 C and 1.71 V gave 336 ps.
+
+The longer pulse cost no row there. pfdcp gave 52.8 ps of static phase error without mismatch, the settled pulse (456 ps plus 150 ps of phase error) stayed far below the 2.11 ns threshold that the pwd bench measured at the same crossing (make crossings on commit 4a95337), and the ripple that sets the reference spur grows about in proportion to the pulse (about 2.7 dB against the 44 dB of margin at slow).
+
+Three changes were tried on the pfdcp circuit in one transient with the divider 200 ps ahead, timing the up pulse as pfdcp's reset_up does (within 1.3 ps of it). They were run at tt, slow, fast and the crossings of supply and temperature, and the first and third also with the passives against the transistors:
+
+1. M69 widened from 1.68 to 3.36 and 5.04 um. The cold ss case fell to 368 and 357 ps, but fast fell to 209 and 196 ps, so the ratio of the longest to the shortest pulse rose from 1.69 to 1.76 and 1.82, where 250 to 400 ps allows 1.6.
+2. 5, 10 and 20 fF added on net8, so that s1 drops lower at once. The pulse spanned 244 to 414 ps, 231 to 388 ps and 214 to 354 ps, a ratio of 1.70, 1.68 and 1.66.
+3. A mirror at L = 0.15 um (diode M75 W 1 um, starving device M67 W 5 to 10 um) with no near-threshold device, so that net8 stays small and s1 ramps through the NAND's threshold, and a gate capacitor on s1 to set the delay. With M67 at 9 um and an NMOS gate of 1 by 0.7 um the pulse spanned 258 to 391 ps. A MIM capacitor of about the same value gave 251 to 411 ps, because its high corner falls on the slow and cold crossing.
+
+The third is in the cell, with the NMOS gate (M68) and without the vn ladder. pfdcp through `signoff sim` without mismatch gives 259 to 391 ps over the three sign-off corners and the four crossings, and over the 10 mismatch samples at tt the static phase error rose from 100.9 to 112.2 ps (datasheet, "Static phase error").
 
 Preset taps pulled inward by the header and footer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

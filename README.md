@@ -101,7 +101,7 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | `make sw` | builds the bring-up code (sw/) with g++ into build/sw/libclkgen.so, which the unit tests run against the register model and, under cocotb, against the RTL |
 | `make layout` | draws presc45 with layout/presc45.tcl in Magic, into build/presc45.gds |
 | `make layout_plot` | draws doc/plots/presc45_layout.png from that layout with KLayout |
-| `make crossings` | runs each block's shortest bench at slow and cold and at fast and hot with low supply, outside CI, and keeps every row line in build/crossings/rows.txt |
+| `make crossings` | runs each block's shortest bench, outside CI, at the crossings of benches/crossings.toml (slow and cold, fast and hot with low supply, and each process corner with the other's passives), starts the lor bench there from a model bench run at the same crossing, and keeps every figure and row line in build/crossings/rows.txt; CROSSING_JOBS (2) sets the cores it takes |
 | `make corners` | runs the model bench at tt, slow and fast and copies the measured parameters that the logic bench reads into model/corners/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
 | `ngspice -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (every deck in benches/) |
@@ -118,7 +118,7 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | spice/ | hand-written SPICE above the leaves (divider, analog top level) |
 | layout/ | the prescaler's Magic script and its plot script |
 | flow/ | the control logic's OpenROAD flow script, its design configuration, constraints and report reader |
-| benches/ | ngspice decks and the loop bench script |
+| benches/ | ngspice decks, the bench scripts, and the configurations that make crossings runs |
 | model/ | sampled loop model, register-level model of the control logic (model/control.py), jitter estimate, calibration rules, measurement code, plots, and the measured corner parameters (model/corners/, written by `make corners`) |
 | signoff/ | sign-off configurations (the design, and the drawn prescaler alone), the locked limits, the planted faults and the pending list |
 | doc/ | datasheet, design review, failure notes and plots |
