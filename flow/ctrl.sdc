@@ -5,7 +5,6 @@ set bypass_period 10.0
 set pout_period   [expr {1000.0 / 330.0}]
 set div_period    [expr {4 * $pout_period}]
 set bus_period    20.0
-set pw_period     25.0
 
 # clocks
 
@@ -24,12 +23,9 @@ create_clock -name div_clk -period $div_period [get_ports div_clk]
 # register interface on the system's peripheral bus, taken at 50 MHz
 create_clock -name bus_clk -period $bus_period [get_ports bus_clk]
 
-# pw_long only toggles a flip-flop on its rising edge, at most once a reference cycle
-create_clock -name pw_long -period $pw_period [get_ports pw_long]
-
 # every crossing goes through two flip-flops or a toggle handshake
 set_clock_groups -asynchronous \
-  -group ref_clk -group bypass_clk -group pout -group div_clk -group bus_clk -group pw_long
+  -group ref_clk -group bypass_clk -group pout -group div_clk -group bus_clk
 
 # derate
 set_timing_derate -early 0.95
@@ -45,23 +41,22 @@ set_output_delay [expr {0.25 * $bus_period}] -clock bus_clk [get_ports {reg_rdat
 # ring-side controls and status
 
 # launched on ref_clk, and taken by the analog blocks and the system with half a cycle to spare
-set ring_outputs [get_ports {lock lor bias_en en pfd_en sel_lo sel_mid sel_hi band[*] icp[*] p[*] s[*] div_rst sel_byp por}]
+set ring_outputs [get_ports {lock lor bias_en en pfd_en sel_lo sel_mid sel_hi band[*] icp[*] p[*] s[*] div_rst sel_byp por pw_clr}]
 set_output_delay [expr {0.5 * $ref_period}] -clock ref_clk $ring_outputs
 
 # asynchronous inputs
 
-# on_byp enters through two bypass_clk flip-flops
-set_false_path -from [get_ports on_byp]
+# on_byp enters through two bypass_clk flip-flops, pw_long through two ref_clk flip-flops
+set_false_path -from [get_ports {on_byp pw_long}]
 
 # reset release
 
 # rst_n and power_on_n reach only the clears of the reset synchronizers. Every other clear is
 # released by the synchronizer of its own clock, so its recovery and removal are timed with
 # the setup and hold paths, and the variable below keeps OpenSTA's checks of them on. The
-# clears that come from another domain (lor, pfd_en into div_clk, lor's clear from bypass_clk,
-# and the reference domain's release of pw_long's toggle) are cut by the clock groups. Each
-# clears one flip-flop or a counter that starts over, so a release near a clock edge costs at
-# most one count or one lock window.
+# clears that come from another domain (lor, pfd_en into div_clk and lor's clear from
+# bypass_clk) are cut by the clock groups. Each clears one flip-flop or a counter that starts
+# over, so a release near a clock edge costs at most one count or one lock window.
 set ::sta_recovery_removal_checks_enabled 1
 set_false_path -from [get_ports {rst_n power_on_n}]
 

@@ -26,7 +26,8 @@ module ctrl (
   output logic [1:0] s,
   output logic       div_rst,
   output logic       sel_byp,
-  output logic       por
+  output logic       por,
+  output logic       pw_clr
 );
 
   localparam bias_cycles         = 32;
@@ -230,18 +231,6 @@ module ctrl (
     end
   end
 
-  // long detector pulses
-
-  logic pw_long_toggle;
-
-  // pw_long may never pulse, so no synchronizer of its own could release this flip-flop. It is
-  // released from the reference domain instead, and a release that meets a pulse costs at most
-  // one spurious toggle, which spoils one lock window.
-  always_ff @(posedge pw_long or negedge ref_reset_n) begin
-    if (!ref_reset_n) pw_long_toggle <= 1'b0;
-    else              pw_long_toggle <= ~pw_long_toggle;
-  end
-
   // requests into ref domain
 
   logic       handover_done;
@@ -250,7 +239,6 @@ module ctrl (
   logic [1:0] enable_ref;
   logic [1:0] bypass_ref;
   logic [1:0] pw_long_ref;
-  logic [2:0] pw_toggle_ref;
   logic [1:0] lor_ref;
   logic [1:0] done_ref;
   logic [1:0] stop_ref;
@@ -261,7 +249,6 @@ module ctrl (
       enable_ref    <= 2'b0;
       bypass_ref    <= 2'b0;
       pw_long_ref   <= 2'b0;
-      pw_toggle_ref <= 3'b0;
       lor_ref       <= 2'b0;
       done_ref      <= 2'b0;
       stop_ref      <= 2'b0;
@@ -270,7 +257,6 @@ module ctrl (
       enable_ref    <= {enable_ref[0], ctrl_enable};
       bypass_ref    <= {bypass_ref[0], bypass_request};
       pw_long_ref   <= {pw_long_ref[0], pw_long};
-      pw_toggle_ref <= {pw_toggle_ref[1:0], pw_long_toggle};
       lor_ref       <= {lor_ref[0], lor};
       done_ref      <= {done_ref[0], handover_done};
       stop_ref      <= {stop_ref[0], ring_stop};
@@ -278,9 +264,15 @@ module ctrl (
   end
 
   wire start_request = start_ref[2] ^ start_ref[1];
-  wire pw_long_event = pw_long_ref[1] | (pw_toggle_ref[2] ^ pw_toggle_ref[1]);
+  wire pw_long_event = pw_long_ref[1];
 
   assign start_ack = start_ref[2];
+
+  // pw_clr holds the detector's latch clear while the synchronised flag is high, about two
+  // reference cycles, so each long pulse is counted once and the latch is ready for the next.
+  // A long pulse at the reference edge inside the clear is not seen, which costs nothing unless
+  // a lock window ends between it and the pulse that raised the flag.
+  assign pw_clr = pw_long_ref[1];
 
   // edge counters
 

@@ -3,7 +3,7 @@ import random
 
 import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import FallingEdge, First, Timer
 
 from model.loop import Loop
 
@@ -30,7 +30,8 @@ class Analog:
 
     The ring runs at ring.frequency(band, vctrl), with vctrl at the selected tap until the
     detector is released and from Loop.step() after that. pout is driven only while the
-    divider is held, which is when the logic counts it at /4.
+    divider is held, which is when the logic counts it at /4. pw_long is the pwd cell's latch,
+    set while a detector pulse is past the threshold and held until pw_clr, which wins.
     """
 
     def __init__(self, dut, parameters, ring, seed=1, jitter_s=0.0):
@@ -63,6 +64,8 @@ class Analog:
         self.div_count_after_loss = 0
         self.pout_next = None
         self.pw_events = []
+        self.pulses_past_threshold = 0
+        self.pw_long = False
         self.phases = []
         self.errors = []
 
@@ -135,10 +138,21 @@ class Analog:
             raise ValueError("pwd_threshold_s is not measured at this corner, so pw_long cannot be made")
         # the late input's pulse lasts the phase error plus the detector's reset pulse
         width = seconds_to_ps(abs(phase)) + self.reset
+        self.detector_pulse(edge + min(0, seconds_to_ps(phase)), width)
+
+    def detector_pulse(self, start, width):
         if width > self.threshold:
-            start = edge + min(0, seconds_to_ps(phase))
             heapq.heappush(self.pw_events, (start + self.threshold, 1))
-            heapq.heappush(self.pw_events, (start + width, 0))
+            heapq.heappush(self.pw_events, (start + width, -1))
+
+    def follow_latch(self):
+        if level(self.dut.pw_clr, False):
+            flag = False
+        else:
+            flag = self.pw_long or self.pulses_past_threshold > 0
+        if flag != self.pw_long:
+            self.pw_long = flag
+            self.dut.pw_long.value = int(flag)
 
     def loop_step(self):
         self.loop_edge += self.period
@@ -206,8 +220,8 @@ class Analog:
             if self.pw_events:
                 candidates.append(self.pw_events[0][0])
             time = max(min(candidates), self.now + 1)
-            await Timer(time - self.now, unit="ps")
-            self.now = time
+            await First(Timer(time - self.now, unit="ps"), self.dut.pw_clr.value_change)
+            self.now = get_sim_time(unit="ps")
 
             self.follow_controls()
 
@@ -236,7 +250,9 @@ class Analog:
                 self.dut.pout.value = 1 - int(self.dut.pout.value)
                 self.pout_next = self.now + seconds_to_ps(2 / self.frequency())
             while self.pw_events and self.now >= self.pw_events[0][0]:
-                self.dut.pw_long.value = heapq.heappop(self.pw_events)[1]
+                self.pulses_past_threshold += heapq.heappop(self.pw_events)[1]
+                self.follow_latch()
+            self.follow_latch()
 
 
 async def output_mux(dut, errors, stages=2):

@@ -28,7 +28,7 @@ STEP_NAMES = ["idle", "bypass", "bias", "ring_settle", "ring_count", "ring_check
               "lock_decide", "stop"]
 
 OUTPUTS = ["reg_rdata", "lock", "lor", "bias_en", "en", "pfd_en", "sel_lo", "sel_mid", "sel_hi",
-           "band", "icp", "p", "s", "div_rst", "sel_byp", "por"]
+           "band", "icp", "p", "s", "div_rst", "sel_byp", "por", "pw_clr"]
 RING_SIDE = ["band", "icp", "p", "s", "sel_lo", "sel_mid", "sel_hi", "en", "bias_en", "pfd_en",
              "div_rst", "por"]
 
@@ -39,6 +39,7 @@ BUS_PERIOD_NS = 20
 LOCK_WAIT_CYCLES = 1200
 HELD_BYPASS_CYCLES = sequence.HELD_BYPASS_CYCLES
 BIAS_CYCLES = dict(sequence.STEPS)["bias"]
+LOCK_WINDOW_CYCLES = sequence.LOCK_WINDOW + sequence.LOCK_DRAIN
 
 
 # the detector threshold may still be unmeasured, and only the cases that release the detector need it
@@ -916,6 +917,32 @@ async def reference_lost_during_calibration(dut, during):
     await lock_and_hand_over(dut, monitor)
     check_calibration(dut, ring, parameters, 20)
     assert not await status(dut) & LOR
+    monitor.check(analog)
+
+
+# The pulse comes once, as from a divider edge 4 ns early, with the loop left as it was. The
+# window that sees it must fail, and with pw_long cleared the next two good windows lock again.
+@cocotb.test()
+@cocotb.parametrize(offset=[0, 9, 18, 27, 33, 35])
+async def long_pulse_while_locked(dut, offset):
+    parameters, ring, analog, monitor = await bring_up(dut)
+    await run_sequence(dut, 20)
+    await lock_and_hand_over(dut, monitor)
+    assert await wait_for_step(dut, ["lock_decide"], 40) and await wait_for_step(dut, ["lock_count"], 10)
+    for _ in range(offset):
+        await RisingEdge(dut.ref_clk)
+    assert not int(dut.pw_long.value), "pw_long set before the pulse"
+
+    early = 4000
+    analog.detector_pulse(analog.ideal_ref - early, early + analog.reset)
+    await First(RisingEdge(dut.pw_long), Timer(2 * REF_PERIOD_NS, unit="ns"))
+    assert int(dut.pw_long.value), "the long pulse did not set pw_long"
+    assert await wait_for(dut, dut.lock, 2 * LOCK_WINDOW_CYCLES, value=0), \
+        "lock held through a window with a long pulse"
+    assert await wait_for(dut, dut.lock, 4 * LOCK_WINDOW_CYCLES), \
+        f"no lock after one long pulse, pw_long {dut.pw_long.value}"
+    assert not int(dut.pw_long.value) and not int(dut.pw_clr.value), "pw_long or pw_clr still set"
+    assert not int(dut.on_byp.value), "output left the ring"
     monitor.check(analog)
 
 

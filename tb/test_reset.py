@@ -5,7 +5,7 @@ from cocotb.triggers import ClockCycles, First, ReadOnly, Timer
 from bus import write
 
 outputs = ["reg_rdata", "lock", "lor", "bias_en", "en", "pfd_en", "sel_lo",
-           "sel_mid", "sel_hi", "band", "icp", "p", "s", "div_rst", "sel_byp", "por"]
+           "sel_mid", "sel_hi", "band", "icp", "p", "s", "div_rst", "sel_byp", "por", "pw_clr"]
 
 
 class UnknownCount:
