@@ -179,6 +179,12 @@ def main():
     if sel_byp_rise.size != 1 or measure.crossings(time, raw["v(sel_byp)"], level, "fall").size:
         raise BenchError("sel_byp must rise once and stay high")
 
+    # long detector pulses that ctrl saw and cleared while the reference ran
+    handed_at = rises("v(handed)")[0]
+    locked = (time >= handed_at) & (time < due)
+    pw_long_rises = measure.crossings(time[locked], raw["v(pw_long)"][locked], level, "rise")
+    pw_clr_rises = measure.crossings(time[locked], raw["v(pw_clr)"][locked], level, "rise")
+
     vctrl = raw["v(vctrl)"]
     figures = {
         "detect_cycles": cycles,
@@ -192,6 +198,9 @@ def main():
         "stop_phase_error_ps": phase_errors[-1] * 1e12,
         "first_phase_error_ps": phase_errors[0] * 1e12,
         "pulses": int(ratios.size),
+        "pw_long_at_handover_v": float(np.interp(handed_at, time, raw["v(pw_long)"])),
+        "pw_long_rises": int(pw_long_rises.size),
+        "pw_clr_rises": int(pw_clr_rises.size),
         "band": band,
         "pump_code": code,
         "vpreset_v": vpreset,

@@ -62,7 +62,6 @@ vhi sel_hi 0 0
 vbias_en bias_en 0 {vdd}
 ven en 0 {vdd}
 vpor por 0 0
-vpwclr pw_clr 0 0
 vhand handover 0 pwl(0 0 {thand} 0 {thand+100p} {vdd})
 
 * control logic
@@ -72,9 +71,9 @@ aadc [ref_clk div_clk pout bypass_clk on_byp pw_long handover en bias_en por sel
 + d_b3 d_b2 d_b1 d_b0 d_c3 d_c2 d_c1 d_c0 d_p2 d_p1 d_p0 d_s1 d_s0] to_logic
 alogic [d_ref d_div d_pout d_byp d_on_byp d_pw_long d_handover d_en d_bias_en d_por d_lo d_mid d_hi
 + d_b3 d_b2 d_b1 d_b0 d_c3 d_c2 d_c1 d_c0 d_p2 d_p1 d_p0 d_s1 d_s0]
-+ [d_sel_byp d_pfd_en d_div_rst d_lor d_lock d_handed d_fault] ctrl_logic
-adac [d_sel_byp d_pfd_en d_div_rst d_lor d_lock d_handed d_fault]
-+ [sel_byp_drive pfd_en_drive div_rst_drive lor lock handed fault] from_logic
++ [d_sel_byp d_pfd_en d_div_rst d_pw_clr d_lor d_lock d_handed d_fault] ctrl_logic
+adac [d_sel_byp d_pfd_en d_div_rst d_pw_clr d_lor d_lock d_handed d_fault]
++ [sel_byp_drive pfd_en_drive div_rst_drive pw_clr_drive lor lock handed fault] from_logic
 
 * 50 ps for an input buffer and 0.5 ns for the synthesised logic's clock to output
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p)
@@ -84,6 +83,7 @@ adac [d_sel_byp d_pfd_en d_div_rst d_lor d_lock d_handed d_fault]
 rsel_byp sel_byp_drive sel_byp 1k
 rpfd_en pfd_en_drive pfd_en 1k
 rdiv_rst div_rst_drive div_rst 1k
+rpw_clr pw_clr_drive pw_clr 1k
 rlor lor 0 100k
 rlock lock 0 100k
 rhanded handed 0 100k
@@ -101,7 +101,7 @@ cload clk_out 0 200f
 .ic v(vctrl)={vpreset} v(xtop.zero)={vpreset} v(xtop.xvco.n3)={0.5*vdd}
 .option method=trap klu
 .save v(ref_clk) v(div_clk) v(vctrl) v(clk_out) v(on_byp) v(sel_byp) v(pfd_en) v(lor) v(lock)
-+ v(handed) v(fault) v(bypass_clk) v(xtop.ring) v(xtop.xout.vco_en) v(xtop.xout.byp_en) v(xtop.up)
++ v(pw_clr) v(pw_long) v(handed) v(fault) v(bypass_clk) v(xtop.ring) v(xtop.xout.vco_en) v(xtop.xout.byp_en) v(xtop.up)
 + v(xtop.dn) i(vdd)
 .control
 * the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
@@ -160,7 +160,7 @@ echo "on_byp_seen $&on_byp_time"
 let end_time = on_byp_time + settle_cs*tbyp_cs
 stop when time > $&end_time
 resume
-write lor.raw v(ref_clk) v(div_clk) v(vctrl) v(clk_out) v(on_byp) v(sel_byp) v(pfd_en) v(lor) v(lock) v(handed) v(fault) v(bypass_clk) v(xtop.ring) v(xtop.xout.vco_en) v(xtop.xout.byp_en) v(xtop.up) v(xtop.dn) i(vdd)
+write lor.raw v(ref_clk) v(div_clk) v(vctrl) v(clk_out) v(on_byp) v(sel_byp) v(pfd_en) v(lor) v(lock) v(pw_clr) v(pw_long) v(handed) v(fault) v(bypass_clk) v(xtop.ring) v(xtop.xout.vco_en) v(xtop.xout.byp_en) v(xtop.up) v(xtop.dn) i(vdd)
 quit 0
 .endc
 .end

@@ -4,7 +4,7 @@
 // d_cosim maps its pin lists onto one input and one output vector, most significant bit first.
 module lor_top (
   input  logic [25:0] from_analog,
-  output logic [6:0]  to_analog
+  output logic [7:0]  to_analog
 );
 
   localparam addr_ctrl  = 3'd0;
@@ -59,7 +59,7 @@ module lor_top (
   wire bypass_clk = bypass_live ? bypass_in : start_bypass;
 
   logic [7:0] reg_rdata;
-  logic       lock, lor, bias_en, en, pfd_en, sel_lo, sel_mid, sel_hi, div_rst, sel_byp, por;
+  logic       lock, lor, bias_en, en, pfd_en, sel_lo, sel_mid, sel_hi, div_rst, sel_byp, por, pw_clr;
   logic [3:0] band, icp;
   logic [2:0] p;
   logic [1:0] s;
@@ -96,15 +96,18 @@ module lor_top (
     .s          (s),
     .div_rst    (div_rst),
     .sel_byp    (sel_byp),
-    .por        (por)
+    .por        (por),
+    .pw_clr     (pw_clr)
   );
 
   wire [18:0] logic_words = {en, bias_en, por, sel_lo, sel_mid, sel_hi, band, icp, p, s};
 
   // Until the hand-over the loop is held as the sequence leaves it, with the detector and the
-  // divider held in reset as the loop deck starts them. Each clock then stops on its low phase.
-  assign to_analog = handed ? {sel_byp, pfd_en, div_rst, lor, lock, 1'b1, fault}
-                            : {1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, fault};
+  // divider held in reset as the loop deck starts them. pw_clr is held high meanwhile, because
+  // the pulse-width detector's latch can come out of the operating point set and ctrl reads
+  // pw_long only from the hand-over on. Each clock then stops on its low phase.
+  assign to_analog = handed ? {sel_byp, pfd_en, div_rst, pw_clr, lor, lock, 1'b1, fault}
+                            : {1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, fault};
 
   // start clocks
 
