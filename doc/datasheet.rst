@@ -177,6 +177,9 @@ Control logic ports
    * - sel_lo, sel_mid, sel_hi, band, icp, p, s, div_rst
      - out
      - preset taps, band, pump code, divider words and divider reset
+   * - pw_clr
+     - out
+     - clears the pulse-width detector's latch while the synchronised pw_long is high, about two reference cycles
 
 Control logic resets
 --------------------
@@ -193,8 +196,8 @@ power_on_n and rst_n clear every clock domain at once and are released through a
      -
      - registers, start handshake and bypass request, STATUS synchroniser
    * - ref_clk
-     - ring-side outputs (band, icp, p, s, taps, pfd_en, div_rst, en, bias_en, por), reference edge markers
-     - sequencer, synchronisers of the other domains' requests, ring selection, count gates, pw_long's toggle
+     - ring-side outputs (band, icp, p, s, taps, pfd_en, div_rst, en, bias_en, por, pw_clr), reference edge markers
+     - sequencer, synchronisers of the other domains' requests and of pw_long, ring selection, count gates
    * - bypass_clk
      - reference presence, lor during calibration, hand-over and ring stop
      -
@@ -205,7 +208,7 @@ power_on_n and rst_n clear every clock domain at once and are released through a
      -
      - prescaler edge counter
 
-div_clk and pout run only with the ring, so their domains stay cleared until the ring's first two edges, which come before any count gate opens. pw_long may never pulse, so its toggle is released by the reference domain's synchroniser, and a release that meets a pulse gives at most one spurious toggle, which spoils one lock window. After a power-on reset released together with rst_n the bypass domain's release adds two bypass cycles to the stop step.
+div_clk and pout run only with the ring, so their domains stay cleared until the ring's first two edges, which come before any count gate opens. pw_long is the detector's latch, which holds a long pulse until pw_clr, so two ref_clk flip-flops sample its level, and pw_clr follows the second of them. After a power-on reset released together with rst_n the bypass domain's release adds two bypass cycles to the stop step.
 
 Control logic verification
 --------------------------
@@ -227,7 +230,7 @@ With the planted fault count_gate_rising_edge applied to a clone of commit 7c726
 Control logic implementation
 ----------------------------
 
-The control logic goes through the PDK's stock OpenROAD flow on sky130hd by one script (flow/run.py with flow/config.mk and flow/ctrl.sdc), from synthesis with Yosys's built-in SystemVerilog reader to detailed routing. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners together, with a 5% derate on every delay. The clocks are ref_clk at 40 MHz, bypass_clk at 100 MHz, pout at 330 MHz for the trim counter, div_clk at a quarter of that, bus_clk at 50 MHz with the bus inputs launched on its falling edge, and pw_long as a clock of its own. They are asynchronous to each other, because every crossing in the logic goes through two flip-flops or a toggle handshake. rst_n and power_on_n reach only the reset synchronisers, and the release of every other clear from its own domain's synchroniser is timed as recovery and removal with that clock's setup and hold paths. The clears that come from another domain (lor, pfd_en into div_clk, lor's clear from bypass_clk and pw_long's toggle) are cut by the clock groups.
+The control logic goes through the PDK's stock OpenROAD flow on sky130hd by one script (flow/run.py with flow/config.mk and flow/ctrl.sdc), from synthesis with Yosys's built-in SystemVerilog reader to detailed routing. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners together, with a 5% derate on every delay. The clocks are ref_clk at 40 MHz, bypass_clk at 100 MHz, pout at 330 MHz for the trim counter, div_clk at a quarter of that, bus_clk at 50 MHz with the bus inputs launched on its falling edge. They are asynchronous to each other, because every crossing in the logic goes through two flip-flops or a toggle handshake. rst_n and power_on_n reach only the reset synchronisers, and the release of every other clear from its own domain's synchroniser is timed as recovery and removal with that clock's setup and hold paths. The clears that come from another domain (lor, pfd_en into div_clk and lor's clear from bypass_clk) are cut by the clock groups.
 
 .. list-table:: Routed control logic (flow bench, routed layout of the logic, development run on commit 7c72637, `signoff sim signoff/clkgen.toml flow --corner tt`, 750.3 CPU-seconds)
    :header-rows: 1
@@ -645,7 +648,7 @@ Loss of reference
 
 A toggle of ref_clk, launched on its falling edge, is brought into the div_clk domain through two flip-flops, and four divider cycles without a change raise lor. lor disables the detector at once, so the pump holds vctrl, and clears the ring selection, so sel_byp rises and the output mux hands clk_out to bypass_clk. Until lor the detector's dn stays on because no reference edge resets it, and vctrl falls, but the ring's floor current keeps div_clk running.
 
-The lor bench (benches/lor.py) runs the whole analog core on transistors at N = 25, with the prescaler extracted, and co-simulates the control logic of rtl/ unchanged in ngspice's d_cosim through Icarus (tb/lor_top.sv). ctrl drives sel_byp, pfd_en and div_rst through bridges, and reads ref_clk, div_clk, pout, bypass_clk, on_byp and pw_long from the transistors. The band and pump code are the calibration's outcome at N = 25 from the corner file that the model bench wrote (model/corners/), and the bench measures the vctrl preset for 1000 MHz itself with one short ring run at that band. The logic reaches lock through its own bus writes and manual-mode sequence on fast clocks of the testbench during the first 149 ns, while the testbench holds the detector off and the divider in reset as the loop bench does. At 149 ns ctrl takes the transistors' clocks, and the run fails unless ctrl then drives exactly what the testbench held. The reference is placed at the divider's first edge, gives six edges and stops. The bypass clock is 64.7 MHz through 200 Ohm, 40 MHz times the golden ratio, so that no short run of its periods matches the reference's or the ring's.
+The lor bench (benches/lor.py) runs the whole analog core on transistors at N = 25, with the prescaler extracted, and co-simulates the control logic of rtl/ unchanged in ngspice's d_cosim through Icarus (tb/lor_top.sv). ctrl drives sel_byp, pfd_en, div_rst and pw_clr through bridges (pw_clr held high by the testbench until the hand-over), and reads ref_clk, div_clk, pout, bypass_clk, on_byp and pw_long from the transistors. The band and pump code are the calibration's outcome at N = 25 from the corner file that the model bench wrote (model/corners/), and the bench measures the vctrl preset for 1000 MHz itself with one short ring run at that band. The logic reaches lock through its own bus writes and manual-mode sequence on fast clocks of the testbench during the first 149 ns, while the testbench holds the detector off and the divider in reset as the loop bench does. At 149 ns ctrl takes the transistors' clocks, and the run fails unless ctrl then drives exactly what the testbench held. The reference is placed at the divider's first edge, gives six edges and stops. The bypass clock is 64.7 MHz through 200 Ohm, 40 MHz times the golden ratio, so that no short run of its periods matches the reference's or the ring's.
 
 detect_cycles counts the divider's rising edges from the one paired with the first missing reference edge to the one that raises lor, both included. min_pulse_ratio is the shortest clk_out pulse, high or low, from the last reference edge to four bypass cycles after on_byp, each divided by the period of the slower of the two clocks that made its edges (the ring's own local period, or the bypass period). The run fails unless clk_out ends on the bypass clock with sel_byp, on_byp and lor high and pfd_en low.
 

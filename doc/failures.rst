@@ -347,6 +347,11 @@ Latch set at power-up
 
 The NAND latch came out of the operating point with pw_long high, and the first clear of the sweep came after the first pulse, so the first cycle read as set and the sweep looked as if it fell back below the threshold. The bench now clears the latch before the first reference edge. The logic must likewise clear pw_long before it first reads it.
 
+Detector flag never cleared by the logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pwd cell holds pw_long in a latch until pw_clr, but ctrl had no pw_clr output, the loop and lor benches tied the analog core's pw_clr low, and ctrl read pw_long's level and counted a toggle on its rising edge. After one long pulse in acquisition pw_long would have stayed high, and ctrl would have found no lock window free of it. The logic bench's analog model made pw_long a pulse that ended with the detector pulse, so it could not show this. ctrl now drives pw_clr from the second of two ref_clk flip-flops that sample pw_long, so the latch is cleared about two reference cycles after it is set and each long pulse spoils one lock window; the toggle is gone. The logic bench's model now holds pw_long until pw_clr, and its case long_pulse_while_locked fails unless one long pulse drops lock and lock comes back (89 cases at commit 828b7bf, failures 0). The lor bench drives the core's pw_clr from ctrl; at tt on commit 828b7bf plus its lor wiring it met lor_detect (7 cycles) and lor_handover (0.487), with no long pulse after the hand-over. The flow on the same logic gave 0.1558 ns of setup slack, 0.0851 ns of hold slack and no violation. The loop bench and the power deck have no control logic and still tie pw_clr low.
+
 Threshold read through an overlapping clear
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
