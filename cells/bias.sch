@@ -52,8 +52,11 @@ T {R1 W 0.69 L 28.5,
 13.9 kOhm: 73 mV at
 5.24 uA sets the
 core current} 2300 960 0 0 0.2 0.2 {}
-T {M14 four core units:
-20.2 uA at 0.43 V.
+T {M14 four units W 3.75 L 4 on gu,
+so the ring's floor follows vdd/R:
+28.5 uA at 0.50 V (tt), 27.2 uA at
+0.32 V (ss, 1.71 V, -40 C). Off ng,
+the floor fell 32% in the cold.
 cw2 21 fF, the estimate
 for 100 um of route} 2940 880 0 0 0.2 0.2 {}
 T {M15 one core unit:
@@ -203,10 +206,10 @@ N 2520 700 2840 700 {}
 C {lab_wire.sym} 2640 700 0 0 {name=l13 lab=ng}
 N 2840 700 3340 700 {}
 N 3340 700 3840 700 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2900 800 0 0 {name=M14 body=vss W=2 L=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2900 800 0 0 {name=M14 body=vss W=3.75 L=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 3100 800 0 0 {name=cw2 m=1 value=21f}
-N 2840 700 2840 800 {}
 N 2840 800 2880 800 {}
+C {lab_pin.sym} 2840 800 0 0 {name=l38 lab=gu}
 N 2920 770 2920 740 {}
 N 2920 740 3100 740 {}
 N 3100 740 3160 740 {}

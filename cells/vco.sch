@@ -109,8 +109,8 @@ N 320 670 320 600 {}
 N 320 730 320 800 {}
 N 280 700 260 700 {}
 N 260 700 260 800 {}
-T {W 4 L 0.5: mirror input, 20.5 uA
-of ib_vco at 5 uA/um, ibg 0.57 V (tt)} 340 640 0 0 0.2 0.2 {}
+T {W 4 L 0.5: mirror input, 28.5 uA
+of ib_vco at 7 uA/um, ibg 0.52 V (tt)} 340 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 500 900 0 0 {name=mnbe body=vss W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 520 870 520 800 {}
 N 480 900 440 900 {}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 440 900 0 0 {name=l20 lab=bias_en}
 N 520 930 520 1000 {}
 C {lab_pin.sym} 520 1000 0 1 {name=l21 lab=ib_vco}
 T {W 2: nmos, because ibg sits near
-0.6 V, where a pmos switch hardly
+0.5 V, where a pmos switch hardly
 conducts. Enabled by bias_en, not en,
 so the line settles before the ring starts} 360 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 900 0 0 {name=rfl W=0.35 L=3215 model=res_high_po spiceprefix=X mult=1}
@@ -154,15 +154,15 @@ N 1500 700 1500 1000 {}
 N 1620 730 1620 870 {}
 C {lab_wire.sym} 1620 800 0 0 {name=lw3 lab=pf}
 T {W 40 L 0.5: 10 x mpb,
-175 uA of floor (tt)} 1640 640 0 0 0.2 0.2 {}
+246 uA of floor (tt)} 1640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1600 900 0 0 {name=mpfe body=vdd W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1580 900 1540 900 {}
 C {lab_pin.sym} 1540 900 0 0 {name=l25 lab=enb}
 N 1620 930 1620 1060 {}
 C {lab_pin.sym} 1620 1060 0 1 {name=l26 lab=vbn}
 T {W 8: the floor's only
-switch, 0.32 V across
-it at 175 uA} 1640 930 0 0 0.2 0.2 {}
+switch, 0.40 V across
+it at 246 uA} 1640 930 0 0 0.2 0.2 {}
 T {mid-supply for the plate ties} 2000 500 0 0 0.4 0.4 {}
 N 2000 600 3100 600 {}
 N 2000 1200 3100 1200 {}
@@ -613,7 +613,7 @@ N 40 3800 80 3800 {}
 C {lab_pin.sym} 40 3800 0 0 {name=l107 lab=n3}
 N 120 3800 400 3800 {}
 C {lab_wire.sym} 260 3800 0 0 {name=lw31 lab=s1}
-C {sky130_fd_pr/pfet3_01v8.sym} 420 3740 0 0 {name=mps2 body=vdd W=8.2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 420 3740 0 0 {name=mps2 body=vdd W=9.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 420 3860 0 0 {name=mns2 body=vss W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 440 3710 440 3600 {}
 N 440 3890 440 4200 {}
@@ -626,9 +626,10 @@ N 600 3870 600 3800 {}
 N 600 3930 600 4200 {}
 T {mps1, mns1 W 3/1.5: restore the swing of n3
 with a light load on the ring. mps2, mns2
-W 8.2/4: drive the prescaler, outbuf and the
-route. Each pull-up is twice its pull-down,
-for 50 to 51.5% at out and near 50% at clk_out} -100 3940 0 0 0.2 0.2 {}
+W 9.8/4: drive the prescaler, outbuf and the
+route. mps2 is the stronger so that out rises
+early enough to offset outbuf's slower rising
+edge, which took clk_out to 46.6% at 2.2 GHz} -100 3940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 900 3740 0 0 {name=mpd1 body=vdd W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 900 3860 0 0 {name=mnd1 body=vss W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 920 3710 920 3600 {}
