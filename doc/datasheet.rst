@@ -1,7 +1,7 @@
 clkgen datasheet
 ================
 
-clkgen multiplies a 40 MHz reference by N = 16 to 25 to give 640 to 1000 MHz on SKY130. It is designed for 1.71 to 1.89 V and −40 to 125 C, and meets its range at the three sign-off corners below. At the slow and cold crossing (ss, 1.71 V, −40 C) the ring reaches only 902 MHz, so that combination is not covered yet (signoff/pending). The loop is a charge-pump PLL around a three-stage current-starved ring with a 4-bit MIM bank. The band is chosen by counting, and the pump current is trimmed so that Icp·Kvco/N is the same for every ratio, band and corner.
+clkgen multiplies a 40 MHz reference by N = 16 to 25 to give 640 to 1000 MHz on SKY130. It is designed for 1.71 to 1.89 V and −40 to 125 C, and meets its range at the three sign-off corners below. The ring also covers the range at the slow and cold crossing (ss, 1.71 V, −40 C) and at fast and hot with low supply (ff, 1.71 V, 125 C) in development runs of its bench, as the Crossings section gives. The loop is a charge-pump PLL around a three-stage current-starved ring with a 4-bit MIM bank. The band is chosen by counting, and the pump current is trimmed so that Icp·Kvco/N is the same for every ratio, band and corner.
 
 Every figure below names the run that made it. "Schematic" means the kit's transistors, resistors and capacitors from the xschem netlists, with estimated wire loads. The prescaler presc45 is drawn, and every bench that holds it simulates its extracted netlist (capacitance only) in place of the schematic, so the divider, ring, loop, model and jitter figures are schematic with the extracted prescaler. "Extracted" marks a figure of the drawn block alone. "Model" means the sampled loop model (model/loop.py) fed with block benches run at the same corner.
 
@@ -305,14 +305,14 @@ Calibration
 
 The band search starts at band 8 and moves by 4, 2 and 1. At each trial it counts divider edges over 32 reference cycles, and it keeps the band whose count came nearest 32 over all four trials, the earlier one on a tie. When the last trial is band 1 and still fast, band 0 is taken. The pump code follows (code + 1)·ΔC = 33·N, rounded half up and held at 15, where ΔC is the difference of the prescaler's /4 edge counts over 48 reference cycles at the 0.65 and 0.35 taps. Each count can fall one edge either way with the phase of its window, so model/calibration.py returns every band and code that the logic can reach, and the model and jitter benches judge the worst of them. The loop bench runs the outcome with every count rounded down and lists the others.
 
-Results against the specification are in the README's table. The sections below give the block figures behind them. The ring, closed loop, loop model and jitter figures come from development runs of each bench (`signoff sim signoff/clkgen.toml BENCH --corner CORNER`) on commit 092bd4f, with the prescaler still a schematic with estimated wire loads. With the extracted prescaler the sign-off run at commit 25b8333 gave the same bands and pump codes, band-end frequencies within 0.3 MHz, closed-loop phase errors within 1.3 ps and the loop's power 2% higher (4.51 against 4.41 mW at tt). The divider and loss-of-reference figures come from runs on the extracted prescaler, as they say. The pump, output mux and pulse-width detector did not change since the sign-off run at commit a4a367a (`signoff run` by `.ci/run` in a clean clone, 2026-12-23), and their figures come from that run. The Iu·R figures are the only exception, as they say.
+Results against the specification are in the README's table. The sections below give the block figures behind them. The ring and loop model figures and the closed loop's slow column come from development runs of each bench (`signoff sim signoff/clkgen.toml BENCH --corner CORNER`) on commit 046a4e1, with the extracted prescaler, after the ring's floor moved to the vdd/R reference. The closed loop's tt and fast columns and the jitter figures come from development runs on commit 092bd4f, on the earlier ring with its floor from the beta multiplier and the prescaler still a schematic with estimated wire loads, and were not run again. With the extracted prescaler the sign-off run at commit 25b8333 gave the same bands and pump codes, band-end frequencies within 0.3 MHz, closed-loop phase errors within 1.3 ps and the loop's power 2% higher (4.51 against 4.41 mW at tt). The divider and loss-of-reference figures come from runs on the extracted prescaler, as they say. The pump, output mux and pulse-width detector did not change since the sign-off run at commit a4a367a (`signoff run` by `.ci/run` in a clean clone, 2026-12-23), and their figures come from that run. The Iu·R figures are the only exception, as they say.
 
 Ring tuning range
 -----------------
 
-The ring's range is set by V-I conversion of vctrl plus a floor current from the bias cell, summed in the vbn diode xmnn (36/2) and mirrored to the vbp diode by xmnp (35/2), which starve the three stages. The floor current's gate line is filtered at 5 kHz (3.2 MOhm of res_high_po and 10 pF of MIM to vdd) and switched past while por is high, so it settles before the ring check and then keeps the bias cell's noise out of the ring. The floor is gated by en at its output device only, and the line is biased from bias_en, which the logic raises 0.8 us before en. The switch-side plates of each off bank bit are tied to 0.4 of vdd through res_high_po scaled with the plate, so a band entered from either side settles within the band search's 100 ns.
+The ring's range is set by V-I conversion of vctrl plus a floor current, ten times the ib_vco that the bias cell copies from its vdd/R reference (28.5 uA at tt), summed in the vbn diode xmnn (36/2) and mirrored to the vbp diode by xmnp (35/2), which starve the three stages. A copy of the bias cell's beta-multiplier core fell 32% from 125 to −40 C and left the ring at 134 MHz at the slow and cold crossing, which the vdd/R reference avoids. The floor current's gate line is filtered at 5 kHz (3.2 MOhm of res_high_po and 10 pF of MIM to vdd) and switched past while por is high, so it settles before the ring check and then keeps the bias cell's noise out of the ring. The floor is gated by en at its output device only, and the line is biased from bias_en, which the logic raises 0.8 us before en. The switch-side plates of each off bank bit are tied to 0.4 of vdd through res_high_po scaled with the plate, so a band entered from either side settles within the band search's 100 ns.
 
-Frequency in MHz of each band at 0.35 and 0.65 of vdd, measured at clk_out with the ring loaded as in the top level by the prescaler, the output mux and the 22 fF route (vco bench, development runs on commit 092bd4f). With vctrl at 0 V band 0 runs at 305 (tt), 285 (slow) and 337 MHz (fast), and the duty cycle at clk_out stays within 48.4 to 52.1% over every case. Band 8 at 0.65 of vdd entered from band 9 or band 7 is within 0.012%, 0.033% and 0.011% of its frequency run alone, 100 ns after the step.
+Frequency in MHz of each band at 0.35 and 0.65 of vdd, measured at clk_out with the ring loaded as in the top level by the prescaler, the output mux and the 22 fF route (vco bench, development runs on commit 046a4e1). With vctrl at 0 V band 0 runs at 419 (tt), 314 (slow) and 590 MHz (fast), and the duty cycle at clk_out stays within 49.2 to 51.2% over every case. Band 8 at 0.65 of vdd entered from band 9 or band 7 is within 0.017%, 0.025% and 0.026% of its frequency run alone, 100 ns after the step.
 
 .. list-table::
    :header-rows: 1
@@ -322,69 +322,69 @@ Frequency in MHz of each band at 0.35 and 0.65 of vdd, measured at clk_out with 
      - slow
      - fast
    * - 0
-     - 325 to 471
-     - 302 to 382
-     - 364 to 617
+     - 435 to 550
+     - 329 to 399
+     - 611 to 807
    * - 1
-     - 340 to 492
-     - 315 to 399
-     - 379 to 643
+     - 454 to 574
+     - 344 to 417
+     - 638 to 841
    * - 2
-     - 357 to 517
-     - 332 to 419
-     - 398 to 676
+     - 477 to 603
+     - 362 to 438
+     - 670 to 882
    * - 3
-     - 375 to 542
-     - 349 to 440
-     - 418 to 708
+     - 501 to 632
+     - 380 to 460
+     - 702 to 923
    * - 4
-     - 398 to 574
-     - 370 to 467
-     - 443 to 749
+     - 531 to 669
+     - 404 to 488
+     - 742 to 975
    * - 5
-     - 420 to 606
-     - 391 to 493
-     - 467 to 789
+     - 560 to 704
+     - 426 to 514
+     - 782 to 1026
    * - 6
-     - 447 to 644
-     - 417 to 524
-     - 496 to 838
+     - 595 to 748
+     - 454 to 547
+     - 830 to 1087
    * - 7
-     - 475 to 683
-     - 444 to 556
-     - 527 to 888
+     - 632 to 792
+     - 483 to 581
+     - 881 to 1150
    * - 8
-     - 516 to 738
-     - 483 to 604
-     - 573 to 961
+     - 684 to 855
+     - 525 to 630
+     - 953 to 1241
    * - 9
-     - 553 to 790
-     - 518 to 647
-     - 614 to 1027
+     - 732 to 912
+     - 563 to 674
+     - 1019 to 1323
    * - 10
-     - 601 to 855
-     - 564 to 701
-     - 666 to 1110
+     - 793 to 985
+     - 612 to 730
+     - 1100 to 1424
    * - 11
-     - 652 to 924
-     - 612 to 758
-     - 722 to 1199
+     - 858 to 1062
+     - 663 to 789
+     - 1189 to 1531
    * - 12
-     - 722 to 1017
-     - 682 to 840
-     - 798 to 1316
+     - 946 to 1167
+     - 737 to 874
+     - 1305 to 1674
    * - 13
-     - 797 to 1114
-     - 751 to 920
-     - 881 to 1439
+     - 1038 to 1273
+     - 811 to 956
+     - 1428 to 1820
    * - 14
-     - 896 to 1241
-     - 845 to 1027
-     - 990 to 1596
+     - 1159 to 1411
+     - 909 to 1065
+     - 1584 to 2004
    * - 15
-     - 1008 to 1379
-     - 946 to 1138
-     - 1119 to 1771
+     - 1292 to 1559
+     - 1014 to 1179
+     - 1758 to 2203
 
 doc/plots/tuning.png is drawn by `model/plots.py tuning` from the same three vco runs (schematic).
 
@@ -456,7 +456,7 @@ The unit current follows vdd/R of a res_high_po matched to the filter's resistor
 Static phase error
 ------------------
 
-The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd, at pump codes 15 and 4, the highest and lowest that the gain trim picks over the corners and ratios with the trim constant at 33. For code 15 it brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. Code 4 starts from code 15's zero at each end of the window, with code 15's slope scaled by the current. A search stops when its next step is under 2 ps. Without mismatch at tt, in a development run on commit 9f4886d, the worst magnitude was 64.5 ps (code 4 at the 0.65 tap). Over the 10 mismatch samples of the sign-off run at commit bf1c46a (`signoff run` by `.ci/run` in a clean clone) the worst magnitude was 101.0 ps (tt), 116.0 ps (slow) and 83.6 ps (fast). About 60 ps of the offset is systematic: the detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs.
+The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd, at pump codes 15 and 4, the highest and lowest that the gain trim picked over the corners and ratios on the earlier ring with the trim constant at 33. On the present ring the model bench's trim picks codes 8 to 15 (commit 046a4e1), so code 4 now lies below the range in use. For code 15 it brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. Code 4 starts from code 15's zero at each end of the window, with code 15's slope scaled by the current. A search stops when its next step is under 2 ps. Without mismatch at tt, in a development run on commit 9f4886d, the worst magnitude was 64.5 ps (code 4 at the 0.65 tap). Over the 10 mismatch samples of the sign-off run at commit bf1c46a (`signoff run` by `.ci/run` in a clean clone) the worst magnitude was 101.0 ps (tt), 116.0 ps (slow) and 83.6 ps (fast). About 60 ps of the offset is systematic: the detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs.
 
 Output mux
 ----------
@@ -490,7 +490,7 @@ With the ring stopped and por asserted, clk_out follows bypass_clk at every corn
 Closed loop
 -----------
 
-The loop bench measures the ring inside the whole analog core at every band's middle tap, runs the logic's band search on those frequencies with every count rounded down, measures the chosen band at five taps and the pump at every code, and applies the trim rule for N = 25. It lists the other bands and codes that the search and trim could reach with a count one edge off, and runs only the rounded-down one. Each band or tap gets 20 ns, of which the last 16 ns are timed. The closed loop (schematic) starts from an operating point with bias_en and en high, por low, the ring's last stage at mid-supply and vctrl at the voltage that the model's curve through the five taps gives for 1000 MHz, so the floor filter's line and the tied bank plates start settled. Its run stops at the divider's first edge after release, places the reference's edge 1.0 ns after it and runs on to 1.8 us with the KLU solver, saving up and dn. The figures below come from development runs of the loop bench on commit 092bd4f. vctrl moved less than 0.02 mV before release, and the floor filter's line less than 0.001 mV in the first 100 ns.
+The loop bench measures the ring inside the whole analog core at every band's middle tap, runs the logic's band search on those frequencies with every count rounded down, measures the chosen band at five taps and the pump at every code, and applies the trim rule for N = 25. It lists the other bands and codes that the search and trim could reach with a count one edge off, and runs only the rounded-down one. Each band or tap gets 20 ns, of which the last 16 ns are timed. The closed loop (schematic) starts from an operating point with bias_en and en high, por low, the ring's last stage at mid-supply and vctrl at the voltage that the model's curve through the five taps gives for 1000 MHz, so the floor filter's line and the tied bank plates start settled. Its run stops at the divider's first edge after release, places the reference's edge 1.0 ns after it and runs on to 1.8 us with the KLU solver, saving up and dn. The tt and fast columns below come from development runs of the loop bench on commit 092bd4f and the slow column from one on commit 046a4e1. vctrl moved less than 0.02 mV before release, and the floor filter's line less than 0.001 mV in the first 100 ns.
 
 .. list-table::
    :header-rows: 1
@@ -501,19 +501,19 @@ The loop bench measures the ring inside the whole analog core at every band's mi
      - fast
    * - Band chosen
      - 14
-     - 15
+     - 14
      - 12
    * - Ring gain over the window (MHz/V)
      - 637
-     - 373
+     - 303
      - 910
    * - ΔC (counts)
      - 103
-     - 57
+     - 47
      - 155
    * - Pump code
      - 7
-     - 13
+     - 15
      - 4
    * - Unit current Iu (uA)
      - 1.617
@@ -521,7 +521,7 @@ The loop bench measures the ring inside the whole analog core at every band's mi
      - 2.031
    * - vctrl preset (V)
      - 0.805
-     - 0.754
+     - 0.900
      - 0.894
    * - Starting phase error (ns)
      - −1.002
@@ -529,31 +529,31 @@ The loop bench measures the ring inside the whole analog core at every band's mi
      - −1.002
    * - Within 150 ps from the first reference edge (us)
      - 0.25
-     - 0.23
+     - 0.55
      - 0.65
    * - Largest phase error, last 20 cycles (ps)
      - 39.7
-     - 52.5
+     - 78.5
      - 67.6
    * - Supply power, last 20 cycles (mW)
      - 4.41
-     - 3.99
+     - 4.41
      - 5.12
    * - model_error_pct
      - 9.1
-     - 5.1
+     - 3.9
      - 3.9
    * - up pulse at lock, mean / largest (ps)
      - 361 / 368
-     - 412 / 420
+     - 435 / 447
      - 327 / 350
    * - dn pulse at lock, mean / largest (ps)
      - 304 / 305
-     - 332 / 332
+     - 330 / 330
      - 266 / 268
    * - CPU time of the bench (s)
      - 901
-     - 850
+     - 917
      - 982
 
 model_error_pct compares the loop model with the schematic transistors on the same run. doc/plots/lock_transient.png shows the tt run, drawn by `model/plots.py lock`. The model is started from the same band, pump code, vctrl, zero node and starting error, with the ring's curve at the five taps, the pump's currents at the code used and the kit's R, C1 and C2 from the same bench, and the figure is the largest difference between the two phase errors at any reference edge, as a share of the starting error. tests/test_loop_agreement.py checks the comparison on traces with a known gap.
@@ -633,7 +633,7 @@ The pulse-width detector (pwd) flags any up or dn pulse longer than its threshol
 Loop model
 ----------
 
-The model bench measures at its corner every band's tuning curve at nine points from 0.30 to 0.70 of vdd (one run, started with the ring's last stage at mid-supply), the pump at every code, the kit's R, C1 and C2, the detector's reset pulse and the pump's ripple, the divider's latency and the pulse-width threshold. For every ratio from 16 to 25 it runs the logic's band search and trim on those curves with each count rounded either way, and judges every band and code that they can reach on the sampled loop model (model figures, from schematic block benches) at the ring's local gain at each lock voltage. Bandwidth is the closed-loop −3 dB frequency. Phase margin is read at the open-loop unity-gain frequency and includes the 40 MHz sampling and the divider's latency. Lock time runs from the release of reset through the stop step, the sequence and both calibrations (417 reference cycles) to the lock flag, with the lock windows placed as the logic places them after the slowest acquisition from the middle tap over 16 starting phases, every ratio and every outcome. Acquisition ends when the phase error stays inside the pulse-width threshold less the reset pulse. The reference spur treats the pump's measured ripple at 40 MHz, through the filter and the ring's local gain, as narrow-band frequency modulation. The drift held is the largest temperature change from the calibration temperature for which every ratio's target still lies inside the 0.35 to 0.65 window of its calibrated band, from ring curves at −40, 27 and 125 C. The figures below come from development runs of the model bench on commit 092bd4f.
+The model bench measures at its corner every band's tuning curve at nine points from 0.30 to 0.70 of vdd (one run, started with the ring's last stage at mid-supply), the pump at every code, the kit's R, C1 and C2, the detector's reset pulse and the pump's ripple, the divider's latency and the pulse-width threshold. For every ratio from 16 to 25 it runs the logic's band search and trim on those curves with each count rounded either way, and judges every band and code that they can reach on the sampled loop model (model figures, from schematic block benches) at the ring's local gain at each lock voltage. Bandwidth is the closed-loop −3 dB frequency. Phase margin is read at the open-loop unity-gain frequency and includes the 40 MHz sampling and the divider's latency. Lock time runs from the release of reset through the stop step, the sequence and both calibrations (417 reference cycles) to the lock flag, with the lock windows placed as the logic places them after the slowest acquisition from the middle tap over 16 starting phases, every ratio and every outcome. Acquisition ends when the phase error stays inside the pulse-width threshold less the reset pulse. The reference spur treats the pump's measured ripple at 40 MHz, through the filter and the ring's local gain, as narrow-band frequency modulation. The drift held is the largest temperature change from the calibration temperature for which every ratio's target still lies inside the 0.35 to 0.65 window of its calibrated band, from ring curves at −40, 27 and 125 C. The figures below come from development runs of the model bench on commit 046a4e1.
 
 .. list-table::
    :header-rows: 1
@@ -643,29 +643,29 @@ The model bench measures at its corner every band's tuning curve at nine points 
      - slow
      - fast
    * - Bandwidth, least / greatest (MHz)
-     - 1.426 / 1.713
-     - 1.364 / 1.705
-     - 1.452 / 1.755
+     - 1.439 / 1.713
+     - 1.313 / 1.662
+     - 1.418 / 1.666
    * - Phase margin, least (deg)
-     - 64.0
-     - 62.0
+     - 63.9
+     - 62.2
      - 64.2
    * - Acquisition, slowest (us)
-     - 1.98
-     - 2.18
-     - 1.45
+     - 1.93
+     - 2.20
+     - 1.58
    * - Lock time from reset, worst ratio (us)
      - 14.93
      - 14.93
      - 14.03
    * - Reference spur (dBc)
-     - −75.1
-     - −78.9
-     - −72.2
+     - −78.8
+     - −80.7
+     - −78.0
    * - Temperature drift held (C)
-     - 29
-     - 11 (cooling)
-     - 38 (heating)
+     - 67
+     - 51 (cooling)
+     - 43 (heating)
    * - R, C1, C2 (kOhm, pF, pF)
      - 19.99, 41.98, 2.108
      - 23.95, 47.10, 2.365
@@ -675,19 +675,19 @@ The model bench measures at its corner every band's tuning curve at nine points 
      - 350
      - 275
    * - Divider latency (ps)
-     - 645
-     - 824
-     - 524
+     - 695
+     - 890
+     - 548
    * - Pump codes for N = 16 and 25, counts rounded down
-     - 7, 7
-     - 12, 13
-     - 4, 4
+     - 10, 12
+     - 14, 15
+     - 8, 9
    * - CPU time of the bench (s)
-     - 423
-     - 391
-     - 520
+     - 384
+     - 274
+     - 424
 
-The drift held is the design review's concern about temperature: a part calibrated at one end of the range cannot follow a die temperature change of more than 11 to 38 C without calibrating again. At slow it is smallest because the band search can keep, on a tie, a band whose window ends close to the target.
+The drift held is the design review's concern about temperature. A part calibrated at one end of the range cannot follow a die temperature change of more than 43 to 67 C without calibrating again. On the earlier ring with its floor from the beta multiplier it was 11 to 38 C.
 
 Jitter
 ------
@@ -698,7 +698,7 @@ The ring's impulse sensitivity comes from 20 kicks of 5 fC into each ring node, 
 
 The pump's noise is taken with up and down both on for the reset pulse of each reference period, and the filter's from .noise at the lock voltage. The detector and divider add timing noise to the edges that the pump compares, found node by node along each path from the nodes' noise currents, capacitances and slews. Ring, shared and filter noise are high-passed by 1/(1 + L) and pump, detector and divider noise low-passed by L/(1 + L), where L is the sampled loop model's open-loop gain, and the sum is integrated from 10 kHz to 20 MHz.
 
-The figures below come from a development run of the jitter bench at the slow corner on commit 092bd4f (`signoff sim signoff/clkgen.toml jitter --corner slow`, schematic decks, 790 CPU-seconds).
+The figures below come from a development run of the jitter bench at the slow corner on commit 092bd4f (`signoff sim signoff/clkgen.toml jitter --corner slow`, schematic decks, 790 CPU-seconds). That ring took its floor from the beta multiplier. The jitter bench was not run again on the present ring, whose floor is larger and comes from the vdd/R reference, so the estimate is open for it (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -777,7 +777,34 @@ Crossings
      - fails: the preset run finds no whole ring cycle at the slow corner file's band
      - fails: the fast corner file's band 12 would need vctrl at −0.15 V for 1000 MHz, because the bench takes band and code from the sign-off corner's file and not from a calibration at the crossing
 
-The ring's misses at both crossings and the lor bench's start at a crossing are open (signoff/pending). The passives against the transistors (ss with low res and cap, ff with high) were not run, because `signoff sim` sets the passives only through a configuration's corners.
+The ring's misses at both crossings were mended by taking its floor from the bias cell's vdd/R reference and widening the squarer's output pull-up (commit 046a4e1). Development runs of the vco bench on that commit (`signoff sim signoff/clkgen.toml vco --corner slow --at temp=-40`, and `--corner fast --at vdd=1.71 --at temp=125`, extracted prescaler) met every row at both crossings.
+
+.. list-table:: Ring at the crossings (vco bench, development runs on commit 046a4e1)
+   :header-rows: 1
+
+   * - Row
+     - ss, 1.71 V, −40 C
+     - ff, 1.71 V, 125 C
+   * - range_low (MHz, at most 640)
+     - 271.5
+     - 587.2
+   * - range_high (MHz, at least 1000)
+     - 1036.5
+     - 1843.2
+   * - band_overlap (%, at least 15)
+     - 48.1
+     - 36.1
+   * - ring_floor (MHz, at least 250)
+     - 269.3
+     - 554.2
+   * - duty_low / duty_high (%, 47 to 53)
+     - 50.20 / 51.51
+     - 49.51 / 50.50
+   * - band_entry_shift (%, at most 0.1)
+     - 0.050
+     - 0.014
+
+The crossings are not judged in CI, because two more runs of the vco bench would take CI past its 200 CPU-minutes. make crossings runs them, and signoff/pending lists the case. The lor bench's start at a crossing is open (signoff/pending). The passives against the transistors (ss with low res and cap, ff with high) were not run, because `signoff sim` sets the passives only through a configuration's corners.
 
 Not characterised yet
 ---------------------

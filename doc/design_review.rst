@@ -100,13 +100,13 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 18
      - At a fixed band and vctrl the ring moves 47% from −40 to 125 C, so a loop calibrated at 27 C loses lock as the die warms.
      - loses lock on a temperature drift
-     - A ring with its floor fed from the vdd/R reference and an amplifier-forced V-I converter was built. It moves +16.5% at band 13 and 0.5·vdd from −40 to 125 C at tt (1057 to 1232 MHz), meets the vco rows at tt, slow and fast and locks at tt and fast in development runs (schematic), and the model on it holds calibration over 60, 44 and 35 C at tt, slow and fast. At the slow corner its loop misses lock_corners (153.3 ps) and model_agreement (25.8%), because the switched-off bank plates pump up over the first microsecond at 125 C, so it is not landed.
-     - open; the model bench's drift held after calibration (28 C at slow on the landed ring)
+     - The ring's floor is taken from the bias cell's vdd/R reference (commit 046a4e1). At tt, band 13 at 0.9 V moves +6.0% from 27 to 125 C (1158 to 1228 MHz), against +25.5% on the ring with the beta-multiplier floor (957 to 1201 MHz), in development ring decks (schematic). The cold end of that case was not run. The model bench holds calibration over 67, 51 and 43 C at tt, slow and fast, against 29, 11 and 38 C before. No window comparator or recalibration on a temperature change exists yet.
+     - open; the model bench's drift held after calibration
    * - 19
      - At ss, 1.71 V and −40 C band 15 reaches only 572 to 818 MHz, through the beta multiplier, the floor mirror's headroom and the V-I converter's threshold.
      - blocks range_high and band_overlap at a crossing
-     - The reworked ring above reaches 248.9 to 1032 MHz there with 69.5% overlap in a development run (schematic), but its floor is 206.3 MHz against 250, and it is not landed. The landed ring with the floor filter and tied plates reaches 200.1 to 902.0 MHz there, with its floor at 197.1 MHz (development run of vco.sp in plain ngspice at ss, 1.71 V, −40 C, schematic).
-     - open; project rows on the vco bench at ss, 1.71 V and −40 C
+     - The floor is copied from the vdd/R reference, whose current holds at 27.2 uA there against 14.2 uA from the beta multiplier, and the squarer's output pull-up is 9.8 um (commit 046a4e1). The vco bench then meets every row at ss, 1.71 V and −40 C (271.5 to 1036.5 MHz, overlap 48.1%, floor 269.3 MHz) and at ff, 1.71 V and 125 C, as well as at tt, slow and fast, in development runs (schematic, extracted prescaler). The V-I converter's threshold still leaves it 2.1 uA at 0.35 of vdd in the cold.
+     - vco bench at both crossings, run by make crossings outside CI
    * - 20
      - The trim counts the ring's average gain over the window, while the loop runs on the local gain at its lock voltage, 0.70 to 0.82 of the average at the low end.
      - can block bandwidth_min and phase_margin
@@ -115,7 +115,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 21
      - The ring's supply pushing is 559 MHz/V at tt, as large as its control gain.
      - risk, no row
-     - No fix yet. The reworked ring prints its pushing on the vco bench (703, 503 and 959 MHz/V at tt, slow and fast in development runs, schematic), about 11 ps of peak jitter per mV of a 10 MHz supply tone at tt, and the landed one does not print it.
+     - No fix yet. With the floor from the vdd/R reference the floor follows vdd, and the pushing at tt rose to 996 MHz/V (1158 to 1208 MHz at band 13, vctrl held at 0.9 V, from 1.80 to 1.85 V, a rise of 4.3%), against 608 MHz/V (3.2%) on the earlier ring in the same development deck (schematic).
      - open
    * - 22
      - The jitter estimate at the slow corner (model, sign-off run at commit 5aedab4) gives 151 ps at 1000 MHz, against 15 ps. The bias cell's beta-multiplier core, mirrored into every ring stage through ib_vco and the floor mirror, makes nearly all of it, while the ring's own devices give 7 ps.

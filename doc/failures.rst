@@ -112,7 +112,7 @@ After the enable switch was added to the ib_vco diode, the floor current rose sl
 Slow and cold crossing below range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At the slow process, 1.71 V and -40 C, band 15 at 0.65 of vdd reaches only 831 MHz and the floor falls to 167 MHz. The bias current is 14.2 uA there instead of 20.6 uA, and the NMOS threshold rises, so the V-I converter carries almost nothing at the low end of the window. With an ideal 20.6 uA sink in place of the bias cell the same case gives 963 MHz for band 15 and 231 MHz for band 0 at 0.35 of vdd, so the ring itself also slows at low temperature. The slow corner at 125 C already holds band 15 at 1.14 GHz, close to the 1.25 GHz that the divider is designed for, so the range cannot simply be shifted up. This case is not closed. It needs a floor current that rises at low temperature, or a flatter ib_vco.
+At the slow process, 1.71 V and -40 C, band 15 at 0.65 of vdd reaches only 831 MHz and the floor falls to 167 MHz. The bias current is 14.2 uA there instead of 20.6 uA, and the NMOS threshold rises, so the V-I converter carries almost nothing at the low end of the window. With an ideal 20.6 uA sink in place of the bias cell the same case gives 963 MHz for band 15 and 231 MHz for band 0 at 0.35 of vdd, so the ring itself also slows at low temperature. The slow corner at 125 C already holds band 15 at 1.14 GHz, close to the 1.25 GHz that the divider is designed for, so the range cannot simply be shifted up. The case was closed later by taking the floor from the vdd/R reference ("Ring stopped at the slow and cold crossing" below).
 
 Bias noise dominates the jitter estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -148,6 +148,114 @@ Mirror flicker after the floor filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Three attempts were recorded on the jitter bench at the slow corner, each at the worst band and code that the search and trim can reach. On the landed ring the estimate was 133.0 ps at 640 MHz with the trim constant at 33 (153.0 ps at 26). With the floor line filtered at 5 kHz and xmnn and xmnp at 21.5/1 and 21/1 it fell to 18.2 ps (21.8 ps at a trim constant of 26, so the raised pump current stays). The shared part was then 59% xmnn and 26% xmnp, mostly flicker. At 36/2 and 35/2 it fell to 13.8 ps, and at 51.5/3 and 50/3 to 13.4 ps. Neither fell as far as the 1/(W·L) scaling of flicker promised (about 11 ps at L = 2), and at L = 3 xmnn still makes 41% of the shared noise, with the floor mirror xmpf and the vbp diode xmdp next. The 2 um mirrors are kept, because at 3 um the fast corner's duty_high rose to 52.6% against 53% and vbn took 9 ns, not 7, to settle after a step at slow. A longer xmdp could not be brought back to the landed current by its width, since the PMOS threshold changes with length between 0.3 and 0.6 um.
+
+Ring stopped at the slow and cold crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In make crossings on commit 4a95337 the vco bench stopped at ss, 1.71 V and −40 C with no clk_out edge at band 0 and 0.35 of vdd. The ring had not stopped. A development ring deck on the same cells ran it at 134 MHz there (band 15 at 0.65 of vdd at 718 MHz), and the bench's first window, sized for at least 200 MHz, held fewer than eleven rising edges.
+
+The floor was a tenfold copy of ib_vco, which the bias cell took from its beta-multiplier core. Operating points of the bias and vco cells gave the currents below (vctrl at 0 V for the floor).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - ib_vco, beta multiplier (uA)
+     - Floor (uA)
+     - V-I current at 0.35 / 0.65 of vdd (uA)
+     - vdd/R reference, ib_cp (uA)
+   * - tt
+     - 20.5
+     - 176
+     - 11.4 / 114
+     - 6.63
+   * - slow
+     - 20.9
+     - 183
+     - 12.7 / 91
+     - 5.25
+   * - fast
+     - 20.8
+     - 174
+     - 12.0 / 145
+     - 8.37
+   * - ss, 1.71 V, −40 C
+     - 14.2
+     - 115
+     - 2.1 / 83
+     - 5.74
+   * - ff, 1.71 V, 125 C
+     - 29.1
+     - 252
+     - 18.9 / 121
+     - 6.89
+
+The core's current falls 32% from 125 to −40 C at ss as its mobility rises, and the floor mirror loses another 5% of its gain because ibg falls to 0.42 V. In the cold the V-I converter's threshold leaves it 2.1 uA at 0.35 of vdd, so the bottom of every band is the floor alone. The ring is also slower for its current there. With an ideal 20.5 uA sink in place of ib_vco (analysis deck only) band 0 ran at 202 MHz with vctrl at 0 V, and 28 uA gave 277 MHz with band 15 at 1051 MHz at 0.65 of vdd. Doubling the widths of the vbp diode and the starving PMOS raised the ring by 3 to 7% at ss, −40 C and by 5 to 9% at fast, so the ring's own headroom is not the lever.
+
+The floor sets ring_floor and range_high at the slow and cold crossing, and range_low at fast and at the fast and hot crossing, so its source must hold a ratio across them. From the ideal-sink runs the floor needs about 25 uA of ib_vco at ss, 1.71 V and −40 C for 250 MHz, and must stay under about 36 uA at fast and 30 uA at ff, 1.71 V and 125 C for 640 MHz. Between the two crossings that is a ratio of about 0.83. The beta-multiplier copy gives 0.49, and the vdd/R reference 0.83 with its drain at vdd and 1.0 with its drain on ibg, whose lower voltage at ss and −40 C favours the cold crossing. A gate-source voltage across a resistor would track the ring better (0.80 between ss, −40 C and fast, against 0.69 for vdd/R), but its two stacked gate-source voltages and the PMOS diode that mirrors it do not fit in 1.71 V at ss and −40 C, where the PMOS diode alone needs 1.3 V. In a trial netlist the loop's drain node sat at the rail at tt, fast and that crossing.
+
+Attempt 1 (commit 046a4e1) takes ib_vco from the vdd/R reference. M14 in the bias cell mirrors gu, the gate of the reference's output devices, in place of ng, with four units of W 3.75 L 4. It gives ib_vco of 28.5 uA at tt, 23.4 uA at slow, 34.8 uA at fast, 27.2 uA at ss, 1.71 V, −40 C and 27.0 uA at ff, 1.71 V, 125 C. At ss, 1.71 V and −40 C ib_vco sits at 0.32 V, the lowest drain voltage that M14 sees at any of these points. The faster ring then moved clk_out's duty, which the next entry covers, and mps2 was widened in the same commit. The vco bench met every row at the three corners and both crossings, as the table gives (`signoff sim signoff/clkgen.toml vco` with `--corner tt`, `--corner slow`, `--corner fast`, `--corner slow --at temp=-40` and `--corner fast --at vdd=1.71 --at temp=125`, schematic with the extracted prescaler). The CPU time is the user time of each command by time(1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+     - ss, 1.71 V, −40 C
+     - ff, 1.71 V, 125 C
+   * - range_low (MHz, at most 640)
+     - 435.0
+     - 329.2
+     - 611.3
+     - 271.5
+     - 587.2
+   * - range_high (MHz, at least 1000)
+     - 1558.8
+     - 1179.2
+     - 2203.0
+     - 1036.5
+     - 1843.2
+   * - band_overlap (%, at least 15)
+     - 47.2
+     - 32.2
+     - 58.6
+     - 48.1
+     - 36.1
+   * - ring_floor (MHz, at least 250)
+     - 418.6
+     - 313.9
+     - 589.6
+     - 269.3
+     - 554.2
+   * - duty_low / duty_high (%, 47 to 53)
+     - 50.06 / 51.15
+     - 49.76 / 50.59
+     - 49.15 / 50.68
+     - 50.20 / 51.51
+     - 49.51 / 50.50
+   * - band_entry_shift (%, at most 0.1)
+     - 0.017
+     - 0.025
+     - 0.026
+     - 0.050
+     - 0.014
+   * - CPU time of the bench (s)
+     - 246
+     - 205
+     - 332
+     - 223
+     - 269
+
+On the landed cells (commit 9572155) the same bench took 260 s at tt and 269 s at fast. The fast run grew because band 15 now reaches 2.2 GHz and the bench's time step follows the fastest band.
+
+The ring's move shifts the loop, so the model bench was run at tt, slow and fast and its three corner files copied into model/corners/, the two steps of make corners taken one corner at a time on two cores, and the loop bench was run at slow (`signoff sim signoff/clkgen.toml loop --corner slow`), all on commit 046a4e1. The model met every row it prints at the three corners (least bandwidth 1.313 MHz and least phase margin 62.2 degrees, at slow). The slow loop picked band 14 and pump code 15, held at its top, and met lock_corners at 78.5 ps and model_agreement at 3.9%, against 52.5 ps and 5.1% on the earlier ring. Attempts 2 and 3 were not needed.
+
+clk_out duty at the top of the fast bands
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff, 1.71 V and 125 C the vco bench read duty_low at 46.81% against 47% in make crossings on commit 4a95337. The duty at clk_out falls with frequency, because outbuf's rising edge is slower than its falling edge by about 9 ps, and the squarer loses a little more. A development ring deck on those cells gave 48.7% at band 0 and 47.6% at band 15 (1873 MHz) there. With the floor from the vdd/R reference band 15 reached 2.19 GHz at the fast corner, where clk_out fell to 46.6% with the vco output at 48.6%. The squarer's output pull-up mps2 was widened from 8.2 to 9.8 um in attempt 1, so that out rises a few picoseconds earlier. That point then gave 49.6% and band 0 with vctrl at 0 V 50.8%. At 12 um band 15 reached 52.8%, and a stronger mns1 (with the dummy squarers' NMOS) moved every band alike (53.6% at band 15 and 52.3% at band 0), so only the pull-up was changed. The bench's figures are in the table of the entry above.
 
 Divider
 -------
