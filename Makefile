@@ -69,11 +69,13 @@ loop: cells venv
 lor-return: cells venv
 	LOR_RETURN=1 signoff sim $(CONFIG) lor --corner tt --out build/signoff/lor_return
 
-# the model's measured parameters, which the logic bench reads; signoff sim judges the
-# locked jitter row at tt and fast too, where the bench makes no estimate and the row
-# reads as not measured, so its exit status does not stop the copy
+# the model's measured parameters, which the logic bench reads; MODEL_DRIFT=1 adds the ring's
+# runs at the other temperatures, for the drift held and the window ends that the bring-up
+# cases read, which CI leaves out; signoff sim judges the locked jitter row at tt and fast too,
+# where the bench makes no estimate and the row reads as not measured, so its exit status does
+# not stop the copy
 corners: cells venv
-	-signoff sim $(CONFIG) model --corner tt,slow,fast
+	-MODEL_DRIFT=1 signoff sim $(CONFIG) model --corner tt,slow,fast
 	for corner in tt slow fast; do cp build/signoff/clkgen.sim.model/spec/model/$$corner/$$corner.json model/corners/; done
 
 # each block's shortest bench at the crossings that the sign-off corners leave out, which

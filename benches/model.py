@@ -345,14 +345,22 @@ def main():
                           "pm": loop.phase_margin(), "spur": loop.spur_dbc(ripple)})
 
     # window ends at other temperatures beside the lock time and, at slow, the jitter estimate
+    # The other temperatures run only where MODEL_DRIFT is 1 (make corners), because no row of the
+    # specification reads the drift held and CI leaves their runs out for time.
     used = sorted({case["band"] for case in cases})
-    calls = [(other_temperatures, workdir, vdd, temp, range(used[0], used[-1] + 1))]
+    calls = []
+    if os.environ.get("MODEL_DRIFT") == "1":
+        calls.append((other_temperatures, workdir, vdd, temp, range(used[0], used[-1] + 1)))
     if threshold is not None:
         calls.append((lock_time, cases, ring, parameters, vdd, threshold, reset))
     if corner == JITTER_CORNER:
         calls.append((jitter_estimate, workdir, vdd, cases))
-    (others, failed), *extra = spice.side_by_side(calls)
-    windows.update(others)
+    extra = spice.side_by_side(calls)
+    if os.environ.get("MODEL_DRIFT") == "1":
+        (others, failed), *extra = extra
+        windows.update(others)
+    else:
+        failed = ["the runs at other temperatures are left to make corners, which sets MODEL_DRIFT=1"]
 
     # A ring that stops at another temperature leaves the drift figures out, because the loop at
     # this corner does not depend on them, and a crossing still gets its corner file.

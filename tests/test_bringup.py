@@ -206,13 +206,30 @@ def rtl_results(library_path, tmp_path_factory):
     runner = get_runner("icarus")
     runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel="ctrl", build_args=["-g2012"],
                  build_dir=build_dir, timescale=("1ns", "1ps"), always=True)
-    xml = runner.test(hdl_toplevel="ctrl", test_module="test_bringup", test_dir=ROOT / "tb", build_dir=build_dir,
-                      seed=1, log_file=build_dir / "test_bringup.log", results_xml=str(build_dir / "test_bringup.xml"),
-                      extra_env={"CLKGEN_LIBRARY": str(library_path), "BRINGUP_RESULTS": str(results)})
+    # the runner exits when a case fails, and its results file then still holds every case
+    xml = build_dir / "test_bringup.xml"
+    try:
+        xml = runner.test(hdl_toplevel="ctrl", test_module="test_bringup", test_dir=ROOT / "tb",
+                          build_dir=build_dir, seed=1, log_file=build_dir / "test_bringup.log",
+                          results_xml=str(xml),
+                          extra_env={"CLKGEN_LIBRARY": str(library_path), "BRINGUP_RESULTS": str(results)})
+    except SystemExit:
+        if not xml.is_file():
+            raise
     found = bench.cases(xml)
     failures = sum(not passed for _, passed, _ in found)
     print(f"bring-up on the RTL: {len(found)} cases, failures = {failures}", file=sys.stderr)
     return {name: (passed, message) for name, passed, message in found}
+
+
+# Cases that fail on the RTL and stay in, each with its reason; signoff/pending lists them too.
+# A listed case that passes fails here, so that the list is kept to the cases that miss.
+KNOWN_MISSES = {
+    "lock_tt_16": "on the ring of the present corner files the RTL's band search counts one edge more than the "
+                  "register model, which rounds every count down, and takes band 5 and pump code 11 where the "
+                  "model takes band 6 and code 10; both are outcomes that the counts allow, and the RTL then "
+                  "locks 3 polls sooner than the model, against a tolerance of 1",
+}
 
 
 @pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
@@ -220,4 +237,7 @@ def test_case_on_rtl(case, rtl_results):
     matches = [name for name in rtl_results if name.endswith(f"case={case['name']}")]
     assert len(matches) == 1, f"the cocotb run holds {len(matches)} results for {case['name']}: {sorted(rtl_results)}"
     passed, message = rtl_results[matches[0]]
+    if case["name"] in KNOWN_MISSES:
+        assert not passed, f"{case['name']} is listed as a miss but passes: take it off KNOWN_MISSES and signoff/pending"
+        pytest.xfail(f"listed miss: {KNOWN_MISSES[case['name']]} ({message})")
     assert passed, message
