@@ -19,10 +19,11 @@
 
 .param vdd=1.8
 
-* band 14, pump code 7 and the 1000 MHz preset that the loop bench finds at the typical corner
-.param b3=1 b2=1 b1=1 b0=0
-.param c3=0 c2=1 c1=1 c0=1
-.param vpreset=0.8049
+* band 12, pump code 12 and the 1000 MHz preset that the loop bench finds at the typical corner
+* (development run on commit a35ec71)
+.param b3=1 b2=1 b1=0 b0=0
+.param c3=1 c2=1 c1=0 c0=0
+.param vpreset=0.77363
 .param trst=150n tpfd=149n tstop=1.2u start_error=1n
 .param tref=25n cycles=20
 .csparam vdd_cs={vdd} tstop_cs={tstop} start_error_cs={start_error} tref_cs={tref} cycles_cs={cycles}

@@ -51,6 +51,13 @@ Sign-off corners
      - −40 C
      - res_high_po and cap_mim_m3_1 low
 
+Results
+-------
+
+The table gives every row of the specification and the project's own rows at each sign-off corner, with the bench and kind of each figure and its status, from the one sign-off run that its first line names (`signoff run` on signoff/clkgen.toml and signoff/presc45.toml by `.ci/run` in a clean clone). doc/results.py writes it, and the README's table, from that run's values and report. Each figure is the worst over the samples and cases that the row names. The logic and flow benches have no transistor corner and their rows stand in the tt column; the flow's setup and hold slack is the worse of its slow and fast Liberty corners. Rows that are not met are listed in signoff/pending with their reasons. The sections after it give the block figures behind the rows, each with the run that made it.
+
+.. include:: results.rst
+
 Analog core ports
 -----------------
 
@@ -356,7 +363,7 @@ Calibration
 
 The band search starts at band 8 and moves by 4, 2 and 1. At each trial it counts divider edges over 32 reference cycles, and it keeps the band whose count came nearest 32 over all four trials, the earlier one on a tie. When the last trial is band 1 and still fast, band 0 is taken. The pump code follows (code + 1)·ΔC = 33·N, rounded half up and held at 15, where ΔC is the difference of the prescaler's /4 edge counts over 48 reference cycles at the 0.65 and 0.35 taps. Each count can fall one edge either way with the phase of its window, so model/calibration.py returns every band and code that the logic can reach, and the model bench judges the worst of them, for the loop at every ratio and for the jitter at 640 and 1000 MHz. The loop bench runs the outcome with every count rounded down and lists the others.
 
-Results against the specification are in the README's table. The sections below give the block figures behind them. The ring and loop model figures and the closed loop's slow column come from development runs of each bench (`signoff sim signoff/clkgen.toml BENCH --corner CORNER`) on commit 046a4e1, with the extracted prescaler, after the ring's floor moved to the vdd/R reference. The closed loop's tt and fast columns and the jitter figures come from development runs on commit 092bd4f, on the earlier ring with its floor from the beta multiplier and the prescaler still a schematic with estimated wire loads, and were not run again. With the extracted prescaler the sign-off run at commit 25b8333 gave the same bands and pump codes, band-end frequencies within 0.3 MHz, closed-loop phase errors within 1.3 ps and the loop's power 2% higher (4.51 against 4.41 mW at tt). The divider and loss-of-reference figures come from runs on the extracted prescaler, as they say. The pump, output mux and pulse-width detector did not change since the sign-off run at commit a4a367a (`signoff run` by `.ci/run` in a clean clone, 2026-12-23), and their figures come from that run. The Iu·R figures are the only exception, as they say. The detector's reset delay changed at commit 0cb4a0b, after these runs. The static phase error and reset pulse figures that name that commit were run on it.
+Results against the specification are in the Results section above. The sections below give the block figures behind them. The ring and loop model figures and the closed loop's slow column come from development runs of each bench (`signoff sim signoff/clkgen.toml BENCH --corner CORNER`) on commit 046a4e1, with the extracted prescaler, after the ring's floor moved to the vdd/R reference. The closed loop's tt and fast columns and the jitter figures come from development runs on commit 092bd4f, on the earlier ring with its floor from the beta multiplier and the prescaler still a schematic with estimated wire loads, and were not run again. With the extracted prescaler the sign-off run at commit 25b8333 gave the same bands and pump codes, band-end frequencies within 0.3 MHz, closed-loop phase errors within 1.3 ps and the loop's power 2% higher (4.51 against 4.41 mW at tt). The divider and loss-of-reference figures come from runs on the extracted prescaler, as they say. The pump, output mux and pulse-width detector did not change since the sign-off run at commit a4a367a (`signoff run` by `.ci/run` in a clean clone, 2026-12-23), and their figures come from that run. The Iu·R figures are the only exception, as they say. The detector's reset delay changed at commit 0cb4a0b, after these runs. The static phase error and reset pulse figures that name that commit were run on it.
 
 Ring tuning range
 -----------------
@@ -857,9 +864,9 @@ The jitter bench ran each noise decade at each bias point as a run of its own (1
 Power
 -----
 
-The specification's power row is judged on the loop bench's whole-supply figure (loop.power_mw), the average power that the analog core draws from vdd over the last 20 reference cycles of the closed loop at N = 25 (1000 MHz) at the typical corner, with 200 fF on clk_out. It was 4.51 mW in the sign-off run at commit 25b8333 (extracted prescaler) and 4.41 mW in the development run on commit 092bd4f (schematic prescaler with estimated wire loads), against at most 16 mW.
+The specification's power row is judged on the loop bench's whole-supply figure (loop.power_mw), the average power that the analog core draws from vdd over the last 20 reference cycles of the closed loop at N = 25 (1000 MHz) at the typical corner, with 200 fF on clk_out. On the ring whose floor comes from the vdd/R reference it was 5.03 mW in a development run of the loop bench at tt on commit a35ec71 (`signoff sim signoff/clkgen.toml loop --corner tt`, extracted prescaler), against at most 16 mW; the Results section gives the sign-off run's figure.
 
-The split by block comes from the power deck (benches/power.sp). It holds the blocks of the analog core wired as the top level wires them, with the same route estimates and the 200 fF load, but every block's vdd pin is fed from a supply source of its own at 1.8 V. The loop is started as the loop deck starts it, from band 14, pump code 7 and vctrl at 0.8049 V, with the reference placed 1.0 ns after the divider's first edge, and runs to 1.2 us. Each supply's power is averaged over the last 20 reference cycles, from 0.681 to 1.181 us, where the phase error at the last reference edge is 43 ps. `make power` runs the deck in ngspice with ngbehavior set to hsa, as the benches' own runs set it, and writes its log to build/power/power.log. The run takes about 4.3 CPU-minutes. The deck simulates the prescaler's schematic, which carries no wire loads since the prescaler was drawn, while every signoff bench that holds the prescaler simulates its extraction.
+The split by block comes from the power deck (benches/power.sp). It holds the blocks of the analog core wired as the top level wires them, with the same route estimates and the 200 fF load, but every block's vdd pin is fed from a supply source of its own at 1.8 V. The loop is started as the loop deck starts it, from band 12, pump code 12 and vctrl at 0.7736 V, the band, code and preset of that loop bench run, with the reference placed 1.0 ns after the divider's first edge, and runs to 1.2 us. Each supply's power is averaged over the last 20 reference cycles, from 0.681 to 1.181 us, where the phase error at the last reference edge is 68 ps. `make power` runs the deck in ngspice with ngbehavior set to hsa, as the benches' own runs set it, and writes its log to build/power/power.log. The run on commit a35ec71 with this deck took 6.0 CPU-minutes. The deck simulates the prescaler's schematic, which carries no wire loads since the prescaler was drawn, while every signoff bench that holds the prescaler simulates its extraction.
 
 Each figure is the power through the block's own vdd pin. The bias cell's outputs are NMOS sinks, and the currents that it sets for the pump and the ring are drawn through the pump's and the ring's supplies and counted there. The filter has no path to vdd and the preset ladder is off in lock, which leaves only leakage in their row.
 
@@ -873,47 +880,47 @@ Each figure is the power through the block's own vdd pin. The bias cell's output
    * - Bias (bias)
      - 0.049
      - schematic
-     - `make power`, commit 2f3dc7d
+     - `make power`, commit a35ec71 with the deck's band, code and preset of that run
    * - Detector and pump (pfd, cp)
-     - 0.152 (0.064 and 0.088)
+     - 0.149 (0.047 and 0.102)
      - schematic
-     - `make power`, commit 2f3dc7d
+     - `make power`, commit a35ec71 with the deck's band, code and preset of that run
    * - Filter and ladder (lf, vset)
      - under 0.001
      - schematic
-     - `make power`, commit 2f3dc7d
+     - `make power`, commit a35ec71 with the deck's band, code and preset of that run
    * - Pulse-width detector (pwd)
      - 0.004
      - schematic
-     - `make power`, commit 2f3dc7d
+     - `make power`, commit a35ec71 with the deck's band, code and preset of that run
    * - Ring with level shifter (vco)
-     - 2.651
+     - 3.174
      - schematic
-     - `make power`, commit 2f3dc7d
+     - `make power`, commit a35ec71 with the deck's band, code and preset of that run
    * - Divider, prescaler and counters (divider)
-     - 0.474
+     - 0.475
      - schematic, prescaler without wire loads
-     - `make power`, commit 2f3dc7d
+     - `make power`, commit a35ec71 with the deck's band, code and preset of that run
    * - Output mux and buffer into 200 fF (outbuf)
      - 1.060
      - schematic
-     - `make power`, commit 2f3dc7d
+     - `make power`, commit a35ec71 with the deck's band, code and preset of that run
    * - Analog core
-     - 4.390
+     - 4.911
      - schematic
-     - `make power`, commit 2f3dc7d
+     - `make power`, commit a35ec71 with the deck's band, code and preset of that run
    * - Control logic
      - 1.92
      - flow, slow Liberty corner
      - flow bench (`python3 flow/run.py`) in `signoff run signoff/clkgen.toml`, commit 25b8333
    * - Total
-     - 6.31
+     - 6.83
      - schematic and flow
      - sum of the two rows above
 
-The analog core's sum is 0.5% below the loop bench's 4.41 mW on the schematic prescaler with estimated wire loads and 2.7% below its 4.51 mW on the extracted prescaler. The deck's netlist differs from the sign-off run's only in the prescaler and in the route capacitance of the bias outputs, which carry no current in lock, so the 0.12 mW gap is attributed to the prescaler's extraction. Every analog row lies within its share of the budget in the clkgen architecture ("Budgets at the typical corner").
+The analog core's sum is 2.3% below the loop bench's 5.03 mW on the extracted prescaler at the same band, code and preset. The deck's netlist differs from the loop bench's in the prescaler, which the deck simulates as a schematic without wire loads, and in its split supplies; the gap was not traced further. On the ring with its floor from the beta multiplier (commit 2f3dc7d) the same deck gave 4.39 mW, 2.65 mW of it in the ring. Every analog row lies within its share of the budget in the clkgen architecture ("Budgets at the typical corner").
 
-The control logic's figure is the flow's own power report at the slow Liberty corner (ss, 100 C, 1.60 V) with every clock at its constrained rate and default activity. It replaces the architecture's estimate of 0.5 mW for the logic. It is an upper bound, as the control logic implementation above explains, and it is taken at another corner than the analog rows. The total of 6.31 mW is therefore an upper bound as well.
+The control logic's figure is the flow's own power report at the slow Liberty corner (ss, 100 C, 1.60 V) with every clock at its constrained rate and default activity. It replaces the architecture's estimate of 0.5 mW for the logic. It is an upper bound, as the control logic implementation above explains, and it is taken at another corner than the analog rows. The total of 6.83 mW is therefore an upper bound as well.
 
 Crossings
 ---------

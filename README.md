@@ -17,6 +17,7 @@ clkgen is a 640 to 1000 MHz integer-N clock synthesizer for the general clock ge
 
 Every figure in this table comes from one run of `signoff run` on signoff/clkgen.toml and signoff/presc45.toml, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-23 at commit 25b8333, and is the worst value over the corners and mismatch samples that the row names. The design's run ended in SIGNOFF OPEN, with every failing item on the pending list, and the prescaler's in SIGNOFF PASS. Rows named mux_*, pwd_*, jitter_estimate, band_entry_shift and prescaler_ratios are the project's own. The Kind column says where each figure comes from. Schematic figures are simulated on the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads. The prescaler presc45 is drawn, and every bench that holds it simulates its extracted netlist (capacitance only), so schematic figures marked "extracted prescaler" include it. Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
 
+<!-- results table: written by doc/results.py -->
 | Row | Limit | tt | slow | fast | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
 | range_low (MHz) | at most 640 | 325.3 | 301.8 | 363.7 | vco | schematic, extracted prescaler | met |
@@ -55,6 +56,7 @@ Every figure in this table comes from one run of `signoff run` on signoff/clkgen
 | logic_setup_slack (ns) | at least 0 | | 0.119 | | flow | routed logic, slow and fast Liberty | met |
 | logic_hold_slack (ns) | at least 0 | | | 0.179 | flow | routed logic, slow and fast Liberty | met |
 | logic_route (violations) | 0 | 0 | | | flow | routed logic | met |
+<!-- end of results table -->
 
 The prescaler's own sign-off also finds no DRC error in Magic's full rules or the kit's KLayout deck, matches the layout to the schematic in LVS (37 devices), and catches the planted open via on its clock net.
 
