@@ -363,7 +363,7 @@ Calibration
 
 The band search starts at band 8 and moves by 4, 2 and 1. At each trial it counts divider edges over 32 reference cycles, and it keeps the band whose count came nearest 32 over all four trials, the earlier one on a tie. When the last trial is band 1 and still fast, band 0 is taken. The pump code follows (code + 1)·ΔC = 33·N, rounded half up and held at 15, where ΔC is the difference of the prescaler's /4 edge counts over 48 reference cycles at the 0.65 and 0.35 taps. Each count can fall one edge either way with the phase of its window, so model/calibration.py returns every band and code that the logic can reach, and the model bench judges the worst of them, for the loop at every ratio and for the jitter at 640 and 1000 MHz. The loop bench runs the outcome with every count rounded down and lists the others.
 
-Results against the specification are in the Results section above. The sections below give the block figures behind them. The ring and loop model figures and the closed loop's slow column come from development runs of each bench (`signoff sim signoff/clkgen.toml BENCH --corner CORNER`) on commit 046a4e1, with the extracted prescaler, after the ring's floor moved to the vdd/R reference. The closed loop's tt and fast columns and the jitter figures come from development runs on commit 092bd4f, on the earlier ring with its floor from the beta multiplier and the prescaler still a schematic with estimated wire loads, and were not run again. With the extracted prescaler the sign-off run at commit 25b8333 gave the same bands and pump codes, band-end frequencies within 0.3 MHz, closed-loop phase errors within 1.3 ps and the loop's power 2% higher (4.51 against 4.41 mW at tt). The divider and loss-of-reference figures come from runs on the extracted prescaler, as they say. The pump, output mux and pulse-width detector did not change since the sign-off run at commit a4a367a (`signoff run` by `.ci/run` in a clean clone, 2026-12-23), and their figures come from that run. The Iu·R figures are the only exception, as they say. The detector's reset delay changed at commit 0cb4a0b, after these runs. The static phase error and reset pulse figures that name that commit were run on it.
+Results against the specification are in the Results section above. The sections below give the block figures behind them, each with the run that made it. The ring tuning figures come from development runs of the vco bench on commit 046a4e1; the vco bench's cells did not change after it, and its figures in the sign-off run at commit 388e5d7 are the same to the digits given. The closed loop, loop model, jitter by source and pulse-width detector figures come from the sign-off run at commit 388e5d7 (`.ci/run` in a clean clone, 2026-12-23), except where they say otherwise. The divider and loss-of-reference figures come from runs on the extracted prescaler, as they say. The pump and output mux figures come from the runs that they name. The detector's reset delay changed at commit 0cb4a0b; the static phase error and reset pulse figures that name that commit were run on it, and the Results section gives the sign-off run's static phase error.
 
 Ring tuning range
 -----------------
@@ -580,9 +580,9 @@ With the ring stopped and por asserted, clk_out follows bypass_clk at every corn
 Closed loop
 -----------
 
-The loop bench measures the ring inside the whole analog core at every band's middle tap, runs the logic's band search on those frequencies with every count rounded down, measures the chosen band at five taps and the pump at every code, and applies the trim rule for N = 25. It lists the other bands and codes that the search and trim could reach with a count one edge off, and runs only the rounded-down one. Each band or tap gets 20 ns, of which the last 16 ns are timed. The closed loop (schematic) starts from an operating point with bias_en and en high, por low, the ring's last stage at mid-supply and vctrl at the voltage that the model's curve through the five taps gives for 1000 MHz, so the floor filter's line and the tied bank plates start settled. Its run stops at the divider's first edge after release, places the reference's edge 1.0 ns after it and runs on to 1.8 us with the KLU solver, saving up and dn. The tt and fast columns below come from development runs of the loop bench on commit 092bd4f and the slow column from one on commit 046a4e1. vctrl moved less than 0.02 mV before release, and the floor filter's line less than 0.001 mV in the first 100 ns.
+The loop bench measures the ring inside the whole analog core at every band's middle tap, runs the logic's band search on those frequencies with every count rounded down, measures the chosen band at five taps and the pump at every code, and applies the trim rule for N = 25. It lists the other bands and codes that the search and trim could reach with a count one edge off, and runs only the rounded-down one. Each band or tap gets 20 ns, of which the last 16 ns are timed. The closed loop (schematic) starts from an operating point with bias_en and en high, por low, the ring's last stage at mid-supply and vctrl at the voltage that the model's curve through the five taps gives for 1000 MHz, so the floor filter's line and the tied bank plates start settled. Its run stops at the divider's first edge after release, places the reference's edge 1.0 ns after it and runs on to 1.8 us with the KLU solver, saving up and dn. The columns below come from the loop bench in the sign-off run at commit 388e5d7 (`.ci/run` in a clean clone). vctrl moved by at most 0.021 mV before release, and the floor filter's line by less than 0.001 mV in the first 100 ns.
 
-.. list-table::
+.. list-table:: Closed loop at N = 25 (loop bench in the sign-off run at commit 388e5d7, schematic with the extracted prescaler)
    :header-rows: 1
 
    * - Figure
@@ -590,61 +590,61 @@ The loop bench measures the ring inside the whole analog core at every band's mi
      - slow
      - fast
    * - Band chosen
-     - 14
-     - 14
      - 12
-   * - Ring gain over the window (MHz/V)
-     - 637
-     - 303
-     - 910
-   * - ΔC (counts)
-     - 103
-     - 47
-     - 155
-   * - Pump code
+     - 14
      - 7
+   * - Ring gain over the window (MHz/V)
+     - 406
+     - 303
+     - 474
+   * - ΔC (counts)
+     - 65
+     - 47
+     - 81
+   * - Pump code
+     - 12
      - 15
-     - 4
+     - 9
    * - Unit current Iu (uA)
      - 1.617
      - 1.287
      - 2.031
    * - vctrl preset (V)
-     - 0.805
+     - 0.774
      - 0.900
-     - 0.894
+     - 0.919
    * - Starting phase error (ns)
+     - −1.003
      - −1.002
-     - −1.002
-     - −1.002
+     - −1.003
    * - Within 150 ps from the first reference edge (us)
-     - 0.25
-     - 0.55
-     - 0.65
+     - 0.23
+     - 0.58
+     - 0.80
    * - Largest phase error, last 20 cycles (ps)
-     - 39.7
-     - 78.5
-     - 67.6
+     - 59.4
+     - 82.5
+     - 73.3
    * - Supply power, last 20 cycles (mW)
-     - 4.41
-     - 4.41
-     - 5.12
+     - 5.03
+     - 4.40
+     - 6.44
    * - model_error_pct
-     - 9.1
-     - 3.9
-     - 3.9
+     - 3.7
+     - 3.8
+     - 5.9
    * - up pulse at lock, mean / largest (ps)
-     - 361 / 368
-     - 435 / 447
-     - 327 / 350
+     - 387 / 401
+     - 467 / 479
+     - 329 / 348
    * - dn pulse at lock, mean / largest (ps)
-     - 304 / 305
-     - 330 / 330
-     - 266 / 268
+     - 318 / 319
+     - 361 / 361
+     - 259 / 260
    * - CPU time of the bench (s)
-     - 901
-     - 917
-     - 982
+     - 800
+     - 742
+     - 887
 
 model_error_pct compares the loop model with the schematic transistors on the same run. doc/plots/lock_transient.png shows the tt run, drawn by `model/plots.py lock`. The model is started from the same band, pump code, vctrl, zero node and starting error, with the ring's curve at the five taps, the pump's currents at the code used and the kit's R, C1 and C2 from the same bench, and the figure is the largest difference between the two phase errors at any reference edge, as a share of the starting error. tests/test_loop_agreement.py checks the comparison on traces with a known gap.
 
@@ -704,9 +704,9 @@ With the reference brought back 61 ns after lor at an unrelated phase (`make lor
 Pulse-width detector
 --------------------
 
-The pulse-width detector (pwd) flags any up or dn pulse longer than its threshold, for the lock flag. Its figures below are schematic. A pulse charges a 19.9 kOhm res_high_po into a 75.6 fF MIM capacitor, an inverter that trips at 0.89 V sets a NAND latch, and pw_clr clears it. The pwd bench drives it from the real detector and pump and finds the threshold by sweeping pulse widths in 20 ps steps. Settled pulses (the reset pulse plus 150 ps of phase error) are 0.43 to 0.51 ns and never set it.
+The pulse-width detector (pwd) flags any up or dn pulse longer than its threshold, for the lock flag. Its figures below are schematic. A pulse charges a 19.9 kOhm res_high_po into a 75.6 fF MIM capacitor, an inverter that trips at 0.89 V sets a NAND latch, and pw_clr clears it. The pwd bench drives it from the real detector and pump and finds the threshold by sweeping pulse widths in 20 ps steps, clearing the latch 1.8 ns before each pulse so that the clear never overlaps the pulse under test. Settled pulses (the reset pulse plus 150 ps of phase error) are 0.43 to 0.51 ns and never set it.
 
-.. list-table::
+.. list-table:: Pulse-width detector (pwd bench in the sign-off run at commit 388e5d7)
    :header-rows: 1
 
    * - Figure
@@ -714,18 +714,18 @@ The pulse-width detector (pwd) flags any up or dn pulse longer than its threshol
      - slow
      - fast
    * - Threshold, up / dn (ns)
-     - 1.526 / 1.538
-     - 2.266 / 2.267
-     - 1.523 / 1.523
+     - 1.512 / 1.500
+     - 2.240 / 2.247
+     - 1.031 / 1.041
    * - Settled pulse width (ns)
-     - 0.475
-     - 0.511
-     - 0.432
+     - 0.487
+     - 0.529
+     - 0.425
 
 Loop model
 ----------
 
-The model bench measures at its corner every band's tuning curve at nine points from 0.30 to 0.70 of vdd (one run, started with the ring's last stage at mid-supply), the pump at every code, the kit's R, C1 and C2, the detector's reset pulse and the pump's ripple, the divider's latency and the pulse-width threshold. For every ratio from 16 to 25 it runs the logic's band search and trim on those curves with each count rounded either way, and judges every band and code that they can reach on the sampled loop model (model figures, from schematic block benches) at the ring's local gain at each lock voltage. Bandwidth is the closed-loop −3 dB frequency. Phase margin is read at the open-loop unity-gain frequency and includes the 40 MHz sampling and the divider's latency. Lock time runs from the release of reset through the stop step, the sequence and both calibrations (425 reference cycles, 417 before the reset synchronisers) to the lock flag, with the lock windows placed as the logic places them after the slowest acquisition from the middle tap over 16 starting phases, every ratio and every outcome. Acquisition ends when the phase error stays inside the pulse-width threshold less the reset pulse. The reference spur treats the pump's measured ripple at 40 MHz, through the filter and the ring's local gain, as narrow-band frequency modulation. The drift held is the largest temperature change from the calibration temperature for which every ratio's target still lies inside the 0.35 to 0.65 window of its calibrated band, from ring curves at −40, 27 and 125 C. The figures below come from development runs of the model bench on commit 046a4e1.
+The model bench measures at its corner every band's tuning curve at nine points from 0.30 to 0.70 of vdd (one run, started with the ring's last stage at mid-supply), the pump at every code, the kit's R, C1 and C2, the detector's reset pulse and the pump's ripple, the divider's latency and the pulse-width threshold. For every ratio from 16 to 25 it runs the logic's band search and trim on those curves with each count rounded either way, and judges every band and code that they can reach on the sampled loop model (model figures, from schematic block benches) at the ring's local gain at each lock voltage. Bandwidth is the closed-loop −3 dB frequency. Phase margin is read at the open-loop unity-gain frequency and includes the 40 MHz sampling and the divider's latency. Lock time runs from the release of reset through the stop step, the sequence and both calibrations (425 reference cycles, 417 before the reset synchronisers) to the lock flag, with the lock windows placed as the logic places them after the slowest acquisition from the middle tap over 16 starting phases, every ratio and every outcome. Acquisition ends when the phase error stays inside the pulse-width threshold less the reset pulse. The reference spur treats the pump's measured ripple at 40 MHz, through the filter and the ring's local gain, as narrow-band frequency modulation. The drift held is the largest temperature change from the calibration temperature for which every ratio's target still lies inside the 0.35 to 0.65 window of its calibrated band, from ring curves at −40, 27 and 125 C. The figures below come from the model bench in the sign-off run at commit 388e5d7, but for the temperature drift held, which CI no longer runs and which comes from development runs of the model bench with its runs at the other temperatures on commit a35ec71 (make corners' two steps, one corner at a time). The other figures of those runs were the same to the digits given but for the CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -743,17 +743,17 @@ The model bench measures at its corner every band's tuning curve at nine points 
      - 62.2
      - 64.2
    * - Acquisition, slowest (us)
-     - 1.93
-     - 2.20
-     - 1.58
+     - 1.95
+     - 2.23
+     - 1.78
    * - Lock time from reset, worst ratio (us)
-     - 14.93
-     - 14.93
-     - 14.03
+     - 15.13
+     - 15.13
+     - 14.23
    * - Reference spur (dBc)
-     - −78.8
-     - −80.7
-     - −78.0
+     - −79.1
+     - −80.9
+     - −78.4
    * - Temperature drift held (C)
      - 67
      - 51 (cooling)
@@ -763,9 +763,9 @@ The model bench measures at its corner every band's tuning curve at nine points 
      - 23.95, 47.10, 2.365
      - 16.69, 37.14, 1.865
    * - Reset pulse (ps)
-     - 316
-     - 350
-     - 275
+     - 332
+     - 382
+     - 271
    * - Divider latency (ps)
      - 695
      - 890
@@ -775,9 +775,9 @@ The model bench measures at its corner every band's tuning curve at nine points 
      - 14, 15
      - 8, 9
    * - CPU time of the bench (s)
-     - 384
-     - 274
-     - 424
+     - 370
+     - 900 (jitter estimate included)
+     - 409
 
 The drift held is the design review's concern about temperature. A part calibrated at one end of the range cannot follow a die temperature change of more than 43 to 67 C without calibrating again. On the earlier ring with its floor from the beta multiplier it was 11 to 38 C.
 
@@ -790,7 +790,37 @@ The ring's impulse sensitivity comes from 20 kicks of 5 fC into each ring node, 
 
 The pump's noise is taken with up and down both on for the reset pulse of each reference period, and the filter's from .noise at the lock voltage. The detector and divider add timing noise to the edges that the pump compares, found node by node along each path from the nodes' noise currents, capacitances and slews. Ring, shared and filter noise are high-passed by 1/(1 + L) and pump, detector and divider noise low-passed by L/(1 + L), where L is the sampled loop model's open-loop gain, and the sum is integrated from 10 kHz to 20 MHz.
 
-The figures below come from a development run of the model bench at the slow corner on commit 0282ae7 (`signoff sim signoff/clkgen.toml model --corner slow --out build/runs/new_model_slow`, schematic decks with the extracted prescaler).
+The first table comes from the model bench at the slow corner in the sign-off run at commit 388e5d7, on the ring whose floor comes from the vdd/R reference (schematic decks with the extracted prescaler, model estimate). Each frequency's figures are those of the worst band and pump code that the logic can pick there. The shared devices' noise at 1 MHz is still mostly the flicker of the vbn diode xmnn (about 50% at 640 MHz) and its mirror xmnp (20%), then the floor mirror xmpf (13%) and the vbp diode xmdp (9%), as the run's noise_devices.txt lists. doc/plots/phase_noise.png shows the output phase noise by source at 640 MHz from the same run.
+
+.. list-table:: Jitter by source, slow corner (model bench, sign-off run at commit 388e5d7)
+   :header-rows: 1
+
+   * - Source (ps rms)
+     - 640 MHz
+     - 1000 MHz
+   * - Ring's own devices
+     - 5.77
+     - 5.62
+   * - Shared devices (bias, V-I converter and floor)
+     - 11.92
+     - 9.42
+   * - Filter resistor
+     - 1.75
+     - 1.46
+   * - Pump
+     - 1.84
+     - 1.75
+   * - Detector, reference to up
+     - 0.34
+     - 0.32
+   * - Divider, ring to dn
+     - 0.54
+     - 0.50
+   * - Total, against 15 ps
+     - 13.50
+     - 11.23
+
+The table after it and the paragraphs that follow it come from a development run of the model bench at the slow corner on commit 0282ae7 (`signoff sim signoff/clkgen.toml model --corner slow --out build/runs/new_model_slow`, schematic decks with the extracted prescaler), on the ring whose floor still came from the bias cell's beta multiplier.
 
 .. list-table::
    :header-rows: 1
@@ -832,7 +862,7 @@ The figures below come from a development run of the model bench at the slow cor
      - 13.91
      - 13.80
 
-The row is met with 7% to spare. The shared part is mostly the flicker noise of the vbn diode xmnn (48% at 640 MHz) and its mirror xmnp (20%), then the floor mirror xmpf (12%) and the vbp diode xmdp (9%). The bias cell's core, which gave 151 ps before the ring's floor filter, no longer appears among them. At 1000 MHz the worst outcome is band 15 at code 13, of the four that the search and trim can reach.
+On that earlier ring the row was met with 7% to spare. The shared part is mostly the flicker noise of the vbn diode xmnn (48% at 640 MHz) and its mirror xmnp (20%), then the floor mirror xmpf (12%) and the vbp diode xmdp (9%). The bias cell's core, which gave 151 ps before the ring's floor filter, no longer appears among them. At 1000 MHz the worst outcome is band 15 at code 13, of the four that the search and trim can reach.
 
 The separate jitter bench that made the estimate before gave 13.78 and 13.73 ps at commit 9572155 (`signoff sim signoff/clkgen.toml jitter --corner slow --out build/runs/base_jitter_slow`). Its ring model held only the three calibration taps of each band, and the model bench's nine-point curves place the lock voltage of band 10 at 0.881 V in place of 0.883 V with a local gain of 280 in place of 266 MHz/V. The taps of the two ring runs agree within 0.05%. Judged again with the three-tap loops on this run's own noise and sensitivity files (a script outside the project, no new simulation), the totals are 13.77 and 13.71 ps, so the loops, not the run structure, moved them by 0.9% and 0.5%.
 
@@ -925,66 +955,142 @@ The control logic's figure is the flow's own power report at the slow Liberty co
 Crossings
 ---------
 
-`make crossings` runs each block's shortest bench once at slow and cold (ss, 1.71 V, −40 C, passives high) and at fast and hot with low supply (ff, 1.71 V, 125 C, passives low), through `signoff sim` with the sign-off corner's process and passives and the crossing's supply and temperature, and keeps every row line in build/crossings/rows.txt. The results below come from one run of the target on commit 4a95337 with its summary fixed afterwards. The prescaler is extracted there too.
+`make crossings` runs each block's shortest bench once, outside CI, at the crossings of benches/crossings.toml: slow and cold (ss, 1.71 V, −40 C, passives high), fast and hot with low supply (ff, 1.71 V, 125 C, passives low), and each process corner with the other's passives (ss, 1.71 V, 125 C with low res_high_po and cap_mim_m3_1; ff, 1.89 V, −40 C with high). The benches are vco, div_1150mhz, presc45 (extracted, through benches/presc45_crossings.toml), pfdcp without mismatch, outbuf and pwd, and the lor bench, which starts from the corner file that the model bench writes at the same crossing, so the model's rows are run there too. Every figure and row line is kept in build/crossings/rows.txt.
 
-.. list-table:: Crossing runs (make crossings, commit 4a95337)
-   :header-rows: 1
+The table comes from one run of the target on commit e8f45a6 (schematic with the extracted prescaler; the model rows are model figures from schematic block benches). The target ran its first 12 jobs two at a time; the other 18 were then run by the same job script five at a time (xargs -P 5), because the target fixes its number of jobs when it starts. All 88 row lines that the benches print at the crossings were met. The locked jitter row reads as not measured at every crossing, because the model bench makes its estimate at the slow corner alone, and the closed transistor loop (loop bench) was not run at any crossing. The drift held is the model bench's temperature figure of the design review's finding 32, which no row judges; at ss, 1.71 V, 125 C with low passives the window holds only 1 C of cooling.
 
-   * - Bench
-     - ss, 1.71 V, −40 C
-     - ff, 1.71 V, 125 C
-   * - vco
-     - fails: no clk_out edge at band 0 and 0.35 of vdd, so no ring row is measured
-     - duty_low missed (46.81% against 47%); range 615.7 to 1873.2 MHz, overlap 27.7%, floor 585.6 MHz, duty_high 48.5% and band entry 0.013% met
-   * - div_1150mhz
-     - 10 ratios, met
-     - 10 ratios, met
-   * - presc45 (extracted)
-     - both ratios, met
-     - both ratios, met
-   * - pfdcp, without mismatch
-     - 52.8 ps; reset pulse 450 to 456 ps
-     - 56.3 ps
-   * - outbuf
-     - every row met (shortest hand-over pulse 0.491, duty error 0.92%, enable delay 287 ps)
-     - every row met (0.497, 0.25%, 212 ps)
-   * - pwd
-     - threshold 2.11 ns, flags met
-     - threshold 1.47 ns, flags met
-   * - lor
-     - fails: the preset run finds no whole ring cycle at the slow corner file's band
-     - fails: the fast corner file's band 12 would need vctrl at −0.15 V for 1000 MHz, because the bench takes band and code from the sign-off corner's file and not from a calibration at the crossing
-
-The ring's misses at both crossings were mended by taking its floor from the bias cell's vdd/R reference and widening the squarer's output pull-up (commit 046a4e1). Development runs of the vco bench on that commit (`signoff sim signoff/clkgen.toml vco --corner slow --at temp=-40`, and `--corner fast --at vdd=1.71 --at temp=125`, extracted prescaler) met every row at both crossings.
-
-.. list-table:: Ring at the crossings (vco bench, development runs on commit 046a4e1)
+.. list-table:: Crossing runs (make crossings, commit e8f45a6)
    :header-rows: 1
 
    * - Row
-     - ss, 1.71 V, −40 C
-     - ff, 1.71 V, 125 C
+     - ss, 1.71 V, −40 C, passives high
+     - ff, 1.71 V, 125 C, passives low
+     - ss, 1.71 V, 125 C, passives low
+     - ff, 1.89 V, −40 C, passives high
    * - range_low (MHz, at most 640)
      - 271.5
      - 587.2
+     - 521.0
+     - 339.3
    * - range_high (MHz, at least 1000)
      - 1036.5
      - 1843.2
+     - 1478.1
+     - 1573.1
    * - band_overlap (%, at least 15)
      - 48.1
      - 36.1
+     - 16.8
+     - 60.6
    * - ring_floor (MHz, at least 250)
      - 269.3
      - 554.2
+     - 505.6
+     - 323.0
    * - duty_low / duty_high (%, 47 to 53)
      - 50.20 / 51.51
      - 49.51 / 50.50
+     - 49.96 / 50.50
+     - 50.14 / 51.82
    * - band_entry_shift (%, at most 0.1)
      - 0.050
      - 0.014
+     - 0.029
+     - 0.014
+   * - divide_1150mhz (ratios, 10)
+     - 10
+     - 10
+     - 10
+     - 10
+   * - prescaler_ratios (extracted, 2)
+     - 2
+     - 2
+     - 2
+     - 2
+   * - static phase error without mismatch (ps)
+     - 52.6
+     - 60.6
+     - 77.0
+     - 60.5
+   * - reset pulse, up / dn (ps, 250 to 400 planned)
+     - 384 / 391
+     - 294 / 299
+     - 334 / 339
+     - 286 / 291
+   * - mux_handover (at least 0.45)
+     - 0.491
+     - 0.497
+     - 0.497
+     - 0.499
+   * - mux_duty_error (%, at most 1.5)
+     - 0.92
+     - 0.25
+     - 0.23
+     - 0.10
+   * - mux_ring_enable_delay (ps, at most 400)
+     - 287
+     - 212
+     - 266
+     - 174
+   * - mux_stopped_ring (1)
+     - 1
+     - 1
+     - 1
+     - 1
+   * - pwd_threshold (ns, 0.8 to 3)
+     - 2.08
+     - 1.28
+     - 1.41
+     - 1.68
+   * - pwd_flags (1)
+     - 1
+     - 1
+     - 1
+     - 1
+   * - bandwidth_min (MHz, at least 0.8)
+     - 1.089
+     - 1.276
+     - 0.834
+     - 1.484
+   * - bandwidth_max (MHz, at most 2.0)
+     - 1.787
+     - 1.714
+     - 1.210
+     - 1.702
+   * - phase_margin (deg, at least 50)
+     - 62.3
+     - 64.2
+     - 60.3
+     - 62.7
+   * - lock_time (us, at most 16)
+     - 15.13
+     - 14.23
+     - 15.13
+     - 15.13
+   * - ref_spur (dBc, at most −35, stretch)
+     - −79.0
+     - −80.5
+     - −80.5
+     - −79.5
+   * - drift held (C, no row)
+     - 15
+     - 104
+     - 1
+     - 62
+   * - lor_detect (divider cycles, at most 8)
+     - 7
+     - 7
+     - 7
+     - 7
+   * - lor_handover (at least 0.45)
+     - 0.480
+     - 0.497
+     - 0.494
+     - 0.478
 
-The crossings are not judged in CI, because two more runs of the vco bench would take CI past its 200 CPU-minutes. make crossings runs them, and signoff/pending lists the case. The lor bench's start at a crossing is open (signoff/pending). The passives against the transistors (ss with low res and cap, ff with high) were not run, because `signoff sim` sets the passives only through a configuration's corners.
+The reset pulse stays within the 250 to 400 ps planned for every corner at the four crossings since the detector's reset delay became a short mirror with a gate capacitor on s1 (commit 0cb4a0b, failure notes, "Reset pulse stretched at ss, 1.71 V and -40 C"), and the ring covers 640 to 1000 MHz at all four since its floor moved to the vdd/R reference (commit 046a4e1).
 
 Not characterised yet
 ---------------------
 
-The passives against the transistors are not run at the crossings, as signoff/pending lists.
+The jitter estimate and the closed transistor loop are not run at the crossings. The ring's temperature drift after calibration is measured by make corners (the model bench with MODEL_DRIFT=1) and at the crossings, and is open as signoff/pending lists (finding 32 of the design review).

@@ -195,8 +195,8 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 37
      - The filter-capacitor fault reran the whole model bench, slow jitter estimate included, so the faults check took 427 s.
      - CI time
-     - Open in part. The estimate was first moved to a command bench of its own and is now back in the model bench at slow, because the locked jitter row reads that bench, so the fault reruns it there. It reuses the model bench's block runs, and each bias point's three noise decades run in one deck, which cut the ring noise runs from 168.0 to 74.5 CPU-seconds.
-     - the faults check took 408 s in .ci/run at commit bf1c46a with the estimate in its own bench; not timed in CI since the estimate moved back
+     - Open in part. The estimate runs in the model bench at slow, because the locked jitter row reads that bench. The fault named phase_margin, so it reran the model bench at all three corners, two at a time, and the faults check took 696 s in .ci/run at commit 388e5d7. Under the fault the jitter estimate at slow rose to 16.44 ps against 15 ps in that run, so the fault now names the jitter row, which is judged at slow alone, and reruns one model bench.
+     - the faults check in .ci/run at commit 388e5d7 (696 s, with phase_margin named); the run with the jitter row named is the next .ci/run
    * - 38
      - vco.sp left out the 22 fF ring route and the jitter decks loaded the ring with one inverter, so band 15 at 0.65 vdd, tt read 1364.3 against 1356.7 MHz in the top.
      - misstates range and noise

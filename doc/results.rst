@@ -1,0 +1,293 @@
+.. written by doc/results.py from the signoff run at commit 388e5d7 (2026-12-23)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Bench
+     - Kind
+     - Status
+   * - range_low (MHz)
+     - at most 640
+     - 435
+     - 329.2
+     - 611.3
+     - vco
+     - schematic, extracted prescaler
+     - met
+   * - range_high (MHz)
+     - at least 1000
+     - 1558.8
+     - 1179.2
+     - 2203.0
+     - vco
+     - schematic, extracted prescaler
+     - met
+   * - band_overlap (%)
+     - at least 15
+     - 47.2
+     - 32.16
+     - 58.58
+     - vco
+     - schematic, extracted prescaler
+     - met
+   * - ring_floor (MHz)
+     - at least 250
+     - 418.6
+     - 313.9
+     - 589.6
+     - vco
+     - schematic, extracted prescaler
+     - met
+   * - duty_low (%)
+     - at least 47
+     - 50.06
+     - 49.76
+     - 49.15
+     - vco
+     - schematic, extracted prescaler
+     - met
+   * - duty_high (%)
+     - at most 53
+     - 51.15
+     - 50.59
+     - 50.68
+     - vco
+     - schematic, extracted prescaler
+     - met
+   * - divide_100mhz, temp 125
+     - 10
+     - 
+     - 
+     - 10
+     - div_100mhz
+     - extracted prescaler, schematic counters
+     - met
+   * - divide_1150mhz
+     - 10
+     - 
+     - 10
+     - 
+     - div_1150mhz
+     - extracted prescaler, schematic counters
+     - met
+   * - divide_1300mhz
+     - 10
+     - 
+     - 10
+     - 
+     - div_1300mhz
+     - extracted prescaler, schematic counters
+     - met
+   * - bandwidth_min (MHz)
+     - at least 0.8
+     - 1.439
+     - 1.313
+     - 1.418
+     - model
+     - model, from schematic block benches with the extracted prescaler
+     - met
+   * - bandwidth_max (MHz)
+     - at most 2
+     - 1.713
+     - 1.662
+     - 1.666
+     - model
+     - model, from schematic block benches with the extracted prescaler
+     - met
+   * - phase_margin (deg)
+     - at least 50
+     - 63.95
+     - 62.19
+     - 64.16
+     - model
+     - model, from schematic block benches with the extracted prescaler
+     - met
+   * - lock_time (us)
+     - at most 16
+     - 15.12
+     - 15.12
+     - 14.22
+     - model
+     - model, from schematic block benches with the extracted prescaler
+     - met
+   * - jitter (ps)
+     - at most 15
+     - 
+     - 13.5
+     - 
+     - model
+     - model, from schematic block benches with the extracted prescaler
+     - met
+   * - ref_spur (dBc), stretch
+     - at most -35
+     - -79.05
+     - -80.86
+     - -78.4
+     - model
+     - model, from schematic block benches with the extracted prescaler
+     - printed, gates nothing
+   * - static_phase_error (ps)
+     - at most 150
+     - 112.1
+     - 127.3
+     - 93.83
+     - pfdcp
+     - schematic
+     - met
+   * - lor_detect
+     - at most 8
+     - 7
+     - 7
+     - 7
+     - lor
+     - schematic, extracted prescaler, co-simulated RTL
+     - met
+   * - lor_handover
+     - at least 0.45
+     - 0.4874
+     - 0.4909
+     - 0.4912
+     - lor
+     - schematic, extracted prescaler, co-simulated RTL
+     - met
+   * - lock_typical (ps)
+     - at most 150
+     - 59.38
+     - 
+     - 
+     - loop
+     - schematic, extracted prescaler
+     - met
+   * - lock_corners (ps)
+     - at most 150
+     - 59.38
+     - 82.5
+     - 73.33
+     - loop
+     - schematic, extracted prescaler
+     - met
+   * - power (mW)
+     - at most 16
+     - 5.028
+     - 
+     - 
+     - loop
+     - schematic, extracted prescaler
+     - met
+   * - model_agreement (%)
+     - at most 20
+     - 3.714
+     - 3.833
+     - 5.891
+     - loop
+     - schematic, extracted prescaler
+     - met
+   * - logic_bench
+     - at most 0
+     - 0
+     - 
+     - 
+     - logic
+     - RTL
+     - met
+   * - logic_reset
+     - at most 0
+     - 0
+     - 
+     - 
+     - logic
+     - RTL
+     - met
+   * - logic_setup_slack (ns)
+     - at least 0
+     - 0.1558
+     - 
+     - 
+     - flow
+     - routed logic, slow and fast Liberty
+     - met
+   * - logic_hold_slack (ns)
+     - at least 0
+     - 0.0851
+     - 
+     - 
+     - flow
+     - routed logic, slow and fast Liberty
+     - met
+   * - logic_route
+     - at most 0
+     - 0
+     - 
+     - 
+     - flow
+     - routed logic, slow and fast Liberty
+     - met
+   * - mux_stopped_ring
+     - 1
+     - 1
+     - 1
+     - 1
+     - outbuf
+     - schematic
+     - met
+   * - mux_handover
+     - at least 0.45
+     - 0.498
+     - 0.4974
+     - 0.4986
+     - outbuf
+     - schematic
+     - met
+   * - mux_duty_error (%)
+     - at most 1.5
+     - 0.2223
+     - 0.2289
+     - 0.09863
+     - outbuf
+     - schematic
+     - met
+   * - mux_ring_enable_delay (ps)
+     - at most 400
+     - 214.1
+     - 265.8
+     - 174
+     - outbuf
+     - schematic
+     - met
+   * - pwd_threshold (ns)
+     - 0.8 to 3
+     - 1.5
+     - 2.247
+     - 1.031
+     - pwd
+     - schematic
+     - met
+   * - pwd_flags
+     - 1
+     - 1
+     - 1
+     - 1
+     - pwd
+     - schematic
+     - met
+   * - band_entry_shift (%)
+     - at most 0.1
+     - 
+     - 0.02454
+     - 
+     - vco
+     - schematic, extracted prescaler
+     - met
+   * - prescaler_ratios
+     - 2
+     - 2
+     - 2
+     - 2
+     - presc45
+     - extracted
+     - met

@@ -15,56 +15,55 @@ clkgen is a 640 to 1000 MHz integer-N clock synthesizer for the general clock ge
 
 ## Results
 
-Every figure in this table comes from one run of `signoff run` on signoff/clkgen.toml and signoff/presc45.toml, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-23 at commit 25b8333, and is the worst value over the corners and mismatch samples that the row names. The design's run ended in SIGNOFF OPEN, with every failing item on the pending list, and the prescaler's in SIGNOFF PASS. Rows named mux_*, pwd_*, jitter_estimate, band_entry_shift and prescaler_ratios are the project's own. The Kind column says where each figure comes from. Schematic figures are simulated on the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads. The prescaler presc45 is drawn, and every bench that holds it simulates its extracted netlist (capacitance only), so schematic figures marked "extracted prescaler" include it. Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
+Every figure in this table comes from one run of `signoff run` on signoff/clkgen.toml and signoff/presc45.toml, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-23 at commit 388e5d7, and is the worst value over the corners and mismatch samples that the row names (doc/results.py writes the table from that run). Both runs ended in SIGNOFF PASS. Rows named mux_*, pwd_*, band_entry_shift and prescaler_ratios are the project's own; the logic and flow rows have no transistor corner and stand in the tt column. The Kind column says where each figure comes from. Schematic figures are simulated on the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads. The prescaler presc45 is drawn, and every bench that holds it simulates its extracted netlist (capacitance only), so schematic figures marked "extracted prescaler" include it. Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
 
 <!-- results table: written by doc/results.py -->
 | Row | Limit | tt | slow | fast | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| range_low (MHz) | at most 640 | 325.3 | 301.8 | 363.7 | vco | schematic, extracted prescaler | met |
-| range_high (MHz) | at least 1000 | 1379.3 | 1138.4 | 1770.7 | vco | schematic, extracted prescaler | met |
-| band_overlap (%) | at least 15 | 67.4 | 44.3 | 78.7 | vco | schematic, extracted prescaler | met |
-| ring_floor (MHz) | at least 250 | 305.4 | 284.9 | 337.1 | vco | schematic, extracted prescaler | met |
-| duty_low (%) | at least 47 | 48.71 | 48.27 | 48.23 | vco | schematic, extracted prescaler | met |
-| duty_high (%) | at most 53 | 50.80 | 49.55 | 52.08 | vco | schematic, extracted prescaler | met |
-| band_entry_shift (%) | at most 0.1 | | 0.024 | | vco | schematic, extracted prescaler | met |
-| divide_100mhz (ratios) | 10 | | | 10 (125 C) | div_100mhz | extracted prescaler, schematic counters | met |
-| divide_1150mhz (ratios) | 10 | | 10 | | div_1150mhz | extracted prescaler, schematic counters | met |
-| divide_1300mhz (ratios) | 10 | | 10 | | div_1300mhz | extracted prescaler, schematic counters | met |
-| prescaler_ratios (of 2), 1.3 GHz | 2 | 2 | 2 | 2 | presc45 | extracted | met |
-| static_phase_error (ps), 10 mismatch samples, pump codes 15 and 4 | at most 150 | 100.9 | 118.1 | 83.9 | pfdcp | schematic | met |
-| bandwidth_min (MHz) | at least 0.8 | 1.428 | 1.366 | 1.453 | model | model | met |
-| bandwidth_max (MHz) | at most 2.0 | 1.712 | 1.705 | 1.755 | model | model | met |
-| phase_margin (deg) | at least 50 | 64.0 | 61.9 | 64.2 | model | model | met |
-| lock_time (us), from reset | at most 16 | 14.93 | 14.93 | 14.03 | model | model | met |
-| jitter (ps) | at most 15 | | not printed | | model | model estimate | open in this run, met since (below) |
-| jitter_estimate (ps) | at most 15 | | 13.78 | | jitter | model estimate | met, row and bench since removed |
-| ref_spur (dBc), stretch | at most −35 | −75.1 | −78.9 | −72.2 | model | model | met |
-| lor_detect (divider cycles) | at most 8 | 7 | 7 | 7 | lor | schematic, extracted prescaler, co-simulated RTL | met |
-| lor_handover (share of period) | at least 0.45 | 0.487 | 0.488 | 0.480 | lor | schematic, extracted prescaler, co-simulated RTL | met |
-| lock_typical (ps) | at most 150 | 39.8 | | | loop | schematic, extracted prescaler | met |
-| lock_corners (ps) | at most 150 | 39.8 | 51.2 | 67.5 | loop | schematic, extracted prescaler | met |
-| power (mW) | at most 16 | 4.51 | | | loop | schematic, extracted prescaler | met |
-| model_agreement (%) | at most 20 | 8.9 | 5.3 | 3.9 | loop | schematic, extracted prescaler, and model | met |
-| logic_bench (failures) | 0 | 0 | | | logic | RTL | met |
-| logic_reset (unknown outputs) | 0 | 0 | | | logic | RTL | met |
+| range_low (MHz) | at most 640 | 435 | 329.2 | 611.3 | vco | schematic, extracted prescaler | met |
+| range_high (MHz) | at least 1000 | 1558.8 | 1179.2 | 2203.0 | vco | schematic, extracted prescaler | met |
+| band_overlap (%) | at least 15 | 47.2 | 32.16 | 58.58 | vco | schematic, extracted prescaler | met |
+| ring_floor (MHz) | at least 250 | 418.6 | 313.9 | 589.6 | vco | schematic, extracted prescaler | met |
+| duty_low (%) | at least 47 | 50.06 | 49.76 | 49.15 | vco | schematic, extracted prescaler | met |
+| duty_high (%) | at most 53 | 51.15 | 50.59 | 50.68 | vco | schematic, extracted prescaler | met |
+| divide_100mhz, temp 125 | 10 |  |  | 10 | div_100mhz | extracted prescaler, schematic counters | met |
+| divide_1150mhz | 10 |  | 10 |  | div_1150mhz | extracted prescaler, schematic counters | met |
+| divide_1300mhz | 10 |  | 10 |  | div_1300mhz | extracted prescaler, schematic counters | met |
+| bandwidth_min (MHz) | at least 0.8 | 1.439 | 1.313 | 1.418 | model | model, from schematic block benches with the extracted prescaler | met |
+| bandwidth_max (MHz) | at most 2 | 1.713 | 1.662 | 1.666 | model | model, from schematic block benches with the extracted prescaler | met |
+| phase_margin (deg) | at least 50 | 63.95 | 62.19 | 64.16 | model | model, from schematic block benches with the extracted prescaler | met |
+| lock_time (us) | at most 16 | 15.12 | 15.12 | 14.22 | model | model, from schematic block benches with the extracted prescaler | met |
+| jitter (ps) | at most 15 |  | 13.5 |  | model | model, from schematic block benches with the extracted prescaler | met |
+| ref_spur (dBc), stretch | at most -35 | -79.05 | -80.86 | -78.4 | model | model, from schematic block benches with the extracted prescaler | printed, gates nothing |
+| static_phase_error (ps) | at most 150 | 112.1 | 127.3 | 93.83 | pfdcp | schematic | met |
+| lor_detect | at most 8 | 7 | 7 | 7 | lor | schematic, extracted prescaler, co-simulated RTL | met |
+| lor_handover | at least 0.45 | 0.4874 | 0.4909 | 0.4912 | lor | schematic, extracted prescaler, co-simulated RTL | met |
+| lock_typical (ps) | at most 150 | 59.38 |  |  | loop | schematic, extracted prescaler | met |
+| lock_corners (ps) | at most 150 | 59.38 | 82.5 | 73.33 | loop | schematic, extracted prescaler | met |
+| power (mW) | at most 16 | 5.028 |  |  | loop | schematic, extracted prescaler | met |
+| model_agreement (%) | at most 20 | 3.714 | 3.833 | 5.891 | loop | schematic, extracted prescaler | met |
+| logic_bench | at most 0 | 0 |  |  | logic | RTL | met |
+| logic_reset | at most 0 | 0 |  |  | logic | RTL | met |
+| logic_setup_slack (ns) | at least 0 | 0.1558 |  |  | flow | routed logic, slow and fast Liberty | met |
+| logic_hold_slack (ns) | at least 0 | 0.0851 |  |  | flow | routed logic, slow and fast Liberty | met |
+| logic_route | at most 0 | 0 |  |  | flow | routed logic, slow and fast Liberty | met |
 | mux_stopped_ring | 1 | 1 | 1 | 1 | outbuf | schematic | met |
-| mux_handover (share of period) | at least 0.45 | 0.498 | 0.497 | 0.499 | outbuf | schematic | met |
-| mux_duty_error (%) | at most 1.5 | 0.22 | 0.23 | 0.10 | outbuf | schematic | met |
-| mux_ring_enable_delay (ps) | at most 400 | 214 | 266 | 174 | outbuf | schematic | met |
-| pwd_threshold (ns) | 0.8 to 3 | 1.54 | 2.27 | 1.52 | pwd | schematic | met |
+| mux_handover | at least 0.45 | 0.498 | 0.4974 | 0.4986 | outbuf | schematic | met |
+| mux_duty_error (%) | at most 1.5 | 0.2223 | 0.2289 | 0.09863 | outbuf | schematic | met |
+| mux_ring_enable_delay (ps) | at most 400 | 214.1 | 265.8 | 174 | outbuf | schematic | met |
+| pwd_threshold (ns) | 0.8 to 3 | 1.5 | 2.247 | 1.031 | pwd | schematic | met |
 | pwd_flags | 1 | 1 | 1 | 1 | pwd | schematic | met |
-| logic_setup_slack (ns) | at least 0 | | 0.119 | | flow | routed logic, slow and fast Liberty | met |
-| logic_hold_slack (ns) | at least 0 | | | 0.179 | flow | routed logic, slow and fast Liberty | met |
-| logic_route (violations) | 0 | 0 | | | flow | routed logic | met |
+| band_entry_shift (%) | at most 0.1 |  | 0.02454 |  | vco | schematic, extracted prescaler | met |
+| prescaler_ratios | 2 | 2 | 2 | 2 | presc45 | extracted | met |
 <!-- end of results table -->
 
 The prescaler's own sign-off also finds no DRC error in Magic's full rules or the kit's KLayout deck, matches the layout to the schematic in LVS (37 devices), and catches the planted open via on its clock net.
 
-The closed loop runs on transistors at N = 25 from the band and pump code that the control logic's own search and trim give on the ring and pump measured in the same run, with vctrl preset to the ring's 1000 MHz voltage. The run stops at the divider's first edge after release and places the reference 1.0 ns after it, so the starting error is the same at every corner. doc/plots/lock_transient.png shows the loop at the typical corner, drawn by `model/plots.py lock` from a development run of the loop bench at tt on commit 092bd4f (schematic).
+The closed loop runs on transistors at N = 25 from the band and pump code that the control logic's own search and trim give on the ring and pump measured in the same run, with vctrl preset to the ring's 1000 MHz voltage. The run stops at the divider's first edge after release and places the reference 1.0 ns after it, so the starting error is the same at every corner. doc/plots/lock_transient.png shows the loop at the typical corner, drawn by `model/plots.py lock` from the loop bench at tt in that sign-off run (schematic, extracted prescaler).
 
 ![lock transient](doc/plots/lock_transient.png)
 
-Since that run the jitter estimate runs inside the model bench at the slow corner, on the ring curves, pump currents, filter values, reset pulse and divider latency that the bench measures for its loop rows, and the locked jitter row judges it there. The jitter bench and its row jitter_estimate are removed. A development run of the model bench at slow on commit 0282ae7 (`signoff sim signoff/clkgen.toml model --corner slow --out build/runs/new_model_slow`) gave 13.91 ps at 640 MHz and 13.80 ps at 1000 MHz (model estimate), against the row's 15 ps, and 690.8 CPU-seconds for the whole bench. The estimate is judged at the worst band and pump code that the logic can pick for each frequency. The ring's floor current is filtered at 5 kHz and its vbn and vbp mirrors are 2 um long, which brought the estimate from 151 ps to under 15 ps. doc/plots/phase_noise.png shows the output phase noise by source at 640 MHz, drawn from that run.
+The jitter estimate runs inside the model bench at the slow corner, on the ring curves, pump currents, filter values, reset pulse and divider latency that the bench measures for its loop rows, and the locked jitter row judges it there. In the sign-off run it gave 13.50 ps at 640 MHz and 11.23 ps at 1000 MHz (model estimate), against the row's 15 ps, judged at the worst band and pump code that the logic can pick for each frequency. The ring's floor current comes from the bias cell's vdd/R reference, its gate line is filtered at 5 kHz, and its vbn and vbp mirrors are 2 um long, which brought the estimate from 151 ps to under 15 ps. doc/plots/phase_noise.png shows the output phase noise by source at 640 MHz, and doc/plots/tuning.png the ring's bands at the 0.35 and 0.65 taps, both drawn from the same run.
 
 Loss of reference is judged on the same transistor core with the control logic itself (rtl/) co-simulated in ngspice's d_cosim through Icarus. The loop starts in lock at N = 25, the reference stops after six edges, and the bench counts the divider edges until lor and measures every clk_out pulse through the hand-over to the bypass clock.
 
