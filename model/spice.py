@@ -18,8 +18,11 @@ set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
 
-# ngspice runs at one time in one bench, whatever the number of threads that wait on them
-WORKERS = int(os.environ.get("SPICE_WORKERS", "3"))
+# ngspice runs at one time in one bench, whatever the number of threads that wait on them. Six
+# lets the jitter estimate's 9 sensitivity and 36 noise runs use the cores that the other benches
+# leave idle at the end of a sign-off run; each run is one thread, and the runs are independent,
+# so the number changes no figure
+WORKERS = int(os.environ.get("SPICE_WORKERS", str(min(6, os.cpu_count() or 1))))
 _slots = threading.BoundedSemaphore(WORKERS)
 
 _spent = [0.0]
