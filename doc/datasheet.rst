@@ -325,7 +325,7 @@ The bring-up code (sw/clkgen.c, C that g++ builds) reaches the registers only th
    * - bus_error
      - a shim call failed
 
-The code runs against a register-level model of the control logic (model/control.py, through ctypes) and against the RTL under cocotb (tb/test_bringup.py, the C code in a thread and each shim call a bus access on the simulated logic), and tests/test_bringup.py runs both on the cases of tests/cases/bringup.json. In a development run on commit 6f7cd66 every case gave the same outcome on both, and the model ended every step on the same STATUS as the RTL.
+The code runs against a register-level model of the control logic (model/control.py, through ctypes) and against the RTL under cocotb (tb/test_bringup.py, the C code in a thread and each shim call a bus access on the simulated logic), and tests/test_bringup.py runs both on the cases of tests/cases/bringup.json. In a development run on commit 6f7cd66 every case gave the same outcome on both, and the model ended every step on the same STATUS as the RTL. The model rounds every count of the band search and trim down, while the RTL's counts are read at the phase of their windows and can come out one edge higher, so on the present ring's corner files the RTL took band 5 and pump code 11 at tt for N = 16 where the model took band 6 and code 10. Where a case calibrates once and the two differ, the cocotb bench runs the model again from the RTL's band and code, which the model refuses unless the counts can reach them, and compares the steps and polls on that run.
 
 .. list-table:: Bring-up cases (development run on commit 6f7cd66)
    :header-rows: 1

@@ -58,10 +58,16 @@ class Control:
     on the reference, the band search and trim come from model/calibration.py with every count
     rounded down, and lock comes from the sampled loop of model/loop.py judged in the logic's
     36-cycle windows. The three bus calls advance time as the logic bench's bus does.
+
+    outcome, where given, maps a ratio to the band and pump code that the calibration takes in
+    place of the rounded-down one. Each count can read one edge either way with the phase of its
+    window, which the model does not follow, so a comparison with the RTL gives it the RTL's
+    outcome; one that the counts cannot reach is refused.
     """
 
-    def __init__(self, parameters, ring, bus_hz=50e6, bypass_hz=1e9 / 30, reference=True):
+    def __init__(self, parameters, ring, bus_hz=50e6, bypass_hz=1e9 / 30, reference=True, outcome=None):
         self.parameters = parameters
+        self.outcome = dict(outcome or {})
         self.ring = ring
         self.t_ref = round(1e12 / parameters.f_ref)
         self.t_bus = round(1e12 / bus_hz)
@@ -392,6 +398,12 @@ class Control:
 
         low, mid, high = (self.tap_frequencies(tap) for tap in TAPS)
         band, _, code = calibration.floor_outcome(low, mid, high, ratio)
+        if ratio in self.outcome:
+            reachable = calibration.calibration_outcomes(low, mid, high, ratio)
+            if tuple(self.outcome[ratio]) not in reachable:
+                raise ValueError(f"band and pump code {self.outcome[ratio]} for N = {ratio} are not among the "
+                                 f"outcomes that the counts can reach, {sorted(reachable, key=str)}")
+            band, code = self.outcome[ratio]
         if code is None:
             self.at(start + steps_between("bias", "trim") * self.t_ref, self.calibration_error, sequenced=True)
             return

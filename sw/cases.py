@@ -84,9 +84,11 @@ def run(case, bus, data, library=None, **limits):
             "log": log}
 
 
-def run_on_model(case, library=None, **limits):
+def run_on_model(case, library=None, outcome=None, **limits):
+    """The case on the register model; outcome maps a ratio to the band and pump code that its
+    calibration takes in place of the rounded-down one (model/control.py)."""
     data, parameters, ring = corner(case)
-    control = Control(parameters, ring, reference=case.get("reference", True))
+    control = Control(parameters, ring, reference=case.get("reference", True), outcome=outcome)
     control.advance(RESET_PS)
     result = run(case, control, data, library, **limits)
     result["time_us"] = (control.now - RESET_PS) / 1e6

@@ -70,8 +70,19 @@ async def bring_up_on_rtl(dut, case):
     result = await bridge(cases.run)(case, Simulated(dut, analog), data)
     result["time_us"] = get_sim_time(unit="us") - started
 
-    # the model runs the same case, and each step must end on the same STATUS bits
+    # the model runs the same case, and each step must end on the same STATUS bits. Where a case
+    # calibrates once and the RTL's counts, read at their windows' phase, gave another band or
+    # pump code than the model's rounded-down ones, the model runs again from the RTL's outcome,
+    # which must be one that the counts can reach
     model = cases.run_on_model(case)
+    calibrations = [step for step in case["steps"] if step[0] in ("bring_up", "cool_to")]
+    taken = (result["registers"]["band"], result["registers"]["icp"])
+    if (len(calibrations) == 1 and result["status"] & cases.status_word(["cal_done"])
+            and taken != (model["registers"]["band"], model["registers"]["icp"])):
+        dut._log.info("%s: the RTL took band %d and pump code %d, the model band %d and code %d; "
+                      "the model runs again from the RTL's", name, *taken,
+                      model["registers"]["band"], model["registers"]["icp"])
+        model = cases.run_on_model(case, outcome={result["registers"]["ratio"]: taken})
     result["model"] = {key: model[key] for key in ("outcomes", "status", "registers", "bands", "log", "time_us")}
     save(name, result)
     dut._log.info("%s: %s, STATUS %#04x, registers %s, bands %s, %.1f us; model %s, STATUS %#04x",

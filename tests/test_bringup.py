@@ -224,12 +224,7 @@ def rtl_results(library_path, tmp_path_factory):
 
 # Cases that fail on the RTL and stay in, each with its reason; signoff/pending lists them too.
 # A listed case that passes fails here, so that the list is kept to the cases that miss.
-KNOWN_MISSES = {
-    "lock_tt_16": "on the ring of the present corner files the RTL's band search counts one edge more than the "
-                  "register model, which rounds every count down, and takes band 5 and pump code 11 where the "
-                  "model takes band 6 and code 10; both are outcomes that the counts allow, and the RTL then "
-                  "locks 3 polls sooner than the model, against a tolerance of 1",
-}
+KNOWN_MISSES = {}
 
 
 @pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])

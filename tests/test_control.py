@@ -162,3 +162,32 @@ def test_cooling_scale_of_band_11_at_tt():
     assert cooling_scale(ends, 11, 27.0, -40) < 1 < cooling_scale(ends, 11, 27.0, 125)
     with pytest.raises(ValueError, match="band 0"):
         cooling_scale(ends, 0, 27.0, -40)
+
+
+def calibrated(outcome):
+    """Band and pump code that a start at N = 16 on the tt corner file leaves in the registers."""
+    _, parameters = tt()
+    control = Control(parameters, Ring(parameters.curves), outcome=outcome)
+    control.advance(1_000_000)
+    control.write(RATIO, 16)
+    control.write(CTRL, ENABLE | START)
+    while not control.cal_done:
+        control.advance(control.now + 25_000)
+    return control.band, control.icp
+
+
+def test_calibration_takes_a_given_outcome_that_the_counts_reach():
+    _, parameters = tt()
+    ring = Ring(parameters.curves)
+    taps = [[ring.frequency(band, tap * parameters.vdd) for band in range(calibration.BANDS)]
+            for tap in (0.35, 0.5, 0.65)]
+    reachable = calibration.calibration_outcomes(*taps, 16)
+    floor = calibrated(None)
+    assert floor in reachable
+    other = sorted(pair for pair in reachable if pair != floor and pair[1] is not None)[0]
+    assert calibrated({16: other}) == other
+
+
+def test_calibration_refuses_an_outcome_that_the_counts_cannot_reach():
+    with pytest.raises(ValueError, match="not among the outcomes"):
+        calibrated({16: (15, 0)})
