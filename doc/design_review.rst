@@ -196,7 +196,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - The filter-capacitor fault reran the whole model bench, slow jitter estimate included, so the faults check took 427 s.
      - CI time
      - Open in part. The estimate runs in the model bench at slow, because the locked jitter row reads that bench. The fault named phase_margin, so it reran the model bench at all three corners, two at a time, and the faults check took 696 s in .ci/run at commit 388e5d7. Under the fault the jitter estimate at slow rose to 16.44 ps against 15 ps in that run, so the fault now names the jitter row, which is judged at slow alone, and reruns one model bench.
-     - the faults check in .ci/run at commit 388e5d7 (696 s, with phase_margin named); the run with the jitter row named is the next .ci/run
+     - the faults check in .ci/run took 696 s at commit 388e5d7 with phase_margin named, and 354 s at commit 8c5c985 with the jitter row named, the fault still caught
    * - 38
      - vco.sp left out the 22 fF ring route and the jitter decks loaded the ring with one inverter, so band 15 at 0.65 vdd, tt read 1364.3 against 1356.7 MHz in the top.
      - misstates range and noise
