@@ -222,42 +222,42 @@ Control logic verification
 
 The logic bench (benches/logic.py) runs the cocotb cases of tb/test_ctrl.py in Icarus around the loop model, with the corner parameters of model/corners/, and the reset test of tb/test_reset.py, which counts an X or Z on any output at every output change from the start of a power-on reset. A monitor on every case fails a ring control that changes while clk_out can be on the ring, a fall of sel_byp without lock and a stopped ring under the output. bypass_cleared_with_start locks with CTRL bypass set, then clears bypass in the same write as a start at five phases of the write against ref_clk, and fails if sel_byp falls before the new lock. start_with_late_enable covers a start written with enable from a disabled state, as the bring-up code writes it, when the enable's synchroniser resolves a reference cycle after the start toggle's. It writes both at five phases against ref_clk and holds the enable's first synchroniser flip-flop low for one more reference cycle through a force on the RTL, because Icarus has no metastability. It fails unless the start is taken and locks, and, with a disable written just after, unless the sequence ends idle without powering the ring. start_cancelled_with_reference_absent lets a disable reach ref_clk together with a start and fails unless the start still clears lock and cal_done before the stop step. With rtl/ctrl.sv of commit 898aabe in place the bench failed both, 6 of the 89 cases.
 
-.. list-table:: Logic bench (development run on commit 7c72637, `signoff sim signoff/clkgen.toml logic --corner tt`, 33.6 CPU-seconds)
+.. list-table:: Logic bench (RTL; logic bench in the sign-off run at commit 8c5c985, 101.7 CPU-seconds)
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Cases failed, of 89
+   * - Cases failed, of 95
      - 0
    * - Unknown outputs in the reset test
      - 0
 
-With the planted fault count_gate_rising_edge applied to a clone of commit 7c72637 (`patch -p1 < signoff/faults/count_gate_rising_edge.patch`, then the same command), the bench failed 4 cases: lock_at_corner at the fast corner for N = 16, 20 and 25, and long_lock_with_jitter.
+With the planted fault count_gate_rising_edge applied, the faults check of the same run failed 4 cases, as the development run on commit 7c72637 had: lock_at_corner at the fast corner for N = 16, 20 and 25, and long_lock_with_jitter.
 
 Control logic implementation
 ----------------------------
 
 The control logic goes through the PDK's stock OpenROAD flow on sky130hd by one script (flow/run.py with flow/config.mk and flow/ctrl.sdc), from synthesis with Yosys's built-in SystemVerilog reader to detailed routing. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners together, with a 5% derate on every delay. The clocks are ref_clk at 40 MHz, bypass_clk at 100 MHz, pout at 330 MHz for the trim counter, div_clk at a quarter of that, bus_clk at 50 MHz with the bus inputs launched on its falling edge. They are asynchronous to each other, because every crossing in the logic goes through two flip-flops or a toggle handshake. rst_n and power_on_n reach only the reset synchronisers, and the release of every other clear from its own domain's synchroniser is timed as recovery and removal with that clock's setup and hold paths. The clears that come from another domain (lor, pfd_en into div_clk and lor's clear from bypass_clk) are cut by the clock groups.
 
-.. list-table:: Routed control logic (flow bench, routed layout of the logic, development run on commit 7c72637, `signoff sim signoff/clkgen.toml flow --corner tt`, 750.3 CPU-seconds)
+.. list-table:: Routed control logic (flow bench, routed layout of the logic, in the sign-off run at commit 8c5c985 by `.ci/run`, 367.8 CPU-seconds on two threads)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Worst setup or recovery slack, slow corner (ns)
-     - 0.155
+     - 0.156
    * - Worst hold or removal slack, fast corner (ns)
-     - 0.128
+     - 0.085
    * - Detailed-route DRC violations, unrouted nets, antenna nets
      - 0, 0, 0
    * - Standard cells, fill and taps left out
-     - 1524
+     - 1519
    * - Cell area and die area (um²)
-     - 16,363 and 36,481
+     - 16,114 and 36,250
    * - Power at the slow corner with every clock at its constrained rate and default activity (mW)
-     - 2.07
+     - 2.03
 
-The worst setup path is still the trim counter's increment at pout's 330 MHz, and the worst hold path is the removal check of the pout domain's release at the trim counter. The same release meets recovery with 2.11 ns to spare at the slow corner. In the sign-off run at commit 25b8333, before the reset synchronisers, the slacks were 0.119 and 0.179 ns with 1501 cells.
+In a development run on commit 7c72637, before ctrl drove pw_clr, the slacks were 0.155 and 0.128 ns with 1524 cells; there the worst setup path was the trim counter's increment at pout's 330 MHz, the worst hold path the removal check of the pout domain's release at the trim counter, and the same release met recovery with 2.11 ns to spare at the slow corner. The paths of the run above were not read. In the sign-off run at commit 25b8333, before the reset synchronisers, the slacks were 0.119 and 0.179 ns with 1501 cells.
 
 The power is an upper bound, because pout reaches 330 MHz only with the ring at 1.3 GHz and the counters count only inside their windows. The flow's own LVS target does not run as installed and is not used. The logic's equivalence with the RTL after synthesis is not checked.
 
@@ -487,7 +487,7 @@ The block's own row (prescaler_ratios) drives presc45 at 1.3 GHz from a kit inve
 Pump current
 ------------
 
-Pump current in uA into 0.50·vdd with up or down held on, from the bias cell's unit current (loop bench's pump run in the sign-off run at a4a367a; the pump and bias are unchanged since).
+Pump current in uA into 0.50·vdd with up or down held on, from the bias cell's unit current (schematic; the loop bench's pump run in the sign-off run at commit 8c5c985, which gave the same figures to the digits given as the sign-off run at commit a4a367a, before the bias cell's floor copy moved to the vdd/R reference).
 
 .. list-table::
    :header-rows: 1
@@ -509,7 +509,7 @@ Pump current in uA into 0.50·vdd with up or down held on, from the bias cell's 
      - 20.30 / 20.37
      - 31.81 / 31.99
 
-The unit current follows vdd/R of a res_high_po matched to the filter's resistor, so Icp·R tracks the loop filter. The bias cell's development runs gave Iu·R of +0.2%, −4.3% and +5.0% against its nominal 32 mV at tt, slow and fast, and within 1% of 32 mV·vdd/1.8 V, which is what the trim needs.
+The unit current follows vdd/R of a res_high_po matched to the filter's resistor, so Icp·R tracks the loop filter. Development runs of the bias cell before commit 046a4e1 (schematic; the commit was not recorded) gave Iu·R of +0.2%, −4.3% and +5.0% against its nominal 32 mV at tt, slow and fast, and within 1% of 32 mV·vdd/1.8 V, which is what the trim needs.
 
 Static phase error
 ------------------
@@ -551,7 +551,7 @@ The delay is a starved inverter. A short mirror (M67, 9/0.15 um) of a resistor-f
 Output mux
 ----------
 
-.. list-table::
+.. list-table:: Output mux and buffer (schematic; outbuf bench in the sign-off run at commit 8c5c985)
    :header-rows: 1
 
    * - Figure
@@ -940,17 +940,17 @@ Each figure is the power through the block's own vdd pin. The bias cell's output
      - schematic
      - `make power`, commit a35ec71 with the deck's band, code and preset of that run
    * - Control logic
-     - 1.92
+     - 2.03
      - flow, slow Liberty corner
-     - flow bench (`python3 flow/run.py`) in `signoff run signoff/clkgen.toml`, commit 25b8333
+     - flow bench (`python3 flow/run.py`) in `signoff run signoff/clkgen.toml`, commit 8c5c985
    * - Total
-     - 6.83
+     - 6.94
      - schematic and flow
      - sum of the two rows above
 
 The analog core's sum is 2.3% below the loop bench's 5.03 mW on the extracted prescaler at the same band, code and preset. The deck's netlist differs from the loop bench's in the prescaler, which the deck simulates as a schematic without wire loads, and in its split supplies; the gap was not traced further. On the ring with its floor from the beta multiplier (commit 2f3dc7d) the same deck gave 4.39 mW, 2.65 mW of it in the ring. Every analog row lies within its share of the budget in the clkgen architecture ("Budgets at the typical corner").
 
-The control logic's figure is the flow's own power report at the slow Liberty corner (ss, 100 C, 1.60 V) with every clock at its constrained rate and default activity. It replaces the architecture's estimate of 0.5 mW for the logic. It is an upper bound, as the control logic implementation above explains, and it is taken at another corner than the analog rows. The total of 6.83 mW is therefore an upper bound as well.
+The control logic's figure is the flow's own power report at the slow Liberty corner (ss, 100 C, 1.60 V) with every clock at its constrained rate and default activity. It replaces the architecture's estimate of 0.5 mW for the logic. It is an upper bound, as the control logic implementation above explains, and it is taken at another corner than the analog rows. The total of 6.94 mW is therefore an upper bound as well.
 
 Crossings
 ---------

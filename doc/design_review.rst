@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - CI took 41 to 43 minutes on 8 cores and about 240 CPU-minutes, and up to 670 CPU-minutes on a loaded machine, mostly in the 30 pfdcp samples.
      - blocks every later landing
      - pfdcp finds the zero of the pump charge with a ±200 ps bracket and secant steps on 172.5 ns runs (about 0.7 CPU-minutes a sample, 4.3 before), the loop run is 1.8 us, and .ci/run prints its wall time and each bench's CPU time. The model and loop benches run their independent ngspice runs three at a time, and the loop bench's ring runs take 20 ns a step, with the band search starting 60 ns after the ring is enabled. The closed-loop run places the reference itself at the divider's first edge, with no separate release run, and uses KLU.
-     - .ci/run on clean clones of commits a4a367a and f4b6b20: 29 min 1 s and 30 min 46 s on 8 cores, 158.6 and 166.2 CPU-minutes, with pfdcp at two pump codes, 31 min 22 s and 185.5 CPU-minutes by time(1) at commit bf1c46a with the jitter bench added, and 30 min 38 s and 195.1 CPU-minutes at commit 25b8333 with the transient decks on KLU and the lor and flow benches and the prescaler's sign-off added; still open over the 30-minute limit
+     - .ci/run on clean clones of commits a4a367a and f4b6b20: 29 min 1 s and 30 min 46 s on 8 cores, 158.6 and 166.2 CPU-minutes, with pfdcp at two pump codes, 31 min 22 s and 185.5 CPU-minutes by time(1) at commit bf1c46a with the jitter bench added, and 30 min 38 s and 195.1 CPU-minutes at commit 25b8333 with the transient decks on KLU and the lor and flow benches and the prescaler's sign-off added; 37 min 39 s and 202.6 CPU-minutes at commit 388e5d7 on the faster ring, and 32 min 42 s and 193.3 CPU-minutes at commit 8c5c985 with the filter-capacitor fault on the jitter row and six ngspice runs a bench; still open over the 30-minute limit (signoff/pending, ci_time)
    * - 17
      - The decks had no .lib, .include or vdd of their own, and the three divider decks were copies.
      - a designer cannot rerun a bench by hand
@@ -100,12 +100,12 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 18
      - At a fixed band and vctrl the ring moves 47% from −40 to 125 C, so a loop calibrated at 27 C loses lock as the die warms.
      - loses lock on a temperature drift
-     - The ring's floor is taken from the bias cell's vdd/R reference (commit 046a4e1). At tt, band 13 at 0.9 V moves +6.0% from 27 to 125 C (1158 to 1228 MHz), against +25.5% on the ring with the beta-multiplier floor (957 to 1201 MHz), in development ring decks (schematic). The cold end of that case was not run. The model bench holds calibration over 67, 51 and 43 C at tt, slow and fast, against 29, 11 and 38 C before. No window comparator or recalibration on a temperature change exists yet.
-     - open; the model bench's drift held after calibration
+     - The ring's floor is taken from the bias cell's vdd/R reference (commit 046a4e1). At tt, band 13 at 0.9 V moves +6.0% from 27 to 125 C (1158 to 1228 MHz), against +25.5% on the ring with the beta-multiplier floor (957 to 1201 MHz), in development ring decks (schematic). The cold end of that case was not run. The model bench with its runs at other temperatures (make corners' steps on commit a35ec71) holds calibration over 67, 51 and 43 C at tt, slow and fast, against 29, 11 and 38 C before. No window comparator exists yet; the bring-up code calibrates again through the bypass hand-over once lock is lost with the reference present.
+     - open; the model bench's drift held after calibration, under make corners (MODEL_DRIFT=1)
    * - 19
      - At ss, 1.71 V and −40 C band 15 reaches only 572 to 818 MHz, through the beta multiplier, the floor mirror's headroom and the V-I converter's threshold.
      - blocks range_high and band_overlap at a crossing
-     - The floor is copied from the vdd/R reference, whose current holds at 27.2 uA there against 14.2 uA from the beta multiplier, and the squarer's output pull-up is 9.8 um (commit 046a4e1). The vco bench then meets every row at ss, 1.71 V and −40 C (271.5 to 1036.5 MHz, overlap 48.1%, floor 269.3 MHz) and at ff, 1.71 V and 125 C, as well as at tt, slow and fast, in development runs (schematic, extracted prescaler). The V-I converter's threshold still leaves it 2.1 uA at 0.35 of vdd in the cold.
+     - The floor is copied from the vdd/R reference, whose current holds at 27.2 uA there against 14.2 uA from the beta multiplier, and the squarer's output pull-up is 9.8 um (commit 046a4e1). The vco bench then meets every row at ss, 1.71 V and −40 C (271.5 to 1036.5 MHz, overlap 48.1%, floor 269.3 MHz) and at ff, 1.71 V and 125 C, as well as at tt, slow and fast, in development runs (schematic, extracted prescaler), and every row of the vco bench was met at the four crossings of make crossings on commit e8f45a6. The V-I converter's threshold still leaves it 2.1 uA at 0.35 of vdd in the cold.
      - vco bench at both crossings, run by make crossings outside CI
    * - 20
      - The trim counts the ring's average gain over the window, while the loop runs on the local gain at its lock voltage, 0.70 to 0.82 of the average at the low end.
@@ -170,8 +170,8 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 32
      - Calibrated at each corner's temperature, the window holds 28 C of cooling at slow, 40 C at tt and 52 C of heating at fast, and 5% supply sag takes 50 of tt's 95 MHz.
      - loses lock on a temperature drift
-     - Not fixed here. The model bench prints the drift held after calibration (drift_held_c). Window comparators and a recalibration by the bring-up code are planned with the bring-up code, and the ring's temperature coefficient with the reworked ring.
-     - open; model bench figure drift_held_c, no row
+     - Not fixed. The model bench prints the drift held after calibration (drift_held_c) when make corners runs it with MODEL_DRIFT=1; CI leaves those runs out for time. The bring-up code calibrates again through the bypass hand-over when lock is lost with the reference present (sw/clkgen.c, case cooled_past_window). Window comparators on vctrl are not built, and the ring's temperature coefficient was flattened in part (finding 18).
+     - open; model bench figure drift_held_c under make corners, no row (signoff/pending, design_review_3)
    * - 33
      - The slow loop's figure was its settling tail, up and dn were not saved, and the vset ladder was off while the ring started, so vctrl drooped 9.5 mV.
      - hides the locked pulse widths

@@ -79,7 +79,7 @@ The first run of the power deck at tt, started from the loop deck's band 14, pum
 Model bench stopped at a crossing by its drift runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ff, 1.71 V and 125 C (make crossings on commit 0cb4a0b, stopped before it finished) the model bench measured the ring, the loop and the calibration, and then failed in its drift runs, which repeat the used bands at the same process and supply at -40 C and 27 C. At ff, 1.71 V and -40 C bands 0 to 8 ran less than one whole cycle in the 9 ns window at the 0.35 tap (read from the run's raw file), so the bench wrote no corner file and the lor bench could not start there. A ring that stops at another temperature now leaves the drift figures out with the reason, which the bench prints and writes into the corner file under "missing". At the sign-off corners, where those runs give window ends, nothing changes. The ring's stop at ff, 1.71 V and -40 C is open (signoff/pending).
+At ff, 1.71 V and 125 C (make crossings on commit 0cb4a0b, stopped before it finished) the model bench measured the ring, the loop and the calibration, and then failed in its drift runs, which repeat the used bands at the same process and supply at -40 C and 27 C. At ff, 1.71 V and -40 C bands 0 to 8 ran less than one whole cycle in the 9 ns window at the 0.35 tap (read from the run's raw file), so the bench wrote no corner file and the lor bench could not start there. A ring that stops at another temperature now leaves the drift figures out with the reason, which the bench prints and writes into the corner file under "missing". At the sign-off corners, where those runs give window ends, nothing changes. The ring's stop at ff, 1.71 V and -40 C went with the move of its floor to the vdd/R reference (commit 046a4e1): in make crossings on commit e8f45a6 the model bench gave window ends at -40, 27 and 125 C at all four crossings, and a drift held of 104 C at ff, 1.71 V and 125 C.
 
 Ring oscillator
 ---------------
