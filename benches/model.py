@@ -348,15 +348,14 @@ def main():
     # The other temperatures run only where MODEL_DRIFT is 1 (make corners), because no row of the
     # specification reads the drift held and CI leaves their runs out for time.
     used = sorted({case["band"] for case in cases})
-    calls = []
-    if os.environ.get("MODEL_DRIFT") == "1":
-        calls.append((other_temperatures, workdir, vdd, temp, range(used[0], used[-1] + 1)))
+    drift = os.environ.get("MODEL_DRIFT") == "1"
+    calls = [(other_temperatures, workdir, vdd, temp, range(used[0], used[-1] + 1))] if drift else []
     if threshold is not None:
         calls.append((lock_time, cases, ring, parameters, vdd, threshold, reset))
     if corner == JITTER_CORNER:
         calls.append((jitter_estimate, workdir, vdd, cases))
     extra = spice.side_by_side(calls)
-    if os.environ.get("MODEL_DRIFT") == "1":
+    if drift:
         (others, failed), *extra = extra
         windows.update(others)
     else:

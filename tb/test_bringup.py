@@ -71,13 +71,15 @@ async def bring_up_on_rtl(dut, case):
     result["time_us"] = get_sim_time(unit="us") - started
 
     # the model runs the same case, and each step must end on the same STATUS bits. Where a case
-    # calibrates once and the RTL's counts, read at their windows' phase, gave another band or
-    # pump code than the model's rounded-down ones, the model runs again from the RTL's outcome,
-    # which must be one that the counts can reach
+    # brings the part up once and never moves the ring, every calibration sees the same ring, so
+    # if the RTL's counts, read at their windows' phase, gave another band or pump code than the
+    # model's rounded-down ones, the model runs again from the RTL's outcome, which must be one
+    # that the counts can reach
     model = cases.run_on_model(case)
-    calibrations = [step for step in case["steps"] if step[0] in ("bring_up", "cool_to")]
+    actions = [action for action, *_ in case["steps"]]
+    one_ring = actions.count("bring_up") == 1 and "cool_to" not in actions
     taken = (result["registers"]["band"], result["registers"]["icp"])
-    if (len(calibrations) == 1 and result["status"] & cases.status_word(["cal_done"])
+    if (one_ring and result["status"] & cases.status_word(["cal_done"])
             and taken != (model["registers"]["band"], model["registers"]["icp"])):
         dut._log.info("%s: the RTL took band %d and pump code %d, the model band %d and code %d; "
                       "the model runs again from the RTL's", name, *taken,

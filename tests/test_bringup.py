@@ -222,17 +222,9 @@ def rtl_results(library_path, tmp_path_factory):
     return {name: (passed, message) for name, passed, message in found}
 
 
-# Cases that fail on the RTL and stay in, each with its reason; signoff/pending lists them too.
-# A listed case that passes fails here, so that the list is kept to the cases that miss.
-KNOWN_MISSES = {}
-
-
 @pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
 def test_case_on_rtl(case, rtl_results):
     matches = [name for name in rtl_results if name.endswith(f"case={case['name']}")]
     assert len(matches) == 1, f"the cocotb run holds {len(matches)} results for {case['name']}: {sorted(rtl_results)}"
     passed, message = rtl_results[matches[0]]
-    if case["name"] in KNOWN_MISSES:
-        assert not passed, f"{case['name']} is listed as a miss but passes: take it off KNOWN_MISSES and signoff/pending"
-        pytest.xfail(f"listed miss: {KNOWN_MISSES[case['name']]} ({message})")
     assert passed, message

@@ -16,6 +16,16 @@ def tt():
     return data, parameters_from(data, "tt.json")
 
 
+def started(ratio, outcome=None):
+    """The tt corner's register model 1 us after power-up, with ratio written and a start taken."""
+    _, parameters = tt()
+    control = Control(parameters, Ring(parameters.curves), outcome=outcome)
+    control.advance(1_000_000)
+    control.write(RATIO, ratio)
+    control.write(CTRL, ENABLE | START)
+    return control
+
+
 def test_status_reaches_the_bus_two_cycles_late():
     _, parameters = tt()
     control = Control(parameters, Ring(parameters.curves))
@@ -69,11 +79,7 @@ def test_lock_rises_at_the_end_of_the_second_good_window():
 
 
 def test_output_leaves_bypass_only_after_lock():
-    _, parameters = tt()
-    control = Control(parameters, Ring(parameters.curves))
-    control.advance(1_000_000)
-    control.write(RATIO, 16)
-    control.write(CTRL, ENABLE | START)
+    control = started(16)
     seen = []
     for _ in range(1000):
         control.wait(10)
@@ -121,11 +127,7 @@ def test_start_without_enable_is_not_taken():
 # with the reference stopped the disable and the start reach the reference domain together, and
 # the start, taken on its own enable, clears the flags before the stop step
 def test_start_cancelled_while_the_reference_is_absent():
-    _, parameters = tt()
-    control = Control(parameters, Ring(parameters.curves))
-    control.advance(1_000_000)
-    control.write(RATIO, 20)
-    control.write(CTRL, ENABLE | START)
+    control = started(20)
     while not control.lock_state:
         control.advance(control.now + 25_000)
     control.stop_reference()
@@ -166,22 +168,15 @@ def test_cooling_scale_of_band_11_at_tt():
 
 def calibrated(outcome):
     """Band and pump code that a start at N = 16 on the tt corner file leaves in the registers."""
-    _, parameters = tt()
-    control = Control(parameters, Ring(parameters.curves), outcome=outcome)
-    control.advance(1_000_000)
-    control.write(RATIO, 16)
-    control.write(CTRL, ENABLE | START)
+    control = started(16, outcome)
     while not control.cal_done:
         control.advance(control.now + 25_000)
     return control.band, control.icp
 
 
 def test_calibration_takes_a_given_outcome_that_the_counts_reach():
-    _, parameters = tt()
-    ring = Ring(parameters.curves)
-    taps = [[ring.frequency(band, tap * parameters.vdd) for band in range(calibration.BANDS)]
-            for tap in (0.35, 0.5, 0.65)]
-    reachable = calibration.calibration_outcomes(*taps, 16)
+    control = started(16)
+    reachable = calibration.calibration_outcomes(*(control.tap_frequencies(tap) for tap in (0.35, 0.50, 0.65)), 16)
     floor = calibrated(None)
     assert floor in reachable
     other = sorted(pair for pair in reachable if pair != floor and pair[1] is not None)[0]
