@@ -54,7 +54,7 @@ Sign-off corners
 Results
 -------
 
-The table gives every row of the specification and the project's own rows at each sign-off corner, with the bench and kind of each figure and its status, from the one sign-off run that its first line names (`signoff run` on signoff/clkgen.toml and signoff/presc45.toml by `.ci/run` in a clean clone). doc/results.py writes it, and the README's table, from that run's values and report. The sign-off run at commit 388e5d7, on the same cells and benches, gave the same value for every row, and the block sections below cite its bench logs. Each figure is the worst over the samples and cases that the row names. The logic and flow benches have no transistor corner and their rows stand in the tt column; the flow's setup and hold slack is the worse of its slow and fast Liberty corners. Rows that are not met are listed in signoff/pending with their reasons. The sections after it give the block figures behind the rows, each with the run that made it.
+The table gives every row of the specification and the project's own rows at each sign-off corner, with the bench and kind of each figure and its status, from the one sign-off run that its first line names (`signoff run` on signoff/clkgen.toml and signoff/presc45.toml by `.ci/run` in a clean clone). doc/results.py writes it, and the README's table, from that run's values and report. The sign-off runs at commits 388e5d7 and 8c5c985, on the same cells and benches, gave the same value for every row, and the block sections below cite its bench logs. Each figure is the worst over the samples and cases that the row names. The logic and flow benches have no transistor corner and their rows stand in the tt column; the flow's setup and hold slack is the worse of its slow and fast Liberty corners. Rows that are not met are listed in signoff/pending with their reasons. The sections after it give the block figures behind the rows, each with the run that made it.
 
 .. include:: results.rst
 

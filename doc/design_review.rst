@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - CI took 41 to 43 minutes on 8 cores and about 240 CPU-minutes, and up to 670 CPU-minutes on a loaded machine, mostly in the 30 pfdcp samples.
      - blocks every later landing
      - pfdcp finds the zero of the pump charge with a ±200 ps bracket and secant steps on 172.5 ns runs (about 0.7 CPU-minutes a sample, 4.3 before), the loop run is 1.8 us, and .ci/run prints its wall time and each bench's CPU time. The model and loop benches run their independent ngspice runs three at a time, and the loop bench's ring runs take 20 ns a step, with the band search starting 60 ns after the ring is enabled. The closed-loop run places the reference itself at the divider's first edge, with no separate release run, and uses KLU.
-     - .ci/run on clean clones of commits a4a367a and f4b6b20: 29 min 1 s and 30 min 46 s on 8 cores, 158.6 and 166.2 CPU-minutes, with pfdcp at two pump codes, 31 min 22 s and 185.5 CPU-minutes by time(1) at commit bf1c46a with the jitter bench added, and 30 min 38 s and 195.1 CPU-minutes at commit 25b8333 with the transient decks on KLU and the lor and flow benches and the prescaler's sign-off added; 37 min 39 s and 202.6 CPU-minutes at commit 388e5d7 on the faster ring, and 32 min 42 s and 193.3 CPU-minutes at commit 8c5c985 with the filter-capacitor fault on the jitter row and six ngspice runs a bench; still open over the 30-minute limit (signoff/pending, ci_time)
+     - .ci/run on clean clones of commits a4a367a and f4b6b20: 29 min 1 s and 30 min 46 s on 8 cores, 158.6 and 166.2 CPU-minutes, with pfdcp at two pump codes, 31 min 22 s and 185.5 CPU-minutes by time(1) at commit bf1c46a with the jitter bench added, and 30 min 38 s and 195.1 CPU-minutes at commit 25b8333 with the transient decks on KLU and the lor and flow benches and the prescaler's sign-off added; 37 min 39 s and 202.6 CPU-minutes at commit 388e5d7 on the faster ring, 32 min 42 s and 193.3 CPU-minutes at commit 8c5c985 with the filter-capacitor fault on the jitter row and six ngspice runs a bench, and 30 min 57 s and 180.3 CPU-minutes at commit 29b3c47; still open over the 30-minute limit (signoff/pending, ci_time)
    * - 17
      - The decks had no .lib, .include or vdd of their own, and the three divider decks were copies.
      - a designer cannot rerun a bench by hand
@@ -196,7 +196,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - The filter-capacitor fault reran the whole model bench, slow jitter estimate included, so the faults check took 427 s.
      - CI time
      - Open in part. The estimate runs in the model bench at slow, because the locked jitter row reads that bench. The fault named phase_margin, so it reran the model bench at all three corners, two at a time, and the faults check took 696 s in .ci/run at commit 388e5d7. Under the fault the jitter estimate at slow rose to 16.44 ps against 15 ps in that run, so the fault now names the jitter row, which is judged at slow alone, and reruns one model bench.
-     - the faults check in .ci/run took 696 s at commit 388e5d7 with phase_margin named, and 354 s at commit 8c5c985 with the jitter row named, the fault still caught
+     - the faults check in .ci/run took 696 s at commit 388e5d7 with phase_margin named, and 354 s and 341 s at commits 8c5c985 and 29b3c47 with the jitter row named, the fault still caught
    * - 38
      - vco.sp left out the 22 fF ring route and the jitter decks loaded the ring with one inverter, so band 15 at 0.65 vdd, tt read 1364.3 against 1356.7 MHz in the top.
      - misstates range and noise

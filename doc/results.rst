@@ -1,4 +1,4 @@
-.. written by doc/results.py from the signoff run at commit 8c5c985 (2026-12-23)
+.. written by doc/results.py from the signoff run at commit 29b3c47 (2026-12-24)
 
 .. list-table::
    :header-rows: 1

@@ -15,7 +15,7 @@ clkgen is a 640 to 1000 MHz integer-N clock synthesizer for the general clock ge
 
 ## Results
 
-Every figure in this table comes from one run of `signoff run` on signoff/clkgen.toml and signoff/presc45.toml, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-23 at commit 8c5c985 (the run at commit 388e5d7, on the same cells and benches, gave the same value for every row), and is the worst value over the corners and mismatch samples that the row names (doc/results.py writes the table from that run). Both runs ended in SIGNOFF PASS. Rows named mux_*, pwd_*, band_entry_shift and prescaler_ratios are the project's own; the logic and flow rows have no transistor corner and stand in the tt column. The Kind column says where each figure comes from. Schematic figures are simulated on the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads. The prescaler presc45 is drawn, and every bench that holds it simulates its extracted netlist (capacitance only), so schematic figures marked "extracted prescaler" include it. Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
+Every figure in this table comes from one run of `signoff run` on signoff/clkgen.toml and signoff/presc45.toml, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-24 at commit 29b3c47 (the runs at commits 388e5d7 and 8c5c985, on the same cells and benches, gave the same value for every row), and is the worst value over the corners and mismatch samples that the row names (doc/results.py writes the table from that run). Both runs ended in SIGNOFF PASS. Rows named mux_*, pwd_*, band_entry_shift and prescaler_ratios are the project's own; the logic and flow rows have no transistor corner and stand in the tt column. The Kind column says where each figure comes from. Schematic figures are simulated on the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads. The prescaler presc45 is drawn, and every bench that holds it simulates its extracted netlist (capacitance only), so schematic figures marked "extracted prescaler" include it. Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
 
 <!-- results table: written by doc/results.py -->
 | Row | Limit | tt | slow | fast | Bench | Kind | Status |
@@ -63,7 +63,7 @@ The closed loop runs on transistors at N = 25 from the band and pump code that t
 
 ![lock transient](doc/plots/lock_transient.png)
 
-The jitter estimate runs inside the model bench at the slow corner, on the ring curves, pump currents, filter values, reset pulse and divider latency that the bench measures for its loop rows, and the locked jitter row judges it there. In the sign-off runs at commits 388e5d7 and 8c5c985 it gave 13.50 ps at 640 MHz and 11.23 ps at 1000 MHz (model estimate), against the row's 15 ps, judged at the worst band and pump code that the logic can pick for each frequency. The ring's floor current comes from the bias cell's vdd/R reference, its gate line is filtered at 5 kHz, and its vbn and vbp mirrors are 2 um long, which brought the estimate from 151 ps to under 15 ps. doc/plots/phase_noise.png shows the output phase noise by source at 640 MHz, and doc/plots/tuning.png the ring's bands at the 0.35 and 0.65 taps, both drawn from the run at commit 388e5d7.
+The jitter estimate runs inside the model bench at the slow corner, on the ring curves, pump currents, filter values, reset pulse and divider latency that the bench measures for its loop rows, and the locked jitter row judges it there. In the sign-off runs at commits 388e5d7, 8c5c985 and 29b3c47 it gave 13.50 ps at 640 MHz and 11.23 ps at 1000 MHz (model estimate), against the row's 15 ps, judged at the worst band and pump code that the logic can pick for each frequency. The ring's floor current comes from the bias cell's vdd/R reference, its gate line is filtered at 5 kHz, and its vbn and vbp mirrors are 2 um long, which brought the estimate from 151 ps to under 15 ps. doc/plots/phase_noise.png shows the output phase noise by source at 640 MHz, and doc/plots/tuning.png the ring's bands at the 0.35 and 0.65 taps, both drawn from the run at commit 388e5d7.
 
 Loss of reference is judged on the same transistor core with the control logic itself (rtl/) co-simulated in ngspice's d_cosim through Icarus. The loop starts in lock at N = 25, the reference stops after six edges, and the bench counts the divider edges until lor and measures every clk_out pulse through the hand-over to the bypass clock.
 
@@ -107,7 +107,7 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | `make power` | runs benches/power.sp at the typical corner in plain ngspice, outside CI: the closed loop at N = 25 with every analog block on its own supply, printing each block's power over the last 20 reference cycles and their sum, with the log in build/power/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
 | `ngspice -D ngbehavior=hsa -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (every deck in benches/; another corner by the process name on its .lib line). The benches' own runs read the kit with ngbehavior=hsa, and without it the ring runs about 0.6% slow |
-| `bash .ci/run` | what CI runs: prints signoff/pending and runs `make test` under time(1), then prints the wall and CPU time of the whole run and each bench's CPU time; 32 min 42 s on 8 cores and 193.3 CPU-minutes by time(1) at commit 8c5c985, over the 30-minute aim (signoff/pending, ci_time), most of it the closed loop, the model bench, the 30 pfdcp samples and the vco bench |
+| `bash .ci/run` | what CI runs: prints signoff/pending and runs `make test` under time(1), then prints the wall and CPU time of the whole run and each bench's CPU time; 30 min 57 s on 8 cores and 180.3 CPU-minutes by time(1) at commit 29b3c47 (32 min 42 s and 193.3 at commit 8c5c985), over the 30-minute aim (signoff/pending, ci_time), most of it the closed loop, the model bench, the 30 pfdcp samples and the vco bench |
 
 ## Layout
 
