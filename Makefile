@@ -61,7 +61,7 @@ test: cells unit layout
 	signoff run $(CONFIG)
 	signoff run signoff/presc45.toml
 
-loop: cells venv
+loop: cells venv layout
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) model/plots.py lock $(LOOP_RUN) doc/plots/lock_transient.png
 
