@@ -44,8 +44,6 @@ cw_dn dn 0 6f
 cw_dnb dnb 0 6f
 
 .control
-* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
-pre_set ng_nomodcheck
 set noaskquit
 save all
 let tstep = tin/50

@@ -16,8 +16,6 @@ rhold hold vctrl 1e12 noisy=0
 xlf vctrl zero vdd 0 lf
 
 .control
-* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
-pre_set ng_nomodcheck
 set noaskquit
 set wr_singlescale
 noise v(vctrl) vhold dec 10 $&f_low $&f_high

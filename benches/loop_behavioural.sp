@@ -72,8 +72,6 @@ cphase phase 0 1p ic={n-(f0+kvco*(vstart-v0))*tdiv0}
 bdiv div 0 v=0.5+0.5*tanh(100*sin(2*pi*v(phase)/{n}))
 
 .control
-* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
-pre_set ng_nomodcheck
 set num_threads=1
 set norefvalue
 tran 1n $&tstop 0 $&tmax uic

@@ -10,8 +10,6 @@ vzero zero 0 dc {0.5*vdd - 0.05} ac 0
 xlf vctrl zero vdd 0 lf
 
 .control
-* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
-pre_set ng_nomodcheck
 set num_threads=1
 set noaskquit
 op

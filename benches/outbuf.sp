@@ -39,8 +39,6 @@ xload_n on_byp_n on_byp 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0
 .ic v(x1.byp_hold_m)=0 v(x1.byp_hold_n)={vdd}
 
 .control
-* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
-pre_set ng_nomodcheck
 set num_threads=1
 set failed = 0
 set worst_ratio = 1e3

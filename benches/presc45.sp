@@ -38,8 +38,6 @@ cw_div div 0 12f
 
 .option method=trap
 .control
-* the ss corner's bias cell fails ngspice's model check (xm26 Pclm) unless it is off before parsing
-pre_set ng_nomodcheck
 set num_threads=1
 set noaskquit
 let half = 0.5*vdd_cs
