@@ -1,9 +1,9 @@
 clkgen datasheet
 ================
 
-clkgen multiplies a 40 MHz reference by N = 16 to 25 to give 640 to 1000 MHz on SKY130. It is designed for 1.71 to 1.89 V and −40 to 125 C, and meets its range at the three sign-off corners below. The ring also covers the range at the slow and cold crossing (ss, 1.71 V, −40 C) and at fast and hot with low supply (ff, 1.71 V, 125 C) in development runs of its bench, as the Crossings section gives. The loop is a charge-pump PLL around a three-stage current-starved ring with a 4-bit MIM bank. The band is chosen by counting, and the pump current is trimmed so that Icp·Kvco/N is the same for every ratio, band and corner.
+clkgen multiplies a 40 MHz reference by N = 16 to 25 to give 640 to 1000 MHz on SKY130. It is designed for 1.71 to 1.89 V and −40 to 125 C. The loop is a charge-pump PLL around a three-stage current-starved ring with a 4-bit MIM bank. The band is chosen by counting divider edges against the reference, and the pump current is trimmed from two counts of the ring so that Icp·Kvco/N stays close to one value for every ratio, band and corner. Where the rule asks for more than the pump's largest code, the code is held at 15 and the loop runs below the trimmed bandwidth, which happens at the slow corner for the higher ratios. The ring covers the range at the three sign-off corners and at the four crossings of supply, temperature and passives that the Crossings section gives.
 
-Every figure below names the run that made it. "Schematic" means the kit's transistors, resistors and capacitors from the xschem netlists, with estimated wire loads. The prescaler presc45 is drawn, and every bench that holds it simulates its extracted netlist (capacitance only) in place of the schematic, so the divider, ring, loop, model and jitter figures are schematic with the extracted prescaler. "Extracted" marks a figure of the drawn block alone. "Model" means the sampled loop model (model/loop.py) fed with block benches run at the same corner.
+"Schematic" means the kit's transistors, resistors and capacitors from the xschem netlists, with estimated wire loads. The prescaler presc45 is drawn, and every bench that holds it simulates its extracted netlist (capacitance only) in place of the schematic, so the divider, ring, loop, model and jitter figures are schematic with the extracted prescaler. "Extracted" marks a figure of the drawn block alone. "Model" means the sampled loop model (model/loop.py) fed with block benches run at the same corner.
 
 Operating conditions
 --------------------
@@ -51,10 +51,104 @@ Sign-off corners
      - −40 C
      - res_high_po and cap_mim_m3_1 low
 
+Runs
+----
+
+Each figure names the run that made it by the label of the table below. A sign-off run is `.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on signoff/clkgen.toml and signoff/presc45.toml at the tt, slow and fast corners, and its kind is given for each row in the Results section. S1, S2 and S3 ran on the same cells and benches and gave the same value for every row of the results table. A development run is one bench or make target run outside CI. S4, D7, D8 and D9 ran on the ring before its floor current moved to the bias cell's vdd/R reference, and D7 and D8 also before the benches took the extracted prescaler.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Label
+     - Run
+     - Commit
+     - Date
+     - Kind
+   * - S1
+     - sign-off run
+     - 29b3c47
+     - 2026-12-24
+     - by row
+   * - S2
+     - sign-off run
+     - 388e5d7
+     - 2026-12-23
+     - by row
+   * - S3
+     - sign-off run
+     - 8c5c985
+     - 2026-12-23
+     - by row
+   * - S4
+     - sign-off run
+     - 25b8333
+     - 2026-12-23
+     - by row
+   * - T1
+     - `make crossings`, whose last 18 of 30 jobs were run by the target's job script five at a time
+     - e8f45a6
+     - 2026-12-23
+     - schematic with the extracted prescaler, and model for the model bench's rows
+   * - T2
+     - the two steps of `make corners` at tt, slow and fast, one corner at a time
+     - a35ec71
+     - 2026-12-23
+     - model
+   * - T3
+     - `make power`
+     - a35ec71
+     - 2026-12-23
+     - schematic, prescaler without wire loads
+   * - D1
+     - `signoff sim signoff/clkgen.toml vco --corner CORNER` at tt, slow and fast
+     - 046a4e1
+     - 2026-12-23
+     - schematic, extracted prescaler
+   * - D2
+     - `signoff run signoff/presc45.toml`
+     - 046f010
+     - 2026-12-23
+     - extracted
+   * - D3
+     - `signoff sim signoff/presc45.toml presc45 --corner slow --at fin=F` for input frequencies up to 2.8 GHz
+     - 046f010
+     - 2026-12-23
+     - extracted
+   * - D4
+     - `signoff sim signoff/clkgen.toml` on div_100mhz at fast and on div_1150mhz and div_1300mhz at slow
+     - fc224f4
+     - 2026-12-23
+     - extracted prescaler, schematic counters
+   * - D5
+     - `signoff sim benches/crossings.toml pfdcp --corner CORNER --samples 0` at tt, slow and fast
+     - 0cb4a0b
+     - 2026-12-23
+     - schematic, without mismatch
+   * - D6
+     - `signoff sim -j 2 signoff/clkgen.toml pfdcp --corner tt`
+     - 0cb4a0b
+     - 2026-12-23
+     - schematic, 10 mismatch samples
+   * - D7
+     - `signoff sim signoff/clkgen.toml lor`
+     - ad9f89c
+     - 2026-12-23
+     - schematic with the schematic prescaler, co-simulated RTL
+   * - D8
+     - `make lor-return` at tt
+     - ad9f89c
+     - 2026-12-23
+     - schematic with the schematic prescaler, co-simulated RTL
+   * - D9
+     - `signoff sim signoff/clkgen.toml model --corner slow`
+     - 0282ae7
+     - 2026-12-23
+     - model
+
 Results
 -------
 
-The table gives every row of the specification and the project's own rows at each sign-off corner, with the bench and kind of each figure and its status, from the one sign-off run that its first line names (`signoff run` on signoff/clkgen.toml and signoff/presc45.toml by `.ci/run` in a clean clone). doc/results.py writes it, and the README's table, from that run's values and report. The sign-off runs at commits 388e5d7 and 8c5c985, on the same cells and benches, gave the same value for every row, and the block sections below cite its bench logs. Each figure is the worst over the samples and cases that the row names. The logic and flow benches have no transistor corner and their rows stand in the tt column; the flow's setup and hold slack is the worse of its slow and fast Liberty corners. Rows that are not met are listed in signoff/pending with their reasons. The sections after it give the block figures behind the rows, each with the run that made it.
+The table gives every row of the specification and the project's own rows at each sign-off corner from run S1, with the bench and kind of each figure and its status. doc/results.py writes it, and the README's table, from that run's values and report. Each figure is the worst over the samples and cases that the row names. The logic and flow benches have no transistor corner and their rows stand in the tt column. The flow's setup and hold slack is the worse of its slow and fast Liberty corners. Rows that are not met are listed in signoff/pending with their reasons.
 
 .. include:: results.rst
 
@@ -220,9 +314,9 @@ div_clk and pout run only with the ring, so their domains stay cleared until the
 Control logic verification
 --------------------------
 
-The logic bench (benches/logic.py) runs the cocotb cases of tb/test_ctrl.py in Icarus around the loop model, with the corner parameters of model/corners/, and the reset test of tb/test_reset.py, which counts an X or Z on any output at every output change from the start of a power-on reset. A monitor on every case fails a ring control that changes while clk_out can be on the ring, a fall of sel_byp without lock and a stopped ring under the output. bypass_cleared_with_start locks with CTRL bypass set, then clears bypass in the same write as a start at five phases of the write against ref_clk, and fails if sel_byp falls before the new lock. start_with_late_enable covers a start written with enable from a disabled state, as the bring-up code writes it, when the enable's synchroniser resolves a reference cycle after the start toggle's. It writes both at five phases against ref_clk and holds the enable's first synchroniser flip-flop low for one more reference cycle through a force on the RTL, because Icarus has no metastability. It fails unless the start is taken and locks, and, with a disable written just after, unless the sequence ends idle without powering the ring. start_cancelled_with_reference_absent lets a disable reach ref_clk together with a start and fails unless the start still clears lock and cal_done before the stop step. With rtl/ctrl.sv of commit 898aabe in place the bench failed both, 6 of the 89 cases.
+The logic bench (benches/logic.py) runs the cocotb cases of tb/test_ctrl.py in Icarus around the loop model, with the corner parameters of model/corners/, and the reset test of tb/test_reset.py, which counts an X or Z on any output at every output change from the start of a power-on reset. A monitor on every case fails a ring control that changes while clk_out can be on the ring, a fall of sel_byp without lock and a stopped ring under the output. bypass_cleared_with_start locks with CTRL bypass set, then clears bypass in the same write as a start at five phases of the write against ref_clk, and fails if sel_byp falls before the new lock. start_with_late_enable covers a start written with enable from a disabled state, as the bring-up code writes it, when the enable's synchroniser resolves a reference cycle after the start toggle's. It writes both at five phases against ref_clk and holds the enable's first synchroniser flip-flop low for one more reference cycle through a force on the RTL, because Icarus has no metastability. It fails unless the start is taken and locks, and, with a disable written just after, unless the sequence ends idle without powering the ring. start_cancelled_with_reference_absent lets a disable reach ref_clk together with a start and fails unless the start still clears lock and cal_done before the stop step.
 
-.. list-table:: Logic bench (RTL; logic bench in the sign-off run at commit 8c5c985, 101.7 CPU-seconds)
+.. list-table:: Logic bench (RTL, S3)
    :header-rows: 1
 
    * - Figure
@@ -232,14 +326,16 @@ The logic bench (benches/logic.py) runs the cocotb cases of tb/test_ctrl.py in I
    * - Unknown outputs in the reset test
      - 0
 
-With the planted fault count_gate_rising_edge applied, the faults check of the same run failed 4 cases, as the development run on commit 7c72637 had: lock_at_corner at the fast corner for N = 16, 20 and 25, and long_lock_with_jitter.
+With the planted fault count_gate_rising_edge applied, the faults check of S3 failed 4 cases: lock_at_corner at the fast corner for N = 16, 20 and 25, and long_lock_with_jitter.
 
 Control logic implementation
 ----------------------------
 
-The control logic goes through the PDK's stock OpenROAD flow on sky130hd by one script (flow/run.py with flow/config.mk and flow/ctrl.sdc), from synthesis with Yosys's built-in SystemVerilog reader to detailed routing. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners together, with a 5% derate on every delay. The clocks are ref_clk at 40 MHz, bypass_clk at 100 MHz, pout at 330 MHz for the trim counter, div_clk at a quarter of that, bus_clk at 50 MHz with the bus inputs launched on its falling edge. They are asynchronous to each other, because every crossing in the logic goes through two flip-flops or a toggle handshake. rst_n and power_on_n reach only the reset synchronisers, and the release of every other clear from its own domain's synchroniser is timed as recovery and removal with that clock's setup and hold paths. The clears that come from another domain (lor, pfd_en into div_clk and lor's clear from bypass_clk) are cut by the clock groups.
+The control logic goes through the PDK's stock OpenROAD flow on sky130hd by one script (flow/run.py with flow/config.mk and flow/ctrl.sdc), from synthesis with Yosys's built-in SystemVerilog reader to detailed routing. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners together, with a 5% derate on every delay. The clocks are ref_clk at 40 MHz, bypass_clk at 100 MHz, pout at 330 MHz for the trim counter, div_clk at a quarter of that and bus_clk at 50 MHz, with the bus inputs launched on its falling edge.
 
-.. list-table:: Routed control logic (flow bench, routed layout of the logic, in the sign-off run at commit 8c5c985 by `.ci/run`, 367.8 CPU-seconds on two threads)
+The clocks are declared asynchronous to each other. A synchronised crossing goes through two flip-flops of the destination clock. The crossings that are read without a synchroniser are each bounded by set_max_delay -datapath_only of one period of the destination clock. These are the divider and prescaler counts, which are read straight into ref_clk flip-flops and are safe only because each count is frozen before it is read, the start word into ref_clk, the found band and pump code into the bus registers, and the ring stop to the ports en, pfd_en, div_rst and por. rst_n and power_on_n reach only the reset synchronisers, and the release of every other clear from its own domain's synchroniser is timed as recovery and removal with that clock's setup and hold paths. The clears that come from another domain (lor, pfd_en into div_clk and lor's clear from bypass_clk) are cut by the clock groups.
+
+.. list-table:: Routed control logic (flow bench, routed layout of the logic, S3)
    :header-rows: 1
 
    * - Figure
@@ -257,9 +353,7 @@ The control logic goes through the PDK's stock OpenROAD flow on sky130hd by one 
    * - Power at the slow corner with every clock at its constrained rate and default activity (mW)
      - 2.03
 
-In a development run on commit 7c72637, before ctrl drove pw_clr, the slacks were 0.155 and 0.128 ns with 1524 cells; there the worst setup path was the trim counter's increment at pout's 330 MHz, the worst hold path the removal check of the pout domain's release at the trim counter, and the same release met recovery with 2.11 ns to spare at the slow corner. The paths of the run above were not read. In the sign-off run at commit 25b8333, before the reset synchronisers, the slacks were 0.119 and 0.179 ns with 1501 cells.
-
-The power is an upper bound, because pout reaches 330 MHz only with the ring at 1.3 GHz and the counters count only inside their windows. The flow's own LVS target does not run as installed and is not used. The logic's equivalence with the RTL after synthesis is not checked.
+The power is an upper bound, because pout reaches 330 MHz only with the ring at 1.3 GHz and the counters count only inside their windows. The worst paths of S3 are not given, because its path reports were not read. The flow's own LVS target does not run as installed and is not used. The logic's equivalence with the RTL after synthesis is not checked.
 
 Start-up sequence
 -----------------
@@ -305,7 +399,9 @@ The detector and pump are released 425 reference cycles (10.6 us) after the rele
 Bring-up code
 -------------
 
-The bring-up code (sw/clkgen.c, C that g++ builds) reaches the registers only through a shim of three calls: read a register, write a register, and let a number of bus_clk cycles pass. Every wait and time-out is a count of polls, with the default limits sized for a 50 MHz bus clock. clkgen_bring_up(part, ratio) writes RATIO and checks bad_ratio, waits for ref_present, starts the calibration with CTRL enable and start, polls cal_done and cal_error, polls lock and then confirms that on_bypass has fallen. clkgen_watch(part) is polled in operation. On lor or a fall of ref_present it waits for the reference to be present in eight reads in a row, because ref_present can take up to 1.6 us to fall, then calibrates again and moves the output back to the ring. On a loss of lock with the reference present, as after a temperature drift that the calibrated window cannot hold, it sets CTRL bypass, waits for on_bypass and calibrates again with bypass held through the start, so the output goes back to the ring only after the code has read lock.
+The bring-up code (sw/clkgen.c, C that g++ builds) reaches the registers only through a shim of three calls: read a register, write a register, and let a number of bus_clk cycles pass. Every wait and time-out is a count of polls, with the default limits sized for a 50 MHz bus clock. clkgen_bring_up(part, ratio) writes RATIO and checks bad_ratio, waits until ref_present has read high eight times in a row, because ref_present can take up to 1.6 us to fall, and starts the calibration with CTRL enable and start. It then polls cal_done and cal_error, polls lock and confirms that on_bypass has fallen. A reference lost during calibration ends the sequence with lor, and the start is repeated once the reference is back, at most twice by default.
+
+clkgen_watch(part) is polled in operation and acts on a fall of lock or a rise of lor. It sets CTRL bypass, waits for on_bypass and for the reference to be present, and calibrates again with bypass held through the start, so the output goes back to the ring only after the code has read lock. The same path serves a lost reference and a loss of lock with the reference present, as after a temperature drift that the calibrated window cannot hold.
 
 .. list-table:: Outcomes of the bring-up code
    :header-rows: 1
@@ -325,9 +421,9 @@ The bring-up code (sw/clkgen.c, C that g++ builds) reaches the registers only th
    * - bus_error
      - a shim call failed
 
-The code runs against a register-level model of the control logic (model/control.py, through ctypes) and against the RTL under cocotb (tb/test_bringup.py, the C code in a thread and each shim call a bus access on the simulated logic), and tests/test_bringup.py runs both on the cases of tests/cases/bringup.json. In a development run on commit 6f7cd66 every case gave the same outcome on both, and the model ended every step on the same STATUS as the RTL. The model rounds every count of the band search and trim down, while the RTL's counts are read at the phase of their windows and can come out one edge higher, so on the present ring's corner files the RTL took band 5 and pump code 11 at tt for N = 16 where the model took band 6 and code 10. Where a case calibrates once and the two differ, the cocotb bench runs the model again from the RTL's band and code, which the model refuses unless the counts can reach them, and compares the steps and polls on that run.
+The code runs against a register-level model of the control logic (model/control.py, through ctypes) and against the RTL under cocotb (tb/test_bringup.py, the C code in a thread and each shim call a bus access on the simulated logic). tests/test_bringup.py runs both on the cases of tests/cases/bringup.json, each of which gives the outcomes and the final STATUS that both must reach. The model rounds every count of the band search and trim down, while the RTL's counts are read at the phase of their windows and can come out one edge higher. Where a case calibrates once and the two differ, the cocotb bench runs the model again from the RTL's band and code, which the model refuses unless the counts can reach them, and compares the steps and polls on that run.
 
-.. list-table:: Bring-up cases (development run on commit 6f7cd66)
+.. list-table:: Bring-up cases (tests/test_bringup.py on the model and the RTL, S1)
    :header-rows: 1
 
    * - Case
@@ -355,7 +451,7 @@ The code runs against a register-level model of the control logic (model/control
      - locked, then reference_recovered, back on the ring
      - 0xa5
    * - cooled to −40 C after calibration at tt
-     - locked, then recalibrated through bypass (band 11 to 14)
+     - locked, then recalibrated through bypass
      - 0xa5
 
 Calibration
@@ -363,14 +459,12 @@ Calibration
 
 The band search starts at band 8 and moves by 4, 2 and 1. At each trial it counts divider edges over 32 reference cycles, and it keeps the band whose count came nearest 32 over all four trials, the earlier one on a tie. When the last trial is band 1 and still fast, band 0 is taken. The pump code follows (code + 1)·ΔC = 33·N, rounded half up and held at 15, where ΔC is the difference of the prescaler's /4 edge counts over 48 reference cycles at the 0.65 and 0.35 taps. Each count can fall one edge either way with the phase of its window, so model/calibration.py returns every band and code that the logic can reach, and the model bench judges the worst of them, for the loop at every ratio and for the jitter at 640 and 1000 MHz. The loop bench runs the outcome with every count rounded down and lists the others.
 
-Results against the specification are in the Results section above. The sections below give the block figures behind them, each with the run that made it. The ring tuning figures come from development runs of the vco bench on commit 046a4e1; the vco bench's cells did not change after it, and its figures in the sign-off run at commit 388e5d7 are the same to the digits given. The closed loop, loop model, jitter by source and pulse-width detector figures come from the sign-off run at commit 388e5d7 (`.ci/run` in a clean clone, 2026-12-23), except where they say otherwise. The divider and loss-of-reference figures come from runs on the extracted prescaler, as they say. The pump and output mux figures come from the runs that they name. The detector's reset delay changed at commit 0cb4a0b; the static phase error and reset pulse figures that name that commit were run on it, and the Results section gives the sign-off run's static phase error.
-
 Ring tuning range
 -----------------
 
-The ring's range is set by V-I conversion of vctrl plus a floor current, ten times the ib_vco that the bias cell copies from its vdd/R reference (28.5 uA at tt), summed in the vbn diode xmnn (36/2) and mirrored to the vbp diode by xmnp (35/2), which starve the three stages. A copy of the bias cell's beta-multiplier core fell 32% from 125 to −40 C and left the ring at 134 MHz at the slow and cold crossing, which the vdd/R reference avoids. The floor current's gate line is filtered at 5 kHz (3.2 MOhm of res_high_po and 10 pF of MIM to vdd) and switched past while por is high, so it settles before the ring check and then keeps the bias cell's noise out of the ring. The floor is gated by en at its output device only, and the line is biased from bias_en, which the logic raises 0.8 us before en. The switch-side plates of each off bank bit are tied to 0.4 of vdd through res_high_po scaled with the plate, so a band entered from either side settles within the band search's 100 ns.
+The ring's range is set by V-I conversion of vctrl plus a floor current, ten times the ib_vco that the bias cell copies from its vdd/R reference (28.5 uA at tt), summed in the vbn diode xmnn (36/2) and mirrored to the vbp diode by xmnp (35/2), which starve the three stages. The floor current's gate line is filtered at 5 kHz (3.2 MOhm of res_high_po and 10 pF of MIM to vdd) and switched past while por is high, so it settles before the ring check and then keeps the bias cell's noise out of the ring. The floor is gated by en at its output device only, and the line is biased from bias_en, which the logic raises 0.8 us before en. The switch-side plates of each off bank bit are tied to 0.4 of vdd through res_high_po scaled with the plate, so a band entered from either side settles within the band search's 100 ns.
 
-Frequency in MHz of each band at 0.35 and 0.65 of vdd, measured at clk_out with the ring loaded as in the top level by the prescaler, the output mux and the 22 fF route (vco bench, development runs on commit 046a4e1). With vctrl at 0 V band 0 runs at 419 (tt), 314 (slow) and 590 MHz (fast), and the duty cycle at clk_out stays within 49.2 to 51.2% over every case. Band 8 at 0.65 of vdd entered from band 9 or band 7 is within 0.017%, 0.025% and 0.026% of its frequency run alone, 100 ns after the step.
+Frequency in MHz of each band at 0.35 and 0.65 of vdd, measured at clk_out with the ring loaded as in the top level by the prescaler, the output mux and the 22 fF route (vco bench, D1). With vctrl at 0 V band 0 runs at 419 (tt), 314 (slow) and 590 MHz (fast), and the duty cycle at clk_out stays within 49.2 to 51.2% over every case. Band 8 at 0.65 of vdd entered from band 9 or band 7 is within 0.017%, 0.025% and 0.026% of its frequency run alone, 100 ns after the step. The vco rows of S1 give the same figures to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -444,7 +538,7 @@ Frequency in MHz of each band at 0.35 and 0.65 of vdd, measured at clk_out with 
      - 1014 to 1179
      - 1758 to 2203
 
-doc/plots/tuning.png is drawn by `model/plots.py tuning` from the same three vco runs (schematic).
+doc/plots/tuning.png shows every band at the 0.35 and 0.65 taps, drawn by `model/plots.py tuning` from the vco bench of S2 (schematic, extracted prescaler).
 
 .. image:: plots/tuning.png
 
@@ -453,9 +547,9 @@ Divider
 
 The divider is a pulse-swallow divider with N = 4P + S. The dual-modulus prescaler presc45 divides the ring by 5 while the swallow counter scount holds mc high and by 4 otherwise, and the program counter pcount divides the prescaler's output by P = 4 to 6 and reloads scount with S = 0 to 3 at the end of each count. In the prescaler flip-flops A and C are E-TSPC, A with the NOR of b and c at its input and C with the 4/5 control, and flip-flop B is TSPC. nfet_01v8_lvt appears only in the prescaler's clocked and evaluating devices. The counters are TSPC with regular devices and lengthened clocked pull-ups against leakage at 100 MHz.
 
-The prescaler is drawn by layout/presc45.tcl, a Magic script that places the kit's generated devices with the W, L and flavour of the schematic and wires them at fixed coordinates. Flip-flop A, flip-flop C, flip-flop B and the output buffer lie left to right, the PMOS row in one n-well under the vdd rail and the NMOS row over the vss rail, with the crossing wires on metal2 in the channel between them. The clock runs on one metal2 track fed at its middle. The cell is 271.3 um², and `signoff run signoff/presc45.toml` finds no DRC error in Magic's full rules or the kit's KLayout deck and matches it to the schematic in LVS. The counters are not drawn and keep their estimated wire loads.
+The prescaler is drawn by layout/presc45.tcl, a Magic script that places the kit's generated devices with the W, L and flavour of the schematic and wires them at fixed coordinates. Flip-flop A, flip-flop C, flip-flop B and the output buffer lie left to right, the PMOS row in one n-well under the vdd rail and the NMOS row over the vss rail, with the crossing wires on metal2 in the channel between them. The clock runs on one metal2 track fed at its middle. The cell is 271.3 um². In S1 the prescaler's own sign-off finds no DRC error in Magic's full rules or the kit's KLayout deck and matches it to the schematic in LVS. The counters are not drawn and keep their estimated wire loads.
 
-.. list-table:: Extracted wiring of presc45 (capacitance to ground and coupling, `signoff run signoff/presc45.toml` on commit 046f010), against the schematic's former estimates
+.. list-table:: Extracted wiring of presc45 (capacitance to ground and coupling, D2), against the schematic's former estimates
    :header-rows: 1
 
    * - Net
@@ -480,14 +574,14 @@ The prescaler is drawn by layout/presc45.tcl, a Magic script that places the kit
      - 0.8
      - none
 
-The block's own row (prescaler_ratios) drives presc45 at 1.3 GHz from a kit inverter pair and loads it with the clock pins of scount and pcount and the pout route. On the extracted netlist every output period is within 0.008 input periods of 4 input periods with mc low and of 5 with mc high, at all three corners (`signoff run signoff/presc45.toml` on commit 046f010). The sign-off run at commit 25b8333 met the row at every corner. In development runs at the slow corner (`signoff sim signoff/presc45.toml presc45 --at fin=...` on commit 046f010) the extracted prescaler divided correctly up to 2.6 GHz and stopped at 2.8 GHz, where the schematic without wire loads still divided. In development runs of the divider decks on commit fc224f4 the divider's first output edge came about 74 ps later at the slow corner on the extracted prescaler than on the schematic with estimated wire loads, and every ratio from 16 to 25 is still counted exactly at 100 MHz (fast, 125 C), 1.15 GHz and 1.3 GHz (slow). doc/plots/presc45_layout.png is drawn by `make layout_plot`.
+The block's own row (prescaler_ratios) drives presc45 at 1.3 GHz from a kit inverter pair and loads it with the clock pins of scount and pcount and the pout route. On the extracted netlist every output period is within 0.008 input periods of 4 input periods with mc low and of 5 with mc high, at all three corners (D2). At the slow corner the extracted prescaler divided correctly up to 2.6 GHz and stopped at 2.8 GHz, where the schematic without wire loads still divided (D3). The divider's first output edge comes about 74 ps later at the slow corner on the extracted prescaler than on the schematic with estimated wire loads (D4), and every ratio from 16 to 25 is counted exactly at 100 MHz (fast, 125 C), 1.15 GHz and 1.3 GHz (slow) in S1. doc/plots/presc45_layout.png is drawn by `make layout_plot`.
 
 .. image:: plots/presc45_layout.png
 
 Pump current
 ------------
 
-Pump current in uA into 0.50·vdd with up or down held on, from the bias cell's unit current (schematic; the loop bench's pump run in the sign-off run at commit 8c5c985, which gave the same figures to the digits given as the sign-off run at commit a4a367a, before the bias cell's floor copy moved to the vdd/R reference).
+Pump current in uA into 0.50·vdd with up or down held on, from the bias cell's unit current (schematic, the loop bench's pump run in S3).
 
 .. list-table::
    :header-rows: 1
@@ -509,16 +603,16 @@ Pump current in uA into 0.50·vdd with up or down held on, from the bias cell's 
      - 20.30 / 20.37
      - 31.81 / 31.99
 
-The unit current follows vdd/R of a res_high_po matched to the filter's resistor, so Icp·R tracks the loop filter. Development runs of the bias cell before commit 046a4e1 (schematic; the commit was not recorded) gave Iu·R of +0.2%, −4.3% and +5.0% against its nominal 32 mV at tt, slow and fast, and within 1% of 32 mV·vdd/1.8 V, which is what the trim needs.
+The unit current follows vdd/R of a res_high_po matched to the filter's resistor, so Icp·R tracks the loop filter. With the code 0 currents above and the filter's R from the loop model table (S2), Iu·R is 32.3, 30.8 and 33.9 mV at tt, slow and fast, within 1.5% of 32 mV·vdd/1.8 V.
 
 Static phase error
 ------------------
 
-The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd, at pump codes 15 and 4, the highest and lowest that the gain trim picked over the corners and ratios on the earlier ring with the trim constant at 33. On the present ring the model bench's trim picks codes 8 to 15 (commit 046a4e1), so code 4 now lies below the range in use. For code 15 it brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. Code 4 starts from code 15's zero at each end of the window, with code 15's slope scaled by the current. A search stops when its next step is under 2 ps. Without mismatch at tt, in a development run on commit 9f4886d, the worst magnitude was 64.5 ps (code 4 at the 0.65 tap). Over the 10 mismatch samples of the sign-off run at commit bf1c46a (`signoff run` by `.ci/run` in a clean clone) the worst magnitude was 101.0 ps (tt), 116.0 ps (slow) and 83.6 ps (fast). About 60 ps of the offset is systematic: the detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs.
+The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd, at pump codes 15 and 4. Code 15 is the top of the trim's range, and code 4 lies below the codes 8 to 15 that the model bench's trim picks over the corners and ratios (S2). For code 15 the bench brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. Code 4 starts from code 15's zero at each end of the window, with code 15's slope scaled by the current. A search stops when its next step is under 2 ps. The row static_phase_error is the worst magnitude over 10 mismatch samples (Results, S1).
 
-The reset delay of commit 0cb4a0b lengthens the reset pulse by about 15 ps at tt. Over the 10 mismatch samples at tt (`signoff sim -j 2 signoff/clkgen.toml pfdcp --corner tt`) the worst magnitude on that commit was 112.2 ps, and the reset pulse ranged from 296 to 331 ps (up) and from 285 to 368 ps (dn). The slow and fast corners were not run with mismatch on that commit. The table gives the reset pulse and static phase error without mismatch (`signoff sim benches/crossings.toml pfdcp --corner CORNER --samples 0`, commit 0cb4a0b).
+About 60 ps of the offset is systematic. The detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs. Over the 10 mismatch samples at tt the reset pulse ranges from 296 to 331 ps on up and from 285 to 368 ps on dn (D6). The table gives the reset pulse and static phase error without mismatch at the sign-off corners, and the Crossings section gives them at the four crossings.
 
-.. list-table:: Reset pulse and static phase error without mismatch (schematic)
+.. list-table:: Reset pulse and static phase error without mismatch (schematic, D5)
    :header-rows: 1
 
    * - Corner
@@ -533,25 +627,13 @@ The reset delay of commit 0cb4a0b lengthens the reset pulse by about 15 ps at tt
    * - fast
      - 259 / 266
      - 58.4
-   * - slow_cold (ss, 1.71 V, −40 C, passives high)
-     - 384 / 391
-     - 52.8
-   * - fast_hot_low (ff, 1.71 V, 125 C, passives low)
-     - 294 / 298
-     - 60.4
-   * - slow_passives_low (ss, 1.71 V, 125 C, passives low)
-     - 334 / 338
-     - 77.1
-   * - fast_passives_high (ff, 1.89 V, −40 C, passives high)
-     - 286 / 291
-     - 60.7
 
 The delay is a starved inverter. A short mirror (M67, 9/0.15 um) of a resistor-fed diode discharges s1 through the switch M66, and the NAND with en that makes r trips on the ramp. The failure notes give the earlier circuits and why the ramp replaced them.
 
 Output mux
 ----------
 
-.. list-table:: Output mux and buffer (schematic; outbuf bench in the sign-off run at commit 8c5c985)
+.. list-table:: Output mux and buffer (schematic, outbuf bench, S3)
    :header-rows: 1
 
    * - Figure
@@ -580,9 +662,9 @@ With the ring stopped and por asserted, clk_out follows bypass_clk at every corn
 Closed loop
 -----------
 
-The loop bench measures the ring inside the whole analog core at every band's middle tap, runs the logic's band search on those frequencies with every count rounded down, measures the chosen band at five taps and the pump at every code, and applies the trim rule for N = 25. It lists the other bands and codes that the search and trim could reach with a count one edge off, and runs only the rounded-down one. Each band or tap gets 20 ns, of which the last 16 ns are timed. The closed loop (schematic) starts from an operating point with bias_en and en high, por low, the ring's last stage at mid-supply and vctrl at the voltage that the model's curve through the five taps gives for 1000 MHz, so the floor filter's line and the tied bank plates start settled. Its run stops at the divider's first edge after release, places the reference's edge 1.0 ns after it and runs on to 1.8 us with the KLU solver, saving up and dn. The columns below come from the loop bench in the sign-off run at commit 388e5d7 (`.ci/run` in a clean clone). vctrl moved by at most 0.021 mV before release, and the floor filter's line by less than 0.001 mV in the first 100 ns.
+The loop bench measures the ring inside the whole analog core at every band's middle tap, runs the logic's band search on those frequencies with every count rounded down, measures the chosen band at five taps and the pump at every code, and applies the trim rule for N = 25. It lists the other bands and codes that the search and trim could reach with a count one edge off, and runs only the rounded-down one. Each band or tap gets 20 ns, of which the last 16 ns are timed. The closed loop (schematic) starts from an operating point with bias_en and en high, por low, the ring's last stage at mid-supply and vctrl at the voltage that the model's curve through the five taps gives for 1000 MHz, so the floor filter's line and the tied bank plates start settled. Its run stops at the divider's first edge after release, places the reference's edge 1.0 ns after it and runs on to 1.8 us with the KLU solver, saving up and dn. The table gives the loop bench of S2. vctrl moved by at most 0.021 mV before release, and the floor filter's line by less than 0.001 mV in the first 100 ns.
 
-.. list-table:: Closed loop at N = 25 (loop bench in the sign-off run at commit 388e5d7, schematic with the extracted prescaler)
+.. list-table:: Closed loop at N = 25 (loop bench, S2, schematic with the extracted prescaler)
    :header-rows: 1
 
    * - Figure
@@ -641,12 +723,8 @@ The loop bench measures the ring inside the whole analog core at every band's mi
      - 318 / 319
      - 361 / 361
      - 259 / 260
-   * - CPU time of the bench (s)
-     - 800
-     - 742
-     - 887
 
-model_error_pct compares the loop model with the schematic transistors on the same run. doc/plots/lock_transient.png shows the tt run, drawn by `model/plots.py lock`. The model is started from the same band, pump code, vctrl, zero node and starting error, with the ring's curve at the five taps, the pump's currents at the code used and the kit's R, C1 and C2 from the same bench, and the figure is the largest difference between the two phase errors at any reference edge, as a share of the starting error. tests/test_loop_agreement.py checks the comparison on traces with a known gap.
+model_error_pct compares the loop model with the schematic transistors on the same run. doc/plots/lock_transient.png shows the tt run of S2, drawn by `model/plots.py lock`. The model is started from the same band, pump code, vctrl, zero node and starting error, with the ring's curve at the five taps, the pump's currents at the code used and the kit's R, C1 and C2 from the same bench, and the figure is the largest difference between the two phase errors at any reference edge, as a share of the starting error. tests/test_loop_agreement.py checks the comparison on traces with a known gap.
 
 .. image:: plots/lock_transient.png
 
@@ -659,54 +737,62 @@ The lor bench (benches/lor.py) runs the whole analog core on transistors at N = 
 
 detect_cycles counts the divider's rising edges from the one paired with the first missing reference edge to the one that raises lor, both included. min_pulse_ratio is the shortest clk_out pulse, high or low, from the last reference edge to four bypass cycles after on_byp, each divided by the period of the slower of the two clocks that made its edges (the ring's own local period, or the bypass period). The run fails unless clk_out ends on the bypass clock with sel_byp, on_byp and lor high and pfd_en low.
 
-.. list-table:: Loss of reference on the transistor loop with co-simulated logic (sign-off run at commit 25b8333, extracted prescaler)
+.. list-table:: Loss of reference on the transistor loop with co-simulated logic (schematic, extracted prescaler)
    :header-rows: 1
 
    * - Figure
      - tt
      - slow
      - fast
+     - Run
    * - detect_cycles (divider edges, at most 8)
      - 7
      - 7
      - 7
+     - S1
    * - min_pulse_ratio (at least 0.45)
      - 0.487
-     - 0.488
-     - 0.480
+     - 0.491
+     - 0.491
+     - S1
    * - First missing reference edge to lor (ns)
      - 168.6
      - 163.1
      - 172.7
+     - S4
    * - lor to on_byp (ns)
      - 31.6
      - 21.6
      - 27.6
+     - S4
    * - vctrl fall until lor (mV)
      - 268
      - 402
      - 192
+     - S4
    * - Phase error at the last reference edge (ps)
      - 4.7
      - 0.3
      - 32.4
+     - S4
    * - Band and pump code
      - 14, 7
      - 15, 13
      - 12, 4
+     - S4
 
-With the reset synchronisers, a development run of the lor bench at tt on commit cb9f0ce (`signoff sim signoff/clkgen.toml lor --corner tt`, 228 CPU-seconds) gave the same tt figures to the digits above.
+The S4 rows were run on the ring before its floor moved to the vdd/R reference, at the band and pump code that its corner files gave, so the fall of vctrl and the times to lor belong to that ring.
 
-The shortest pulse is the ring's own duty in the cycles around lor. In development runs of the lor bench on commit ad9f89c (schematic prescaler) pulses bounded by a bypass edge were at least 0.499 of the bypass period, and the switch-over pulse lasted 26 to 38 ns.
+The shortest pulse is the ring's own duty in the cycles around lor. Pulses bounded by a bypass edge were at least 0.499 of the bypass period, and the switch-over pulse lasted 26 to 38 ns (D7).
 
-With the reference brought back 61 ns after lor at an unrelated phase (`make lor-return`, tt, development run on commit ad9f89c with the schematic prescaler), lor stays set, sel_byp stays high with no dip, pfd_en stays low and clk_out stays on the bypass clock through 15 reference edges. lor clears only at the next start, in its bypass step. That start is not simulated on transistors, because the testbench drives en and bias_en from sources.
+With the reference brought back 61 ns after lor at an unrelated phase (D8), lor stays set, sel_byp stays high with no dip, pfd_en stays low and clk_out stays on the bypass clock through 15 reference edges. lor clears only at the next start, in its bypass step. That start is not simulated on transistors, because the testbench drives en and bias_en from sources.
 
 Pulse-width detector
 --------------------
 
-The pulse-width detector (pwd) flags any up or dn pulse longer than its threshold, for the lock flag. Its figures below are schematic. A pulse charges a 19.9 kOhm res_high_po into a 75.6 fF MIM capacitor, an inverter that trips at 0.89 V sets a NAND latch, and pw_clr clears it. The pwd bench drives it from the real detector and pump and finds the threshold by sweeping pulse widths in 20 ps steps, clearing the latch 1.8 ns before each pulse so that the clear never overlaps the pulse under test. Settled pulses (the reset pulse plus 150 ps of phase error) are 0.43 to 0.51 ns and never set it.
+The pulse-width detector (pwd) flags any up or dn pulse longer than its threshold, for the lock flag. Its figures below are schematic. A pulse charges a 19.9 kOhm res_high_po into a 75.6 fF MIM capacitor, an inverter that trips at 0.89 V sets a NAND latch, and pw_clr clears it. The pwd bench drives it from the real detector and pump and finds the threshold by sweeping pulse widths in 20 ps steps, clearing the latch 1.8 ns before each pulse so that the clear never overlaps the pulse under test. Settled pulses (the reset pulse plus 150 ps of phase error) are those of the table's last row and never set it.
 
-.. list-table:: Pulse-width detector (pwd bench in the sign-off run at commit 388e5d7)
+.. list-table:: Pulse-width detector (pwd bench, S2)
    :header-rows: 1
 
    * - Figure
@@ -725,7 +811,7 @@ The pulse-width detector (pwd) flags any up or dn pulse longer than its threshol
 Loop model
 ----------
 
-The model bench measures at its corner every band's tuning curve at nine points from 0.30 to 0.70 of vdd (one run, started with the ring's last stage at mid-supply), the pump at every code, the kit's R, C1 and C2, the detector's reset pulse and the pump's ripple, the divider's latency and the pulse-width threshold. For every ratio from 16 to 25 it runs the logic's band search and trim on those curves with each count rounded either way, and judges every band and code that they can reach on the sampled loop model (model figures, from schematic block benches) at the ring's local gain at each lock voltage. Bandwidth is the closed-loop −3 dB frequency. Phase margin is read at the open-loop unity-gain frequency and includes the 40 MHz sampling and the divider's latency. Lock time runs from the release of reset through the stop step, the sequence and both calibrations (425 reference cycles, 417 before the reset synchronisers) to the lock flag, with the lock windows placed as the logic places them after the slowest acquisition from the middle tap over 16 starting phases, every ratio and every outcome. Acquisition ends when the phase error stays inside the pulse-width threshold less the reset pulse. The reference spur treats the pump's measured ripple at 40 MHz, through the filter and the ring's local gain, as narrow-band frequency modulation. The drift held is the largest temperature change from the calibration temperature for which every ratio's target still lies inside the 0.35 to 0.65 window of its calibrated band, from ring curves at −40, 27 and 125 C. The figures below come from the model bench in the sign-off run at commit 388e5d7, but for the temperature drift held, which CI no longer runs and which comes from development runs of the model bench with its runs at the other temperatures on commit a35ec71 (make corners' two steps, one corner at a time). The other figures of those runs were the same to the digits given but for the CPU time.
+The model bench measures at its corner every band's tuning curve at nine points from 0.30 to 0.70 of vdd (one run, started with the ring's last stage at mid-supply), the pump at every code, the kit's R, C1 and C2, the detector's reset pulse and the pump's ripple, the divider's latency and the pulse-width threshold. For every ratio from 16 to 25 it runs the logic's band search and trim on those curves with each count rounded either way, and judges every band and code that they can reach on the sampled loop model (model figures, from schematic block benches) at the ring's local gain at each lock voltage. Bandwidth is the closed-loop −3 dB frequency. Phase margin is read at the open-loop unity-gain frequency and includes the 40 MHz sampling and the divider's latency. Lock time runs from the release of reset through the stop step, the sequence and both calibrations (425 reference cycles) to the lock flag, with the lock windows placed as the logic places them after the slowest acquisition from the middle tap over 16 starting phases, every ratio and every outcome. Acquisition ends when the phase error stays inside the pulse-width threshold less the reset pulse. The reference spur treats the pump's measured ripple at 40 MHz, through the filter and the ring's local gain, as narrow-band frequency modulation. The drift held is the largest temperature change from the calibration temperature for which every ratio's target still lies inside the 0.35 to 0.65 window of its calibrated band, from ring curves at −40, 27 and 125 C. The figures below come from the model bench of S2, except the drift held, which comes from T2 because CI leaves out the model bench's runs at other temperatures. T2's other figures equal S2's to the digits given.
 
 .. list-table::
    :header-rows: 1
@@ -774,12 +860,8 @@ The model bench measures at its corner every band's tuning curve at nine points 
      - 10, 12
      - 14, 15
      - 8, 9
-   * - CPU time of the bench (s)
-     - 370
-     - 900 (jitter estimate included)
-     - 409
 
-The drift held is the design review's concern about temperature. A part calibrated at one end of the range cannot follow a die temperature change of more than 43 to 67 C without calibrating again. On the earlier ring with its floor from the beta multiplier it was 11 to 38 C.
+The drift held is the design review's concern about temperature. A part calibrated at one end of the range cannot follow a die temperature change of more than 43 to 67 C without calibrating again. At ss, 1.71 V, 125 C with low passives the window holds only 1 C (T1), and so does the slow corner at N = 25 when the band search's tie keeps band 14 (failure notes, "Band search tie at the top of a window").
 
 Jitter
 ------
@@ -790,9 +872,9 @@ The ring's impulse sensitivity comes from 20 kicks of 5 fC into each ring node, 
 
 The pump's noise is taken with up and down both on for the reset pulse of each reference period, and the filter's from .noise at the lock voltage. The detector and divider add timing noise to the edges that the pump compares, found node by node along each path from the nodes' noise currents, capacitances and slews. Ring, shared and filter noise are high-passed by 1/(1 + L) and pump, detector and divider noise low-passed by L/(1 + L), where L is the sampled loop model's open-loop gain, and the sum is integrated from 10 kHz to 20 MHz.
 
-The first table comes from the model bench at the slow corner in the sign-off run at commit 388e5d7, on the ring whose floor comes from the vdd/R reference (schematic decks with the extracted prescaler, model estimate). Each frequency's figures are those of the worst band and pump code that the logic can pick there. The shared devices' noise at 1 MHz is still mostly the flicker of the vbn diode xmnn (about 50% at 640 MHz) and its mirror xmnp (20%), then the floor mirror xmpf (13%) and the vbp diode xmdp (9%), as the run's noise_devices.txt lists. doc/plots/phase_noise.png shows the output phase noise by source at 640 MHz from the same run.
+The table gives the estimate of S2 by source (model estimate from schematic decks with the extracted prescaler). Each frequency's figures are those of the worst band and pump code that the logic can pick there. The shared devices' noise at 1 MHz is mostly the flicker of the vbn diode xmnn (about 50% at 640 MHz) and its mirror xmnp (20%), then the floor mirror xmpf (13%) and the vbp diode xmdp (9%), as the run's noise_devices.txt lists.
 
-.. list-table:: Jitter by source, slow corner (model bench, sign-off run at commit 388e5d7)
+.. list-table:: Jitter by source, slow corner (model bench, S2)
    :header-rows: 1
 
    * - Source (ps rms)
@@ -820,9 +902,9 @@ The first table comes from the model bench at the slow corner in the sign-off ru
      - 13.50
      - 11.23
 
-The table after it and the paragraphs that follow it come from a development run of the model bench at the slow corner on commit 0282ae7 (`signoff sim signoff/clkgen.toml model --corner slow --out build/runs/new_model_slow`, schematic decks with the extracted prescaler), on the ring whose floor still came from the bias cell's beta multiplier.
+The ring's own noise figures below come from D9 at the slow corner, on the ring before its floor moved to the vdd/R reference. No later run prints them.
 
-.. list-table::
+.. list-table:: Ring noise, slow corner (model estimate, D9)
    :header-rows: 1
 
    * - Figure, slow corner
@@ -840,63 +922,17 @@ The table after it and the paragraphs that follow it come from a development run
    * - Shared noise referred to vctrl at 1 MHz (nV/√Hz)
      - 110
      - 114
-   * - From the ring's own devices (ps rms)
-     - 5.6
-     - 6.3
-   * - From the shared devices (ps rms)
-     - 12.4
-     - 12.0
-   * - From the filter resistor (ps rms)
-     - 1.9
-     - 1.8
-   * - From the pump (ps rms)
-     - 1.8
-     - 1.8
-   * - From the detector, reference to up (ps rms)
-     - 0.34
-     - 0.33
-   * - From the divider, ring to dn (ps rms)
-     - 0.55
-     - 0.52
-   * - Total (ps rms), against 15 ps
-     - 13.91
-     - 13.80
 
-On that earlier ring the row was met with 7% to spare. The shared part is mostly the flicker noise of the vbn diode xmnn (48% at 640 MHz) and its mirror xmnp (20%), then the floor mirror xmpf (12%) and the vbp diode xmdp (9%). The bias cell's core, which gave 151 ps before the ring's floor filter, no longer appears among them. At 1000 MHz the worst outcome is band 15 at code 13, of the four that the search and trim can reach.
-
-The separate jitter bench that made the estimate before gave 13.78 and 13.73 ps at commit 9572155 (`signoff sim signoff/clkgen.toml jitter --corner slow --out build/runs/base_jitter_slow`). Its ring model held only the three calibration taps of each band, and the model bench's nine-point curves place the lock voltage of band 10 at 0.881 V in place of 0.883 V with a local gain of 280 in place of 266 MHz/V. The taps of the two ring runs agree within 0.05%. Judged again with the three-tap loops on this run's own noise and sensitivity files (a script outside the project, no new simulation), the totals are 13.77 and 13.71 ps, so the loops, not the run structure, moved them by 0.9% and 0.5%.
-
-The estimate's runs cost the following in the same run. The model bench took 690.8 CPU-seconds in all, against 318.5 without the estimate at commit 9572155 (`signoff sim signoff/clkgen.toml model --corner slow --out build/runs/base_model_slow`).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Runs
-     - Count
-     - CPU-seconds
-   * - Ring kicks, one transient for each node and band
-     - 9
-     - 294.6
-   * - Ring noise, one for each bias point and band
-     - 36
-     - 74.5
-   * - Detector and divider edges, transient and held noise
-     - 6
-     - 29.9
-   * - Pump and filter noise
-     - 8
-     - 2.2
-
-The jitter bench ran each noise decade at each bias point as a run of its own (108 runs, 168.0 CPU-seconds at commit 9572155), loading the circuit and solving the same operating point and node capacitances three times. The three decades now run in one deck, whose noise totals were byte-identical to the separate runs' at one bias point of band 10. The jitter bench's own ring, pump, filter, detector and divider runs (131.1 CPU-seconds) are gone, because the model bench's measurements are used. doc/plots/phase_noise.png shows the output phase noise by source at 640 MHz, drawn by `model/plots.py phase_noise` from the same run.
+doc/plots/phase_noise.png shows the output phase noise by source at 640 MHz, drawn by `model/plots.py phase_noise` from S2.
 
 .. image:: plots/phase_noise.png
 
 Power
 -----
 
-The specification's power row is judged on the loop bench's whole-supply figure (loop.power_mw), the average power that the analog core draws from vdd over the last 20 reference cycles of the closed loop at N = 25 (1000 MHz) at the typical corner, with 200 fF on clk_out. On the ring whose floor comes from the vdd/R reference it was 5.03 mW in a development run of the loop bench at tt on commit a35ec71 (`signoff sim signoff/clkgen.toml loop --corner tt`, extracted prescaler), against at most 16 mW; the Results section gives the sign-off run's figure.
+The specification's power row is judged on the loop bench's whole-supply figure (loop.power_mw), the average power that the analog core draws from vdd over the last 20 reference cycles of the closed loop at N = 25 (1000 MHz) at the typical corner, with 200 fF on clk_out. It is 5.03 mW in S1, against at most 16 mW.
 
-The split by block comes from the power deck (benches/power.sp). It holds the blocks of the analog core wired as the top level wires them, with the same route estimates and the 200 fF load, but every block's vdd pin is fed from a supply source of its own at 1.8 V. The loop is started as the loop deck starts it, from band 12, pump code 12 and vctrl at 0.7736 V, the band, code and preset of that loop bench run, with the reference placed 1.0 ns after the divider's first edge, and runs to 1.2 us. Each supply's power is averaged over the last 20 reference cycles, from 0.681 to 1.181 us, where the phase error at the last reference edge is 68 ps. `make power` runs the deck in ngspice with ngbehavior set to hsa, as the benches' own runs set it, and writes its log to build/power/power.log. The run on commit a35ec71 with this deck took 6.0 CPU-minutes. The deck simulates the prescaler's schematic, which carries no wire loads since the prescaler was drawn, while every signoff bench that holds the prescaler simulates its extraction.
+The split by block comes from the power deck (benches/power.sp). It holds the blocks of the analog core wired as the top level wires them, with the same route estimates and the 200 fF load, but every block's vdd pin is fed from a supply source of its own at 1.8 V. The loop is started as the loop deck starts it, from band 12, pump code 12 and vctrl at 0.7736 V, the band, code and preset of S2's loop bench at tt, with the reference placed 1.0 ns after the divider's first edge, and runs to 1.2 us. Each supply's power is averaged over the last 20 reference cycles, from 0.681 to 1.181 us, where the phase error at the last reference edge is 68 ps. `make power` runs the deck in ngspice with ngbehavior set to hsa, as the benches' own runs set it, and writes its log to build/power/power.log. The deck simulates the prescaler's schematic, which carries no wire loads since the prescaler was drawn, while every signoff bench that holds the prescaler simulates its extraction.
 
 Each figure is the power through the block's own vdd pin. The bias cell's outputs are NMOS sinks, and the currents that it sets for the pump and the ring are drawn through the pump's and the ring's supplies and counted there. The filter has no path to vdd and the preset ladder is off in lock, which leaves only leakage in their row.
 
@@ -910,45 +946,45 @@ Each figure is the power through the block's own vdd pin. The bias cell's output
    * - Bias (bias)
      - 0.049
      - schematic
-     - `make power`, commit a35ec71 with the deck's band, code and preset of that run
+     - T3
    * - Detector and pump (pfd, cp)
      - 0.149 (0.047 and 0.102)
      - schematic
-     - `make power`, commit a35ec71 with the deck's band, code and preset of that run
+     - T3
    * - Filter and ladder (lf, vset)
      - under 0.001
      - schematic
-     - `make power`, commit a35ec71 with the deck's band, code and preset of that run
+     - T3
    * - Pulse-width detector (pwd)
      - 0.004
      - schematic
-     - `make power`, commit a35ec71 with the deck's band, code and preset of that run
+     - T3
    * - Ring with level shifter (vco)
      - 3.174
      - schematic
-     - `make power`, commit a35ec71 with the deck's band, code and preset of that run
+     - T3
    * - Divider, prescaler and counters (divider)
      - 0.475
      - schematic, prescaler without wire loads
-     - `make power`, commit a35ec71 with the deck's band, code and preset of that run
+     - T3
    * - Output mux and buffer into 200 fF (outbuf)
      - 1.060
      - schematic
-     - `make power`, commit a35ec71 with the deck's band, code and preset of that run
+     - T3
    * - Analog core
      - 4.911
      - schematic
-     - `make power`, commit a35ec71 with the deck's band, code and preset of that run
+     - T3
    * - Control logic
      - 2.03
      - flow, slow Liberty corner
-     - flow bench (`python3 flow/run.py`) in `signoff run signoff/clkgen.toml`, commit 8c5c985
+     - S3
    * - Total
      - 6.94
      - schematic and flow
-     - sum of the two rows above
+     - T3 and S3
 
-The analog core's sum is 2.3% below the loop bench's 5.03 mW on the extracted prescaler at the same band, code and preset. The deck's netlist differs from the loop bench's in the prescaler, which the deck simulates as a schematic without wire loads, and in its split supplies; the gap was not traced further. On the ring with its floor from the beta multiplier (commit 2f3dc7d) the same deck gave 4.39 mW, 2.65 mW of it in the ring. Every analog row lies within its share of the budget in the clkgen architecture ("Budgets at the typical corner").
+The analog core's sum is 2.3% below the loop bench's 5.03 mW on the extracted prescaler at the same band, code and preset. The deck's netlist differs from the loop bench's in the prescaler, which the deck simulates as a schematic without wire loads, and in its split supplies. The gap was not traced further. Every analog row lies within its share of the budget in the clkgen architecture ("Budgets at the typical corner").
 
 The control logic's figure is the flow's own power report at the slow Liberty corner (ss, 100 C, 1.60 V) with every clock at its constrained rate and default activity. It replaces the architecture's estimate of 0.5 mW for the logic. It is an upper bound, as the control logic implementation above explains, and it is taken at another corner than the analog rows. The total of 6.94 mW is therefore an upper bound as well.
 
@@ -957,9 +993,9 @@ Crossings
 
 `make crossings` runs each block's shortest bench once, outside CI, at the crossings of benches/crossings.toml: slow and cold (ss, 1.71 V, −40 C, passives high), fast and hot with low supply (ff, 1.71 V, 125 C, passives low), and each process corner with the other's passives (ss, 1.71 V, 125 C with low res_high_po and cap_mim_m3_1; ff, 1.89 V, −40 C with high). The benches are vco, div_1150mhz, presc45 (extracted, through benches/presc45_crossings.toml), pfdcp without mismatch, outbuf and pwd, and the lor bench, which starts from the corner file that the model bench writes at the same crossing, so the model's rows are run there too. Every figure and row line is kept in build/crossings/rows.txt.
 
-The table comes from one run of the target on commit e8f45a6 (schematic with the extracted prescaler; the model rows are model figures from schematic block benches). The target ran its first 12 jobs two at a time; the other 18 were then run by the same job script five at a time (xargs -P 5), because the target fixes its number of jobs when it starts. All 88 row lines that the benches print at the crossings were met. The locked jitter row reads as not measured at every crossing, because the model bench makes its estimate at the slow corner alone, and the closed transistor loop (loop bench) was not run at any crossing. The drift held is the model bench's temperature figure of the design review's finding 32, which no row judges; at ss, 1.71 V, 125 C with low passives the window holds only 1 C of cooling.
+The table comes from T1 (schematic with the extracted prescaler, and model figures from schematic block benches for the model rows). All 88 row lines that the benches print at the crossings were met. The locked jitter row reads as not measured at every crossing, because the model bench makes its estimate at the slow corner alone, and the closed transistor loop (loop bench) was not run at any crossing. The drift held is the model bench's temperature figure, which no row judges.
 
-.. list-table:: Crossing runs (make crossings, commit e8f45a6)
+.. list-table:: Crossing runs (T1)
    :header-rows: 1
 
    * - Row
@@ -1088,9 +1124,9 @@ The table comes from one run of the target on commit e8f45a6 (schematic with the
      - 0.494
      - 0.478
 
-The reset pulse stays within the 250 to 400 ps planned for every corner at the four crossings since the detector's reset delay became a short mirror with a gate capacitor on s1 (commit 0cb4a0b, failure notes, "Reset pulse stretched at ss, 1.71 V and -40 C"), and the ring covers 640 to 1000 MHz at all four since its floor moved to the vdd/R reference (commit 046a4e1).
+The reset pulse stays within the 250 to 400 ps planned for every corner at all four crossings, and the ring covers 640 to 1000 MHz at all four.
 
 Not characterised yet
 ---------------------
 
-The jitter estimate and the closed transistor loop are not run at the crossings. The ring's temperature drift after calibration is measured by make corners (the model bench with MODEL_DRIFT=1) and at the crossings, and is open as signoff/pending lists (finding 32 of the design review).
+The jitter estimate and the closed transistor loop are not run at the crossings. The ring's temperature drift after calibration is measured by make corners (the model bench with MODEL_DRIFT=1) and at the crossings, and is open as signoff/pending lists (design review, row 32). The jitter estimate holds no supply noise, although the ring's supply pushing is larger than its control gain (design review, rows 21 and 64).

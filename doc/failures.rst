@@ -74,7 +74,7 @@ ngspice's rusage totaltime was meant to give each deck run its own CPU time, but
 Power deck off lock in plain ngspice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first run of the power deck at tt, started from the loop deck's band 14, pump code 7 and 0.8049 V, was still 337 ps off at about 1.18 us and 148 ps off at 1.73 us. vctrl settled at 0.8126 V after an overshoot to +804 ps, and the rest of the error decayed through the filter zero. The benches' runs read the kit with ngbehavior set to hsa (model/spice.py's init file), and a plain ngspice run without it put the ring at 994.8 MHz against 1000.8 MHz at the same band and vctrl. make power now passes -D ngbehavior=hsa, and the loop then ended 43 ps off at 1.18 us.
+The first run of the power deck at tt, started from the loop deck's band 14, pump code 7 and 0.8049 V, was still 337 ps off at about 1.18 us and 148 ps off at 1.73 us. vctrl settled at 0.8126 V after an overshoot to +804 ps, and the rest of the error decayed through the filter zero. The benches' runs read the kit with ngbehavior set to hsa (model/spice.py's init file), and a plain ngspice run without it put the ring at 994.8 MHz against 1000.8 MHz at the same band and vctrl. make power now passes -D ngbehavior=hsa, and the loop then ended 43 ps off at 1.18 us. On the ring with its floor from the beta multiplier (commit 2f3dc7d) the deck gave 4.39 mW for the analog core, 2.65 mW of it in the ring. Its run on commit a35ec71 took 6.0 CPU-minutes.
 
 Model bench stopped at a crossing by its drift runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -371,6 +371,27 @@ Three changes were tried on the pfdcp circuit in one transient with the divider 
 
 The third is in the cell, with the NMOS gate (M68) and without the vn ladder. pfdcp through `signoff sim` without mismatch gives 259 to 391 ps over the three sign-off corners and the four crossings, and over the 10 mismatch samples at tt the static phase error rose from 100.9 to 112.2 ps (datasheet, "Static phase error").
 
+The new delay lengthens the reset pulse by about 15 ps at tt. Before it, the worst static phase error without mismatch at tt was 64.5 ps (code 4 at the 0.65 tap, development run on commit 9f4886d), and over the 10 mismatch samples of the sign-off run at commit bf1c46a it was 101.0, 116.0 and 83.6 ps at tt, slow and fast. The 112.2 ps at tt came from `signoff sim -j 2 signoff/clkgen.toml pfdcp --corner tt` on commit 0cb4a0b, which did not run the slow and fast corners with mismatch. The same commit's runs without mismatch (`signoff sim benches/crossings.toml pfdcp --corner CORNER --samples 0`) gave the reset pulses and static phase errors below at the crossings, which make crossings on commit e8f45a6 later gave within 1 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Reset pulse, up / dn (ps)
+     - Static phase error, worst (ps)
+   * - ss, 1.71 V, −40 C, passives high
+     - 384 / 391
+     - 52.8
+   * - ff, 1.71 V, 125 C, passives low
+     - 294 / 298
+     - 60.4
+   * - ss, 1.71 V, 125 C, passives low
+     - 334 / 338
+     - 77.1
+   * - ff, 1.89 V, −40 C, passives high
+     - 286 / 291
+     - 60.7
+
 Preset taps pulled inward by the header and footer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -546,17 +567,17 @@ The first version of that fix held the bypass request high whenever a start was 
 RATIO write lost after the reset release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the reset synchronisers in place the lor bench at tt failed its hand-over check, because the logic had locked at N = 20 where the deck holds N = 25. The testbench wrote RATIO on the first bus_clk edge after power_on_n rose, while the bus domain was still held by its synchroniser, so the write was dropped and RATIO kept its reset value. The testbench now waits two bus_clk edges after the release, and the datasheet gives the first edge at which a write is taken.
+With the reset synchronisers in place the lor bench at tt failed its hand-over check, because the logic had locked at N = 20 where the deck holds N = 25. The testbench wrote RATIO on the first bus_clk edge after power_on_n rose, while the bus domain was still held by its synchroniser, so the write was dropped and RATIO kept its reset value. The testbench now waits two bus_clk edges after the release, and the datasheet gives the first edge at which a write is taken. With the wait in place the lor bench at tt on commit cb9f0ce (`signoff sim signoff/clkgen.toml lor --corner tt`, 228 CPU-seconds) gave the same tt figures as the sign-off run at commit 25b8333.
 
 Stop step after reset longer than the model's
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the reset synchronisers in place, power_up found the stop step after a power-on reset at 38.96 reference cycles against the 31 of model/sequence.py, because the bypass domain is now released on its second edge, 200 ns at 10 MHz. The model's stop step after a reset counts these two bypass cycles and is now 39 cycles.
+With the reset synchronisers in place, power_up found the stop step after a power-on reset at 38.96 reference cycles against the 31 of model/sequence.py, because the bypass domain is now released on its second edge, 200 ns at 10 MHz. The model's stop step after a reset counts these two bypass cycles and is now 39 cycles. The release of the detector and pump moved with it from 417 to 425 reference cycles after the release of reset.
 
 Start dropped behind a late enable
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Found while holding the bypass request. The bring-up code writes enable and start in one CTRL write from a disabled state. Both crossed into ref_clk through two flip-flops, and the start was taken only if the synchronised enable was already high when the start toggle arrived. When the enable's first flip-flop resolved a cycle after the toggle's, the start was dropped although its acknowledgment reached the bus, and the bring-up code would have ended in start_timeout. Icarus has no metastability, so the logic bench did not show it. The start word now carries the enable bit of the write, and the start is taken on that bit. A disable that reaches ref_clk before or with the start sends the taken start on to the stop step, and the register model does the same (start_with_late_enable, which failed at all five write phases before the change, and start_cancelled_with_reference_absent).
+Found while holding the bypass request. The bring-up code writes enable and start in one CTRL write from a disabled state. Both crossed into ref_clk through two flip-flops, and the start was taken only if the synchronised enable was already high when the start toggle arrived. When the enable's first flip-flop resolved a cycle after the toggle's, the start was dropped although its acknowledgment reached the bus, and the bring-up code would have ended in start_timeout. Icarus has no metastability, so the logic bench did not show it. The start word now carries the enable bit of the write, and the start is taken on that bit. A disable that reaches ref_clk before or with the start sends the taken start on to the stop step, and the register model does the same (start_with_late_enable, which failed at all five write phases before the change, and start_cancelled_with_reference_absent). With rtl/ctrl.sv of commit 898aabe the logic bench failed both cases, 6 of its 89.
 
 Testbenches
 -----------
@@ -587,7 +608,7 @@ Control logic implementation
 Trim counter missed setup at 330 MHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In development runs of the flow bench on commits b7a6054 and after, the first routed control logic missed setup at the slow corner by 0.268 ns on the trim counter, clocked by pout at 330 MHz. The counter's next count went through the whole 10-bit increment, the compare that holds it at all ones and the load of the window's first edge, about 2.5 ns of logic after a 0.89 ns clock-to-output, against a 3.03 ns period with the 5% derate. Letting the repair change cell footprints made it worse (−0.349 ns), and swapping the adder for a faster one after placement left −0.126 ns. A hold flag taken a count early left the increment itself at −0.079 ns. The counter's upper six bits now step on a registered flag that the lower four bits are all ones, so the two increments run side by side, and the routed slack is +0.119 ns at the slow corner in the sign-off run at commit 25b8333. A count through all 1023 values and the hold at all ones were checked against a plain counter in Icarus, and the logic bench still gives no failures.
+In development runs of the flow bench on commits b7a6054 and after, the first routed control logic missed setup at the slow corner by 0.268 ns on the trim counter, clocked by pout at 330 MHz. The counter's next count went through the whole 10-bit increment, the compare that holds it at all ones and the load of the window's first edge, about 2.5 ns of logic after a 0.89 ns clock-to-output, against a 3.03 ns period with the 5% derate. Letting the repair change cell footprints made it worse (−0.349 ns), and swapping the adder for a faster one after placement left −0.126 ns. A hold flag taken a count early left the increment itself at −0.079 ns. The counter's upper six bits now step on a registered flag that the lower four bits are all ones, so the two increments run side by side, and the routed slack is +0.119 ns at the slow corner in the sign-off run at commit 25b8333. That run gave 0.179 ns of hold slack with 1501 cells, before the reset synchronisers. In a development run on commit 7c72637, before ctrl drove pw_clr, the slacks were 0.155 and 0.128 ns with 1524 cells. There the worst setup path was still the trim counter's increment at 330 MHz, the worst hold path was the removal check of the pout domain's release at the trim counter, and the same release met recovery with 2.11 ns to spare at the slow corner. A count through all 1023 values and the hold at all ones were checked against a plain counter in Icarus, and the logic bench still gives no failures.
 
 Reset release untimed
 ~~~~~~~~~~~~~~~~~~~~~
@@ -625,7 +646,7 @@ After the reference returned, the model raised ref_present one poll after the RT
 Bring-up case at a band boundary
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After the ring's floor moved to the vdd/R reference, the bring-up case lock_tt_16 failed on the RTL (tests/test_bringup.py, corner files of commit e8f45a6): the RTL locked after 9 polls and the register model (model/control.py) after 12, against a tolerance of 1 poll. A trace of the model's lock windows showed long detector pulses up to cycle 61 after release and lock at the window ending at cycle 144, and the RTL's log showed band 5 and pump code 11 where the model took band 6 and code 10. The model rounds every count of the band search down, and the RTL's counts, taken from the bench's edges, came out one edge higher at the boundary between bands 5 and 6 for N = 16. Both are outcomes that the model bench lists at tt for N = 16. A model of the pw_long synchronizer's two cycles was tried first and changed nothing, and was taken out again. The register model now takes a given band and pump code in place of its rounded-down ones, and refuses one that the counts cannot reach (model/control.py, tests/test_control.py). Where a case calibrates once and the RTL took another outcome, the cocotb bench runs the model again from the RTL's; lock_tt_16 then locked after 9 polls on both, and all 9 cases passed (tests/test_bringup.py on the corner files of commit e8f45a6).
+After the ring's floor moved to the vdd/R reference, the bring-up case lock_tt_16 failed on the RTL (tests/test_bringup.py, corner files of commit e8f45a6): the RTL locked after 9 polls and the register model (model/control.py) after 12, against a tolerance of 1 poll. A trace of the model's lock windows showed long detector pulses up to cycle 61 after release and lock at the window ending at cycle 144, and the RTL's log showed band 5 and pump code 11 where the model took band 6 and code 10. The model rounds every count of the band search down, and the RTL's counts, taken from the bench's edges, came out one edge higher at the boundary between bands 5 and 6 for N = 16. Both are outcomes that the model bench lists at tt for N = 16. A model of the pw_long synchronizer's two cycles was tried first and changed nothing, and was taken out again. The register model now takes a given band and pump code in place of its rounded-down ones, and refuses one that the counts cannot reach (model/control.py, tests/test_control.py). Where a case calibrates once and the RTL took another outcome, the cocotb bench runs the model again from the RTL's; lock_tt_16 then locked after 9 polls on both, and all 9 cases passed (tests/test_bringup.py on the corner files of commit e8f45a6). On the earlier ring, in a development run on commit 6f7cd66, every case had given the same outcome on both, the model had ended every step on the RTL's STATUS, and cooled_past_window had recalibrated from band 11 to band 14.
 
 Loss-of-reference bench
 -----------------------
@@ -693,6 +714,15 @@ Model ring curves split over three runs
 
 To shorten the model bench, its ring curves were run as three parts side by side (bands 0 to 5, 6 to 10 and 11 to 15), which took 2.5 minutes of wall time at slow in place of about 6. Started from the parked ring, the first band of each part read up to 0.22% off the single run. With the last stage started at mid-supply, bands 0 to 10 agreed within 0.03%, but bands 11 to 15 still read 0.09 to 0.19% off, and the count difference of five ratios moved by one. The cause was not found, so the curves stay one run.
 
+Jitter bench repeated the model bench's runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The jitter estimate first ran in a bench of its own, which measured its own ring, pump, filter, detector and divider (131.1 CPU-seconds) and ran each noise decade at each bias point as a run of its own (108 runs, 168.0 CPU-seconds), loading the circuit and solving the same operating point and node capacitances three times. It gave 13.78 and 13.73 ps at 640 and 1000 MHz (`signoff sim signoff/clkgen.toml jitter --corner slow` on commit 9572155). The estimate now runs in the model bench at the slow corner on that bench's own measurements, and the three decades run in one deck, whose noise totals were byte-identical to the separate runs' at one bias point of band 10.
+
+In the first such run (`signoff sim signoff/clkgen.toml model --corner slow` on commit 0282ae7, on the ring whose floor still came from the beta multiplier) the model bench took 690.8 CPU-seconds, against 318.5 without the estimate on commit 9572155. The ring kicks took 294.6 CPU-seconds in 9 runs, the ring noise 74.5 in 36, the detector and divider edges 29.9 in 6 and the pump and filter noise 2.2 in 8. The estimate was 13.91 and 13.80 ps at 640 MHz (band 10, code 12) and 1000 MHz (band 15, code 13, the worst of four reachable outcomes). Of it the ring's own devices gave 5.6 and 6.3 ps, the shared devices 12.4 and 12.0, the filter resistor 1.9 and 1.8, the pump 1.8 and 1.8, the detector 0.34 and 0.33 and the divider 0.55 and 0.52. The shared part at 640 MHz was 48% xmnn, 20% xmnp, 12% xmpf and 9% xmdp.
+
+The jitter bench's ring model held only the three calibration taps of each band. The model bench's nine-point curves put band 10's lock voltage at 0.881 V in place of 0.883 V, with a local gain of 280 in place of 266 MHz/V, while the taps of the two ring runs agree within 0.05%. Judged again with three-tap loops on that run's own noise and sensitivity files (a script outside the project, no new simulation), the totals were 13.77 and 13.71 ps, so the loops, not the run structure, moved them by 0.9% and 0.5%.
+
 Integration
 -----------
 
@@ -705,6 +735,11 @@ Fault patch written against the old filter schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The planted filter-capacitor fault was written against cells/lf.sch before it was redrawn, so in the first full sign-off run the patch failed to apply and the faults check ended in an error rather than a catch. The patch was made again against the redrawn schematic.
+
+CI over its 30-minute aim
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`.ci/run` takes 30 to 40 minutes on 8 cores, over the 30-minute aim, and 180 to 217 CPU-minutes by time(1). Most of it is the closed loop and the model. In the sign-off run at commit 388e5d7 the loop bench took 800, 742 and 887 CPU-seconds at tt, slow and fast, 8 to 10 CPU-minutes of each in one closed-loop ngspice run, and the model bench took 370, 900 and 409 CPU-seconds, the slow one with the jitter estimate. In the sign-off run at commit 8c5c985 the logic bench took 101.7 CPU-seconds and the flow 367.8 CPU-seconds on two threads. No cut of the closed-loop run that keeps it to its settled end has been found. The attempts made and the time of each clean run are listed in signoff/pending (ci_time), which keeps the item open.
 
 Ring rework, not used yet
 -------------------------
