@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases through the requirements and the plan. A second reading of the plan added cases 10 to 13, a review of the first closed loop added cases 14 to 22, and a review of the logic, the model and the corners added cases 23 to 45. Each row says whether its finding is fixed. The rows marked open are not, and no limit of the specification was eased for any of them. The passive corners used in the review are res_high_po at 1.207 (slow) and 0.827 (fast) of nominal and cap_mim_m3_1 at 1.115 and 0.89.
+The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases through the requirements and the plan. A second reading of the plan added cases 10 to 13, a review of the first closed loop added cases 14 to 22, a review of the logic, the model and the corners added cases 23 to 45, and a review of the built design added cases 46 to 58 and 64 to 67. Cases 59 to 63 come from a reading of the plan for the modes, and cases 68 to 72 from a second reading of the fixes and of the regulated rail's plan. Each row says whether its finding is fixed. The rows marked open are not, and no limit of the specification was eased for any of them. The passive corners used in the review are res_high_po at 1.207 (slow) and 0.827 (fast) of nominal and cap_mim_m3_1 at 1.115 and 0.89.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,138 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - false failure
      - The monitor allows a ring with pfd_en low on clk_out only from lor to on_byp, and checks a stopped ring strictly.
      - the logic bench's monitor, asserted at every change of en, pfd_en, sel_byp and on_byp in every case
+   * - 46
+     - During calibration only ref_present, which needs 16 bypass cycles without a reference toggle (0.16 to 1.6 us), detects a loss, so a shorter gap leaves the count gate open. At tt, N = 20, with a 30 ns bypass clock, a 300 ns gap gave band 7 and a false cal_error in the band count, a false cal_error in the low count, and lock at pump code 5 against 11 or 12 in the high count. With a 10 MHz bypass clock gaps of 75 ns to 1.2 us gave codes 9, 7, 5, 3 and 1 with lock reported, down to 0.32 MHz of bandwidth. The register model restarted on such a gap, which the RTL never did.
+     - spoils a calibration unseen
+     - A missing-edge detector, which samples the reference toggle in pout's domain (row 71), is armed in the band count and both trim counts and repeats the step on a gap, or raises lor after a longer one. Gaps shorter than it catches are found by comparing the two halves of each count. The register model does the same, and the bring-up code retries a cal_error once while ref_present is set.
+     - logic bench cases with gaps of 2 to 12 reference cycles in each count at 10, 30 and 100 ns bypass clocks and several phases of the returning reference, and gap-free band counts at div_clk from 18 to 22 MHz, which must not repeat; bring-up cases with a gap during calibration on the register model and the RTL (tests/test_bringup.py)
+   * - 47
+     - CTRL.enable is synchronised separately into bypass_clk and ref_clk, and the bypass domain could start its four held cycles before the ref domain had moved sel_byp. Locked with bypass forced and a 10 ns bypass clock, a disable stopped the ring under clk_out at 3 of 5 write phases, and a disable written about 70 ns before a normal lock did so at every write phase from 30 to 48 ns with 10 and 11 ns bypass clocks.
+     - glitches the system clock
+     - The bypass request is held through a disable, sel_byp is raised from a bypass-domain flip-flop when a stop is wanted, and the held count starts only after that flip-flop has been seen.
+     - logic bench cases of both disables at 10, 11 and 12 ns bypass clocks and every write phase
+   * - 48
+     - The found band and pump code were copied into BAND and ICP in one bus cycle behind the register write, so a RATIO write in that cycle (1 of 12 phases) left BAND and ICP at 8 and 8 with the loop at 8 and 12, and a later manual start would use code 8.
+     - wrong pump code on a manual start
+     - The copy stays pending until it is made.
+     - logic bench case with a write at every bus cycle around cal_done
+   * - 49
+     - set_clock_groups -asynchronous cut every crossing, also those that need a bound: the start word, the divider and prescaler counts read into ref_clk, band and icp into the bus registers, and the ring stop to en, pfd_en, div_rst and por. The constraints and the datasheet said that every crossing went through two flip-flops or a handshake.
+     - untimed crossings
+     - Each such path is bounded by set_max_delay -datapath_only of one destination period, and the sentence is mended.
+     - rows logic_setup_slack and logic_hold_slack with those bounds (flow bench); tests/test_flow_reports.py
+   * - 50
+     - clkgen_watch polls only lock and lor and took a false cal_error as final, while the datasheet said that the watch acts on ref_present.
+     - leaves the part on bypass
+     - The bring-up code retries a cal_error once while ref_present is set, and the datasheet describes the watch as the code has it.
+     - bring-up cases with a gap during calibration, on the register model and the RTL (tests/test_bringup.py)
+   * - 51
+     - With the port pout renamed in a copy of the routed design's constraints, OpenSTA gave only warnings (STA-0366, STA-0450), the pout group vanished at both corners, and flow/reports.py returned 1.849 ns of setup slack with no violation, so logic_setup_slack would pass with the 330 MHz trim counter untimed.
+     - hides a failing timing row
+     - The reader requires a setup and a hold group for every clock at each corner, fails on an unconstrained clock or port warning, and prints and bounds the count of unconstrained endpoints (3 synchroniser first stages).
+     - the reader's clock and warning checks in the flow bench; tests/test_flow_reports.py, which feeds the reader a report with one clock missing
+   * - 52
+     - ci_time said that a run stays within 200 CPU-minutes, while a clean run of the same code took 39 min 54 s and 216.6 CPU-minutes on a loaded machine. design_review_3 gave 43 to 67 C of drift held, but not the 1 C held at ss, 1.71 V, 125 C with low passives and at slow, N = 25 in the band-14 tie.
+     - understates two open items
+     - Both rows give those runs and cases, and ci_time gives the spread between runs.
+     - signoff/pending, rows ci_time and design_review_3, which CI prints
+   * - 53
+     - The datasheet carried commit hashes, development history and CPU-second tables in most paragraphs. A note that the bias cell fails ngspice's model check at ss was pasted, with the option that it explains, into 21 decks, eight of which hold no bias cell.
+     - misleads a reader
+     - Each datasheet figure names its run by a label defined in the datasheet's table of runs, and the history and CPU times are in the failure notes. The note and the option leave the eight decks that hold no bias cell.
+     - the datasheet ("Runs"); copies of the eight decks at ss, each set up alone in ngspice for an operating point without the option, with no model-check error
+   * - 54
+     - The jitter estimate has no supply source. At slow, band 10, a 20 mV supply step moves the ring by 315 MHz/V within 200 ns and 522 MHz/V settled, against a Kvco of 248 MHz/V, and 56 nV/√Hz of flat supply noise from 10 kHz to 20 MHz takes the 640 MHz estimate from 13.50 to 15 ps.
+     - understates jitter
+     - The vco bench prints the supply pushing at each corner, the estimate adds the supply at a stated noise density, and the datasheet gives that density with the jitter and the pushing beside Kvco.
+     - open: the quieter ring
+   * - 55
+     - Scaling the model's pump current or ring gain by 1.25 on the present traces gives 11.0 to 14.5% against model_agreement's 20%, and such an error would put bandwidth_max at 2.17 MHz at tt. The present traces fit a gain factor of 0.99 to 1.01.
+     - a wrong loop gain passes
+     - The loop bench fits the gain factor that best matches the transistor trace and prints it as a row of its own.
+     - project row model_gain_factor (0.9 to 1.1 at every corner, loop bench) and its unit test, in which a trace with a 1.25 times gain fails
+   * - 56
+     - model/sequence.py left out that ctrl.sv enables the detector a cycle later, passes pw_long through two flip-flops, holds it for two cycles and masks pulses while pw_clr is high. Over the model bench's sweep 98 of 944 cases lock one window (0.9 us) later than the model said, and the worst lock time at fast is 15.125 us, not 14.225.
+     - understates lock_time
+     - model/sequence.py counts the windows as ctrl.sv does.
+     - row lock_time at every corner (model bench); the logic bench's comparison of the model's lock times with the RTL's
+   * - 57
+     - At slow 14 of the 19 reachable outcomes sit at pump code 15, so N = 25 gets code + 1 = 16 where the rule asks for 17.6, and bandwidth_min (1.313 MHz at N = 23, band 13, code 15) comes from this cap. The datasheet said that Icp·Kvco/N is the same for every ratio, band and corner.
+     - thins bandwidth and jitter margin at slow
+     - The pump's range is widened so that no reachable outcome is clipped at any corner. The datasheet states the cap.
+     - open: the unclipped trim
+   * - 58
+     - On a fresh clone with an empty HOME make loop stopped for want of build/presc45.gds, because the loop target did not draw the prescaler.
+     - a user cannot run the README's commands
+     - The loop target depends on the layout.
+     - make loop, which draws the prescaler before the loop bench
+   * - 59
+     - Plan: the 6-bit floor DAC of the tracking mode gave 10.9% of range at most, where the slow corner's drift needs 16.5 to 22.5%. The plan's 0.8 MHz natural frequency was the tt crossover, not the slow loop's 0.36 MHz, and its 25.6 us read interval was under one time constant of the 32 us filter.
+     - tracking mode loses lock
+     - In the plan, a signed 7-bit code scales the ring's whole mirrored current (about 0.4% a step, ±25%), read every 4096 reference cycles, with the bandwidth judged at both ends of the code range used.
+     - open: the tracking mode
+   * - 60
+     - Plan: the modulator's phase error spans about ±2 ring periods, so with the pump's offset the detector's pulses average 2.4 to 3.5 ns, above every corner's pulse-width threshold (1.03 to 2.24 ns), and lock would never rise in the fractional mode.
+     - fractional mode never locks
+     - In the plan, a second threshold of about 7 ns is selected by the mode and used by the model's acquisition test, with a lock-time row for the mode.
+     - open: the fractional mode
+   * - 61
+     - Plan: with the present filter, quantization and ring noise stay above 15.6 ps for any bandwidth from 0.41 to 0.98 MHz (27.3 ps in total at 0.615 MHz, slow, 640 MHz), and the planned 0.6 MHz is under the 0.8 MHz row.
+     - blocks jitter and bandwidth_min in the mode
+     - In the plan, a third pole at 3 to 4 MHz, a bandwidth of 0.8 MHz or more, and the shared devices' noise cut under 8.7 ps first.
+     - open: the fractional mode
+   * - 62
+     - Plan: scount samples S at the edge where div rises and pcount reads P two and three prescaler cycles later, so a modulator word that changes just after div_clk is counted as 4·P(k) + S(k−1), about 370 ps rms through a 0.6 MHz loop.
+     - wrong ratios in the mode
+     - In the plan, both words are registered together on the counters' load state, the path is timed, and the divider bench drives the words through that register.
+     - open: the fractional mode
+   * - 63
+     - Plan: a ramped tracking check at 10 C/ms is about 2 million reference cycles a ratio, 135 CPU-minutes for ten ratios at three corners on model/loop.py.
+     - CI time
+     - In the plan, the span is judged statically on a 1 C grid, only the worst single step is simulated (about 2,000 cycles), and the full ramp is a make target.
+     - open: the tracking mode
+   * - 64
+     - At tt, band 13, a 50 mV supply step moves the ring by 624 MHz/V at once and by 1001 MHz/V once the floor line settles, against a control gain of 449 to 463 MHz/V. Through the closed loop at N = 25, 20 mV of ripple gives 1088, 482 and 126 ps rms at 1, 3 and 10 MHz, and a 50 mV step leaves 3.4 to 4.2 ns of peak phase error, so lock falls. The loop figures come from a linear loop on the model's corner files, not from the transistor loop.
+     - jitter and lock on a real supply
+     - A regulated rail of about 1.45 V for the whole vco cell, with the floor taken from the rail and the ring re-centred for it, and rows for the pushing, the rail's rejection, the ripple's jitter and lock through a supply step.
+     - open: the regulated rail
+   * - 65
+     - pfdcp.sp leaves out the pulse-width detector's gates on up and dn and the top level's 6 fF routes on up, upb, dn and dnb, which also double the pfd cell's own 5 fF estimate, so static_phase_error is judged at another skew than the chip has.
+     - misjudges static_phase_error
+     - The bench loads the detector as the top level does, with one route estimate.
+     - open: the pump bench's load, judged by static_phase_error at every corner
+   * - 66
+     - The vset PMOS switches' n-wells put about 0.2 pF from vctrl and the zero node to vdd (estimate), about 8% of C2, so supply ripple reaches vctrl directly.
+     - supply ripple on vctrl
+     - The coupling is measured in the pump or filter bench, and those wells are tied to the regulated rail, or NMOS switches are used where the tap allows.
+     - open: the regulated rail, by its ripple_jitter row
+   * - 67
+     - The bias cell's 20 um long start-up pull-up fails ngspice's model check at ss, so every deck sets ng_nomodcheck and would not show another device's model warning.
+     - hides model warnings
+     - A pull-up that passes the check (a stack of shorter devices), and the option dropped. The eight decks that hold no bias cell no longer set it (row 53).
+     - open: the model check, with every deck run at ss without the option
+   * - 68
+     - Plan: a 400/0.5 um nfet_03v3_nvt follower at 2 mA with its source at 1.45 V needs its gate at 1.619 V at ss, −40 C and at 1.433 V at ss, 125 C, so a fixed reference moves the rail by about 186 mV over temperature, about 13% of the ring's frequency.
+     - rail drifts with temperature
+     - In the plan, the reference's temperature behaviour is stated, the rail's spread over −40 to 125 C is printed, and the tracking mode is sized on the ring's drift plus the rail's.
+     - open: the regulated rail
+   * - 69
+     - Plan: that follower's rejection, (gm + gmb)/gds, is 16.7 to 18.7 dB, and 200 pF of decoupling raises it to only about 17 to 18 dB at 1, 3 and 10 MHz against the planned 47, 40 and 28 dB. A PMOS pass with an amplifier would need a 224 MHz loop against a 21 MHz output pole.
+     - rail misses its rejection
+     - In the plan, the topology is argued by a hand analysis of its rejection, and the rows hold the jitter from 10 mV of ripple at 1, 3 and 10 MHz (5 ps each), the pushing and lock through a 50 mV step.
+     - open: the regulated rail
+   * - 70
+     - Plan: a 1 MOhm, 20 pF reference filter has a 20 us time constant, so at the ring check, about 1.3 us after bias_en, the reference is at about 6% of its value, the rail is near 0 V and the check raises cal_error.
+     - every start fails
+     - In the plan, the reference's filter is switched past while the bias starts, a row holds the rail within 0.2% of its final value by the end of the bias step, and the lock-time cuts leave the bias step alone.
+     - open: the regulated rail
+   * - 71
+     - Sampled by div_clk, the 20 MHz reference toggle gives runs of up to 16 equal samples in a 32-cycle band count with div_clk near 20 MHz, so a four-sample missing-edge detector in div_clk's domain fires for rings of 450 to 562 MHz at N = 25, and at slow and −40 C the first band count would repeat without end for N = 23 to 25.
+     - calibration never ends
+     - The toggle is sampled in pout's domain (at least about 67 MHz at the ring's floor) with a threshold of at least 12, and shorter gaps are found by comparing the two halves of each count (row 46).
+     - logic bench cases of gap-free band counts with div_clk from 18 to 22 MHz, which must not repeat
+   * - 72
+     - The repairs held ten items, four of them cell changes that rerun every bench at three corners, and the tracking DAC was sized on the unregulated ring, which the rail changes. Cutting the band count from 32 to 16 cycles would give a 6.25% count step, coarser than the 4.4% spacing of bands 0 and 1 at slow.
+     - work too large to land safely
+     - The work is split in the plan's order: logic, flow, model and documents first, then the analog margins, then the regulated rail, and the tracking mode and the drawn ring after it, sized on the regulated ring. A cut of the lock time must keep the search's resolution.
+     - the plan's order (clkgen architecture, "Beyond the specification")
