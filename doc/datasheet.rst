@@ -54,7 +54,7 @@ Sign-off corners
 Runs
 ----
 
-Each figure names the run that made it by the label of the table below. A sign-off run is `.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on signoff/clkgen.toml and signoff/presc45.toml at the tt, slow and fast corners, and its kind is given for each row in the Results section. S1, S2 and S3 ran on the same cells and benches and gave the same value for every row of the results table. A development run is one bench or make target run outside CI. S4, D7, D8 and D9 ran on the ring before its floor current moved to the bias cell's vdd/R reference, and D7 and D8 also before the benches took the extracted prescaler.
+Each figure names the run that made it by the label of the table below. A sign-off run is `.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on signoff/clkgen.toml and signoff/presc45.toml at the tt, slow and fast corners, and its kind is given for each row in the Results section. S1, S2 and S3 ran on the same cells and benches and gave the same value for every row of the results table. A development run is one bench or make target run outside CI. S4 and D2 to D9 were made before the ring's floor current moved to the bias cell's vdd/R reference, which changed the ring and the bias cell, and D7 and D8 also before the benches took the extracted prescaler. The prescaler's schematic and layout and the detector and pump cells have not changed since D2 to D6.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ Each figure names the run that made it by the label of the table below. A sign-o
      - 2026-12-23
      - extracted
    * - D4
-     - `signoff sim signoff/clkgen.toml` on div_100mhz at fast and on div_1150mhz and div_1300mhz at slow
+     - the divider benches by `signoff sim signoff/clkgen.toml` at slow, on the extracted prescaler and on its schematic
      - fc224f4
      - 2026-12-23
      - extracted prescaler, schematic counters
