@@ -56,6 +56,16 @@ module ctrl (
   localparam band_default        = 8;
   localparam icp_default         = 8;
 
+  // reference gaps in the counts
+  //
+  // pout stays under 330 MHz in every count, where the reference toggle holds for 9 samples at
+  // most without a gap. Halves of a steady count differ by one edge at most, and the trim limit
+  // allows one more for the ring still settling after the tap change.
+  localparam gap_samples     = 12;
+  localparam band_half_limit = 1;
+  localparam trim_half_limit = 2;
+  localparam gap_limit       = 4;
+
   localparam addr_ctrl   = 3'd0;
   localparam addr_ratio  = 3'd1;
   localparam addr_band   = 3'd2;
@@ -111,6 +121,8 @@ module ctrl (
 
   // bus registers
 
+  logic        handover_done;
+  logic        sequence_idle;
   logic        ctrl_bypass;
   logic        ctrl_manual;
   logic        ctrl_enable;
@@ -126,10 +138,16 @@ module ctrl (
   logic [1:0]  start_ack_bus;
   logic [14:0] start_word;
   logic        bypass_request;
+  logic        copy_pending;
+  logic        stop_hold;
+  logic [1:0]  done_bus;
+  logic [1:0]  idle_bus;
 
-  wire ctrl_write  = reg_we && reg_addr == addr_ctrl;
-  wire start_write = ctrl_write && reg_wdata[0];
-  wire start_free  = start_toggle == start_ack_bus[1];
+  wire ctrl_write    = reg_we && reg_addr == addr_ctrl;
+  wire start_write   = ctrl_write && reg_wdata[0];
+  wire disable_write = ctrl_write && !reg_wdata[3];
+  wire start_free    = start_toggle == start_ack_bus[1];
+  wire copy_due      = status_bus[2] && (!cal_done_bus || copy_pending);
 
   always_ff @(posedge bus_clk or negedge bus_reset_n) begin
     if (!bus_reset_n) begin
@@ -159,16 +177,22 @@ module ctrl (
         addr_icp:  icp_register  <= reg_wdata[3:0];
         default: ;
       endcase
-    end else if (status_bus[2] && !cal_done_bus) begin
+    end else if (copy_due) begin
       band_register <= band;
       icp_register  <= icp;
     end
   end
 
-  // the found codes are static once cal_done is set, so they are read across directly
+  // The found codes are static once cal_done is set, so they are read across directly. A write
+  // in the cycle that would copy them defers the copy to the next cycle without a write.
   always_ff @(posedge bus_clk or negedge bus_reset_n) begin
-    if (!bus_reset_n) cal_done_bus <= 1'b0;
-    else              cal_done_bus <= status_bus[2];
+    if (!bus_reset_n) begin
+      cal_done_bus <= 1'b0;
+      copy_pending <= 1'b0;
+    end else begin
+      cal_done_bus <= status_bus[2];
+      copy_pending <= copy_due && reg_we;
+    end
   end
 
   // start word, held until the reference domain has taken it
@@ -180,14 +204,25 @@ module ctrl (
       start_ack_bus  <= 2'b0;
       start_word     <= {2'b0, 5'(ratio_default), 4'(band_default), 4'(icp_default)};
       bypass_request <= 1'b0;
+      stop_hold      <= 1'b0;
+      done_bus       <= 2'b0;
+      idle_bus       <= 2'b0;
     end else begin
       start_ack_bus <= {start_ack_bus[0], start_ack};
+
+      // stop state through two flip-flops
+      done_bus <= {done_bus[0], handover_done};
+      idle_bus <= {idle_bus[0], sequence_idle};
+
+      // A disable holds the request until the stop is over, so ref_clk keeps sel_byp high even
+      // where its copy of the enable resolves a cycle after its copy of the request.
+      stop_hold <= disable_write || (stop_hold && !done_bus[1] && !idle_bus[1]);
 
       // The start crosses one flip-flop later than the bypass request, so a write that clears
       // bypass with a start would drop sel_byp for a reference cycle under an earlier lock's ring
       // selection. A raised request is held until the reference domain has acknowledged the
       // start, by which time that selection is cleared.
-      bypass_request <= (ctrl_write ? reg_wdata[1] : ctrl_bypass) ||
+      bypass_request <= (ctrl_write ? reg_wdata[1] : ctrl_bypass) || disable_write || stop_hold ||
                         (bypass_request && (start_write || start_pending || !start_free));
 
       if (start_write && start_free) begin
@@ -233,7 +268,6 @@ module ctrl (
 
   // requests into ref domain
 
-  logic       handover_done;
   logic       ring_stop;
   logic [2:0] start_ref;
   logic [1:0] enable_ref;
@@ -278,8 +312,14 @@ module ctrl (
 
   logic       pout_request;
   logic       div_request;
+  logic       pout_half_request;
+  logic       div_half_request;
+  logic       gap_request;
   logic [9:0] pout_count;
+  logic [9:0] pout_half;
   logic [7:0] div_count;
+  logic [7:0] div_half;
+  logic       gap_seen;
 
   gated_counter #(.width(10)) pout_counter (
     .ref_clk   (ref_clk),
@@ -287,7 +327,9 @@ module ctrl (
     .clk       (pout),
     .rst_n     (pout_reset_n),
     .request   (pout_request),
-    .count     (pout_count)
+    .half      (pout_half_request),
+    .count     (pout_count),
+    .half_count(pout_half)
   );
 
   gated_counter #(.width(8)) div_counter (
@@ -296,7 +338,21 @@ module ctrl (
     .clk       (div_clk),
     .rst_n     (div_reset_n),
     .request   (div_request),
-    .count     (div_count)
+    .half      (div_half_request),
+    .count     (div_count),
+    .half_count(div_half)
+  );
+
+  // pout runs in the band count too, and at a rate above twice the toggle's, where div_clk can
+  // alias on it
+  gap_detector #(.samples(gap_samples)) pout_gap (
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_reset_n),
+    .clk       (pout),
+    .rst_n     (pout_reset_n),
+    .toggle    (ref_toggle),
+    .request   (gap_request),
+    .gap       (gap_seen)
   );
 
   // loss of reference in lock
@@ -383,9 +439,13 @@ module ctrl (
   logic [1:0] bias_on_bypass;
   logic [2:0] held_count;
   logic [3:0] stopped_count;
+  logic       run_seen;
+  logic       stop_select;
+  logic [1:0] stop_select_seen;
 
   wire stop_wanted = ~run_bypass[1] | ~enable_bypass[1] | lor_bypass;
   wire stopped     = ring_stop | ~ring_on_bypass[1];
+  wire run_started = run_bypass[1] & ~run_seen;
   wire safe        = stop_wanted && (held_count == 3'(held_cycles) || stopped_count == 4'(shutdown_cycles));
 
   // the sel_byp synchronizer starts high because sel_byp is high throughout a power-on reset
@@ -401,6 +461,9 @@ module ctrl (
       clear_bypass       <= 2'b0;
       held_count         <= 3'd0;
       stopped_count      <= 4'd0;
+      run_seen           <= 1'b0;
+      stop_select        <= 1'b1;
+      stop_select_seen   <= 2'b11;
       ring_stop          <= 1'b0;
       handover_done      <= 1'b0;
     end else begin
@@ -412,10 +475,21 @@ module ctrl (
       bias_on_bypass     <= {bias_on_bypass[0], bias_on};
       calibrating_bypass <= {calibrating_bypass[0], calibrating};
       clear_bypass       <= {clear_bypass[0], clear_request};
+      run_seen           <= run_bypass[1];
+      stop_select_seen   <= {stop_select_seen[0], stop_select};
 
-      // a stale on_byp dips once the mux takes the new select, which restarts the count
-      if (!stop_wanted || !sel_byp_bypass[1] || !on_byp_bypass[1]) held_count <= 3'd0;
-      else if (held_count != 3'(held_cycles))                      held_count <= held_count + 3'd1;
+      // sel_byp is raised from this domain for a stop, because ref_clk may still lower it for a
+      // cycle on its own copies of the enable and the request. It is dropped when the next run
+      // starts, which the sequence allows only once the stop is over.
+      if (run_started)      stop_select <= 1'b0;
+      else if (stop_wanted) stop_select <= 1'b1;
+
+      // The count waits until sel_byp has been sampled with stop_select up. A stale on_byp dips
+      // once the mux takes the new select, which restarts the count.
+      if (!stop_wanted || !stop_select_seen[1] || !sel_byp_bypass[1] || !on_byp_bypass[1])
+        held_count <= 3'd0;
+      else if (held_count != 3'(held_cycles))
+        held_count <= held_count + 3'd1;
 
       if (!stop_wanted || !stopped)                  stopped_count <= 4'd0;
       else if (stopped_count != 4'(shutdown_cycles)) stopped_count <= stopped_count + 4'd1;
@@ -455,12 +529,21 @@ module ctrl (
   logic [1:0]  good_windows;
   logic        pw_long_seen;
   logic        pll_selected;
+  logic [1:0]  gap_count;
 
   wire [7:0] band_error = (div_count >= 8'(band_count_cycles)) ?
                           div_count - 8'(band_count_cycles) :
                           8'(band_count_cycles) - div_count;
   wire       band_fast    = div_count > 8'(band_count_cycles);
   wire       band_better  = band_trial == 2'd0 || band_error < best_error;
+  wire [7:0] div_rest     = div_count - div_half;
+  wire [9:0] pout_rest    = pout_count - pout_half;
+  wire [7:0] div_spread   = (div_half >= div_rest) ? div_half - div_rest : div_rest - div_half;
+  wire [9:0] pout_spread  = (pout_half >= pout_rest) ? pout_half - pout_rest : pout_rest - pout_half;
+  // the detector's flag and both halves are frozen in their own domains before they are read
+  wire       band_gap     = gap_seen || div_spread > 8'(band_half_limit);
+  wire       trim_gap     = gap_seen || pout_spread > 10'(trim_half_limit);
+  wire       gap_final    = gap_count == 2'(gap_limit - 1);
   wire [9:0] target_count = 10'(ratio_ref) * 10'(trim_count_cycles / 4);
   wire [9:0] gain_span    = high_count - low_count;
   wire       calibrating_step = step >= step_bias && step <= step_final_settle;
@@ -497,6 +580,7 @@ module ctrl (
       lock_state   <= 1'b0;
       good_windows <= 2'd0;
       pw_long_seen <= 1'b0;
+      gap_count    <= 2'd0;
     end else if (start_taken) begin
       step         <= step_bypass;
       timer        <= 8'd0;
@@ -508,6 +592,7 @@ module ctrl (
       cal_error    <= 1'b0;
       lock_state   <= 1'b0;
       good_windows <= 2'd0;
+      gap_count    <= 2'd0;
     end else if (!enable_ref[1] && step != step_idle && step != step_stop) begin
       step         <= step_stop;
       timer        <= 8'd0;
@@ -590,20 +675,29 @@ module ctrl (
         step_band_decide:
           if (timer == 8'(drain_cycles + decide_cycles - 1)) begin
             timer <= 8'd0;
-            if (band_better) begin
-              best_band  <= band_code;
-              best_error <= band_error;
-            end
-            if (band_trial == 2'(band_trials - 1)) begin
-              if (band_code == 4'd1 && band_fast) band_code <= 4'd0;
-              else if (!band_better)              band_code <= best_band;
-              step <= step_low_settle;
+            if (band_gap && gap_final) begin
+              cal_error <= 1'b1;
+              ring_ok   <= 1'b0;
+              step      <= step_idle;
+            end else if (band_gap) begin
+              gap_count <= gap_count + 2'd1;
+              step      <= step_band_settle;
             end else begin
-              if (band_fast) band_code <= band_code - 4'(band_step);
-              else           band_code <= band_code + 4'(band_step);
-              band_step  <= band_step >> 1;
-              band_trial <= band_trial + 2'd1;
-              step       <= step_band_settle;
+              if (band_better) begin
+                best_band  <= band_code;
+                best_error <= band_error;
+              end
+              if (band_trial == 2'(band_trials - 1)) begin
+                if (band_code == 4'd1 && band_fast) band_code <= 4'd0;
+                else if (!band_better)              band_code <= best_band;
+                step <= step_low_settle;
+              end else begin
+                if (band_fast) band_code <= band_code - 4'(band_step);
+                else           band_code <= band_code + 4'(band_step);
+                band_step  <= band_step >> 1;
+                band_trial <= band_trial + 2'd1;
+                step       <= step_band_settle;
+              end
             end
           end
 
@@ -622,9 +716,18 @@ module ctrl (
 
         step_low_read:
           if (timer == 8'(drain_cycles - 1)) begin
-            low_count <= pout_count;
-            step      <= step_high_settle;
-            timer     <= 8'd0;
+            timer <= 8'd0;
+            if (trim_gap && gap_final) begin
+              cal_error <= 1'b1;
+              ring_ok   <= 1'b0;
+              step      <= step_idle;
+            end else if (trim_gap) begin
+              gap_count <= gap_count + 2'd1;
+              step      <= step_low_settle;
+            end else begin
+              low_count <= pout_count;
+              step      <= step_high_settle;
+            end
           end
 
         // gain trim high
@@ -642,9 +745,18 @@ module ctrl (
 
         step_high_read:
           if (timer == 8'(drain_cycles - 1)) begin
-            high_count <= pout_count;
-            step       <= step_trim;
-            timer      <= 8'd0;
+            timer <= 8'd0;
+            if (trim_gap && gap_final) begin
+              cal_error <= 1'b1;
+              ring_ok   <= 1'b0;
+              step      <= step_idle;
+            end else if (trim_gap) begin
+              gap_count <= gap_count + 2'd1;
+              step      <= step_high_settle;
+            end else begin
+              high_count <= pout_count;
+              step       <= step_trim;
+            end
           end
 
         // band check and gain code
@@ -743,23 +855,32 @@ module ctrl (
   wire band_run  = step == step_band_settle || step == step_band_count || step == step_band_decide;
   wire powered   = step != step_idle && step != step_bypass && step != step_stop;
   wire waiting   = (step == step_bypass || step == step_stop) && !done_ref[1];
+  wire trimming  = step == step_low_count || step == step_high_count;
 
   logic div_rst_state;
   logic ring_checked;
 
   always_ff @(posedge ref_clk or negedge ref_reset_n) begin
     if (!ref_reset_n) begin
-      pout_request  <= 1'b0;
-      div_request   <= 1'b0;
-      run_request   <= 1'b0;
-      calibrating   <= 1'b0;
-      clear_request <= 1'b0;
+      pout_request      <= 1'b0;
+      div_request       <= 1'b0;
+      pout_half_request <= 1'b0;
+      div_half_request  <= 1'b0;
+      gap_request       <= 1'b0;
+      run_request       <= 1'b0;
+      calibrating       <= 1'b0;
+      clear_request     <= 1'b0;
+      sequence_idle     <= 1'b0;
     end else begin
-      pout_request  <= step == step_ring_count || step == step_low_count || step == step_high_count;
-      div_request   <= step == step_band_count || step == step_lock_count;
-      run_request   <= powered;
-      calibrating   <= calibrating_step;
-      clear_request <= step == step_bypass;
+      pout_request      <= step == step_ring_count || trimming;
+      div_request       <= step == step_band_count || step == step_lock_count;
+      pout_half_request <= trimming && timer >= 8'(trim_count_cycles / 2);
+      div_half_request  <= step == step_band_count && timer >= 8'(band_count_cycles / 2);
+      gap_request       <= step == step_band_count || trimming;
+      run_request       <= powered;
+      calibrating       <= calibrating_step;
+      clear_request     <= step == step_bypass;
+      sequence_idle     <= step == step_idle;
     end
   end
 
@@ -800,7 +921,7 @@ module ctrl (
   assign pfd_en  = pfd_en_state & ~lor & ~ring_stop;
   assign div_rst = div_rst_state | ring_stop;
   assign lock    = lock_state & ~lor;
-  assign sel_byp = ~pll_selected | bypass_ref[1];
+  assign sel_byp = ~pll_selected | bypass_ref[1] | stop_select;
   assign por     = ~en | ~ring_checked;
 
   // status into bus domain

@@ -8,15 +8,25 @@ module gated_counter #(
   input  logic             clk,
   input  logic             rst_n,
   input  logic             request,
-  output logic [width-1:0] count
+  input  logic             half,
+  output logic [width-1:0] count,
+  output logic [width-1:0] half_count
 );
 
   logic       gate;
   logic [2:0] gate_sync;
+  logic       half_gate;
+  logic [2:0] half_sync;
 
+  // the half-way mark takes the gate's path, so both halves are cut by the same synchroniser
   always_ff @(negedge ref_clk or negedge ref_rst_n) begin
-    if (!ref_rst_n) gate <= 1'b0;
-    else            gate <= request;
+    if (!ref_rst_n) begin
+      gate      <= 1'b0;
+      half_gate <= 1'b0;
+    end else begin
+      gate      <= request;
+      half_gate <= half;
+    end
   end
 
   // At the trim counter's 330 MHz a whole-width increment missed setup at the slow corner, so
@@ -29,12 +39,19 @@ module gated_counter #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      gate_sync <= 3'b0;
-      count     <= '0;
-      full      <= 1'b0;
-      low_full  <= 1'b0;
+      gate_sync  <= 3'b0;
+      half_sync  <= 3'b0;
+      count      <= '0;
+      half_count <= '0;
+      full       <= 1'b0;
+      low_full   <= 1'b0;
     end else begin
       gate_sync <= {gate_sync[1:0], gate};
+      half_sync <= {half_sync[1:0], half_gate};
+
+      // edges before the mark, frozen until the next count's mark
+      if (half_sync[1] && !half_sync[2]) half_count <= count;
+
       if (gate_sync[1] && !gate_sync[2]) begin
         count    <= width'(1);
         full     <= 1'b0;
