@@ -2,6 +2,7 @@ import heapq
 import random
 
 import cocotb
+from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, Timer
 
@@ -29,9 +30,10 @@ class Analog:
     """Reference, ring, divider, detector flag and output mux around ctrl.
 
     The ring runs at ring.frequency(band, vctrl), with vctrl at the selected tap until the
-    detector is released and from Loop.step() after that. pout is driven only while the
-    divider is held, which is when the logic counts it at /4. pw_long is the pwd cell's latch,
-    set while a detector pulse is past the threshold and held until pw_clr, which wins.
+    detector is released and from Loop.step() after that. pout runs with the ring until the
+    detector is released, at /4 while the divider is held and at the prescaler's mean rate
+    while it divides. pw_long is the pwd cell's latch, set while a detector pulse is past the
+    threshold and held until pw_clr, which wins.
     """
 
     def __init__(self, dut, parameters, ring, seed=1, jitter_s=0.0):
@@ -62,7 +64,10 @@ class Analog:
         self.div_rises = []
         self.div_falls = []
         self.div_count_after_loss = 0
-        self.pout_next = None
+        self.pout_clock = None
+        self.pout_half = None
+        self.last_point = None
+        self.last_frequency = None
         self.pw_events = []
         self.pulses_past_threshold = 0
         self.pw_long = False
@@ -94,11 +99,44 @@ class Analog:
     def frequency(self):
         band = int(self.dut.band.value)
         if self.loop is not None:
-            return self.ring.frequency(band, self.loop.vctrl)
+            return self.tuned(band, self.loop.vctrl)
         for name, tap in TAPS.items():
             if int(getattr(self.dut, name).value):
                 self.vctrl = tap * self.vdd
-        return self.ring.frequency(band, self.vctrl)
+        return self.tuned(band, self.vctrl)
+
+    # the frequency is asked for at every event, so the last point is kept
+    def tuned(self, band, vctrl):
+        key = (band, float(vctrl))
+        if key != self.last_point:
+            self.last_point = key
+            self.last_frequency = float(self.ring.frequency(band, vctrl))
+        return self.last_frequency
+
+    def lock_error(self):
+        """Relative error of the closed loop's frequency from N·f_ref, None with the loop open."""
+        if self.loop is None:
+            return None
+        target = self.ratio() * field(self.parameters, "f_ref")
+        return self.tuned(int(self.dut.band.value), self.loop.vctrl) / target - 1
+
+    def pout_half_period(self):
+        """pout at /4 with the divider held, and at N/P of the ring on average while it divides."""
+        if self.held:
+            return seconds_to_ps(2 / self.frequency())
+        return seconds_to_ps(self.ratio() / (2 * int(self.dut.p.value) * self.frequency()))
+
+    # the simulator's own clock drives pout, restarted whenever its rate changes
+    def drive_pout(self, half):
+        if half == self.pout_half:
+            return
+        if self.pout_clock is not None:
+            self.pout_clock.stop()
+            self.pout_clock = None
+        self.pout_half = half
+        if half is not None:
+            self.pout_clock = Clock(self.dut.pout, 2 * half, unit="ps")
+            self.pout_clock.start(start_high=not level(self.dut.pout, False))
 
     def jittered(self, time):
         if not self.jitter:
@@ -176,17 +214,19 @@ class Analog:
         if self.loop is not None and (not pfd_en or held or not ring_on):
             self.open_loop()
 
-        if ring_on != self.ring_on or held != self.held:
+        changed = ring_on != self.ring_on or held != self.held
+        self.ring_on = ring_on
+        self.held = held
+        if changed:
             self.div_rises.clear()
             self.div_falls.clear()
             self.dut.div_clk.value = 0
-            self.pout_next = None
-            if ring_on and held:
-                self.pout_next = self.now + seconds_to_ps(2 / self.frequency())
             if ring_on and not held:
                 self.release()
-        self.ring_on = ring_on
-        self.held = held
+
+        # pout is left still in the lock windows, where nothing counts it
+        pout_runs = ring_on and (held or not pfd_en)
+        self.drive_pout(self.pout_half_period() if pout_runs else None)
 
     # event loop
 
@@ -215,8 +255,6 @@ class Analog:
                 candidates.append(self.div_rises[0])
             if self.div_falls:
                 candidates.append(self.div_falls[0])
-            if self.pout_next is not None:
-                candidates.append(self.pout_next)
             if self.pw_events:
                 candidates.append(self.pw_events[0][0])
             time = max(min(candidates), self.now + 1)
@@ -246,9 +284,6 @@ class Analog:
             while self.div_falls and self.now >= self.div_falls[0]:
                 heapq.heappop(self.div_falls)
                 self.dut.div_clk.value = 0
-            if self.pout_next is not None and self.now >= self.pout_next:
-                self.dut.pout.value = 1 - int(self.dut.pout.value)
-                self.pout_next = self.now + seconds_to_ps(2 / self.frequency())
             while self.pw_events and self.now >= self.pw_events[0][0]:
                 self.pulses_past_threshold += heapq.heappop(self.pw_events)[1]
                 self.follow_latch()

@@ -41,6 +41,10 @@ HELD_BYPASS_CYCLES = sequence.HELD_BYPASS_CYCLES
 BIAS_CYCLES = dict(sequence.STEPS)["bias"]
 LOCK_WINDOW_CYCLES = sequence.LOCK_WINDOW + sequence.LOCK_DRAIN
 
+# Two windows of 32 divider edges with every detector pulse under the threshold (3 ns at most)
+# bound the loop's mean frequency error to 2 × 3 ns over 32 reference periods, 0.75%.
+LOCK_TOLERANCE = 0.0075
+
 
 # the detector threshold may still be unmeasured, and only the cases that release the detector need it
 def parameters_of(corner):
@@ -81,8 +85,9 @@ async def status(dut):
 class Monitor:
     """Rules that hold at every moment of every case."""
 
-    def __init__(self, dut):
+    def __init__(self, dut, analog=None):
         self.dut = dut
+        self.analog = analog
         self.errors = []
         self.steps = []
         self.entered = {}
@@ -145,6 +150,15 @@ class Monitor:
                 self.fail("lock asserted with cal_error set")
             if not int(self.dut.cal_done.value):
                 self.fail("lock asserted before cal_done")
+            if self.analog is None:
+                continue
+            error = self.analog.lock_error()
+            if error is None:
+                self.fail("lock asserted with the loop open")
+            elif abs(error) > LOCK_TOLERANCE:
+                self.fail(f"lock asserted with the loop {100 * error:+.2f}% from N·f_ref")
+            else:
+                self.dut._log.info("lock with the loop %+.4f%% from N·f_ref", 100 * error)
 
     async def bypass_edges(self):
         while True:
@@ -241,8 +255,13 @@ class Monitor:
 
 # case set-up
 
+async def delayed_clock(signal, period_ns, delay_ns):
+    await Timer(delay_ns, unit="ns")
+    Clock(signal, period_ns, unit="ns").start()
+
+
 async def bring_up(dut, corner="tt", ring=None, reference=True, bypass_ns=BYPASS_PERIOD_NS,
-                   together=False, **options):
+                   together=False, bus_shift_ns=0, **options):
     """Power-on reset and rst_n from the case's start; power_on_n is released first unless together."""
     parameters = parameters_of(corner)
     if ring is None:
@@ -253,11 +272,14 @@ async def bring_up(dut, corner="tt", ring=None, reference=True, bypass_ns=BYPASS
     dut.reg_wdata.value = 0
     dut.reg_we.value = 0
     cocotb.start_soon(Clock(dut.bypass_clk, bypass_ns, unit="ns").start())
-    cocotb.start_soon(Clock(dut.bus_clk, BUS_PERIOD_NS, unit="ns").start())
+    if bus_shift_ns:
+        cocotb.start_soon(delayed_clock(dut.bus_clk, BUS_PERIOD_NS, bus_shift_ns))
+    else:
+        Clock(dut.bus_clk, BUS_PERIOD_NS, unit="ns").start()
     analog = start(dut, parameters, ring, **options)
     if not reference:
         analog.stop_reference()
-    monitor = Monitor(dut)
+    monitor = Monitor(dut, analog)
     if not together:
         await Timer(500, unit="ns")
         dut.power_on_n.value = 1
@@ -960,4 +982,215 @@ async def long_lock_with_jitter(dut):
     assert not await status(dut) & LOR
     tail = np.abs(np.array(analog.phases[-10000:]))
     dut._log.info("largest phase error over the last 10000 cycles %.1f ps", tail.max() * 1e12)
+    monitor.check(analog)
+
+
+# reference gaps in the counts
+
+# where each gap starts, as a fraction of its count, in the first or the second half
+GAPS = (("band_count", 0.2), ("low_count", 0.6), ("high_count", 0.2))
+
+
+def into(step, fraction):
+    return int(fraction * dict(sequence.STEPS)[step])
+
+
+async def reference_gap(dut, analog, cycles, phase_ns):
+    """Stops the reference low for the given number of rising edges and brings it back
+    phase_ns late against its old grid."""
+    await FallingEdge(dut.ref_clk)
+    analog.stop_reference()
+    await Timer(cycles * REF_PERIOD_NS, unit="ns")
+    analog.start_reference(delay_ps=round((REF_PERIOD_NS / 2 + phase_ns) * 1000))
+
+
+async def enter_step(dut, name, cycles=LOCK_WAIT_CYCLES):
+    """True at the first reference edge of the next run of the named step, False on lor."""
+    inside = STEP_NAMES[int(dut.step.value)] == name
+    for _ in range(cycles):
+        await RisingEdge(dut.ref_clk)
+        if int(dut.lor.value):
+            return False
+        here = STEP_NAMES[int(dut.step.value)] == name
+        if here and not inside:
+            return True
+        inside = here
+    return False
+
+
+def runs_of(monitor, name):
+    return sum(1 for step, _ in monitor.steps if step == name)
+
+
+# a gap in the named count and in each count after it
+@cocotb.test()
+@cocotb.parametrize(first=[step for step, _ in GAPS], cycles=[2, 3, 5, 8, 12], bypass_ns=[10, 30, 100],
+                    phase_ns=[0, 10])
+async def reference_gap_in_counts(dut, first, cycles, bypass_ns, phase_ns):
+    parameters, ring, analog, monitor = await bring_up(dut, bypass_ns=bypass_ns)
+    ratio = 20
+    await run_sequence(dut, ratio)
+    steps = [step for step, _ in GAPS]
+    for step, fraction in GAPS[steps.index(first):]:
+        if not await enter_step(dut, step):
+            break
+        for _ in range(into(step, fraction)):
+            await RisingEdge(dut.ref_clk)
+        await reference_gap(dut, analog, cycles, phase_ns)
+    if not int(dut.lor.value):
+        await First(RisingEdge(dut.lock), RisingEdge(dut.lor),
+                    Timer(LOCK_WAIT_CYCLES * REF_PERIOD_NS, unit="ns"))
+    counts = {step: runs_of(monitor, step) for step, _ in GAPS}
+    dut._log.info("count steps run %s, lor %s", counts, dut.lor.value)
+
+    # a gap long enough for ref_present to fall ends in lor, any other in a good calibration
+    if int(dut.lor.value):
+        assert await stopped(dut), "ring not stopped after lor"
+        state = await status(dut)
+        assert state & LOR and not state & (LOCK | CAL_DONE), f"STATUS {state:#04x}"
+    else:
+        assert int(dut.lock.value), f"no lock, {monitor.trace()}"
+        check_calibration(dut, ring, parameters, ratio)
+    monitor.check(analog)
+
+
+@cocotb.test()
+async def fourth_gap_ends_calibration(dut):
+    parameters, ring, analog, monitor = await bring_up(dut, bypass_ns=100)
+    await run_sequence(dut, 20)
+    for step in ("band_count", "band_count", "low_count", "high_count"):
+        assert await enter_step(dut, step), f"no {step} step, {monitor.trace()}"
+        for _ in range(into(step, 0.2)):
+            await RisingEdge(dut.ref_clk)
+        await reference_gap(dut, analog, 5, 0)
+    assert await wait_for(dut, dut.cal_error, 200), f"no cal_error, {monitor.trace()}"
+    assert await stopped(dut), "ring not stopped after cal_error"
+    assert await wait_for_step(dut, ["idle"], 40), f"sequence not idle, {monitor.trace()}"
+    state = await status(dut)
+    assert state & CAL_ERROR and not state & (LOCK | CAL_DONE | RING_OK), f"STATUS {state:#04x}"
+    monitor.check(analog)
+
+
+# At slow and −40 C band 8 puts div_clk near the 20 MHz reference toggle for N = 23 to 25. The
+# first band count runs there, gap-free, and must not be repeated.
+@cocotb.test()
+@cocotb.parametrize(div_mhz=[18, 19, 20, 21, 22])
+async def band_count_near_toggle_rate(dut, div_mhz):
+    ratio = 24
+    parameters = parameters_of("slow")
+    middle = tap_frequencies(Ring(field(parameters, "curves")), parameters, 0.50)
+    scale = div_mhz * 1e6 * ratio / middle[calibration.BAND_START]
+    parameters, ring, analog, monitor = await bring_up(dut, "slow", scaled_ring(parameters, scale))
+    await run_sequence(dut, ratio)
+    assert await wait_for_step(dut, ["low_settle"], 600), f"band search not ended, {monitor.trace()}"
+    band_steps = [tuple(run) for run in monitor.steps
+                  if run[0] in ("band_settle", "band_count", "band_decide")]
+    expected = [step for step in sequence.STEPS if step[0].startswith("band_")]
+    assert band_steps == expected, f"band steps {band_steps} differ from {expected}"
+    monitor.check(analog)
+
+
+# disables near the hand-over, from a manual start so that lock comes early
+
+async def manual_lock(dut, bypass_ns, control, bus_shift_ns=0):
+    parameters, ring, analog, monitor = await bring_up(dut, bypass_ns=bypass_ns, bus_shift_ns=bus_shift_ns)
+    ratio = 20
+    low, high, reachable = expected_codes(ring, parameters, ratio)
+    band = reachable[len(reachable) // 2]
+    icp = calibration.pump_code(calibration.trim_difference(low[band], high[band]), ratio)
+    await write(dut, BAND, band)
+    await write(dut, ICP, icp)
+    await run_sequence(dut, ratio, control | MANUAL)
+    return analog, monitor
+
+
+async def disabled_and_stopped(dut, monitor):
+    await write(dut, CTRL, 0)
+    assert await stopped(dut), "ring not stopped on bypass"
+    assert await wait_for_step(dut, ["idle"], 40), f"sequence not idle, {monitor.trace()}"
+    assert int(dut.sel_byp.value) and not int(dut.lock.value)
+
+
+# bus cycle offsets step the write through every 5 ns phase of the reference
+@cocotb.test()
+@cocotb.parametrize(bypass_ns=[10, 11, 12], offset=list(range(5)))
+async def disable_with_bypass_forced(dut, bypass_ns, offset):
+    analog, monitor = await manual_lock(dut, bypass_ns, ENABLE | BYPASS)
+    assert await wait_for(dut, dut.lock), f"no lock with bypass forced, {monitor.trace()}"
+    for _ in range(20):
+        await RisingEdge(dut.ref_clk)
+    assert int(dut.sel_byp.value) and int(dut.on_byp.value), "output left the bypass clock while forced"
+    for _ in range(offset):
+        await FallingEdge(dut.bus_clk)
+    await disabled_and_stopped(dut, monitor)
+    monitor.check(analog)
+
+
+# the bus clock shifted by half a phase step puts the write at every 2.5 ns phase
+@cocotb.test()
+@cocotb.parametrize(bypass_ns=[10, 11, 12], bus_shift_ns=[0, 2.5], offset=list(range(1, 6)))
+async def disable_just_before_lock(dut, bypass_ns, bus_shift_ns, offset):
+    analog, monitor = await manual_lock(dut, bypass_ns, ENABLE, bus_shift_ns)
+
+    # two cycles before the end of the count of the window that would lock
+    for _ in range(LOCK_WAIT_CYCLES):
+        await RisingEdge(dut.ref_clk)
+        if (STEP_NAMES[int(dut.step.value)] == "lock_count"
+                and int(dut.good_windows.value) == sequence.LOCK_WINDOWS - 1
+                and int(dut.timer.value) == sequence.LOCK_WINDOW - 2):
+            break
+    else:
+        assert False, f"no second lock window, {monitor.trace()}"
+    expected_lock = now_ns() + (2 + sequence.LOCK_DRAIN) * REF_PERIOD_NS
+    for _ in range(offset):
+        await FallingEdge(dut.bus_clk)
+    await FallingEdge(dut.bus_clk)
+    dut._log.info("CTRL = 0 written %.1f ns before the expected lock",
+                  expected_lock - now_ns() - BUS_PERIOD_NS / 2)
+    await disabled_and_stopped(dut, monitor)
+    monitor.check(analog)
+
+
+# found codes copied into BAND and ICP around a register write
+
+async def copy_edge(dut, times):
+    """Time of the bus edge at which the copy is first due, the third after cal_done rises."""
+    await RisingEdge(dut.cal_done)
+    for _ in range(3):
+        await RisingEdge(dut.bus_clk)
+    times.append(now_ns())
+
+
+@cocotb.test()
+@cocotb.parametrize(register=["ratio", "band"], offset=list(range(1, 10)))
+async def write_around_copy(dut, register, offset):
+    parameters, ring, analog, monitor = await bring_up(dut)
+    await run_sequence(dut, 20)
+    final = dict(sequence.STEPS)["final_settle"]
+    for _ in range(LOCK_WAIT_CYCLES):
+        await RisingEdge(dut.ref_clk)
+        if STEP_NAMES[int(dut.step.value)] == "final_settle" and int(dut.timer.value) == final - 2:
+            break
+    else:
+        assert False, f"no final settle, {monitor.trace()}"
+    due = []
+    cocotb.start_soon(copy_edge(dut, due))
+    found = (int(dut.band.value), int(dut.icp.value))
+    address, value = (RATIO, 21) if register == "ratio" else (BAND, found[0] ^ 5)
+    for _ in range(offset):
+        await RisingEdge(dut.bus_clk)
+    await write(dut, address, value)
+    written = now_ns() - BUS_PERIOD_NS / 2
+    assert await wait_for(dut, dut.cal_done, 20), f"no cal_done, {monitor.trace()}"
+    for _ in range(8):
+        await RisingEdge(dut.bus_clk)
+    assert due, "copy edge not seen"
+    after = written > due[0]
+    dut._log.info("write %.0f ns from the copy's first bus edge", written - due[0])
+    band, icp = await read(dut, BAND), await read(dut, ICP)
+    expected_band = value if register == "band" and after else found[0]
+    assert (band, icp) == (expected_band, found[1]), \
+        f"BAND and ICP read {(band, icp)}, expected {(expected_band, found[1])}"
+    if register == "ratio":
+        assert await read(dut, RATIO) == 21
     monitor.check(analog)
