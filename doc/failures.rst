@@ -788,3 +788,31 @@ Child cell symbols not found
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 When outbuf first used the tspc_dff and tg_latch symbols, xschem run from the project root marked them missing. The Makefile now adds cells/ to XSCHEM_LIBRARY_PATH, and each symbol's spice_sym_def keeps the child subcircuit out of outbuf's netlist, so no subcircuit is defined twice when signoff joins the cells.
+
+Control logic, gaps and stops
+-----------------------------
+
+Short reference gap spoiled the calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+During calibration only the bypass-timed ref_present watched the reference, and it falls after 16 bypass cycles without a reference toggle. A shorter gap stops ref_clk with a count gate open, so the gate closes late and the count takes in the whole gap. In the logic bench at tt and N = 20, gaps of 2 to 12 reference cycles in the band count and the two trim counts led to lock on band 8 with pump codes 5 to 11 and on band 7 with codes 10 and 11, where the model allows band 8 with code 12 and band 9 with code 11 (59 of 90 cases), and 6 more cases ended without lock. A missing-edge detector in pout's domain now watches the band count and both trim counts, and the two halves of each of those counts are compared, because a gap lies between two reference edges and so falls into one half. A step with a gap is repeated from its settle, and a fourth gap in one calibration ends it in cal_error (reference_gap_in_counts, fourth_gap_ends_calibration).
+
+Missing-edge detector aliased in div_clk's domain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector was first planned in div_clk's domain, like lor_div. The reference toggle is a 20 MHz square wave, and div_clk near 20 MHz samples it at an alias of its rate, with runs of up to 16 equal samples in a 32-cycle band count. At slow and −40 C band 8 puts div_clk there for N = 23 to 25, so the first band count would have been repeated without end. The toggle is sampled by pout instead, which runs at 62 MHz or more in every count and under 330 MHz, so a gap-free toggle holds for 9 samples at most against the threshold of 12 (band_count_near_toggle_rate, which runs the first band count with div_clk at 18 to 22 MHz and fails on a repeated step).
+
+Disable stopped the ring under clk_out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CTRL.enable crossed separately into bypass_clk and ref_clk. The bypass clock started its four held cycles from copies of sel_byp and on_byp taken before ref_clk had moved sel_byp, and ref_clk could still lower sel_byp for a cycle, because bypass_ref fell one edge before the ring selection was dropped or because lock_found came before the disable. The ring then stopped with on_byp low. Locked with bypass forced, a disable failed at 7 of 15 write phases with 10, 11 and 12 ns bypass clocks, and a disable written 67.5 or 70 ns before lock failed with all three clocks (6 of 30 cases). A disable now holds the bypass request in the bus domain until the stop is over. A bypass-clock flip-flop (stop_select) raises sel_byp whenever a stop is wanted and keeps it up until the next run starts, and the held count starts only once sel_byp has been sampled with stop_select up (disable_with_bypass_forced, disable_just_before_lock).
+
+Held count restarted in the bypass step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first stop_select was also dropped in the bypass step once the ring was seen stopped. After a power-on reset with a start written at once, that restarted the held count, and the bias step began 46.96 reference cycles after the release against the bound of 43 from model/sequence.py (power_up). stop_select is now dropped only when the next run starts.
+
+Found codes lost to a register write
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The found band and pump code were copied into BAND and ICP in the one bus cycle after cal_done reached the bus, behind the write branch, so a write in that cycle dropped the copy. A RATIO write there left BAND and ICP at 8 and 8 where the loop ran on band 8 with code 12, and a BAND write there kept the written band. The copy now stays pending until the first bus cycle without a write, so a write to BAND or ICP in the cycle of the copy loses to it (write_around_copy, which failed at that cycle for both registers).
