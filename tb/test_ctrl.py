@@ -1074,9 +1074,8 @@ async def fourth_gap_ends_calibration(dut):
 # At slow and −40 C band 8 puts div_clk near the 20 MHz reference toggle for N = 23 to 25. The
 # first band count runs there, gap-free, and must not be repeated.
 @cocotb.test()
-@cocotb.parametrize(div_mhz=[18, 19, 20, 21, 22])
-async def band_count_near_toggle_rate(dut, div_mhz):
-    ratio = 24
+@cocotb.parametrize(ratio=[23, 25], div_mhz=[18, 19, 20, 21, 22])
+async def band_count_near_toggle_rate(dut, ratio, div_mhz):
     parameters = parameters_of("slow")
     middle = tap_frequencies(Ring(field(parameters, "curves")), parameters, 0.50)
     scale = div_mhz * 1e6 * ratio / middle[calibration.BAND_START]
