@@ -9,6 +9,13 @@ LOCK_DRAIN = 4
 LOCK_WINDOWS = 2
 RESET_SYNC = 2
 
+# pfd_en is registered from the step, and the divider's first edge after its release at that
+# edge is compared at the next reference edge
+FIRST_COMPARISON = 2
+
+# the count gate opens on the falling edge after the registered request
+GATE_OPEN = 1.5
+
 
 def stop_cycles(bypass_hz=SLOWEST_BYPASS_HZ, from_reset=False):
     """Reference cycles of the stop step when on_byp is already high, as after a power-on reset
@@ -46,25 +53,97 @@ STEPS = (
     ("final_settle", 12),
 )
 
-# the detector and pump are released when final_settle ends, and lock rises this many
-# cycles after the start of the first of two good windows
-LOCK_CYCLES = LOCK_WINDOWS * (LOCK_WINDOW + LOCK_DRAIN)
-
 
 def release_cycles(steps=STEPS):
     """Reference cycles from the release of rst_n to the release of detector and pump."""
     return sum(cycles for _, cycles in steps)
 
 
-def lock_cycles(acquired):
-    """Reference cycles from the release to the lock flag, for a loop whose detector pulses stay
-    under the pulse-width threshold from `acquired` cycles after the release on.
+def detector_pulses(phases, t_ref, threshold, reset):
+    """The part of each comparison's detector pulse past the pwd threshold, as (start, end) in
+    reference periods from its reference edge, or None for a pulse under the threshold.
 
-    The windows follow one another from the release, and a window counts only when it starts
-    after the acquisition, so lock rises at the end of the second good window.
+    phases are the divider edge less the reference edge of each comparison, in seconds. The late
+    input's pulse lasts the phase error plus the detector's reset pulse. An early divider's pulse
+    is taken from the reference edge on, as the logic bench's loop makes it.
     """
+    pulses = []
+    for phase in phases:
+        if abs(phase) + reset <= threshold:
+            pulses.append(None)
+            continue
+        start = max(min(phase, 0.0) + threshold, 0.0)
+        end = max(phase, 0.0) + reset
+        pulses.append((start / t_ref, max(end, start) / t_ref))
+    return pulses
+
+
+def lock_rise(pulses, edges=None, window=LOCK_WINDOW, drain=LOCK_DRAIN, windows=LOCK_WINDOWS):
+    """Reference cycles from the release (the edge that ends final_settle) to the rise of lock, as
+    ctrl.sv counts them, or None when lock does not rise within the comparisons given.
+
+    pulses[k] is comparison k's part past the pwd threshold from detector_pulses. edges[k] is its
+    divider edge in reference periods from its reference edge, None for edges on time. The
+    comparisons start FIRST_COMPARISON edges after the release.
+    """
+    if edges is None:
+        edges = [0.0] * len(pulses)
+    if len(edges) != len(pulses):
+        raise ValueError(f"{len(pulses)} pulses and {len(edges)} divider edges")
+    last = len(pulses) + FIRST_COMPARISON
+    times = [FIRST_COMPARISON + index + edge for index, edge in enumerate(edges)]
+
+    # intervals between reference edges that a long pulse covers
+    covered = set()
+    for index, pulse in enumerate(pulses):
+        if pulse is None:
+            continue
+        start, end = pulse
+        edge = FIRST_COMPARISON + index
+        covered.update(range(edge + math.floor(start), edge + math.ceil(end) if end > start else edge + 1))
+
+    # pw_long's latch and its two reference flip-flops, whose second drives pw_clr
+    latch = first = second = False
+    counting, timer, seen, good = True, 0, False, 0
+    window_start = 0
+    for edge in range(1, last + 1):
+        latch = not second and (latch or edge - 1 in covered)
+        event = second
+        first, second = latch, first
+
+        if counting:
+            seen |= event
+            if timer == window - 1:
+                counting, timer = False, 0
+            else:
+                timer += 1
+            continue
+
+        if timer != drain - 1:
+            seen |= event
+            timer += 1
+            continue
+        opened = window_start + GATE_OPEN
+        count = sum(1 for time in times if opened < time < opened + window)
+        if count == window and not seen and not event:
+            if good == windows - 1:
+                return edge
+            good += 1
+        else:
+            good = 0
+        counting, timer, seen = True, 0, False
+        window_start = edge
+    return None
+
+
+def lock_cycles(acquired):
+    """Reference cycles from the release to the lock flag, for a loop whose comparisons before
+    `acquired` fire pw_long and whose later ones do not, with every divider edge on time."""
     if acquired < 0:
         raise ValueError(f"acquisition of {acquired} cycles")
-    window = LOCK_WINDOW + LOCK_DRAIN
-    first_good = -(-acquired // window)
-    return (first_good + LOCK_WINDOWS) * window
+    pulses = [(0.0, 0.5)] * acquired
+    for extra in range(LOCK_WINDOWS + 2):
+        rise = lock_rise(pulses + [None] * ((LOCK_WINDOWS + 2 + extra) * (LOCK_WINDOW + LOCK_DRAIN)))
+        if rise is not None:
+            return rise
+    raise ValueError(f"no lock after an acquisition of {acquired} cycles")
