@@ -5,8 +5,10 @@ import numpy as np
 F_REF = 40e6
 BANDS = 16
 PUMP_CODES = 16
-TRIM_CYCLES = 48
-TRIM_K = 33
+# the trim's 32 cycles leave delta C at 22 or more at slow, fine enough for the
+# bandwidth rows, and K is 33 scaled from the 48-cycle trim
+TRIM_CYCLES = 32
+TRIM_K = 22
 PRESCALE = 4
 
 

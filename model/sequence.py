@@ -4,7 +4,8 @@ REF_HZ = 40e6
 SLOWEST_BYPASS_HZ = 10e6
 HELD_BYPASS_CYCLES = 4
 BAND_TRIALS = 4
-LOCK_WINDOW = 32
+# a slip or a long pulse spoils a window of any length, so two windows of 16 edges suffice
+LOCK_WINDOW = 16
 LOCK_DRAIN = 4
 LOCK_WINDOWS = 2
 RESET_SYNC = 2
@@ -43,10 +44,10 @@ STEPS = (
     ("ring_check", 4),
     *((("band_settle", 4), ("band_count", 32), ("band_decide", 6)) * BAND_TRIALS),
     ("low_settle", 12),
-    ("low_count", 48),
+    ("low_count", 32),  # delta C stays 22 or more at slow
     ("low_read", 4),
     ("high_settle", 12),
-    ("high_count", 48),
+    ("high_count", 32),
     ("high_read", 4),
     ("trim", 1),
     ("divide", 17),
