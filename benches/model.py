@@ -236,10 +236,8 @@ def worst_figures(cases):
 
 
 def lock_time(cases, ring, parameters, vdd, threshold, reset):
-    """Worst acquisition and lock time from reset over every case and start phase."""
-    # a detector pulse is the phase error plus the reset pulse
-    window = threshold - reset
-    hold = sequence.lock_cycles(0)
+    """Worst acquisition and lock time from reset over every case and start phase, with the lock
+    windows judged on each comparison's detector pulse as the logic judges them."""
     acquisition, lock = 0, 0
     for case in cases:
         for index in range(START_PHASES):
@@ -247,15 +245,25 @@ def lock_time(cases, ring, parameters, vdd, threshold, reset):
             loop.vctrl = loop.vzero = TAPS[1] * vdd
             start = ((index + 0.5) / START_PHASES * 2 - 1) * parameters.t_ref
             loop.phase = start
-            acquired = loop.acquire(window, ACQUISITION_CYCLES, hold)
-            if acquired is None or sequence.lock_cycles(acquired) > ACQUISITION_CYCLES:
+            phases = np.concatenate([[start], loop.run(ACQUISITION_CYCLES)])
+            pulses = sequence.detector_pulses(phases, parameters.t_ref, threshold, reset)
+            rise = sequence.lock_rise(pulses, list(phases / parameters.t_ref), hold=True)
+            if rise is None:
                 raise bench.BenchError(f"N = {case['ratio']} in band {case['band']} at code {case['code']} "
-                                       f"from {start * 1e9:.1f} ns did not stay within "
-                                       f"{window * 1e12:.0f} ps in {ACQUISITION_CYCLES} cycles")
-            acquisition = max(acquisition, acquired)
-            lock = max(lock, sequence.lock_cycles(acquired))
+                                       f"from {start * 1e9:.1f} ns did not lock and hold lock in "
+                                       f"{ACQUISITION_CYCLES} cycles")
+            long = [comparison for comparison, pulse in enumerate(pulses) if pulse is not None]
+            acquisition = max(acquisition, long[-1] + 1 if long else 0)
+            lock = max(lock, rise)
     return {"acquisition_us": acquisition * parameters.t_ref * 1e6,
             "lock_time_us": (sequence.release_cycles() + lock) * parameters.t_ref * 1e6}
+
+
+def band_resolution(ring, vdd):
+    """The band count's step and the closest spacing of adjacent bands at the middle tap, in percent."""
+    middle = np.array([ring.frequency(band, TAPS[1] * vdd) for band in range(calibration.BANDS)])
+    return {"band_count_step_pct": 100 / calibration.BAND_WINDOW,
+            "closest_band_spacing_pct": 100 * float(np.min(middle[1:] / middle[:-1] - 1))}
 
 
 def jitter_cases(cases):
@@ -375,6 +383,7 @@ def main():
         case["held"] = {} if failed else window_hold(temp, {t: windows[t][case["band"]] for t in windows}, target)
 
     figures = worst_figures(cases)
+    figures.update(band_resolution(ring, vdd))
     for part in extra:
         figures.update(part)
 

@@ -325,17 +325,26 @@ def test_bench_judges_the_worst_outcome_in_both_orders(order):
 
 
 class Acquiring:
-    """Loop stand-in that acquires after a set number of cycles for each ratio."""
+    """Loop stand-in whose phase error stays at 5 ns up to a set comparison for each ratio, and is
+    zero after it, or comes back to 5 ns at a set comparison after that."""
 
     cycles = {}
+    lost = {}
     starts = []
 
     def __init__(self, ring, band, code, parameters, ratio):
         self.ratio = ratio
+        self.phase = 0.0
 
-    def acquire(self, window, cycles, hold):
+    def run(self, cycles):
         Acquiring.starts.append(self.phase)
-        return Acquiring.cycles[self.ratio]
+        acquired = Acquiring.cycles[self.ratio]
+        lost = Acquiring.lost.get(self.ratio)
+        comparisons = np.arange(1, cycles + 1)
+        long = np.ones(cycles, dtype=bool) if acquired is None else comparisons < acquired
+        if lost is not None:
+            long |= comparisons == lost
+        return np.where(long, 5e-9, 0.0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -344,7 +353,7 @@ def test_lock_time_counts_from_reset(monkeypatch, order):
 
     model_bench = bench_module()
     monkeypatch.setattr(model_bench, "Loop", Acquiring)
-    Acquiring.cycles, Acquiring.starts = {16: 40, 25: 10}, []
+    Acquiring.cycles, Acquiring.lost, Acquiring.starts = {16: 40, 25: 10}, {}, []
     cases = [{"ratio": 16, "band": 3, "code": 5}, {"ratio": 25, "band": 14, "code": 9}][::order]
     figures = model_bench.lock_time(cases, None, parameters(), 1.8, 1.5e-9, 0.3e-9)
 
@@ -358,7 +367,18 @@ def test_lock_time_counts_from_reset(monkeypatch, order):
 def test_lock_time_fails_without_acquisition(monkeypatch):
     model_bench = bench_module()
     monkeypatch.setattr(model_bench, "Loop", Acquiring)
-    Acquiring.cycles = {16: 40, 20: None}
+    Acquiring.cycles, Acquiring.lost = {16: 40, 20: None}, {}
     cases = [{"ratio": 16, "band": 3, "code": 5}, {"ratio": 20, "band": 8, "code": 7}]
     with pytest.raises(model_bench.bench.BenchError, match="N = 20"):
         model_bench.lock_time(cases, None, parameters(), 1.8, 1.5e-9, 0.3e-9)
+
+
+def test_lock_time_fails_when_lock_is_lost(monkeypatch):
+    # one long pulse well after the lock drops it again
+    model_bench = bench_module()
+    monkeypatch.setattr(model_bench, "Loop", Acquiring)
+    Acquiring.cycles, Acquiring.lost = {16: 40, 20: 40}, {20: 400}
+    cases = [{"ratio": 16, "band": 3, "code": 5}, {"ratio": 20, "band": 8, "code": 7}]
+    with pytest.raises(model_bench.bench.BenchError, match="N = 20 in band 8 at code 7"):
+        model_bench.lock_time(cases, None, parameters(), 1.8, 1.5e-9, 0.3e-9)
+
