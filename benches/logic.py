@@ -67,12 +67,13 @@ def main():
             always=True,
         )
         bench = cases(simulate(runner, build_dir, "test_ctrl"))
+        timing = cases(simulate(runner, build_dir, "test_lock_time"))
         reset = cases(simulate(runner, build_dir, "test_reset"))
     except Exception as error:
         print(f"simulation failed: {error}")
         return 1
 
-    for name, passed, message in bench + reset:
+    for name, passed, message in bench + timing + reset:
         print(f"{'pass' if passed else 'FAIL'} {name} {message[:300]}")
     unknown = [line for line in (build_dir / "test_reset.log").read_text().splitlines()
                if line.startswith("unknown_outputs = ")]
@@ -84,7 +85,7 @@ def main():
         return 1
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"failures = {sum(not passed for _, passed, _ in bench)}")
+    print(f"failures = {sum(not passed for _, passed, _ in bench + timing)}")
     print(unknown[0])
     print(f"cpu_s = {sum(each.ru_utime + each.ru_stime for each in usage):.1f}")
     return 0
