@@ -79,13 +79,14 @@ def detector_pulses(phases, t_ref, threshold, reset):
     return pulses
 
 
-def lock_rise(pulses, edges=None, window=LOCK_WINDOW, drain=LOCK_DRAIN, windows=LOCK_WINDOWS):
+def lock_rise(pulses, edges=None, hold=False, window=LOCK_WINDOW, drain=LOCK_DRAIN, windows=LOCK_WINDOWS):
     """Reference cycles from the release (the edge that ends final_settle) to the rise of lock, as
-    ctrl.sv counts them, or None when lock does not rise within the comparisons given.
+    ctrl.sv counts them. None when lock does not rise within the comparisons given, or, with hold,
+    when a later window that they cover fails.
 
-    pulses[k] is comparison k's part past the pwd threshold from detector_pulses. edges[k] is its
-    divider edge in reference periods from its reference edge, None for edges on time. The
-    comparisons start FIRST_COMPARISON edges after the release.
+    pulses[k] is comparison k's part past the pwd threshold from detector_pulses, and edges[k] its
+    divider edge in reference periods from its reference edge (every edge on time without edges).
+    The comparisons start FIRST_COMPARISON edges after the release.
     """
     if edges is None:
         edges = [0.0] * len(pulses)
@@ -99,15 +100,15 @@ def lock_rise(pulses, edges=None, window=LOCK_WINDOW, drain=LOCK_DRAIN, windows=
     for index, pulse in enumerate(pulses):
         if pulse is None:
             continue
-        start, end = pulse
-        edge = FIRST_COMPARISON + index
-        covered.update(range(edge + math.floor(start), edge + math.ceil(end) if end > start else edge + 1))
+        begin = FIRST_COMPARISON + index + math.floor(pulse[0])
+        covered.update(range(begin, max(FIRST_COMPARISON + index + math.ceil(pulse[1]), begin + 1)))
 
     # pw_long's latch and its two reference flip-flops, whose second drives pw_clr
     latch = first = second = False
     counting, timer, seen, good = True, 0, False, 0
-    window_start = 0
+    window_start, rise = 0, None
     for edge in range(1, last + 1):
+        # pw_clr high over the cycle before this edge clears the latch and hides a pulse in it
         latch = not second and (latch or edge - 1 in covered)
         event = second
         first, second = latch, first
@@ -124,17 +125,24 @@ def lock_rise(pulses, edges=None, window=LOCK_WINDOW, drain=LOCK_DRAIN, windows=
             seen |= event
             timer += 1
             continue
+        # a window whose count runs past the comparisons given is not judged
         opened = window_start + GATE_OPEN
+        if opened + window > last - 1:
+            break
         count = sum(1 for time in times if opened < time < opened + window)
         if count == window and not seen and not event:
-            if good == windows - 1:
-                return edge
-            good += 1
+            if good == windows - 1 and rise is None:
+                rise = edge
+                if not hold:
+                    return rise
+            good = min(good + 1, windows)
+        elif rise is not None:
+            return None
         else:
             good = 0
         counting, timer, seen = True, 0, False
         window_start = edge
-    return None
+    return rise
 
 
 def lock_cycles(acquired):
@@ -142,9 +150,5 @@ def lock_cycles(acquired):
     `acquired` fire pw_long and whose later ones do not, with every divider edge on time."""
     if acquired < 0:
         raise ValueError(f"acquisition of {acquired} cycles")
-    pulses = [(0.0, 0.5)] * acquired
-    for extra in range(LOCK_WINDOWS + 2):
-        rise = lock_rise(pulses + [None] * ((LOCK_WINDOWS + 2 + extra) * (LOCK_WINDOW + LOCK_DRAIN)))
-        if rise is not None:
-            return rise
-    raise ValueError(f"no lock after an acquisition of {acquired} cycles")
+    tail = (LOCK_WINDOWS + 3) * (LOCK_WINDOW + LOCK_DRAIN)
+    return lock_rise([(0.0, 0.5)] * acquired + [None] * tail)
