@@ -1,9 +1,11 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import calibration, sequence
+from model.loop import Ring, load_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 WINDOW = sequence.LOCK_WINDOW + sequence.LOCK_DRAIN
@@ -49,9 +51,12 @@ def test_calibration_follows_the_logic():
     assert calibration.TRIM_K == rtl["gain_numerator"]
 
 
-def test_band_count_resolves_the_closest_bands():
-    # bands 0 and 1 lie 4.3% apart at fast
-    assert 100 / calibration.BAND_WINDOW < 4.3
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_band_count_resolves_the_closest_bands(corner):
+    parameters = load_parameters(ROOT / "model" / "corners" / f"{corner}.json")
+    ring = Ring(parameters.curves)
+    middle = np.array([ring.frequency(band, 0.5 * parameters.vdd) for band in range(calibration.BANDS)])
+    assert 1 / calibration.BAND_WINDOW < np.min(middle[1:] / middle[:-1] - 1)
 
 
 def test_release_is_the_sum_of_the_steps():
