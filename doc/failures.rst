@@ -788,3 +788,16 @@ Child cell symbols not found
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 When outbuf first used the tspc_dff and tg_latch symbols, xschem run from the project root marked them missing. The Makefile now adds cells/ to XSCHEM_LIBRARY_PATH, and each symbol's spice_sym_def keeps the child subcircuit out of outbuf's netlist, so no subcircuit is defined twice when signoff joins the cells.
+
+Lock time
+---------
+
+Lock windows counted from the release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model placed the lock windows from the release of the detector and took a window as good when it began after the loop's last long pulse. ctrl.sv raises pfd_en a cycle after the release, so the first comparison comes two reference edges after it. pw_long reaches the window through two reference flip-flops and stays high there for two cycles, so a long pulse late in one window also spoils the next. pw_clr masks the latch for those two cycles, and a long pulse inside the clear is not seen. Counted as the logic counts them, 98 of the model bench's 944 cases on the committed corner files locked one window (0.9 us) later than the model said and none earlier, and the worst lock time at fast was 15.125 us instead of 14.225 us. model/sequence.py now runs the window logic of ctrl.sv cycle by cycle, with the divider count of each window, and the model bench judges it on each comparison's detector pulse. The logic bench compares the RTL's lock rise with the model's from the same start at every corner for N = 16, 20 and 25.
+
+Lock time close to its limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the windows counted as the logic counts them, the worst lock time was 15.125 us at every corner against the specification's 16 us. The trim counts and the lock window had more resolution than the trim and the lock detector need. The trim now counts over 32 reference cycles instead of 48, with the gain constant scaled from 33 to 22, which leaves ΔC at 22 or more at slow. A lock window now counts 16 divider edges instead of 32, because a slip changes the count and a long pulse sets pw_long in a window of any length. The detector is released 393 reference cycles after reset instead of 425. In development runs of the model bench the worst lock time is now 13.325 us at tt and slow and 12.825 us at fast. The bandwidth stays within 1.313 to 1.719 MHz with at least 62.25 degrees of phase margin, against 1.313 to 1.713 MHz and 62.19 degrees with the 48-cycle trim, and the jitter at slow stays at 13.50 ps. The band count keeps its 32 cycles, because its 3.1% step must stay finer than the 4.3% between bands 0 and 1 at fast, and the bias step keeps its 32 cycles for the regulated rail.
