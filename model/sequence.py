@@ -4,10 +4,18 @@ REF_HZ = 40e6
 SLOWEST_BYPASS_HZ = 10e6
 HELD_BYPASS_CYCLES = 4
 BAND_TRIALS = 4
-LOCK_WINDOW = 32
+# a slip or a long pulse spoils a window of any length, so two windows of 16 edges suffice
+LOCK_WINDOW = 16
 LOCK_DRAIN = 4
 LOCK_WINDOWS = 2
 RESET_SYNC = 2
+
+# pfd_en is registered from the step, and the divider's first edge after its release at that
+# edge is compared at the next reference edge
+FIRST_COMPARISON = 2
+
+# the count gate opens on the falling edge after the registered request
+GATE_OPEN = 1.5
 
 
 def stop_cycles(bypass_hz=SLOWEST_BYPASS_HZ, from_reset=False):
@@ -36,19 +44,15 @@ STEPS = (
     ("ring_check", 4),
     *((("band_settle", 4), ("band_count", 32), ("band_decide", 6)) * BAND_TRIALS),
     ("low_settle", 12),
-    ("low_count", 48),
+    ("low_count", 32),  # delta C stays 22 or more at slow
     ("low_read", 4),
     ("high_settle", 12),
-    ("high_count", 48),
+    ("high_count", 32),
     ("high_read", 4),
     ("trim", 1),
     ("divide", 17),
     ("final_settle", 12),
 )
-
-# the detector and pump are released when final_settle ends, and lock rises this many
-# cycles after the start of the first of two good windows
-LOCK_CYCLES = LOCK_WINDOWS * (LOCK_WINDOW + LOCK_DRAIN)
 
 
 def release_cycles(steps=STEPS):
@@ -56,15 +60,95 @@ def release_cycles(steps=STEPS):
     return sum(cycles for _, cycles in steps)
 
 
-def lock_cycles(acquired):
-    """Reference cycles from the release to the lock flag, for a loop whose detector pulses stay
-    under the pulse-width threshold from `acquired` cycles after the release on.
+def detector_pulses(phases, t_ref, threshold, reset):
+    """The part of each comparison's detector pulse past the pwd threshold, as (start, end) in
+    reference periods from its reference edge, or None for a pulse under the threshold.
 
-    The windows follow one another from the release, and a window counts only when it starts
-    after the acquisition, so lock rises at the end of the second good window.
+    phases are the divider edge less the reference edge of each comparison, in seconds. The late
+    input's pulse lasts the phase error plus the detector's reset pulse. An early divider's pulse
+    is taken from the reference edge on, as the logic bench's loop makes it.
     """
+    pulses = []
+    for phase in phases:
+        if abs(phase) + reset <= threshold:
+            pulses.append(None)
+            continue
+        start = max(min(phase, 0.0) + threshold, 0.0)
+        end = max(phase, 0.0) + reset
+        pulses.append((start / t_ref, max(end, start) / t_ref))
+    return pulses
+
+
+def lock_rise(pulses, edges=None, hold=False, window=LOCK_WINDOW, drain=LOCK_DRAIN, windows=LOCK_WINDOWS):
+    """Reference cycles from the release (the edge that ends final_settle) to the rise of lock, as
+    ctrl.sv counts them. None when lock does not rise within the comparisons given, or, with hold,
+    when a later window that they cover fails.
+
+    pulses[k] is comparison k's part past the pwd threshold from detector_pulses, and edges[k] its
+    divider edge in reference periods from its reference edge (every edge on time without edges).
+    The comparisons start FIRST_COMPARISON edges after the release.
+    """
+    if edges is None:
+        edges = [0.0] * len(pulses)
+    if len(edges) != len(pulses):
+        raise ValueError(f"{len(pulses)} pulses and {len(edges)} divider edges")
+    last = len(pulses) + FIRST_COMPARISON
+    times = [FIRST_COMPARISON + index + edge for index, edge in enumerate(edges)]
+
+    # intervals between reference edges that a long pulse covers
+    covered = set()
+    for index, pulse in enumerate(pulses):
+        if pulse is None:
+            continue
+        begin = FIRST_COMPARISON + index + math.floor(pulse[0])
+        covered.update(range(begin, max(FIRST_COMPARISON + index + math.ceil(pulse[1]), begin + 1)))
+
+    # pw_long's latch and its two reference flip-flops, whose second drives pw_clr
+    latch = first = second = False
+    counting, timer, seen, good = True, 0, False, 0
+    window_start, rise = 0, None
+    for edge in range(1, last + 1):
+        # pw_clr high over the cycle before this edge clears the latch and hides a pulse in it
+        latch = not second and (latch or edge - 1 in covered)
+        event = second
+        first, second = latch, first
+
+        if counting:
+            seen |= event
+            if timer == window - 1:
+                counting, timer = False, 0
+            else:
+                timer += 1
+            continue
+
+        if timer != drain - 1:
+            seen |= event
+            timer += 1
+            continue
+        # a window whose count runs past the comparisons given is not judged
+        opened = window_start + GATE_OPEN
+        if opened + window > last - 1:
+            break
+        count = sum(1 for time in times if opened < time < opened + window)
+        if count == window and not seen and not event:
+            if good == windows - 1 and rise is None:
+                rise = edge
+                if not hold:
+                    return rise
+            good = min(good + 1, windows)
+        elif rise is not None:
+            return None
+        else:
+            good = 0
+        counting, timer, seen = True, 0, False
+        window_start = edge
+    return rise
+
+
+def lock_cycles(acquired):
+    """Reference cycles from the release to the lock flag, for a loop whose comparisons before
+    `acquired` fire pw_long and whose later ones do not, with every divider edge on time."""
     if acquired < 0:
         raise ValueError(f"acquisition of {acquired} cycles")
-    window = LOCK_WINDOW + LOCK_DRAIN
-    first_good = -(-acquired // window)
-    return (first_good + LOCK_WINDOWS) * window
+    tail = (LOCK_WINDOWS + 3) * (LOCK_WINDOW + LOCK_DRAIN)
+    return lock_rise([(0.0, 0.5)] * acquired + [None] * tail)
