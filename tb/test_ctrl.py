@@ -673,7 +673,7 @@ async def ratio_change_while_locked(dut):
     assert await wait_for(dut, dut.lock), f"no lock at the new ratio, {monitor.trace()}"
     assert 4 * int(dut.p.value) + int(dut.s.value) == 24
     check_calibration(dut, ring, parameters, 24)
-    assert int(dut.div_count.value) == 32
+    assert int(dut.div_count.value) == sequence.LOCK_WINDOW
     assert await handed_over(dut), "output not handed to the ring"
     monitor.check(analog)
 

@@ -5,14 +5,14 @@ from model import calibration
 
 
 def test_trim_count_of_one_gigahertz():
-    # 1 GHz at /4 over 48 cycles of 40 MHz
-    assert calibration.trim_count(1.0e9) == 300
-    assert calibration.trim_count(0.5e9) == 150
+    # 1 GHz at /4 over 32 cycles of 40 MHz
+    assert calibration.trim_count(1.0e9) == 200
+    assert calibration.trim_count(0.5e9) == 100
 
 
 def test_trim_difference_sign():
-    assert calibration.trim_difference(0.9e9, 1.1e9) == 60
-    assert calibration.trim_difference(1.1e9, 0.9e9) == -60
+    assert calibration.trim_difference(0.9e9, 1.1e9) == 40
+    assert calibration.trim_difference(1.1e9, 0.9e9) == -40
 
 
 def test_pump_code_rule():
@@ -50,9 +50,9 @@ def ring_at(centre, spacing=1.07):
 def test_every_band_returned_for_a_target_at_its_centre(band):
     low, mid, high = ring_at(band)
     assert calibration.search_outcomes(mid, RATIO) == {band}
-    # counts of about 210 and 270 give a difference of 59 to 61, and 660 / 60 = 11
+    # counts of about 140 and 180 give a difference of 39 to 41, and 440 / 40 = 11
     assert calibration.calibration_outcomes(low, mid, high, RATIO) == {(band, 10)}
-    assert calibration.floor_outcome(low, mid, high, RATIO) == (band, 60, 10)
+    assert calibration.floor_outcome(low, mid, high, RATIO) == (band, 40, 10)
 
 
 def test_counts_on_a_boundary_return_two_bands():
@@ -61,8 +61,8 @@ def test_counts_on_a_boundary_return_two_bands():
     mid = counts * RATIO * calibration.F_REF / calibration.BAND_WINDOW
     assert calibration.search_outcomes(mid, RATIO) == {7, 8}
     outcomes = calibration.calibration_outcomes(0.9 * mid, mid, 1.1 * mid, RATIO)
-    assert outcomes == {(7, 13), (7, 14), (8, 11), (8, 12)}
-    assert calibration.floor_outcome(0.9 * mid, mid, 1.1 * mid, RATIO) == (8, 52, 12)
+    assert outcomes == {(7, 13), (7, 14), (8, 12)}
+    assert calibration.floor_outcome(0.9 * mid, mid, 1.1 * mid, RATIO) == (8, 34, 12)
 
 
 def test_whole_counts_read_one_way():
@@ -90,7 +90,7 @@ def test_target_outside_the_window_is_a_cal_error():
     # the window of band 15 sits near 800 MHz, so 25 * 40 MHz lies above it
     assert calibration.trim_outcomes(low[15], high[15], 25) == {None}
     assert calibration.floor_outcome(low, mid, high, 25)[2] is None
-    # the high count of 239.5 reads 239 in some phases, one under the target of 240
+    # the high count of 159.7 reads 159 in some phases, one under the target of 160
     assert calibration.trim_outcomes(600.5e6, 798.33e6, RATIO) == {None, 10}
     assert calibration.trim_outcomes(600.5e6, 800e6, RATIO) == {10}
 
