@@ -74,7 +74,7 @@ lor-return: cells venv
 # cases read, which CI leaves out; signoff sim judges the locked jitter row at tt and fast too,
 # where the bench makes no estimate and the row reads as not measured, so its exit status does
 # not stop the copy
-corners: cells venv
+corners: cells venv layout
 	-MODEL_DRIFT=1 signoff sim $(CONFIG) model --corner tt,slow,fast
 	for corner in tt slow fast; do cp build/signoff/clkgen.sim.model/spec/model/$$corner/$$corner.json model/corners/; done
 
