@@ -30,12 +30,20 @@ REFERENCE_MARKER = 4
 WINDOW = sequence.LOCK_WINDOW + sequence.LOCK_DRAIN
 READ_DELAY_PS = 1000
 
+# counts watched for a reference gap, each read in the step after it
+COUNTED = {"band_count": "band_decide", "low_count": "low_read", "high_count": "high_read"}
+SETTLES = {"band_settle", "low_settle", "high_settle"}
+GAP_REPEATS = 3
 
-def steps_between(first, last):
+
+def plan(manual):
+    """The calibration's steps from bias on, as (name, reference cycles) from model/sequence.py."""
     names = [name for name, _ in sequence.STEPS]
-    return sum(cycles for _, cycles in sequence.STEPS[names.index(first):names.index(last) + 1])
-
-
+    steps = list(sequence.STEPS[names.index("bias"):])
+    if manual:
+        checked = [name for name, _ in steps].index("ring_check") + 1
+        steps = steps[:checked] + [step for step in steps if step[0] == "final_settle"]
+    return steps
 class HeldRing(Ring):
     """The ring moved in frequency by one factor over every band, as a temperature drift moves it.
 
@@ -54,10 +62,18 @@ class HeldRing(Ring):
 class Control:
     """ctrl at the register level, with time in picoseconds.
 
-    The registers and STATUS follow the bus, the sequence runs the steps of model/sequence.py
-    on the reference, the band search and trim come from model/calibration.py with every count
-    rounded down, and lock comes from the sampled loop of model/loop.py judged in the logic's
-    36-cycle windows. The three bus calls advance time as the logic bench's bus does.
+    The registers and STATUS follow the bus, and the sequence runs the steps of model/sequence.py
+    one by one on reference edges, so it stands still while the reference is stopped. The band
+    search and trim come from model/calibration.py with every count rounded down, and lock comes
+    from the sampled loop of model/loop.py judged in the logic's 36-cycle windows. The three bus
+    calls advance time as the logic bench's bus does.
+
+    A reference gap inside an open count gate spoils that count, and the step is run again from
+    its settle once the count has been read. The RTL finds such a gap by its missing-edge detector
+    or by comparing the two halves of the count, and the model takes every gap that loses at
+    least one reference edge as found. The fourth found gap of a calibration ends it in cal_error.
+    A gap anywhere else only pauses the sequence, and a gap long enough for ref_present to fall
+    raises lor.
 
     outcome, where given, maps a ratio to the band and pump code that the calibration takes in
     place of the rounded-down one. Each count can read one edge either way with the phase of its
@@ -84,12 +100,26 @@ class Control:
         self.band = BAND_RESET
         self.icp = ICP_RESET
         self.bad_ratio = False
+        self.write_edge = None
 
-        # reference domain
+        # reference domain, which counts its own edges
+        self.reference = False
+        self.reference_epoch = 0
+        self.origin = None
+        self.edges_before = 0
+        self._edge_actions = {}
         self.generation = 0
         self.step = "idle"
+        self.stage = None
+        self.stage_entered = 0
+        self.stages = []
+        self.steps_left = []
+        self.group = []
+        self.gaps = 0
+        self.spoiled = False
+        self.gap_open = False
+        self.armed_gaps = []
         self.ring_running = False
-        self.waiting = []
         self.word = None
         self.lock_state = False
         self.pll_selected = False
@@ -99,12 +129,11 @@ class Control:
         self.loop = None
 
         # bypass domain and mux
-        self.reference = False
-        self.reference_epoch = 0
-        self.origin = None
+        self.stopped_at = None
         self.falls = 0
         self.ref_present = False
         self.lor = False
+        self.stop_select = False
         self.selected_bypass = True
         self.on_bypass = True
         self.lor_in_calibration = False
@@ -116,17 +145,8 @@ class Control:
 
     # events
 
-    def at(self, time, action, sequenced=False):
-        """Run action at the given time. A sequenced action is dropped when the sequence has
-        moved on (a new start, or a frozen reference) before it is due."""
-        generation = self.generation
-        if sequenced:
-            def guarded():
-                if generation == self.generation:
-                    action()
-        else:
-            guarded = action
-        heapq.heappush(self._queue, (max(time, self.now), next(self._order), guarded))
+    def at(self, time, action):
+        heapq.heappush(self._queue, (max(time, self.now), next(self._order), action))
 
     def advance(self, time):
         while self._queue and self._queue[0][0] <= time:
@@ -134,6 +154,39 @@ class Control:
             action()
             self._note()
         self.now = max(self.now, time)
+
+    def edges(self):
+        """Reference rising edges seen so far."""
+        if not self.reference or self.now < self.origin:
+            return self.edges_before
+        return self.edges_before + (self.now - self.origin) // self.t_ref + 1
+
+    def edge_time(self, count):
+        return self.origin + (count - self.edges_before - 1) * self.t_ref
+
+    def after_edges(self, cycles, action, sequenced=False):
+        """Run action on the given reference edge from the last one. The count waits while the
+        reference is stopped. A sequenced action is dropped when a start or a stop has moved the
+        sequence on before it is due."""
+        token = next(self._order)
+        self._edge_actions[token] = (self.edges() + cycles, self.generation if sequenced else None, action)
+        if self.reference:
+            self._queue_edge(token)
+
+    def _queue_edge(self, token):
+        epoch = self.reference_epoch
+
+        def run():
+            if epoch != self.reference_epoch or token not in self._edge_actions:
+                return
+            _, generation, action = self._edge_actions.pop(token)
+            if generation is None or generation == self.generation:
+                action()
+        self.at(self.edge_time(self._edge_actions[token][0]), run)
+
+    def bypass_edge(self, time, cycles):
+        """The given bypass_clk rising edge after time."""
+        return (time // self.t_bypass + cycles) * self.t_bypass
 
     def flags(self):
         return ((LOCK if self.lock_state and not self.lor else 0) | (LOR if self.lor else 0)
@@ -183,7 +236,8 @@ class Control:
 
     def write(self, address, value):
         self.advance(self.falling_edge())
-        self.advance(self.rising_edge())
+        self.write_edge = self.rising_edge()
+        self.advance(self.write_edge)
         if address == CTRL:
             held = self.bypass and bool(value & START)
             self.bypass, self.manual, self.enable = bool(value & BYPASS), bool(value & MANUAL), bool(value & ENABLE)
@@ -196,6 +250,8 @@ class Control:
                 self.in_reference(START_SYNC, lambda: self.start_taken(enable))
             if held and not bypass:
                 self.in_reference(START_SYNC, lambda: self.release_bypass(writes, enable))
+            if not enable:
+                self.at(self.bypass_edge(self.now, REQUEST_SYNC + 1), lambda: self.select_stop(writes))
         elif address == RATIO:
             if value in RATIO_RANGE:
                 self.ratio, self.bad_ratio = value, False
@@ -214,18 +270,9 @@ class Control:
 
     # reference
 
-    def reference_edge(self, cycles):
-        """Time of the given reference rising edge after now."""
-        passed = (self.now - self.origin) // self.t_ref
-        return self.origin + (passed + cycles) * self.t_ref
-
     def in_reference(self, cycles, action):
-        """Run action when the reference domain has taken a request through its flip-flops,
-        which needs reference edges."""
-        if self.reference:
-            self.at(self.reference_edge(cycles), action)
-        else:
-            self.waiting.append((cycles, action))
+        """Run action when the reference domain has taken a request through its flip-flops."""
+        self.after_edges(cycles, action)
 
     def falls_since_origin(self):
         half = self.t_ref // 2
@@ -246,9 +293,13 @@ class Control:
             needed = REFERENCE_MARKER - self.falls % REFERENCE_MARKER
             toggle = self.origin + (needed - 1) * self.t_ref + self.t_ref // 2
             self.at(toggle + PRESENT_CYCLES * self.t_bypass, lambda: self.reference_seen(epoch))
-            waiting, self.waiting = self.waiting, []
-            for cycles, action in waiting:
-                self.at(self.reference_edge(cycles), action)
+
+            # a count gate left open over a lost edge counts too many edges
+            if self.gap_open and self.now > self.stopped_at + self.t_ref // 2:
+                self.spoiled = True
+            self.gap_open = False
+            for token in list(self._edge_actions):
+                self._queue_edge(token)
             self.resume()
         self.at(self.now + delay_ps, start)
 
@@ -257,21 +308,41 @@ class Control:
         if not self.reference:
             return
         self.advance(self.origin + self.falls_since_origin() * self.t_ref + self.t_ref // 2)
+        self.halt_reference()
+
+    def halt_reference(self):
+        """The reference stops now, just after a falling edge."""
+        edges = self.edges()
         run = self.falls_since_origin()
         self.falls += run
+        self.edges_before = edges
         self.reference = False
         self.reference_epoch += 1
-        self.generation += 1
+        self.stopped_at = self.now
         epoch = self.reference_epoch
+
+        # the gate of a count stays open from the falling edge after its first edge to the one
+        # after the first edge of the read
+        into = edges - self.stage_entered
+        if self.step == "calibrating":
+            self.gap_open = ((self.stage in COUNTED and into >= 1)
+                             or (self.stage in COUNTED.values() and into == 0))
 
         # ref_present falls 16 bypass cycles after the bypass domain saw bit 2 of the count toggle
         since_toggle = self.falls % REFERENCE_MARKER
         toggle = self.origin + max(run - since_toggle - 1, 0) * self.t_ref + self.t_ref // 2
         self.at(max(toggle + (ABSENT_CYCLES + 2) * self.t_bypass, self.now), lambda: self.reference_absent(epoch))
         if self.step == "released":
+            self.generation += 1
             self.catch_up(self.now)
             self.at(self.now + LOR_DIVIDER_CYCLES * self.t_ref, lambda: self.raise_lor(epoch))
         self._note()
+
+    def gap(self, step, cycles, length_ps, count=1):
+        """Stop the reference in each of the next count runs of a sequence step, on the falling
+        edge after the given number of rising edges into it, with its next rising edge
+        length_ps after the stop."""
+        self.armed_gaps.append([step, cycles, length_ps, count])
 
     def reference_seen(self, epoch):
         if epoch == self.reference_epoch:
@@ -293,15 +364,13 @@ class Control:
         self.select()
 
     def resume(self):
-        """The reference is back, and the reference domain goes on from where it stopped."""
+        """The reference is back. A pause leaves the sequence where it stood."""
         if self.step == "released":
             # the detector stays off under lor, so every window fails
             self.lock_state = False
         elif self.step == "calibrating" and self.lor_in_calibration:
-            self.at(self.reference_edge(REQUEST_SYNC + 1), self.stop_ring, sequenced=True)
-        elif self.step in ("bypass", "calibrating"):
-            # a gap too short for ref_present to fall spoils the counts, so the model starts over
-            self.at(self.reference_edge(1), self.bias, sequenced=True)
+            self.generation += 1
+            self.after_edges(REQUEST_SYNC + 1, self.stop_ring, sequenced=True)
 
     def drift(self, scale):
         """From now on the ring runs at the given factor of its frequency."""
@@ -311,16 +380,38 @@ class Control:
         if self.loop is not None:
             self.loop.ring = self.ring
 
-    # sequence
+    # requests
 
     def take_requests(self, bypass, enable):
-        self.bypass_ref = bypass
         was_enabled, self.enable_ref = self.enable_ref, enable
-        if was_enabled and not enable and self.step != "idle":
+        self.bypass_ref = bypass
+        if was_enabled and not enable and self.step not in ("idle", "stop"):
+            # the bus holds the bypass request until the bypass domain has stopped the ring
             self.generation += 1
+            self.step = "stop"
+            self.bypass_ref = True
             self.lock_state = False
             self.pll_selected = False
-            self.at(self.now + sequence.stop_cycles(self.bypass_hz) * self.t_ref, self.stop_ring, sequenced=True)
+        self.select()
+
+    def select_stop(self, writes):
+        """The bypass domain raises sel_byp on its own copy of the disable, and counts its held
+        cycles only once it has seen that select and on_byp high together."""
+        if self.enable:
+            return
+        self.stop_select = True
+        moved = not self.selected_bypass
+        self.select()
+        settled = self.now if self.on_bypass and not moved else self.now + MUX_CYCLES * self.t_bypass
+        counting = max(self.bypass_edge(self.now, 1), self.bypass_edge(settled, REQUEST_SYNC))
+        done = counting + (sequence.HELD_BYPASS_CYCLES + 1) * self.t_bypass
+        self.at(done, lambda: self.in_reference(REQUEST_SYNC + 1, lambda: self.stopped(writes)))
+
+    def stopped(self, writes):
+        if writes != self.ctrl_writes or self.step == "idle":
+            return
+        self.stop_ring()
+        self.bypass_ref = self.bypass
         self.select()
 
     def release_bypass(self, writes, enable):
@@ -339,12 +430,13 @@ class Control:
         self.generation += 1
         self.cal_done = self.cal_error = self.lock_state = False
         self.pll_selected = False
+        self.stop_select = False
         self.loop = None
         self.select()
         if not self.enable_ref:
             self.step = "bypass"
             cycles = sequence.stop_cycles(self.bypass_hz) if self.ring_running else 2
-            self.at(self.now + cycles * self.t_ref, self.stop_ring, sequenced=True)
+            self.after_edges(cycles, self.stop_ring, sequenced=True)
             return
 
         # a running ring goes through the held stop, and then ring_stop is raised and cleared
@@ -356,14 +448,14 @@ class Control:
         if self.lor:
             self.at(self.now + self.t_ref + LOR_CLEAR_CYCLES * self.t_bypass, self.clear_lor)
         self.step = "bypass"
-        self.at(self.now + cycles * self.t_ref, self.bias, sequenced=True)
+        self.after_edges(cycles, self.bias, sequenced=True)
 
     def clear_lor(self):
         self.lor = False
         self.lor_in_calibration = False
 
     def select(self):
-        wanted = not self.pll_selected or self.bypass_ref
+        wanted = not self.pll_selected or self.bypass_ref or self.stop_select
         if wanted != self.selected_bypass:
             self.selected_bypass = wanted
             self.at(self.now + MUX_CYCLES * self.t_bypass, lambda: self.mux(wanted))
@@ -376,42 +468,78 @@ class Control:
         vdd = self.parameters.vdd
         return np.array([self.ring.frequency(band, tap * vdd) for band in range(calibration.BANDS)])
 
+    # calibration
+
     def bias(self):
         self.step = "calibrating"
         self.ring_ok = False
         self.ring_running = True
-        start = self.now
+        self.gaps = 0
+        self.spoiled = False
         manual, ratio, band, icp = self.word
-        checked = start + steps_between("bias", "ring_check") * self.t_ref
+        self.found = (band, icp)
+        if not manual:
+            low, mid, high = (self.tap_frequencies(tap) for tap in TAPS)
+            self.found = calibration.floor_outcome(low, mid, high, ratio)[::2]
+            if ratio in self.outcome:
+                reachable = calibration.calibration_outcomes(low, mid, high, ratio)
+                if tuple(self.outcome[ratio]) not in reachable:
+                    raise ValueError(f"band and pump code {self.outcome[ratio]} for N = {ratio} are not among the "
+                                     f"outcomes that the counts can reach, {sorted(reachable, key=str)}")
+                self.found = tuple(self.outcome[ratio])
+        self.steps_left = plan(manual)
+        self.enter_step()
 
-        # ring check at band 8 and the middle tap, prescaler edges at /4 over 4 reference cycles
+    def enter_step(self):
+        name, cycles = self.steps_left[0]
+        self.stage = name
+        self.stage_entered = self.edges()
+        self.stages.append((self.now, name))
+        if name in SETTLES:
+            self.group = self.steps_left[:3]
+        for armed in self.armed_gaps:
+            if armed[0] == name and armed[3] > 0:
+                armed[3] -= 1
+                self.arm_gap(armed[1], armed[2])
+        self.after_edges(cycles, self.end_step, sequenced=True)
+
+    def arm_gap(self, cycles, length_ps):
+        epoch = self.reference_epoch
+
+        def stop():
+            if epoch == self.reference_epoch:
+                self.halt_reference()
+                self.start_reference(length_ps)
+        self.at(self.edge_time(self.edges() + cycles) + self.t_ref // 2, stop)
+
+    def end_step(self):
+        name, _ = self.steps_left.pop(0)
+        if name == "ring_check" and not self.ring_checked():
+            return
+        if name in COUNTED.values() and self.spoiled:
+            self.spoiled = False
+            self.gaps += 1
+            if self.gaps > GAP_REPEATS:
+                self.calibration_error()
+                return
+            self.steps_left[:0] = self.group
+        if name == "trim" and self.found[1] is None:
+            self.calibration_error()
+            return
+        if name == "final_settle":
+            self.release(*self.found)
+            return
+        self.enter_step()
+
+    def ring_checked(self):
+        """Ring check at band 8 and the middle tap, prescaler edges at /4 over 4 reference cycles."""
         edges = math.floor(self.ring.frequency(calibration.BAND_START, TAPS[1] * self.parameters.vdd)
                            / self.parameters.f_ref)
         if edges < RING_MINIMUM:
-            self.at(checked, self.calibration_error, sequenced=True)
-            return
-        self.at(checked, self.ring_checked, sequenced=True)
-        if manual:
-            self.at(checked + steps_between("final_settle", "final_settle") * self.t_ref,
-                    lambda: self.release(band, icp), sequenced=True)
-            return
-
-        low, mid, high = (self.tap_frequencies(tap) for tap in TAPS)
-        band, _, code = calibration.floor_outcome(low, mid, high, ratio)
-        if ratio in self.outcome:
-            reachable = calibration.calibration_outcomes(low, mid, high, ratio)
-            if tuple(self.outcome[ratio]) not in reachable:
-                raise ValueError(f"band and pump code {self.outcome[ratio]} for N = {ratio} are not among the "
-                                 f"outcomes that the counts can reach, {sorted(reachable, key=str)}")
-            band, code = self.outcome[ratio]
-        if code is None:
-            self.at(start + steps_between("bias", "trim") * self.t_ref, self.calibration_error, sequenced=True)
-            return
-        self.at(start + steps_between("bias", "final_settle") * self.t_ref,
-                lambda: self.release(band, code), sequenced=True)
-
-    def ring_checked(self):
+            self.calibration_error()
+            return False
         self.ring_ok = True
+        return True
 
     def calibration_error(self):
         self.cal_error = True
@@ -427,11 +555,12 @@ class Control:
     # lock
 
     def release(self, band, code):
-        """cal_done, the found codes in BAND and ICP, and the detector and pump released at the middle tap."""
+        """cal_done, and the detector and pump released at the middle tap. The found codes go
+        into BAND and ICP on the first bus cycle without a write once cal_done has crossed."""
         _, ratio, _, _ = self.word
         self.cal_done = True
-        self.band, self.icp = band, code
         self.step = "released"
+        self.at(self.rising_edge(STATUS_SYNC + 1), lambda: self.copy_codes(band, code))
         parameters = self.parameters
         if parameters.pwd_threshold_s is None:
             raise ValueError("pwd_threshold_s is not measured at this corner, so lock cannot be judged")
@@ -442,11 +571,18 @@ class Control:
         # the first divider edge after release, against the next reference edge
         self.loop.phase = parameters.divider_latency_s + ratio / self.ring.frequency(band, vctrl) - parameters.t_ref
         self.released_at = self.now
+        self.released_edge = self.edges()
         self.cycles = 0
         self.good_windows = 0
         self.window_bad = self.pulse_long(self.loop.phase)
         self.window_phase = self.loop.phase
-        self.at(self.now + WINDOW * self.t_ref, self.window_end, sequenced=True)
+        self.after_edges(WINDOW, self.window_end, sequenced=True)
+
+    def copy_codes(self, band, code):
+        if self.write_edge == self.now:
+            self.at(self.now + self.t_bus, lambda: self.copy_codes(band, code))
+            return
+        self.band, self.icp = band, code
 
     def pulse_long(self, phase):
         return abs(phase) + self.parameters.reset_pulse_s > self.parameters.pwd_threshold_s
@@ -475,7 +611,7 @@ class Control:
                 self.select()
         self.window_bad = False
         self.window_phase = self.loop.phase
-        self.at(self.now + WINDOW * self.t_ref, self.window_end, sequenced=True)
+        self.after_edges(WINDOW, self.window_end, sequenced=True)
 
 
 def no_band_scale(ring, vdd, ratio, f_ref=calibration.F_REF):

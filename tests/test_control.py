@@ -4,9 +4,12 @@ from pathlib import Path
 import pytest
 
 from model import calibration, sequence
-from model.control import (BAND, BYPASS, CTRL, ENABLE, LOCK, ON_BYPASS, RATIO, REF_PRESENT, START, STATUS,
-                           BAD_RATIO, CAL_DONE, Control, HeldRing, cooling_scale, no_band_scale)
+from model.control import (BAND, BYPASS, CAL_ERROR, CTRL, ENABLE, ICP, LOCK, LOR, ON_BYPASS, RATIO, REF_PRESENT,
+                           RING_OK, START, STATUS, BAD_RATIO, CAL_DONE, Control, HeldRing, cooling_scale,
+                           no_band_scale)
 from model.loop import Loop, Ring, parameters_from
+
+REQUEST_SYNC_CYCLES = 2
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -41,6 +44,7 @@ def test_status_reaches_the_bus_two_cycles_late():
     assert first == 251_000
     assert all(not present for time, present in reads if time < first)
 
+
 def test_refused_ratio_keeps_the_register():
     _, parameters = tt()
     control = Control(parameters, Ring(parameters.curves))
@@ -62,7 +66,7 @@ def test_lock_rises_at_the_end_of_the_second_good_window():
     released = control.released_at
 
     # the same loop from the same start, stepped on its own
-    band, code = control.band, control.icp
+    band, code = control.loop.band, control.loop.code
     loop = Loop(ring, band, code, parameters, 20)
     vctrl = 0.5 * parameters.vdd
     loop.vctrl = loop.vzero = vctrl
@@ -171,7 +175,8 @@ def calibrated(outcome):
     control = started(16, outcome)
     while not control.cal_done:
         control.advance(control.now + 25_000)
-    return control.band, control.icp
+    control.wait(4)
+    return control.read(BAND), control.read(ICP)
 
 
 def test_calibration_takes_a_given_outcome_that_the_counts_reach():
@@ -186,3 +191,184 @@ def test_calibration_takes_a_given_outcome_that_the_counts_reach():
 def test_calibration_refuses_an_outcome_that_the_counts_cannot_reach():
     with pytest.raises(ValueError, match="not among the outcomes"):
         calibrated({16: (15, 0)})
+
+
+# reference gaps during calibration
+
+GAP_PS = 200_000
+
+
+def group_cycles(*names):
+    steps = dict(sequence.STEPS)
+    return sum(steps[name] for name in names)
+
+
+def released(ratio=16, gaps=(), bypass_hz=1e9 / 30):
+    """The tt model started at the given ratio with gaps armed, run to cal_done or cal_error, with
+    the STATUS read every bus poll on the way."""
+    _, parameters = tt()
+    control = Control(parameters, Ring(parameters.curves), bypass_hz=bypass_hz)
+    for step, cycles, count in gaps:
+        control.gap(step, cycles, GAP_PS, count)
+    control.advance(1_000_000)
+    control.write(RATIO, ratio)
+    control.write(CTRL, ENABLE | START)
+    reads = []
+    for _ in range(2000):
+        control.wait(16)
+        reads.append(control.read(STATUS))
+        if control.cal_done or control.cal_error:
+            break
+    control.wait(4)
+    return control, reads
+
+
+def bias_runs(control):
+    return [name for _, name in control.stages].count("bias")
+
+
+@pytest.mark.parametrize("step, cycles", [("band_count", 1), ("band_decide", 0)])
+def test_gap_at_either_end_of_the_gate_repeats(step, cycles):
+    plain, _ = released()
+    gapped, _ = released(gaps=[(step, cycles, 1)])
+    assert gapped.released_edge - plain.released_edge == group_cycles("band_settle", "band_count", "band_decide")
+
+
+def test_gap_in_the_band_count_repeats_the_trial():
+    plain, _ = released()
+    gapped, reads = released(gaps=[("band_count", 10, 1)])
+    assert gapped.released_edge - plain.released_edge == group_cycles("band_settle", "band_count", "band_decide")
+    assert (gapped.read(BAND), gapped.read(ICP)) == (plain.read(BAND), plain.read(ICP))
+    assert bias_runs(gapped) == 1 and gapped.gaps == 1
+    names = [name for _, name in gapped.stages]
+    assert names[names.index("band_count") + 2:names.index("band_count") + 4] == ["band_settle", "band_count"]
+    assert all(status & REF_PRESENT and not status & LOR for status in reads)
+
+
+@pytest.mark.parametrize("step, read", [("low_count", "low_read"), ("high_count", "high_read")])
+def test_gap_in_a_trim_count_repeats_that_trim(step, read):
+    plain, _ = released()
+    gapped, reads = released(gaps=[(step, 10, 1)])
+    settle = step.replace("count", "settle")
+    assert gapped.released_edge - plain.released_edge == group_cycles(settle, step, read)
+    assert (gapped.read(BAND), gapped.read(ICP)) == (plain.read(BAND), plain.read(ICP))
+    assert bias_runs(gapped) == 1
+    assert all(status & REF_PRESENT and not status & LOR for status in reads)
+
+
+# the gate opens on the falling edge after the count's first edge and closes on the one after
+# the read's first edge
+@pytest.mark.parametrize("step, cycles", [("ring_count", 2), ("band_settle", 2), ("band_count", 0),
+                                          ("band_decide", 1), ("low_read", 1), ("divide", 2)])
+def test_gap_outside_a_count_gate_only_pauses(step, cycles):
+    plain, _ = released()
+    gapped, _ = released(gaps=[(step, cycles, 1)])
+    assert gapped.released_edge == plain.released_edge
+    assert [name for _, name in gapped.stages] == [name for _, name in plain.stages]
+    assert gapped.released_at > plain.released_at
+
+
+def test_fourth_gap_ends_in_cal_error():
+    plain, _ = released()
+    three, _ = released(gaps=[("low_count", 10, 3)])
+    assert three.cal_done and three.released_edge - plain.released_edge == 3 * group_cycles(
+        "low_settle", "low_count", "low_read")
+    four, reads = released(gaps=[("low_count", 10, 4)])
+    assert four.cal_error and not four.cal_done and four.step == "idle" and not four.ring_running
+    assert four.read(STATUS) & (CAL_ERROR | RING_OK | REF_PRESENT | LOR) == CAL_ERROR | REF_PRESENT
+    assert bias_runs(four) == 1
+
+
+def test_gaps_in_different_counts_add_up_to_the_fourth():
+    four, _ = released(gaps=[("band_count", 10, 2), ("low_count", 10, 1), ("high_count", 10, 1)])
+    assert four.cal_error and four.gaps == 4
+
+
+def test_long_loss_during_calibration_raises_lor():
+    _, parameters = tt()
+    control = Control(parameters, Ring(parameters.curves))
+    control.gap("band_count", 10, 3_000_000)
+    control.advance(1_000_000)
+    control.write(RATIO, 16)
+    control.write(CTRL, ENABLE | START)
+    control.wait(175)
+    assert control.reference is False
+    assert control.read(STATUS) & (LOR | REF_PRESENT | CAL_DONE | CAL_ERROR) == LOR
+    control.wait(400)
+    state = control.read(STATUS)
+    assert state & (LOR | REF_PRESENT | CAL_DONE | RING_OK) == LOR | REF_PRESENT
+    assert control.step == "idle" and not control.ring_running and bias_runs(control) == 1
+
+
+# disable
+
+def locked(bypass_hz, control_word=ENABLE):
+    _, parameters = tt()
+    control = Control(parameters, Ring(parameters.curves), bypass_hz=bypass_hz)
+    control.advance(1_000_000)
+    control.write(RATIO, 20)
+    control.write(CTRL, control_word | START)
+    while not control.lock_state:
+        control.advance(control.now + 25_000)
+    return control
+
+
+def trace_disable(control):
+    """Times of each change of the select, on_byp and the step after CTRL = 0, to the stop."""
+    control.write(CTRL, 0)
+    written = control.write_edge
+    seen = [(written, control.selected_bypass, control.on_bypass, control.step)]
+    while control.step != "idle" and control.now < written + 5_000_000:
+        control.advance(control.now + 1_000)
+        state = (control.selected_bypass, control.on_bypass, control.step)
+        if state != seen[-1][1:]:
+            seen.append((control.now, *state))
+    return written, seen
+
+
+@pytest.mark.parametrize("bypass_ns", [10, 11, 12, 30])
+def test_disable_on_the_ring_stops_it_after_the_held_count(bypass_ns):
+    control = locked(1e9 / bypass_ns)
+    control.wait(40)
+    assert not control.on_bypass
+    written, seen = trace_disable(control)
+    selected = next(time for time, select, _, _ in seen if select)
+    on_bypass = next(time for time, _, on, _ in seen if on)
+    idle = seen[-1][0]
+    control.wait(4)
+    assert seen[-1][3] == "idle" and control.read(STATUS) & (LOCK | ON_BYPASS | RING_OK) == ON_BYPASS
+
+    # the bypass domain's own select comes within its synchroniser and one more edge
+    assert selected - written <= (REQUEST_SYNC_CYCLES + 2) * bypass_ns * 1000
+    assert idle - on_bypass >= (2 + sequence.HELD_BYPASS_CYCLES + 1) * bypass_ns * 1000
+
+
+@pytest.mark.parametrize("bypass_ns", [10, 11, 12])
+def test_disable_with_bypass_forced_keeps_the_select(bypass_ns):
+    control = locked(1e9 / bypass_ns, ENABLE | BYPASS)
+    control.wait(40)
+    assert control.on_bypass and control.pll_selected
+    _, seen = trace_disable(control)
+    assert all(select and on for _, select, on, _ in seen)
+    assert seen[-1][3] == "idle" and not control.ring_running
+
+
+# found codes against bus writes
+
+def test_found_codes_survive_a_write_in_every_bus_cycle_around_cal_done():
+    first, _ = released()
+    found = (first.loop.band, first.loop.code)
+    assert found != (8, 8)
+    due = (first.released_at // first.t_bus + 3) * first.t_bus
+
+    # a write to BAND or ICP in the copy's own cycle loses to the copy, and one after it stands
+    for offset in range(-4, 6):
+        for address, value in ((RATIO, 20), (BAND, 3), (ICP, 3)):
+            control = started(16)
+            control.advance(due + (offset - 1) * control.t_bus)
+            control.write(address, value)
+            control.wait(8)
+            expected = list(found)
+            if address != RATIO and offset > 0:
+                expected[address - BAND] = value
+            assert [control.read(BAND), control.read(ICP)] == expected, f"write of {value} to {address} at {offset}"
