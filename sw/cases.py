@@ -1,6 +1,7 @@
 import json
 from pathlib import Path
 
+from model import sequence
 from model.control import BAND, CTRL, ICP, RATIO, STATUS, Control, HeldRing, cooling_scale, no_band_scale
 from model.loop import Ring, parameters_from
 from sw.clkgen import BringUp
@@ -9,7 +10,8 @@ root = Path(__file__).resolve().parent.parent
 CASES = root / "tests" / "cases" / "bringup.json"
 STATUS_BITS = ("lock", "lor", "cal_done", "cal_error", "on_bypass", "ring_ok", "bad_ratio", "ref_present")
 REGISTERS = {"ctrl": CTRL, "ratio": RATIO, "band": BAND, "icp": ICP}
-ACTIONS = {"bring_up", "watch", "hold", "stop_reference", "reference_back_us", "cool_to"}
+STEP_NAMES = {name for name, _ in sequence.STEPS}
+ACTIONS = {"bring_up", "watch", "hold", "write", "gap", "stop_reference", "reference_back_us", "cool_to"}
 SETTLE_CYCLES = 64
 
 # the logic bench's power-on reset and rst_n take 1.2 us before the bus is used
@@ -25,6 +27,11 @@ def load(path=CASES):
         unknown = {action for action, *_ in case["steps"]} - ACTIONS
         if unknown:
             raise ValueError(f"{case['name']}: unknown steps {sorted(unknown)}")
+        for action, *arguments in case["steps"]:
+            if action == "gap" and arguments[0] not in STEP_NAMES:
+                raise ValueError(f"{case['name']}: no sequence step named {arguments[0]}")
+            if action == "write" and arguments[0] not in REGISTERS:
+                raise ValueError(f"{case['name']}: no register named {arguments[0]}")
         if not set(case["status"]) <= set(STATUS_BITS):
             raise ValueError(f"{case['name']}: unknown STATUS bits in {case['status']}")
     return cases
@@ -55,8 +62,8 @@ def corner(case):
 
 def run(case, bus, data, library=None, **limits):
     """Run the case's steps through the bring-up code on a bus that also moves the reference
-    and the ring: read, write and wait, stop_reference(), start_reference(delay_ps) and
-    drift(scale)."""
+    and the ring: read, write and wait, stop_reference(), start_reference(delay_ps),
+    gap(step, cycles, length_ps, count) and drift(scale)."""
     part = BringUp(bus.read, bus.write, bus.wait, library, **limits)
     outcomes, bands = [], []
     for action, *arguments in case["steps"]:
@@ -68,6 +75,11 @@ def run(case, bus, data, library=None, **limits):
             bands.append(bus.read(BAND))
         elif action == "hold":
             bus.wait(arguments[0])
+        elif action == "write":
+            bus.write(REGISTERS[arguments[0]], arguments[1])
+        elif action == "gap":
+            step, cycles, length_ns, count = arguments
+            bus.gap(step, cycles, round(length_ns * 1000), count)
         elif action == "stop_reference":
             bus.stop_reference()
         elif action == "reference_back_us":
@@ -88,7 +100,8 @@ def run_on_model(case, library=None, outcome=None, **limits):
     """The case on the register model; outcome maps a ratio to the band and pump code that its
     calibration takes in place of the rounded-down one (model/control.py)."""
     data, parameters, ring = corner(case)
-    control = Control(parameters, ring, reference=case.get("reference", True), outcome=outcome)
+    options = {"bypass_hz": 1e9 / case["bypass_ns"]} if "bypass_ns" in case else {}
+    control = Control(parameters, ring, reference=case.get("reference", True), outcome=outcome, **options)
     control.advance(RESET_PS)
     result = run(case, control, data, library, **limits)
     result["time_us"] = (control.now - RESET_PS) / 1e6
@@ -108,6 +121,9 @@ def problems(case, result):
             found.append(f"{name.upper()} reads {result['registers'][name]}, expected {value}")
     if case.get("band_moves") == "up" and not result["bands"][-1] > result["bands"][0]:
         found.append(f"bands {result['bands']} did not move up")
+    starts = sum(step == "calibration" for step, *_ in result["log"])
+    if "calibrations" in case and starts != case["calibrations"]:
+        found.append(f"{starts} calibrations, expected {case['calibrations']}")
     return found
 
 

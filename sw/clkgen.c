@@ -64,6 +64,7 @@ struct clkgen_limits clkgen_default_limits(void)
     limits.present_polls = 8;
     limits.watch_polls = 256;
     limits.restarts = 2;
+    limits.retries = 1;
     return limits;
 }
 
@@ -114,16 +115,16 @@ static int pause(struct clkgen *part)
     return part->shim.wait(part->shim.context, part->limits.poll_cycles) < 0 ? -1 : 0;
 }
 
-/* until one bit of set is high (or set is 0) and every bit of clear is low */
-static enum poll_result poll(struct clkgen *part, enum clkgen_step step, uint8_t set, uint8_t clear,
-                             uint8_t mask, unsigned polls, uint8_t *status)
+/* until the bits of mask read value, or with away set, until they read anything else */
+static enum poll_result poll(struct clkgen *part, enum clkgen_step step, uint8_t mask, uint8_t value, int away,
+                             unsigned polls, uint8_t *status)
 {
     unsigned count;
 
     for (count = 1;; count++) {
         if (read_status(part, status) < 0)
             return POLL_FAULT;
-        if ((set == 0 || (*status & set) != 0) && (*status & clear) == 0) {
+        if (((*status & mask) == value) != (away != 0)) {
             record(part, step, *status, mask, 1, count);
             return POLL_MET;
         }
@@ -163,57 +164,46 @@ static enum poll_result wait_for_reference(struct clkgen *part, uint8_t *status)
 
 /* calibration */
 
-/* one start, from the write to the output on the ring; *lost is set when lor ends it */
-static enum clkgen_status calibrate(struct clkgen *part, unsigned control, int *lost)
+/* one start, from the write to the output on the ring, with the STATUS that ended it */
+static enum clkgen_status calibrate(struct clkgen *part, unsigned control, uint8_t *status)
 {
-    uint8_t status;
+    const uint8_t flags = CLKGEN_CAL_DONE | CLKGEN_CAL_ERROR | CLKGEN_LOCK | CLKGEN_LOR;
     enum poll_result result;
 
-    *lost = 0;
     if (write_register(part, CLKGEN_CTRL, control | CLKGEN_START) < 0)
         return CLKGEN_BUS_ERROR;
 
     /* the last calibration's flags and lor hold until the reference domain takes the start */
-    result = poll(part, CLKGEN_STEP_START, 0,
-                  CLKGEN_CAL_DONE | CLKGEN_CAL_ERROR | CLKGEN_LOCK | CLKGEN_LOR,
-                  CLKGEN_CAL_DONE | CLKGEN_CAL_ERROR | CLKGEN_LOCK | CLKGEN_LOR,
-                  part->limits.start_polls, &status);
+    result = poll(part, CLKGEN_STEP_START, flags, 0, 0, part->limits.start_polls, status);
     if (result == POLL_FAULT)
         return CLKGEN_BUS_ERROR;
     if (result == POLL_SPENT)
         return CLKGEN_START_TIMEOUT;
 
     /* band search and gain trim */
-    result = poll(part, CLKGEN_STEP_CALIBRATION, CLKGEN_CAL_DONE | CLKGEN_CAL_ERROR | CLKGEN_LOR, 0,
-                  CLKGEN_CAL_DONE | CLKGEN_CAL_ERROR | CLKGEN_LOR, part->limits.calibration_polls,
-                  &status);
+    result = poll(part, CLKGEN_STEP_CALIBRATION, CLKGEN_CAL_DONE | CLKGEN_CAL_ERROR | CLKGEN_LOR, 0, 1,
+                  part->limits.calibration_polls, status);
     if (result == POLL_FAULT)
         return CLKGEN_BUS_ERROR;
     if (result == POLL_SPENT)
         return CLKGEN_CALIBRATION_TIMEOUT;
-    if (status & CLKGEN_LOR) {
-        *lost = 1;
+    if (*status & CLKGEN_LOR)
         return CLKGEN_NO_REFERENCE;
-    }
-    if (status & CLKGEN_CAL_ERROR)
+    if (*status & CLKGEN_CAL_ERROR)
         return CLKGEN_CALIBRATION_ERROR;
 
-    result = poll(part, CLKGEN_STEP_LOCK, CLKGEN_LOCK | CLKGEN_LOR, 0, CLKGEN_LOCK | CLKGEN_LOR,
-                  part->limits.lock_polls, &status);
+    result = poll(part, CLKGEN_STEP_LOCK, CLKGEN_LOCK | CLKGEN_LOR, 0, 1, part->limits.lock_polls, status);
     if (result == POLL_FAULT)
         return CLKGEN_BUS_ERROR;
     if (result == POLL_SPENT)
         return CLKGEN_LOCK_TIMEOUT;
-    if (status & CLKGEN_LOR) {
-        *lost = 1;
+    if (*status & CLKGEN_LOR)
         return CLKGEN_NO_REFERENCE;
-    }
 
     /* the logic hands the output to the ring at lock, unless bypass is forced */
     if ((control & CLKGEN_BYPASS) && write_register(part, CLKGEN_CTRL, control & ~CLKGEN_BYPASS) < 0)
         return CLKGEN_BUS_ERROR;
-    result = poll(part, CLKGEN_STEP_RING, 0, CLKGEN_ON_BYPASS, CLKGEN_ON_BYPASS,
-                  part->limits.handover_polls, &status);
+    result = poll(part, CLKGEN_STEP_RING, CLKGEN_ON_BYPASS, 0, 0, part->limits.handover_polls, status);
     if (result == POLL_FAULT)
         return CLKGEN_BUS_ERROR;
     if (result == POLL_SPENT)
@@ -221,26 +211,35 @@ static enum clkgen_status calibrate(struct clkgen *part, unsigned control, int *
     return CLKGEN_LOCKED;
 }
 
-/* a reference lost during calibration ends the sequence with lor, so the start is repeated
-   once the reference is back, at most limits.restarts times */
+/* A reference lost during calibration ends the sequence with lor, so the start is repeated once
+   the reference is back. A reference gap too short to clear ref_present can still end it in
+   cal_error after four repeated counts, so a cal_error read with ref_present set is retried. */
 static enum clkgen_status calibrate_with_restarts(struct clkgen *part, unsigned control)
 {
-    enum clkgen_status outcome;
+    enum clkgen_status outcome = CLKGEN_START_TIMEOUT;
     enum poll_result result;
-    uint8_t status;
-    unsigned restart;
-    int lost;
+    uint8_t status = 0;
+    unsigned restarts = 0;
+    unsigned retries = 0;
+    unsigned attempt;
 
-    for (restart = 0;; restart++) {
-        outcome = calibrate(part, control, &lost);
-        if (!lost || restart >= part->limits.restarts)
+    for (attempt = 0; attempt <= part->limits.restarts + part->limits.retries; attempt++) {
+        outcome = calibrate(part, control, &status);
+        if (outcome == CLKGEN_CALIBRATION_ERROR && (status & CLKGEN_REF_PRESENT) &&
+            retries < part->limits.retries) {
+            retries++;
+            continue;
+        }
+        if (outcome != CLKGEN_NO_REFERENCE || restarts >= part->limits.restarts)
             return outcome;
+        restarts++;
         result = wait_for_reference(part, &status);
         if (result == POLL_FAULT)
             return CLKGEN_BUS_ERROR;
         if (result == POLL_SPENT)
             return CLKGEN_NO_REFERENCE;
     }
+    return outcome;
 }
 
 /* public calls */
@@ -269,28 +268,31 @@ enum clkgen_status clkgen_bring_up(struct clkgen *part, unsigned ratio)
     return calibrate_with_restarts(part, CLKGEN_ENABLE);
 }
 
-/* a lost lock, from a lost reference or from a drift that the loop cannot follow, is
+/* A lost lock, from a lost reference or from a drift that the loop cannot follow, is
    recalibrated with the output forced to the bypass clock and confirmed there first. lor has
-   already moved it, but after a drift the output is still on a ring that is off frequency. */
+   already moved it, but after a drift the output is still on a ring that is off frequency.
+   A reference that does not come back within reference_polls is reported as no_reference with
+   the output left on bypass, and the next call starts again from there. */
 enum clkgen_status clkgen_watch(struct clkgen *part)
 {
+    const uint8_t watched = CLKGEN_LOCK | CLKGEN_LOR | CLKGEN_REF_PRESENT;
     uint8_t status;
     enum poll_result result;
     enum clkgen_status outcome;
     int reference_lost;
 
-    result = poll(part, CLKGEN_STEP_WATCH, 0, CLKGEN_LOCK, CLKGEN_LOCK | CLKGEN_LOR,
+    result = poll(part, CLKGEN_STEP_WATCH, watched, CLKGEN_LOCK | CLKGEN_REF_PRESENT, 1,
                   part->limits.watch_polls, &status);
     if (result == POLL_FAULT)
         return CLKGEN_BUS_ERROR;
     if (result == POLL_SPENT)
         return CLKGEN_LOCKED;
-    reference_lost = (status & CLKGEN_LOR) != 0;
+    reference_lost = (status & CLKGEN_LOR) || !(status & CLKGEN_REF_PRESENT);
 
     if (write_register(part, CLKGEN_CTRL, CLKGEN_ENABLE | CLKGEN_BYPASS) < 0)
         return CLKGEN_BUS_ERROR;
-    result = poll(part, CLKGEN_STEP_BYPASS, CLKGEN_ON_BYPASS, 0, CLKGEN_ON_BYPASS,
-                  part->limits.handover_polls, &status);
+    result = poll(part, CLKGEN_STEP_BYPASS, CLKGEN_ON_BYPASS, CLKGEN_ON_BYPASS, 0, part->limits.handover_polls,
+                  &status);
     if (result == POLL_FAULT)
         return CLKGEN_BUS_ERROR;
     if (result == POLL_SPENT)

@@ -78,6 +78,7 @@ struct clkgen_limits {
     unsigned present_polls;
     unsigned watch_polls;
     unsigned restarts;
+    unsigned retries;
 };
 
 /* the STATUS that ended each step, the bits the step decided on, and the polls it took */

@@ -26,7 +26,7 @@ class Shim(ctypes.Structure):
 class Limits(ctypes.Structure):
     _fields_ = [(name, ctypes.c_uint) for name in
                 ("poll_cycles", "start_polls", "calibration_polls", "lock_polls", "handover_polls",
-                 "reference_polls", "present_polls", "watch_polls", "restarts")]
+                 "reference_polls", "present_polls", "watch_polls", "restarts", "retries")]
 
 
 class Entry(ctypes.Structure):

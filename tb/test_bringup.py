@@ -5,12 +5,13 @@ from pathlib import Path
 import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.task import bridge, resume
-from cocotb.triggers import ClockCycles, FallingEdge
+from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
 from bus import write
 from model.control import HeldRing
 from sw import cases
-from test_ctrl import bring_up, read
+from sw.clkgen import ShimError
+from test_ctrl import BYPASS_PERIOD_NS, STEP_NAMES, bring_up, read
 
 selected = os.environ.get("BRINGUP_CASES", "").split()
 table = [case for case in cases.load() if not selected or case["name"] in selected]
@@ -27,6 +28,7 @@ class Simulated:
         self.wait = resume(self._wait)
         self.stop_reference = resume(self._stop_reference)
         self.start_reference = resume(self._start_reference)
+        self.gap = resume(self._gap)
         self.drift = resume(self._drift)
 
     async def _read(self, address):
@@ -47,6 +49,27 @@ class Simulated:
     async def _start_reference(self, delay_ps):
         self.analog.start_reference(delay_ps=delay_ps)
 
+    async def _gap(self, step, cycles, length_ps, count):
+        cocotb.start_soon(self._gaps(step, cycles, length_ps, count))
+
+    # the step is read after the edge that enters it, and the reference stops on the falling
+    # edge after the given number of rising edges into it, as in the register model
+    async def _gaps(self, step, cycles, length_ps, count):
+        previous = None
+        while count:
+            await RisingEdge(self.dut.ref_clk)
+            await ReadOnly()
+            present = STEP_NAMES[int(self.dut.step.value)]
+            entered, previous = present == step and previous != step, present
+            if not entered:
+                continue
+            for _ in range(cycles):
+                await RisingEdge(self.dut.ref_clk)
+            await FallingEdge(self.dut.ref_clk)
+            self.analog.stop_reference()
+            self.analog.start_reference(delay_ps=length_ps)
+            count -= 1
+
     async def _drift(self, scale):
         self.analog.ring = HeldRing(self.analog.ring, scale)
         if self.analog.loop is not None:
@@ -65,7 +88,8 @@ def save(name, result):
 async def bring_up_on_rtl(dut, case):
     name = case["name"]
     data, _, ring = cases.corner(case)
-    _, _, analog, monitor = await bring_up(dut, case["corner"], ring, reference=case.get("reference", True))
+    _, _, analog, monitor = await bring_up(dut, case["corner"], ring, reference=case.get("reference", True),
+                                           bypass_ns=case.get("bypass_ns", BYPASS_PERIOD_NS))
     started = get_sim_time(unit="us")
     result = await bridge(cases.run)(case, Simulated(dut, analog), data)
     result["time_us"] = get_sim_time(unit="us") - started
@@ -79,12 +103,17 @@ async def bring_up_on_rtl(dut, case):
     actions = [action for action, *_ in case["steps"]]
     one_ring = actions.count("bring_up") == 1 and "cool_to" not in actions
     taken = (result["registers"]["band"], result["registers"]["icp"])
+    found = []
     if (one_ring and result["status"] & cases.status_word(["cal_done"])
             and taken != (model["registers"]["band"], model["registers"]["icp"])):
         dut._log.info("%s: the RTL took band %d and pump code %d, the model band %d and code %d; "
                       "the model runs again from the RTL's", name, *taken,
                       model["registers"]["band"], model["registers"]["icp"])
-        model = cases.run_on_model(case, outcome={result["registers"]["ratio"]: taken})
+        try:
+            model = cases.run_on_model(case, outcome={result["registers"]["ratio"]: taken})
+        except ShimError as error:
+            found.append(f"the RTL took band {taken[0]} and pump code {taken[1]}, which the model refuses "
+                         f"({error.__cause__})")
     result["model"] = {key: model[key] for key in ("outcomes", "status", "registers", "bands", "log", "time_us")}
     save(name, result)
     dut._log.info("%s: %s, STATUS %#04x, registers %s, bands %s, %.1f us; model %s, STATUS %#04x",
@@ -94,6 +123,6 @@ async def bring_up_on_rtl(dut, case):
         dut._log.info("  %-11s STATUS %#04x on %#04x %s after %d polls", step, status, mask,
                       "met" if met else "spent", polls)
 
-    found = cases.problems(case, result) + cases.differences(result, model)
+    found += cases.problems(case, result) + cases.differences(result, model)
     assert not found, "; ".join(found)
     monitor.check(analog)

@@ -100,11 +100,47 @@ def test_ratio_beyond_a_byte_is_not_written(library):
     assert outcome == "refused_ratio" and bus.writes == []
 
 
-def test_calibration_error_stops_on_bypass(library):
+def test_calibration_error_is_retried_once(library):
     outcome, bus, log = run_scripted(library, after(100, REF_PRESENT | ON_BYPASS, REF_PRESENT | ON_BYPASS | CAL_ERROR))
     assert outcome == "calibration_error"
-    assert bus.writes[-1] == (CTRL, 0x09)
-    assert log[-1][0] == "calibration"
+    assert bus.writes == [(RATIO, 20), (CTRL, 0x09), (CTRL, 0x09)]
+    assert [step for step, *_ in log].count("calibration") == 2 and log[-1][0] == "calibration"
+
+
+def test_retry_after_calibration_error_can_lock(library):
+    def status(since, writes):
+        if len(writes) < 3:
+            return REF_PRESENT | ON_BYPASS | (CAL_ERROR if since >= 100 else 0)
+        if since < 200:
+            return REF_PRESENT | ON_BYPASS
+        return REF_PRESENT | RING_OK | CAL_DONE | LOCK
+
+    outcome, bus, log = run_scripted(library, status)
+    assert outcome == "locked"
+    assert bus.writes == [(RATIO, 20), (CTRL, 0x09), (CTRL, 0x09)]
+
+
+def test_calibration_error_without_reference_is_not_retried(library):
+    def status(since, writes):
+        if len(writes) < 2:
+            return REF_PRESENT | ON_BYPASS
+        return ON_BYPASS | (CAL_ERROR if since >= 100 else REF_PRESENT)
+
+    outcome, bus, _ = run_scripted(library, status)
+    assert outcome == "calibration_error"
+    assert bus.writes == [(RATIO, 20), (CTRL, 0x09)]
+
+
+def test_retries_and_restarts_are_bounded(library):
+    # lor and cal_error by turns, for as long as the code keeps starting
+    def status(since, writes):
+        if since < 100:
+            return REF_PRESENT | ON_BYPASS
+        return REF_PRESENT | ON_BYPASS | (LOR if len(writes) % 2 else CAL_ERROR)
+
+    outcome, bus, _ = run_scripted(library, status, restarts=2, retries=1)
+    starts = [write for write in bus.writes if write[0] == CTRL]
+    assert outcome in {"calibration_error", "no_reference"} and len(starts) <= 4
 
 
 def test_calibration_timeout_is_a_count_of_polls(library):
@@ -166,6 +202,44 @@ def test_watch_forces_bypass_before_recalibrating(library):
     assert part.watch() == "recalibrated"
     assert bus.writes[2:] == [(CTRL, 0x0A), (CTRL, 0x0B), (CTRL, 0x08)]
     assert [step for step, *_ in part.log()] == ["watch", "bypass", "reference", "start", "calibration", "lock", "ring"]
+
+
+def test_watch_acts_on_a_fall_of_ref_present(library):
+    def status(since, writes):
+        if not writes:
+            return (REF_PRESENT if since < 40 or since > 200 else 0) | RING_OK | CAL_DONE | LOCK
+        if writes[-1] == (CTRL, 0x0A):
+            return REF_PRESENT | RING_OK | CAL_DONE | LOCK | ON_BYPASS
+        if writes[-1] == (CTRL, 0x0B):
+            return REF_PRESENT | RING_OK | ON_BYPASS | (CAL_DONE | LOCK if since > 100 else 0)
+        return REF_PRESENT | RING_OK | CAL_DONE | LOCK
+
+    bus = ScriptedBus(status)
+    part = clkgen.BringUp(bus.read, bus.write, bus.wait, library)
+    assert part.watch() == "reference_recovered"
+    assert part.log()[0][:4] == ("watch", RING_OK | CAL_DONE | LOCK, LOCK | LOR | REF_PRESENT, True)
+    assert bus.writes == [(CTRL, 0x0A), (CTRL, 0x0B), (CTRL, 0x08)]
+
+
+def test_watch_reports_an_absent_reference_and_goes_on_at_the_next_call(library):
+    present = []
+
+    def status(since, writes):
+        reference = REF_PRESENT if present else 0
+        if writes and writes[-1] == (CTRL, 0x0B):
+            return reference | RING_OK | ON_BYPASS | (CAL_DONE | LOCK if since > 100 else 0)
+        if writes and writes[-1] == (CTRL, 0x08):
+            return reference | RING_OK | CAL_DONE | LOCK
+        return reference | LOR | ON_BYPASS | CAL_DONE
+
+    bus = ScriptedBus(status)
+    part = clkgen.BringUp(bus.read, bus.write, bus.wait, library, reference_polls=20)
+    assert part.watch() == "no_reference"
+    assert bus.writes == [(CTRL, 0x0A)] and part.log()[-1][0] == "reference"
+
+    present.append(True)
+    assert part.watch() == "reference_recovered"
+    assert bus.writes[1:] == [(CTRL, 0x0A), (CTRL, 0x0B), (CTRL, 0x08)]
 
 
 def test_watch_returns_locked_after_its_count(library):
