@@ -44,6 +44,8 @@ def plan(manual):
         checked = [name for name, _ in steps].index("ring_check") + 1
         steps = steps[:checked] + [step for step in steps if step[0] == "final_settle"]
     return steps
+
+
 class HeldRing(Ring):
     """The ring moved in frequency by one factor over every band, as a temperature drift moves it.
 
@@ -107,6 +109,7 @@ class Control:
         self.reference_epoch = 0
         self.origin = None
         self.edges_before = 0
+        self.stopped_at = None
         self._edge_actions = {}
         self.generation = 0
         self.step = "idle"
@@ -129,7 +132,6 @@ class Control:
         self.loop = None
 
         # bypass domain and mux
-        self.stopped_at = None
         self.falls = 0
         self.ref_present = False
         self.lor = False
