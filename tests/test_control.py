@@ -6,7 +6,7 @@ import pytest
 from model import calibration, sequence
 from model.control import (BAND, BYPASS, CAL_ERROR, CTRL, ENABLE, ICP, LOCK, LOR, ON_BYPASS, RATIO, REF_PRESENT,
                            RING_OK, START, STATUS, BAD_RATIO, CAL_DONE, Control, HeldRing, cooling_scale,
-                           no_band_scale)
+                           no_band_scale, plan)
 from model.loop import Loop, Ring, parameters_from
 
 REQUEST_SYNC_CYCLES = 2
@@ -266,6 +266,13 @@ def test_gap_outside_a_count_gate_only_pauses(step, cycles):
     assert gapped.released_edge == plain.released_edge
     assert [name for _, name in gapped.stages] == [name for _, name in plain.stages]
     assert gapped.released_at > plain.released_at
+
+
+@pytest.mark.parametrize("step", sorted({name for name, _ in plan(manual=False)}))
+def test_gap_with_ref_present_high_never_restarts_from_bias(step):
+    gapped, reads = released(gaps=[(step, 1, 1)])
+    assert gapped.cal_done and bias_runs(gapped) == 1
+    assert all(status & REF_PRESENT and not status & LOR for status in reads)
 
 
 def test_fourth_gap_ends_in_cal_error():
