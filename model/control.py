@@ -190,6 +190,11 @@ class Control:
         """The given bypass_clk rising edge after time."""
         return (time // self.t_bypass + cycles) * self.t_bypass
 
+    def bypass_fall(self, time, cycles):
+        """The given bypass_clk falling edge after time, on which the output mux moves."""
+        half = self.t_bypass // 2
+        return ((time - half) // self.t_bypass + cycles) * self.t_bypass + half
+
     def flags(self):
         return ((LOCK if self.lock_state and not self.lor else 0) | (LOR if self.lor else 0)
                 | (CAL_DONE if self.cal_done else 0) | (CAL_ERROR if self.cal_error else 0)
@@ -404,7 +409,7 @@ class Control:
         self.stop_select = True
         moved = not self.selected_bypass
         self.select()
-        settled = self.now if self.on_bypass and not moved else self.now + MUX_CYCLES * self.t_bypass
+        settled = self.now if self.on_bypass and not moved else self.bypass_fall(self.now, MUX_CYCLES)
         counting = max(self.bypass_edge(self.now, 1), self.bypass_edge(settled, REQUEST_SYNC))
         done = counting + (sequence.HELD_BYPASS_CYCLES + 1) * self.t_bypass
         self.at(done, lambda: self.in_reference(REQUEST_SYNC + 1, lambda: self.stopped(writes)))
@@ -460,7 +465,7 @@ class Control:
         wanted = not self.pll_selected or self.bypass_ref or self.stop_select
         if wanted != self.selected_bypass:
             self.selected_bypass = wanted
-            self.at(self.now + MUX_CYCLES * self.t_bypass, lambda: self.mux(wanted))
+            self.at(self.bypass_fall(self.now, MUX_CYCLES), lambda: self.mux(wanted))
 
     def mux(self, wanted):
         if wanted == self.selected_bypass:
