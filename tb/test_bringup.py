@@ -124,5 +124,5 @@ async def bring_up_on_rtl(dut, case):
                       "met" if met else "spent", polls)
 
     found += cases.problems(case, result) + cases.differences(result, model)
-    assert not found, "; ".join(found)
+    assert not found, "; ".join(found) + f"; {monitor.trace()}"
     monitor.check(analog)
