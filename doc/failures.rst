@@ -788,3 +788,31 @@ Child cell symbols not found
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 When outbuf first used the tspc_dff and tg_latch symbols, xschem run from the project root marked them missing. The Makefile now adds cells/ to XSCHEM_LIBRARY_PATH, and each symbol's spice_sym_def keeps the child subcircuit out of outbuf's netlist, so no subcircuit is defined twice when signoff joins the cells.
+
+Reference gaps and stops
+------------------------
+
+Register model restarted the calibration on a short gap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The register model (model/control.py) started the calibration again from the bias step whenever the reference came back, while the RTL kept counting through a gap too short for ref_present to fall. The bring-up cases therefore could not show a count spoiled by a gap. With the reference stopped for 200 ns ten cycles into a count (tt, N = 20, 30 ns bypass clock), the RTL of commit b2bafb7 ended the band search in cal_error, took band 8 and pump code 15 after a gap in the low count and band 8 and code 6 after a gap in the high count, where the counts can reach only (8, 12) and (9, 11). The model now runs its sequence step by step on reference edges, so a gap outside a count only pauses it, and a gap inside an open count gate repeats that step from its settle once the count has been read. The fourth such gap of one calibration ends it in cal_error. With the RTL of commit 5f35bad merged, gap_in_band_count, gap_in_low_count and gap_in_high_count locked at (8, 12) on the RTL and the model, and both took 35, 37 and 37 polls to cal_done against 32 in gap_in_band_settle, where the gap only paused the sequence.
+
+Output mux moved a bypass period early in the register model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In gap_in_band_settle the poll that read lock found on_bypass still set on the model (0xb5) and already clear on the RTL (0xa5), with the same outcome and time. The model moved on_bypass two bypass periods after a change of sel_byp, while the logic bench's mux moves on the second falling edge of bypass_clk after it, which can come up to a period earlier. The model's mux now moves on that edge.
+
+Disable with bypass forced stopped the ring under the output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Locked at N = 20 with a 10 ns bypass clock, CTRL written with enable and bypass and then with 0 after 20 to 24 bus cycles, the RTL of commit b2bafb7 stopped the ring while clk_out was on it at three of the five write phases (disable_with_bypass_forced_10ns_21, _22 and _23). The bench's monitor saw en fall with on_byp low after at most one bypass cycle of sel_byp high. The reference domain's copy of the bypass request can fall a cycle before its copy of the enable, which lowers sel_byp for that cycle, while the bypass domain counts its held cycles from earlier copies of sel_byp and on_byp. The RTL of commit 5f35bad holds the request through the disable and raises sel_byp from the bypass domain, and all five cases pass on it. The register model raises the select from the bypass domain in the same way and starts the held count only once that select and on_byp have both been seen.
+
+Bring-up code took a false cal_error as final
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A gap too short for ref_present to fall can still end a calibration in cal_error after four repeated counts, and clkgen_bring_up returned calibration_error at once. It now starts the calibration once more when the STATUS read that showed cal_error also shows ref_present (four_gaps_then_retry). A ratio that no band reaches gives cal_error twice and stops (no_band_reaches). clkgen_watch polled only lock and lor, so it now also acts on a fall of ref_present.
+
+Stale gap flag in the band count of a new start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the RTL of commit 5f35bad, four_gaps_then_retry ended in cal_error twice where the model locked on the retry. The first calibration ended after its fourth gap on both, after the same 42 polls. The retry then repeated band counts until its fourth repeat, with the reference running throughout. The gap detector in pout's domain clears its flag only on pout edges when its watch opens, and the logic bench's analog model drives pout only while the divider is held, which is not the case during the band count. The flag raised by the last gap of the low count therefore stayed set through every band count of the next start. The logic bench's reference_lost_during_calibration (during=high_count) failed in the same way at that merge. A ring always runs the prescaler, so the bench must drive pout during the band count too. This is not fixed on this branch, and the case stays in as a miss.
