@@ -843,4 +843,4 @@ A gap too short for ref_present to fall can still end a calibration in cal_error
 Stale gap flag in the band count of a new start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On the RTL of commit 5f35bad, four_gaps_then_retry ended in cal_error twice where the model locked on the retry. The first calibration ended after its fourth gap on both, after the same 42 polls. The retry then repeated band counts until its fourth repeat, with the reference running throughout. The gap detector in pout's domain clears its flag only on pout edges when its watch opens, and the logic bench's analog model drives pout only while the divider is held, which is not the case during the band count. The flag raised by the last gap of the low count therefore stayed set through every band count of the next start. The logic bench's reference_lost_during_calibration (during=high_count) failed in the same way at that merge. A ring always runs the prescaler, so the bench must drive pout during the band count too. This is not fixed on this branch, and the case stays in as a miss.
+On the RTL of commit 5f35bad, four_gaps_then_retry ended in cal_error twice where the model locked on the retry. The first calibration ended after its fourth gap on both, after the same 42 polls. The retry then repeated band counts until its fourth repeat, with the reference running throughout. The gap detector in pout's domain clears its flag only on pout edges when its watch opens, and the logic bench's analog model drives pout only while the divider is held, which is not the case during the band count. The flag raised by the last gap of the low count therefore stayed set through every band count of the next start. The logic bench's reference_lost_during_calibration (during=high_count) failed in the same way at that merge. A ring always runs the prescaler, so the bench must drive pout during the band count too, and from commit b1bb929 it does. With that bench four_gaps_then_retry locked on the retry on the RTL and the model, both after 42 polls to the first cal_error and 31 to cal_done, and the logic bench passed every case (tt, 332 CPU-seconds).
