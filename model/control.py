@@ -437,7 +437,6 @@ class Control:
         self.generation += 1
         self.cal_done = self.cal_error = self.lock_state = False
         self.pll_selected = False
-        self.stop_select = False
         self.loop = None
         self.select()
         if not self.enable_ref:
@@ -479,6 +478,7 @@ class Control:
 
     def bias(self):
         self.step = "calibrating"
+        self.stop_select = False
         self.ring_ok = False
         self.ring_running = True
         self.gaps = 0
