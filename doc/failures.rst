@@ -788,3 +788,16 @@ Child cell symbols not found
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 When outbuf first used the tspc_dff and tg_latch symbols, xschem run from the project root marked them missing. The Makefile now adds cells/ to XSCHEM_LIBRARY_PATH, and each symbol's spice_sym_def keeps the child subcircuit out of outbuf's netlist, so no subcircuit is defined twice when signoff joins the cells.
+
+Control logic constraints
+-------------------------
+
+Crossings cut by the clock groups
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The constraints declared the five clocks asynchronous with set_clock_groups, which cuts every path between them, on the grounds that every crossing went through two flip-flops or a toggle handshake. That was wrong. The divider and prescaler counts, the start word and the found band and icp are read straight into flip-flops of the other domain, which is safe only because each is frozen before the read, and ring_stop and lor reach the ring-side ports from bypass_clk and div_clk. None of these paths had any timing. The clock groups are replaced by a bound of one period of the receiving clock on every ordered pair of clocks, with the clock latencies left out and the hold check between the clocks cut. The OpenSTA installed here has no -datapath_only option, so the bound is set with -ignore_clock_latency, and its paths are reported in their own path group ("path delay"). In a development run of the flow bench with these constraints the worst crossing was the trim counter's gate into the pout domain, with 2.05 ns to spare against its 3.03 ns bound at the slow corner.
+
+Lost clock passed by the report reader
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A constraint that names a missing port only draws a warning from OpenSTA. With the port pout renamed in a copy of the constraints, the synthesized netlist gave STA-0366 alone, pout became a clock without a source, and its paths were no longer reported. The report reader took the worst slack of whatever paths were reported, so it would have passed the routed logic with the 330 MHz trim counter untimed. The reader now requires a setup and a hold group for every clock that the constraints create, at both corners, and a setup group for the crossing bounds. It fails on any OpenSTA warning of a missing port, clock, pin, cell or net in the stage logs. The project's constraints are read only in the synthesis log (1_synth.log), because later stages read OpenSTA's own copy, which leaves out what was not found. The flow bench also prints the number of unconstrained endpoints from check_setup and lists them. There are 3, the synchroniser stages that take on_byp (in the bypass domain and in the status word) and pw_long, whose inputs are false paths.

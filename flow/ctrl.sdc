@@ -23,9 +23,26 @@ create_clock -name div_clk -period $div_period [get_ports div_clk]
 # register interface on the system's peripheral bus, taken at 50 MHz
 create_clock -name bus_clk -period $bus_period [get_ports bus_clk]
 
-# every crossing goes through two flip-flops or a toggle handshake
-set_clock_groups -asynchronous \
-  -group ref_clk -group bypass_clk -group pout -group div_clk -group bus_clk
+# crossings
+
+# The clocks are unrelated, and a clock group would cut every crossing. Each ordered pair is
+# bounded instead to one period of the clock that takes the crossing, without the clock
+# latencies (OpenSTA's form of -datapath_only), and its hold check is cut. Most crossings
+# enter two flip-flops of that clock. The divider and prescaler counts, the start word and the
+# found band and icp are read straight into flip-flops of the other domain, which is safe only
+# because each is frozen for several cycles before the read, so the bound is all their timing.
+# ring_stop and lor reach the ring-side ports from bypass_clk and div_clk, within one ref_clk
+# period less the ports' output delay.
+set clock_periods [dict create ref_clk $ref_period bypass_clk $bypass_period pout $pout_period \
+  div_clk $div_period bus_clk $bus_period]
+dict for {from from_period} $clock_periods {
+  dict for {to to_period} $clock_periods {
+    if { $from ne $to } {
+      set_max_delay -ignore_clock_latency -from [get_clocks $from] -to [get_clocks $to] $to_period
+      set_false_path -hold -from [get_clocks $from] -to [get_clocks $to]
+    }
+  }
+}
 
 # derate
 set_timing_derate -early 0.95
@@ -55,8 +72,9 @@ set_false_path -from [get_ports {on_byp pw_long}]
 # released by the synchronizer of its own clock, so its recovery and removal are timed with
 # the setup and hold paths, and the variable below keeps OpenSTA's checks of them on. The
 # clears that come from another domain (lor, pfd_en into div_clk and lor's clear from
-# bypass_clk) are cut by the clock groups. Each clears one flip-flop or a counter that starts
-# over, so a release near a clock edge costs at most one count or one lock window.
+# bypass_clk) have their recovery bounded with the crossings and no removal check. Each clears
+# one flip-flop or a counter that starts over, so a release near a clock edge costs at most one
+# count or one lock window.
 set ::sta_recovery_removal_checks_enabled 1
 set_false_path -from [get_ports {rst_n power_on_n}]
 

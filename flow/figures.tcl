@@ -21,6 +21,29 @@ foreach corner $::env(CORNERS) {
   report_checks -path_delay min -scenes $corner -format full_clock_expanded -digits 4 >> $figures
 }
 
+# endpoints that no clock or bound reaches, which check_setup prints as a warning and a list
+set listing [file join $::env(REPORTS_DIR) unconstrained.rpt]
+check_setup -verbose -unconstrained_endpoints > $listing
+set stream [open $listing]
+set lines [split [read $stream] "\n"]
+close $stream
+set count 0
+set endpoints {}
+set header {^Warning: There (?:is|are) (\d+) unconstrained endpoints?\.$}
+foreach line $lines {
+  set line [string trim $line]
+  if { $line ne "" && ![regexp $header $line -> count] } {
+    lappend endpoints $line
+  }
+}
+set out [open $figures a]
+puts $out "== unconstrained"
+puts $out "count $count"
+foreach endpoint $endpoints {
+  puts $out "endpoint $endpoint"
+}
+close $out
+
 # every clock at its constrained rate with the default activity
 section $figures "power slow"
 report_power -scene slow >> $figures

@@ -34,8 +34,6 @@ def main():
     work.mkdir(parents=True)
 
     # abc hangs under a dumb or missing TERM with a long TMPDIR
-    # Two threads, because the flow runs beside the ngspice benches. Given all eight cores it took
-    # 830 CPU-seconds in a sign-off run, and 378 on two cores in a development run.
     environment = dict(os.environ, WORK_HOME=str(work), TMPDIR="/tmp",
                        NUM_CORES=str(min(FLOW_THREADS, len(os.sched_getaffinity(0)))))
     if environment.get("TERM", "dumb") == "dumb":
@@ -63,11 +61,17 @@ def main():
         print(f"flow failed: {error}")
         return 1
 
+    for (check, corner), slacks in figures["groups"].items():
+        listed = ", ".join(f"{group} {slack:.4f}" for group, slack in slacks.items())
+        print(f"{check} slack by path group at the {corner} corner: {listed}")
+    for endpoint in figures["unconstrained"]:
+        print(f"unconstrained endpoint {endpoint}")
     print(f"worst setup slack at the {figures['setup_corner']} corner, worst hold slack at the "
           f"{figures['hold_corner']} corner")
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
-    for name in ("drc_violations", "unrouted_nets", "antenna_nets", "violations", "cells"):
+    for name in ("drc_violations", "unrouted_nets", "antenna_nets", "violations",
+                 "unconstrained_endpoints", "cells"):
         print(f"{name} = {figures[name]}")
     print(f"power_mw = {figures['power_mw']:.3f}")
     print(f"cell_area_um2 = {figures['cell_area_um2']:.1f}")

@@ -9,11 +9,12 @@ from flow import reports  # noqa: E402
 
 CASE = Path(__file__).resolve().parent / "cases" / "flow"
 
-# the routed run's worst paths of pout and ref_clk, with its power and layout sections
-SETUP = -0.2678
-HOLD = 0.1807
-CELLS = 1498
-POWER_MW = 1.99
+# a routed run's figures, synthesis log and route metrics
+SETUP = 0.0995
+HOLD = 0.0822
+CELLS = 1519
+POWER_MW = 2.04
+UNCONSTRAINED = 3
 
 
 @pytest.fixture
@@ -24,6 +25,13 @@ def run(tmp_path):
 
 def read(run, corners=("slow", "fast")):
     return reports.read(run, run, corners)
+
+
+def add_warning(run, warning):
+    log = run / "1_synth.log"
+    text = log.read_text()
+    at = text.index("\n", text.index("read_sdc ")) + 1
+    log.write_text(text[:at] + warning + "\n" + text[at:])
 
 
 def swap_sections(text, first, second):
@@ -107,3 +115,57 @@ def test_unrouted_net_counts_as_a_violation(run):
     path = run / "figures.rpt"
     path.write_text(path.read_text().replace("unrouted_nets 0", "unrouted_nets 2"))
     assert read(run)["violations"] == 2
+
+
+def test_every_clock_has_its_groups(run):
+    groups = read(run)["groups"]
+    for check in ("setup", "hold"):
+        for corner in ("slow", "fast"):
+            assert set(reports.clocks(reports.SDC)) <= set(groups[check, corner])
+
+
+def test_lost_clock_fails(run):
+    shutil.copy(CASE / "figures_without_pout.rpt", run / "figures.rpt")
+    with pytest.raises(reports.ReportError, match="no setup group for pout"):
+        read(run)
+
+
+def test_lost_crossing_bounds_fail(run):
+    path = run / "figures.rpt"
+    path.write_text(path.read_text().replace("Path Group: path delay", "Path Group: crossings"))
+    with pytest.raises(reports.ReportError, match="path delay"):
+        read(run)
+
+
+@pytest.mark.parametrize("warning", ["[WARNING STA-0366] port 'pout' not found.",
+                                     "[WARNING STA-0450] clock 'pout' not found.",
+                                     "[WARNING STA-0351] clock 'pout' not found."])
+def test_missing_object_warning_fails(run, warning):
+    add_warning(run, warning)
+    with pytest.raises(reports.ReportError, match="missing objects"):
+        read(run)
+
+
+def test_other_warning_passes(run):
+    add_warning(run, "[WARNING EST-0027] no estimated parasitics. Using wire load models.")
+    assert read(run)["setup_slack_ns"] == pytest.approx(SETUP)
+
+
+def test_missing_synthesis_log_fails(run):
+    (run / "1_synth.log").unlink()
+    with pytest.raises(reports.ReportError):
+        read(run)
+
+
+def test_unconstrained_endpoints_are_listed(run):
+    figures = read(run)
+    assert figures["unconstrained_endpoints"] == UNCONSTRAINED
+    assert len(figures["unconstrained"]) == UNCONSTRAINED
+
+
+def test_unconstrained_count_that_disagrees_fails(run):
+    path = run / "figures.rpt"
+    text = path.read_text().replace(f"count {UNCONSTRAINED}", f"count {UNCONSTRAINED + 1}")
+    path.write_text(text)
+    with pytest.raises(reports.ReportError):
+        read(run)
