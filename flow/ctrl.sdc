@@ -28,11 +28,12 @@ create_clock -name bus_clk -period $bus_period [get_ports bus_clk]
 # The clocks are unrelated, and a clock group would cut every crossing. Each ordered pair is
 # bounded instead to one period of the clock that takes the crossing, without the clock
 # latencies (OpenSTA's form of -datapath_only), and its hold check is cut. Most crossings
-# enter two flip-flops of that clock. The divider and prescaler counts, the start word and the
-# found band and icp are read straight into flip-flops of the other domain, which is safe only
-# because each is frozen for several cycles before the read, so the bound is all their timing.
-# ring_stop and lor reach the ring-side ports from bypass_clk and div_clk, within one ref_clk
-# period less the ports' output delay.
+# enter two flip-flops of that clock. The divider and prescaler counts with their first halves,
+# the gap detector's flag, the start word and the found band and icp are read straight into
+# flip-flops of the other domain, which is safe only because each is frozen for several cycles
+# before the read, so the bound is all their timing. ring_stop, stop_select and lor reach the
+# ring-side ports from bypass_clk and div_clk, within one ref_clk period less the ports' output
+# delay.
 set clock_periods [dict create ref_clk $ref_period bypass_clk $bypass_period pout $pout_period \
   div_clk $div_period bus_clk $bus_period]
 dict for {from from_period} $clock_periods {
