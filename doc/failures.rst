@@ -823,7 +823,7 @@ Control logic constraints
 Crossings cut by the clock groups
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The constraints declared the five clocks asynchronous with set_clock_groups, which cuts every path between them, on the grounds that every crossing went through two flip-flops or a toggle handshake. That was wrong. The divider and prescaler counts, the start word and the found band and icp are read straight into flip-flops of the other domain, which is safe only because each is frozen before the read, and ring_stop and lor reach the ring-side ports from bypass_clk and div_clk. None of these paths had any timing. The clock groups are replaced by a bound of one period of the receiving clock on every ordered pair of clocks, with the clock latencies left out and the hold check between the clocks cut. The OpenSTA installed here has no -datapath_only option, so the bound is set with -ignore_clock_latency, and its paths are reported in their own path group ("path delay"). In a development run of the flow bench with these constraints the worst crossing was the trim counter's gate into the pout domain, with 2.05 ns to spare against its 3.03 ns bound at the slow corner.
+The constraints declared the five clocks asynchronous with set_clock_groups, which cuts every path between them, on the grounds that every crossing went through two flip-flops or a toggle handshake. That was wrong. The divider and prescaler counts, the start word and the found band and icp are read straight into flip-flops of the other domain, which is safe only because each is frozen before the read, and ring_stop and lor reach the ring-side ports from bypass_clk and div_clk. None of these paths had any timing. The clock groups are replaced by a bound of one period of the receiving clock on every ordered pair of clocks, with the clock latencies left out and the hold check between the clocks cut. The OpenSTA installed here has no -datapath_only option, so the bound is set with -ignore_clock_latency, and its paths are reported in their own path group ("path delay"). In a development run of the flow bench on the logic with the gap detector, the worst crossing was the reference toggle into the detector's first pout flip-flop, with 1.83 ns to spare against its 3.03 ns bound at the slow corner. The longest frozen read, the prescaler count and its first half into high_count, took 11.07 ns of its 25 ns.
 
 Lost clock passed by the report reader
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
