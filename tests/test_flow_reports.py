@@ -138,8 +138,8 @@ def test_lost_crossing_bounds_fail(run):
 
 
 @pytest.mark.parametrize("warning", ["[WARNING STA-0366] port 'pout' not found.",
-                                     "[WARNING STA-0450] clock 'pout' not found.",
-                                     "[WARNING STA-0351] clock 'pout' not found."])
+                                     "[WARNING STA-0351] clock 'pout' not found.",
+                                     "[WARNING STA-0471] no valid objects specified for -from."])
 def test_missing_object_warning_fails(run, warning):
     add_warning(run, warning)
     with pytest.raises(reports.ReportError, match="missing objects"):
