@@ -892,3 +892,16 @@ Stale gap flag in the band count of a new start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 On the RTL of commit 5f35bad, four_gaps_then_retry ended in cal_error twice where the model locked on the retry. The first calibration ended after its fourth gap on both, after the same 42 polls. The retry then repeated band counts until its fourth repeat, with the reference running throughout. The gap detector in pout's domain clears its flag only on pout edges when its watch opens, and the logic bench's analog model drives pout only while the divider is held, which is not the case during the band count. The flag raised by the last gap of the low count therefore stayed set through every band count of the next start. The logic bench's reference_lost_during_calibration (during=high_count) failed in the same way at that merge. A ring always runs the prescaler, so the bench must drive pout during the band count too, and from commit b1bb929 it does. With that bench four_gaps_then_retry locked on the retry on the RTL and the model, both after 42 polls to the first cal_error and 31 to cal_done, and the logic bench passed every case (tt, 332 CPU-seconds).
+
+Control logic constraints
+-------------------------
+
+Crossings cut by the clock groups
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The constraints declared the five clocks asynchronous with set_clock_groups, which cuts every path between them, on the grounds that every crossing went through two flip-flops or a toggle handshake. That was wrong. The divider and prescaler counts, the start word and the found band and icp are read straight into flip-flops of the other domain, which is safe only because each is frozen before the read, and ring_stop and lor reach the ring-side ports from bypass_clk and div_clk. None of these paths had any timing. The clock groups are replaced by a bound of one period of the receiving clock on every ordered pair of clocks, with the clock latencies left out and the hold check between the clocks cut. The OpenSTA installed here has no -datapath_only option, so the bound is set with -ignore_clock_latency, and its paths are reported in their own path group ("path delay"). In a development run of the flow bench on the logic with the gap detector, the worst crossing was the reference toggle into the detector's first pout flip-flop, with 1.83 ns to spare against its 3.03 ns bound at the slow corner. The longest frozen read, the prescaler count and its first half into high_count, took 11.07 ns of its 25 ns.
+
+Lost clock passed by the report reader
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A constraint that names a missing port only draws a warning from OpenSTA. With the port pout renamed in a copy of the constraints, the synthesized netlist gave STA-0366 alone, pout became a clock without a source, and its paths were no longer reported. The report reader took the worst slack of whatever paths were reported, so it would have passed the routed logic with the 330 MHz trim counter untimed. The reader now requires a setup and a hold group for every clock that the constraints create, at both corners, and a setup group for the crossing bounds. It fails on any OpenSTA warning of a missing port, clock, pin, cell or net in the stage logs. The project's constraints are read only in the synthesis log (1_synth.log), because later stages read OpenSTA's own copy, which leaves out what was not found. The flow bench also prints the number of unconstrained endpoints from check_setup and lists them. There are 3, the synchroniser stages that take on_byp (in the bypass domain and in the status word) and pw_long, whose inputs are false paths.
