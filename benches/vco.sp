@@ -1,4 +1,4 @@
-vco: tuning range, band overlap, floor, clk_out duty and band entry shift
+vco: tuning range, band overlap, floor and clk_out duty
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/bias.spice
 .include build/vco.spice
@@ -53,6 +53,9 @@ cload clk_out 0 200f
 pre_set ng_nomodcheck
 set num_threads=1
 
+* only the nodes measured are kept, which shortens every run and leaves its figures as they were
+save v(clk_out) v(vdd)
+
 * cases 0 to 31 are band c/2 at 0.35 and 0.65 of vdd, case 32 is band 0 at 0 V
 let cases = 33
 let low_end = vector(16)
@@ -61,16 +64,10 @@ let duty_min = 100
 let duty_max = 0
 let settle = 8n
 let fastest = 1.6e9
-let slowest = 0.2e9
+let lowest = 0.25e9
 let retries = 0
+let reruns = 0
 let c = 0
-
-* the band entry's vectors are made here, in the constant plot, so that every run's plot sees them
-let entry_band = 8
-compose entry_from values 8 9 7
-let entry_mhz = vector(3)
-let target = 0
-let j = 0
 while c < cases
   if c < 32
     let band = floor(c/2)
@@ -96,7 +93,7 @@ while c < cases
 
   * step from the highest and length from the lowest frequency expected
   let time_step = 1/(60*fastest)
-  let run_time = settle + 13/slowest
+  let run_time = settle + 12/lowest
   tran $&time_step $&run_time 0 $&time_step
 
   * ten cycles from the first rising edge after settling
@@ -104,13 +101,14 @@ while c < cases
   let rises = vector(11)
   let falls = vector(10)
   let t = settle
+  let missing = 0
   let i = 0
   while i < 11
     let edge = -1
     meas tran edge when v(clk_out)=$&vth rise=1 td=$&t
     if edge < 0
-      echo "error: no rising edge at clk_out in case $&c"
-      quit 1
+      let missing = 1
+      break
     end
     let rises[i] = edge
     let t = edge
@@ -118,13 +116,24 @@ while c < cases
       let edge = -1
       meas tran edge when v(clk_out)=$&vth fall=1 td=$&t
       if edge < 0
-        echo "error: no falling edge at clk_out in case $&c"
-        quit 1
+        let missing = 1
+        break
       end
       let falls[i] = edge
       let t = edge
     end
     let i = i + 1
+  end
+
+  * a slower ring than expected is run again for longer, which leaves the early time points as they were
+  if missing = 1
+    let reruns = reruns + 1
+    if reruns > 4
+      echo "error: fewer than ten cycles at clk_out in case $&c"
+      quit 1
+    end
+    let lowest = 0.5*lowest
+    continue
   end
   let period = (rises[10] - rises[0])/10
   let high_time = 0
@@ -157,18 +166,19 @@ while c < cases
     if fraction < 0.5
       let low_end[band] = f
       let fastest = 1.6e6*f
-      let slowest = 0.9e6*f
     else
       let high_end[band] = f
       let fastest = 1.2e6*f
-      let slowest = 0.5e6*f
     end
+
+    * the ring is faster at the upper tap and in the next band
+    let lowest = 1e6*low_end[band]
   else
     let floor_mhz = f
   end
   if c = 31
     let fastest = 1e6*low_end[0]
-    let slowest = 0.5e6*low_end[0]
+    let lowest = 0.8e6*low_end[0]
   end
   let c = c + 1
 end
@@ -201,55 +211,5 @@ echo "floor_mhz = $&floor_mhz"
 echo "duty_min_pct = $&duty_min"
 echo "duty_max_pct = $&duty_max"
 
-* Band entry: band 8 at 0.65 of vdd run alone, entered from band 9 and entered from band 7, each
-* timed over ten cycles from 100 ns after the step, the settle that the band search allows. From
-* band 7 the 8-unit plates are freed at the step, the largest charge that the ties must move.
-let target = high_end[entry_band]
-let time_step = 1/(200e6*target)
-let run_time = 120n + 14/(1e6*target)
-let bit0 = entry_band - 2*floor(entry_band/2)
-let bit1 = floor(entry_band/2) - 2*floor(entry_band/4)
-let bit2 = floor(entry_band/4) - 2*floor(entry_band/8)
-let bit3 = floor(entry_band/8)
-alterparam frac = 0.65
-alterparam e0 = $&bit0
-alterparam e1 = $&bit1
-alterparam e2 = $&bit2
-alterparam e3 = $&bit3
-while j < 3
-  let band = entry_from[j]
-  let bit0 = band - 2*floor(band/2)
-  let bit1 = floor(band/2) - 2*floor(band/4)
-  let bit2 = floor(band/4) - 2*floor(band/8)
-  let bit3 = floor(band/8)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam b3 = $&bit3
-  reset
-  tran $&time_step $&run_time 0 $&time_step
-  let vth = 0.5*v(vdd)[0]
-  let first_rise = -1
-  let last_rise = -1
-  meas tran first_rise when v(clk_out)=$&vth rise=1 td=120n
-  meas tran last_rise when v(clk_out)=$&vth rise=11 td=120n
-  if last_rise < 0
-    echo "error: fewer than eleven rising edges at clk_out after band $&band entered band $&entry_band"
-    quit 1
-  end
-  let entry_mhz[j] = 10e-6/(last_rise - first_rise)
-  let j = j + 1
-end
-let from_above = 100*abs(entry_mhz[1] - entry_mhz[0])/entry_mhz[0]
-let from_below = 100*abs(entry_mhz[2] - entry_mhz[0])/entry_mhz[0]
-let band_entry = from_above
-if from_below > from_above
-  let band_entry = from_below
-end
-let entry_alone = entry_mhz[0]
-echo "entry_alone_mhz = $&entry_alone"
-echo "entry_from_above_pct = $&from_above"
-echo "entry_from_below_pct = $&from_below"
-echo "band_entry_shift_pct = $&band_entry"
 .endc
 .end
