@@ -67,8 +67,16 @@ let tmax = 50p
 * secant search on the offset, stopped at a step under 2 ps
 let tolerance = 2e-12
 
+* only the nodes measured are kept, which shortens every run and leaves its figures as they were
+save v(up) v(dn) v(vctrl) v(zero)
+
 * the trim picks codes 4 to 15 over the corners and ratios, and the zero moves with the pump
 * current, so both ends are judged. Code 4 starts from code 15's zero and scaled slope.
+* Over the mismatch samples at tt the zero at window end 2 lay 20 to 45 ps after end 1 at code 15,
+* and code 4's zero at end 1 lay 8 to 35 ps before code 15's, so those searches start shifted by
+* the shift's typical size, which saves a run where it lands within a few ps.
+let window_shift = 30e-12
+let code_shift = -20e-12
 set failed = 0
 set first_code = 1
 foreach code 15 4
@@ -97,13 +105,15 @@ foreach code 15 4
       if $window eq 1
         set bracket = 1
       else
-        set start = $zero_1
+        let shifted = ($zero_1) + window_shift
+        set start = "$&shifted"
         set slope = $slope_1
       end
     else
       let scale = (code_value + 1)/($first_value + 1)
       if $window eq 1
-        set start = $zero_1
+        let shifted = ($zero_1) + code_shift
+        set start = "$&shifted"
         let scaled = ($slope_1)*scale
       else
         set start = $zero_2
