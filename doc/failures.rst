@@ -795,7 +795,7 @@ Bench run time
 Shorter charge fit in the pump bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The pfdcp bench's charge fit was tried over cycles 2 to 4, which ends each run at 147.5 ns in place of 172.5 ns. At tt without mismatch the four zeros then lay within 0.16 ps of a fit over cycles 2 to 9, but on the first mismatch sample at tt the zero at code 15 and window end 2 moved 0.57 ps from that fit, against 0.20 ps for cycles 2 to 5. Fits that start at cycle 1 moved the zero at code 4 by up to 0.9 ps at tt without mismatch, and a 100 ps limit on the time step, with the fit over cycles 2 to 4, moved the zero at code 4 and window end 2 by 0.9 ps. The fit over cycles 2 to 5 and the 50 ps limit are kept. Note that at code 4 on that sample the fitted cycles alone move the zero by about 2 ps (about 53.2 ps for cycles 2 to 5, 52.6 ps for 3 to 5 and 55.1 ps for 2 to 9 at window end 2), because the pump's charge there is a third of code 15's while the relaxation that the fit removes is the same. Runs also differ from one another at code 4: on that sample two runs 0.14 ps apart read charges 1.7e-17 C apart, about 2 ps of offset, so a search that starts elsewhere can end up to 2 ps away.
+The pfdcp bench's charge fit was tried over cycles 2 to 4, which ends each run at 147.5 ns in place of 172.5 ns. At tt without mismatch the four zeros then lay within 0.16 ps of a fit over cycles 2 to 9, but on the first mismatch sample at tt the zero at code 15 and window end 2 moved 0.57 ps from that fit, against 0.20 ps for cycles 2 to 5. Fits that start at cycle 1 moved the zero at code 4 by up to 0.9 ps at tt without mismatch, and a 100 ps limit on the time step, with the fit over cycles 2 to 4, moved the zero at code 4 and window end 2 by 0.9 ps. The fit over cycles 2 to 5 and the 50 ps limit are kept. Note that at code 4 on that sample the fitted cycles alone move the zero by about 2 ps (about 53.2 ps for cycles 2 to 5, 52.6 ps for 3 to 5 and 55.1 ps for 2 to 9 at window end 2), because the pump's charge there is a third of code 15's while the relaxation that the fit removes is the same. Runs also differ from one another by more than their offsets explain. On that sample two runs 0.14 ps apart at code 4 read charges 1.7e-17 C apart, about 2 ps of offset, and on the tenth sample at tt two runs 1.5 ps apart at code 15 and window end 2 disagreed by 4e-17 C, about 1.6 ps, so a search that starts elsewhere can end 1 to 2 ps away.
 
 Band entry deck lost its vectors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
