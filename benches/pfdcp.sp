@@ -72,11 +72,10 @@ save v(up) v(dn) v(vctrl) v(zero)
 
 * the trim picks codes 4 to 15 over the corners and ratios, and the zero moves with the pump
 * current, so both ends are judged. Code 4 starts from code 15's zero and scaled slope.
-* Over the mismatch samples at tt the zero at window end 2 lay 20 to 45 ps after end 1 at code 15,
-* and code 4's zero at end 1 lay 8 to 35 ps before code 15's, so those searches start shifted by
-* the shift's typical size, which saves a run where it lands within a few ps.
+* Over the mismatch samples at tt and slow the zero at window end 2 lay 20 to 45 ps after end 1 at
+* code 15, so that search starts 30 ps after end 1, which saves a run where it lands within a few ps.
+* Code 4's shift from code 15 changes sign between corners, so code 4 starts unshifted.
 let window_shift = 30e-12
-let code_shift = -20e-12
 set failed = 0
 set first_code = 1
 foreach code 15 4
@@ -112,8 +111,7 @@ foreach code 15 4
     else
       let scale = (code_value + 1)/($first_value + 1)
       if $window eq 1
-        let shifted = ($zero_1) + code_shift
-        set start = "$&shifted"
+        set start = $zero_1
         let scaled = ($slope_1)*scale
       else
         set start = $zero_2
