@@ -67,7 +67,7 @@ let tmax = 50p
 * secant search on the offset, stopped at a step under 2 ps
 let tolerance = 2e-12
 
-* only the nodes measured are kept, which shortens every run and leaves its figures as they were
+* only the measured nodes are kept
 save v(up) v(dn) v(vctrl) v(zero)
 
 * the trim picks codes 4 to 15 over the corners and ratios, and the zero moves with the pump

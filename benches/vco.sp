@@ -53,7 +53,7 @@ cload clk_out 0 200f
 pre_set ng_nomodcheck
 set num_threads=1
 
-* only the nodes measured are kept, which shortens every run and leaves its figures as they were
+* only the measured nodes are kept
 save v(clk_out) v(vdd)
 
 * cases 0 to 31 are band c/2 at 0.35 and 0.65 of vdd, case 32 is band 0 at 0 V

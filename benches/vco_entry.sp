@@ -53,12 +53,13 @@ cload clk_out 0 200f
 pre_set ng_nomodcheck
 set num_threads=1
 
-* only the nodes measured are kept, which shortens every run and leaves its figures as they were
+* only the measured nodes are kept
 save v(clk_out) v(vdd)
 
 * Band 8 at 0.35 and then 0.65 of vdd, each stepped and timed as the vco bench does, for the
-* time step of the entry runs. The vco bench sets the first run's step from band 7, so the step
-* here differs, which moves the second run's step and the target by far less than the digits printed.
+* time step of the entry runs. The vco bench sets the first run's step from band 7, so the target
+* here can differ from its f_hi_08 in the sixth digit, which leaves the entry figures unchanged to
+* the digits printed at tt and slow.
 let entry_band = 8
 let bit0 = entry_band - 2*floor(entry_band/2)
 let bit1 = floor(entry_band/2) - 2*floor(entry_band/4)
