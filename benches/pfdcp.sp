@@ -67,8 +67,15 @@ let tmax = 50p
 * secant search on the offset, stopped at a step under 2 ps
 let tolerance = 2e-12
 
+* only the measured nodes are kept
+save v(up) v(dn) v(vctrl) v(zero)
+
 * the trim picks codes 4 to 15 over the corners and ratios, and the zero moves with the pump
 * current, so both ends are judged. Code 4 starts from code 15's zero and scaled slope.
+* Over the mismatch samples at tt and slow the zero at window end 2 lay 20 to 45 ps after end 1 at
+* code 15, so that search starts 30 ps after end 1, which saves a run where it lands within a few ps.
+* Code 4's shift from code 15 changes sign between corners, so code 4 starts unshifted.
+let window_shift = 30e-12
 set failed = 0
 set first_code = 1
 foreach code 15 4
@@ -97,7 +104,8 @@ foreach code 15 4
       if $window eq 1
         set bracket = 1
       else
-        set start = $zero_1
+        let shifted = ($zero_1) + window_shift
+        set start = "$&shifted"
         set slope = $slope_1
       end
     else

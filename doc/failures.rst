@@ -905,3 +905,16 @@ Lost clock passed by the report reader
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A constraint that names a missing port only draws a warning from OpenSTA. With the port pout renamed in a copy of the constraints, the synthesized netlist gave STA-0366 alone, pout became a clock without a source, and its paths were no longer reported. The report reader took the worst slack of whatever paths were reported, so it would have passed the routed logic with the 330 MHz trim counter untimed. The reader now requires a setup and a hold group for every clock that the constraints create, at both corners, and a setup group for the crossing bounds. It fails on any OpenSTA warning of a missing port, clock, pin, cell or net in the stage logs. The project's constraints are read only in the synthesis log (1_synth.log), because later stages read OpenSTA's own copy, which leaves out what was not found. The flow bench also prints the number of unconstrained endpoints from check_setup and lists them. There are 3, the synchroniser stages that take on_byp (in the bypass domain and in the status word) and pw_long, whose inputs are false paths.
+
+Bench run time
+--------------
+
+Shorter charge fit in the pump bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pfdcp bench's charge fit was tried over cycles 2 to 4, which ends each run at 147.5 ns in place of 172.5 ns. At tt without mismatch the four zeros then lay within 0.16 ps of a fit over cycles 2 to 9, but on the first mismatch sample at tt the zero at code 15 and window end 2 moved 0.57 ps from that fit, against 0.20 ps for cycles 2 to 5. Fits that start at cycle 1 moved the zero at code 4 by up to 0.9 ps at tt without mismatch, and a 100 ps limit on the time step, with the fit over cycles 2 to 4, moved the zero at code 4 and window end 2 by 0.9 ps. The fit over cycles 2 to 5 and the 50 ps limit are kept. Note that at code 4 on that sample the fitted cycles alone move the zero by about 2 ps (about 53.2 ps for cycles 2 to 5, 52.6 ps for 3 to 5 and 55.1 ps for 2 to 9 at window end 2), because the pump's charge there is a third of code 15's while the relaxation that the fit removes is the same. Runs also differ from one another by more than their offsets explain. On that sample two runs 0.14 ps apart at code 4 read charges 1.7e-17 C apart, about 2 ps of offset, and on the tenth sample at tt two runs 1.5 ps apart at code 15 and window end 2 disagreed by 4e-17 C, about 1.6 ps, so a search that starts elsewhere can end 1 to 2 ps away.
+
+Band entry deck lost its vectors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The band entry runs, moved from the vco bench to a deck of their own, first made their band list and result vector after the deck's first run, so both belonged to that run's plot and were gone at the next reset, and the deck printed no shift. They are made before the first run again, as the vco bench did.
