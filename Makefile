@@ -85,7 +85,7 @@ corners: cells venv layout
 # crossing. A job runs one ngspice at a time, so CROSSING_JOBS is the number of cores taken.
 CROSSING_CONFIG := benches/crossings.toml
 CROSSING_CORNERS := slow_cold fast_hot_low slow_passives_low fast_passives_high
-CROSSING_BENCHES := vco div_1150mhz pfdcp outbuf pwd presc45
+CROSSING_BENCHES := vco vco_entry div_1150mhz pfdcp outbuf pwd presc45
 CROSSING_JOBS ?= 2
 
 define CROSSING_JOB

@@ -19,6 +19,7 @@ README_END = "<!-- end of results table -->"
 
 KINDS = {
     "vco": "schematic, extracted prescaler",
+    "vco_entry": "schematic, extracted prescaler",
     "div_100mhz": "extracted prescaler, schematic counters",
     "div_1150mhz": "extracted prescaler, schematic counters",
     "div_1300mhz": "extracted prescaler, schematic counters",
