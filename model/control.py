@@ -67,8 +67,8 @@ class Control:
     The registers and STATUS follow the bus, and the sequence runs the steps of model/sequence.py
     one by one on reference edges, so it stands still while the reference is stopped. The band
     search and trim come from model/calibration.py with every count rounded down, and lock comes
-    from the sampled loop of model/loop.py judged in the logic's 36-cycle windows. The three bus
-    calls advance time as the logic bench's bus does.
+    from the sampled loop of model/loop.py, whose comparisons go through the lock windows of
+    model/sequence.py edge by edge. The three bus calls advance time as the logic bench's bus does.
 
     A reference gap inside an open count gate spoils that count, and the step is run again from
     its settle once the count has been read. The RTL finds such a gap by its missing-edge detector
@@ -580,9 +580,8 @@ class Control:
         self.released_at = self.now
         self.released_edge = self.edges()
         self.cycles = 0
-        self.good_windows = 0
-        self.window_bad = self.pulse_long(self.loop.phase)
-        self.window_phase = self.loop.phase
+        self.windows = sequence.LockWindows()
+        self.compare(self.loop.phase)
         self.after_edges(WINDOW, self.window_end, sequenced=True)
 
     def copy_codes(self, band, code):
@@ -591,33 +590,30 @@ class Control:
             return
         self.band, self.icp = band, code
 
-    def pulse_long(self, phase):
-        return abs(phase) + self.parameters.reset_pulse_s > self.parameters.pwd_threshold_s
+    def compare(self, phase):
+        parameters = self.parameters
+        pulse, = sequence.detector_pulses([phase], parameters.t_ref, parameters.pwd_threshold_s,
+                                          parameters.reset_pulse_s)
+        self.windows.compare(pulse, phase / parameters.t_ref)
 
     def catch_up(self, time):
-        """Step the loop to the last reference edge before the given time."""
-        due = (time - self.released_at) // self.t_ref
+        """Step the loop up to the comparison that the last reference edge before the given time
+        computes. The first comparison comes FIRST_COMPARISON edges after the release, and each
+        later one is computed on the reference edge before it, so a drift reaches the loop
+        where it reaches the logic bench's."""
+        due = (time - self.released_at) // self.t_ref - 1
         while self.cycles < due:
-            self.window_bad |= self.pulse_long(self.loop.step())
+            self.compare(self.loop.step())
             self.cycles += 1
 
     def window_end(self):
         self.catch_up(self.now)
-
-        # a window holds 32 divider edges only while the phase moves by less than a period
-        slipped = abs(self.loop.phase - self.window_phase) >= self.parameters.t_ref
-        if self.window_bad or slipped or self.lor:
-            self.good_windows = 0
-            self.lock_state = False
-        else:
-            found = self.good_windows == sequence.LOCK_WINDOWS - 1
-            self.good_windows = min(self.good_windows + 1, sequence.LOCK_WINDOWS)
-            if found:
-                self.lock_state = True
-                self.pll_selected = True
-                self.select()
-        self.window_bad = False
-        self.window_phase = self.loop.phase
+        while self.windows.edge < self.edges() - self.released_edge:
+            self.windows.step(lor=self.lor)
+        self.lock_state = self.windows.lock
+        if self.windows.found:
+            self.pll_selected = True
+            self.select()
         self.after_edges(WINDOW, self.window_end, sequenced=True)
 
 

@@ -79,6 +79,93 @@ def detector_pulses(phases, t_ref, threshold, reset):
     return pulses
 
 
+class LockWindows:
+    """ctrl.sv's lock windows taken one reference edge at a time from the release (the edge that
+    ends final_settle), for a loop whose comparisons are given as they come.
+
+    compare() adds the next comparison, with its part past the pwd threshold from
+    detector_pulses and its divider edge in reference periods from its reference edge. step()
+    takes the next reference edge. An edge needs the comparisons up to three edges before it, and
+    the decision at the end of a drain counts the divider edges of the comparisons given by then.
+    lock and good follow lock_state and good_windows, and found is lock_found on the last edge.
+    """
+
+    def __init__(self, window=LOCK_WINDOW, drain=LOCK_DRAIN, windows=LOCK_WINDOWS):
+        self.window, self.drain, self.windows = window, drain, windows
+        self.comparisons = 0
+        self.times = []
+        self.covered = set()
+        self.edge = 0
+
+        # pw_long's latch and its two reference flip-flops, whose second drives pw_clr
+        self.latch = self.first = self.second = False
+
+        self.counting, self.timer, self.seen = True, 0, False
+        self.window_start = 0
+        self.good = 0
+        self.lock = self.found = False
+
+    def compare(self, pulse, edge=0.0):
+        reference = FIRST_COMPARISON + self.comparisons
+        self.comparisons += 1
+        self.times.append(reference + edge)
+
+        # intervals between reference edges that a long pulse covers
+        if pulse is not None:
+            begin = reference + math.floor(pulse[0])
+            self.covered.update(range(begin, max(reference + math.ceil(pulse[1]), begin + 1)))
+
+    def gate(self):
+        """The divider count's gate as (open, close) in reference periods from the release."""
+        opened = self.window_start + GATE_OPEN
+        return opened, opened + self.window
+
+    def deciding(self):
+        """Whether the next edge ends a drain and judges its window."""
+        return not self.counting and self.timer == self.drain - 1
+
+    def step(self, lor=False):
+        """Take the next reference edge. Returns None, or whether the window judged on it is good."""
+        self.edge += 1
+        self.found = False
+
+        # pw_clr high over the cycle before this edge clears the latch and hides a pulse in it
+        self.latch = not self.second and (self.latch or self.edge - 1 in self.covered)
+        self.covered.discard(self.edge - 1)
+        event = self.second
+        self.first, self.second = self.latch, self.first
+
+        if self.counting:
+            self.seen |= event
+            if self.timer == self.window - 1:
+                self.counting, self.timer = False, 0
+            else:
+                self.timer += 1
+            return None
+
+        if self.timer != self.drain - 1:
+            self.seen |= event
+            self.timer += 1
+            return None
+
+        opened, closed = self.gate()
+        count = sum(1 for time in self.times if opened < time < closed)
+        good = count == self.window and not self.seen and not event and not lor
+        if good:
+            self.found = self.good == self.windows - 1
+            self.lock |= self.found
+            self.good = min(self.good + 1, self.windows)
+        else:
+            self.good = 0
+            self.lock = False
+        self.counting, self.timer, self.seen = True, 0, False
+        self.window_start = self.edge
+
+        # no later gate opens before this one's end
+        self.times = [time for time in self.times if time > closed]
+        return good
+
+
 def lock_rise(pulses, edges=None, hold=False, window=LOCK_WINDOW, drain=LOCK_DRAIN, windows=LOCK_WINDOWS):
     """Reference cycles from the release (the edge that ends final_settle) to the rise of lock, as
     ctrl.sv counts them. None when lock does not rise within the comparisons given, or, with hold,
@@ -92,56 +179,25 @@ def lock_rise(pulses, edges=None, hold=False, window=LOCK_WINDOW, drain=LOCK_DRA
         edges = [0.0] * len(pulses)
     if len(edges) != len(pulses):
         raise ValueError(f"{len(pulses)} pulses and {len(edges)} divider edges")
+    detector = LockWindows(window, drain, windows)
+    for pulse, edge in zip(pulses, edges):
+        detector.compare(pulse, edge)
+
     last = len(pulses) + FIRST_COMPARISON
-    times = [FIRST_COMPARISON + index + edge for index, edge in enumerate(edges)]
-
-    # intervals between reference edges that a long pulse covers
-    covered = set()
-    for index, pulse in enumerate(pulses):
-        if pulse is None:
-            continue
-        begin = FIRST_COMPARISON + index + math.floor(pulse[0])
-        covered.update(range(begin, max(FIRST_COMPARISON + index + math.ceil(pulse[1]), begin + 1)))
-
-    # pw_long's latch and its two reference flip-flops, whose second drives pw_clr
-    latch = first = second = False
-    counting, timer, seen, good = True, 0, False, 0
-    window_start, rise = 0, None
-    for edge in range(1, last + 1):
-        # pw_clr high over the cycle before this edge clears the latch and hides a pulse in it
-        latch = not second and (latch or edge - 1 in covered)
-        event = second
-        first, second = latch, first
-
-        if counting:
-            seen |= event
-            if timer == window - 1:
-                counting, timer = False, 0
-            else:
-                timer += 1
-            continue
-
-        if timer != drain - 1:
-            seen |= event
-            timer += 1
-            continue
+    rise = None
+    while detector.edge < last:
         # a window whose count runs past the comparisons given is not judged
-        opened = window_start + GATE_OPEN
-        if opened + window > last - 1:
+        if detector.deciding() and detector.gate()[1] > last - 1:
             break
-        count = sum(1 for time in times if opened < time < opened + window)
-        if count == window and not seen and not event:
-            if good == windows - 1 and rise is None:
-                rise = edge
-                if not hold:
-                    return rise
-            good = min(good + 1, windows)
-        elif rise is not None:
+        good = detector.step()
+        if good is None:
+            continue
+        if detector.found and rise is None:
+            rise = detector.edge
+            if not hold:
+                return rise
+        elif not good and rise is not None:
             return None
-        else:
-            good = 0
-        counting, timer, seen = True, 0, False
-        window_start = edge
     return rise
 
 

@@ -1,6 +1,7 @@
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import calibration, sequence
@@ -71,9 +72,11 @@ def test_lock_rises_at_the_end_of_the_second_good_window():
     vctrl = 0.5 * parameters.vdd
     loop.vctrl = loop.vzero = vctrl
     loop.phase = parameters.divider_latency_s + 20 / ring.frequency(band, vctrl) - parameters.t_ref
-    acquired = loop.acquire(parameters.pwd_threshold_s - parameters.reset_pulse_s, 400, 72)
-    assert acquired is not None
-    expected = released + sequence.lock_cycles(acquired) * 25_000
+    phases = np.concatenate([[loop.phase], loop.run(400)])
+    pulses = sequence.detector_pulses(phases, parameters.t_ref, parameters.pwd_threshold_s, parameters.reset_pulse_s)
+    rise = sequence.lock_rise(pulses, list(phases / parameters.t_ref))
+    assert rise is not None
+    expected = released + rise * 25_000
 
     while not control.lock_state:
         control.advance(control.now + 1_000)

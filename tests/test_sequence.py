@@ -122,6 +122,46 @@ def test_mismatched_edges_refused():
         sequence.lock_cycles(-1)
 
 
+def stepped(pulses, edges=None, lor_from=None):
+    """Each decision of LockWindows as (edge, good, lock), with every comparison given before
+    the edge that needs it."""
+    detector = sequence.LockWindows()
+    edges = edges or [0.0] * len(pulses)
+    decisions = []
+    for index, (pulse, edge) in enumerate(zip(pulses, edges)):
+        detector.compare(pulse, edge)
+        if index + 1 >= len(pulses) - sequence.FIRST_COMPARISON:
+            break
+        good = detector.step(lor=lor_from is not None and detector.edge + 1 >= lor_from)
+        if good is not None:
+            decisions.append((detector.edge, good, detector.lock))
+    return decisions
+
+
+def test_stepped_windows_agree_with_lock_rise():
+    cases = [pulses_at(WINDOW - 5), pulses_at(2 * WINDOW - 5), pulses_at(3, 30, 31, 47), pulses_at(*range(60))]
+    for pulses in cases:
+        rise = next(edge for edge, good, lock in stepped(pulses) if lock)
+        assert rise == sequence.lock_rise(pulses)
+    edges = [0.0 if index < 10 else 1.0 for index in range(200)]
+    rise = next(edge for edge, good, lock in stepped([None] * 200, edges) if lock)
+    assert rise == sequence.lock_rise([None] * 200, edges) == 3 * WINDOW
+
+
+def test_lock_falls_on_a_bad_window_and_comes_back_after_two():
+    # the flag of comparison 100 is seen at edge 105, in the sixth window
+    decisions = stepped(pulses_at(5 * WINDOW))
+    assert [edge for edge, _, _ in decisions] == [WINDOW * count for count in range(1, len(decisions) + 1)]
+    assert [good for _, good, _ in decisions[:8]] == [True, True, True, True, True, False, True, True]
+    assert [lock for _, _, lock in decisions[:8]] == [False, True, True, True, True, False, False, True]
+
+
+def test_lor_spoils_the_window_it_ends():
+    decisions = stepped([None] * 200, lor_from=3 * WINDOW)
+    assert [good for _, good, _ in decisions[:5]] == [True, True, False, False, False]
+    assert not decisions[-1][2]
+
+
 # detector pulses
 
 def test_pulse_past_the_threshold():
