@@ -892,3 +892,15 @@ Stale gap flag in the band count of a new start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 On the RTL of commit 5f35bad, four_gaps_then_retry ended in cal_error twice where the model locked on the retry. The first calibration ended after its fourth gap on both, after the same 42 polls. The retry then repeated band counts until its fourth repeat, with the reference running throughout. The gap detector in pout's domain clears its flag only on pout edges when its watch opens, and the logic bench's analog model drives pout only while the divider is held, which is not the case during the band count. The flag raised by the last gap of the low count therefore stayed set through every band count of the next start. The logic bench's reference_lost_during_calibration (during=high_count) failed in the same way at that merge. A ring always runs the prescaler, so the bench must drive pout during the band count too, and from commit b1bb929 it does. With that bench four_gaps_then_retry locked on the retry on the RTL and the model, both after 42 polls to the first cal_error and 31 to cal_done, and the logic bench passed every case (tt, 332 CPU-seconds).
+
+Register model after a drift
+----------------------------
+
+Lock regained a window early in the register model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the 16-edge lock window, cooled_past_window (tt, N = 20, cooled to −40 C after lock) failed on the RTL. At the end of the watch's reference step the RTL read STATUS 0xb4 and the register model 0xb5, with lock set. The model still judged its own windows of 20 reference edges from the release, each bad on a long pulse among its own comparisons or on a phase move of a reference period. In ctrl.sv a long pulse in the last cycles of a window reaches pw_long_event through the latch and two flip-flops in the first cycles of the next window, which then fails too. After the drift the model's last long pulse came at the comparison of reference edge 259 after the release, so the model took the window ending at edge 280 as good and raised lock at edge 300, one window before ctrl.sv would.
+
+model/sequence.py now holds the window logic of ctrl.sv as a class (LockWindows) that takes one comparison and one reference edge at a time, and lock_rise runs on it with the same results as before (checked against the former lock_rise on 36,000 random sets of pulses and divider edges in a development run). The register model passes each comparison of its loop through it and takes lock_state and lock_found from it at every window end. Each comparison is stepped on the reference edge before it, as in the logic bench, so a drift reaches both loops on the same comparison. The model now takes the window ending at edge 280 as bad, and the watch's new start comes before lock could rise again at edge 320, so the reference step ends on 0xb4 as on the RTL.
+
+The case still fails, because the lock step after the recalibration took 8 polls on the RTL and 11 on the model. The RTL calibrated to band 8 with pump code 12 and, after cooling, to band 9 with code 12, where the model took its rounded-down band 9 with code 11 and then band 10 with code 11. The cocotb bench gives the model the RTL's outcome only in a case that calibrates on one ring. With the RTL's two outcomes forced into the model's two calibrations in a development run, the model took 29 polls to cal_done and 9 to lock against 30 and 8 on the RTL, which is within the tolerance of one poll. The bench must hand the model the band and pump code of each calibration for this case to pass.

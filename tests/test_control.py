@@ -85,6 +85,40 @@ def test_lock_rises_at_the_end_of_the_second_good_window():
     assert control.read(STATUS) & (LOCK | CAL_DONE) == LOCK | CAL_DONE
 
 
+class ScriptedLoop:
+    """Stands in for the loop after lock, with the phase of every later comparison given."""
+
+    def __init__(self, phases):
+        self.phases = iter(phases)
+        self.phase = 0.0
+
+    def step(self):
+        self.phase = next(self.phases)
+        return self.phase
+
+
+def test_long_pulse_late_in_a_window_spoils_the_next():
+    control = started(20)
+    while not control.lock_state:
+        control.advance(control.now + 25_000)
+    control.catch_up(control.now)
+
+    # the flag of the comparison at edge end - 2 reaches the window logic at edges end + 1 and
+    # end + 2, so the window after the one that holds the pulse fails
+    window = sequence.LOCK_WINDOW + sequence.LOCK_DRAIN
+    edge = (control.now - control.released_at) // control.t_ref
+    end = (edge // window + 2) * window
+    late = end - 2 - sequence.FIRST_COMPARISON
+    first = control.cycles + 1
+    control.loop = ScriptedLoop(5e-9 if index == late else 0.0 for index in range(first, first + 1000))
+
+    locks = []
+    for count in range(4):
+        control.advance(control.released_at + (end + count * window) * control.t_ref + 1_000)
+        locks.append(control.lock_state)
+    assert locks == [True, False, False, True]
+
+
 def test_output_leaves_bypass_only_after_lock():
     control = started(16)
     seen = []
