@@ -1,6 +1,7 @@
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import calibration, sequence
@@ -71,15 +72,51 @@ def test_lock_rises_at_the_end_of_the_second_good_window():
     vctrl = 0.5 * parameters.vdd
     loop.vctrl = loop.vzero = vctrl
     loop.phase = parameters.divider_latency_s + 20 / ring.frequency(band, vctrl) - parameters.t_ref
-    acquired = loop.acquire(parameters.pwd_threshold_s - parameters.reset_pulse_s, 400, 72)
-    assert acquired is not None
-    expected = released + sequence.lock_cycles(acquired) * 25_000
+    phases = np.concatenate([[loop.phase], loop.run(400)])
+    pulses = sequence.detector_pulses(phases, parameters.t_ref, parameters.pwd_threshold_s, parameters.reset_pulse_s)
+    rise = sequence.lock_rise(pulses, list(phases / parameters.t_ref))
+    assert rise is not None
+    expected = released + rise * 25_000
 
     while not control.lock_state:
         control.advance(control.now + 1_000)
     assert expected - 1_000 < control.now <= expected
     control.wait(2)
     assert control.read(STATUS) & (LOCK | CAL_DONE) == LOCK | CAL_DONE
+
+
+class ScriptedLoop:
+    """Stands in for the loop after lock, with the phase of every later comparison given."""
+
+    def __init__(self, phases):
+        self.phases = iter(phases)
+        self.phase = 0.0
+
+    def step(self):
+        self.phase = next(self.phases)
+        return self.phase
+
+
+def test_long_pulse_late_in_a_window_spoils_the_next():
+    control = started(20)
+    while not control.lock_state:
+        control.advance(control.now + 25_000)
+    control.catch_up(control.now)
+
+    # the flag of the comparison at edge end - 2 reaches the window logic at edges end + 1 and
+    # end + 2, so the window after the one that holds the pulse fails
+    window = sequence.LOCK_WINDOW + sequence.LOCK_DRAIN
+    edge = (control.now - control.released_at) // control.t_ref
+    end = (edge // window + 2) * window
+    late = end - 2 - sequence.FIRST_COMPARISON
+    first = control.cycles + 1
+    control.loop = ScriptedLoop(5e-9 if index == late else 0.0 for index in range(first, first + 1000))
+
+    locks = []
+    for count in range(4):
+        control.advance(control.released_at + (end + count * window) * control.t_ref + 1_000)
+        locks.append(control.lock_state)
+    assert locks == [True, False, False, True]
 
 
 def test_output_leaves_bypass_only_after_lock():
