@@ -1,3 +1,4 @@
+import collections
 import heapq
 import itertools
 import math
@@ -77,15 +78,18 @@ class Control:
     A gap anywhere else only pauses the sequence, and a gap long enough for ref_present to fall
     raises lor.
 
-    outcome, where given, maps a ratio to the band and pump code that the calibration takes in
-    place of the rounded-down one. Each count can read one edge either way with the phase of its
-    window, which the model does not follow, so a comparison with the RTL gives it the RTL's
-    outcome; one that the counts cannot reach is refused.
+    outcome, where given, maps a ratio to the band and pump code that a calibration takes in place
+    of the rounded-down one. Each count can read one edge either way with the phase of its window,
+    which the model does not follow, so a comparison with the RTL gives it the RTL's outcome. A
+    ratio takes either one (band, code) pair for every calibration or a list of pairs, one for each
+    calibration that reaches cal_done in turn, with the last pair kept for any later one. A pair
+    that the counts cannot reach is refused when its calibration starts.
     """
 
     def __init__(self, parameters, ring, bus_hz=50e6, bypass_hz=1e9 / 30, reference=True, outcome=None):
         self.parameters = parameters
-        self.outcome = dict(outcome or {})
+        self.outcome = {ratio: given_outcomes(pairs) for ratio, pairs in (outcome or {}).items()}
+        self.calibrated = collections.Counter()
         self.ring = ring
         self.t_ref = round(1e12 / parameters.f_ref)
         self.t_bus = round(1e12 / bus_hz)
@@ -489,11 +493,13 @@ class Control:
             low, mid, high = (self.tap_frequencies(tap) for tap in TAPS)
             self.found = calibration.floor_outcome(low, mid, high, ratio)[::2]
             if ratio in self.outcome:
+                given = self.outcome[ratio]
+                pair = given[min(self.calibrated[ratio], len(given) - 1)]
                 reachable = calibration.calibration_outcomes(low, mid, high, ratio)
-                if tuple(self.outcome[ratio]) not in reachable:
-                    raise ValueError(f"band and pump code {self.outcome[ratio]} for N = {ratio} are not among the "
+                if pair not in reachable:
+                    raise ValueError(f"band and pump code {pair} for N = {ratio} are not among the "
                                      f"outcomes that the counts can reach, {sorted(reachable, key=str)}")
-                self.found = tuple(self.outcome[ratio])
+                self.found = pair
         self.steps_left = plan(manual)
         self.enter_step()
 
@@ -564,7 +570,9 @@ class Control:
     def release(self, band, code):
         """cal_done, and the detector and pump released at the middle tap. The found codes go
         into BAND and ICP on the first bus cycle without a write once cal_done has crossed."""
-        _, ratio, _, _ = self.word
+        manual, ratio, _, _ = self.word
+        if not manual:
+            self.calibrated[ratio] += 1
         self.cal_done = True
         self.step = "released"
         self.at(self.rising_edge(STATUS_SYNC + 1), lambda: self.copy_codes(band, code))
@@ -615,6 +623,13 @@ class Control:
             self.pll_selected = True
             self.select()
         self.after_edges(WINDOW, self.window_end, sequenced=True)
+
+
+def given_outcomes(pairs):
+    """A ratio's given outcome as a list of (band, code) pairs, from one pair or a list of them."""
+    if np.ndim(pairs) == 1:
+        pairs = [pairs]
+    return [tuple(pair) for pair in pairs]
 
 
 def no_band_scale(ring, vdd, ratio, f_ref=calibration.F_REF):

@@ -2,7 +2,7 @@ import json
 from pathlib import Path
 
 from model import sequence
-from model.control import BAND, CTRL, ICP, RATIO, STATUS, Control, HeldRing, cooling_scale, no_band_scale
+from model.control import BAND, CAL_DONE, CTRL, ICP, RATIO, STATUS, Control, HeldRing, cooling_scale, no_band_scale
 from model.loop import Ring, parameters_from
 from sw.clkgen import BringUp
 
@@ -65,14 +65,16 @@ def run(case, bus, data, library=None, **limits):
     and the ring: read, write and wait, stop_reference(), start_reference(delay_ps),
     gap(step, cycles, length_ps, count) and drift(scale)."""
     part = BringUp(bus.read, bus.write, bus.wait, library, **limits)
-    outcomes, bands = [], []
+    outcomes, bands, calibrations = [], [], []
     for action, *arguments in case["steps"]:
-        if action == "bring_up":
-            outcomes.append(part.bring_up(arguments[0]))
+        if action in ("bring_up", "watch"):
+            logged = len(part.log())
+            outcomes.append(part.bring_up(arguments[0]) if action == "bring_up" else part.watch())
             bands.append(bus.read(BAND))
-        elif action == "watch":
-            outcomes.append(part.watch())
-            bands.append(bus.read(BAND))
+
+            # the codes are read once the call returns, so a call records its last calibration only
+            if any(step == "calibration" and status & CAL_DONE for step, status, *_ in part.log()[logged:]):
+                calibrations.append((bus.read(RATIO), bands[-1], bus.read(ICP)))
         elif action == "hold":
             bus.wait(arguments[0])
         elif action == "write":
@@ -91,14 +93,15 @@ def run(case, bus, data, library=None, **limits):
     log = part.log()
     return {"outcomes": outcomes,
             "bands": bands,
+            "calibrations": calibrations,
             "status": bus.read(STATUS),
             "registers": {name: bus.read(address) for name, address in REGISTERS.items()},
             "log": log}
 
 
 def run_on_model(case, library=None, outcome=None, **limits):
-    """The case on the register model; outcome maps a ratio to the band and pump code that its
-    calibration takes in place of the rounded-down one (model/control.py)."""
+    """The case on the register model; outcome maps a ratio to the band and pump code, or to a
+    list of them in order, that its calibrations take in place of the rounded-down ones."""
     data, parameters, ring = corner(case)
     options = {"bypass_hz": 1e9 / case["bypass_ns"]} if "bypass_ns" in case else {}
     control = Control(parameters, ring, reference=case.get("reference", True), outcome=outcome, **options)
@@ -106,6 +109,15 @@ def run_on_model(case, library=None, outcome=None, **limits):
     result = run(case, control, data, library, **limits)
     result["time_us"] = (control.now - RESET_PS) / 1e6
     return result
+
+
+def taken(result):
+    """The band and pump code of each calibration in a result, in order, as an outcome for the
+    register model."""
+    outcome = {}
+    for ratio, band, code in result["calibrations"]:
+        outcome.setdefault(ratio, []).append((band, code))
+    return outcome
 
 
 def problems(case, result):

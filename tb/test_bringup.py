@@ -94,27 +94,22 @@ async def bring_up_on_rtl(dut, case):
     result = await bridge(cases.run)(case, Simulated(dut, analog), data)
     result["time_us"] = get_sim_time(unit="us") - started
 
-    # the model runs the same case, and each step must end on the same STATUS bits. Where a case
-    # brings the part up once and never moves the ring, every calibration sees the same ring, so
-    # if the RTL's counts, read at their windows' phase, gave another band or pump code than the
-    # model's rounded-down ones, the model runs again from the RTL's outcome, which must be one
-    # that the counts can reach
+    # the model runs the same case, and each step must end on the same STATUS bits. If the RTL's
+    # counts, read at their windows' phase, gave another band or pump code than the model's
+    # rounded-down ones in any calibration, the model runs again from the RTL's outcome of each
+    # calibration, which must be one that the counts can reach
     model = cases.run_on_model(case)
-    actions = [action for action, *_ in case["steps"]]
-    one_ring = actions.count("bring_up") == 1 and "cool_to" not in actions
-    taken = (result["registers"]["band"], result["registers"]["icp"])
     found = []
-    if (one_ring and result["status"] & cases.status_word(["cal_done"])
-            and taken != (model["registers"]["band"], model["registers"]["icp"])):
-        dut._log.info("%s: the RTL took band %d and pump code %d, the model band %d and code %d; "
-                      "the model runs again from the RTL's", name, *taken,
-                      model["registers"]["band"], model["registers"]["icp"])
+    if result["calibrations"] != model["calibrations"]:
+        dut._log.info("%s: the RTL took (N, band, pump code) %s, the model %s; the model runs again from the RTL's",
+                      name, result["calibrations"], model["calibrations"])
         try:
-            model = cases.run_on_model(case, outcome={result["registers"]["ratio"]: taken})
+            model = cases.run_on_model(case, outcome=cases.taken(result))
         except ShimError as error:
-            found.append(f"the RTL took band {taken[0]} and pump code {taken[1]}, which the model refuses "
+            found.append(f"the RTL took (N, band, pump code) {result['calibrations']}, which the model refuses "
                          f"({error.__cause__})")
-    result["model"] = {key: model[key] for key in ("outcomes", "status", "registers", "bands", "log", "time_us")}
+    kept = ("outcomes", "status", "registers", "bands", "calibrations", "log", "time_us")
+    result["model"] = {key: model[key] for key in kept}
     save(name, result)
     dut._log.info("%s: %s, STATUS %#04x, registers %s, bands %s, %.1f us; model %s, STATUS %#04x",
                   name, result["outcomes"], result["status"], result["registers"], result["bands"],

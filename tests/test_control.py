@@ -207,27 +207,50 @@ def test_cooling_scale_of_band_11_at_tt():
         cooling_scale(ends, 0, 27.0, -40)
 
 
-def calibrated(outcome):
-    """Band and pump code that a start at N = 16 on the tt corner file leaves in the registers."""
+def calibrated(outcome, starts=1):
+    """Band and pump code that each of the given number of starts at N = 16 on the tt corner file
+    leaves in the registers."""
     control = started(16, outcome)
-    while not control.cal_done:
-        control.advance(control.now + 25_000)
-    control.wait(4)
-    return control.read(BAND), control.read(ICP)
+    found = []
+    for start in range(starts):
+        if start:
+            control.write(CTRL, ENABLE | START)
+            while control.cal_done:
+                control.advance(control.now + 25_000)
+        while not control.cal_done:
+            control.advance(control.now + 25_000)
+        control.wait(4)
+        found.append((control.read(BAND), control.read(ICP)))
+    return found
+
+
+def reachable_at_16():
+    control = started(16)
+    return calibration.calibration_outcomes(*(control.tap_frequencies(tap) for tap in (0.35, 0.50, 0.65)), 16)
 
 
 def test_calibration_takes_a_given_outcome_that_the_counts_reach():
-    control = started(16)
-    reachable = calibration.calibration_outcomes(*(control.tap_frequencies(tap) for tap in (0.35, 0.50, 0.65)), 16)
-    floor = calibrated(None)
+    reachable = reachable_at_16()
+    floor, = calibrated(None)
     assert floor in reachable
     other = sorted(pair for pair in reachable if pair != floor and pair[1] is not None)[0]
-    assert calibrated({16: other}) == other
+    assert calibrated({16: other}, starts=2) == [other, other]
+
+
+def test_calibrations_take_a_list_of_outcomes_in_order():
+    reachable = reachable_at_16()
+    floor, = calibrated(None)
+    other = sorted(pair for pair in reachable if pair != floor and pair[1] is not None)[0]
+    assert calibrated({16: [other, floor]}, starts=2) == [other, floor]
+    assert calibrated({16: [floor, other]}, starts=3) == [floor, other, other]
 
 
 def test_calibration_refuses_an_outcome_that_the_counts_cannot_reach():
     with pytest.raises(ValueError, match="not among the outcomes"):
         calibrated({16: (15, 0)})
+    floor, = calibrated(None)
+    with pytest.raises(ValueError, match=r"\(15, 0\) for N = 16 are not among the outcomes"):
+        calibrated({16: [floor, (15, 0)]}, starts=2)
 
 
 # reference gaps during calibration
