@@ -930,3 +930,10 @@ With the 16-edge lock window, cooled_past_window (tt, N = 20, cooled to −40 C 
 model/sequence.py now holds the window logic of ctrl.sv as a class (LockWindows) that takes one comparison and one reference edge at a time, and lock_rise runs on it with the same results as before (checked against the former lock_rise on 36,000 random sets of pulses and divider edges in a development run). The register model passes each comparison of its loop through it and takes lock_state and lock_found from it at every window end. Each comparison is stepped on the reference edge before it, as in the logic bench, so a drift reaches both loops on the same comparison. The model now takes the window ending at edge 280 as bad, and the watch's new start comes before lock could rise again at edge 320, so the reference step ends on 0xb4 as on the RTL.
 
 The case still fails, because the lock step after the recalibration took 8 polls on the RTL and 11 on the model. The RTL calibrated to band 8 with pump code 12 and, after cooling, to band 9 with code 12, where the model took its rounded-down band 9 with code 11 and then band 10 with code 11. The cocotb bench gives the model the RTL's outcome only in a case that calibrates on one ring. With the RTL's two outcomes forced into the model's two calibrations in a development run, the model took 29 polls to cal_done and 9 to lock against 30 and 8 on the RTL, which is within the tolerance of one poll. The bench must hand the model the band and pump code of each calibration for this case to pass.
+
+Outcome of only one calibration given to the register model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the lock windows judged edge by edge, cooled_past_window still failed on the RTL. Every step ended on the same STATUS, but the lock step after the recalibration took 8 polls on the RTL and 11 on the model, against a tolerance of one poll. The cocotb bench handed the model the RTL's band and pump code only in a case that calibrates on one ring, and it took them from the registers at the end of the case. Here the RTL took band 8 with pump code 12 and, after cooling, band 9 with code 12, where the model took band 9 with code 11 and then band 10 with code 11. All four outcomes can be reached by the counts.
+
+The case runner now records the ratio, band and pump code after every bring_up or watch whose log holds a calibration that ended on cal_done. The register model's outcome takes, for each ratio, either one pair for every calibration or a list of pairs, one for each calibration that reaches cal_done in order, with the last pair kept for any later one. A pair that the counts cannot reach is still refused when its calibration starts. The bench hands the model the RTL's list wherever it differs from the model's own. In the full test run cooled_past_window passed on the RTL, with 30 polls to cal_done and 8 to lock after the recalibration against 29 and 9 on the model. Note that the codes are read back only when a call returns, so a call with two calibrations that reach cal_done (a reference lost during the lock step) records its last one only. No case does this today.
