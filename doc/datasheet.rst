@@ -54,7 +54,7 @@ Sign-off corners
 Runs
 ----
 
-Each figure names the run that made it by the label of the table below. A sign-off run is `.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on signoff/clkgen.toml and signoff/presc45.toml at the tt, slow and fast corners, and its kind is given for each row in the Results section. S1, S2 and S3 ran on the same cells and benches and gave the same value for every row of the results table. A development run is one bench or make target run outside CI. S4 and D2 to D9 were made before the ring's floor current moved to the bias cell's vdd/R reference, which changed the ring and the bias cell, and D7 and D8 also before the benches took the extracted prescaler. The prescaler's schematic and layout and the detector and pump cells have not changed since D2 to D6.
+Each figure names the run that made it by the label of the table below. A sign-off run is `.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on signoff/clkgen.toml and signoff/presc45.toml at the tt, slow and fast corners, and its kind is given for each row in the Results section. S1, S2 and S3 ran on the same cells and benches and gave the same value for every row of the results table. A development run is one bench or make target run outside CI. S4 and D2 to D9 were made before the ring's floor current moved to the bias cell's vdd/R reference, which changed the ring and the bias cell, and D7 and D8 also before the benches took the extracted prescaler. The prescaler's schematic and layout and the detector and pump cells have not changed since D2 to D6. S1 to S4, T1, T2 and D1 to D9 ran the sequence with trim counts of 48 reference cycles, lock windows of 32 divider edges and the detector released 425 reference cycles after reset, so their lock times and trim count differences belong to that sequence. S1 to S4 also ran the logic and the flow before the gap detector, the disable's hold on sel_byp and the bounded crossings, and D1 ran the band entry cases inside the vco bench.
 
 .. list-table::
    :header-rows: 1
@@ -144,6 +144,26 @@ Each figure names the run that made it by the label of the table below. A sign-o
      - 0282ae7
      - 2026-12-23
      - model
+   * - D10
+     - the logic bench with the planted fault count_gate_rising_edge applied
+     - 357e5ad
+     - 2026-12-24
+     - development, RTL
+   * - D11
+     - the logic bench's lock time cases (tb/test_lock_time.py)
+     - 39db914
+     - 2026-12-24
+     - development, RTL and model
+   * - D12
+     - the model bench at tt, slow and fast, one corner at a time
+     - 39db914
+     - 2026-12-24
+     - development, model
+   * - D13
+     - the flow bench on the logic with the gap detector
+     - 0157568
+     - 2026-12-24
+     - development, routed logic
 
 Results
 -------
@@ -206,7 +226,7 @@ The analog core (spice/clkgen_analog.spice) brings out the control words that th
 Registers
 ---------
 
-The registers are written on bus_clk. A write is taken from the third rising edge of bus_clk after the release of a reset, since the bus domain's reset synchroniser drops earlier ones. STATUS reaches the bus through two bus_clk flip-flops, and unused addresses read 0.
+The registers are written on bus_clk. A write is taken from the third rising edge of bus_clk after the release of a reset, since the bus domain's reset synchroniser drops earlier ones. STATUS reaches the bus through two bus_clk flip-flops, and unused addresses read 0. The found band and pump code are copied into BAND and ICP together. A write to any register in the cycle that would take the copy defers it to the next cycle without a write, so a write to BAND or ICP in that cycle is overwritten by the copy that follows, while a later write stands.
 
 .. list-table::
    :header-rows: 1
@@ -230,12 +250,12 @@ The registers are written on bus_clk. A write is taken from the third rising edg
      - BAND
      - 3:0 band
      - 8
-     - the written code, replaced by the band found when cal_done rises
+     - the written code, replaced by the found band in the first bus cycle without a register write after cal_done reaches the bus
    * - 3
      - ICP
      - 3:0 pump code
      - 8
-     - as BAND
+     - the written code, replaced by the found pump code in the same bus cycle as BAND
    * - 4
      - STATUS (read only)
      - 0 lock, 1 lor, 2 cal_done, 3 cal_error, 4 on_bypass, 5 ring_ok, 6 bad_ratio, 7 ref_present
@@ -262,7 +282,7 @@ Control logic ports
      - reference, bypass clock (always running) and register clock
    * - div_clk, pout
      - in
-     - divider output and prescaler output, counted by the band search and the trim
+     - divider output and prescaler output, counted by the band search and the trim (pout also clocks the gap detector)
    * - on_byp, pw_long
      - in
      - mux status and the pulse-width detector's flag
@@ -295,65 +315,192 @@ power_on_n and rst_n clear every clock domain at once and are released through a
      - Cleared by either reset
    * - bus_clk
      -
-     - registers, start handshake and bypass request, STATUS synchroniser
+     - registers, start handshake, bypass request and its hold through a disable, STATUS synchroniser, synchronisers of handover_done and sequence_idle
    * - ref_clk
      - ring-side outputs (band, icp, p, s, taps, pfd_en, div_rst, en, bias_en, por, pw_clr), reference edge markers
-     - sequencer, synchronisers of the other domains' requests and of pw_long, ring selection, count gates
+     - sequencer, synchronisers of the other domains' requests and of pw_long, ring selection, count gates and half marks, the gap detector's watch
    * - bypass_clk
-     - reference presence, lor during calibration, hand-over and ring stop
+     - reference presence, lor during calibration, hand-over, stop_select and ring stop
      -
    * - div_clk
      - loss-of-reference detector
      - divider edge counter
    * - pout
      -
-     - prescaler edge counter
+     - prescaler edge counter, gap detector (through pout's own reset synchroniser)
 
 div_clk and pout run only with the ring, so their domains stay cleared until the ring's first two edges, which come before any count gate opens. pw_long is the detector's latch, which holds a long pulse until pw_clr, so two ref_clk flip-flops sample its level, and pw_clr follows the second of them. After a power-on reset released together with rst_n the bypass domain's release adds two bypass cycles to the stop step.
+
+Clock domain crossings
+----------------------
+
+Every level that crosses into another domain passes two flip-flops of the receiving clock, except the reads of frozen values and the ring-side ports listed last. The marks launched on ref_clk's falling edge are the reference toggle, the count gates, the half marks and the gap detector's watch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - From
+     - Into
+     - Taken by
+   * - start toggle, CTRL enable, bypass request
+     - bus_clk
+     - ref_clk
+     - two flip-flops (start toggle three, for its edge)
+   * - CTRL enable
+     - bus_clk
+     - bypass_clk
+     - two flip-flops
+   * - start acknowledge, sequence_idle
+     - ref_clk
+     - bus_clk
+     - two flip-flops
+   * - STATUS bits
+     - ref_clk, bypass_clk, div_clk, mux
+     - bus_clk
+     - two flip-flops
+   * - handover_done
+     - bypass_clk
+     - bus_clk and ref_clk
+     - two flip-flops each
+   * - reference toggle
+     - ref_clk, falling edge
+     - div_clk (loss-of-reference detector) and pout (gap detector)
+     - two flip-flops each
+   * - reference divided by 8
+     - ref_clk, falling edge
+     - bypass_clk (ref_present)
+     - two flip-flops
+   * - count gates, half marks, gap watch
+     - ref_clk, falling edge
+     - pout or div_clk
+     - two flip-flops
+   * - run, ring and bias requests, calibration flag, lor clear request
+     - ref_clk
+     - bypass_clk
+     - two flip-flops
+   * - ring_stop, lor
+     - bypass_clk, div_clk
+     - ref_clk
+     - two flip-flops
+   * - sel_byp, on_byp
+     - ref_clk, mux
+     - bypass_clk
+     - two flip-flops
+   * - pw_long
+     - detector latch
+     - ref_clk
+     - two flip-flops
+   * - divider and prescaler counts and first halves, gap flag
+     - div_clk, pout
+     - ref_clk
+     - read directly, frozen before the read
+   * - start word
+     - bus_clk
+     - ref_clk
+     - read directly, held until acknowledged
+   * - found band and pump code
+     - ref_clk
+     - bus_clk
+     - read directly, static once cal_done is set
+   * - ring_stop, stop_select, lor
+     - bypass_clk, div_clk
+     - ring-side ports (en, bias_en, pfd_en, div_rst, por, sel_byp, lock)
+     - combined without a flip-flop
+   * - lor, pfd_en, lor clear
+     - div_clk, bypass_clk, ref_clk
+     - clears of the ring selection (ref_clk) and of the loss-of-reference detector (div_clk)
+     - asynchronous clear
 
 Control logic verification
 --------------------------
 
-The logic bench (benches/logic.py) runs the cocotb cases of tb/test_ctrl.py in Icarus around the loop model, with the corner parameters of model/corners/, and the reset test of tb/test_reset.py, which counts an X or Z on any output at every output change from the start of a power-on reset. A monitor on every case fails a ring control that changes while clk_out can be on the ring, a fall of sel_byp without lock and a stopped ring under the output. bypass_cleared_with_start locks with CTRL bypass set, then clears bypass in the same write as a start at five phases of the write against ref_clk, and fails if sel_byp falls before the new lock. start_with_late_enable covers a start written with enable from a disabled state, as the bring-up code writes it, when the enable's synchroniser resolves a reference cycle after the start toggle's. It writes both at five phases against ref_clk and holds the enable's first synchroniser flip-flop low for one more reference cycle through a force on the RTL, because Icarus has no metastability. It fails unless the start is taken and locks, and, with a disable written just after, unless the sequence ends idle without powering the ring. start_cancelled_with_reference_absent lets a disable reach ref_clk together with a start and fails unless the start still clears lock and cal_done before the stop step.
+The logic bench (benches/logic.py) runs in Icarus the 259 cocotb cases of tb/test_ctrl.py and the 9 of tb/test_lock_time.py around the loop model, with the corner parameters of model/corners/, and the reset test of tb/test_reset.py, which counts an X or Z on any output at every output change from the start of a power-on reset. Its figure logic_bench counts the failed cases of both files. A monitor on every case fails a ring control that changes while clk_out can be on the ring, a fall of sel_byp without lock and a stopped ring under the output. It also fails every rise of lock with the loop more than 0.75% from N·f_ref, because two windows in which every detector pulse stays under 3 ns bound the mean frequency error to 2 × 3 ns over 32 reference periods.
+
+bypass_cleared_with_start locks with CTRL bypass set, then clears bypass in the same write as a start at five phases of the write against ref_clk, and fails if sel_byp falls before the new lock. start_with_late_enable covers a start written with enable from a disabled state, as the bring-up code writes it, when the enable's synchroniser resolves a reference cycle after the start toggle's. It writes both at five phases against ref_clk and holds the enable's first synchroniser flip-flop low for one more reference cycle through a force on the RTL, because Icarus has no metastability. It fails unless the start is taken and locks, and, with a disable written just after, unless the sequence ends idle without powering the ring. start_cancelled_with_reference_absent lets a disable reach ref_clk together with a start and fails unless the start still clears lock and cal_done before the stop step.
+
+The cases of reference gaps, disables near the hand-over and the copy of the found codes are listed below. Each fails on the monitor as well as on its own check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Runs
+     - Fails unless
+   * - reference_gap_in_counts
+     - 90: a gap of 2, 3, 5, 8 or 12 reference cycles in the band count, the low count or the high count and in every count after it, with bypass clocks of 10, 30 and 100 ns and the reference returning at phases of 0 and 10 ns
+     - the sequence locks on a band and pump code that the counts can reach, or ends in lor with the ring stopped where the gap outlasts ref_present
+   * - fourth_gap_ends_calibration
+     - 1: gaps of 5 cycles in two band counts, the low count and the high count
+     - the calibration ends in cal_error with ring_ok low, the ring stopped and the sequence idle
+   * - band_count_near_toggle_rate
+     - 10: N = 23 and 25 at slow, with the ring scaled to put div_clk at 18, 19, 20, 21 and 22 MHz in the first band count
+     - every band trial runs once, without a repeated count
+   * - disable_with_bypass_forced
+     - 15: locked with CTRL bypass set, a disable at every 5 ns write phase with bypass clocks of 10, 11 and 12 ns
+     - the ring stops with the output on bypass and the sequence ends idle
+   * - disable_just_before_lock
+     - 30: a disable written 27.5 to 110 ns before the lock in 2.5 ns steps, with bypass clocks of 10, 11 and 12 ns
+     - the ring stops with the output on bypass and the sequence ends idle
+   * - write_around_copy
+     - 18: a RATIO or BAND write from 3 bus cycles before the copy of the found codes to 5 after it
+     - BAND and ICP hold the found codes, or the written band where the write comes after the copy
+
+tb/test_lock_time.py compares the RTL's lock rise with the model's (model/sequence.py) from the same band, pump code and starting phase at tt, slow and fast for N = 16, 20 and 25, and fails where the two differ by more than one reference cycle. In D11 all nine agreed to the cycle.
 
 .. list-table:: Logic bench (RTL, S3)
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Cases failed, of 95
+   * - Cases failed
      - 0
    * - Unknown outputs in the reset test
      - 0
 
-With the planted fault count_gate_rising_edge applied, the faults check of S3 failed 4 cases: lock_at_corner at the fast corner for N = 16, 20 and 25, and long_lock_with_jitter.
+The planted fault count_gate_rising_edge moves the count gate and its half mark to ref_clk's rising edge. With it applied the logic bench failed 4 cases in D10: lock_at_corner at the fast corner for N = 16, 20 and 25, and long_lock_with_jitter.
 
 Control logic implementation
 ----------------------------
 
 The control logic goes through the PDK's stock OpenROAD flow on sky130hd by one script (flow/run.py with flow/config.mk and flow/ctrl.sdc), from synthesis with Yosys's built-in SystemVerilog reader to detailed routing. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners together, with a 5% derate on every delay. The clocks are ref_clk at 40 MHz, bypass_clk at 100 MHz, pout at 330 MHz for the trim counter, div_clk at a quarter of that and bus_clk at 50 MHz, with the bus inputs launched on its falling edge.
 
-The clocks are declared asynchronous to each other. A synchronised crossing goes through two flip-flops of the destination clock. The crossings that are read without a synchroniser are each bounded by set_max_delay -datapath_only of one period of the destination clock. These are the divider and prescaler counts, which are read straight into ref_clk flip-flops and are safe only because each count is frozen before it is read, the start word into ref_clk, the found band and pump code into the bus registers, and the ring stop to the ports en, pfd_en, div_rst and por. rst_n and power_on_n reach only the reset synchronisers, and the release of every other clear from its own domain's synchroniser is timed as recovery and removal with that clock's setup and hold paths. The clears that come from another domain (lor, pfd_en into div_clk and lor's clear from bypass_clk) are cut by the clock groups.
+The clocks are unrelated. Every crossing between two of them is bounded to one period of the clock that takes it, measured from the launching flip-flop without clock latency (set_max_delay -ignore_clock_latency, OpenSTA's form of -datapath_only), and has no hold check. Most crossings enter two flip-flops of the receiving clock. The divider and prescaler counts with their first halves, the gap detector's flag, the start word and the found band and icp are read straight into flip-flops of the other domain, which is safe only because each is frozen for several cycles of the receiving clock before the read. ring_stop, stop_select and lor reach the ring-side ports from bypass_clk and div_clk within one ref_clk period less the ports' 12.5 ns output delay. rst_n and power_on_n reach only the reset synchronisers, and the release of every other clear from its own domain's synchroniser is timed as recovery and removal with that clock's setup and hold paths. The clears that come from another domain (lor, pfd_en into div_clk and lor's clear from bypass_clk) have their recovery bounded with the crossings and no removal check.
 
-.. list-table:: Routed control logic (flow bench, routed layout of the logic, S3)
+The flow bench fails unless every clock has a setup and a hold path group at both corners and the crossings have their own setup group, and it fails on any OpenSTA warning of a constraint that names a missing port, clock, pin, cell or net. on_byp and pw_long are false paths, so the three synchroniser stages that take them (on_byp_bypass[0], pw_long_ref[0], status_sync[12]) are the only unconstrained endpoints, printed as unconstrained_endpoints.
+
+.. list-table:: Routed control logic (flow bench, routed layout of the logic)
    :header-rows: 1
 
    * - Figure
-     - Value
+     - S3
+     - D13
    * - Worst setup or recovery slack, slow corner (ns)
      - 0.156
+     - 0.068
    * - Worst hold or removal slack, fast corner (ns)
      - 0.085
+     - 0.095
+   * - Worst bounded crossing, slack (ns)
+     - not printed
+     - 1.83
    * - Detailed-route DRC violations, unrouted nets, antenna nets
      - 0, 0, 0
+     - 0, 0, 0
+   * - Unconstrained endpoints
+     - not printed
+     - 3
    * - Standard cells, fill and taps left out
      - 1519
+     - 1919
    * - Cell area and die area (um²)
      - 16,114 and 36,250
+     - 20,552 and 46,285
    * - Power at the slow corner with every clock at its constrained rate and default activity (mW)
      - 2.03
+     - 2.99
 
-The power is an upper bound, because pout reaches 330 MHz only with the ring at 1.3 GHz and the counters count only inside their windows. The worst paths of S3 are not given, because its path reports were not read. The flow's own LVS target does not run as installed and is not used. The logic's equivalence with the RTL after synthesis is not checked.
+The worst bounded crossing of D13 is the reference toggle into the gap detector's first pout flip-flop, against its bound of 3.03 ns at the slow corner. The longest frozen read, the prescaler count and its first half into high_count, takes 11.07 ns of its 25 ns. The power is an upper bound, because pout reaches 330 MHz only with the ring at 1.3 GHz and the counters count only inside their windows. The worst paths of S3 are not given, because its path reports were not read. The flow's own LVS target does not run as installed and is not used. The logic's equivalence with the RTL after synthesis is not checked.
 
 Start-up sequence
 -----------------
@@ -382,8 +529,8 @@ The control logic runs the sequence on ref_clk, in the steps of model/sequence.p
      - 4 × 42
      - 4 to settle, 32 to count divider edges, 6 to decide
    * - trim, low and high taps
-     - 2 × 64
-     - 12 to settle, 48 to count prescaler edges at /4, 4 to read
+     - 2 × 48
+     - 12 to settle, 32 to count prescaler edges at /4, 4 to read
    * - trim and code division
      - 18
      -
@@ -391,17 +538,33 @@ The control logic runs the sequence on ref_clk, in the steps of model/sequence.p
      - 12
      - middle tap
    * - lock windows
-     - 36 each
-     - 32 to count divider edges, 4 to decide
+     - 20 each
+     - 16 to count divider edges, 4 to decide
 
-The detector and pump are released 425 reference cycles (10.6 us) after the release of reset. Lock rises at the end of the second of two consecutive windows with 32 divider edges and no pw_long, counted from the release, so a loop that has acquired after k windows locks (k + 2)·36 cycles after the release. If the ring check fails, no band reaches the ratio, or the target count does not lie between the two trim counts, the sequence stops with cal_error, the ring stops, ring_ok falls, and lock never rises. A reference lost during calibration, seen by the bypass-timed ref_present, raises lor and ends the sequence on bypass. lor clears the ring selection at once and is cleared through bypass_clk at the next start.
+Without a repeated count the detector and pump are released 393 reference cycles (9.825 us) after the release of reset. pfd_en rises a cycle after the release, so the first comparison comes two reference edges after it. Each lock window counts divider edges from the opening of its gate on ref_clk's falling edge and is decided at the end of its drain. Lock rises at the end of the second of two consecutive windows that counted 16 divider edges without pw_long. pw_long reaches the windows through the detector's latch and two reference flip-flops, so a long pulse late in one window also spoils the next, and pw_clr masks the latch while the synchronised flag is high. A slip or a long pulse spoils a window of any length.
+
+If the ring check fails, no band reaches the ratio, or the target count N·32/4 does not lie between the two trim counts, the sequence stops with cal_error, the ring stops, ring_ok falls, and lock never rises. A reference lost during calibration, seen by the bypass-timed ref_present after 16 bypass cycles without a reference toggle, raises lor and ends the sequence on bypass. lor clears the ring selection at once and is cleared through bypass_clk at the next start.
+
+Reference gaps during calibration
+---------------------------------
+
+A reference gap too short for ref_present to fall would stop ref_clk with a count gate open, so the band count and both trim counts are checked for gaps. The gap detector (rtl/gap_detector.sv) watches each of these counts in pout's domain and sets its flag after 12 pout samples without a change of the reference toggle. pout runs above about 62 MHz at the ring's floor, more than twice the toggle's 20 MHz, and under 330 MHz, where a toggle without a gap holds for 9 samples at most. The detector is not placed in div_clk's domain because div_clk near 20 MHz samples the toggle at an alias of its rate. A gap shorter than the detector's threshold is found by comparing the two halves of the count. gated_counter.sv records the count at the window's half-way reference edge, and the half mark passes through the gate's own flip-flop and synchroniser, so both halves are cut the same way.
+
+A count has a gap when the detector's flag is set, or when its halves differ by more than 1 edge in the band count or 2 edges in a trim count, which allows one more edge for the ring still settling after the tap change. The band trial (the same band at the same trial number) or the trim count is then repeated from its settle step. A repeated band trial adds 42 reference cycles to the time to release, and a repeated trim count 48. The fourth gap in one calibration ends it in cal_error with ring_ok low and the sequence idle. A start without a gap keeps the cycle counts of the table, and a longer loss still raises lor through ref_present.
+
+Disable and hand-over
+---------------------
+
+A disable (CTRL enable written low) holds the bypass request in the bus domain until the hand-over is done or the sequence is idle, so ref_clk keeps sel_byp high even where its copy of the enable resolves a cycle after its copy of the request. The bypass clock also raises sel_byp for every stop through its own flip-flop, stop_select, which is ORed into sel_byp and is dropped only when the next run starts. The four held cycles of the stop step start only after sel_byp has been sampled with stop_select high, and the ring stops at their end.
+
+Two hazards of the control logic are not simulated and are listed in signoff/pending. A CTRL write that lowers enable for a single 20 ns bus cycle can be missed by ref_clk's synchroniser, which leaves the output on bypass with lock still set until the next start. This is safe for clk_out. The band decision reads div_count 112.5 ns after the count gate closes, and below about 18 MHz of div_clk (a band far below the target, near the ring's floor at N = 25) the counter's gate synchroniser can still step the count at that read.
 
 Bring-up code
 -------------
 
-The bring-up code (sw/clkgen.c, C that g++ builds) reaches the registers only through a shim of three calls: read a register, write a register, and let a number of bus_clk cycles pass. Every wait and time-out is a count of polls, with the default limits sized for a 50 MHz bus clock. clkgen_bring_up(part, ratio) writes RATIO and checks bad_ratio, waits until ref_present has read high eight times in a row, because ref_present can take up to 1.6 us to fall, and starts the calibration with CTRL enable and start. It then polls cal_done and cal_error, polls lock and confirms that on_bypass has fallen. A reference lost during calibration ends the sequence with lor, and the start is repeated once the reference is back, at most twice by default.
+The bring-up code (sw/clkgen.c, C that g++ builds) reaches the registers only through a shim of three calls: read a register, write a register, and let a number of bus_clk cycles pass. Every wait and time-out is a count of polls, with the default limits sized for a 50 MHz bus clock. clkgen_bring_up(part, ratio) writes RATIO and checks bad_ratio, waits until ref_present has read high eight times in a row, because ref_present can take up to 1.6 us to fall, and starts the calibration with CTRL enable and start. It then polls cal_done and cal_error, polls lock and confirms that on_bypass has fallen. A reference lost during calibration ends the sequence with lor, and the start is repeated once the reference is back, at most twice by default (limit restarts). A calibration that ends in cal_error is started once more when the STATUS read that showed cal_error also shows ref_present (limit retries, default 1). A reference gap too short to clear ref_present can end a calibration in cal_error after four repeated counts, and a ratio that no band reaches reads cal_error twice.
 
-clkgen_watch(part) is polled in operation and acts on a fall of lock or a rise of lor. It sets CTRL bypass, waits for on_bypass and for the reference to be present, and calibrates again with bypass held through the start, so the output goes back to the ring only after the code has read lock. The same path serves a lost reference and a loss of lock with the reference present, as after a temperature drift that the calibrated window cannot hold.
+clkgen_watch(part) is polled in operation and reads lock, lor and ref_present. On a fall of lock or ref_present, or on lor, it sets CTRL bypass, waits for on_bypass and then for ref_present in eight reads in a row, and calibrates again with bypass held through the start, so the output goes back to the ring only after the code has read lock. If the reference is not back within reference_polls, it returns no_reference with the output left on bypass, and the next call goes on from there. The same path serves a lost reference and a loss of lock with the reference present, as after a temperature drift that the calibrated window cannot hold.
 
 .. list-table:: Outcomes of the bring-up code
    :header-rows: 1
@@ -413,7 +576,7 @@ clkgen_watch(part) is polled in operation and acts on a fall of lock or a rise o
    * - refused_ratio
      - RATIO refused the value (bad_ratio), the part is left as it was
    * - calibration_error
-     - cal_error: the ring check failed or no band reaches the ratio, the output stays on bypass
+     - cal_error twice, or once with ref_present clear, and the output stays on bypass
    * - no_reference
      - ref_present did not come within the poll limit, the output stays on bypass
    * - start_timeout, calibration_timeout, lock_timeout, handover_timeout, bypass_timeout
@@ -421,9 +584,9 @@ clkgen_watch(part) is polled in operation and acts on a fall of lock or a rise o
    * - bus_error
      - a shim call failed
 
-The code runs against a register-level model of the control logic (model/control.py, through ctypes) and against the RTL under cocotb (tb/test_bringup.py, the C code in a thread and each shim call a bus access on the simulated logic). tests/test_bringup.py runs both on the cases of tests/cases/bringup.json, each of which gives the outcomes and the final STATUS that both must reach. The model rounds every count of the band search and trim down, while the RTL's counts are read at the phase of their windows and can come out one edge higher. Where a case calibrates once and the two differ, the cocotb bench runs the model again from the RTL's band and code, which the model refuses unless the counts can reach them, and compares the steps and polls on that run.
+The code runs against a register-level model of the control logic (model/control.py, through ctypes) and against the RTL under cocotb (tb/test_bringup.py, the C code in a thread and each shim call a bus access on the simulated logic). The register model steps its sequence on reference edges, so a gap outside a count only pauses it and a gap inside an open count gate repeats that step, up to the fourth gap. It raises sel_byp from its bypass domain for a stop, defers the copy of the found codes past a register write, and judges its lock windows with LockWindows of model/sequence.py, as ctrl.sv counts them. tests/test_bringup.py runs both on the cases of tests/cases/bringup.json, each of which gives the outcomes and the final STATUS that both must reach. The model rounds every count of the band search and trim down, while the RTL's counts are read at the phase of their windows and can come out one edge higher. Where the RTL's band and pump code differ from the model's in any calibration, the cocotb bench runs the model again with the RTL's band and code for each calibration in order, which the model refuses unless the counts can reach them. On that run every step must end on the same STATUS as on the RTL, with poll counts within 1.
 
-.. list-table:: Bring-up cases (tests/test_bringup.py on the model and the RTL, S1)
+.. list-table:: Bring-up cases (tests/cases/bringup.json, each on the register model and the RTL)
    :header-rows: 1
 
    * - Case
@@ -439,7 +602,7 @@ The code runs against a register-level model of the control logic (model/control
      - refused_ratio, RATIO stays 20
      - 0xd0
    * - N = 25 with no band reaching it
-     - calibration_error, on bypass
+     - calibration_error after two calibrations, on bypass
      - 0x98
    * - no reference at start
      - no_reference
@@ -451,13 +614,33 @@ The code runs against a register-level model of the control logic (model/control
      - locked, then reference_recovered, back on the ring
      - 0xa5
    * - cooled to −40 C after calibration at tt
-     - locked, then recalibrated through bypass
+     - locked, then recalibrated through bypass on a higher band
      - 0xa5
+   * - 200 ns gap in the band settle
+     - locked in one calibration, which the gap only pauses
+     - 0xa5
+   * - 200 ns gap in the band count, the low count or the high count (three cases)
+     - locked in one calibration, with the count repeated
+     - 0xa5
+   * - 400 ns gap in the band count with a 10 ns bypass clock
+     - locked after lor and a second calibration
+     - 0xa5
+   * - four 200 ns gaps in the low count
+     - locked after cal_error and one retry
+     - 0xa5
+   * - disable right after lock, with 30 ns and 10 ns bypass clocks (two cases)
+     - locked, then on bypass with CTRL at 0
+     - 0x94
+   * - disable with bypass forced, 10 ns bypass clock, at five write phases (five cases)
+     - locked, then on bypass with CTRL at 0
+     - 0x94
+
+The cases run at N = 20 and tt with a 30 ns bypass clock where the table gives no other ratio, corner or clock.
 
 Calibration
 -----------
 
-The band search starts at band 8 and moves by 4, 2 and 1. At each trial it counts divider edges over 32 reference cycles, and it keeps the band whose count came nearest 32 over all four trials, the earlier one on a tie. When the last trial is band 1 and still fast, band 0 is taken. The pump code follows (code + 1)·ΔC = 33·N, rounded half up and held at 15, where ΔC is the difference of the prescaler's /4 edge counts over 48 reference cycles at the 0.65 and 0.35 taps. Each count can fall one edge either way with the phase of its window, so model/calibration.py returns every band and code that the logic can reach, and the model bench judges the worst of them, for the loop at every ratio and for the jitter at 640 and 1000 MHz. The loop bench runs the outcome with every count rounded down and lists the others.
+The band search starts at band 8 and moves by 4, 2 and 1. At each trial it counts divider edges over 32 reference cycles, and it keeps the band whose count came nearest 32 over all four trials, the earlier one on a tie. When the last trial is band 1 and still fast, band 0 is taken. The pump code follows (code + 1)·ΔC = 22·N, rounded half up and held at 15, where ΔC is the difference of the prescaler's /4 edge counts over 32 reference cycles at the 0.65 and 0.35 taps. ΔC stays at 22 or more at the slow corner. The band count's step of one edge in 32 (3.125%) is finer than the closest spacing of two bands at the middle tap at every corner, 4.373% at tt, 4.450% at slow and 4.331% at fast in D12, where the model bench prints both as band_count_step_pct and closest_band_spacing_pct. Each count can fall one edge either way with the phase of its window, so model/calibration.py returns every band and code that the logic can reach, and the model bench judges the worst of them, for the loop at every ratio and for the jitter at 640 and 1000 MHz. The loop bench runs the outcome with every count rounded down and lists the others.
 
 Ring tuning range
 -----------------
@@ -465,6 +648,8 @@ Ring tuning range
 The ring's range is set by V-I conversion of vctrl plus a floor current, ten times the ib_vco that the bias cell copies from its vdd/R reference (28.5 uA at tt), summed in the vbn diode xmnn (36/2) and mirrored to the vbp diode by xmnp (35/2), which starve the three stages. The floor current's gate line is filtered at 5 kHz (3.2 MOhm of res_high_po and 10 pF of MIM to vdd) and switched past while por is high, so it settles before the ring check and then keeps the bias cell's noise out of the ring. The floor is gated by en at its output device only, and the line is biased from bias_en, which the logic raises 0.8 us before en. The switch-side plates of each off bank bit are tied to 0.4 of vdd through res_high_po scaled with the plate, so a band entered from either side settles within the band search's 100 ns.
 
 Frequency in MHz of each band at 0.35 and 0.65 of vdd, measured at clk_out with the ring loaded as in the top level by the prescaler, the output mux and the 22 fF route (vco bench, D1). With vctrl at 0 V band 0 runs at 419 (tt), 314 (slow) and 590 MHz (fast), and the duty cycle at clk_out stays within 49.2 to 51.2% over every case. Band 8 at 0.65 of vdd entered from band 9 or band 7 is within 0.017%, 0.025% and 0.026% of its frequency run alone, 100 ns after the step. The vco rows of S1 give the same figures to the digits shown.
+
+The vco bench ends each case once ten cycles at clk_out are in, runs a slower ring's case again for longer, and keeps only the nodes that it measures. The band entry runs are a bench of their own (vco_entry, benches/vco_entry.sp), run at the slow corner alone, where the row band_entry_shift judges vco_entry.band_entry_shift_pct.
 
 .. list-table::
    :header-rows: 1
@@ -608,7 +793,7 @@ The unit current follows vdd/R of a res_high_po matched to the filter's resistor
 Static phase error
 ------------------
 
-The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd, at pump codes 15 and 4. Code 15 is the top of the trim's range, and code 4 lies below the codes 8 to 15 that the model bench's trim picks over the corners and ratios (S2). For code 15 the bench brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. Code 4 starts from code 15's zero at each end of the window, with code 15's slope scaled by the current. A search stops when its next step is under 2 ps. The row static_phase_error is the worst magnitude over 10 mismatch samples (Results, S1).
+The detector and pump bench finds the phase offset at which the net pump charge per reference cycle is zero, with vctrl at 0.35 and 0.65 of vdd, at pump codes 15 and 4. Code 15 is the top of the trim's range, and code 4 lies below the codes 8 to 15 that the model bench's trim picks over the corners and ratios (S2). For code 15 at the 0.35 end the bench brackets the zero at ±200 ps and takes secant steps, with runs of 172.5 ns in which the charge of cycles 2 to 5 is fitted as a constant plus a multiple of the settling of vctrl against the zero node. At the 0.65 end the code-15 search starts 30 ps after the zero of the 0.35 end, with its slope. Code 4 starts from code 15's zero at each end of the window, with code 15's slope scaled by the current. A search stops when its next step is under 2 ps. Runs close together in offset can read charges that differ by the equivalent of about 2 ps, so a search that starts elsewhere can end 1 to 2 ps away, and the bench's static phase error is reproducible to 1 to 2 ps. The row static_phase_error is the worst magnitude over 10 mismatch samples (Results, S1).
 
 About 60 ps of the offset is systematic. The detector's complementary outputs end their pulses about 18 ps before the true outputs, and the pump's up and down switch pairs see this skew with opposite signs. Over the 10 mismatch samples at tt the reset pulse ranges from 296 to 331 ps on up and from 285 to 368 ps on dn (D6). The table gives the reset pulse and static phase error without mismatch at the sign-off corners, and the Crossings section gives them at the four crossings.
 
@@ -811,7 +996,7 @@ The pulse-width detector (pwd) flags any up or dn pulse longer than its threshol
 Loop model
 ----------
 
-The model bench measures at its corner every band's tuning curve at nine points from 0.30 to 0.70 of vdd (one run, started with the ring's last stage at mid-supply), the pump at every code, the kit's R, C1 and C2, the detector's reset pulse and the pump's ripple, the divider's latency and the pulse-width threshold. For every ratio from 16 to 25 it runs the logic's band search and trim on those curves with each count rounded either way, and judges every band and code that they can reach on the sampled loop model (model figures, from schematic block benches) at the ring's local gain at each lock voltage. Bandwidth is the closed-loop −3 dB frequency. Phase margin is read at the open-loop unity-gain frequency and includes the 40 MHz sampling and the divider's latency. Lock time runs from the release of reset through the stop step, the sequence and both calibrations (425 reference cycles) to the lock flag, with the lock windows placed as the logic places them after the slowest acquisition from the middle tap over 16 starting phases, every ratio and every outcome. Acquisition ends when the phase error stays inside the pulse-width threshold less the reset pulse. The reference spur treats the pump's measured ripple at 40 MHz, through the filter and the ring's local gain, as narrow-band frequency modulation. The drift held is the largest temperature change from the calibration temperature for which every ratio's target still lies inside the 0.35 to 0.65 window of its calibrated band, from ring curves at −40, 27 and 125 C. The figures below come from the model bench of S2, except the drift held, which comes from T2 because CI leaves out the model bench's runs at other temperatures. T2's other figures equal S2's to the digits given.
+The model bench measures at its corner every band's tuning curve at nine points from 0.30 to 0.70 of vdd (one run, started with the ring's last stage at mid-supply), the pump at every code, the kit's R, C1 and C2, the detector's reset pulse and the pump's ripple, the divider's latency and the pulse-width threshold. For every ratio from 16 to 25 it runs the logic's band search and trim on those curves with each count rounded either way, and judges every band and code that they can reach on the sampled loop model (model figures, from schematic block benches) at the ring's local gain at each lock voltage. Bandwidth is the closed-loop −3 dB frequency. Phase margin is read at the open-loop unity-gain frequency and includes the 40 MHz sampling and the divider's latency. Lock time runs from the release of reset through the stop step, the sequence, the band search and the trim (393 reference cycles) to the lock flag, from the middle tap over 16 starting phases, every ratio and every outcome, and the worst is taken. The lock windows are counted as ctrl.sv counts them (lock_rise and LockWindows in model/sequence.py) on the part of each comparison's detector pulse past the pulse-width threshold: the first comparison two edges after the release, pw_long through its latch and two reference flip-flops, pw_clr masking the latch while the synchronised flag is high, each window's divider count from the gate's opening on the falling edge, and the decision at the end of the drain. A case that does not lock, or loses lock again, within its 800 simulated cycles stops the bench with an error. Acquisition ends at the last comparison whose pulse passes the threshold. In D12 the worst lock time was 13.325 us at tt and slow and 12.825 us at fast, with bandwidths of 1.439 to 1.719 MHz (tt), 1.313 to 1.652 MHz (slow) and 1.418 to 1.666 MHz (fast), phase margins of at least 63.93, 62.25 and 64.16 degrees, and 13.50 ps of jitter at slow. The reference spur treats the pump's measured ripple at 40 MHz, through the filter and the ring's local gain, as narrow-band frequency modulation. The drift held is the largest temperature change from the calibration temperature for which every ratio's target still lies inside the 0.35 to 0.65 window of its calibrated band, from ring curves at −40, 27 and 125 C. The figures below come from the model bench of S2, except the drift held, which comes from T2 because CI leaves out the model bench's runs at other temperatures. T2's other figures equal S2's to the digits given.
 
 .. list-table::
    :header-rows: 1
@@ -991,7 +1176,7 @@ The control logic's figure is the flow's own power report at the slow Liberty co
 Crossings
 ---------
 
-`make crossings` runs each block's shortest bench once, outside CI, at the crossings of benches/crossings.toml: slow and cold (ss, 1.71 V, −40 C, passives high), fast and hot with low supply (ff, 1.71 V, 125 C, passives low), and each process corner with the other's passives (ss, 1.71 V, 125 C with low res_high_po and cap_mim_m3_1; ff, 1.89 V, −40 C with high). The benches are vco, div_1150mhz, presc45 (extracted, through benches/presc45_crossings.toml), pfdcp without mismatch, outbuf and pwd, and the lor bench, which starts from the corner file that the model bench writes at the same crossing, so the model's rows are run there too. Every figure and row line is kept in build/crossings/rows.txt.
+`make crossings` runs each block's shortest bench once, outside CI, at the crossings of benches/crossings.toml: slow and cold (ss, 1.71 V, −40 C, passives high), fast and hot with low supply (ff, 1.71 V, 125 C, passives low), and each process corner with the other's passives (ss, 1.71 V, 125 C with low res_high_po and cap_mim_m3_1; ff, 1.89 V, −40 C with high). The benches are vco, vco_entry, div_1150mhz, presc45 (extracted, through benches/presc45_crossings.toml), pfdcp without mismatch, outbuf and pwd, and the lor bench, which starts from the corner file that the model bench writes at the same crossing, so the model's rows are run there too. Every figure and row line is kept in build/crossings/rows.txt.
 
 The table comes from T1 (schematic with the extracted prescaler, and model figures from schematic block benches for the model rows). All 88 row lines that the benches print at the crossings were met. The locked jitter row reads as not measured at every crossing, because the model bench makes its estimate at the slow corner alone, and the closed transistor loop (loop bench) was not run at any crossing. The drift held is the model bench's temperature figure, which no row judges.
 

@@ -83,7 +83,7 @@ Rows that are not met yet, and parts of the specification that are not built yet
 | 3 | ICP | 3:0 pump code, written or found | 8 |
 | 4 | STATUS | 0 lock, 1 lor, 2 cal_done, 3 cal_error, 4 on_bypass, 5 ring_ok, 6 bad_ratio, 7 ref_present | 0x00 |
 
-The datasheet gives the start-up sequence that a start runs, step by step in reference cycles.
+BAND and ICP take the found band and pump code in the first bus cycle without a register write after cal_done reaches the bus, so a write to either in that cycle is overwritten by the copy. The bring-up code starts a calibration that ends in cal_error once more when ref_present is set, and starts one that ends in lor again once the reference is back. The datasheet gives the start-up sequence that a start runs, step by step in reference cycles.
 
 ## Tools
 
@@ -97,13 +97,13 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 
 | Command | What it does |
 |---|---|
-| `make loop` | makes build/venv, netlists the cells, runs the loop bench at the typical corner (ring tuning curve, pump current, the logic's band search and trim, then the closed transistor loop at N = 25) and draws doc/plots/lock_transient.png |
+| `make loop` | makes build/venv, netlists the cells, draws the prescaler, runs the loop bench at the typical corner (ring tuning curve, pump current, the logic's band search and trim, then the closed transistor loop at N = 25) and draws doc/plots/lock_transient.png |
 | `make test` | makes build/venv, draws the prescaler, runs the unit tests of the measurement code, calibration rules, model and runner, then `signoff run` whole on signoff/clkgen.toml and signoff/presc45.toml |
 | `make sw` | builds the bring-up code (sw/) with g++ into build/sw/libclkgen.so, which the unit tests run against the register model and, under cocotb, against the RTL |
 | `make layout` | draws presc45 with layout/presc45.tcl in Magic, into build/presc45.gds |
 | `make layout_plot` | draws doc/plots/presc45_layout.png from that layout with KLayout |
 | `make crossings` | runs each block's shortest bench, outside CI, at the crossings of benches/crossings.toml (slow and cold, fast and hot with low supply, and each process corner with the other's passives), starts the lor bench there from a model bench run at the same crossing, and keeps every figure and row line in build/crossings/rows.txt; CROSSING_JOBS (2) sets the cores it takes |
-| `make corners` | runs the model bench at tt, slow and fast with MODEL_DRIFT=1, which adds the ring's runs at the other temperatures (the drift held, and the window ends that the bring-up cases read), and copies the measured parameters that the logic bench reads into model/corners/; the jitter estimate runs at slow |
+| `make corners` | draws the prescaler, then runs the model bench at tt, slow and fast with MODEL_DRIFT=1, which adds the ring's runs at the other temperatures (the drift held, and the window ends that the bring-up cases read), and copies the measured parameters that the logic bench reads into model/corners/; the jitter estimate runs at slow |
 | `make power` | runs benches/power.sp at the typical corner in plain ngspice, outside CI: the closed loop at N = 25 with every analog block on its own supply, printing each block's power over the last 20 reference cycles and their sum, with the log in build/power/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
 | `ngspice -D ngbehavior=hsa -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (every deck in benches/; another corner by the process name on its .lib line). The benches' own runs read the kit with ngbehavior=hsa, and without it the ring runs about 0.6% slow |
@@ -114,8 +114,8 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, netlisted by make into build/ |
-| rtl/ | control logic in SystemVerilog, one module a file (ctrl, gated_counter, reset_sync) |
-| tb/ | the logic's cocotb bench around the loop model (tb/test_ctrl.py) and its reset test, both run by benches/logic.py on Icarus |
+| rtl/ | control logic in SystemVerilog, one module a file (ctrl, gap_detector, gated_counter, reset_sync) |
+| tb/ | the logic's cocotb bench around the loop model (tb/test_ctrl.py), its lock time comparison with the model (tb/test_lock_time.py) and its reset test, all run by benches/logic.py on Icarus, and the bring-up code's bench on the RTL (tb/test_bringup.py) |
 | sw/ | bring-up code in C with its register shim, its Python binding and the cases run against the model and the RTL |
 | spice/ | hand-written SPICE above the leaves (divider, analog top level) |
 | layout/ | the prescaler's Magic script and its plot script |
