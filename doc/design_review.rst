@@ -240,33 +240,33 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 46
      - During calibration only ref_present, which needs 16 bypass cycles without a reference toggle (0.16 to 1.6 us), detects a loss, so a shorter gap leaves the count gate open. At tt, N = 20, with a 30 ns bypass clock, a 300 ns gap gave band 7 and a false cal_error in the band count, a false cal_error in the low count, and lock at pump code 5 against 11 or 12 in the high count. With a 10 MHz bypass clock gaps of 75 ns to 1.2 us gave codes 9, 7, 5, 3 and 1 with lock reported, down to 0.32 MHz of bandwidth. The register model restarted on such a gap, which the RTL never did.
      - spoils a calibration unseen
-     - A missing-edge detector, which samples the reference toggle in pout's domain (row 71), is armed in the band count and both trim counts and repeats the step on a gap, or raises lor after a longer one. Gaps shorter than it catches are found by comparing the two halves of each count. The register model does the same, and the bring-up code retries a cal_error once while ref_present is set.
-     - logic bench cases with gaps of 2 to 12 reference cycles in each count at 10, 30 and 100 ns bypass clocks and several phases of the returning reference, and gap-free band counts at div_clk from 18 to 22 MHz, which must not repeat; bring-up cases with a gap during calibration on the register model and the RTL (tests/test_bringup.py)
+     - A missing-edge detector, which samples the reference toggle in pout's domain (row 71), is armed in the band count and both trim counts and repeats the step on a gap, up to the fourth gap, which ends in cal_error, while a longer gap still raises lor through ref_present. Gaps shorter than it catches are found by comparing the two halves of each count. The register model does the same, and the bring-up code retries a cal_error once while ref_present is set.
+     - logic bench cases reference_gap_in_counts (gaps of 2, 3, 5, 8 and 12 reference cycles in each count at 10, 30 and 100 ns bypass clocks, with the reference returning at phases of 0 and 10 ns), fourth_gap_ends_calibration and band_count_near_toggle_rate; bring-up cases gap_in_band_settle, gap_in_band_count, gap_in_low_count, gap_in_high_count, long_gap_in_band_count_10ns and four_gaps_then_retry on the register model and the RTL (tests/test_bringup.py)
    * - 47
      - CTRL.enable is synchronised separately into bypass_clk and ref_clk, and the bypass domain could start its four held cycles before the ref domain had moved sel_byp. Locked with bypass forced and a 10 ns bypass clock, a disable stopped the ring under clk_out at 3 of 5 write phases, and a disable written about 70 ns before a normal lock did so at every write phase from 30 to 48 ns with 10 and 11 ns bypass clocks.
      - glitches the system clock
-     - The bypass request is held through a disable, sel_byp is raised from a bypass-domain flip-flop when a stop is wanted, and the held count starts only after that flip-flop has been seen.
-     - logic bench cases of both disables at 10, 11 and 12 ns bypass clocks and every write phase
+     - The bypass request is held through a disable until the hand-over is done or the sequence is idle, sel_byp is raised from a bypass-domain flip-flop (stop_select) when a stop is wanted and dropped only when the next run starts, and the held count starts only after sel_byp has been sampled with that flip-flop high.
+     - logic bench cases disable_with_bypass_forced (10, 11 and 12 ns bypass clocks at every 5 ns write phase) and disable_just_before_lock (writes 27.5 to 110 ns before lock in 2.5 ns steps); bring-up cases disable_at_lock, disable_at_lock_10ns and disable_with_bypass_forced_10ns_20 to _24 on the register model and the RTL
    * - 48
      - The found band and pump code were copied into BAND and ICP in one bus cycle behind the register write, so a RATIO write in that cycle (1 of 12 phases) left BAND and ICP at 8 and 8 with the loop at 8 and 12, and a later manual start would use code 8.
      - wrong pump code on a manual start
-     - The copy stays pending until it is made.
-     - logic bench case with a write at every bus cycle around cal_done
+     - The copy stays pending until the first bus cycle without a register write, so a write to BAND or ICP in the cycle of the copy is overwritten by it.
+     - logic bench case write_around_copy (a RATIO or BAND write at every bus cycle from 3 before the copy to 5 after it)
    * - 49
      - set_clock_groups -asynchronous cut every crossing, also those that need a bound: the start word, the divider and prescaler counts read into ref_clk, band and icp into the bus registers, and the ring stop to en, pfd_en, div_rst and por. The constraints and the datasheet said that every crossing went through two flip-flops or a handshake.
      - untimed crossings
-     - Each such path is bounded by set_max_delay -datapath_only of one destination period, and the sentence is mended.
-     - rows logic_setup_slack and logic_hold_slack with those bounds (flow bench); tests/test_flow_reports.py
+     - The clock groups are replaced by a bound of one period of the receiving clock on every ordered pair of clocks (set_max_delay -ignore_clock_latency, OpenSTA's form of -datapath_only) with no hold check, and the sentence is mended.
+     - rows logic_setup_slack and logic_hold_slack (flow bench), whose reader fails without the crossings' own setup group; tests/test_flow_reports.py, which feeds the reader a report without that group
    * - 50
      - clkgen_watch polls only lock and lor and took a false cal_error as final, while the datasheet said that the watch acts on ref_present.
      - leaves the part on bypass
-     - The bring-up code retries a cal_error once while ref_present is set, and the datasheet describes the watch as the code has it.
-     - bring-up cases with a gap during calibration, on the register model and the RTL (tests/test_bringup.py)
+     - The bring-up code retries a cal_error once while ref_present is set, the watch also acts on a fall of ref_present, and the datasheet describes the watch as the code has it.
+     - bring-up cases four_gaps_then_retry, no_band_reaches (cal_error twice), reference_never_back and reference_back on the register model and the RTL (tests/test_bringup.py)
    * - 51
      - With the port pout renamed in a copy of the routed design's constraints, OpenSTA gave only warnings (STA-0366, STA-0450), the pout group vanished at both corners, and flow/reports.py returned 1.849 ns of setup slack with no violation, so logic_setup_slack would pass with the 330 MHz trim counter untimed.
      - hides a failing timing row
-     - The reader requires a setup and a hold group for every clock at each corner, fails on an unconstrained clock or port warning, and prints and bounds the count of unconstrained endpoints (3 synchroniser first stages).
-     - the reader's clock and warning checks in the flow bench; tests/test_flow_reports.py, which feeds the reader a report with one clock missing
+     - The reader requires a setup and a hold group for every clock at each corner, fails on any OpenSTA warning of a constraint that names a missing port, clock, pin, cell or net, and prints the count and the list of unconstrained endpoints (3 synchroniser first stages).
+     - the reader's group and warning checks in the flow bench; tests/test_flow_reports.py, which feeds the reader a report with pout missing, a report without the crossing group and the warnings that the installed OpenSTA prints
    * - 52
      - ci_time said that a run stays within 200 CPU-minutes, while a clean run of the same code took 39 min 54 s and 216.6 CPU-minutes on a loaded machine. design_review_3 gave 43 to 67 C of drift held, but not the 1 C held at ss, 1.71 V, 125 C with low passives and at slow, N = 25 in the band-14 tie.
      - understates two open items
@@ -286,12 +286,12 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - Scaling the model's pump current or ring gain by 1.25 on the present traces gives 11.0 to 14.5% against model_agreement's 20%, and such an error would put bandwidth_max at 2.17 MHz at tt. The present traces fit a gain factor of 0.99 to 1.01.
      - a wrong loop gain passes
      - The loop bench fits the gain factor that best matches the transistor trace and prints it as a row of its own.
-     - project row model_gain_factor (0.9 to 1.1 at every corner, loop bench) and its unit test, in which a trace with a 1.25 times gain fails
+     - project row model_gain_factor (0.9 to 1.1 at every corner, loop bench); tests/test_loop_agreement.py, in which a pump current or ring gain a quarter off fails the row
    * - 56
      - model/sequence.py left out that ctrl.sv enables the detector a cycle later, passes pw_long through two flip-flops, holds it for two cycles and masks pulses while pw_clr is high. Over the model bench's sweep 98 of 944 cases lock one window (0.9 us) later than the model said, and the worst lock time at fast is 15.125 us, not 14.225.
      - understates lock_time
-     - model/sequence.py counts the windows as ctrl.sv does.
-     - row lock_time at every corner (model bench); the logic bench's comparison of the model's lock times with the RTL's
+     - model/sequence.py counts the windows as ctrl.sv does (LockWindows). The trim counts are cut from 48 to 32 reference cycles with the gain constant scaled from 33 to 22, which releases the detector 393 reference cycles after reset, and the lock windows are cut from 32 to 16 divider edges.
+     - row lock_time at every corner (model bench), 13.325 us at worst (tt and slow) in development runs of the model bench; tb/test_lock_time.py in the logic bench, which compares the RTL's lock rise with the model's at tt, slow and fast for N = 16, 20 and 25
    * - 57
      - At slow 14 of the 19 reachable outcomes sit at pump code 15, so N = 25 gets code + 1 = 16 where the rule asks for 17.6, and bandwidth_min (1.313 MHz at N = 23, band 13, code 15) comes from this cap. The datasheet said that Icp·Kvco/N is the same for every ratio, band and corner.
      - thins bandwidth and jitter margin at slow
@@ -301,7 +301,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - On a fresh clone with an empty HOME make loop stopped for want of build/presc45.gds, because the loop target did not draw the prescaler.
      - a user cannot run the README's commands
      - The loop target depends on the layout.
-     - make loop, which draws the prescaler before the loop bench
+     - make loop, which draws the prescaler before the loop bench, as make corners does before the model bench
    * - 59
      - Plan: the 6-bit floor DAC of the tracking mode gave 10.9% of range at most, where the slow corner's drift needs 16.5 to 22.5%. The plan's 0.8 MHz natural frequency was the tt crossover, not the slow loop's 0.36 MHz, and its 25.6 us read interval was under one time constant of the 32 us filter.
      - tracking mode loses lock
@@ -365,8 +365,8 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 71
      - Sampled by div_clk, the 20 MHz reference toggle gives runs of up to 16 equal samples in a 32-cycle band count with div_clk near 20 MHz, so a four-sample missing-edge detector in div_clk's domain fires for rings of 450 to 562 MHz at N = 25, and at slow and −40 C the first band count would repeat without end for N = 23 to 25.
      - calibration never ends
-     - The toggle is sampled in pout's domain (at least about 67 MHz at the ring's floor) with a threshold of at least 12, and shorter gaps are found by comparing the two halves of each count (row 46).
-     - logic bench cases of gap-free band counts with div_clk from 18 to 22 MHz, which must not repeat
+     - The toggle is sampled in pout's domain (above about 62 MHz at the ring's floor, where it holds for 9 samples at most without a gap) with a threshold of 12 samples, and shorter gaps are found by comparing the two halves of each count (row 46).
+     - logic bench case band_count_near_toggle_rate (N = 23 and 25 at slow, div_clk from 18 to 22 MHz in the first band count), which fails on a repeated count
    * - 72
      - The repairs held ten items, four of them cell changes that rerun every bench at three corners, and the tracking DAC was sized on the unregulated ring, which the rail changes. Cutting the band count from 32 to 16 cycles would give a 6.25% count step, coarser than the 4.4% spacing of bands 0 and 1 at slow.
      - work too large to land safely
