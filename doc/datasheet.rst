@@ -54,7 +54,7 @@ Sign-off corners
 Runs
 ----
 
-Each figure names the run that made it by the label of the table below. A sign-off run is `.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on signoff/clkgen.toml and signoff/presc45.toml at the tt, slow and fast corners, and its kind is given for each row in the Results section. S1, S2 and S3 ran on the same cells and benches and gave the same value for every row of the results table. A development run is one bench or make target run outside CI. S4 and D2 to D9 were made before the ring's floor current moved to the bias cell's vdd/R reference, which changed the ring and the bias cell, and D7 and D8 also before the benches took the extracted prescaler. The prescaler's schematic and layout and the detector and pump cells have not changed since D2 to D6. S1 to S4, T1, T2 and D1 to D9 ran the sequence with trim counts of 48 reference cycles, lock windows of 32 divider edges and the detector released 425 reference cycles after reset, so their lock times and trim count differences belong to that sequence. S1 to S4 also ran the logic and the flow before the gap detector, the disable's hold on sel_byp and the bounded crossings, and D1 ran the band entry cases inside the vco bench.
+Each figure names the run that made it by the label of the table below. A sign-off run is `.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on signoff/clkgen.toml and signoff/presc45.toml at the tt, slow and fast corners, and its kind is given for each row in the Results section. S1, S2 and S3 ran on the same cells and benches and gave the same value for every row of the results table. A development run is one bench or make target run outside CI. S4 and D2 to D9 were made before the ring's floor current moved to the bias cell's vdd/R reference, which changed the ring and the bias cell, and D7 and D8 also before the benches took the extracted prescaler. The prescaler's schematic and layout and the detector and pump cells have not changed since D2 to D6. Every run up to D9 was made with trim counts of 48 reference cycles, lock windows of 32 divider edges and the detector released 425 reference cycles after reset, so the lock times and trim count differences that they give belong to that sequence. S1 to S4 also ran the logic and the flow before the gap detector, the disable's hold on sel_byp and the bounded crossings, and D1 ran the band entry cases inside the vco bench.
 
 .. list-table::
    :header-rows: 1
@@ -524,7 +524,7 @@ The control logic runs the sequence on ref_clk, in the steps of model/sequence.p
      - bias_en high, en low, por high (the ring's floor filter is switched past)
    * - ring settle, count and check
      - 24
-     - en high; a ring slower than 10 prescaler edges in 4 cycles ends in cal_error
+     - en high, and a ring slower than 10 prescaler edges in 4 cycles ends in cal_error
    * - band search, four trials
      - 4 × 42
      - 4 to settle, 32 to count divider edges, 6 to decide
@@ -548,7 +548,7 @@ If the ring check fails, no band reaches the ratio, or the target count N·32/4 
 Reference gaps during calibration
 ---------------------------------
 
-A reference gap too short for ref_present to fall would stop ref_clk with a count gate open, so the band count and both trim counts are checked for gaps. The gap detector (rtl/gap_detector.sv) watches each of these counts in pout's domain and sets its flag after 12 pout samples without a change of the reference toggle. pout runs above about 62 MHz at the ring's floor, more than twice the toggle's 20 MHz, and under 330 MHz, where a toggle without a gap holds for 9 samples at most. The detector is not placed in div_clk's domain because div_clk near 20 MHz samples the toggle at an alias of its rate. A gap shorter than the detector's threshold is found by comparing the two halves of the count. gated_counter.sv records the count at the window's half-way reference edge, and the half mark passes through the gate's own flip-flop and synchroniser, so both halves are cut the same way.
+A reference gap too short for ref_present to fall stops ref_clk with a count gate open, and the count takes in the whole gap, so the band count and both trim counts are checked for gaps. The gap detector (rtl/gap_detector.sv) watches each of these counts in pout's domain and sets its flag after 12 pout samples without a change of the reference toggle. pout runs above about 62 MHz at the ring's floor, more than twice the toggle's 20 MHz, and under 330 MHz, where a toggle without a gap holds for 9 samples at most. The detector is not placed in div_clk's domain because div_clk near 20 MHz samples the toggle at an alias of its rate. A gap shorter than the detector's threshold is found by comparing the two halves of the count. gated_counter.sv records the count at the window's half-way reference edge, and the half mark passes through the gate's own flip-flop and synchroniser, so both halves are cut the same way.
 
 A count has a gap when the detector's flag is set, or when its halves differ by more than 1 edge in the band count or 2 edges in a trim count, which allows one more edge for the ring still settling after the tap change. The band trial (the same band at the same trial number) or the trim count is then repeated from its settle step. A repeated band trial adds 42 reference cycles to the time to release, and a repeated trim count 48. The fourth gap in one calibration ends it in cal_error with ring_ok low and the sequence idle. A start without a gap keeps the cycle counts of the table, and a longer loss still raises lor through ref_present.
 
@@ -996,7 +996,7 @@ The pulse-width detector (pwd) flags any up or dn pulse longer than its threshol
 Loop model
 ----------
 
-The model bench measures at its corner every band's tuning curve at nine points from 0.30 to 0.70 of vdd (one run, started with the ring's last stage at mid-supply), the pump at every code, the kit's R, C1 and C2, the detector's reset pulse and the pump's ripple, the divider's latency and the pulse-width threshold. For every ratio from 16 to 25 it runs the logic's band search and trim on those curves with each count rounded either way, and judges every band and code that they can reach on the sampled loop model (model figures, from schematic block benches) at the ring's local gain at each lock voltage. Bandwidth is the closed-loop −3 dB frequency. Phase margin is read at the open-loop unity-gain frequency and includes the 40 MHz sampling and the divider's latency. Lock time runs from the release of reset through the stop step, the sequence, the band search and the trim (393 reference cycles) to the lock flag, from the middle tap over 16 starting phases, every ratio and every outcome, and the worst is taken. The lock windows are counted as ctrl.sv counts them (lock_rise and LockWindows in model/sequence.py) on the part of each comparison's detector pulse past the pulse-width threshold: the first comparison two edges after the release, pw_long through its latch and two reference flip-flops, pw_clr masking the latch while the synchronised flag is high, each window's divider count from the gate's opening on the falling edge, and the decision at the end of the drain. A case that does not lock, or loses lock again, within its 800 simulated cycles stops the bench with an error. Acquisition ends at the last comparison whose pulse passes the threshold. In D12 the worst lock time was 13.325 us at tt and slow and 12.825 us at fast, with bandwidths of 1.439 to 1.719 MHz (tt), 1.313 to 1.652 MHz (slow) and 1.418 to 1.666 MHz (fast), phase margins of at least 63.93, 62.25 and 64.16 degrees, and 13.50 ps of jitter at slow. The reference spur treats the pump's measured ripple at 40 MHz, through the filter and the ring's local gain, as narrow-band frequency modulation. The drift held is the largest temperature change from the calibration temperature for which every ratio's target still lies inside the 0.35 to 0.65 window of its calibrated band, from ring curves at −40, 27 and 125 C. The figures below come from the model bench of S2, except the drift held, which comes from T2 because CI leaves out the model bench's runs at other temperatures. T2's other figures equal S2's to the digits given.
+The model bench measures at its corner every band's tuning curve at nine points from 0.30 to 0.70 of vdd (one run, started with the ring's last stage at mid-supply), the pump at every code, the kit's R, C1 and C2, the detector's reset pulse and the pump's ripple, the divider's latency and the pulse-width threshold. For every ratio from 16 to 25 it runs the logic's band search and trim on those curves with each count rounded either way, and judges every band and code that they can reach on the sampled loop model (model figures, from schematic block benches) at the ring's local gain at each lock voltage. Bandwidth is the closed-loop −3 dB frequency. Phase margin is read at the open-loop unity-gain frequency and includes the 40 MHz sampling and the divider's latency. Lock time runs from the release of reset through the stop step, the sequence, the band search and the trim (393 reference cycles) to the lock flag, from the middle tap over 16 starting phases, every ratio and every outcome, and the worst is taken. The lock windows are counted as ctrl.sv counts them (lock_rise and LockWindows in model/sequence.py) on the part of each comparison's detector pulse past the pulse-width threshold: the first comparison two edges after the release, pw_long through its latch and two reference flip-flops, pw_clr masking the latch while the synchronised flag is high, each window's divider count from the gate's opening on the falling edge, and the decision at the end of the drain. A case that does not lock, or loses lock again, within its 800 simulated cycles stops the bench with an error. Acquisition ends at the last comparison whose pulse passes the threshold. The reference spur treats the pump's measured ripple at 40 MHz, through the filter and the ring's local gain, as narrow-band frequency modulation. The drift held is the largest temperature change from the calibration temperature for which every ratio's target still lies inside the 0.35 to 0.65 window of its calibrated band, from ring curves at −40, 27 and 125 C. The figures below come from the model bench of S2, except the drift held, which comes from T2 because CI leaves out the model bench's runs at other temperatures. T2's other figures equal S2's to the digits given. In D12 the worst lock time was 13.325 us at tt and slow and 12.825 us at fast, with bandwidths of 1.439 to 1.719 MHz (tt), 1.313 to 1.652 MHz (slow) and 1.418 to 1.666 MHz (fast), phase margins of at least 63.93, 62.25 and 64.16 degrees, and 13.50 ps of jitter at slow.
 
 .. list-table::
    :header-rows: 1
