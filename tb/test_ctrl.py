@@ -41,7 +41,7 @@ HELD_BYPASS_CYCLES = sequence.HELD_BYPASS_CYCLES
 BIAS_CYCLES = dict(sequence.STEPS)["bias"]
 LOCK_WINDOW_CYCLES = sequence.LOCK_WINDOW + sequence.LOCK_DRAIN
 
-# Two windows of 32 divider edges with every detector pulse under the threshold (3 ns at most)
+# Two windows of 16 divider edges with every detector pulse under the threshold (3 ns at most)
 # bound the loop's mean frequency error to 2 × 3 ns over 32 reference periods, 0.75%.
 LOCK_TOLERANCE = 0.0075
 
