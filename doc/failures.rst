@@ -812,7 +812,7 @@ Schematics
 Decks alone at the ss corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A deck run alone in plain ngspice with the ss models stopped on the kit's model check of the bias cell's xm26 (L 20, W 0.42), whose Pclm comes out below zero. signoff's runs and the Python benches switch the check off in their start-up file. Each deck that holds the bias cell starts its control block with pre_set ng_nomodcheck, which ngspice carries out before it parses the circuit, so the vco deck with its .lib line set to ss runs alone. The eight decks without the bias cell (the divider, prescaler, filter, output buffer and behavioural loop decks) do without it, and each ran an operating point at ss with no model-check error.
+A deck run alone in plain ngspice with the ss models stopped on the kit's model check of the bias cell's xm26 (L 20, W 0.42), whose Pclm comes out below zero. signoff's runs and the Python benches switch the check off in their start-up file. Each deck that holds the bias cell starts its control block with pre_set ng_nomodcheck, which ngspice carries out before it parses the circuit, so the vco deck with its .lib line set to ss runs alone. The eight decks without the bias cell (the divider, prescaler, filter, output buffer and behavioural loop decks) do without it. The seven of them that hold kit devices were run to an operating point at ss with no model-check error, and the behavioural loop deck holds none.
 
 Global supply from the stock symbols
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
