@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -39,6 +40,12 @@ RING_STEP = 20e-9
 RING_GUARD = 4e-9
 BAND_RUNS = 3
 T_STOP = 1.8e-6
+# The frequency step runs through the pull-in, which the model puts at 7 to 13 cycles at the
+# sign-off corners, and on into the decay, to about 24 reference edges.
+FREQ_STEP_STOP = 0.8e-6
+FREQ_STEP_START = 100e-12
+GAIN_RANGE = (0.5, 2.0)
+GAIN_GRID = 25
 FILTER_WINDOW = 100e-9
 FILTER_MOVE = 1e-3
 LEAVES = ("bias", "pfd", "cp", "lf", "vset", "vco", "presc45", "scount", "pcount", "tspc_dff", "tg_latch", "outbuf", "pwd")
@@ -199,24 +206,60 @@ def pulse_widths(time, signal, level, edges, half_period, name):
     return np.array(widths)
 
 
-def loop_params(band, code, vpreset, tstop):
+def loop_params(band, code, vpreset, tstop, start_error):
     values = {"trst": T_RESET, "tpfd": T_DETECTOR, "tstop": tstop, "vpreset": vpreset,
-              "start_error": START_ERROR}
+              "start_error": start_error}
     for name, bits in (("b", calibration.band_bits(band)), ("c", calibration.band_bits(code))):
         for position, bit in zip((3, 2, 1, 0), bits):
             values[f"{name}{position}"] = bit
     return {name: f"{value:.9g}" for name, value in values.items()}
 
 
-def model_response(state, cycles):
-    """Phase error of the sampled model at each reference edge, from the transistor run's start."""
+def closed_loop(workdir, vdd, name, band, code, vpreset, tstop, start_error):
+    """One closed-loop run in workdir: its log, waveforms, reference edges and phase errors."""
+    # the run stops at the divider's first edge after release and places the reference then
+    text = run_deck(workdir, "loop.sp", name, loop_params(band, code, vpreset, tstop, start_error))
+    first = records(text, "divider_first_edge", 1)
+    if len(first) != 1 or not first[0][0] > T_RESET:
+        raise BenchError(f"{name}: the divider's first edge after release was read as {first}")
+    raw = measure.read_raw(workdir / "loop.raw")
+    time = raw["time"]
+    if time[-1] < 0.999 * tstop:
+        raise BenchError(f"{name} stopped at {time[-1] * 1e6:.3f} us of {tstop * 1e6:.3f} us")
+    ref_edges = measure.crossings(time, raw["v(ref_clk)"], vdd / 2, "rise")
+    div_edges = measure.crossings(time, raw["v(div_clk)"], vdd / 2, "rise")
+    half_period = 0.5 / calibration.F_REF
+    ref_edges = ref_edges[(ref_edges > T_DETECTOR) & (ref_edges < time[-1] - half_period)]
+    div_edges = div_edges[div_edges > T_RESET]
+    paired, errors = measure.paired_errors(ref_edges, div_edges)
+    if len(paired) != len(ref_edges) or len(paired) < LAST_CYCLES + 1:
+        raise BenchError(f"{name}: {len(ref_edges) - len(paired)} of {len(ref_edges)} reference edges "
+                         "found no divider edge")
+    if abs(errors[0] + start_error) > START_TOLERANCE:
+        raise BenchError(f"{name}: starting phase error {errors[0] * 1e12:.0f} ps is not the "
+                         f"{-start_error * 1e12:.0f} ps set")
+    return text, raw, paired, errors
+
+
+def spice_cpu(text, name):
+    found = re.findall(r"^ngspice cpu_s = (\S+)$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{name}: the log gives no CPU time of its own")
+    return float(found[0])
+
+
+def model_response(state, cycles, gain=1.0):
+    """Phase error of the sampled model at each reference edge, from the transistor run's start.
+
+    gain scales the loop gain through the pump currents."""
     band, code = state["band"], state["code"]
     curves = {band: (np.array(state["curve_v"]), np.array(state["curve_hz"]))}
+    pump = tuple(gain * current for current in state["pump"])
 
     # The pump bench drives the switches statically, so no reset pulse is measured; at the trimmed
     # code up and down differ by well under 1%, so the pulse's net charge is left out.
     parameters = Parameters(vdd=state["vdd"], temp=state["temp"], f_ref=calibration.F_REF,
-                            curves=curves, pump={code: tuple(state["pump"])},
+                            curves=curves, pump={code: pump},
                             r=state["r"], c1=state["c1"], c2=state["c2"], reset_pulse_s=0.0,
                             divider_latency_s=0.0, pwd_threshold_s=0.0)
     loop = Loop(Ring(curves), band, code, parameters, RATIO)
@@ -257,12 +300,70 @@ def read_trace(path):
     return state, table[:, 0], table[:, 1]
 
 
-def model_error_pct(state, errors):
-    # largest gap between the model's and the transistors' phase error at any reference edge of
-    # the run, as a share of the starting error
+def largest_gap(state, errors):
+    """Largest difference between the model's and the trace's phase error at any reference edge."""
     errors = np.asarray(errors, dtype=float)
+    return float(np.max(np.abs(model_response(state, errors.size) - errors)))
+
+
+def model_error_pct(state, errors):
+    # as a share of the starting error
+    return largest_gap(state, errors) / abs(errors[0]) * 100
+
+
+def fit_gain(state, errors):
+    """Factor on the model's loop gain that best fits the trace, least squares over its edges."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < LAST_CYCLES + 1 or not np.all(np.isfinite(errors)):
+        raise BenchError(f"a gain fit needs {LAST_CYCLES + 1} or more finite phase errors")
+
+    def cost(gain):
+        return float(np.sum((model_response(state, errors.size, gain) - errors) ** 2))
+
+    # A coarse grid first, because the cost of a badly matched trace need not have one minimum.
+    # The search then stays between the best point's neighbours.
+    grid = np.geomspace(*GAIN_RANGE, GAIN_GRID)
+    costs = [cost(gain) for gain in grid]
+    best = int(np.argmin(costs))
+    bounds = (grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)])
+    found = optimize.minimize_scalar(cost, bounds=bounds, method="bounded", options={"xatol": 1e-5})
+    if not found.success or found.fun > costs[best]:
+        return float(grid[best])
+    return float(found.x)
+
+
+def pull_in_time(times, errors):
+    """Time from the first edge until the divider's period first equals the reference period,
+    where the phase error turns, or None when it never turns."""
+    times = np.asarray(times, dtype=float)
+    steps = np.diff(np.asarray(errors, dtype=float))
+    if steps.size < 2 or steps[0] == 0:
+        return None
+    turned = np.flatnonzero(np.sign(steps) != np.sign(steps[0]))
+    if turned.size == 0:
+        return None
+    index = turned[0]
+    middles = 0.5 * (times[1:] + times[:-1])
+    share = steps[index - 1] / (steps[index - 1] - steps[index])
+    return float(middles[index - 1] + share * (middles[index] - middles[index - 1]) - times[0])
+
+
+def freq_step_figures(state, times, errors):
+    """Gap, gain factor and pull-in of a frequency step, the gap as a share of the phase excursion."""
+    errors = np.asarray(errors, dtype=float)
+    excursion = float(np.max(np.abs(errors)))
+    if not excursion > 0:
+        raise BenchError("the frequency step's phase error never moved")
     modelled = model_response(state, errors.size)
-    return float(np.max(np.abs(modelled - errors)) / abs(errors[0]) * 100)
+    figures = {"freq_step_excursion_ps": excursion * 1e12,
+               "freq_step_model_error_pct": float(np.max(np.abs(modelled - errors))) / excursion * 100,
+               "freq_step_gain_factor": fit_gain(state, errors)}
+    for name, trace in (("freq_step_pull_in_us", errors), ("freq_step_model_pull_in_us", modelled)):
+        when = pull_in_time(times, trace)
+        if when is None:
+            raise BenchError(f"{name}: the phase error never turned within the run")
+        figures[name] = when * 1e6
+    return figures
 
 
 def main():
@@ -299,28 +400,16 @@ def main():
                          f"not {TARGET_HZ / 1e6:.0f} MHz")
     vpreset = Ring({band: ([v for v, _ in points], [f for _, f in points])}).voltage(band, TARGET_HZ)
 
-    # closed loop from a known starting error
-    # The run stops at the divider's first edge after release and places the reference then.
-    text = run_deck(workdir, "loop.sp", "loop", loop_params(band, code, vpreset, T_STOP))
-    first = records(text, "divider_first_edge", 1)
-    if len(first) != 1 or not first[0][0] > T_RESET:
-        raise BenchError(f"the divider's first edge after release was read as {first}")
-    raw = measure.read_raw(workdir / "loop.raw")
+    # phase step from the 1000 MHz preset, beside a frequency step from the middle tap
+    # The frequency step starts 100 ps from phase, so its response comes almost wholly from the
+    # band's frequency error at the tap.
+    middle_v = TAPS[MIDDLE] * vdd
+    (_, raw, paired, errors), (step_text, _, step_times, step_errors) = spice.side_by_side([
+        (closed_loop, workdir, vdd, "loop", band, code, vpreset, T_STOP, START_ERROR),
+        (closed_loop, workdir / "freq_step", vdd, "freq_step", band, code, middle_v, FREQ_STEP_STOP,
+         FREQ_STEP_START)])
     time = raw["time"]
-    if time[-1] < 0.999 * T_STOP:
-        raise BenchError(f"loop run stopped at {time[-1] * 1e6:.3f} us of {T_STOP * 1e6:.3f} us")
-    ref_edges = measure.crossings(time, raw["v(ref_clk)"], vdd / 2, "rise")
-    div_edges = measure.crossings(time, raw["v(div_clk)"], vdd / 2, "rise")
     half_period = 0.5 / calibration.F_REF
-    ref_edges = ref_edges[(ref_edges > T_DETECTOR) & (ref_edges < time[-1] - half_period)]
-    div_edges = div_edges[div_edges > T_RESET]
-    paired, errors = measure.paired_errors(ref_edges, div_edges)
-    if len(paired) != len(ref_edges) or len(paired) < LAST_CYCLES + 1:
-        raise BenchError(f"{len(ref_edges) - len(paired)} of {len(ref_edges)} reference edges found "
-                         "no divider edge")
-    if abs(errors[0] + START_ERROR) > START_TOLERANCE:
-        raise BenchError(f"starting phase error {errors[0] * 1e12:.0f} ps is not the "
-                         f"{-START_ERROR * 1e12:.0f} ps set")
     settled = measure.settling_time(paired, errors, LOCK_BOUND)
     power = measure.average_power(time, raw["i(vdd)"], vdd, paired[-LAST_CYCLES - 1], paired[-1])
 
@@ -344,6 +433,8 @@ def main():
              "curve_v": [v for v, _ in points], "curve_hz": [f for _, f in points],
              "pump": list(pump[code]), **filter_values, "start_error_s": float(errors[0])}
     write_trace(workdir / "loop_trace.csv", state, paired, errors)
+    step_state = dict(state, vpreset=middle_v, start_error_s=float(step_errors[0]))
+    write_trace(workdir / "freq_step_trace.csv", step_state, step_times, step_errors)
 
     figures = {
         "phase_error_ps": measure.largest_recent(errors, LAST_CYCLES) * 1e12,
@@ -366,6 +457,8 @@ def main():
         "r_kohm": filter_values["r"] / 1e3,
         "c1_pf": filter_values["c1"] * 1e12,
         "c2_pf": filter_values["c2"] * 1e12,
+        "freq_step_error_mhz": (curve[(band, MIDDLE)][1] - TARGET_HZ) / 1e6,
+        "freq_step_cpu_s": spice_cpu(step_text, "freq_step"),
     }
     if settled is not None:
         figures["settle_us"] = (settled - paired[0]) * 1e6
@@ -381,6 +474,9 @@ def main():
     sys.stdout.flush()
 
     print(f"model_error_pct = {model_error_pct(state, errors):.6g}")
+    print(f"gain_factor = {fit_gain(state, errors):.6g}")
+    for name, value in freq_step_figures(step_state, step_times, step_errors).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

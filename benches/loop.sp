@@ -19,7 +19,8 @@
 .param vdd=1.8
 
 * The loop bench replaces these with the calibrated band and pump code and the preset for
-* 1000 MHz. The values here are the ones it found at the typical corner.
+* 1000 MHz, or the middle tap for its frequency step. The values here are the ones it found at
+* the typical corner.
 .param b3=1 b2=1 b1=1 b0=0
 .param c3=0 c2=1 c1=1 c0=1
 .param vpreset=0.8049
@@ -97,6 +98,8 @@ let edge = time[before] + (half - v(div_clk)[before])*(time[last] - time[before]
 echo "divider_first_edge $&edge"
 
 * reference ramp from half an edge early, so that it crosses start_error after the divider
+* The ramp must begin after the stop point, up to one 20 ps step past the edge, or the source
+* jumps part of the way and the edge lands late. start_error must therefore exceed 70 ps.
 let ref_start = edge + start_error_cs - 50p
 alter @vref[pulse] = [ 0 $&vdd_cs $&ref_start 100p 100p 12.4n 25n ]
 resume
