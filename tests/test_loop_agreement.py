@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests" / "cases" / "loop_trace_tt.csv"
+CASES = ROOT / "tests" / "cases"
+CASE = CASES / "loop_trace_tt.csv"
 
 spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
 loop_bench = importlib.util.module_from_spec(spec)
@@ -114,8 +115,9 @@ def test_missing_trace_fails(tmp_path):
 
 # gain fit
 
-def test_recorded_trace_fits_within_the_row(recorded, gain_bounds):
-    state, _, errors = recorded
+@pytest.mark.parametrize("name", ["loop_trace_tt.csv", "loop_trace_fast.csv"])
+def test_recorded_trace_fits_within_the_row(gain_bounds, name):
+    state, _, errors = loop_bench.read_trace(CASES / name)
     assert within(gain_bounds, loop_bench.fit_gain(state, errors))
 
 
@@ -213,3 +215,14 @@ def test_frequency_step_finds_a_gain_error(recorded, factor):
     figures = loop_bench.freq_step_figures(state, times, trace)
     assert figures["freq_step_gain_factor"] == pytest.approx(factor, abs=1e-3)
     assert figures["freq_step_model_error_pct"] > 10
+
+
+@pytest.mark.parametrize("name", ["freq_step_trace_tt.csv", "freq_step_trace_fast.csv"])
+def test_recorded_frequency_step_follows_the_model(name):
+    state, times, errors = loop_bench.read_trace(CASES / name)
+    assert state["vpreset"] == pytest.approx(0.5 * state["vdd"])
+    figures = loop_bench.freq_step_figures(state, times, errors)
+    low, high = loop_bench.GAIN_RANGE
+    assert low < figures["freq_step_gain_factor"] < high
+    period_us = 1e6 / loop_bench.calibration.F_REF
+    assert figures["freq_step_pull_in_us"] == pytest.approx(figures["freq_step_model_pull_in_us"], abs=period_us)
