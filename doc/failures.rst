@@ -788,3 +788,8 @@ Child cell symbols not found
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 When outbuf first used the tspc_dff and tg_latch symbols, xschem run from the project root marked them missing. The Makefile now adds cells/ to XSCHEM_LIBRARY_PATH, and each symbol's spice_sym_def keeps the child subcircuit out of outbuf's netlist, so no subcircuit is defined twice when signoff joins the cells.
+
+Loop gain error passed by the model comparison
+----------------------------------------------
+
+model_agreement judges the model against the transistor loop by the largest gap in the phase-error response to a 1 ns reference phase step, as a share of the step, against 20%. A loop gain error changes that response only by a fraction of the step. On the loop bench's own trace at tt, the model with its pump current scaled by 1.25 differed from the transistors by 14.0% at most and passed, and scaled by 1.5 it differed by 23.7%, which only just fails. The loop bench now fits the factor on the model's loop gain (pump current times ring gain) that best matches the transistor trace, by least squares over the run's reference edges and searched from 0.5 to 2, and the row model_gain_factor holds it between 0.9 and 1.1. The fit gave 1.007, 0.989 and 1.004 at tt, slow and fast, and a model trace made with 1.25 or 0.8 times the gain fits 1.25 or 0.8.

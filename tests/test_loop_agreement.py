@@ -115,7 +115,7 @@ def test_missing_trace_fails(tmp_path):
 
 # gain fit
 
-@pytest.mark.parametrize("name", ["loop_trace_tt.csv", "loop_trace_fast.csv"])
+@pytest.mark.parametrize("name", ["loop_trace_tt.csv", "loop_trace_slow.csv", "loop_trace_fast.csv"])
 def test_recorded_trace_fits_within_the_row(gain_bounds, name):
     state, _, errors = loop_bench.read_trace(CASES / name)
     assert within(gain_bounds, loop_bench.fit_gain(state, errors))
@@ -217,7 +217,7 @@ def test_frequency_step_finds_a_gain_error(recorded, factor):
     assert figures["freq_step_model_error_pct"] > 10
 
 
-@pytest.mark.parametrize("name", ["freq_step_trace_tt.csv", "freq_step_trace_fast.csv"])
+@pytest.mark.parametrize("name", ["freq_step_trace_tt.csv", "freq_step_trace_slow.csv", "freq_step_trace_fast.csv"])
 def test_recorded_frequency_step_follows_the_model(name):
     state, times, errors = loop_bench.read_trace(CASES / name)
     assert state["vpreset"] == pytest.approx(0.5 * state["vdd"])
