@@ -937,3 +937,8 @@ Outcome of only one calibration given to the register model
 With the lock windows judged edge by edge, cooled_past_window still failed on the RTL. Every step ended on the same STATUS, but the lock step after the recalibration took 8 polls on the RTL and 11 on the model, against a tolerance of one poll. The cocotb bench handed the model the RTL's band and pump code only in a case that calibrates on one ring, and it took them from the registers at the end of the case. Here the RTL took band 8 with pump code 12 and, after cooling, band 9 with code 12, where the model took band 9 with code 11 and then band 10 with code 11. All four outcomes can be reached by the counts.
 
 The case runner now records the ratio, band and pump code after every bring_up or watch whose log holds a calibration that ended on cal_done. The register model's outcome takes, for each ratio, either one pair for every calibration or a list of pairs, one for each calibration that reaches cal_done in order, with the last pair kept for any later one. A pair that the counts cannot reach is still refused when its calibration starts. The bench hands the model the RTL's list wherever it differs from the model's own. In the full test run cooled_past_window passed on the RTL, with 30 polls to cal_done and 8 to lock after the recalibration against 29 and 9 on the model. Note that the codes are read back only when a call returns, so a call with two calibrations that reach cal_done (a reference lost during the lock step) records its last one only. No case does this today.
+
+Loop gain error passed by the model comparison
+----------------------------------------------
+
+model_agreement judges the model against the transistor loop by the largest gap in the phase-error response to a 1 ns reference phase step, as a share of the step, against 20%. A loop gain error changes that response only by a fraction of the step. On the loop bench's own trace at tt, the model with its pump current scaled by 1.25 differed from the transistors by 14.0% at most and passed, and scaled by 1.5 it differed by 23.7%, which only just fails. The loop bench now fits the factor on the model's loop gain (pump current times ring gain) that best matches the transistor trace, by least squares over the run's reference edges and searched from 0.5 to 2, and the row model_gain_factor holds it between 0.9 and 1.1. The fit gave 1.007, 0.989 and 1.004 at tt, slow and fast, and a model trace made with 1.25 or 0.8 times the gain fits 1.25 or 0.8.
