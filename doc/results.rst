@@ -1,4 +1,4 @@
-.. written by doc/results.py from the signoff run at commit 29b3c47 (2026-12-24)
+.. written by doc/results.py from the signoff run at commit 3ae777e (2026-12-24)
 
 .. list-table::
    :header-rows: 1
@@ -11,6 +11,38 @@
      - Bench
      - Kind
      - Status
+   * - lock_typical (ps)
+     - at most 150
+     - 59.38
+     - 
+     - 
+     - loop
+     - schematic, extracted prescaler
+     - met
+   * - lock_corners (ps)
+     - at most 150
+     - 59.38
+     - 82.5
+     - 73.33
+     - loop
+     - schematic, extracted prescaler
+     - met
+   * - power (mW)
+     - at most 16
+     - 5.028
+     - 
+     - 
+     - loop
+     - schematic, extracted prescaler
+     - met
+   * - model_agreement (%)
+     - at most 20
+     - 3.714
+     - 3.833
+     - 5.891
+     - loop
+     - schematic, extracted prescaler
+     - met
    * - range_low (MHz)
      - at most 640
      - 435
@@ -59,6 +91,118 @@
      - vco
      - schematic, extracted prescaler
      - met
+   * - bandwidth_min (MHz)
+     - at least 0.8
+     - 1.439
+     - 1.313
+     - 1.418
+     - model
+     - model, from schematic block benches with the extracted prescaler
+     - met
+   * - bandwidth_max (MHz)
+     - at most 2
+     - 1.719
+     - 1.652
+     - 1.666
+     - model
+     - model, from schematic block benches with the extracted prescaler
+     - met
+   * - phase_margin (deg)
+     - at least 50
+     - 63.93
+     - 62.25
+     - 64.16
+     - model
+     - model, from schematic block benches with the extracted prescaler
+     - met
+   * - lock_time (us)
+     - at most 16
+     - 13.32
+     - 13.32
+     - 12.82
+     - model
+     - model, from schematic block benches with the extracted prescaler
+     - met
+   * - jitter (ps)
+     - at most 15
+     - 
+     - 13.5
+     - 
+     - model
+     - model, from schematic block benches with the extracted prescaler
+     - met
+   * - ref_spur (dBc), stretch
+     - at most -35
+     - -79.05
+     - -80.86
+     - -78.4
+     - model
+     - model, from schematic block benches with the extracted prescaler
+     - printed, gates nothing
+   * - lor_detect
+     - at most 8
+     - 7
+     - 7
+     - 7
+     - lor
+     - schematic, extracted prescaler, co-simulated RTL
+     - met
+   * - lor_handover
+     - at least 0.45
+     - 0.4874
+     - 0.4909
+     - 0.4912
+     - lor
+     - schematic, extracted prescaler, co-simulated RTL
+     - met
+   * - static_phase_error (ps)
+     - at most 150
+     - 112.5
+     - 127.4
+     - 93.64
+     - pfdcp
+     - schematic
+     - met
+   * - logic_setup_slack (ns)
+     - at least 0
+     - 0.0961
+     - 
+     - 
+     - flow
+     - routed logic, slow and fast Liberty
+     - met
+   * - logic_hold_slack (ns)
+     - at least 0
+     - 0.0965
+     - 
+     - 
+     - flow
+     - routed logic, slow and fast Liberty
+     - met
+   * - logic_route
+     - at most 0
+     - 0
+     - 
+     - 
+     - flow
+     - routed logic, slow and fast Liberty
+     - met
+   * - logic_bench
+     - at most 0
+     - 0
+     - 
+     - 
+     - logic
+     - RTL
+     - met
+   * - logic_reset
+     - at most 0
+     - 0
+     - 
+     - 
+     - logic
+     - RTL
+     - met
    * - divide_100mhz, temp 125
      - 10
      - 
@@ -82,150 +226,6 @@
      - 
      - div_1300mhz
      - extracted prescaler, schematic counters
-     - met
-   * - bandwidth_min (MHz)
-     - at least 0.8
-     - 1.439
-     - 1.313
-     - 1.418
-     - model
-     - model, from schematic block benches with the extracted prescaler
-     - met
-   * - bandwidth_max (MHz)
-     - at most 2
-     - 1.713
-     - 1.662
-     - 1.666
-     - model
-     - model, from schematic block benches with the extracted prescaler
-     - met
-   * - phase_margin (deg)
-     - at least 50
-     - 63.95
-     - 62.19
-     - 64.16
-     - model
-     - model, from schematic block benches with the extracted prescaler
-     - met
-   * - lock_time (us)
-     - at most 16
-     - 15.12
-     - 15.12
-     - 14.22
-     - model
-     - model, from schematic block benches with the extracted prescaler
-     - met
-   * - jitter (ps)
-     - at most 15
-     - 
-     - 13.5
-     - 
-     - model
-     - model, from schematic block benches with the extracted prescaler
-     - met
-   * - ref_spur (dBc), stretch
-     - at most -35
-     - -79.05
-     - -80.86
-     - -78.4
-     - model
-     - model, from schematic block benches with the extracted prescaler
-     - printed, gates nothing
-   * - static_phase_error (ps)
-     - at most 150
-     - 112.1
-     - 127.3
-     - 93.83
-     - pfdcp
-     - schematic
-     - met
-   * - lor_detect
-     - at most 8
-     - 7
-     - 7
-     - 7
-     - lor
-     - schematic, extracted prescaler, co-simulated RTL
-     - met
-   * - lor_handover
-     - at least 0.45
-     - 0.4874
-     - 0.4909
-     - 0.4912
-     - lor
-     - schematic, extracted prescaler, co-simulated RTL
-     - met
-   * - lock_typical (ps)
-     - at most 150
-     - 59.38
-     - 
-     - 
-     - loop
-     - schematic, extracted prescaler
-     - met
-   * - lock_corners (ps)
-     - at most 150
-     - 59.38
-     - 82.5
-     - 73.33
-     - loop
-     - schematic, extracted prescaler
-     - met
-   * - power (mW)
-     - at most 16
-     - 5.028
-     - 
-     - 
-     - loop
-     - schematic, extracted prescaler
-     - met
-   * - model_agreement (%)
-     - at most 20
-     - 3.714
-     - 3.833
-     - 5.891
-     - loop
-     - schematic, extracted prescaler
-     - met
-   * - logic_bench
-     - at most 0
-     - 0
-     - 
-     - 
-     - logic
-     - RTL
-     - met
-   * - logic_reset
-     - at most 0
-     - 0
-     - 
-     - 
-     - logic
-     - RTL
-     - met
-   * - logic_setup_slack (ns)
-     - at least 0
-     - 0.1558
-     - 
-     - 
-     - flow
-     - routed logic, slow and fast Liberty
-     - met
-   * - logic_hold_slack (ns)
-     - at least 0
-     - 0.0851
-     - 
-     - 
-     - flow
-     - routed logic, slow and fast Liberty
-     - met
-   * - logic_route
-     - at most 0
-     - 0
-     - 
-     - 
-     - flow
-     - routed logic, slow and fast Liberty
      - met
    * - mux_stopped_ring
      - 1
@@ -280,7 +280,15 @@
      - 
      - 0.02454
      - 
-     - vco
+     - vco_entry
+     - schematic, extracted prescaler
+     - met
+   * - model_gain_factor
+     - 0.9 to 1.1
+     - 1.007
+     - 0.9886
+     - 1.004
+     - loop
      - schematic, extracted prescaler
      - met
    * - prescaler_ratios

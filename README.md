@@ -15,45 +15,46 @@ clkgen is a 640 to 1000 MHz integer-N clock synthesizer for the general clock ge
 
 ## Results
 
-Every figure in this table comes from one run of `signoff run` on signoff/clkgen.toml and signoff/presc45.toml, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-24 at commit 29b3c47 (the runs at commits 388e5d7 and 8c5c985, on the same cells and benches, gave the same value for every row), and is the worst value over the corners and mismatch samples that the row names (doc/results.py writes the table from that run). Both runs ended in SIGNOFF PASS. Rows named mux_*, pwd_*, band_entry_shift and prescaler_ratios are the project's own; the logic and flow rows have no transistor corner and stand in the tt column. The Kind column says where each figure comes from. Schematic figures are simulated on the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads. The prescaler presc45 is drawn, and every bench that holds it simulates its extracted netlist (capacitance only), so schematic figures marked "extracted prescaler" include it. Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
+Every figure in this table comes from one run of `signoff run` on signoff/clkgen.toml and signoff/presc45.toml, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-24 at commit 3ae777e (run S5 of the datasheet), and is the worst value over the corners and mismatch samples that the row names (doc/results.py writes the table from that run). Both configurations ended in SIGNOFF PASS. Rows named mux_*, pwd_*, band_entry_shift, model_gain_factor and prescaler_ratios are the project's own; the logic and flow rows have no transistor corner and stand in the tt column. The Kind column says where each figure comes from. Schematic figures are simulated on the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads. The prescaler presc45 is drawn, and every bench that holds it simulates its extracted netlist (capacitance only), so schematic figures marked "extracted prescaler" include it. Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
 
 <!-- results table: written by doc/results.py -->
 | Row | Limit | tt | slow | fast | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
+| lock_typical (ps) | at most 150 | 59.38 |  |  | loop | schematic, extracted prescaler | met |
+| lock_corners (ps) | at most 150 | 59.38 | 82.5 | 73.33 | loop | schematic, extracted prescaler | met |
+| power (mW) | at most 16 | 5.028 |  |  | loop | schematic, extracted prescaler | met |
+| model_agreement (%) | at most 20 | 3.714 | 3.833 | 5.891 | loop | schematic, extracted prescaler | met |
 | range_low (MHz) | at most 640 | 435 | 329.2 | 611.3 | vco | schematic, extracted prescaler | met |
 | range_high (MHz) | at least 1000 | 1558.8 | 1179.2 | 2203.0 | vco | schematic, extracted prescaler | met |
 | band_overlap (%) | at least 15 | 47.2 | 32.16 | 58.58 | vco | schematic, extracted prescaler | met |
 | ring_floor (MHz) | at least 250 | 418.6 | 313.9 | 589.6 | vco | schematic, extracted prescaler | met |
 | duty_low (%) | at least 47 | 50.06 | 49.76 | 49.15 | vco | schematic, extracted prescaler | met |
 | duty_high (%) | at most 53 | 51.15 | 50.59 | 50.68 | vco | schematic, extracted prescaler | met |
+| bandwidth_min (MHz) | at least 0.8 | 1.439 | 1.313 | 1.418 | model | model, from schematic block benches with the extracted prescaler | met |
+| bandwidth_max (MHz) | at most 2 | 1.719 | 1.652 | 1.666 | model | model, from schematic block benches with the extracted prescaler | met |
+| phase_margin (deg) | at least 50 | 63.93 | 62.25 | 64.16 | model | model, from schematic block benches with the extracted prescaler | met |
+| lock_time (us) | at most 16 | 13.32 | 13.32 | 12.82 | model | model, from schematic block benches with the extracted prescaler | met |
+| jitter (ps) | at most 15 |  | 13.5 |  | model | model, from schematic block benches with the extracted prescaler | met |
+| ref_spur (dBc), stretch | at most -35 | -79.05 | -80.86 | -78.4 | model | model, from schematic block benches with the extracted prescaler | printed, gates nothing |
+| lor_detect | at most 8 | 7 | 7 | 7 | lor | schematic, extracted prescaler, co-simulated RTL | met |
+| lor_handover | at least 0.45 | 0.4874 | 0.4909 | 0.4912 | lor | schematic, extracted prescaler, co-simulated RTL | met |
+| static_phase_error (ps) | at most 150 | 112.5 | 127.4 | 93.64 | pfdcp | schematic | met |
+| logic_setup_slack (ns) | at least 0 | 0.0961 |  |  | flow | routed logic, slow and fast Liberty | met |
+| logic_hold_slack (ns) | at least 0 | 0.0965 |  |  | flow | routed logic, slow and fast Liberty | met |
+| logic_route | at most 0 | 0 |  |  | flow | routed logic, slow and fast Liberty | met |
+| logic_bench | at most 0 | 0 |  |  | logic | RTL | met |
+| logic_reset | at most 0 | 0 |  |  | logic | RTL | met |
 | divide_100mhz, temp 125 | 10 |  |  | 10 | div_100mhz | extracted prescaler, schematic counters | met |
 | divide_1150mhz | 10 |  | 10 |  | div_1150mhz | extracted prescaler, schematic counters | met |
 | divide_1300mhz | 10 |  | 10 |  | div_1300mhz | extracted prescaler, schematic counters | met |
-| bandwidth_min (MHz) | at least 0.8 | 1.439 | 1.313 | 1.418 | model | model, from schematic block benches with the extracted prescaler | met |
-| bandwidth_max (MHz) | at most 2 | 1.713 | 1.662 | 1.666 | model | model, from schematic block benches with the extracted prescaler | met |
-| phase_margin (deg) | at least 50 | 63.95 | 62.19 | 64.16 | model | model, from schematic block benches with the extracted prescaler | met |
-| lock_time (us) | at most 16 | 15.12 | 15.12 | 14.22 | model | model, from schematic block benches with the extracted prescaler | met |
-| jitter (ps) | at most 15 |  | 13.5 |  | model | model, from schematic block benches with the extracted prescaler | met |
-| ref_spur (dBc), stretch | at most -35 | -79.05 | -80.86 | -78.4 | model | model, from schematic block benches with the extracted prescaler | printed, gates nothing |
-| static_phase_error (ps) | at most 150 | 112.1 | 127.3 | 93.83 | pfdcp | schematic | met |
-| lor_detect | at most 8 | 7 | 7 | 7 | lor | schematic, extracted prescaler, co-simulated RTL | met |
-| lor_handover | at least 0.45 | 0.4874 | 0.4909 | 0.4912 | lor | schematic, extracted prescaler, co-simulated RTL | met |
-| lock_typical (ps) | at most 150 | 59.38 |  |  | loop | schematic, extracted prescaler | met |
-| lock_corners (ps) | at most 150 | 59.38 | 82.5 | 73.33 | loop | schematic, extracted prescaler | met |
-| power (mW) | at most 16 | 5.028 |  |  | loop | schematic, extracted prescaler | met |
-| model_agreement (%) | at most 20 | 3.714 | 3.833 | 5.891 | loop | schematic, extracted prescaler | met |
-| logic_bench | at most 0 | 0 |  |  | logic | RTL | met |
-| logic_reset | at most 0 | 0 |  |  | logic | RTL | met |
-| logic_setup_slack (ns) | at least 0 | 0.1558 |  |  | flow | routed logic, slow and fast Liberty | met |
-| logic_hold_slack (ns) | at least 0 | 0.0851 |  |  | flow | routed logic, slow and fast Liberty | met |
-| logic_route | at most 0 | 0 |  |  | flow | routed logic, slow and fast Liberty | met |
 | mux_stopped_ring | 1 | 1 | 1 | 1 | outbuf | schematic | met |
 | mux_handover | at least 0.45 | 0.498 | 0.4974 | 0.4986 | outbuf | schematic | met |
 | mux_duty_error (%) | at most 1.5 | 0.2223 | 0.2289 | 0.09863 | outbuf | schematic | met |
 | mux_ring_enable_delay (ps) | at most 400 | 214.1 | 265.8 | 174 | outbuf | schematic | met |
 | pwd_threshold (ns) | 0.8 to 3 | 1.5 | 2.247 | 1.031 | pwd | schematic | met |
 | pwd_flags | 1 | 1 | 1 | 1 | pwd | schematic | met |
-| band_entry_shift (%) | at most 0.1 |  | 0.02454 |  | vco | schematic, extracted prescaler | met |
+| band_entry_shift (%) | at most 0.1 |  | 0.02454 |  | vco_entry | schematic, extracted prescaler | met |
+| model_gain_factor | 0.9 to 1.1 | 1.007 | 0.9886 | 1.004 | loop | schematic, extracted prescaler | met |
 | prescaler_ratios | 2 | 2 | 2 | 2 | presc45 | extracted | met |
 <!-- end of results table -->
 
@@ -107,7 +108,7 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | `make power` | runs benches/power.sp at the typical corner in plain ngspice, outside CI: the closed loop at N = 25 with every analog block on its own supply, printing each block's power over the last 20 reference cycles and their sum, with the log in build/power/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
 | `ngspice -D ngbehavior=hsa -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (every deck in benches/; another corner by the process name on its .lib line). The benches' own runs read the kit with ngbehavior=hsa, and without it the ring runs about 0.6% slow |
-| `bash .ci/run` | what CI runs: prints signoff/pending and runs `make test` under time(1), then prints the wall and CPU time of the whole run and each bench's CPU time; 30 min 57 s on 8 cores and 180.3 CPU-minutes by time(1) at commit 29b3c47 (32 min 42 s and 193.3 at commit 8c5c985), over the 30-minute aim (signoff/pending, ci_time), most of it the closed loop, the model bench, the 30 pfdcp samples and the vco bench |
+| `bash .ci/run` | what CI runs: prints signoff/pending and runs `make test` under time(1), then prints the wall and CPU time of the whole run and each bench's CPU time; 65 min 40 s on 8 cores and 447.8 CPU-minutes by time(1) at commit 3ae777e (spec check 3085 s, faults check 751 s), against the 30-minute and 200 CPU-minute aim (signoff/pending, ci_time) |
 
 ## Layout
 
