@@ -54,7 +54,7 @@ Sign-off corners
 Runs
 ----
 
-Each figure names the run that made it by the label of the table below. A sign-off run is `.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on signoff/clkgen.toml and signoff/presc45.toml at the tt, slow and fast corners, and its kind is given for each row in the Results section. S1, S2 and S3 ran on the same cells and benches and gave the same value for every row of the results table. A development run is one bench or make target run outside CI. S4 and D2 to D9 were made before the ring's floor current moved to the bias cell's vdd/R reference, which changed the ring and the bias cell, and D7 and D8 also before the benches took the extracted prescaler. The prescaler's schematic and layout and the detector and pump cells have not changed since D2 to D6. Every run up to D9 was made with trim counts of 48 reference cycles, lock windows of 32 divider edges and the detector released 425 reference cycles after reset, so the lock times and trim count differences that they give belong to that sequence. S1 to S4 also ran the logic and the flow before the gap detector, the disable's hold on sel_byp and the bounded crossings, and D1 ran the band entry cases inside the vco bench.
+Each figure names the run that made it by the label of the table below. A sign-off run is `.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on signoff/clkgen.toml and signoff/presc45.toml at the tt, slow and fast corners, and its kind is given for each row in the Results section. S1, S2 and S3 ran on the same cells and benches and gave the same value for every row of the results table. A development run is one bench or make target run outside CI. S4 and D2 to D9 were made before the ring's floor current moved to the bias cell's vdd/R reference, which changed the ring and the bias cell, and D7 and D8 also before the benches took the extracted prescaler. The prescaler's schematic and layout and the detector and pump cells have not changed since D2 to D6. S1 to S4, T1 to T3 and every run up to D9 were made with trim counts of 48 reference cycles, lock windows of 32 divider edges and the detector released 425 reference cycles after reset, so the lock times and trim count differences that they give belong to that sequence. S1 to S4 also ran the logic and the flow before the gap detector, the disable's hold on sel_byp and the bounded crossings, and D1 ran the band entry cases inside the vco bench.
 
 .. list-table::
    :header-rows: 1
