@@ -20,6 +20,8 @@ UNCONSTRAINED = 3
 @pytest.fixture
 def run(tmp_path):
     shutil.copytree(CASE, tmp_path / "run")
+    # kept as text in the case folder, since logs are never committed
+    (tmp_path / "run" / "1_synth_log.txt").rename(tmp_path / "run" / "1_synth.log")
     return tmp_path / "run"
 
 
