@@ -62,7 +62,7 @@ test: cells unit layout
 	signoff run signoff/presc45.toml
 
 loop: cells venv layout
-	signoff sim $(CONFIG) loop --corner tt
+	SPICE_WORKERS=6 signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) model/plots.py lock $(LOOP_RUN) doc/plots/lock_transient.png
 
 # the reference back after the loss of reference, outside CI
@@ -75,7 +75,7 @@ lor-return: cells venv
 # where the bench makes no estimate and the row reads as not measured, so its exit status does
 # not stop the copy
 corners: cells venv layout
-	-MODEL_DRIFT=1 signoff sim $(CONFIG) model --corner tt,slow,fast
+	-MODEL_DRIFT=1 SPICE_WORKERS=2 signoff sim $(CONFIG) model --corner tt,slow,fast
 	for corner in tt slow fast; do cp build/signoff/clkgen.sim.model/spec/model/$$corner/$$corner.json model/corners/; done
 
 # each block's shortest bench at the crossings that the sign-off corners leave out, which

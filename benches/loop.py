@@ -44,6 +44,7 @@ T_STOP = 1.8e-6
 # sign-off corners, and on into the decay, to about 24 reference edges.
 FREQ_STEP_STOP = 0.8e-6
 FREQ_STEP_START = 100e-12
+FREQ_STEP_CORNERS = ("tt",)
 GAIN_RANGE = (0.5, 2.0)
 GAIN_GRID = 25
 FILTER_WINDOW = 100e-9
@@ -56,7 +57,7 @@ class BenchError(Exception):
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
@@ -369,6 +370,7 @@ def freq_step_figures(state, times, errors):
 def main():
     workdir, vdd = environment()
     temp = float(os.environ["SIGNOFF_TEMP"])
+    corner = os.environ["SIGNOFF_CORNER"]
 
     # ring, pump and filter at this corner
     middle, [(pump, filter_values)] = ring_frequencies(workdir, vdd, band_runs(),
@@ -403,11 +405,17 @@ def main():
     # phase step from the 1000 MHz preset, beside a frequency step from the middle tap
     # The frequency step starts 100 ps from phase, so its response comes almost wholly from the
     # band's frequency error at the tap.
+    # The step runs at FREQ_STEP_CORNERS only: it gates no row, and at three corners it cost 605
+    # to 703 CPU-seconds a corner in the sign-off run at commit 3ae777e. Its traces at all three
+    # corners from that run stay in tests/cases for the model's comparison.
     middle_v = TAPS[MIDDLE] * vdd
-    (_, raw, paired, errors), (step_text, _, step_times, step_errors) = spice.side_by_side([
-        (closed_loop, workdir, vdd, "loop", band, code, vpreset, T_STOP, START_ERROR),
-        (closed_loop, workdir / "freq_step", vdd, "freq_step", band, code, middle_v, FREQ_STEP_STOP,
-         FREQ_STEP_START)])
+    runs = [(closed_loop, workdir, vdd, "loop", band, code, vpreset, T_STOP, START_ERROR)]
+    step = corner in FREQ_STEP_CORNERS
+    if step:
+        runs.append((closed_loop, workdir / "freq_step", vdd, "freq_step", band, code, middle_v,
+                     FREQ_STEP_STOP, FREQ_STEP_START))
+    results = spice.side_by_side(runs)
+    _, raw, paired, errors = results[0]
     time = raw["time"]
     half_period = 0.5 / calibration.F_REF
     settled = measure.settling_time(paired, errors, LOCK_BOUND)
@@ -433,8 +441,10 @@ def main():
              "curve_v": [v for v, _ in points], "curve_hz": [f for _, f in points],
              "pump": list(pump[code]), **filter_values, "start_error_s": float(errors[0])}
     write_trace(workdir / "loop_trace.csv", state, paired, errors)
-    step_state = dict(state, vpreset=middle_v, start_error_s=float(step_errors[0]))
-    write_trace(workdir / "freq_step_trace.csv", step_state, step_times, step_errors)
+    if step:
+        step_text, _, step_times, step_errors = results[1]
+        step_state = dict(state, vpreset=middle_v, start_error_s=float(step_errors[0]))
+        write_trace(workdir / "freq_step_trace.csv", step_state, step_times, step_errors)
 
     figures = {
         "phase_error_ps": measure.largest_recent(errors, LAST_CYCLES) * 1e12,
@@ -457,9 +467,10 @@ def main():
         "r_kohm": filter_values["r"] / 1e3,
         "c1_pf": filter_values["c1"] * 1e12,
         "c2_pf": filter_values["c2"] * 1e12,
-        "freq_step_error_mhz": (curve[(band, MIDDLE)][1] - TARGET_HZ) / 1e6,
-        "freq_step_cpu_s": spice_cpu(step_text, "freq_step"),
     }
+    if step:
+        figures["freq_step_error_mhz"] = (curve[(band, MIDDLE)][1] - TARGET_HZ) / 1e6
+        figures["freq_step_cpu_s"] = spice_cpu(step_text, "freq_step")
     if settled is not None:
         figures["settle_us"] = (settled - paired[0]) * 1e6
     else:
@@ -475,8 +486,11 @@ def main():
 
     print(f"model_error_pct = {model_error_pct(state, errors):.6g}")
     print(f"gain_factor = {fit_gain(state, errors):.6g}")
-    for name, value in freq_step_figures(step_state, step_times, step_errors).items():
-        print(f"{name} = {value:.6g}")
+    if step:
+        for name, value in freq_step_figures(step_state, step_times, step_errors).items():
+            print(f"{name} = {value:.6g}")
+    else:
+        print(f"loop bench: no frequency step at {corner}, which runs at {', '.join(FREQ_STEP_CORNERS)} only")
 
 
 if __name__ == "__main__":

@@ -942,3 +942,11 @@ Loop gain error passed by the model comparison
 ----------------------------------------------
 
 model_agreement judges the model against the transistor loop by the largest gap in the phase-error response to a 1 ns reference phase step, as a share of the step, against 20%. A loop gain error changes that response only by a fraction of the step. On the loop bench's own trace at tt, the model with its pump current scaled by 1.25 differed from the transistors by 14.0% at most and passed, and scaled by 1.5 it differed by 23.7%, which only just fails. The loop bench now fits the factor on the model's loop gain (pump current times ring gain) that best matches the transistor trace, by least squares over the run's reference edges and searched from 0.5 to 2, and the row model_gain_factor holds it between 0.9 and 1.1. The fit gave 1.007, 0.989 and 1.004 at tt, slow and fast, and a model trace made with 1.25 or 0.8 times the gain fits 1.25 or 0.8.
+
+Sign-off run over its time
+--------------------------
+
+CPU time inflated on oversubscribed cores
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off run at commit 3ae777e took 447.8 CPU-minutes on 8 cores, and a later CI run of the same work took 613.9 CPU-minutes and 97 min 56 s, in which the model bench at slow had not finished after its 40 minutes, so jitter had no value and the filter-capacitor fault could catch nothing. signoff starts its benches side by side up to the cores, and the command benches each ran up to six ngspice runs at once, so the load reached 16 on 8 cores. The loop bench took 2602 to 3129 CPU-seconds a corner against 800 to 887 in earlier runs, of which the new frequency step took 605 to 703. Each bench now runs one ngspice at a time unless SPICE_WORKERS says otherwise (make loop, which runs one bench alone, sets six), and the frequency step, which gates no row, runs at tt only.

@@ -18,11 +18,14 @@ set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
 
-# ngspice runs at one time in one bench, whatever the number of threads that wait on them. Six
-# lets the jitter estimate's 9 sensitivity and 36 noise runs use the cores that the other benches
-# leave idle at the end of a sign-off run; each run is one thread, and the runs are independent,
-# so the number changes no figure
-WORKERS = int(os.environ.get("SPICE_WORKERS", str(min(6, os.cpu_count() or 1))))
+# ngspice runs at one time in one bench, whatever the number of threads that wait on them. signoff
+# starts the benches side by side up to the cores, so each bench runs one ngspice at a time unless
+# told otherwise: with up to six a bench, the load reached 16 on 8 cores in the sign-off run at
+# commit 3ae777e and the loop bench took 2602 to 3129 CPU-seconds a corner, against 800 to 887 in
+# earlier runs without the frequency step that it now runs at tt. A bench
+# run alone (make loop) sets SPICE_WORKERS. Each run is one thread and the runs are independent,
+# so the number changes no figure.
+WORKERS = int(os.environ.get("SPICE_WORKERS", "1"))
 _slots = threading.BoundedSemaphore(WORKERS)
 
 _spent = [0.0]
