@@ -19,14 +19,25 @@ setcs sourcepath = ( $sourcepath '{root}' )
 """
 
 # ngspice runs at one time in one bench, whatever the number of threads that wait on them. signoff
-# starts the benches side by side up to the cores, so each bench runs one ngspice at a time unless
-# told otherwise: with up to six a bench, the load reached 16 on 8 cores in the sign-off run at
-# commit 3ae777e and the loop bench took 2602 to 3129 CPU-seconds a corner, against 800 to 887 in
-# earlier runs without the frequency step that it now runs at tt. A bench
-# run alone (make loop) sets SPICE_WORKERS. Each run is one thread and the runs are independent,
-# so the number changes no figure.
-WORKERS = int(os.environ.get("SPICE_WORKERS", "1"))
+# starts the benches side by side up to the cores, so each bench runs two at a time unless told
+# otherwise: with up to six a bench, the load reached 16 on 8 cores in the sign-off run at commit
+# 3ae777e. The jitter estimate, which comes last in the model bench at slow when most other benches
+# have ended, widens its bench to JITTER_WORKERS. A bench run alone (make loop) sets SPICE_WORKERS.
+# Each run is one thread and the runs are independent, so the number changes no figure.
+WORKERS = int(os.environ.get("SPICE_WORKERS", "2"))
+JITTER_WORKERS = int(os.environ.get("SPICE_JITTER_WORKERS", "4"))
 _slots = threading.BoundedSemaphore(WORKERS)
+_width = [WORKERS]
+
+
+def widen(count):
+    """Let up to count ngspice runs of this bench start at once from now on; runs in flight keep
+    the slots that they hold."""
+    global _slots
+    if count > _width[0]:
+        _width[0] = count
+        _slots = threading.BoundedSemaphore(count)
+
 
 _spent = [0.0]
 _spent_lock = threading.Lock()
