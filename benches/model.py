@@ -294,7 +294,6 @@ def checked_jitter(figures):
 
 def jitter_estimate(workdir, vdd, cases):
     """Noise and sensitivity runs at every jitter case, on the block measurements of this bench."""
-    spice.widen(spice.JITTER_WORKERS)
     return checked_jitter(jitter.run(workdir / "jitter", vdd, jitter_cases(cases)))
 
 

@@ -949,4 +949,4 @@ Sign-off run over its time
 CPU time inflated on oversubscribed cores
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sign-off run at commit 3ae777e took 447.8 CPU-minutes on 8 cores, and a later CI run of the same work took 613.9 CPU-minutes and 97 min 56 s, in which the model bench at slow had not finished after its 40 minutes, so jitter had no value and the filter-capacitor fault could catch nothing. signoff starts its benches side by side up to the cores, and the command benches each ran up to six ngspice runs at once, so the load reached 16 on 8 cores. The loop bench took 2602 to 3129 CPU-seconds a corner against 800 to 887 in earlier runs, of which the new frequency step took 605 to 703. Each bench now runs two ngspice runs at a time unless SPICE_WORKERS says otherwise (make loop, which runs one bench alone, sets six), the jitter estimate, which comes last in the model bench at slow, widens its bench to four, the model bench's time-out is 60 minutes, and the frequency step, which gates no row, runs at tt only. A development CI run with one ngspice a bench held the load at 8, but the model bench at tt still took 1347 CPU-seconds (1071 in S5), and the model bench at slow reached its jitter estimate only after 19 minutes and would have passed 40 minutes, so it was stopped.
+The sign-off run at commit 3ae777e took 447.8 CPU-minutes on 8 cores, and a later CI run of the same work took 613.9 CPU-minutes and 97 min 56 s, in which the model bench at slow had not finished after its 40 minutes, so jitter had no value and the filter-capacitor fault could catch nothing. signoff starts its benches side by side up to the cores, and the command benches each ran up to six ngspice runs at once, so the load reached 16 on 8 cores. The loop bench took 2602 to 3129 CPU-seconds a corner against 800 to 887 in earlier runs, of which the new frequency step took 605 to 703. A development CI run with one ngspice a bench held the load at 8, but the model bench at tt still took 1347 CPU-seconds (1071 in S5) and the model bench at slow reached its jitter estimate only after 19 minutes, so it was stopped. A second, with two a bench and four in the jitter estimate, took the model bench at slow 2904 CPU-seconds and over 40 minutes, and began the pump bench's samples only 39 minutes in. A bench now starts an ngspice run only while fewer ngspice runs than cores are running on the machine, or when it has none of its own running, with up to six of its own (model/spice.py), so the long benches widen as the others end. The model bench's time-out is 60 minutes, make loop runs its one bench with six, and the frequency step, which gates no row, runs at tt only.

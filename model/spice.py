@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,24 +20,30 @@ setcs sourcepath = ( $sourcepath '{root}' )
 """
 
 # ngspice runs at one time in one bench, whatever the number of threads that wait on them. signoff
-# starts the benches side by side up to the cores, so each bench runs two at a time unless told
-# otherwise: with up to six a bench, the load reached 16 on 8 cores in the sign-off run at commit
-# 3ae777e. The jitter estimate, which comes last in the model bench at slow when most other benches
-# have ended, widens its bench to JITTER_WORKERS. A bench run alone (make loop) sets SPICE_WORKERS.
-# Each run is one thread and the runs are independent, so the number changes no figure.
-WORKERS = int(os.environ.get("SPICE_WORKERS", "2"))
-JITTER_WORKERS = int(os.environ.get("SPICE_JITTER_WORKERS", "4"))
+# starts the benches side by side up to the cores, so a bench also starts a run only while fewer
+# ngspice runs than cores are running on the machine, or when it has none of its own running. With
+# up to six a bench and no such count, the load reached 16 on 8 cores in the sign-off run at commit
+# 3ae777e; with two a bench, the long model bench at slow ran on two cores while others were idle
+# at the end. Each run is one thread and the runs are independent, so neither number changes a
+# figure.
+WORKERS = int(os.environ.get("SPICE_WORKERS", str(min(6, os.cpu_count() or 1))))
+CORES = len(os.sched_getaffinity(0))
+WAIT_S = 2
 _slots = threading.BoundedSemaphore(WORKERS)
-_width = [WORKERS]
+_own = [0]
+_own_lock = threading.Lock()
 
 
-def widen(count):
-    """Let up to count ngspice runs of this bench start at once from now on; runs in flight keep
-    the slots that they hold."""
-    global _slots
-    if count > _width[0]:
-        _width[0] = count
-        _slots = threading.BoundedSemaphore(count)
+def machine_runs():
+    """ngspice processes running on this machine, from /proc."""
+    count = 0
+    for entry in Path("/proc").iterdir():
+        if entry.name.isdigit():
+            try:
+                count += (entry / "comm").read_text().strip() == "ngspice"
+            except OSError:
+                pass
+    return count
 
 
 _spent = [0.0]
@@ -58,10 +65,21 @@ def own_line(line):
 
 
 def ngspice(deck, workdir, out):
-    """One batch run into the open log: its exit code and its own CPU seconds."""
-    process = subprocess.Popen(["ngspice", "-b", deck], cwd=workdir, stdout=out,
-                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    _, status, usage = os.wait4(process.pid, 0)
+    """One batch run into the open log, started when a core is free: its exit code and its own
+    CPU seconds."""
+    while True:
+        with _own_lock:
+            if _own[0] == 0 or machine_runs() < CORES:
+                process = subprocess.Popen(["ngspice", "-b", deck], cwd=workdir, stdout=out,
+                                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                _own[0] += 1
+                break
+        time.sleep(WAIT_S)
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        with _own_lock:
+            _own[0] -= 1
     return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
 
 
