@@ -82,10 +82,12 @@ corners: cells venv layout
 # benches/crossings.toml names; every figure and row line is kept in build/crossings/rows.txt,
 # misses included. pfdcp runs without mismatch, so its row is not judged and its figures are kept
 # instead. The lor bench starts from the corner file that the model bench writes at the same
-# crossing. A job runs one ngspice at a time, so CROSSING_JOBS is the number of cores taken.
+# crossing. The start bench, from power-on under the logic, runs at slow_cold alone.
+# A job runs one ngspice at a time, so CROSSING_JOBS is the number of cores taken.
 CROSSING_CONFIG := benches/crossings.toml
 CROSSING_CORNERS := slow_cold fast_hot_low slow_passives_low fast_passives_high
 CROSSING_BENCHES := vco vco_entry div_1150mhz pfdcp outbuf pwd presc45
+CROSSING_START := slow_cold
 CROSSING_JOBS ?= 2
 
 define CROSSING_JOB
@@ -108,10 +110,11 @@ export CROSSING_JOB
 crossings: cells venv sw layout
 	@rm -rf build/crossings
 	@mkdir -p build/crossings/corners
-	@for corner in $(CROSSING_CORNERS); do \
-	  echo lor $$corner; \
-	  for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; \
-	done | SPICE_WORKERS=1 xargs -P $(CROSSING_JOBS) -L 1 sh -c "$$CROSSING_JOB" job
+	@{ for corner in $(CROSSING_START); do echo start $$corner; done; \
+	  for corner in $(CROSSING_CORNERS); do \
+	    echo lor $$corner; \
+	    for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; \
+	  done; } | SPICE_WORKERS=1 xargs -P $(CROSSING_JOBS) -L 1 sh -c "$$CROSSING_JOB" job
 	@for log in build/crossings/*.log; do \
 	  name=$$(basename $$log .log); \
 	  grep -H -e '^row ' -e "^$${name%%-*} $${name#*-}" $$log \

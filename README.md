@@ -68,6 +68,8 @@ The jitter estimate runs inside the model bench at the slow corner, on the ring 
 
 Loss of reference is judged on the same transistor core with the control logic itself (rtl/) co-simulated in ngspice's d_cosim through Icarus. The loop starts in lock at N = 25, the reference stops after six edges, and the bench counts the divider edges until lor and measures every clk_out pulse through the hand-over to the bypass clock.
 
+The start bench runs the same core from power-on under the co-simulated logic, which drives every control word into the transistors and reads their clocks from time 0. Its testbench (tb/start_top.sv) writes a manual start at N = 25 with band 14 and pump code 15, and the bench reports when the ring check ends, with its outcome, the pout edges that it counted and the ring and pout frequencies over the count. make crossings runs it at slow and cold, and START_RATIO gives another N by hand.
+
 The prescaler is drawn by a Magic script (layout/presc45.tcl). doc/plots/presc45_layout.png shows it, drawn by `make layout_plot`.
 
 ![presc45 layout](doc/plots/presc45_layout.png)
@@ -88,7 +90,7 @@ BAND and ICP take the found band and pump code in the first bus cycle without a 
 
 ## Tools
 
-The project needs these tools, which the machine provides and CI does not install: `signoff` (the project's sign-off command), ngspice 45, xschem, Magic (which draws the prescaler and, through signoff, checks and extracts it with Netgen and KLayout's deck), Icarus Verilog 13 (iverilog and vvp, for the logic bench and the co-simulation of the lor bench), the OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD (for the flow bench), and the sky130A PDK under `$PDK_ROOT`. The layout plot uses the klayout module of `$PYTHON_EXE`. Python 3.11 runs the benches' scripts, the tests and the plots, with the packages of requirements.txt, which the Makefile installs in build/venv. `.ci/run` installs make, g++ (for the bring-up code) and GNU time (for `/usr/bin/time`) from Debian's packages where they are missing.
+The project needs these tools, which the machine provides and CI does not install: `signoff` (the project's sign-off command), ngspice 45, xschem, Magic (which draws the prescaler and, through signoff, checks and extracts it with Netgen and KLayout's deck), Icarus Verilog 13 (iverilog and vvp, for the logic bench and the co-simulation of the lor and start benches), the OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD (for the flow bench), and the sky130A PDK under `$PDK_ROOT`. The layout plot uses the klayout module of `$PYTHON_EXE`. Python 3.11 runs the benches' scripts, the tests and the plots, with the packages of requirements.txt, which the Makefile installs in build/venv. `.ci/run` installs make, g++ (for the bring-up code) and GNU time (for `/usr/bin/time`) from Debian's packages where they are missing.
 
 `signoff run signoff/clkgen.toml` judges every row of the specification at the typical, slow and fast corners. `signoff run signoff/presc45.toml` signs off the drawn prescaler alone: DRC, LVS against its schematic, extraction and its own row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
@@ -103,7 +105,7 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | `make sw` | builds the bring-up code (sw/) with g++ into build/sw/libclkgen.so, which the unit tests run against the register model and, under cocotb, against the RTL |
 | `make layout` | draws presc45 with layout/presc45.tcl in Magic, into build/presc45.gds |
 | `make layout_plot` | draws doc/plots/presc45_layout.png from that layout with KLayout |
-| `make crossings` | runs each block's shortest bench, outside CI, at the crossings of benches/crossings.toml (slow and cold, fast and hot with low supply, and each process corner with the other's passives), starts the lor bench there from a model bench run at the same crossing, and keeps every figure and row line in build/crossings/rows.txt; CROSSING_JOBS (2) sets the cores it takes |
+| `make crossings` | runs each block's shortest bench, outside CI, at the crossings of benches/crossings.toml (slow and cold, fast and hot with low supply, and each process corner with the other's passives), starts the lor bench there from a model bench run at the same crossing, runs the start bench at slow and cold, and keeps every figure and row line in build/crossings/rows.txt; CROSSING_JOBS (2) sets the cores it takes |
 | `make corners` | draws the prescaler, then runs the model bench at tt, slow and fast with MODEL_DRIFT=1, which adds the ring's runs at the other temperatures (the drift held, and the window ends that the bring-up cases read), and copies the measured parameters that the logic bench reads into model/corners/; the jitter estimate runs at slow |
 | `make power` | runs benches/power.sp at the typical corner in plain ngspice, outside CI: the closed loop at N = 25 with every analog block on its own supply, printing each block's power over the last 20 reference cycles and their sum, with the log in build/power/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
