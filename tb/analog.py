@@ -31,8 +31,8 @@ class Analog:
 
     The ring runs at ring.frequency(band, vctrl), with vctrl at the selected tap until the
     detector is released and from Loop.step() after that. pout runs with the ring until the
-    detector is released, at /4 while the divider is held and at the prescaler's mean rate
-    while it divides. pw_long is the pwd cell's latch, set while a detector pulse is past the
+    detector is released, at the prescaler's held modulus while the divider is held and at its
+    mean rate while it divides. pw_long is the pwd cell's latch, set while a detector pulse is past the
     threshold and held until pw_clr, which wins.
     """
 
@@ -120,10 +120,18 @@ class Analog:
         target = self.ratio() * field(self.parameters, "f_ref")
         return self.tuned(int(self.dut.band.value), self.loop.vctrl) / target - 1
 
+    def held_modulus(self):
+        """The prescaler's modulus with the divider held.
+
+        pcount's reset keeps load high, so scount reloads S at every pout edge and mc stays high
+        for any S above 0.
+        """
+        return 5 if int(self.dut.s.value) else 4
+
     def pout_half_period(self):
-        """pout at /4 with the divider held, and at N/P of the ring on average while it divides."""
+        """pout at the held modulus with the divider held, and at N/P of the ring on average while it divides."""
         if self.held:
-            return seconds_to_ps(2 / self.frequency())
+            return seconds_to_ps(self.held_modulus() / (2 * self.frequency()))
         return seconds_to_ps(self.ratio() / (2 * int(self.dut.p.value) * self.frequency()))
 
     # the simulator's own clock drives pout, restarted whenever its rate changes

@@ -425,7 +425,7 @@ async def power_up(dut, start_write):
 
 
 @cocotb.test()
-@cocotb.parametrize(corner=corners, ratio=[16, 20, 25])
+@cocotb.parametrize(corner=corners, ratio=list(range(16, 26)))
 async def lock_at_corner(dut, corner, ratio):
     parameters, ring, analog, monitor = await bring_up(dut, corner)
     started = await run_sequence(dut, ratio)

@@ -32,7 +32,7 @@ async def lock_edge(dut, cycles=LOCK_WAIT_CYCLES):
 
 
 @cocotb.test()
-@cocotb.parametrize(corner=corners, ratio=[16, 20, 25])
+@cocotb.parametrize(corner=corners, ratio=list(range(16, 26)))
 async def lock_time_against_model(dut, corner, ratio):
     parameters, ring, analog, monitor = await bring_up(dut, corner)
     await run_sequence(dut, ratio)
