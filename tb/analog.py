@@ -120,13 +120,17 @@ class Analog:
         target = self.ratio() * field(self.parameters, "f_ref")
         return self.tuned(int(self.dut.band.value), self.loop.vctrl) / target - 1
 
+    def swallow_word(self):
+        """S as scount loads it. The divider's ratio hold gives it 0 while div_rst is high."""
+        return 0 if self.held else int(self.dut.s.value)
+
     def held_modulus(self):
         """The prescaler's modulus with the divider held.
 
-        pcount's reset keeps load high, so scount reloads S at every pout edge and mc stays high
-        for any S above 0.
+        pcount's reset keeps load high, so scount reloads its word at every pout edge and mc
+        stays high for any word above 0.
         """
-        return 5 if int(self.dut.s.value) else 4
+        return 5 if self.swallow_word() else 4
 
     def pout_half_period(self):
         """pout at the held modulus with the divider held, and at N/P of the ring on average while it divides."""
