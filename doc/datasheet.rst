@@ -169,6 +169,26 @@ Each figure names the run that made it by the label of the table below. A sign-o
      - 0157568
      - 2026-12-24
      - development, routed logic
+   * - D14
+     - loop bench at tt, slow and fast, one at a time (`signoff sim -j 1 signoff/clkgen.toml loop --corner CORNER`)
+     - c02399f
+     - 2026-12-24
+     - schematic with the extracted prescaler, and model
+   * - D15
+     - div_held, div_100mhz, div_1150mhz and div_1300mhz by `signoff sim -j 1 signoff/clkgen.toml BENCH --corner CORNER` at tt, slow and fast, before and after the ratio hold
+     - c8215bb, 400d00c
+     - 2026-12-25
+     - schematic counters, extracted prescaler
+   * - D16
+     - the start bench at slow_cold by `signoff sim -j 1 benches/crossings.toml start --corner slow_cold`, before the ratio hold at N = 25 and N = 24 (START_RATIO) and after it at N = 25
+     - 2964552, d5e437b
+     - 2026-12-25
+     - schematic with the extracted prescaler, co-simulated RTL
+   * - D17
+     - the logic bench, with the held divider at /5 for S above 0 and with the ratio hold's word
+     - 4bb49ba, d5e437b
+     - 2026-12-25
+     - development, RTL and model
 
 Results
 -------
@@ -180,16 +200,11 @@ The table gives every row of the specification and the project's own rows at eac
 Analog core ports
 -----------------
 
-The analog core (spice/clkgen_analog.spice) brings out the control words that the control logic (rtl/ctrl.sv and the modules beside it in rtl/) drives. The transistor benches drive them from sources, except in the lor bench, where the control logic itself drives sel_byp, pfd_en and div_rst.
+The analog core (spice/clkgen_analog.spice) brings out the control words that the control logic (rtl/ctrl.sv and the modules beside it in rtl/) drives. The transistor benches drive them from sources, except in the lor bench, where the control logic itself drives sel_byp, pfd_en and div_rst, and in the start bench, where it drives every word.
 
 .. list-table::
    :header-rows: 1
 
-   * - D14
-     - loop bench at tt, slow and fast, one at a time (`signoff sim -j 1 signoff/clkgen.toml loop --corner CORNER`)
-     - c02399f
-     - 2026-12-24
-     - schematic with the extracted prescaler, and model
    * - Port
      - Direction
      - Description
@@ -534,7 +549,7 @@ The control logic runs the sequence on ref_clk, in the steps of model/sequence.p
      - bias_en high, en low, por high (the ring's floor filter is switched past)
    * - ring settle, count and check
      - 24
-     - en high, and a ring slower than 10 prescaler edges in 4 cycles ends in cal_error
+     - en high, and a ring slower than 10 prescaler edges in 4 cycles (400 MHz, the held divider at /4) ends in cal_error
    * - band search, four trials
      - 4 × 42
      - 4 to settle, 32 to count divider edges, 6 to decide
@@ -741,6 +756,8 @@ Divider
 -------
 
 The divider is a pulse-swallow divider with N = 4P + S. The dual-modulus prescaler presc45 divides the ring by 5 while the swallow counter scount holds mc high and by 4 otherwise, and the program counter pcount divides the prescaler's output by P = 4 to 6 and reloads scount with S = 0 to 3 at the end of each count. In the prescaler flip-flops A and C are E-TSPC, A with the NOR of b and c at its input and C with the 4/5 control, and flip-flop B is TSPC. nfet_01v8_lvt appears only in the prescaler's clocked and evaluating devices. The counters are TSPC with regular devices and lengthened clocked pull-ups against leakage at 100 MHz.
+
+The ring check and both trim counts are made with div_rst high. pcount's reset keeps load high, so scount reloads its word at every pout edge, and the divider gives it s AND NOT rst (the ratio hold, an inverter and a NOR2 for each bit in spice/divider.spice). mc therefore stays low in reset and the prescaler divides the ring by exactly 4 for every S. The held word follows the fall of rst within 0.21 ns at the slow corner, before pcount leaves reset, so the first count after a release loads S. The project row divider_held_modulus (benches/div_held.sp) counts the pout period at 1 GHz with rst high from the start for S = 0 to 3, and after rst rises on a divider running at N = 25 and N = 19. Every case gave 4.00 input periods at tt, slow and fast in D15.
 
 The prescaler is drawn by layout/presc45.tcl, a Magic script that places the kit's generated devices with the W, L and flavour of the schematic and wires them at fixed coordinates. Flip-flop A, flip-flop C, flip-flop B and the output buffer lie left to right, the PMOS row in one n-well under the vdd rail and the NMOS row over the vss rail, with the crossing wires on metal2 in the channel between them. The clock runs on one metal2 track fed at its middle. The cell is 271.3 um². In S1 the prescaler's own sign-off finds no DRC error in Magic's full rules or the kit's KLayout deck and matches it to the schematic in LVS. The counters are not drawn and keep their estimated wire loads.
 
@@ -1189,6 +1206,8 @@ Crossings
 ---------
 
 `make crossings` runs each block's shortest bench once, outside CI, at the crossings of benches/crossings.toml: slow and cold (ss, 1.71 V, −40 C, passives high), fast and hot with low supply (ff, 1.71 V, 125 C, passives low), and each process corner with the other's passives (ss, 1.71 V, 125 C with low res_high_po and cap_mim_m3_1; ff, 1.89 V, −40 C with high). The benches are vco, vco_entry, div_1150mhz, presc45 (extracted, through benches/presc45_crossings.toml), pfdcp without mismatch, outbuf and pwd, and the lor bench, which starts from the corner file that the model bench writes at the same crossing, so the model's rows are run there too. Every figure and row line is kept in build/crossings/rows.txt.
+
+The start bench (benches/start.py and start.sp, with tb/start_top.sv) runs at slow and cold alone, where the ring is slowest at the check. It starts the whole analog core from power-on under the co-simulated control logic, which drives every control word into the transistors and reads their clocks from time 0, and writes a manual start at N = 25 with band 14 and pump code 15. Its project row start_ring_check holds that the ring check passes with no cal_error. In D16 the ring ran at 477.05 MHz at band 8 and the middle tap, and the check counted 12 pout edges at /4 and ended 1680.1 ns after power-on.
 
 The table comes from T1 (schematic with the extracted prescaler, and model figures from schematic block benches for the model rows). All 88 row lines that the benches print at the crossings were met. The locked jitter row reads as not measured at every crossing, because the model bench makes its estimate at the slow corner alone, and the closed transistor loop (loop bench) was not run at any crossing. The drift held is the model bench's temperature figure, which no row judges.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases through the requirements and the plan. A second reading of the plan added cases 10 to 13, a review of the first closed loop added cases 14 to 22, a review of the logic, the model and the corners added cases 23 to 45, and a review of the built design added cases 46 to 58 and 64 to 67. Cases 59 to 63 come from a reading of the plan for the modes, and cases 68 to 72 from a second reading of the fixes and of the regulated rail's plan. Each row says whether its finding is fixed. The rows marked open are not, and no limit of the specification was eased for any of them. The logic bench cases, the flow's reader and bounds, the lock-time counting and the model_gain_factor row named for cases 46 to 58 and 71 all ran in the sign-off run S5 (`.ci/run` at commit 3ae777e), which ended in SIGNOFF PASS on both configurations with logic_bench and logic_reset at 0 failures, lock_time at most 13.32 us and model_gain_factor within 0.989 to 1.007. The passive corners used in the review are res_high_po at 1.207 (slow) and 0.827 (fast) of nominal and cap_mim_m3_1 at 1.115 and 0.89.
+The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases through the requirements and the plan. A second reading of the plan added cases 10 to 13, a review of the first closed loop added cases 14 to 22, a review of the logic, the model and the corners added cases 23 to 45, and a review of the built design added cases 46 to 58 and 64 to 67. Cases 59 to 63 come from a reading of the plan for the modes, and cases 68 to 72 from a second reading of the fixes and of the regulated rail's plan. Case 73 comes from a run of the transistor divider held in reset with S above 0. Each row says whether its finding is fixed. The rows marked open are not, and no limit of the specification was eased for any of them. The logic bench cases, the flow's reader and bounds, the lock-time counting and the model_gain_factor row named for cases 46 to 58 and 71 all ran in the sign-off run S5 (`.ci/run` at commit 3ae777e), which ended in SIGNOFF PASS on both configurations with logic_bench and logic_reset at 0 failures, lock_time at most 13.32 us and model_gain_factor within 0.989 to 1.007. The passive corners used in the review are res_high_po at 1.207 (slow) and 0.827 (fast) of nominal and cap_mim_m3_1 at 1.115 and 0.89.
 
 .. list-table::
    :header-rows: 1
@@ -372,3 +372,8 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - work too large to land safely
      - The work is split in the plan's order: logic, flow, model and documents first, then the analog margins, then the regulated rail, and the tracking mode and the drawn ring after it, sized on the regulated ring. A cut of the lock time must keep the search's resolution.
      - the plan's order (clkgen architecture, "Beyond the specification")
+   * - 73
+     - With div_rst high, pcount's reset kept load high, so scount reloaded S and the prescaler divided by 5 for S = 1 to 3 during the ring check and trim counts.
+     - 7 of 10 ratios never lock
+     - The ratio hold gives scount s AND NOT rst, so the held divider divides by 4.
+     - project rows divider_held_modulus and start_ring_check, fault divider_ratio_hold

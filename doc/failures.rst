@@ -950,3 +950,10 @@ CPU time inflated on oversubscribed cores
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sign-off run at commit 3ae777e took 447.8 CPU-minutes on 8 cores, and a later CI run of the same work took 613.9 CPU-minutes and 97 min 56 s, in which the model bench at slow had not finished after its 40 minutes, so jitter had no value and the filter-capacitor fault could catch nothing. signoff starts its benches side by side up to the cores, and the command benches each ran up to six ngspice runs at once, so the load reached 16 on 8 cores. The loop bench took 2602 to 3129 CPU-seconds a corner against 800 to 887 in earlier runs, of which the new frequency step took 605 to 703. A development CI run with one ngspice a bench held the load at 8, but the model bench at tt still took 1347 CPU-seconds (1071 in S5) and the model bench at slow reached its jitter estimate only after 19 minutes, so it was stopped. A second, with two a bench and four in the jitter estimate, took the model bench at slow 2904 CPU-seconds and over 40 minutes, and began the pump bench's samples only 39 minutes in. A bench now starts an ngspice run only while fewer ngspice runs than cores are running on the machine, or when it has none of its own running, with up to six of its own (model/spice.py), so the long benches widen as the others end. The model bench's time-out is 60 minutes, make loop runs its one bench with six, and the frequency step, which gates no row, runs at tt only.
+
+Divider held at /5 for S above 0
+--------------------------------
+
+ctrl holds div_rst high through the ring check and both trim counts, with p and s already set to the ratio. pcount's reset clears its three bits, so load stayed high, scount reloaded S at every pout edge, mc stayed high for S = 1 to 3, and the prescaler divided the ring by 5 where the logic counts at /4. The gain trim's target N·32/4 then lay above the high-tap count, and in the logic bench with the held divider given as the transistors divided it, ratios 17, 18, 19, 21, 22, 23 and 25 ended in cal_error at tt, slow and fast (61 failing cases in D17). The ring check needs 10 pout edges in 4 reference cycles, a 400 MHz ring at /4 but 500 MHz at /5. At ss, 1.71 V, −40 C with high passives a manual start at N = 25 from power-on counted 9 edges with the ring at 477.05 MHz and ended in cal_error 1680.1 ns after power-on, where N = 24 counted 12 (D16). The held-divider bench gave 1 of 6 cases at 4 input periods at tt, slow and fast (D15). No bench had run the transistor divider with div_rst high and S above 0, and the logic bench's model gave pout at /4 whatever S, with its lock cases at N = 16, 20 and 25 only.
+
+The divider now gives scount s AND NOT rst (the ratio hold), so mc stays low while rst is high. The held word follows the fall of rst within 0.21 ns at slow, before pcount leaves reset. After the change every held case gave 4.00 input periods at the three corners and the divider rows kept 10 of 10 ratios (D15), the start bench at N = 25 counted 12 edges and passed the check (D16), and the logic bench, whose model now takes the held word and whose lock cases run every ratio at each corner, passed (D17). The planted fault divider_ratio_hold feeds scount the port word again.
