@@ -373,7 +373,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - The work is split in the plan's order: logic, flow, model and documents first, then the analog margins, then the regulated rail, and the tracking mode and the drawn ring after it, sized on the regulated ring. A cut of the lock time must keep the search's resolution.
      - the plan's order (clkgen architecture, "Beyond the specification")
    * - 73
-     - With div_rst high, pcount's reset kept load high, so scount reloaded S and the prescaler divided by 5 for S = 1 to 3 during the ring check and trim counts.
-     - 7 of 10 ratios never lock
-     - The ratio hold gives scount s AND NOT rst, so the held divider divides by 4.
-     - project rows divider_held_modulus and start_ring_check, fault divider_ratio_hold
+     - With div_rst high, scount reloaded S and the prescaler divided by 5 for S = 1 to 3 during the calibration counts.
+     - ratios never lock
+     - scount loads s AND NOT rst.
+     - rows divider_held_modulus, start_ring_check
