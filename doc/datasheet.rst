@@ -54,7 +54,7 @@ Sign-off corners
 Runs
 ----
 
-Each figure names the run that made it by the label of the table below. A sign-off run is `.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on signoff/clkgen.toml and signoff/presc45.toml at the tt, slow and fast corners, and its kind is given for each row in the Results section. S1, S2 and S3 ran on the same cells and benches and gave the same value for every row of the results table. A development run is one bench or make target run outside CI. S4 and D2 to D9 were made before the ring's floor current moved to the bias cell's vdd/R reference, which changed the ring and the bias cell, and D7 and D8 also before the benches took the extracted prescaler. The prescaler's schematic and layout and the detector and pump cells have not changed since D2 to D6. S1 to S4, T1 to T3 and every run up to D9 were made with trim counts of 48 reference cycles, lock windows of 32 divider edges and the detector released 425 reference cycles after reset, so the lock times and trim count differences that they give belong to that sequence. S1 to S4 also ran the logic and the flow before the gap detector, the disable's hold on sel_byp and the bounded crossings, and D1 ran the band entry cases inside the vco bench.
+Each figure names the run that made it by the label of the table below. A sign-off run is `.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on signoff/clkgen.toml and signoff/presc45.toml at the tt, slow and fast corners, and its kind is given for each row in the Results section. S1, S2 and S3 ran on the same cells and benches and gave the same value for every row of the results table. S1 to S5 and every run before D15 were made without the divider's ratio hold, so the held divider divided by 5 where S was above 0. A development run is one bench or make target run outside CI. S4 and D2 to D9 were made before the ring's floor current moved to the bias cell's vdd/R reference, which changed the ring and the bias cell, and D7 and D8 also before the benches took the extracted prescaler. The prescaler's schematic and layout and the detector and pump cells have not changed since D2 to D6. S1 to S4, T1 to T3 and every run up to D9 were made with trim counts of 48 reference cycles, lock windows of 32 divider edges and the detector released 425 reference cycles after reset, so the lock times and trim count differences that they give belong to that sequence. S1 to S4 also ran the logic and the flow before the gap detector, the disable's hold on sel_byp and the bounded crossings, and D1 ran the band entry cases inside the vco bench.
 
 .. list-table::
    :header-rows: 1
@@ -64,6 +64,11 @@ Each figure names the run that made it by the label of the table below. A sign-o
      - Commit
      - Date
      - Kind
+   * - S6
+     - sign-off run, 28 min 44 s and 193.2 CPU-minutes by time(1)
+     - 44bec57
+     - 2026-12-25
+     - by row
    * - S5
      - sign-off run, 65 min 40 s and 447.8 CPU-minutes by time(1)
      - 3ae777e
@@ -193,7 +198,7 @@ Each figure names the run that made it by the label of the table below. A sign-o
 Results
 -------
 
-The table gives every row of the specification and the project's own rows at each sign-off corner from run S5, with the bench and kind of each figure and its status. doc/results.py writes it, and the README's table, from that run's values and report. Each figure is the worst over the samples and cases that the row names. The logic and flow benches have no transistor corner and their rows stand in the tt column. The flow's setup and hold slack is the worse of its slow and fast Liberty corners. Rows that are not met are listed in signoff/pending with their reasons.
+The table gives every row of the specification and the project's own rows at each sign-off corner from run S6, with the bench and kind of each figure and its status. doc/results.py writes it, and the README's table, from that run's values and report. Each figure is the worst over the samples and cases that the row names. The logic and flow benches have no transistor corner and their rows stand in the tt column. The flow's setup and hold slack is the worse of its slow and fast Liberty corners. Rows that are not met are listed in signoff/pending with their reasons.
 
 .. include:: results.rst
 
@@ -938,7 +943,7 @@ The loop bench measures the ring inside the whole analog core at every band's mi
 
 model_error_pct compares the loop model with the schematic transistors on the same run. doc/plots/lock_transient.png shows the tt run of S2, drawn by `model/plots.py lock`. The model is started from the same band, pump code, vctrl, zero node and starting error, with the ring's curve at the five taps, the pump's currents at the code used and the kit's R, C1 and C2 from the same bench, and the figure is the largest difference between the two phase errors at any reference edge, as a share of the starting error. tests/test_loop_agreement.py checks the comparison on traces with a known gap.
 
-Model agreement. The model is also compared with the transistors by its loop gain. The loop bench fits the factor on the model's loop gain (both pump currents scaled) that minimises the squared phase-error difference over the phase step's reference edges, searched from 0.5 to 2, and the project row model_gain_factor holds it between 0.9 and 1.1. In S5 it was 1.007 at tt, 0.989 at slow and 1.004 at fast. A model trace made with 1.25 times the gain fits 1.25 and fails the row (tests/test_loop_agreement.py), while model_agreement gives it about 14% and passes. Beside the phase step the bench runs a frequency step from the same deck, released with vctrl and the zero node at the middle tap (0.5 of vdd) as the logic releases the loop after calibration, with the reference 100 ps after the divider's first edge and a stop at 0.8 us, and runs the model from the same start. It prints the largest gap as a share of the run's largest phase error (freq_step_model_error_pct), the gain factor fitted to that run (freq_step_gain_factor) and the pull-in time in both, from the first reference edge to where the divider's period first equals the reference period. In S5 the gap was 4.10, 3.97 and 1.99% and the fitted factor 0.969, 0.969 and 1.009 at tt, slow and fast, and the pull-in took 0.277, 0.329 and 0.266 us on transistors. D14 gave the same transistor figures, against 0.269, 0.333 and 0.267 us in the model. These figures gate nothing. The loop bench now takes the frequency step at tt only, for CPU time; the slow and fast figures above are S5's, whose traces at all three corners stay in tests/cases for tests/test_loop_agreement.py.
+Model agreement. The model is also compared with the transistors by its loop gain. The loop bench fits the factor on the model's loop gain (both pump currents scaled) that minimises the squared phase-error difference over the phase step's reference edges, searched from 0.5 to 2, and the project row model_gain_factor holds it between 0.9 and 1.1. In S6 it was 1.004 at tt, 0.985 at slow and 1.003 at fast. A model trace made with 1.25 times the gain fits 1.25 and fails the row (tests/test_loop_agreement.py), while model_agreement gives it about 14% and passes. Beside the phase step the bench runs a frequency step from the same deck, released with vctrl and the zero node at the middle tap (0.5 of vdd) as the logic releases the loop after calibration, with the reference 100 ps after the divider's first edge and a stop at 0.8 us, and runs the model from the same start. It prints the largest gap as a share of the run's largest phase error (freq_step_model_error_pct), the gain factor fitted to that run (freq_step_gain_factor) and the pull-in time in both, from the first reference edge to where the divider's period first equals the reference period. In S5 the gap was 4.10, 3.97 and 1.99% and the fitted factor 0.969, 0.969 and 1.009 at tt, slow and fast, and the pull-in took 0.277, 0.329 and 0.266 us on transistors. D14 gave the same transistor figures, against 0.269, 0.333 and 0.267 us in the model. S6, with the ratio hold, gave a gap of 4.12% and a fitted factor of 0.969 at tt, and a pull-in of 0.277 us on transistors against 0.269 us in the model. These figures gate nothing. The loop bench now takes the frequency step at tt only, for CPU time; the slow and fast figures above are S5's, whose traces at all three corners stay in tests/cases for tests/test_loop_agreement.py.
 
 .. image:: plots/lock_transient.png
 

@@ -23,6 +23,7 @@ KINDS = {
     "div_100mhz": "extracted prescaler, schematic counters",
     "div_1150mhz": "extracted prescaler, schematic counters",
     "div_1300mhz": "extracted prescaler, schematic counters",
+    "div_held": "extracted prescaler, schematic counters",
     "presc45": "extracted",
     "pfdcp": "schematic",
     "model": "model, from schematic block benches with the extracted prescaler",

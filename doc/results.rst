@@ -1,4 +1,4 @@
-.. written by doc/results.py from the signoff run at commit 3ae777e (2026-12-24)
+.. written by doc/results.py from the signoff run at commit 44bec57 (2026-12-25)
 
 .. list-table::
    :header-rows: 1
@@ -13,7 +13,7 @@
      - Status
    * - lock_typical (ps)
      - at most 150
-     - 59.38
+     - 58.53
      - 
      - 
      - loop
@@ -21,9 +21,9 @@
      - met
    * - lock_corners (ps)
      - at most 150
-     - 59.38
-     - 82.5
-     - 73.33
+     - 58.53
+     - 80.76
+     - 72.96
      - loop
      - schematic, extracted prescaler
      - met
@@ -37,9 +37,9 @@
      - met
    * - model_agreement (%)
      - at most 20
-     - 3.714
-     - 3.833
-     - 5.891
+     - 3.851
+     - 4.109
+     - 5.748
      - loop
      - schematic, extracted prescaler
      - met
@@ -151,7 +151,7 @@
      - at least 0.45
      - 0.4874
      - 0.4909
-     - 0.4912
+     - 0.4913
      - lor
      - schematic, extracted prescaler, co-simulated RTL
      - met
@@ -285,11 +285,19 @@
      - met
    * - model_gain_factor
      - 0.9 to 1.1
-     - 1.007
-     - 0.9886
      - 1.004
+     - 0.9845
+     - 1.003
      - loop
      - schematic, extracted prescaler
+     - met
+   * - divider_held_modulus
+     - at least 6
+     - 6
+     - 6
+     - 6
+     - div_held
+     - extracted prescaler, schematic counters
      - met
    * - prescaler_ratios
      - 2

@@ -15,15 +15,15 @@ clkgen is a 640 to 1000 MHz integer-N clock synthesizer for the general clock ge
 
 ## Results
 
-Every figure in this table comes from one run of `signoff run` on signoff/clkgen.toml and signoff/presc45.toml, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-24 at commit 3ae777e (run S5 of the datasheet), and is the worst value over the corners and mismatch samples that the row names (doc/results.py writes the table from that run). Both configurations ended in SIGNOFF PASS. Rows named mux_*, pwd_*, band_entry_shift, model_gain_factor and prescaler_ratios are the project's own; the logic and flow rows have no transistor corner and stand in the tt column. The Kind column says where each figure comes from. Schematic figures are simulated on the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads. The prescaler presc45 is drawn, and every bench that holds it simulates its extracted netlist (capacitance only), so schematic figures marked "extracted prescaler" include it. Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
+Every figure in this table comes from one run of `signoff run` on signoff/clkgen.toml and signoff/presc45.toml, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-25 at commit 44bec57 (run S6 of the datasheet), and is the worst value over the corners and mismatch samples that the row names (doc/results.py writes the table from that run). Both configurations ended in SIGNOFF PASS. Rows named mux_*, pwd_*, band_entry_shift, model_gain_factor, divider_held_modulus and prescaler_ratios are the project's own; the logic and flow rows have no transistor corner and stand in the tt column. The Kind column says where each figure comes from. Schematic figures are simulated on the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads. The prescaler presc45 is drawn, and every bench that holds it simulates its extracted netlist (capacitance only), so schematic figures marked "extracted prescaler" include it. Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
 
 <!-- results table: written by doc/results.py -->
 | Row | Limit | tt | slow | fast | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| lock_typical (ps) | at most 150 | 59.38 |  |  | loop | schematic, extracted prescaler | met |
-| lock_corners (ps) | at most 150 | 59.38 | 82.5 | 73.33 | loop | schematic, extracted prescaler | met |
+| lock_typical (ps) | at most 150 | 58.53 |  |  | loop | schematic, extracted prescaler | met |
+| lock_corners (ps) | at most 150 | 58.53 | 80.76 | 72.96 | loop | schematic, extracted prescaler | met |
 | power (mW) | at most 16 | 5.028 |  |  | loop | schematic, extracted prescaler | met |
-| model_agreement (%) | at most 20 | 3.714 | 3.833 | 5.891 | loop | schematic, extracted prescaler | met |
+| model_agreement (%) | at most 20 | 3.851 | 4.109 | 5.748 | loop | schematic, extracted prescaler | met |
 | range_low (MHz) | at most 640 | 435 | 329.2 | 611.3 | vco | schematic, extracted prescaler | met |
 | range_high (MHz) | at least 1000 | 1558.8 | 1179.2 | 2203.0 | vco | schematic, extracted prescaler | met |
 | band_overlap (%) | at least 15 | 47.2 | 32.16 | 58.58 | vco | schematic, extracted prescaler | met |
@@ -37,7 +37,7 @@ Every figure in this table comes from one run of `signoff run` on signoff/clkgen
 | jitter (ps) | at most 15 |  | 13.5 |  | model | model, from schematic block benches with the extracted prescaler | met |
 | ref_spur (dBc), stretch | at most -35 | -79.05 | -80.86 | -78.4 | model | model, from schematic block benches with the extracted prescaler | printed, gates nothing |
 | lor_detect | at most 8 | 7 | 7 | 7 | lor | schematic, extracted prescaler, co-simulated RTL | met |
-| lor_handover | at least 0.45 | 0.4874 | 0.4909 | 0.4912 | lor | schematic, extracted prescaler, co-simulated RTL | met |
+| lor_handover | at least 0.45 | 0.4874 | 0.4909 | 0.4913 | lor | schematic, extracted prescaler, co-simulated RTL | met |
 | static_phase_error (ps) | at most 150 | 112.5 | 127.4 | 93.64 | pfdcp | schematic | met |
 | logic_setup_slack (ns) | at least 0 | 0.0961 |  |  | flow | routed logic, slow and fast Liberty | met |
 | logic_hold_slack (ns) | at least 0 | 0.0965 |  |  | flow | routed logic, slow and fast Liberty | met |
@@ -54,7 +54,8 @@ Every figure in this table comes from one run of `signoff run` on signoff/clkgen
 | pwd_threshold (ns) | 0.8 to 3 | 1.5 | 2.247 | 1.031 | pwd | schematic | met |
 | pwd_flags | 1 | 1 | 1 | 1 | pwd | schematic | met |
 | band_entry_shift (%) | at most 0.1 |  | 0.02454 |  | vco_entry | schematic, extracted prescaler | met |
-| model_gain_factor | 0.9 to 1.1 | 1.007 | 0.9886 | 1.004 | loop | schematic, extracted prescaler | met |
+| model_gain_factor | 0.9 to 1.1 | 1.004 | 0.9845 | 1.003 | loop | schematic, extracted prescaler | met |
+| divider_held_modulus | at least 6 | 6 | 6 | 6 | div_held | extracted prescaler, schematic counters | met |
 | prescaler_ratios | 2 | 2 | 2 | 2 | presc45 | extracted | met |
 <!-- end of results table -->
 
@@ -101,7 +102,7 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | Command | What it does |
 |---|---|
 | `make loop` | makes build/venv, netlists the cells, draws the prescaler, runs the loop bench at the typical corner (ring tuning curve, pump current, the logic's band search and trim, then the closed transistor loop at N = 25) and draws doc/plots/lock_transient.png; 23 min 59 s on a fresh clone with an empty HOME at commit 3ae777e, on an otherwise idle machine with 8 cores; 51 min 54 s (rc 0, 57 CPU-minutes) at commit 8779152, which runs the loop bench alike, beside two development CI runs on the same 8 cores |
-| `make test` | makes build/venv, draws the prescaler, runs the unit tests of the measurement code, calibration rules, model and runner, then `signoff run` whole on signoff/clkgen.toml and signoff/presc45.toml; 65 min 40 s on a fresh clone with an empty HOME at commit 3ae777e, inside `.ci/run` |
+| `make test` | makes build/venv, draws the prescaler, runs the unit tests of the measurement code, calibration rules, model and runner, then `signoff run` whole on signoff/clkgen.toml and signoff/presc45.toml; 28 min 44 s on a fresh clone with an empty HOME at commit 44bec57, inside `.ci/run` |
 | `make sw` | builds the bring-up code (sw/) with g++ into build/sw/libclkgen.so, which the unit tests run against the register model and, under cocotb, against the RTL |
 | `make layout` | draws presc45 with layout/presc45.tcl in Magic, into build/presc45.gds |
 | `make layout_plot` | draws doc/plots/presc45_layout.png from that layout with KLayout |
@@ -110,7 +111,7 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | `make power` | runs benches/power.sp at the typical corner in plain ngspice, outside CI: the closed loop at N = 25 with every analog block on its own supply, printing each block's power over the last 20 reference cycles and their sum, with the log in build/power/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
 | `ngspice -D ngbehavior=hsa -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (every deck in benches/; another corner by the process name on its .lib line). The benches' own runs read the kit with ngbehavior=hsa, and without it the ring runs about 0.6% slow |
-| `bash .ci/run` | what CI runs: prints signoff/pending and runs `make test` under time(1), then prints the wall and CPU time of the whole run and each bench's CPU time; 65 min 40 s on 8 cores and 447.8 CPU-minutes by time(1) at commit 3ae777e (spec check 3085 s, faults check 751 s), against the 30-minute and 200 CPU-minute aim (signoff/pending, ci_time) |
+| `bash .ci/run` | what CI runs: prints signoff/pending and runs `make test` under time(1), then prints the wall and CPU time of the whole run and each bench's CPU time; 28 min 44 s on 8 cores and 193.2 CPU-minutes by time(1) at commit 44bec57 (spec check 1283 s, faults check 379 s), within the 30-minute and 200 CPU-minute aim |
 
 ## Layout
 
