@@ -101,7 +101,7 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 
 | Command | What it does |
 |---|---|
-| `make loop` | makes build/venv, netlists the cells, draws the prescaler, runs the loop bench at the typical corner (ring tuning curve, pump current, the logic's band search and trim, then the closed transistor loop at N = 25) and draws doc/plots/lock_transient.png; 23 min 59 s on a fresh clone with an empty HOME at commit 3ae777e, on an otherwise idle machine with 8 cores; 51 min 54 s (rc 0, 57 CPU-minutes) at commit 8779152, which runs the loop bench alike, beside two development CI runs on the same 8 cores |
+| `make loop` | makes build/venv, netlists the cells, draws the prescaler, runs the loop bench at the typical corner (ring tuning curve, pump current, the logic's band search and trim, then the closed transistor loop at N = 25) and draws doc/plots/lock_transient.png; 10 min 35 s and 16.3 CPU-minutes by time(1) on a fresh clone with an empty HOME at commit ad7fe5d, on an otherwise idle machine with 8 cores |
 | `make test` | makes build/venv, draws the prescaler, runs the unit tests of the measurement code, calibration rules, model and runner, then `signoff run` whole on signoff/clkgen.toml and signoff/presc45.toml; 28 min 44 s on a fresh clone with an empty HOME at commit 44bec57, inside `.ci/run` |
 | `make sw` | builds the bring-up code (sw/) with g++ into build/sw/libclkgen.so, which the unit tests run against the register model and, under cocotb, against the RTL |
 | `make layout` | draws presc45 with layout/presc45.tcl in Magic, into build/presc45.gds |
