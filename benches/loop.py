@@ -95,6 +95,12 @@ def deck_body(deck, params=None, sources=None):
     return "\n".join(body)
 
 
+def logic_compile_line(top, vvp):
+    """A co-simulated deck's iverilog line, with absolute paths for a run outside the project's root."""
+    sources = " ".join(str(path) for path in [ROOT / "tb" / f"{top}.sv", *sorted((ROOT / "rtl").glob("*.sv"))])
+    return f"shell iverilog -g2012 -s {top} -o {vvp} {sources}"
+
+
 def run_deck(workdir, deck, name, params=None, sources=None):
     """Header, cell netlists and the deck's body in one run; returns the log."""
     lines = [f"* {name}",

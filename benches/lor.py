@@ -110,10 +110,8 @@ def main():
     vpreset, frequencies = preset(workdir, vdd, band, guess)
 
     # the loop started in lock, the reference stopped, the logic co-simulated
-    sources = " ".join(str(path) for path in [ROOT / "tb" / "lor_top.sv", *sorted((ROOT / "rtl").glob("*.sv"))])
-    compile_line = f"shell iverilog -g2012 -s lor_top -o lor_ctrl.vvp {sources}"
     text = loop.run_deck(workdir / "lor", "lor.sp", "lor", lor_params(band, code, vpreset, returning),
-                         {"shell": compile_line})
+                         {"shell": loop.logic_compile_line("lor_top", "lor_ctrl.vvp")})
     errors = LOGIC_ERROR.findall(text)
     if errors or "lor_top: handed over" not in text:
         raise BenchError("the logic did not hand over in lock: "

@@ -114,7 +114,7 @@ set num_threads=1
 set xtrtol=7
 let half = 0.5*vdd_cs
 
-shell iverilog -g2012 -s lor_top -o lor_ctrl.vvp tb/lor_top.sv rtl/ctrl.sv rtl/gap_detector.sv rtl/gated_counter.sv rtl/reset_sync.sv
+shell iverilog -g2012 -s lor_top -o lor_ctrl.vvp tb/lor_top.sv rtl/*.sv
 if $shellstatus > 0
   echo "error: the control logic did not compile"
   quit 1

@@ -95,11 +95,9 @@ def outcome_figures(text, raw, vdd, ratio):
 def main():
     workdir, vdd = loop.environment()
     ratio = start_ratio()
-    sources = " ".join(str(path) for path in [ROOT / "tb" / "start_top.sv", *sorted((ROOT / "rtl").glob("*.sv"))])
-    compile_line = f"shell iverilog -g2012 -s start_top -o start_ctrl.vvp {sources}"
     params = {"ratio": str(ratio), "band_code": str(BAND), "pump_code": str(PUMP_CODE),
               "after": f"{AFTER:.6g}", "tstop": f"{T_STOP:.6g}"}
-    text = loop.run_deck(workdir / "start", "start.sp", "start", params, {"shell": compile_line})
+    text = loop.run_deck(workdir / "start", "start.sp", "start", params, {"shell": loop.logic_compile_line("start_top", "start_ctrl.vvp")})
     for line in text.splitlines():
         if line.startswith("start_top:"):
             print(line)

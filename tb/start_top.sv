@@ -46,37 +46,7 @@ module start_top (
   logic [2:0] p;
   logic [1:0] s;
 
-  ctrl logic_core (
-    .ref_clk    (ref_clk),
-    .div_clk    (div_clk),
-    .pout       (pout),
-    .bypass_clk (bypass_clk),
-    .on_byp     (on_byp),
-    .pw_long    (pw_long),
-    .power_on_n (power_on_n),
-    .rst_n      (1'b1),
-    .bus_clk    (bus_clk),
-    .reg_addr   (reg_addr),
-    .reg_wdata  (reg_wdata),
-    .reg_we     (reg_we),
-    .reg_rdata  (reg_rdata),
-    .lock       (lock),
-    .lor        (lor),
-    .bias_en    (bias_en),
-    .en         (en),
-    .pfd_en     (pfd_en),
-    .sel_lo     (sel_lo),
-    .sel_mid    (sel_mid),
-    .sel_hi     (sel_hi),
-    .band       (band),
-    .icp        (icp),
-    .p          (p),
-    .s          (s),
-    .div_rst    (div_rst),
-    .sel_byp    (sel_byp),
-    .por        (por),
-    .pw_clr     (pw_clr)
-  );
+  ctrl logic_core (.rst_n(1'b1), .*);
 
   wire [22:0] words = {sel_byp, pfd_en, div_rst, pw_clr, en, bias_en, por, sel_lo, sel_mid, sel_hi,
                        band, icp, p, s};
