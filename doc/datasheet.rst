@@ -199,6 +199,11 @@ Each figure names the run that made it by the label of the table below. A sign-o
      - ad7fe5d
      - 2026-12-25
      - schematic with the extracted prescaler, and model
+   * - D19
+     - plain ngspice on signoff's slow deck of div_held, with the release of rst swept over one pout period in 0.1 ns steps at N = 19 and N = 25, before and after the ratio hold
+     - 400d00c
+     - 2026-12-25
+     - extracted prescaler, schematic counters
 
 Results
 -------
@@ -767,7 +772,7 @@ Divider
 
 The divider is a pulse-swallow divider with N = 4P + S. The dual-modulus prescaler presc45 divides the ring by 5 while the swallow counter scount holds mc high and by 4 otherwise, and the program counter pcount divides the prescaler's output by P = 4 to 6 and reloads scount with S = 0 to 3 at the end of each count. In the prescaler flip-flops A and C are E-TSPC, A with the NOR of b and c at its input and C with the 4/5 control, and flip-flop B is TSPC. nfet_01v8_lvt appears only in the prescaler's clocked and evaluating devices. The counters are TSPC with regular devices and lengthened clocked pull-ups against leakage at 100 MHz.
 
-The ring check and both trim counts are made with div_rst high. pcount's reset keeps load high, so scount reloads its word at every pout edge, and the divider gives it s AND NOT rst (the ratio hold, an inverter and a NOR2 for each bit in spice/divider.spice). mc therefore stays low in reset and the prescaler divides the ring by exactly 4 for every S. The held word follows the fall of rst within 0.21 ns at the slow corner, before pcount leaves reset, so the first count after a release loads S. The project row divider_held_modulus (benches/div_held.sp) counts the pout period at 1 GHz with rst high from the start for S = 0 to 3, and after rst rises on a divider running at N = 25 and N = 19. Every case gave 4.00 input periods at tt, slow and fast in D15.
+The ring check and both trim counts are made with div_rst high. pcount's reset keeps load high, so scount reloads its word at every pout edge, and the divider gives it s AND NOT rst (the ratio hold, an inverter and a NOR2 for each bit in spice/divider.spice). mc therefore stays low in reset and the prescaler divides the ring by exactly 4 for every S. The held word follows the fall of rst within 0.21 ns at the slow corner, before pcount leaves reset, so the first count after a release loads S (D19, extracted prescaler, schematic counters). The project row divider_held_modulus (benches/div_held.sp) counts the pout period at 1 GHz with rst high from the start for S = 0 to 3, and after rst rises on a divider running at N = 25 and N = 19. Every case gave 4.00 input periods at tt, slow and fast in D15 (extracted prescaler, schematic counters).
 
 The prescaler is drawn by layout/presc45.tcl, a Magic script that places the kit's generated devices with the W, L and flavour of the schematic and wires them at fixed coordinates. Flip-flop A, flip-flop C, flip-flop B and the output buffer lie left to right, the PMOS row in one n-well under the vdd rail and the NMOS row over the vss rail, with the crossing wires on metal2 in the channel between them. The clock runs on one metal2 track fed at its middle. The cell is 271.3 um². In S1 the prescaler's own sign-off finds no DRC error in Magic's full rules or the kit's KLayout deck and matches it to the schematic in LVS. The counters are not drawn and keep their estimated wire loads.
 
@@ -948,7 +953,7 @@ The loop bench measures the ring inside the whole analog core at every band's mi
 
 model_error_pct compares the loop model with the schematic transistors on the same run. doc/plots/lock_transient.png shows the tt run of D18, drawn by `model/plots.py lock`. The model is started from the same band, pump code, vctrl, zero node and starting error, with the ring's curve at the five taps, the pump's currents at the code used and the kit's R, C1 and C2 from the same bench, and the figure is the largest difference between the two phase errors at any reference edge, as a share of the starting error. tests/test_loop_agreement.py checks the comparison on traces with a known gap.
 
-Model agreement. The model is also compared with the transistors by its loop gain. The loop bench fits the factor on the model's loop gain (both pump currents scaled) that minimises the squared phase-error difference over the phase step's reference edges, searched from 0.5 to 2, and the project row model_gain_factor holds it between 0.9 and 1.1. In S6 it was 1.004 at tt, 0.985 at slow and 1.003 at fast. A model trace made with 1.25 times the gain fits 1.25 and fails the row (tests/test_loop_agreement.py), while model_agreement gives it about 14% and passes. Beside the phase step the bench runs a frequency step from the same deck, released with vctrl and the zero node at the middle tap (0.5 of vdd) as the logic releases the loop after calibration, with the reference 100 ps after the divider's first edge and a stop at 0.8 us, and runs the model from the same start. It prints the largest gap as a share of the run's largest phase error (freq_step_model_error_pct), the gain factor fitted to that run (freq_step_gain_factor) and the pull-in time in both, from the first reference edge to where the divider's period first equals the reference period. In S5 the gap was 4.10, 3.97 and 1.99% and the fitted factor 0.969, 0.969 and 1.009 at tt, slow and fast, and the pull-in took 0.277, 0.329 and 0.266 us on transistors. D14 gave the same transistor figures, against 0.269, 0.333 and 0.267 us in the model. S6, with the ratio hold, gave a gap of 4.12% and a fitted factor of 0.969 at tt, and a pull-in of 0.277 us on transistors against 0.269 us in the model. These figures gate nothing. The loop bench now takes the frequency step at tt only, for CPU time; the slow and fast figures above are S5's, whose traces at all three corners stay in tests/cases for tests/test_loop_agreement.py.
+Model agreement. The model is also compared with the transistors by its loop gain. The loop bench fits the factor on the model's loop gain (both pump currents scaled) that minimises the squared phase-error difference over the phase step's reference edges, searched from 0.5 to 2, and the project row model_gain_factor holds it between 0.9 and 1.1. In S6 it was 1.004 at tt, 0.985 at slow and 1.003 at fast. A model trace made with 1.25 times the gain fits 1.25 and fails the row (tests/test_loop_agreement.py), while model_agreement gives it about 14% and passes. Beside the phase step the bench runs a frequency step from the same deck, released with vctrl and the zero node at the middle tap (0.5 of vdd) as the logic releases the loop after calibration, with the reference 100 ps after the divider's first edge and a stop at 0.8 us, and runs the model from the same start. It prints the largest gap as a share of the run's largest phase error (freq_step_model_error_pct), the gain factor fitted to that run (freq_step_gain_factor) and the pull-in time in both, from the first reference edge to where the divider's period first equals the reference period. In S5 the gap was 4.10, 3.97 and 1.99% and the fitted factor 0.969, 0.969 and 1.009 at tt, slow and fast, and the pull-in took 0.277, 0.329 and 0.266 us on transistors. D14 gave the same transistor figures, against 0.269, 0.333 and 0.267 us in the model. S6, with the ratio hold, gave a gap of 4.12% and a fitted factor of 0.969 at tt, and a pull-in of 0.277 us on the schematic transistors with the extracted prescaler against 0.269 us in the model. These figures gate nothing. The loop bench now takes the frequency step at tt only, for CPU time; the slow and fast figures above are S5's, whose traces at all three corners stay in tests/cases for tests/test_loop_agreement.py.
 
 .. image:: plots/lock_transient.png
 
@@ -1217,7 +1222,7 @@ Crossings
 
 `make crossings` runs each block's shortest bench once, outside CI, at the crossings of benches/crossings.toml: slow and cold (ss, 1.71 V, −40 C, passives high), fast and hot with low supply (ff, 1.71 V, 125 C, passives low), and each process corner with the other's passives (ss, 1.71 V, 125 C with low res_high_po and cap_mim_m3_1; ff, 1.89 V, −40 C with high). The benches are vco, vco_entry, div_1150mhz, presc45 (extracted, through benches/presc45_crossings.toml), pfdcp without mismatch, outbuf and pwd, and the lor bench, which starts from the corner file that the model bench writes at the same crossing, so the model's rows are run there too. Every figure and row line is kept in build/crossings/rows.txt.
 
-The start bench (benches/start.py and start.sp, with tb/start_top.sv) runs at slow and cold alone, where the ring is slowest at the check. It starts the whole analog core from power-on under the co-simulated control logic, which drives every control word into the transistors and reads their clocks from time 0, and writes a manual start at N = 25 with band 14 and pump code 15. Its project row start_ring_check holds that the ring check passes with no cal_error. In D16 the ring ran at 477.05 MHz at band 8 and the middle tap, and the check counted 12 pout edges at /4 and ended 1680.1 ns after power-on.
+The start bench (benches/start.py and start.sp, with tb/start_top.sv) runs at slow and cold alone, where the ring is slowest at the check. It starts the whole analog core from power-on under the co-simulated control logic, which drives every control word into the transistors and reads their clocks from time 0, and writes a manual start at N = 25 with band 14 and pump code 15. Its project row start_ring_check holds that the ring check passes with no cal_error. In D16 (schematic with the extracted prescaler, co-simulated RTL) the ring ran at 477.05 MHz at band 8 and the middle tap, and the check counted 12 pout edges at /4 and ended 1680.1 ns after power-on.
 
 The table comes from T1 (schematic with the extracted prescaler, and model figures from schematic block benches for the model rows). All 88 row lines that the benches print at the crossings were met. The locked jitter row reads as not measured at every crossing, because the model bench makes its estimate at the slow corner alone, and the closed transistor loop (loop bench) was not run at any crossing. The drift held is the model bench's temperature figure, which no row judges.
 

@@ -956,6 +956,13 @@ The CI run of commit 93136c1 on the CI machine passed in 4561 s. The sign-off ru
 Divider held at /5 for S above 0
 --------------------------------
 
-ctrl holds div_rst high through the ring check and both trim counts, with p and s already set to the ratio. pcount's reset clears its three bits, so load stayed high, scount reloaded S at every pout edge, mc stayed high for S = 1 to 3, and the prescaler divided the ring by 5 where the logic counts at /4. The gain trim's target N·32/4 then lay above the high-tap count, and in the logic bench with the held divider given as the transistors divided it, ratios 17, 18, 19, 21, 22, 23 and 25 ended in cal_error at tt, slow and fast (61 failing cases in D17). The ring check needs 10 pout edges in 4 reference cycles, a 400 MHz ring at /4 but 500 MHz at /5. At ss, 1.71 V, −40 C with high passives a manual start at N = 25 from power-on counted 9 edges with the ring at 477.05 MHz and ended in cal_error 1680.1 ns after power-on, where N = 24 counted 12 (D16). The held-divider bench gave 1 of 6 cases at 4 input periods at tt, slow and fast (D15). No bench had run the transistor divider with div_rst high and S above 0, and the logic bench's model gave pout at /4 whatever S, with its lock cases at N = 16, 20 and 25 only.
+ctrl holds div_rst high through the ring check and both trim counts, with p and s already set to the ratio. pcount's reset clears its three bits, so load stayed high, scount reloaded S at every pout edge, mc stayed high for S = 1 to 3, and the prescaler divided the ring by 5 where the logic counts at /4. The gain trim's target N·32/4 then lay above the high-tap count, and in the logic bench with the held divider given as the transistors divided it, ratios 17, 18, 19, 21, 22, 23 and 25 ended in cal_error at tt, slow and fast (61 failing cases in D17, RTL and model). The ring check needs 10 pout edges in 4 reference cycles, a 400 MHz ring at /4 but 500 MHz at /5. At ss, 1.71 V, −40 C with high passives a manual start at N = 25 from power-on counted 9 edges with the ring at 477.05 MHz and ended in cal_error 1680.1 ns after power-on, where N = 24 counted 12 (D16, schematic with the extracted prescaler, co-simulated RTL). The held-divider bench gave 1 of 6 cases at 4 input periods at tt, slow and fast (D15, extracted prescaler, schematic counters). No bench had run the transistor divider with div_rst high and S above 0, and the logic bench's model gave pout at /4 whatever S, with its lock cases at N = 16, 20 and 25 only.
 
-The divider now gives scount s AND NOT rst (the ratio hold), so mc stays low while rst is high. The held word follows the fall of rst within 0.21 ns at slow, before pcount leaves reset. After the change every held case gave 4.00 input periods at the three corners and the divider rows kept 10 of 10 ratios (D15), the start bench at N = 25 counted 12 edges and passed the check (D16), and the logic bench, whose model now takes the held word and whose lock cases run every ratio at each corner, passed (D17). The planted fault divider_ratio_hold feeds scount the port word again.
+The divider now gives scount s AND NOT rst (the ratio hold), so mc stays low while rst is high. The held word follows the fall of rst within 0.21 ns at slow, before pcount leaves reset (D19). After the change every held case gave 4.00 input periods at the three corners and the divider rows kept 10 of 10 ratios (D15), the start bench at N = 25 counted 12 edges and passed the check (D16), and the logic bench, whose model now takes the held word and whose lock cases run every ratio at each corner, passed (D17). The planted fault divider_ratio_hold feeds scount the port word again.
+
+Co-simulated decks
+------------------
+
+The lor deck run alone stopped at its own iverilog line, which listed the logic's files by name and had missed rtl/gap_detector.sv since the gap detector was added. The lor bench replaced that line with one built from the files in rtl/, so signoff's runs were not affected. The lor and start decks now compile tb/TOP.sv with rtl/*.sv, and both benches build their line in one place (logic_compile_line in benches/loop.py).
+
+The first runs of the start bench produced their figures but failed, because the runner's scan of the log for errors matched the node name cal_error in the operating point's node listing. The start deck sets `.option noinit`, which leaves the listing out.
