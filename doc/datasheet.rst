@@ -204,6 +204,11 @@ Each figure names the run that made it by the label of the table below. A sign-o
      - 400d00c
      - 2026-12-25
      - extracted prescaler, schematic counters
+   * - D20
+     - the vco bench at ff, 1.89 V, 125 C with low passives, by `signoff sim -j 1` on a configuration that adds that corner to signoff/clkgen.toml
+     - 4c8d40a
+     - 2026-12-25
+     - schematic, extracted prescaler
 
 Results
 -------
@@ -1225,6 +1230,8 @@ Crossings
 The start bench (benches/start.py and start.sp, with tb/start_top.sv) runs at slow and cold alone, where the ring is slowest at the check. It starts the whole analog core from power-on under the co-simulated control logic, which drives every control word into the transistors and reads their clocks from time 0, and writes a manual start at N = 25 with band 14 and pump code 15. Its project row start_ring_check holds that the ring check passes with no cal_error. In D16 (schematic with the extracted prescaler, co-simulated RTL) the ring ran at 477.05 MHz at band 8 and the middle tap, and the check counted 12 pout edges at /4 and ended 1680.1 ns after power-on.
 
 The table comes from T1 (schematic with the extracted prescaler, and model figures from schematic block benches for the model rows). All 88 row lines that the benches print at the crossings were met. The locked jitter row reads as not measured at every crossing, because the model bench makes its estimate at the slow corner alone, and the closed transistor loop (loop bench) was not run at any crossing. The drift held is the model bench's temperature figure, which no row judges.
+
+At ff, 1.89 V, 125 C with low passives, which no crossing holds, band 0 starts at 668.9 MHz at the 0.35 tap (D20, schematic with the extracted prescaler), above the 640 MHz of the range. The ring's floor current is a copy of vdd over a res_high_po resistor, so it is largest there. This miss is open in signoff/pending (range_fast_hot_high).
 
 .. list-table:: Crossing runs (T1)
    :header-rows: 1
