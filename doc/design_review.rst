@@ -271,7 +271,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - ci_time said that a run stays within 200 CPU-minutes, while a clean run of the same code took 39 min 54 s and 216.6 CPU-minutes on a loaded machine. design_review_3 gave 43 to 67 C of drift held, but not the 1 C held at ss, 1.71 V, 125 C with low passives and at slow, N = 25 in the band-14 tie.
      - understates two open items
      - Both rows give those runs and cases, and ci_time gives the spread between runs.
-     - signoff/pending row design_review_3, which CI prints, and the CI times in doc/failures.rst ("Sign-off run over its time")
+     - signoff/pending, rows ci_time and design_review_3, which CI prints
    * - 53
      - The datasheet carried commit hashes, development history and CPU-second tables in most paragraphs. A note that the bias cell fails ngspice's model check at ss was pasted, with the option that it explains, into 21 decks, eight of which hold no bias cell.
      - misleads a reader

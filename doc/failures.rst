@@ -951,7 +951,7 @@ CPU time inflated on oversubscribed cores
 
 The sign-off run at commit 3ae777e took 447.8 CPU-minutes on 8 cores, and a later CI run of the same work took 613.9 CPU-minutes and 97 min 56 s, in which the model bench at slow had not finished after its 40 minutes, so jitter had no value and the filter-capacitor fault could catch nothing. signoff starts its benches side by side up to the cores, and the command benches each ran up to six ngspice runs at once, so the load reached 16 on 8 cores. The loop bench took 2602 to 3129 CPU-seconds a corner against 800 to 887 in earlier runs, of which the new frequency step took 605 to 703. A development CI run with one ngspice a bench held the load at 8, but the model bench at tt still took 1347 CPU-seconds (1071 in S5) and the model bench at slow reached its jitter estimate only after 19 minutes, so it was stopped. A second, with two a bench and four in the jitter estimate, took the model bench at slow 2904 CPU-seconds and over 40 minutes, and began the pump bench's samples only 39 minutes in. A bench now starts an ngspice run only while fewer ngspice runs than cores are running on the machine, or when it has none of its own running, with up to six of its own (model/spice.py), so the long benches widen as the others end. The model bench's time-out is 60 minutes, make loop runs its one bench with six, and the frequency step, which gates no row, runs at tt only.
 
-The CI run of commit 93136c1 on the CI machine passed in 4561 s. The sign-off run S6, at commit 44bec57 on 8 cores, took 28 min 44 s and 193.2 CPU-minutes by time(1), within the 30-minute and 200 CPU-minute aim, with the loop bench at 47.1 CPU-minutes, the model bench at 42.8 and the pump samples at 30.9. The margin on CPU time is 6.8 CPU-minutes.
+The CI run of commit 93136c1 on the CI machine passed in 4561 s. The sign-off run S6, at commit 44bec57 on 8 cores, took 28 min 44 s and 193.2 CPU-minutes by time(1), within the 30-minute and 200 CPU-minute aim, with the loop bench at 47.1 CPU-minutes, the model bench at 42.8 and the pump samples at 30.9. The margin on CPU time was 6.8 CPU-minutes, and it is smaller than the spread between runs. make test on a fresh clone of ad7fe5d took 28 min 18 s and 192.3 CPU-minutes, but `.ci/run` of commit e68aad6, on an idle machine, took 30 min 11 s and 203.3 CPU-minutes, with the loop bench at 52.7 CPU-minutes against 47.1. The aim is therefore not held reliably, and ci_time stays in signoff/pending.
 
 Divider held at /5 for S above 0
 --------------------------------

@@ -111,7 +111,7 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | `make power` | runs benches/power.sp at the typical corner in plain ngspice, outside CI: the closed loop at N = 25 with every analog block on its own supply, printing each block's power over the last 20 reference cycles and their sum, with the log in build/power/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
 | `ngspice -D ngbehavior=hsa -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (every deck in benches/; another corner by the process name on its .lib line). The benches' own runs read the kit with ngbehavior=hsa, and without it the ring runs about 0.6% slow |
-| `bash .ci/run` | what CI runs: prints signoff/pending and runs `make test` under time(1), then prints the wall and CPU time of the whole run and each bench's CPU time; 28 min 44 s on 8 cores and 193.2 CPU-minutes by time(1) at commit 44bec57 (spec check 1283 s, faults check 379 s), within the 30-minute and 200 CPU-minute aim |
+| `bash .ci/run` | what CI runs: prints signoff/pending and runs `make test` under time(1), then prints the wall and CPU time of the whole run and each bench's CPU time; 28 min 44 s on 8 cores and 193.2 CPU-minutes by time(1) at commit 44bec57 (spec check 1283 s, faults check 379 s), and 30 min 11 s and 203.3 CPU-minutes at commit e68aad6, against the 30-minute and 200 CPU-minute aim (signoff/pending, ci_time) |
 
 ## Layout
 
