@@ -82,12 +82,14 @@ corners: cells venv layout
 # benches/crossings.toml names; every figure and row line is kept in build/crossings/rows.txt,
 # misses included. pfdcp runs without mismatch, so its row is not judged and its figures are kept
 # instead. The lor bench starts from the corner file that the model bench writes at the same
-# crossing. The start bench, from power-on under the logic, runs at slow_cold alone.
+# crossing, and at the crossings in CROSSING_LOGIC the logic's lock cases read that file too. The
+# start bench, from power-on under the logic, runs at slow_cold alone.
 # A job runs one ngspice at a time, so CROSSING_JOBS is the number of cores taken.
 CROSSING_CONFIG := benches/crossings.toml
-CROSSING_CORNERS := slow_cold fast_hot_low slow_passives_low fast_passives_high
+CROSSING_CORNERS := slow_cold fast_hot_low fast_hot_high slow_passives_low fast_passives_high
 CROSSING_BENCHES := vco vco_entry div_1150mhz pfdcp outbuf pwd presc45
 CROSSING_START := slow_cold
+CROSSING_LOGIC := fast_hot_high
 CROSSING_JOBS ?= 2
 
 define CROSSING_JOB
@@ -99,6 +101,11 @@ case $$bench in
     model=build/crossings/model-$$corner
     signoff sim -j 1 $(CROSSING_CONFIG) model --corner $$corner --out $$model > $$model.log 2>&1
     cp $$model/spec/model/$$corner/$$corner.json build/crossings/corners/ 2> /dev/null
+    case " $(CROSSING_LOGIC) " in
+      *" $$corner "*)
+        logic=build/crossings/logic_lock-$$corner
+        CORNER_FILES=build/crossings/corners signoff sim -j 1 $(CROSSING_CONFIG) logic_lock --corner $$corner --out $$logic > $$logic.log 2>&1 ;;
+    esac
     CORNER_FILES=build/crossings/corners signoff sim -j 1 $(CROSSING_CONFIG) lor --corner $$corner --out $$out > $$out.log 2>&1 ;;
   *)
     signoff sim -j 1 $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 --out $$out > $$out.log 2>&1 ;;

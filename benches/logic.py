@@ -1,3 +1,4 @@
+import argparse
 import os
 import resource
 import sys
@@ -12,8 +13,26 @@ root = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(root))
 
 
+SIGN_OFF_CORNERS = ("tt", "slow", "fast")
+LOCK_CASES = r"\.lock_at_corner/"
+
+
 class BenchError(Exception):
     pass
+
+
+def corner_files(lock_only):
+    """Each corner that the run simulates, with the model's parameter file for it."""
+    if not lock_only:
+        return {name: root / "model" / "corners" / f"{name}.json" for name in SIGN_OFF_CORNERS}
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if not corner:
+        raise BenchError("SIGNOFF_CORNER unset, so the corner of the lock cases is unknown")
+    return {corner: root / os.environ.get("CORNER_FILES", "model/corners") / f"{corner}.json"}
+
+
+def shown(path):
+    return os.path.relpath(path, root) if path.is_relative_to(root) else str(path)
 
 
 def cases(results):
@@ -35,7 +54,7 @@ def cases(results):
     return found
 
 
-def simulate(runner, build_dir, module):
+def simulate(runner, build_dir, module, test_filter=None):
     return runner.test(
         hdl_toplevel="ctrl",
         test_module=module,
@@ -44,19 +63,39 @@ def simulate(runner, build_dir, module):
         seed=1,
         log_file=build_dir / f"{module}.log",
         results_xml=str(build_dir / f"{module}.xml"),
+        test_filter=test_filter,
     )
 
 
-def main():
-    work = Path(os.environ.get("SIGNOFF_DIR", root / "build" / "logic"))
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(each.ru_utime + each.ru_stime for each in usage)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--lock", action="store_true",
+                        help="the lock cases alone, at SIGNOFF_CORNER from its file in CORNER_FILES")
+    options = parser.parse_args(arguments)
+    work = Path(os.environ.get("SIGNOFF_DIR", root / "build" / ("logic_lock" if options.lock else "logic")))
     build_dir = (work / "sim").resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
-    runner = get_runner("icarus")
-    corners = [root / "model" / "corners" / f"{corner}.json" for corner in ("tt", "slow", "fast")]
-    absent = [str(path.relative_to(root)) for path in corners if not path.is_file()]
+    try:
+        corners = corner_files(options.lock)
+    except BenchError as error:
+        print(f"simulation failed: {error}")
+        return 1
+    absent = [shown(path) for path in corners.values() if not path.is_file()]
     if absent:
         print(f"simulation failed: the model's parameters {', '.join(absent)} are missing")
         return 1
+
+    # the cases read their corners from the environment, which the simulator inherits
+    if options.lock:
+        os.environ["LOGIC_CORNERS"] = " ".join(corners)
+    else:
+        os.environ.pop("CORNER_FILES", None)
+    runner = get_runner("icarus")
     try:
         runner.build(
             sources=sorted((root / "rtl").glob("*.sv")),
@@ -66,15 +105,22 @@ def main():
             timescale=("1ns", "1ps"),
             always=True,
         )
-        bench = cases(simulate(runner, build_dir, "test_ctrl"))
-        timing = cases(simulate(runner, build_dir, "test_lock_time"))
-        reset = cases(simulate(runner, build_dir, "test_reset"))
+        if options.lock:
+            bench, timing, reset = cases(simulate(runner, build_dir, "test_ctrl", LOCK_CASES)), [], []
+        else:
+            bench = cases(simulate(runner, build_dir, "test_ctrl"))
+            timing = cases(simulate(runner, build_dir, "test_lock_time"))
+            reset = cases(simulate(runner, build_dir, "test_reset"))
     except Exception as error:
         print(f"simulation failed: {error}")
         return 1
 
     for name, passed, message in bench + timing + reset:
         print(f"{'pass' if passed else 'FAIL'} {name} {message[:300]}")
+    if options.lock:
+        print(f"failures = {sum(not passed for _, passed, _ in bench)}")
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return 0
     unknown = [line for line in (build_dir / "test_reset.log").read_text().splitlines()
                if line.startswith("unknown_outputs = ")]
     if len(unknown) != 1:
@@ -84,10 +130,9 @@ def main():
         print("the reset test failed with no unknown output")
         return 1
 
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"failures = {sum(not passed for _, passed, _ in bench + timing)}")
     print(unknown[0])
-    print(f"cpu_s = {sum(each.ru_utime + each.ru_stime for each in usage):.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

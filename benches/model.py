@@ -202,7 +202,8 @@ def other_temperatures(workdir, vdd, temp, bands):
 
 
 def calibrate(ring, vdd):
-    """Floor-count outcome and every reachable (band, code) of each ratio, from the ring's taps."""
+    """Floor-count outcome and every reachable (band, code) of each ratio that calibrates, from the
+    ring's taps, and each ratio and band whose trim can end in cal_error."""
     taps = [[ring.frequency(band, tap * vdd) for band in range(calibration.BANDS)] for tap in TAPS]
     nominal, outcomes, errors = {}, {}, []
     for ratio in RATIOS:
@@ -213,10 +214,7 @@ def calibrate(ring, vdd):
         if not failing:
             nominal[ratio] = calibration.floor_outcome(*taps, ratio)
             outcomes[ratio] = sorted(reachable)
-    if errors:
-        raise bench.BenchError("calibration fails, because the trim can end in cal_error at "
-                               + "; ".join(errors))
-    return nominal, outcomes
+    return nominal, outcomes, errors
 
 
 def worst_figures(cases):
@@ -319,7 +317,7 @@ def main():
 
     # band search and gain trim of every ratio
     ring = Ring(curves)
-    nominal, outcomes = calibrate(ring, vdd)
+    nominal, outcomes, errors = calibrate(ring, vdd)
     windows = {temp: {band: [ring.frequency(band, TAPS[0] * vdd), ring.frequency(band, TAPS[2] * vdd)]
                       for band in curves}}
 
@@ -342,6 +340,15 @@ def main():
     }
     if missing:
         data["missing"] = {name: why for name, why in missing}
+
+    # A trim that can end in cal_error fails the bench after the corner file is written with the
+    # ratios that calibrate, because the logic's lock cases at a crossing read that file.
+    if errors:
+        data["window_ends_hz"] = {f"{temp:g}": {str(band): list(map(float, ends))
+                                                for band, ends in windows[temp].items()}}
+        data["calibration_errors"] = errors
+        (workdir / f"{corner}.json").write_text(json.dumps(data, indent=1) + "\n")
+        raise bench.BenchError("calibration fails, because the trim can end in cal_error at " + "; ".join(errors))
     parameters = parameters_from(data, f"{corner} parameters", unmeasured=("pwd_threshold_s",))
 
     # small-signal loop of every reachable outcome

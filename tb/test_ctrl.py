@@ -48,7 +48,7 @@ LOCK_TOLERANCE = 0.0075
 
 # the detector threshold may still be unmeasured, and only the cases that release the detector need it
 def parameters_of(corner):
-    path = root / "model" / "corners" / f"{corner}.json"
+    path = root / os.environ.get("CORNER_FILES", "model/corners") / f"{corner}.json"
     return parameters_from(json.loads(path.read_text()), str(path), unmeasured=("pwd_threshold_s",))
 
 
@@ -424,12 +424,14 @@ async def power_up(dut, start_write):
     monitor.check(analog)
 
 
+# cocotb names a string option of more than 10 characters by its index, so each corner is named
 @cocotb.test()
-@cocotb.parametrize(corner=corners, ratio=list(range(16, 26)))
+@cocotb.parametrize(corner=[cocotb.Param(corner, name=corner) for corner in corners],
+                    ratio=list(range(16, 26)))
 async def lock_at_corner(dut, corner, ratio):
     parameters, ring, analog, monitor = await bring_up(dut, corner)
     started = await run_sequence(dut, ratio)
-    assert await wait_for(dut, dut.lock), "no lock"
+    assert await wait_for(dut, dut.lock), f"no lock, {monitor.trace()}"
     lock_time = now_ns() - started
     band, icp, delta = check_calibration(dut, ring, parameters, ratio)
 

@@ -300,19 +300,19 @@ def bench_ring(spacing):
 
 
 def test_bench_calibrates_every_ratio():
-    nominal, outcomes = bench_module().calibrate(bench_ring(1.045), 1.8)
+    nominal, outcomes, errors = bench_module().calibrate(bench_ring(1.045), 1.8)
+    assert not errors
     assert sorted(nominal) == sorted(outcomes) == list(range(16, 26))
     for ratio, (band, _, code) in nominal.items():
         assert (band, code) in outcomes[ratio]
         assert all(code is not None for _, code in outcomes[ratio])
 
 
-def test_bench_fails_on_a_cal_error():
+def test_bench_names_each_cal_error():
     # band 15 reaches 998 MHz at the 0.65 tap, short of 25 * 40 MHz
-    model_bench = bench_module()
-    expected = r"cal_error at .*N = 25 \(1000 MHz\) in band 15, 871.7 to 997.9 MHz"
-    with pytest.raises(model_bench.bench.BenchError, match=expected):
-        model_bench.calibrate(bench_ring(1.03), 1.8)
+    nominal, outcomes, errors = bench_module().calibrate(bench_ring(1.03), 1.8)
+    assert "N = 25 (1000 MHz) in band 15, 871.7 to 997.9 MHz" in errors
+    assert 25 not in nominal and 25 not in outcomes
 
 
 @pytest.mark.parametrize("order", [1, -1])
