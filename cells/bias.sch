@@ -16,8 +16,9 @@ pg and da to vdd, so the core's pmos pair
 and the amplifier's load turn off. Each
 passes under 10 pA while enabled} 160 360 0 0 0.2 0.2 {}
 T {M1, M2 W 1/0.5: en to enb for
-the switches M3, M5 and the
-ladder header M17 (W 4)} 560 480 0 0 0.2 0.2 {}
+the switches M3, M5, M28, M34,
+M35 and the headers M17 and
+M33 (W 4)} 560 480 0 0 0.2 0.2 {}
 T {M3, M5 W 0.42, minimum: enb high
 pulls ng and gu to vss, so every ng
 mirror and the ib_cp pair turn off.
@@ -52,13 +53,17 @@ T {R1 W 0.69 L 28.5,
 13.9 kOhm: 73 mV at
 5.24 uA sets the
 core current} 2300 960 0 0 0.2 0.2 {}
-T {M14 four units W 3.75 L 4 on gu,
-so the ring's floor follows vdd/R:
-28.5 uA at 0.50 V (tt), 27.2 uA at
-0.32 V (ss, 1.71 V, -40 C). Off ng,
-the floor fell 32% in the cold.
-cw2 21 fF, the estimate
-for 100 um of route} 2940 880 0 0 0.2 0.2 {}
+T {M14 four units W 3.75 L 4
+on fd, so ib_vco is four
+times the string current
+of the floor reference:
+26.8 uA at 0.51 V (tt),
+26.9 uA at 0.32 V (ss,
+1.71 V, -40 C) and 24.9 uA
+at 0.76 V (ff, 1.89 V,
+125 C). cw2 21 fF, the
+estimate for 100 um of
+route} 2940 880 0 0 0.2 0.2 {}
 T {M15 one core unit:
 5.17 uA at 0.62 V.
 cw3 21 fF, the estimate
@@ -101,6 +106,48 @@ T {C1 10 x 10 um, 206 fF, with R18
 W 0.69 L 20, 9.9 kOhm, from gu to x:
 miller compensation across M23, with
 R18 against the right-half-plane zero} 5960 620 0 0 0.2 0.2 {}
+T {floor reference} 6300 -150 0 0 0.4 0.4 {}
+T {M27 W 40 L 1, the replica, wide so that
+it sits near threshold (gm/Id 16 /V) at
+7.3 uA (tt). Its source-gate voltage is
+held across the string, 1.05 V at tt,
+1.16 V at ss, 1.71 V, -40 C and 0.88 V
+at ff, 1.89 V, 125 C. It falls with
+temperature and does not follow vdd} 6600 40 0 0 0.2 0.2 {}
+T {M28 W 2 L 0.15 opens the replica
+while en is low, because y is held
+at vss then. 0.23 V across it (tt)} 6600 260 0 0 0.2 0.2 {}
+T {M29 W 2 L 1, the diode at fr, 0.75 V
+(tt). M30 W 1 L 1 returns 3.3 uA of
+the replica's 7.3 uA into fd (tt)} 6540 880 0 0 0.2 0.2 {}
+T {M31 W 1 L 1 on pg sources 3.3 uA into
+fd (tt). fd settles where M30 sinks as
+much, so the replica carries 7.3 uA at
+tt, 6.0 uA at ss, 1.71 V, -40 C and
+8.9 uA at ff, 1.89 V, 125 C} 7100 400 0 0 0.2 0.2 {}
+T {C2 30 x 30 um, 1.82 pF, with R27
+W 0.69 L 30, 14.7 kOhm, from fd to y:
+miller compensation across M32, with
+R27 against the right-half-plane zero.
+After a 50 mV step of vdd, ib_vco is
+back within 1% in 146 ns at tt and in
+at most 271 ns over the corners and
+crossings} 7080 640 0 0 0.2 0.2 {}
+T {M33 W 4 L 0.15, the string's
+header, 4.9 mV at 6.75 uA (tt)} 8020 60 0 0 0.2 0.2 {}
+T {R19 to R26 W 1.41 L 82.3, 19.2 kOhm
+each, 154 kOhm in all (tt). The string
+carries 6.75 uA at tt, 6.83 uA at ss,
+1.71 V, -40 C and 6.26 uA at ff, 1.89 V,
+125 C. Its length sets the floor} 8020 300 0 0 0.2 0.2 {}
+T {M32 W 3.75 L 4, one unit of
+M14, sinks the string's
+current at fd 0.79 V (tt)} 8020 900 0 0 0.2 0.2 {}
+T {M34, M35 W 0.42, minimum: enb high
+holds y and fd at vss, so at enable C2
+starts near its final voltage. ib_vco
+is then within 1% 0.57 us after en at
+tt, against 0.87 us without them} 8380 660 0 0 0.2 0.2 {}
 C {ipin.sym} -300 300 0 0 {name=p1 lab=en}
 C {opin.sym} 5360 820 0 1 {name=p2 lab=ib_cp}
 C {opin.sym} 3160 740 0 0 {name=p3 lab=ib_vco}
@@ -108,8 +155,8 @@ C {opin.sym} 3660 740 0 0 {name=p4 lab=ib_amp}
 C {opin.sym} 4160 740 0 0 {name=p5 lab=ib_buf}
 C {iopin.sym} -300 0 0 1 {name=p6 lab=vdd}
 C {iopin.sym} -300 1200 0 1 {name=p7 lab=vss}
-N -300 0 6000 0 {}
-N -300 1200 6000 1200 {}
+N -300 0 8900 0 {}
+N -300 1200 8900 1200 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 300 150 0 0 {name=M4 body=vdd W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 560 150 0 0 {name=M25 body=vdd W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 820 200 0 0 {name=M1 body=vdd W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -209,7 +256,7 @@ N 3340 700 3840 700 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2900 800 0 0 {name=M14 body=vss W=3.75 L=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 3100 800 0 0 {name=cw2 m=1 value=21f}
 N 2840 800 2880 800 {}
-C {lab_pin.sym} 2840 800 0 0 {name=l38 lab=gu}
+C {lab_pin.sym} 2840 800 0 0 {name=l38 lab=fd}
 N 2920 770 2920 740 {}
 N 2920 740 3100 740 {}
 N 3100 740 3160 740 {}
@@ -362,3 +409,97 @@ N 5580 820 5420 820 {}
 N 5420 820 5360 820 {}
 N 5420 820 5420 850 {}
 N 5420 910 5420 1200 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 6460 150 0 0 {name=M27 body=vdd W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 6480 120 6480 0 {}
+N 6440 150 6400 150 {}
+C {lab_pin.sym} 6400 150 0 0 {name=l39 lab=y}
+N 6480 180 6480 270 {}
+C {lab_pin.sym} 6480 225 0 0 {name=l40 lab=frs}
+C {sky130_fd_pr/pfet3_01v8.sym} 6460 300 0 0 {name=M28 body=vdd W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 6440 300 6400 300 {}
+C {lab_pin.sym} 6400 300 0 0 {name=l41 lab=enb}
+N 6480 330 6480 700 {}
+N 6480 700 6480 770 {}
+C {lab_pin.sym} 6480 515 0 0 {name=l42 lab=fr}
+C {sky130_fd_pr/nfet3_01v8.sym} 6500 800 0 1 {name=M29 body=vss W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 6980 800 0 0 {name=M30 body=vss W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 6520 800 6580 800 {}
+N 6580 800 6960 800 {}
+N 6580 800 6580 700 {}
+N 6580 700 6480 700 {}
+N 6480 830 6480 1200 {}
+N 7000 830 7000 1200 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 6980 420 0 0 {name=M31 body=vdd W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 7000 390 7000 0 {}
+N 6960 420 6920 420 {}
+C {lab_pin.sym} 6920 420 0 0 {name=l43 lab=pg}
+N 7000 450 7000 600 {}
+N 7000 600 7000 770 {}
+N 7000 600 7500 600 {}
+C {lab_wire.sym} 7250 600 0 0 {name=l44 lab=fd}
+N 7500 600 7780 600 {}
+N 7500 600 7500 630 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7500 660 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
+N 7500 690 7500 730 {}
+C {lab_pin.sym} 7500 710 0 1 {name=l45 lab=fz}
+C {sky130_fd_pr/res_high_po.sym} 7500 760 2 1 {name=R27 W=0.69 L=30 model=res_high_po spiceprefix=X mult=1}
+N 7480 760 7450 760 {}
+C {lab_pin.sym} 7450 760 0 0 {name=l46 lab=vss}
+N 7500 790 7500 820 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 7880 100 0 0 {name=M33 body=vdd W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 7900 70 7900 0 {}
+N 7860 100 7820 100 {}
+C {lab_pin.sym} 7820 100 0 0 {name=l47 lab=enb}
+N 7900 130 7900 160 {}
+C {lab_pin.sym} 7900 145 0 0 {name=l48 lab=ftop}
+C {sky130_fd_pr/res_high_po.sym} 7900 190 0 1 {name=R26 W=1.41 L=82.3 model=res_high_po spiceprefix=X mult=1}
+N 7900 220 7900 240 {}
+C {lab_pin.sym} 7900 230 0 0 {name=l49 lab=f7}
+N 7920 190 7920 270 {}
+C {sky130_fd_pr/res_high_po.sym} 7900 270 0 1 {name=R25 W=1.41 L=82.3 model=res_high_po spiceprefix=X mult=1}
+N 7900 300 7900 320 {}
+C {lab_pin.sym} 7900 310 0 0 {name=l50 lab=f6}
+N 7920 270 7920 350 {}
+C {sky130_fd_pr/res_high_po.sym} 7900 350 0 1 {name=R24 W=1.41 L=82.3 model=res_high_po spiceprefix=X mult=1}
+N 7900 380 7900 400 {}
+C {lab_pin.sym} 7900 390 0 0 {name=l51 lab=f5}
+N 7920 350 7920 430 {}
+C {sky130_fd_pr/res_high_po.sym} 7900 430 0 1 {name=R23 W=1.41 L=82.3 model=res_high_po spiceprefix=X mult=1}
+N 7900 460 7900 480 {}
+C {lab_pin.sym} 7900 470 0 0 {name=l52 lab=f4}
+N 7920 430 7920 510 {}
+C {sky130_fd_pr/res_high_po.sym} 7900 510 0 1 {name=R22 W=1.41 L=82.3 model=res_high_po spiceprefix=X mult=1}
+N 7900 540 7900 560 {}
+C {lab_pin.sym} 7900 550 0 0 {name=l53 lab=f3}
+N 7920 510 7920 590 {}
+C {sky130_fd_pr/res_high_po.sym} 7900 590 0 1 {name=R21 W=1.41 L=82.3 model=res_high_po spiceprefix=X mult=1}
+N 7900 620 7900 640 {}
+C {lab_pin.sym} 7900 630 0 0 {name=l54 lab=f2}
+N 7920 590 7920 670 {}
+C {sky130_fd_pr/res_high_po.sym} 7900 670 0 1 {name=R20 W=1.41 L=82.3 model=res_high_po spiceprefix=X mult=1}
+N 7900 700 7900 720 {}
+C {lab_pin.sym} 7900 710 0 0 {name=l55 lab=f1}
+N 7920 670 7920 750 {}
+C {sky130_fd_pr/res_high_po.sym} 7900 750 0 1 {name=R19 W=1.41 L=82.3 model=res_high_po spiceprefix=X mult=1}
+N 7920 750 7960 750 {}
+C {lab_pin.sym} 7960 750 0 1 {name=l56 lab=vss}
+N 7900 780 7900 820 {}
+N 7500 820 7900 820 {}
+C {lab_wire.sym} 7700 820 0 0 {name=l57 lab=y}
+N 7900 820 7900 870 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 7880 900 0 0 {name=M32 body=vss W=3.75 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 7780 600 7780 900 {}
+N 7780 900 7860 900 {}
+N 7900 930 7900 1200 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 8440 900 0 0 {name=M34 body=vss W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 8460 870 8460 830 {}
+C {lab_pin.sym} 8460 830 0 1 {name=l58 lab=y}
+N 8420 900 8380 900 {}
+C {lab_pin.sym} 8380 900 0 0 {name=l59 lab=enb}
+N 8460 930 8460 1200 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 8720 900 0 0 {name=M35 body=vss W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 8740 870 8740 830 {}
+C {lab_pin.sym} 8740 830 0 1 {name=l60 lab=fd}
+N 8700 900 8660 900 {}
+C {lab_pin.sym} 8660 900 0 0 {name=l61 lab=enb}
+N 8740 930 8740 1200 {}
