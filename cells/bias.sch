@@ -54,12 +54,13 @@ T {R1 W 0.69 L 28.5,
 5.24 uA sets the
 core current} 2300 960 0 0 0.2 0.2 {}
 T {M14 four units W 3.75 L 4
-on fd, so ib_vco is four
-times the string current
-of the floor reference:
-26.8 uA at 0.51 V (tt),
+on fd, as M32, so ib_vco
+copies the string current,
+up to 1.5% below it because
+the drain sits lower than y:
+26.7 uA at 0.51 V (tt),
 26.9 uA at 0.32 V (ss,
-1.71 V, -40 C) and 24.9 uA
+1.71 V, -40 C) and 24.8 uA
 at 0.76 V (ff, 1.89 V,
 125 C). cw2 21 fF, the
 estimate for 100 um of
@@ -110,44 +111,50 @@ T {floor reference} 6300 -150 0 0 0.4 0.4 {}
 T {M27 W 40 L 1, the replica, wide so that
 it sits near threshold (gm/Id 16 /V) at
 7.3 uA (tt). Its source-gate voltage is
-held across the string, 1.05 V at tt,
-1.16 V at ss, 1.71 V, -40 C and 0.88 V
-at ff, 1.89 V, 125 C. It falls with
+held across M33 and the string, 1.05 V
+at tt, 1.16 V at ss, 1.71 V, -40 C and
+0.88 V at ff, 1.89 V, 125 C. It falls with
 temperature and does not follow vdd} 6600 40 0 0 0.2 0.2 {}
 T {M28 W 2 L 0.15 opens the replica
 while en is low, because y is held
-at vss then. 0.23 V across it (tt)} 6600 260 0 0 0.2 0.2 {}
+at vss then. 0.24 V across it (tt)} 6600 260 0 0 0.2 0.2 {}
 T {M29 W 2 L 1, the diode at fr, 0.75 V
 (tt). M30 W 1 L 1 returns 3.3 uA of
 the replica's 7.3 uA into fd (tt)} 6540 880 0 0 0.2 0.2 {}
 T {M31 W 1 L 1 on pg sources 3.3 uA into
 fd (tt). fd settles where M30 sinks as
 much, so the replica carries 7.3 uA at
-tt, 6.0 uA at ss, 1.71 V, -40 C and
-8.9 uA at ff, 1.89 V, 125 C} 7100 400 0 0 0.2 0.2 {}
-T {C2 30 x 30 um, 1.82 pF, with R27
-W 0.69 L 30, 14.7 kOhm, from fd to y:
+tt, 6.2 uA at ss, 1.71 V, -40 C and
+9.0 uA at ff, 1.89 V, 125 C} 7100 400 0 0 0.2 0.2 {}
+T {C2 20 x 20 um, 0.81 pF, with R27
+W 0.69 L 15, 7.6 kOhm, from fd to y:
 miller compensation across M32, with
 R27 against the right-half-plane zero.
-After a 50 mV step of vdd, ib_vco is
-back within 1% in 146 ns at tt and in
-at most 271 ns over the corners and
-crossings} 7080 640 0 0 0.2 0.2 {}
+The loop crosses over at 5.3 to 11.6 MHz
+with 77 to 90 degrees of phase margin
+over the corners and crossings. After
+a 50 mV step of vdd, ib_vco is back
+within 1% in 33 ns at tt and in at
+most 49 ns} 7080 640 0 0 0.2 0.2 {}
 T {M33 W 4 L 0.15, the string's
-header, 4.9 mV at 6.75 uA (tt)} 8020 60 0 0 0.2 0.2 {}
-T {R19 to R26 W 1.41 L 82.3, 19.2 kOhm
-each, 154 kOhm in all (tt). The string
-carries 6.75 uA at tt, 6.83 uA at ss,
-1.71 V, -40 C and 6.26 uA at ff, 1.89 V,
-125 C. Its length sets the floor} 8020 300 0 0 0.2 0.2 {}
-T {M32 W 3.75 L 4, one unit of
-M14, sinks the string's
+header, 26 mV at 27.0 uA (tt)} 8020 60 0 0 0.2 0.2 {}
+T {R19, R20 W 1.41 L 80.9, 18.9 kOhm
+each, 37.8 kOhm in all (tt). The string
+carries 27.0 uA at tt, 27.3 uA at ss,
+1.71 V, -40 C and 25.0 uA at ff, 1.89 V,
+125 C, all of which M14 copies, so its
+length sets the floor. At this value y,
+loaded by M27's gate and C2, charges
+fast at enable and adds little phase
+lag at the loop's crossover} 8020 560 0 0 0.2 0.2 {}
+T {M32 four units W 3.75 L 4,
+as M14, sink the string's
 current at fd 0.79 V (tt)} 8020 900 0 0 0.2 0.2 {}
 T {M34, M35 W 0.42, minimum: enb high
 holds y and fd at vss, so at enable C2
 starts near its final voltage. ib_vco
-is then within 1% 0.57 us after en at
-tt, against 0.87 us without them} 8380 660 0 0 0.2 0.2 {}
+is then within 1% 0.30 us after en at
+tt, against 0.52 us without them} 8380 660 0 0 0.2 0.2 {}
 C {ipin.sym} -300 300 0 0 {name=p1 lab=en}
 C {opin.sym} 5360 820 0 1 {name=p2 lab=ib_cp}
 C {opin.sym} 3160 740 0 0 {name=p3 lab=ib_vco}
@@ -439,10 +446,10 @@ N 7000 600 7500 600 {}
 C {lab_wire.sym} 7250 600 0 0 {name=l44 lab=fd}
 N 7500 600 7780 600 {}
 N 7500 600 7500 630 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7500 660 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7500 660 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 N 7500 690 7500 730 {}
 C {lab_pin.sym} 7500 710 0 1 {name=l45 lab=fz}
-C {sky130_fd_pr/res_high_po.sym} 7500 760 2 1 {name=R27 W=0.69 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 7500 760 2 1 {name=R27 W=0.69 L=15 model=res_high_po spiceprefix=X mult=1}
 N 7480 760 7450 760 {}
 C {lab_pin.sym} 7450 760 0 0 {name=l46 lab=vss}
 N 7500 790 7500 820 {}
@@ -450,44 +457,20 @@ C {sky130_fd_pr/pfet3_01v8.sym} 7880 100 0 0 {name=M33 body=vdd W=4 L=0.15 nf=1 
 N 7900 70 7900 0 {}
 N 7860 100 7820 100 {}
 C {lab_pin.sym} 7820 100 0 0 {name=l47 lab=enb}
-N 7900 130 7900 160 {}
+N 7900 130 7900 640 {}
 C {lab_pin.sym} 7900 145 0 0 {name=l48 lab=ftop}
-C {sky130_fd_pr/res_high_po.sym} 7900 190 0 1 {name=R26 W=1.41 L=82.3 model=res_high_po spiceprefix=X mult=1}
-N 7900 220 7900 240 {}
-C {lab_pin.sym} 7900 230 0 0 {name=l49 lab=f7}
-N 7920 190 7920 270 {}
-C {sky130_fd_pr/res_high_po.sym} 7900 270 0 1 {name=R25 W=1.41 L=82.3 model=res_high_po spiceprefix=X mult=1}
-N 7900 300 7900 320 {}
-C {lab_pin.sym} 7900 310 0 0 {name=l50 lab=f6}
-N 7920 270 7920 350 {}
-C {sky130_fd_pr/res_high_po.sym} 7900 350 0 1 {name=R24 W=1.41 L=82.3 model=res_high_po spiceprefix=X mult=1}
-N 7900 380 7900 400 {}
-C {lab_pin.sym} 7900 390 0 0 {name=l51 lab=f5}
-N 7920 350 7920 430 {}
-C {sky130_fd_pr/res_high_po.sym} 7900 430 0 1 {name=R23 W=1.41 L=82.3 model=res_high_po spiceprefix=X mult=1}
-N 7900 460 7900 480 {}
-C {lab_pin.sym} 7900 470 0 0 {name=l52 lab=f4}
-N 7920 430 7920 510 {}
-C {sky130_fd_pr/res_high_po.sym} 7900 510 0 1 {name=R22 W=1.41 L=82.3 model=res_high_po spiceprefix=X mult=1}
-N 7900 540 7900 560 {}
-C {lab_pin.sym} 7900 550 0 0 {name=l53 lab=f3}
-N 7920 510 7920 590 {}
-C {sky130_fd_pr/res_high_po.sym} 7900 590 0 1 {name=R21 W=1.41 L=82.3 model=res_high_po spiceprefix=X mult=1}
-N 7900 620 7900 640 {}
-C {lab_pin.sym} 7900 630 0 0 {name=l54 lab=f2}
-N 7920 590 7920 670 {}
-C {sky130_fd_pr/res_high_po.sym} 7900 670 0 1 {name=R20 W=1.41 L=82.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 7900 670 0 1 {name=R20 W=1.41 L=80.9 model=res_high_po spiceprefix=X mult=1}
 N 7900 700 7900 720 {}
 C {lab_pin.sym} 7900 710 0 0 {name=l55 lab=f1}
 N 7920 670 7920 750 {}
-C {sky130_fd_pr/res_high_po.sym} 7900 750 0 1 {name=R19 W=1.41 L=82.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 7900 750 0 1 {name=R19 W=1.41 L=80.9 model=res_high_po spiceprefix=X mult=1}
 N 7920 750 7960 750 {}
 C {lab_pin.sym} 7960 750 0 1 {name=l56 lab=vss}
 N 7900 780 7900 820 {}
 N 7500 820 7900 820 {}
 C {lab_wire.sym} 7700 820 0 0 {name=l57 lab=y}
 N 7900 820 7900 870 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 7880 900 0 0 {name=M32 body=vss W=3.75 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 7880 900 0 0 {name=M32 body=vss W=3.75 L=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 7780 600 7780 900 {}
 N 7780 900 7860 900 {}
 N 7900 930 7900 1200 {}
