@@ -18,7 +18,7 @@ vgnd vss 0 0
 * bench inputs
 vbias_en bias_en 0 {vdd}
 ven en 0 {vdd}
-vpor por 0 0
+vpor por 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 vvctrl vctrl 0 {frac*vdd}
 
 * the band steps from b to e at switch_time, and stays where e equals b
@@ -39,7 +39,8 @@ cload clk_out 0 200f
 
 * The ring is enabled in the operating point and started by one node, because after a late enable
 * it runs about 3% fast for the first 100 ns while its bias mirrors settle. bias_en is high there too,
-* so the floor filter starts settled and por stays low.
+* so the floor filter starts settled. por is high in the operating point and falls at 1 ns, as it
+* falls after the ring check, so the filter is switched past whichever way ngspice finds that point.
 .ic v(xvco.n1)=0
 
 * outbuf starts with the ring selected, so no bypass clock or hand-over is needed
