@@ -16,9 +16,8 @@ pg and da to vdd, so the core's pmos pair
 and the amplifier's load turn off. Each
 passes under 10 pA while enabled} 160 360 0 0 0.2 0.2 {}
 T {M1, M2 W 1/0.5: en to enb for
-the switches M3, M5, M28, M34,
-M35 and the headers M17 and
-M33 (W 4)} 560 480 0 0 0.2 0.2 {}
+the switches M3, M5 and M34 and
+the headers M17 and M33 (W 4)} 560 480 0 0 0.2 0.2 {}
 T {M3, M5 W 0.42, minimum: enb high
 pulls ng and gu to vss, so every ng
 mirror and the ib_cp pair turn off.
@@ -115,9 +114,15 @@ held across M33 and the string, 1.05 V
 at tt, 1.16 V at ss, 1.71 V, -40 C and
 0.88 V at ff, 1.89 V, 125 C. It falls with
 temperature and does not follow vdd} 6600 40 0 0 0.2 0.2 {}
-T {M28 W 2 L 0.15 opens the replica
-while en is low, because y is held
-at vss then. 0.24 V across it (tt)} 6600 260 0 0 0.2 0.2 {}
+T {M28 W 4 L 0.15 at M29's foot opens
+the replica's path while en is low, so
+M27, whose gate y is held at vss then,
+draws nothing, fr rises and M30 holds
+fd at vss. It replaces a pmos switch in
+the replica's drain and a pull-down on
+fd, with which ngspice's operating point
+often fell back to its transient op.
+1.6 mV across it (tt)} 6600 260 0 0 0.2 0.2 {}
 T {M29 W 2 L 1, the diode at fr, 0.75 V
 (tt). M30 W 1 L 1 returns 3.3 uA of
 the replica's 7.3 uA into fd (tt)} 6540 880 0 0 0.2 0.2 {}
@@ -150,11 +155,10 @@ lag at the loop's crossover} 8020 560 0 0 0.2 0.2 {}
 T {M32 four units W 3.75 L 4,
 as M14, sink the string's
 current at fd 0.79 V (tt)} 8020 900 0 0 0.2 0.2 {}
-T {M34, M35 W 0.42, minimum: enb high
-holds y and fd at vss, so at enable C2
-starts near its final voltage. ib_vco
-is then within 1% 0.30 us after en at
-tt, against 0.52 us without them} 8380 660 0 0 0.2 0.2 {}
+T {M34 W 0.42, minimum: enb high holds
+y at vss, so at enable C2 starts near
+its final voltage. ib_vco is then within
+1% 0.23 us after en at tt} 8380 660 0 0 0.2 0.2 {}
 C {ipin.sym} -300 300 0 0 {name=p1 lab=en}
 C {opin.sym} 5360 820 0 1 {name=p2 lab=ib_cp}
 C {opin.sym} 3160 740 0 0 {name=p3 lab=ib_vco}
@@ -420,12 +424,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 6460 150 0 0 {name=M27 body=vdd W=40 L=1 nf=1 mu
 N 6480 120 6480 0 {}
 N 6440 150 6400 150 {}
 C {lab_pin.sym} 6400 150 0 0 {name=l39 lab=y}
-N 6480 180 6480 270 {}
-C {lab_pin.sym} 6480 225 0 0 {name=l40 lab=frs}
-C {sky130_fd_pr/pfet3_01v8.sym} 6460 300 0 0 {name=M28 body=vdd W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 6440 300 6400 300 {}
-C {lab_pin.sym} 6400 300 0 0 {name=l41 lab=enb}
-N 6480 330 6480 700 {}
+N 6480 180 6480 700 {}
 N 6480 700 6480 770 {}
 C {lab_pin.sym} 6480 515 0 0 {name=l42 lab=fr}
 C {sky130_fd_pr/nfet3_01v8.sym} 6500 800 0 1 {name=M29 body=vss W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -434,7 +433,12 @@ N 6520 800 6580 800 {}
 N 6580 800 6960 800 {}
 N 6580 800 6580 700 {}
 N 6580 700 6480 700 {}
-N 6480 830 6480 1200 {}
+N 6480 830 6480 870 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 6460 900 0 0 {name=M28 body=vss W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 6480 930 6480 1200 {}
+N 6440 900 6400 900 {}
+C {lab_pin.sym} 6400 900 0 0 {name=l41 lab=en}
+C {lab_pin.sym} 6480 850 0 1 {name=l40 lab=fs}
 N 7000 830 7000 1200 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 6980 420 0 0 {name=M31 body=vdd W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 7000 390 7000 0 {}
@@ -480,9 +484,3 @@ C {lab_pin.sym} 8460 830 0 1 {name=l58 lab=y}
 N 8420 900 8380 900 {}
 C {lab_pin.sym} 8380 900 0 0 {name=l59 lab=enb}
 N 8460 930 8460 1200 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 8720 900 0 0 {name=M35 body=vss W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 8740 870 8740 830 {}
-C {lab_pin.sym} 8740 830 0 1 {name=l60 lab=fd}
-N 8700 900 8660 900 {}
-C {lab_pin.sym} 8660 900 0 0 {name=l61 lab=enb}
-N 8740 930 8740 1200 {}
