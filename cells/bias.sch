@@ -122,7 +122,7 @@ fd at vss. It replaces a pmos switch in
 the replica's drain and a pull-down on
 fd, with which ngspice's operating point
 often fell back to its transient op.
-1.6 mV across it (tt)} 6600 260 0 0 0.2 0.2 {}
+1.6 mV across it (tt)} 6540 970 0 0 0.2 0.2 {}
 T {M29 W 2 L 1, the diode at fr, 0.75 V
 (tt). M30 W 1 L 1 returns 3.3 uA of
 the replica's 7.3 uA into fd (tt)} 6540 880 0 0 0.2 0.2 {}
