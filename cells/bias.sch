@@ -52,18 +52,21 @@ T {R1 W 0.69 L 28.5,
 13.9 kOhm: 73 mV at
 5.24 uA sets the
 core current} 2300 960 0 0 0.2 0.2 {}
-T {M14 four units W 3.75 L 4
-on fd, as M32, so ib_vco
-copies the string current,
-up to 1.5% below it because
-the drain sits lower than y:
-26.7 uA at 0.51 V (tt),
-26.9 uA at 0.32 V (ss,
-1.71 V, -40 C) and 24.8 uA
-at 0.76 V (ff, 1.89 V,
-125 C). cw2 21 fF, the
-estimate for 100 um of
-route} 2940 880 0 0 0.2 0.2 {}
+T {M14 two units W 3.75 L 4 on fd, as
+M32, copy half the string current, and
+M36 two units on gu copy the vdd/R
+reference as M23's five units carry it.
+ib_vco is their sum: 27.6 uA (tt), 26.9 uA
+(ss, 1.71 V, -40 C), 21.1 uA (slow) and
+27.4 uA (ff, 1.89 V, 125 C). cw2 21 fF,
+the estimate for 100 um of route} 2560 880 0 0 0.2 0.2 {}
+T {M36: the vdd/R half holds the floor at
+the slow corner, where a smaller share
+of floor widens each band and raises the
+loop's jitter. The string's half falls
+with temperature and not with vdd, so
+band 0 stays under 640 MHz at ff, 1.89 V,
+125 C} 3120 960 0 0 0.2 0.2 {}
 T {M15 one core unit:
 5.17 uA at 0.62 V.
 cw3 21 fF, the estimate
@@ -147,7 +150,7 @@ T {R19, R20 W 1.41 L 80.9, 18.9 kOhm
 each, 37.8 kOhm in all (tt). The string
 carries 27.0 uA at tt, 27.3 uA at ss,
 1.71 V, -40 C and 25.0 uA at ff, 1.89 V,
-125 C, all of which M14 copies, so its
+125 C, half of which M14 copies, so its
 length sets the floor. At this value y,
 loaded by M27's gate and C2, charges
 fast at enable and adds little phase
@@ -264,12 +267,18 @@ N 2520 700 2840 700 {}
 C {lab_wire.sym} 2640 700 0 0 {name=l13 lab=ng}
 N 2840 700 3340 700 {}
 N 3340 700 3840 700 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2900 800 0 0 {name=M14 body=vss W=3.75 L=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2900 800 0 0 {name=M14 body=vss W=3.75 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 3100 800 0 0 {name=cw2 m=1 value=21f}
 N 2840 800 2880 800 {}
 C {lab_pin.sym} 2840 800 0 0 {name=l38 lab=fd}
 N 2920 770 2920 740 {}
-N 2920 740 3100 740 {}
+N 2920 740 3080 740 {}
+N 3080 740 3100 740 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 3060 1000 0 0 {name=M36 body=vss W=3.75 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3080 970 3080 740 {}
+N 3080 1030 3080 1200 {}
+N 3040 1000 3000 1000 {}
+C {lab_pin.sym} 3000 1000 0 0 {name=l62 lab=gu}
 N 3100 740 3160 740 {}
 N 3100 740 3100 770 {}
 N 3100 830 3100 1200 {}
