@@ -109,8 +109,8 @@ N 320 670 320 600 {}
 N 320 730 320 800 {}
 N 280 700 260 700 {}
 N 260 700 260 800 {}
-T {W 4 L 0.5: mirror input, 26.7 uA
-of ib_vco at 6.7 uA/um, ibg 0.53 V (tt)} 340 640 0 0 0.2 0.2 {}
+T {W 4 L 0.5: mirror input, 27.6 uA
+of ib_vco at 6.9 uA/um, ibg 0.52 V (tt)} 340 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 500 900 0 0 {name=mnbe body=vss W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 520 870 520 800 {}
 N 480 900 440 900 {}
@@ -141,7 +141,7 @@ C {lab_wire.sym} 1200 1000 0 0 {name=lw2 lab=ibf}
 T {rfl 3.2 MOhm with cfl: 5 kHz pole, far below the loop
 bandwidth, on the floor mirror's gate. mnfp and mpfp, W 1,
 short it while por is high: the line then settles within
-1 mV 0.93 us after bias_en at tt and 1.46 us at slow,
+1 mV 0.93 us after bias_en at tt and 1.39 us at slow,
 the latest of the corners and crossings} 700 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 760 2 0 {name=cfl model=cap_mim_m3_1 W=30 L=27.5 MF=6 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 N 1300 730 1300 600 {}
@@ -155,7 +155,7 @@ N 1500 700 1500 1000 {}
 N 1620 730 1620 870 {}
 C {lab_wire.sym} 1620 800 0 0 {name=lw3 lab=pf}
 T {W 40 L 0.5: 10 x mpb,
-230 uA of floor (tt)} 1640 640 0 0 0.2 0.2 {}
+238 uA of floor (tt)} 1640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1600 900 0 0 {name=mpfe body=vdd W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1580 900 1540 900 {}
 C {lab_pin.sym} 1540 900 0 0 {name=l25 lab=enb}
@@ -163,7 +163,7 @@ N 1620 930 1620 1060 {}
 C {lab_pin.sym} 1620 1060 0 1 {name=l26 lab=vbn}
 T {W 8: the floor's only
 switch, 0.39 V across
-it at 230 uA (tt)} 1640 930 0 0 0.2 0.2 {}
+it at 238 uA (tt)} 1640 930 0 0 0.2 0.2 {}
 T {mid-supply for the plate ties} 2000 500 0 0 0.4 0.4 {}
 N 2000 600 3100 600 {}
 N 2000 1200 3100 1200 {}
