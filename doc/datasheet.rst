@@ -54,7 +54,7 @@ Sign-off corners
 Runs
 ----
 
-Each figure names the run that made it by the label of the table below. A sign-off run is `.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on signoff/clkgen.toml and signoff/presc45.toml at the tt, slow and fast corners, and its kind is given for each row in the Results section. S1, S2 and S3 ran on the same cells and benches and gave the same value for every row of the results table. S1 to S5 and every run before D15 were made without the divider's ratio hold, so the held divider divided by 5 where S was above 0. A development run is one bench or make target run outside CI. S4 and D2 to D9 were made before the ring's floor current moved to the bias cell's vdd/R reference, which changed the ring and the bias cell, and D7 and D8 also before the benches took the extracted prescaler. The prescaler's schematic and layout and the detector and pump cells have not changed since D2 to D6. S1 to S4, T1 to T3 and every run up to D9 were made with trim counts of 48 reference cycles, lock windows of 32 divider edges and the detector released 425 reference cycles after reset, so the lock times and trim count differences that they give belong to that sequence. S1 to S4 also ran the logic and the flow before the gap detector, the disable's hold on sel_byp and the bounded crossings, and D1 ran the band entry cases inside the vco bench.
+Each figure names the run that made it by the label of the table below. A sign-off run is `.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on signoff/clkgen.toml and signoff/presc45.toml at the tt, slow and fast corners, and its kind is given for each row in the Results section. S1, S2 and S3 ran on the same cells and benches and gave the same value for every row of the results table. S1 to S5 and every run before D15 were made without the divider's ratio hold, so the held divider divided by 5 where S was above 0. A development run is one bench or make target run outside CI. S4 and D2 to D9 were made before the ring's floor current moved to the bias cell's vdd/R reference, which changed the ring and the bias cell, and D7 and D8 also before the benches took the extracted prescaler. The prescaler's schematic and layout and the detector and pump cells have not changed since D2 to D6. S1 to S4, T1 to T3 and every run up to D9 were made with trim counts of 48 reference cycles, lock windows of 32 divider edges and the detector released 425 reference cycles after reset, so the lock times and trim count differences that they give belong to that sequence. S1 to S6, T1 to T3 and D1 to D21 were made before the bias cell's floor reference, with the ring's floor copied from the vdd/R reference except where said above. S1 to S4 also ran the logic and the flow before the gap detector, the disable's hold on sel_byp and the bounded crossings, and D1 ran the band entry cases inside the vco bench.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +209,56 @@ Each figure names the run that made it by the label of the table below. A sign-o
      - 4c8d40a
      - 2026-12-25
      - schematic, extracted prescaler
+   * - D21
+     - at fast_hot_high by `signoff sim -j 1 benches/crossings.toml BENCH --corner fast_hot_high`: vco (--samples 0), model, and logic_lock on the model's corner file, with the ring's floor from the vdd/R reference
+     - 187bf29
+     - 2026-12-25
+     - schematic with the extracted prescaler; model; RTL and model
+   * - D22
+     - development ngspice decks outside the project on the bias and vco cells: operating points at the three corners and five crossings, the ring with an ideal sink in place of ib_vco, the floor loop's gain, its settling after bias_en and after a 50 mV supply step, 12 and 16 mismatch samples at tt, the operating point's convergence over 50 and 75 points of process, temperature, supply and passives, the floor line's settling with por high, and band 13 at 0.9 V at tt from 27 to 125 C and from 1.80 to 1.85 V
+     - b30eb89, e21ef30, 83b9ac0, b0492cd
+     - 2026-12-25
+     - schematic
+   * - D23
+     - the vco bench at the three corners and five crossings (`signoff sim -j 1 CONFIG vco --corner CORNER --samples 0`), on the floor reference's first and second pass, and vco_entry at slow on the second
+     - b30eb89, e21ef30
+     - 2026-12-25
+     - schematic, extracted prescaler
+   * - D24
+     - the vco bench at slow_cold and tt and vco_entry at slow, with por released at 1 ns
+     - e7c080c
+     - 2026-12-25
+     - schematic, extracted prescaler
+   * - T4
+     - `make crossings` with CROSSING_JOBS=5, 49 min 55 s and 207.2 CPU-minutes by time(1), on the whole floor from the floor reference
+     - e7c080c
+     - 2026-12-25
+     - schematic with the extracted prescaler, and model for the model bench's rows
+   * - T5
+     - `make corners` at tt, slow and fast, 27 min 46 s and 62.6 CPU-minutes by time(1), on the whole floor from the floor reference
+     - e7c080c
+     - 2026-12-25
+     - model
+   * - D25
+     - the vco bench at the three corners and five crossings, with the floor split between the vdd/R reference and the floor reference, at fast_hot_high, slow_cold, fast and slow_passives_low on the bias netlist of b0492cd with the names of M14 and M36 swapped
+     - b0492cd
+     - 2026-12-25
+     - schematic, extracted prescaler
+   * - D26
+     - the model bench at slow (`signoff sim -j 1 signoff/clkgen.toml model --corner slow`) on the bias netlist of b0492cd, with the names of M14 and M36 swapped
+     - b0492cd
+     - 2026-12-25
+     - model
+   * - D27
+     - at each crossing of benches/crossings.toml, the model bench and the lor bench on its corner file, with logic_lock at fast_hot_high and the start bench at slow_cold, by `signoff sim -j 1 benches/crossings.toml BENCH --corner CORNER`
+     - b0492cd
+     - 2026-12-25
+     - schematic with the extracted prescaler, co-simulated RTL; model; RTL and model
+   * - T6
+     - `make corners` at tt, slow and fast
+     - b0492cd
+     - 2026-12-25
+     - model
 
 Results
 -------
@@ -690,7 +740,7 @@ The band search starts at band 8 and moves by 4, 2 and 1. At each trial it count
 Ring tuning range
 -----------------
 
-The ring's range is set by V-I conversion of vctrl plus a floor current, ten times the ib_vco that the bias cell copies from its vdd/R reference (28.5 uA at tt), summed in the vbn diode xmnn (36/2) and mirrored to the vbp diode by xmnp (35/2), which starve the three stages. The floor current's gate line is filtered at 5 kHz (3.2 MOhm of res_high_po and 10 pF of MIM to vdd) and switched past while por is high, so it settles before the ring check and then keeps the bias cell's noise out of the ring. The floor is gated by en at its output device only, and the line is biased from bias_en, which the logic raises 0.8 us before en. The switch-side plates of each off bank bit are tied to 0.4 of vdd through res_high_po scaled with the plate, so a band entered from either side settles within the band search's 100 ns.
+The ring's range is set by V-I conversion of vctrl plus a floor current, ten times the ib_vco that the bias cell's floor reference sinks, summed in the vbn diode xmnn (36/2) and mirrored to the vbp diode by xmnp (35/2), which starve the three stages. ib_vco is the sum of two halves. One copies the vdd/R reference of the pump current, as the whole floor did before. The other is half the current of the floor reference, which holds the source-gate voltage of a wide PMOS at the core current (xm27, 40/1) across a res_high_po string from vdd, so that it does not follow vdd and falls with temperature, where the ring runs faster for its current. ib_vco is 27.6 uA at tt, 21.1 uA at slow, 35.2 uA at fast, 26.9 uA at ss, 1.71 V, −40 C with high passives and 27.4 uA at ff, 1.89 V, 125 C with low passives (D22). The vdd/R half keeps the floor at the slow corner, where a smaller share of floor widens each band and raises the jitter, and the reference's half keeps band 0 under 640 MHz at ff, 1.89 V, 125 C. The floor current's gate line is filtered at 5 kHz (3.2 MOhm of res_high_po and 10 pF of MIM to vdd) and switched past while por is high, so it settles before the ring check and then keeps the bias cell's noise out of the ring. The floor is gated by en at its output device only, and the line is biased from bias_en, which the logic raises 0.8 us before en. The switch-side plates of each off bank bit are tied to 0.4 of vdd through res_high_po scaled with the plate, so a band entered from either side settles within the band search's 100 ns.
 
 Frequency in MHz of each band at 0.35 and 0.65 of vdd, measured at clk_out with the ring loaded as in the top level by the prescaler, the output mux and the 22 fF route (vco bench, D1). With vctrl at 0 V band 0 runs at 419 (tt), 314 (slow) and 590 MHz (fast), and the duty cycle at clk_out stays within 49.2 to 51.2% over every case. Band 8 at 0.65 of vdd entered from band 9 or band 7 is within 0.017%, 0.025% and 0.026% of its frequency run alone, 100 ns after the step. The vco rows of S1 give the same figures to the digits shown.
 
@@ -1225,7 +1275,7 @@ The control logic's figure is the flow's own power report at the slow Liberty co
 Crossings
 ---------
 
-`make crossings` runs each block's shortest bench once, outside CI, at the crossings of benches/crossings.toml: slow and cold (ss, 1.71 V, −40 C, passives high), fast and hot with low supply (ff, 1.71 V, 125 C, passives low), and each process corner with the other's passives (ss, 1.71 V, 125 C with low res_high_po and cap_mim_m3_1; ff, 1.89 V, −40 C with high). The benches are vco, vco_entry, div_1150mhz, presc45 (extracted, through benches/presc45_crossings.toml), pfdcp without mismatch, outbuf and pwd, and the lor bench, which starts from the corner file that the model bench writes at the same crossing, so the model's rows are run there too. Every figure and row line is kept in build/crossings/rows.txt.
+`make crossings` runs each block's shortest bench once, outside CI, at the crossings of benches/crossings.toml: slow and cold (ss, 1.71 V, −40 C, passives high), fast and hot with low and with high supply (ff, 1.71 V and 1.89 V, 125 C, passives low), and each process corner with the other's passives (ss, 1.71 V, 125 C with low res_high_po and cap_mim_m3_1; ff, 1.89 V, −40 C with high). The benches are vco, vco_entry, div_1150mhz, presc45 (extracted, through benches/presc45_crossings.toml), pfdcp without mismatch, outbuf and pwd, and the lor bench, which starts from the corner file that the model bench writes at the same crossing, so the model's rows are run there too. At ff, 1.89 V, 125 C the logic's lock cases for every ratio from 16 to 25 also run against that corner file (bench logic_lock, row logic_lock_fast_hot_high), because band 0 is fastest there and N = 16 needs its count at the 0.35 tap below the target. Every figure and row line is kept in build/crossings/rows.txt.
 
 The start bench (benches/start.py and start.sp, with tb/start_top.sv) runs at slow and cold alone, where the ring is slowest at the check. It starts the whole analog core from power-on under the co-simulated control logic, which drives every control word into the transistors and reads their clocks from time 0, and writes a manual start at N = 25 with band 14 and pump code 15. Its project row start_ring_check holds that the ring check passes with no cal_error. In D16 (schematic with the extracted prescaler, co-simulated RTL) the ring ran at 477.05 MHz at band 8 and the middle tap, and the check counted 12 pout edges at /4 and ended 1680.1 ns after power-on.
 

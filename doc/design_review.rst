@@ -100,7 +100,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 18
      - At a fixed band and vctrl the ring moves 47% from −40 to 125 C, so a loop calibrated at 27 C loses lock as the die warms.
      - loses lock on a temperature drift
-     - The ring's floor is taken from the bias cell's vdd/R reference (commit 046a4e1). At tt, band 13 at 0.9 V moves +6.0% from 27 to 125 C (1158 to 1228 MHz), against +25.5% on the ring with the beta-multiplier floor (957 to 1201 MHz), in development ring decks (schematic). The cold end of that case was not run. The model bench with its runs at other temperatures (make corners' steps on commit a35ec71) holds calibration over 67, 51 and 43 C at tt, slow and fast, against 29, 11 and 38 C before. No window comparator exists yet; the bring-up code calibrates again through the bypass hand-over once lock is lost with the reference present.
+     - Half the ring's floor is taken from the bias cell's vdd/R reference (commit 046a4e1) and half from its floor reference, whose current falls with temperature. At tt, band 13 at 0.9 V moves +3.6% from 27 to 125 C (1129 to 1170 MHz, D22 of the datasheet), against +6.1% with the whole floor from vdd/R and +25.5% on the ring with the beta-multiplier floor (957 to 1201 MHz), in development ring decks (schematic). The cold end of that case was not run. The model bench with its runs at other temperatures (make corners' steps on commit a35ec71) holds calibration over 67, 51 and 43 C at tt, slow and fast, against 29, 11 and 38 C before. No window comparator exists yet; the bring-up code calibrates again through the bypass hand-over once lock is lost with the reference present.
      - open; the model bench's drift held after calibration, under make corners (MODEL_DRIFT=1)
    * - 19
      - At ss, 1.71 V and −40 C band 15 reaches only 572 to 818 MHz, through the beta multiplier, the floor mirror's headroom and the V-I converter's threshold.
@@ -115,7 +115,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 21
      - The ring's supply pushing is 559 MHz/V at tt, as large as its control gain.
      - risk, no row
-     - No fix yet. With the floor from the vdd/R reference the floor follows vdd, and the pushing at tt rose to 996 MHz/V (1158 to 1208 MHz at band 13, vctrl held at 0.9 V, from 1.80 to 1.85 V, a rise of 4.3%), against 608 MHz/V (3.2%) on the earlier ring in the same development deck (schematic).
+     - No fix yet. Half the floor now comes from the floor reference, which does not follow vdd, and the pushing at tt is 806 MHz/V (1129 to 1169 MHz at band 13, vctrl held at 0.9 V, from 1.80 to 1.85 V, a rise of 3.6%), against 995 MHz/V with the whole floor from the vdd/R reference, in development decks (D22 of the datasheet, schematic).
      - open
    * - 22
      - The jitter estimate at the slow corner (model, sign-off run at commit 5aedab4) gives 151 ps at 1000 MHz, against 15 ps. The bias cell's beta-multiplier core, mirrored into every ring stage through ib_vco and the floor mirror, makes nearly all of it, while the ring's own devices give 7 ps.
@@ -211,7 +211,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - The floor filter could not settle at start-up, because ibg was held at vdd until en and bias_en rose with en, so ib_vco alone had to pull a 10 pF line down by a PMOS Vsg in the 0.4 us before the ring check.
      - moves the ring through calibration
      - The floor is gated at its output device only, ibg and the filter are biased from bias_en, which rises 32 reference cycles (0.8 us) before en, the filter is switched past while por is high, and its MIM returns to vdd. Benches start from the settled line.
-     - logic bench (bias step before en, por until ring_ok); the line settles within 1 mV 1.05 us (tt) and 1.33 us (slow) after bias_en with por high, inside the 1.4 us to the end of the ring check (development runs on commit f4cdaf3, schematic); loop bench figure filter_move_mv
+     - logic bench (bias step before en, por until ring_ok); the line settles within 1 mV 0.93 us (tt) and 1.39 us (slow) after bias_en with por high, inside the 1.4 us to the end of the ring check (D22 of the datasheet, schematic); loop bench figure filter_move_mv
    * - 41
      - lor was clocked by div_clk, which has no edges after a loss while the divider is held or the ring off, so a start after the reference returned left lor at 1, pfd_en low and sel_byp high for good.
      - stuck on bypass
@@ -377,3 +377,8 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
      - ratios never lock
      - scount loads s AND NOT rst.
      - rows divider_held_modulus, start_ring_check
+   * - 74
+     - At ff, 1.89 V, 125 C with low passives band 0 started at 668.9 MHz, as the floor followed vdd/R.
+     - blocks N = 16
+     - Half the floor from a PMOS source-gate voltage over res_high_po.
+     - rows range_low, logic_lock_fast_hot_high (make crossings)

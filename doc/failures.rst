@@ -966,3 +966,16 @@ Co-simulated decks
 The lor deck run alone stopped at its own iverilog line, which listed the logic's files by name and had missed rtl/gap_detector.sv since the gap detector was added. The lor bench replaced that line with one built from the files in rtl/, so signoff's runs were not affected. The lor and start decks now compile tb/TOP.sv with rtl/*.sv, and both benches build their line in one place (logic_compile_line in benches/loop.py).
 
 The first runs of the start bench produced their figures but failed, because the runner's scan of the log for errors matched the node name cal_error in the operating point's node listing. The start deck sets `.option noinit`, which leaves the listing out.
+
+Band 0 above 640 MHz at ff, 1.89 V and 125 C
+--------------------------------------------
+
+At ff, 1.89 V, 125 C with low passives, a point inside the specified supply and temperature ranges that no sign-off corner or crossing held, the vco bench gave range_low 668.9 MHz against at most 640 (ring_floor 615.5 MHz). The model bench there found that the trim for N = 16 can end in cal_error, because the target count of 128 lies below band 0's count at the 0.35 tap, and the logic's lock cases against that corner file locked N = 17 to 25 and ended N = 16 in cal_error (D21). The floor was ten times ib_vco, which the bias cell copied from its vdd/R reference (0.45 of vdd over res_high_po): 30.1 uA there against 26.9 uA at ss, 1.71 V, −40 C with high passives. With an ideal sink in place of ib_vco (D22) the ring ran 2.1 times faster for its current at the hot, fast point than at the cold, slow one. Band 15 at 0.65 of vdd needs about 26 uA at the cold point for 1000 MHz, and band 0 at 0.35 of vdd passes 640 MHz above about 28 uA at the hot point, so the floor must not rise by more than about 8% between them, where vdd/R rose by 12%.
+
+Three references were compared on operating points of the bias and vco cells at the three corners and five crossings (D22). The beta-multiplier gate voltage over res_high_po stays within ±4% over them, but the resistor's spread left the hot-to-cold ratio at 1.12. An NMOS diode of L = 0.3 um mirrored by L = 2 um, the inverse of the ring's vbn diode and starving devices, brought it to 0.86, with 11% of mismatch sigma in ib_vco. The source-gate voltage of a wide PMOS at the core current falls with temperature and not with vdd, and gave 0.92 with 1.0 to 1.3% sigma. A PMOS source-gate voltage over a resistor had been set aside earlier because it did not fit in 1.71 V stacked on an NMOS gate-source voltage. Held across a string from vdd by a loop whose sink is an NMOS at the string's foot, it needs only the PMOS voltage and the sink's saturation.
+
+Attempt 1 (commit b30eb89) held the replica's voltage across a 154 kOhm string carrying a quarter of the floor. Every vco row was met at the eight points (range_low 586.3 MHz at the hot point, D23), but the loop's phase margin was 44 to 46 degrees at the hot points with low passives, where ib_vco rang after a supply step, and at slow the floor line settled within 1 mV 1.55 us after bias_en. In attempt 2 (commits e21ef30 and 83b9ac0) the string carries the whole floor (about 38 kOhm, M32 four units as M14), which gave 76 to 90 degrees, ib_vco within 1% 156 to 412 ns after bias_en, and range_low 585.5 MHz at the hot point (D22, D23). The floor at slow then fell from 23.2 to 19.0 uA. A smaller floor share widened each band there, band 11 became reachable at 640 MHz with pump code 10, and the jitter estimate at slow rose to 15.24 ps against at most 15 (T5). The temperature slope that lowers the hot, fast point also lowers the slow corner, which is hot as well, and the resistor's spread separates the two by 31%, so no level of that reference met both. In attempt 3 (commit b0492cd) M14 takes two units from the loop and M36 two units from gu, so half the floor follows vdd/R as before. The model bench at slow then gave 13.28 ps (band 10, code 12, D26) and the vco bench range_low 628.85 MHz at the hot point (D25).
+
+Two faults of the first passes were found on the way. ngspice found the vco bench's operating point at ss, 1.71 V, −40 C by its transient op after gmin and source stepping failed, and the 32 us floor filter kept the line 21.8 mV off, so ring_floor read 229.9 MHz (D23). The vco benches now hold por high in the operating point and release it at 1 ns, as por falls after the ring check, so the filter starts settled whichever way the point is found (D24). The floor loop itself made the operating point hard to find: with a PMOS switch in the replica's drain and a pull-down on fd, the transient op was needed at 3 to 5 of 50 points of process, temperature, supply and passives, against none for the cell before, and a ring deck at tt and −40 C ran 25 CPU-minutes in it during make corners (T5). The replica's enable switch now sits at its diode's foot, which also holds fd at vss while the cell is off, and the transient op was needed at 1 of 75 points (D22).
+
+At tt, band 13 with vctrl at 0.9 V moves +3.6% from 27 to 125 C with the split floor, +0.5% with the whole floor from the reference and +6.1% from vdd/R, and its supply pushing is 806, 603 and 995 MHz/V (D22). With the split floor and por high the floor line settles within 1 mV 1.39 us after bias_en at slow, the latest of the corners and crossings, inside the 1.4 us to the end of the ring check (D22).

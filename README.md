@@ -106,7 +106,7 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | `make sw` | builds the bring-up code (sw/) with g++ into build/sw/libclkgen.so, which the unit tests run against the register model and, under cocotb, against the RTL |
 | `make layout` | draws presc45 with layout/presc45.tcl in Magic, into build/presc45.gds |
 | `make layout_plot` | draws doc/plots/presc45_layout.png from that layout with KLayout |
-| `make crossings` | runs each block's shortest bench, outside CI, at the crossings of benches/crossings.toml (slow and cold, fast and hot with low supply, and each process corner with the other's passives), starts the lor bench there from a model bench run at the same crossing, runs the start bench at slow and cold, and keeps every figure and row line in build/crossings/rows.txt; CROSSING_JOBS (2) sets the cores it takes |
+| `make crossings` | runs each block's shortest bench, outside CI, at the crossings of benches/crossings.toml (slow and cold, fast and hot with low and with high supply, and each process corner with the other's passives), starts the lor bench there from a model bench run at the same crossing, runs the logic's lock cases against that run's corner file at fast and hot with high supply, runs the start bench at slow and cold, and keeps every figure and row line in build/crossings/rows.txt; CROSSING_JOBS (2) sets the cores it takes |
 | `make corners` | draws the prescaler, then runs the model bench at tt, slow and fast with MODEL_DRIFT=1, which adds the ring's runs at the other temperatures (the drift held, and the window ends that the bring-up cases read), and copies the measured parameters that the logic bench reads into model/corners/; the jitter estimate runs at slow |
 | `make power` | runs benches/power.sp at the typical corner in plain ngspice, outside CI: the closed loop at N = 25 with every analog block on its own supply, printing each block's power over the last 20 reference cycles and their sum, with the log in build/power/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
