@@ -207,10 +207,10 @@ def test_cooling_scale_of_band_11_at_tt():
         cooling_scale(ends, 0, 27.0, -40)
 
 
-def calibrated(outcome, starts=1):
-    """Band and pump code that each of the given number of starts at N = 16 on the tt corner file
-    leaves in the registers."""
-    control = started(16, outcome)
+def calibrated(outcome, starts=1, ratio=16):
+    """Band and pump code that each of the given number of starts at the ratio on the tt corner
+    file leaves in the registers."""
+    control = started(ratio, outcome)
     found = []
     for start in range(starts):
         if start:
@@ -224,25 +224,29 @@ def calibrated(outcome, starts=1):
     return found
 
 
-def reachable_at_16():
-    control = started(16)
-    return calibration.calibration_outcomes(*(control.tap_frequencies(tap) for tap in (0.35, 0.50, 0.65)), 16)
+def reachable_at(ratio):
+    control = started(ratio)
+    return calibration.calibration_outcomes(*(control.tap_frequencies(tap) for tap in (0.35, 0.50, 0.65)), ratio)
+
+
+# the lowest ratio at which the tt corner file's counts can reach more than one outcome
+SEVERAL = next(ratio for ratio in range(16, 26) if len(reachable_at(ratio)) > 1)
 
 
 def test_calibration_takes_a_given_outcome_that_the_counts_reach():
-    reachable = reachable_at_16()
-    floor, = calibrated(None)
+    reachable = reachable_at(SEVERAL)
+    floor, = calibrated(None, ratio=SEVERAL)
     assert floor in reachable
     other = sorted(pair for pair in reachable if pair != floor and pair[1] is not None)[0]
-    assert calibrated({16: other}, starts=2) == [other, other]
+    assert calibrated({SEVERAL: other}, starts=2, ratio=SEVERAL) == [other, other]
 
 
 def test_calibrations_take_a_list_of_outcomes_in_order():
-    reachable = reachable_at_16()
-    floor, = calibrated(None)
+    reachable = reachable_at(SEVERAL)
+    floor, = calibrated(None, ratio=SEVERAL)
     other = sorted(pair for pair in reachable if pair != floor and pair[1] is not None)[0]
-    assert calibrated({16: [other, floor]}, starts=2) == [other, floor]
-    assert calibrated({16: [floor, other]}, starts=3) == [floor, other, other]
+    assert calibrated({SEVERAL: [other, floor]}, starts=2, ratio=SEVERAL) == [other, floor]
+    assert calibrated({SEVERAL: [floor, other]}, starts=3, ratio=SEVERAL) == [floor, other, other]
 
 
 def test_calibration_refuses_an_outcome_that_the_counts_cannot_reach():
