@@ -1277,51 +1277,121 @@ Crossings
 
 `make crossings` runs each block's shortest bench once, outside CI, at the crossings of benches/crossings.toml: slow and cold (ss, 1.71 V, −40 C, passives high), fast and hot with low and with high supply (ff, 1.71 V and 1.89 V, 125 C, passives low), and each process corner with the other's passives (ss, 1.71 V, 125 C with low res_high_po and cap_mim_m3_1; ff, 1.89 V, −40 C with high). The benches are vco, vco_entry, div_1150mhz, presc45 (extracted, through benches/presc45_crossings.toml), pfdcp without mismatch, outbuf and pwd, and the lor bench, which starts from the corner file that the model bench writes at the same crossing, so the model's rows are run there too. At ff, 1.89 V, 125 C the logic's lock cases for every ratio from 16 to 25 also run against that corner file (bench logic_lock, row logic_lock_fast_hot_high), because band 0 is fastest there and N = 16 needs its count at the 0.35 tap below the target. Every figure and row line is kept in build/crossings/rows.txt.
 
-The start bench (benches/start.py and start.sp, with tb/start_top.sv) runs at slow and cold alone, where the ring is slowest at the check. It starts the whole analog core from power-on under the co-simulated control logic, which drives every control word into the transistors and reads their clocks from time 0, and writes a manual start at N = 25 with band 14 and pump code 15. Its project row start_ring_check holds that the ring check passes with no cal_error. In D16 (schematic with the extracted prescaler, co-simulated RTL) the ring ran at 477.05 MHz at band 8 and the middle tap, and the check counted 12 pout edges at /4 and ended 1680.1 ns after power-on.
+The start bench (benches/start.py and start.sp, with tb/start_top.sv) runs at slow and cold alone, where the ring is slowest at the check. It starts the whole analog core from power-on under the co-simulated control logic, which drives every control word into the transistors and reads their clocks from time 0, and writes a manual start at N = 25 with band 14 and pump code 15. Its project row start_ring_check holds that the ring check passes with no cal_error. In D27 (schematic with the extracted prescaler, co-simulated RTL) the ring ran at 475.45 MHz at band 8 and the middle tap, and the check counted 12 pout edges at /4 and ended 1680.1 ns after power-on.
 
-The table comes from T1 (schematic with the extracted prescaler, and model figures from schematic block benches for the model rows). All 88 row lines that the benches print at the crossings were met. The locked jitter row reads as not measured at every crossing, because the model bench makes its estimate at the slow corner alone, and the closed transistor loop (loop bench) was not run at any crossing. The drift held is the model bench's temperature figure, which no row judges.
+The first table gives the rows that the ring's floor reaches, on the split floor: the vco bench from D25, and the model, lor, logic_lock and start benches from D27 (schematic with the extracted prescaler; model figures from schematic block benches for the model rows; co-simulated RTL for the lor and start benches). At ss, 1.71 V, −40 C the vco bench did not finish within signoff's time limit for a deck on the split floor, because ngspice found about half of its operating points only by its transient op, which runs the enabled ring for minutes after gmin and source stepping fail (listed in signoff/pending). Its ring rows there come from D24, on the whole floor from the floor reference, whose ib_vco at that point is the same within 0.1%. The second table gives the blocks that the floor does not reach from T4, on the whole floor from the reference, with band_entry_shift, a ring figure, from the same run. Every row line that these runs print was met, apart from the jitter row, which reads as not measured at every crossing because the model bench makes its estimate at the slow corner alone. The closed transistor loop (loop bench) was not run at any crossing, and the model bench at the crossings leaves the drift held to make corners. On the floor from the vdd/R reference band 0 started at 668.9 MHz at ff, 1.89 V, 125 C and N = 16 ended in cal_error there (D21). T1 (commit e8f45a6) holds the crossings of that floor.
 
-At ff, 1.89 V, 125 C with low passives, which no crossing holds, band 0 starts at 668.9 MHz at the 0.35 tap (D20, schematic with the extracted prescaler), above the 640 MHz of the range. The ring's floor current is a copy of vdd over a res_high_po resistor, so it is largest there. This miss is open in signoff/pending (range_fast_hot_high).
-
-.. list-table:: Crossing runs (T1)
+.. list-table:: Crossing runs of the ring, the loop model and the logic (D25, D27)
    :header-rows: 1
 
    * - Row
      - ss, 1.71 V, −40 C, passives high
      - ff, 1.71 V, 125 C, passives low
+     - ff, 1.89 V, 125 C, passives low
      - ss, 1.71 V, 125 C, passives low
      - ff, 1.89 V, −40 C, passives high
    * - range_low (MHz, at most 640)
-     - 271.5
-     - 587.2
-     - 521.0
-     - 339.3
+     - 269.0
+     - 570.0
+     - 628.9
+     - 499.4
+     - 338.8
    * - range_high (MHz, at least 1000)
-     - 1036.5
-     - 1843.2
-     - 1478.1
-     - 1573.1
+     - 1031.4
+     - 1824.8
+     - 2096.3
+     - 1455.0
+     - 1572.0
    * - band_overlap (%, at least 15)
-     - 48.1
-     - 36.1
-     - 16.8
-     - 60.6
+     - 48.9
+     - 40.5
+     - 45.0
+     - 28.2
+     - 60.7
    * - ring_floor (MHz, at least 250)
-     - 269.3
-     - 554.2
-     - 505.6
-     - 323.0
+     - 266.7
+     - 535.2
+     - 570.2
+     - 481.7
+     - 322.6
    * - duty_low / duty_high (%, 47 to 53)
-     - 50.20 / 51.51
-     - 49.51 / 50.50
-     - 49.96 / 50.50
-     - 50.14 / 51.82
-   * - band_entry_shift (%, at most 0.1)
-     - 0.050
+     - 50.19 / 51.55
+     - 49.53 / 50.53
+     - 49.54 / 50.60
+     - 49.99 / 50.56
+     - 50.15 / 51.83
+   * - bandwidth_min (MHz, at least 0.8)
+     - 1.227
+     - 1.372
+     - 1.308
+     - 1.033
+     - 1.462
+   * - bandwidth_max (MHz, at most 2.0)
+     - 1.799
+     - 1.680
+     - 1.729
+     - 1.400
+     - 1.703
+   * - phase_margin (deg, at least 50)
+     - 62.2
+     - 64.4
+     - 64.3
+     - 62.7
+     - 62.7
+   * - lock_time (us, at most 16)
+     - 13.32
+     - 12.82
+     - 13.32
+     - 12.82
+     - 13.32
+   * - ref_spur (dBc, at most −35, stretch)
+     - −79.0
+     - −79.9
+     - −81.4
+     - −79.2
+     - −79.4
+   * - lor_detect (divider cycles, at most 8)
+     - 7
+     - 7
+     - 7
+     - 7
+     - 7
+   * - lor_handover (at least 0.45)
+     - 0.480
+     - 0.497
+     - 0.495
+     - 0.494
+     - 0.478
+   * - logic_lock_fast_hot_high (failed lock cases, at most 0)
+     - not run
+     - not run
+     - 0
+     - not run
+     - not run
+   * - start_ring_check (1)
+     - 1
+     - not run
+     - not run
+     - not run
+     - not run
+
+.. list-table:: Crossing runs of the blocks that the floor does not reach (T4)
+   :header-rows: 1
+
+   * - Row
+     - ss, 1.71 V, −40 C, passives high
+     - ff, 1.71 V, 125 C, passives low
+     - ff, 1.89 V, 125 C, passives low
+     - ss, 1.71 V, 125 C, passives low
+     - ff, 1.89 V, −40 C, passives high
+   * - band_entry_shift (%, at most 0.1), on the whole floor from the reference
+     - 0.035
      - 0.014
-     - 0.029
-     - 0.014
+     - 0.013
+     - 0.028
+     - 0.013
    * - divide_1150mhz (ratios, 10)
+     - 10
      - 10
      - 10
      - 10
@@ -1331,29 +1401,35 @@ At ff, 1.89 V, 125 C with low passives, which no crossing holds, band 0 starts a
      - 2
      - 2
      - 2
+     - 2
    * - static phase error without mismatch (ps)
-     - 52.6
-     - 60.6
-     - 77.0
-     - 60.5
+     - 53.0
+     - 60.0
+     - 53.3
+     - 77.4
+     - 61.1
    * - reset pulse, up / dn (ps, 250 to 400 planned)
      - 384 / 391
      - 294 / 299
-     - 334 / 339
-     - 286 / 291
+     - 256 / 259
+     - 334 / 338
+     - 285 / 291
    * - mux_handover (at least 0.45)
      - 0.491
      - 0.497
+     - 0.495
      - 0.497
      - 0.499
    * - mux_duty_error (%, at most 1.5)
      - 0.92
      - 0.25
+     - 0.41
      - 0.23
      - 0.10
    * - mux_ring_enable_delay (ps, at most 400)
-     - 287
+     - 286
      - 212
+     - 185
      - 266
      - 174
    * - mux_stopped_ring (1)
@@ -1361,9 +1437,11 @@ At ff, 1.89 V, 125 C with low passives, which no crossing holds, band 0 starts a
      - 1
      - 1
      - 1
+     - 1
    * - pwd_threshold (ns, 0.8 to 3)
      - 2.08
      - 1.28
+     - 1.23
      - 1.41
      - 1.68
    * - pwd_flags (1)
@@ -1371,48 +1449,9 @@ At ff, 1.89 V, 125 C with low passives, which no crossing holds, band 0 starts a
      - 1
      - 1
      - 1
-   * - bandwidth_min (MHz, at least 0.8)
-     - 1.089
-     - 1.276
-     - 0.834
-     - 1.484
-   * - bandwidth_max (MHz, at most 2.0)
-     - 1.787
-     - 1.714
-     - 1.210
-     - 1.702
-   * - phase_margin (deg, at least 50)
-     - 62.3
-     - 64.2
-     - 60.3
-     - 62.7
-   * - lock_time (us, at most 16)
-     - 15.13
-     - 14.23
-     - 15.13
-     - 15.13
-   * - ref_spur (dBc, at most −35, stretch)
-     - −79.0
-     - −80.5
-     - −80.5
-     - −79.5
-   * - drift held (C, no row)
-     - 15
-     - 104
      - 1
-     - 62
-   * - lor_detect (divider cycles, at most 8)
-     - 7
-     - 7
-     - 7
-     - 7
-   * - lor_handover (at least 0.45)
-     - 0.480
-     - 0.497
-     - 0.494
-     - 0.478
 
-The reset pulse stays within the 250 to 400 ps planned for every corner at all four crossings, and the ring covers 640 to 1000 MHz at all four.
+The reset pulse stays within the 250 to 400 ps planned for every corner at all five crossings, and the ring covers 640 to 1000 MHz at all five.
 
 Not characterised yet
 ---------------------

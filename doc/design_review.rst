@@ -105,7 +105,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
    * - 19
      - At ss, 1.71 V and −40 C band 15 reaches only 572 to 818 MHz, through the beta multiplier, the floor mirror's headroom and the V-I converter's threshold.
      - blocks range_high and band_overlap at a crossing
-     - The floor is copied from the vdd/R reference, whose current holds at 27.2 uA there against 14.2 uA from the beta multiplier, and the squarer's output pull-up is 9.8 um (commit 046a4e1). The vco bench then meets every row at ss, 1.71 V and −40 C (271.5 to 1036.5 MHz, overlap 48.1%, floor 269.3 MHz) and at ff, 1.71 V and 125 C, as well as at tt, slow and fast, in development runs (schematic, extracted prescaler), and every row of the vco bench was met at the four crossings of make crossings on commit e8f45a6. The V-I converter's threshold still leaves it 2.1 uA at 0.35 of vdd in the cold.
+     - Half the floor is copied from the vdd/R reference and half from the floor reference, 26.9 uA there against 14.2 uA from the beta multiplier, and the squarer's output pull-up is 9.8 um (commit 046a4e1). The vco bench meets every row at ss, 1.71 V and −40 C on the whole floor from the floor reference, whose current there is the same within 0.1% (268.97 to 1031.36 MHz, overlap 48.94%, floor 266.68 MHz, D24 of the datasheet), and at the other four crossings and three corners on the split floor (D25). The V-I converter's threshold still leaves it 2.1 uA at 0.35 of vdd in the cold.
      - vco bench at both crossings, run by make crossings outside CI
    * - 20
      - The trim counts the ring's average gain over the window, while the loop runs on the local gain at its lock voltage, 0.70 to 0.82 of the average at the low end.

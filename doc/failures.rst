@@ -976,6 +976,6 @@ Three references were compared on operating points of the bias and vco cells at 
 
 Attempt 1 (commit b30eb89) held the replica's voltage across a 154 kOhm string carrying a quarter of the floor. Every vco row was met at the eight points (range_low 586.3 MHz at the hot point, D23), but the loop's phase margin was 44 to 46 degrees at the hot points with low passives, where ib_vco rang after a supply step, and at slow the floor line settled within 1 mV 1.55 us after bias_en. In attempt 2 (commits e21ef30 and 83b9ac0) the string carries the whole floor (about 38 kOhm, M32 four units as M14), which gave 76 to 90 degrees, ib_vco within 1% 156 to 412 ns after bias_en, and range_low 585.5 MHz at the hot point (D22, D23). The floor at slow then fell from 23.2 to 19.0 uA. A smaller floor share widened each band there, band 11 became reachable at 640 MHz with pump code 10, and the jitter estimate at slow rose to 15.24 ps against at most 15 (T5). The temperature slope that lowers the hot, fast point also lowers the slow corner, which is hot as well, and the resistor's spread separates the two by 31%, so no level of that reference met both. In attempt 3 (commit b0492cd) M14 takes two units from the loop and M36 two units from gu, so half the floor follows vdd/R as before. The model bench at slow then gave 13.28 ps (band 10, code 12, D26) and the vco bench range_low 628.85 MHz at the hot point (D25).
 
-Two faults of the first passes were found on the way. ngspice found the vco bench's operating point at ss, 1.71 V, −40 C by its transient op after gmin and source stepping failed, and the 32 us floor filter kept the line 21.8 mV off, so ring_floor read 229.9 MHz (D23). The vco benches now hold por high in the operating point and release it at 1 ns, as por falls after the ring check, so the filter starts settled whichever way the point is found (D24). The floor loop itself made the operating point hard to find: with a PMOS switch in the replica's drain and a pull-down on fd, the transient op was needed at 3 to 5 of 50 points of process, temperature, supply and passives, against none for the cell before, and a ring deck at tt and −40 C ran 25 CPU-minutes in it during make corners (T5). The replica's enable switch now sits at its diode's foot, which also holds fd at vss while the cell is off, and the transient op was needed at 1 of 75 points (D22).
+Two faults of the first passes were found on the way. ngspice found the vco bench's operating point at ss, 1.71 V, −40 C by its transient op after gmin and source stepping failed, and the 32 us floor filter kept the line 21.8 mV off, so ring_floor read 229.9 MHz (D23). The vco benches now hold por high in the operating point and release it at 1 ns, as por falls after the ring check, so the filter starts settled whichever way the point is found (D24). The floor loop itself made the operating point hard to find: with a PMOS switch in the replica's drain and a pull-down on fd, the transient op was needed at 3 to 5 of 50 points of process, temperature, supply and passives, against none for the cell before, and a ring deck at tt and −40 C ran 25 CPU-minutes in it during make corners (T5). The replica's enable switch now sits at its diode's foot, which also holds fd at vss while the cell is off, and the transient op was needed at 1 of 75 points (D22). With the floor split in attempt 3, the vco bench at ss, 1.71 V, −40 C found about half of its operating points by the transient op again, which runs the enabled ring for minutes, and did not finish within signoff's time limit for a deck (D25). That crossing's ring rows come from D24, whose ib_vco there is the same within 0.1%, and the case is open in signoff/pending.
 
 At tt, band 13 with vctrl at 0.9 V moves +3.6% from 27 to 125 C with the split floor, +0.5% with the whole floor from the reference and +6.1% from vdd/R, and its supply pushing is 806, 603 and 995 MHz/V (D22). With the split floor and por high the floor line settles within 1 mV 1.39 us after bias_en at slow, the latest of the corners and crossings, inside the 1.4 us to the end of the ring check (D22).
