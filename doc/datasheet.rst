@@ -64,6 +64,11 @@ Each figure names the run that made it by the label of the table below. A sign-o
      - Commit
      - Date
      - Kind
+   * - S7
+     - sign-off run, 36 min 36 s and 232.3 CPU-minutes by time(1), with development ngspice runs on the same machine for its first 12 minutes
+     - 9209a52
+     - 2026-12-25
+     - by row
    * - S6
      - sign-off run, 28 min 44 s and 193.2 CPU-minutes by time(1)
      - 44bec57
@@ -263,7 +268,7 @@ Each figure names the run that made it by the label of the table below. A sign-o
 Results
 -------
 
-The table gives every row of the specification and the project's own rows at each sign-off corner from run S6, with the bench and kind of each figure and its status. doc/results.py writes it, and the README's table, from that run's values and report. Each figure is the worst over the samples and cases that the row names. The logic and flow benches have no transistor corner and their rows stand in the tt column. The flow's setup and hold slack is the worse of its slow and fast Liberty corners. Rows that are not met are listed in signoff/pending with their reasons.
+The table gives every row of the specification and the project's own rows at each sign-off corner from run S7, with the bench and kind of each figure and its status. doc/results.py writes it, and the README's table, from that run's values and report. Each figure is the worst over the samples and cases that the row names. The logic and flow benches have no transistor corner and their rows stand in the tt column. The flow's setup and hold slack is the worse of its slow and fast Liberty corners. Rows that are not met are listed in signoff/pending with their reasons.
 
 .. include:: results.rst
 
@@ -742,7 +747,7 @@ Ring tuning range
 
 The ring's range is set by V-I conversion of vctrl plus a floor current, ten times the ib_vco that the bias cell's floor reference sinks, summed in the vbn diode xmnn (36/2) and mirrored to the vbp diode by xmnp (35/2), which starve the three stages. ib_vco is the sum of two halves. One copies the vdd/R reference of the pump current, as the whole floor did before. The other is half the current of the floor reference, which holds the source-gate voltage of a wide PMOS at the core current (xm27, 40/1) across a res_high_po string from vdd, so that it does not follow vdd and falls with temperature, where the ring runs faster for its current. ib_vco is 27.6 uA at tt, 21.1 uA at slow, 35.2 uA at fast, 26.9 uA at ss, 1.71 V, −40 C with high passives and 27.4 uA at ff, 1.89 V, 125 C with low passives (D22). The vdd/R half keeps the floor at the slow corner, where a smaller share of floor widens each band and raises the jitter, and the reference's half keeps band 0 under 640 MHz at ff, 1.89 V, 125 C. The floor current's gate line is filtered at 5 kHz (3.2 MOhm of res_high_po and 10 pF of MIM to vdd) and switched past while por is high, so it settles before the ring check and then keeps the bias cell's noise out of the ring. The floor is gated by en at its output device only, and the line is biased from bias_en, which the logic raises 0.8 us before en. The switch-side plates of each off bank bit are tied to 0.4 of vdd through res_high_po scaled with the plate, so a band entered from either side settles within the band search's 100 ns.
 
-Frequency in MHz of each band at 0.35 and 0.65 of vdd, measured at clk_out with the ring loaded as in the top level by the prescaler, the output mux and the 22 fF route (vco bench, D1). With vctrl at 0 V band 0 runs at 419 (tt), 314 (slow) and 590 MHz (fast), and the duty cycle at clk_out stays within 49.2 to 51.2% over every case. Band 8 at 0.65 of vdd entered from band 9 or band 7 is within 0.017%, 0.025% and 0.026% of its frequency run alone, 100 ns after the step. The vco rows of S1 give the same figures to the digits shown.
+Frequency in MHz of each band at 0.35 and 0.65 of vdd, measured at clk_out with the ring loaded as in the top level by the prescaler, the output mux and the 22 fF route (vco bench, S7). With vctrl at 0 V band 0 runs at 407 (tt), 289 (slow) and 591 MHz (fast), and the duty cycle at clk_out stays within 49.1 to 51.2% over every case. Band 8 at 0.65 of vdd entered from band 9 or band 7 is within 0.035% of its frequency run alone at slow, 100 ns after the step (vco_entry, S7).
 
 The vco bench ends each case once ten cycles at clk_out are in, runs a slower ring's case again for longer, and keeps only the nodes that it measures. The band entry runs are a bench of their own (vco_entry, benches/vco_entry.sp), run at the slow corner alone, where the row band_entry_shift judges vco_entry.band_entry_shift_pct.
 
@@ -754,71 +759,71 @@ The vco bench ends each case once ten cycles at clk_out are in, runs a slower ri
      - slow
      - fast
    * - 0
-     - 435 to 550
-     - 329 to 399
-     - 611 to 807
+     - 424 to 543
+     - 305 to 384
+     - 613 to 808
    * - 1
-     - 454 to 574
-     - 344 to 417
-     - 638 to 841
+     - 442 to 566
+     - 319 to 401
+     - 640 to 843
    * - 2
-     - 477 to 603
-     - 362 to 438
-     - 670 to 882
+     - 465 to 594
+     - 336 to 422
+     - 672 to 884
    * - 3
-     - 501 to 632
-     - 380 to 460
-     - 702 to 923
+     - 488 to 623
+     - 353 to 442
+     - 704 to 925
    * - 4
-     - 531 to 669
-     - 404 to 488
-     - 742 to 975
+     - 517 to 659
+     - 375 to 470
+     - 745 to 977
    * - 5
-     - 560 to 704
-     - 426 to 514
-     - 782 to 1026
+     - 545 to 695
+     - 396 to 495
+     - 785 to 1028
    * - 6
-     - 595 to 748
-     - 454 to 547
-     - 830 to 1087
+     - 580 to 737
+     - 422 to 527
+     - 833 to 1088
    * - 7
-     - 632 to 792
-     - 483 to 581
-     - 881 to 1150
+     - 616 to 782
+     - 449 to 560
+     - 883 to 1152
    * - 8
-     - 684 to 855
-     - 525 to 630
-     - 953 to 1241
+     - 666 to 843
+     - 488 to 607
+     - 956 to 1243
    * - 9
-     - 732 to 912
-     - 563 to 674
-     - 1019 to 1323
+     - 714 to 900
+     - 524 to 650
+     - 1022 to 1326
    * - 10
-     - 793 to 985
-     - 612 to 730
-     - 1100 to 1424
+     - 773 to 972
+     - 570 to 705
+     - 1104 to 1426
    * - 11
-     - 858 to 1062
-     - 663 to 789
-     - 1189 to 1531
+     - 837 to 1048
+     - 619 to 762
+     - 1192 to 1534
    * - 12
-     - 946 to 1167
-     - 737 to 874
-     - 1305 to 1674
+     - 924 to 1152
+     - 689 to 845
+     - 1309 to 1677
    * - 13
-     - 1038 to 1273
-     - 811 to 956
-     - 1428 to 1820
+     - 1014 to 1257
+     - 759 to 925
+     - 1432 to 1823
    * - 14
-     - 1159 to 1411
-     - 909 to 1065
-     - 1584 to 2004
+     - 1133 to 1394
+     - 854 to 1032
+     - 1588 to 2007
    * - 15
-     - 1292 to 1559
-     - 1014 to 1179
-     - 1758 to 2203
+     - 1264 to 1541
+     - 956 to 1144
+     - 1763 to 2206
 
-doc/plots/tuning.png shows every band at the 0.35 and 0.65 taps, drawn by `model/plots.py tuning` from the vco bench of S2 (schematic, extracted prescaler).
+doc/plots/tuning.png shows every band at the 0.35 and 0.65 taps, drawn by `model/plots.py tuning` from the vco bench of S7 (schematic, extracted prescaler).
 
 .. image:: plots/tuning.png
 

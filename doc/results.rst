@@ -1,4 +1,4 @@
-.. written by doc/results.py from the signoff run at commit 44bec57 (2026-12-25)
+.. written by doc/results.py from the signoff run at commit 9209a52 (2026-12-25)
 
 .. list-table::
    :header-rows: 1
@@ -13,7 +13,7 @@
      - Status
    * - lock_typical (ps)
      - at most 150
-     - 58.53
+     - 59.21
      - 
      - 
      - loop
@@ -21,15 +21,15 @@
      - met
    * - lock_corners (ps)
      - at most 150
-     - 58.53
-     - 80.76
-     - 72.96
+     - 59.21
+     - 53.05
+     - 73.28
      - loop
      - schematic, extracted prescaler
      - met
    * - power (mW)
      - at most 16
-     - 5.028
+     - 5.107
      - 
      - 
      - loop
@@ -37,81 +37,81 @@
      - met
    * - model_agreement (%)
      - at most 20
-     - 3.851
-     - 4.109
-     - 5.748
+     - 6.023
+     - 4.436
+     - 5.733
      - loop
      - schematic, extracted prescaler
      - met
    * - range_low (MHz)
      - at most 640
-     - 435
-     - 329.2
-     - 611.3
+     - 423.6
+     - 305.4
+     - 613.3
      - vco
      - schematic, extracted prescaler
      - met
    * - range_high (MHz)
      - at least 1000
-     - 1558.8
-     - 1179.2
-     - 2203.0
+     - 1541.5
+     - 1144.2
+     - 2206.1
      - vco
      - schematic, extracted prescaler
      - met
    * - band_overlap (%)
      - at least 15
-     - 47.2
-     - 32.16
-     - 58.58
+     - 49.89
+     - 42.94
+     - 58.36
      - vco
      - schematic, extracted prescaler
      - met
    * - ring_floor (MHz)
      - at least 250
-     - 418.6
-     - 313.9
-     - 589.6
+     - 406.8
+     - 288.6
+     - 591.3
      - vco
      - schematic, extracted prescaler
      - met
    * - duty_low (%)
      - at least 47
-     - 50.06
-     - 49.76
-     - 49.15
+     - 50.08
+     - 49.75
+     - 49.14
      - vco
      - schematic, extracted prescaler
      - met
    * - duty_high (%)
      - at most 53
-     - 51.15
-     - 50.59
-     - 50.68
+     - 51.23
+     - 50.72
+     - 50.67
      - vco
      - schematic, extracted prescaler
      - met
    * - bandwidth_min (MHz)
      - at least 0.8
-     - 1.439
-     - 1.313
-     - 1.418
+     - 1.406
+     - 1.341
+     - 1.424
      - model
      - model, from schematic block benches with the extracted prescaler
      - met
    * - bandwidth_max (MHz)
      - at most 2
-     - 1.719
-     - 1.652
-     - 1.666
+     - 1.714
+     - 1.741
+     - 1.705
      - model
      - model, from schematic block benches with the extracted prescaler
      - met
    * - phase_margin (deg)
      - at least 50
-     - 63.93
-     - 62.25
-     - 64.16
+     - 63.95
+     - 61.72
+     - 64.17
      - model
      - model, from schematic block benches with the extracted prescaler
      - met
@@ -126,16 +126,16 @@
    * - jitter (ps)
      - at most 15
      - 
-     - 13.5
+     - 13.28
      - 
      - model
      - model, from schematic block benches with the extracted prescaler
      - met
    * - ref_spur (dBc), stretch
      - at most -35
-     - -79.05
-     - -80.86
-     - -78.4
+     - -78.79
+     - -79.24
+     - -78.41
      - model
      - model, from schematic block benches with the extracted prescaler
      - printed, gates nothing
@@ -149,17 +149,17 @@
      - met
    * - lor_handover
      - at least 0.45
-     - 0.4874
-     - 0.4909
-     - 0.4913
+     - 0.4864
+     - 0.4867
+     - 0.4917
      - lor
      - schematic, extracted prescaler, co-simulated RTL
      - met
    * - static_phase_error (ps)
      - at most 150
-     - 112.5
-     - 127.4
-     - 93.64
+     - 110.2
+     - 121.3
+     - 93.36
      - pfdcp
      - schematic
      - met
@@ -278,15 +278,15 @@
    * - band_entry_shift (%)
      - at most 0.1
      - 
-     - 0.02454
+     - 0.03519
      - 
      - vco_entry
      - schematic, extracted prescaler
      - met
    * - model_gain_factor
      - 0.9 to 1.1
-     - 1.004
-     - 0.9845
+     - 0.9535
+     - 0.9999
      - 1.003
      - loop
      - schematic, extracted prescaler

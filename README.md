@@ -15,30 +15,30 @@ clkgen is a 640 to 1000 MHz integer-N clock synthesizer for the general clock ge
 
 ## Results
 
-Every figure in this table comes from one run of `signoff run` on signoff/clkgen.toml and signoff/presc45.toml, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-25 at commit 44bec57 (run S6 of the datasheet), and is the worst value over the corners and mismatch samples that the row names (doc/results.py writes the table from that run). Both configurations ended in SIGNOFF PASS. Rows named mux_*, pwd_*, band_entry_shift, model_gain_factor, divider_held_modulus and prescaler_ratios are the project's own; the logic and flow rows have no transistor corner and stand in the tt column. The Kind column says where each figure comes from. Schematic figures are simulated on the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads. The prescaler presc45 is drawn, and every bench that holds it simulates its extracted netlist (capacitance only), so schematic figures marked "extracted prescaler" include it. Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
+Every figure in this table comes from one run of `signoff run` on signoff/clkgen.toml and signoff/presc45.toml, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-25 at commit 9209a52 (run S7 of the datasheet), and is the worst value over the corners and mismatch samples that the row names (doc/results.py writes the table from that run). Both configurations ended in SIGNOFF PASS. Rows named mux_*, pwd_*, band_entry_shift, model_gain_factor, divider_held_modulus and prescaler_ratios are the project's own; the logic and flow rows have no transistor corner and stand in the tt column. The Kind column says where each figure comes from. Schematic figures are simulated on the kit's transistors, resistors and capacitors from the xschem netlists with estimated wire loads. The prescaler presc45 is drawn, and every bench that holds it simulates its extracted netlist (capacitance only), so schematic figures marked "extracted prescaler" include it. Model figures come from the sampled loop model fed with block benches run at the same corner in the same run.
 
 <!-- results table: written by doc/results.py -->
 | Row | Limit | tt | slow | fast | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| lock_typical (ps) | at most 150 | 58.53 |  |  | loop | schematic, extracted prescaler | met |
-| lock_corners (ps) | at most 150 | 58.53 | 80.76 | 72.96 | loop | schematic, extracted prescaler | met |
-| power (mW) | at most 16 | 5.028 |  |  | loop | schematic, extracted prescaler | met |
-| model_agreement (%) | at most 20 | 3.851 | 4.109 | 5.748 | loop | schematic, extracted prescaler | met |
-| range_low (MHz) | at most 640 | 435 | 329.2 | 611.3 | vco | schematic, extracted prescaler | met |
-| range_high (MHz) | at least 1000 | 1558.8 | 1179.2 | 2203.0 | vco | schematic, extracted prescaler | met |
-| band_overlap (%) | at least 15 | 47.2 | 32.16 | 58.58 | vco | schematic, extracted prescaler | met |
-| ring_floor (MHz) | at least 250 | 418.6 | 313.9 | 589.6 | vco | schematic, extracted prescaler | met |
-| duty_low (%) | at least 47 | 50.06 | 49.76 | 49.15 | vco | schematic, extracted prescaler | met |
-| duty_high (%) | at most 53 | 51.15 | 50.59 | 50.68 | vco | schematic, extracted prescaler | met |
-| bandwidth_min (MHz) | at least 0.8 | 1.439 | 1.313 | 1.418 | model | model, from schematic block benches with the extracted prescaler | met |
-| bandwidth_max (MHz) | at most 2 | 1.719 | 1.652 | 1.666 | model | model, from schematic block benches with the extracted prescaler | met |
-| phase_margin (deg) | at least 50 | 63.93 | 62.25 | 64.16 | model | model, from schematic block benches with the extracted prescaler | met |
+| lock_typical (ps) | at most 150 | 59.21 |  |  | loop | schematic, extracted prescaler | met |
+| lock_corners (ps) | at most 150 | 59.21 | 53.05 | 73.28 | loop | schematic, extracted prescaler | met |
+| power (mW) | at most 16 | 5.107 |  |  | loop | schematic, extracted prescaler | met |
+| model_agreement (%) | at most 20 | 6.023 | 4.436 | 5.733 | loop | schematic, extracted prescaler | met |
+| range_low (MHz) | at most 640 | 423.6 | 305.4 | 613.3 | vco | schematic, extracted prescaler | met |
+| range_high (MHz) | at least 1000 | 1541.5 | 1144.2 | 2206.1 | vco | schematic, extracted prescaler | met |
+| band_overlap (%) | at least 15 | 49.89 | 42.94 | 58.36 | vco | schematic, extracted prescaler | met |
+| ring_floor (MHz) | at least 250 | 406.8 | 288.6 | 591.3 | vco | schematic, extracted prescaler | met |
+| duty_low (%) | at least 47 | 50.08 | 49.75 | 49.14 | vco | schematic, extracted prescaler | met |
+| duty_high (%) | at most 53 | 51.23 | 50.72 | 50.67 | vco | schematic, extracted prescaler | met |
+| bandwidth_min (MHz) | at least 0.8 | 1.406 | 1.341 | 1.424 | model | model, from schematic block benches with the extracted prescaler | met |
+| bandwidth_max (MHz) | at most 2 | 1.714 | 1.741 | 1.705 | model | model, from schematic block benches with the extracted prescaler | met |
+| phase_margin (deg) | at least 50 | 63.95 | 61.72 | 64.17 | model | model, from schematic block benches with the extracted prescaler | met |
 | lock_time (us) | at most 16 | 13.32 | 13.32 | 12.82 | model | model, from schematic block benches with the extracted prescaler | met |
-| jitter (ps) | at most 15 |  | 13.5 |  | model | model, from schematic block benches with the extracted prescaler | met |
-| ref_spur (dBc), stretch | at most -35 | -79.05 | -80.86 | -78.4 | model | model, from schematic block benches with the extracted prescaler | printed, gates nothing |
+| jitter (ps) | at most 15 |  | 13.28 |  | model | model, from schematic block benches with the extracted prescaler | met |
+| ref_spur (dBc), stretch | at most -35 | -78.79 | -79.24 | -78.41 | model | model, from schematic block benches with the extracted prescaler | printed, gates nothing |
 | lor_detect | at most 8 | 7 | 7 | 7 | lor | schematic, extracted prescaler, co-simulated RTL | met |
-| lor_handover | at least 0.45 | 0.4874 | 0.4909 | 0.4913 | lor | schematic, extracted prescaler, co-simulated RTL | met |
-| static_phase_error (ps) | at most 150 | 112.5 | 127.4 | 93.64 | pfdcp | schematic | met |
+| lor_handover | at least 0.45 | 0.4864 | 0.4867 | 0.4917 | lor | schematic, extracted prescaler, co-simulated RTL | met |
+| static_phase_error (ps) | at most 150 | 110.2 | 121.3 | 93.36 | pfdcp | schematic | met |
 | logic_setup_slack (ns) | at least 0 | 0.0961 |  |  | flow | routed logic, slow and fast Liberty | met |
 | logic_hold_slack (ns) | at least 0 | 0.0965 |  |  | flow | routed logic, slow and fast Liberty | met |
 | logic_route | at most 0 | 0 |  |  | flow | routed logic, slow and fast Liberty | met |
@@ -53,8 +53,8 @@ Every figure in this table comes from one run of `signoff run` on signoff/clkgen
 | mux_ring_enable_delay (ps) | at most 400 | 214.1 | 265.8 | 174 | outbuf | schematic | met |
 | pwd_threshold (ns) | 0.8 to 3 | 1.5 | 2.247 | 1.031 | pwd | schematic | met |
 | pwd_flags | 1 | 1 | 1 | 1 | pwd | schematic | met |
-| band_entry_shift (%) | at most 0.1 |  | 0.02454 |  | vco_entry | schematic, extracted prescaler | met |
-| model_gain_factor | 0.9 to 1.1 | 1.004 | 0.9845 | 1.003 | loop | schematic, extracted prescaler | met |
+| band_entry_shift (%) | at most 0.1 |  | 0.03519 |  | vco_entry | schematic, extracted prescaler | met |
+| model_gain_factor | 0.9 to 1.1 | 0.9535 | 0.9999 | 1.003 | loop | schematic, extracted prescaler | met |
 | divider_held_modulus | at least 6 | 6 | 6 | 6 | div_held | extracted prescaler, schematic counters | met |
 | prescaler_ratios | 2 | 2 | 2 | 2 | presc45 | extracted | met |
 <!-- end of results table -->
@@ -111,7 +111,7 @@ On a fresh clone two commands are the whole set-up: `make loop` runs the main jo
 | `make power` | runs benches/power.sp at the typical corner in plain ngspice, outside CI: the closed loop at N = 25 with every analog block on its own supply, printing each block's power over the last 20 reference cycles and their sum, with the log in build/power/ |
 | `make behavioural` | the behavioural loop at N = 25 in plain ngspice |
 | `ngspice -D ngbehavior=hsa -b benches/pfdcp.sp` | one deck alone at tt, 1.8 V and 27 C without mismatch, from the project root after `make cells` (every deck in benches/; another corner by the process name on its .lib line). The benches' own runs read the kit with ngbehavior=hsa, and without it the ring runs about 0.6% slow |
-| `bash .ci/run` | what CI runs: prints signoff/pending and runs `make test` under time(1), then prints the wall and CPU time of the whole run and each bench's CPU time; 28 min 44 s on 8 cores and 193.2 CPU-minutes by time(1) at commit 44bec57 (spec check 1283 s, faults check 379 s), and 30 min 11 s and 203.3 CPU-minutes at commit e68aad6, against the 30-minute and 200 CPU-minute aim (signoff/pending, ci_time) |
+| `bash .ci/run` | what CI runs: prints signoff/pending and runs `make test` under time(1), then prints the wall and CPU time of the whole run and each bench's CPU time; 28 min 44 s on 8 cores and 193.2 CPU-minutes by time(1) at commit 44bec57 (spec check 1283 s, faults check 379 s), 30 min 11 s and 203.3 CPU-minutes at commit e68aad6, and 36 min 36 s and 232.3 CPU-minutes at commit 9209a52, with development ngspice runs beside it, against the 30-minute and 200 CPU-minute aim (signoff/pending, ci_time) |
 
 ## Layout
 
