@@ -1,7 +1,7 @@
 clkgen datasheet
 ================
 
-clkgen multiplies a 40 MHz reference by N = 16 to 25 to give 640 to 1000 MHz on SKY130. It is designed for 1.71 to 1.89 V and −40 to 125 C. The loop is a charge-pump PLL around a three-stage current-starved ring with a 4-bit MIM bank. The band is chosen by counting divider edges against the reference, and the pump current is trimmed from two counts of the ring so that Icp·Kvco/N stays close to one value for every ratio, band and corner. Where the rule asks for more than the pump's largest code, the code is held at 15 and the loop runs below the trimmed bandwidth, which happens at the slow corner for the higher ratios. The ring covers the range at the three sign-off corners and at the four crossings of supply, temperature and passives that the Crossings section gives.
+clkgen multiplies a 40 MHz reference by N = 16 to 25 to give 640 to 1000 MHz on SKY130. It is designed for 1.71 to 1.89 V and −40 to 125 C. The loop is a charge-pump PLL around a three-stage current-starved ring with a 4-bit MIM bank. The band is chosen by counting divider edges against the reference, and the pump current is trimmed from two counts of the ring so that Icp·Kvco/N stays close to one value for every ratio, band and corner. Where the rule asks for more than the pump's largest code, the code is held at 15 and the loop runs below the trimmed bandwidth, which happens at the slow corner for the higher ratios. The ring covers the range at the three sign-off corners and at the five crossings of supply, temperature and passives that the Crossings section gives.
 
 "Schematic" means the kit's transistors, resistors and capacitors from the xschem netlists, with estimated wire loads. The prescaler presc45 is drawn, and every bench that holds it simulates its extracted netlist (capacitance only) in place of the schematic, so the divider, ring, loop, model and jitter figures are schematic with the extracted prescaler. "Extracted" marks a figure of the drawn block alone. "Model" means the sampled loop model (model/loop.py) fed with block benches run at the same corner.
 
