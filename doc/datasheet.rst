@@ -260,10 +260,15 @@ Each figure names the run that made it by the label of the table below. A sign-o
      - 2026-12-25
      - schematic with the extracted prescaler, co-simulated RTL; model; RTL and model
    * - T6
-     - `make corners` at tt, slow and fast
+     - `make corners` at tt, slow and fast, 20 min 15 s and 46.3 CPU-minutes by time(1)
      - b0492cd
      - 2026-12-25
      - model
+   * - D28
+     - `make loop` on a fresh clone with an empty HOME, 13 min 3 s and 20.1 CPU-minutes by time(1), with a second `make loop` on the same machine
+     - 9209a52
+     - 2026-12-25
+     - schematic with the extracted prescaler, and model
 
 Results
 -------
@@ -1011,7 +1016,7 @@ The loop bench measures the ring inside the whole analog core at every band's mi
      - 361 / 361
      - 259 / 260
 
-model_error_pct compares the loop model with the schematic transistors on the same run. doc/plots/lock_transient.png shows the tt run of D18, drawn by `model/plots.py lock`. The model is started from the same band, pump code, vctrl, zero node and starting error, with the ring's curve at the five taps, the pump's currents at the code used and the kit's R, C1 and C2 from the same bench, and the figure is the largest difference between the two phase errors at any reference edge, as a share of the starting error. tests/test_loop_agreement.py checks the comparison on traces with a known gap.
+model_error_pct compares the loop model with the schematic transistors on the same run. doc/plots/lock_transient.png shows the tt run of D28, drawn by `model/plots.py lock`. The model is started from the same band, pump code, vctrl, zero node and starting error, with the ring's curve at the five taps, the pump's currents at the code used and the kit's R, C1 and C2 from the same bench, and the figure is the largest difference between the two phase errors at any reference edge, as a share of the starting error. tests/test_loop_agreement.py checks the comparison on traces with a known gap.
 
 Model agreement. The model is also compared with the transistors by its loop gain. The loop bench fits the factor on the model's loop gain (both pump currents scaled) that minimises the squared phase-error difference over the phase step's reference edges, searched from 0.5 to 2, and the project row model_gain_factor holds it between 0.9 and 1.1. In S6 it was 1.004 at tt, 0.985 at slow and 1.003 at fast. A model trace made with 1.25 times the gain fits 1.25 and fails the row (tests/test_loop_agreement.py), while model_agreement gives it about 14% and passes. Beside the phase step the bench runs a frequency step from the same deck, released with vctrl and the zero node at the middle tap (0.5 of vdd) as the logic releases the loop after calibration, with the reference 100 ps after the divider's first edge and a stop at 0.8 us, and runs the model from the same start. It prints the largest gap as a share of the run's largest phase error (freq_step_model_error_pct), the gain factor fitted to that run (freq_step_gain_factor) and the pull-in time in both, from the first reference edge to where the divider's period first equals the reference period. In S5 the gap was 4.10, 3.97 and 1.99% and the fitted factor 0.969, 0.969 and 1.009 at tt, slow and fast, and the pull-in took 0.277, 0.329 and 0.266 us on transistors. D14 gave the same transistor figures, against 0.269, 0.333 and 0.267 us in the model. S6, with the ratio hold, gave a gap of 4.12% and a fitted factor of 0.969 at tt, and a pull-in of 0.277 us on the schematic transistors with the extracted prescaler against 0.269 us in the model. These figures gate nothing. The loop bench now takes the frequency step at tt only, for CPU time; the slow and fast figures above are S5's, whose traces at all three corners stay in tests/cases for tests/test_loop_agreement.py.
 
