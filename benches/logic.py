@@ -12,6 +12,8 @@ root = Path(__file__).resolve().parent.parent
 # the runner hands sys.path to the simulator's Python, which imports model/
 sys.path.insert(0, str(root))
 
+from model.loop import corner_file  # noqa: E402
+
 
 SIGN_OFF_CORNERS = ("tt", "slow", "fast")
 LOCK_CASES = r"\.lock_at_corner/"
@@ -28,7 +30,7 @@ def corner_files(lock_only):
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if not corner:
         raise BenchError("SIGNOFF_CORNER unset, so the corner of the lock cases is unknown")
-    return {corner: root / os.environ.get("CORNER_FILES", "model/corners") / f"{corner}.json"}
+    return {corner: corner_file(root, corner)}
 
 
 def shown(path):

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import calibration, handover, measure, spice  # noqa: E402
-from model.loop import Ring  # noqa: E402
+from model.loop import Ring, corner_file  # noqa: E402
 import loop  # noqa: E402
 
 # N, the target and the preset run's timing are the loop bench's, so both start the same loop
@@ -44,7 +44,7 @@ class BenchError(Exception):
 
 
 def corner_start(corner):
-    path = ROOT / os.environ.get("CORNER_FILES", "model/corners") / f"{corner}.json"
+    path = corner_file(ROOT, corner)
     try:
         data = json.loads(path.read_text())
         trim = data["trims"][str(RATIO)]

@@ -343,11 +343,14 @@ def main():
 
     # A trim that can end in cal_error fails the bench after the corner file is written with the
     # ratios that calibrate, because the logic's lock cases at a crossing read that file.
-    if errors:
-        data["window_ends_hz"] = {f"{temp:g}": {str(band): list(map(float, ends))
-                                                for band, ends in windows[temp].items()}}
-        data["calibration_errors"] = errors
+    def write_corner_file():
+        data["window_ends_hz"] = {f"{t:g}": {str(band): list(map(float, ends)) for band, ends in bands.items()}
+                                  for t, bands in sorted(windows.items())}
         (workdir / f"{corner}.json").write_text(json.dumps(data, indent=1) + "\n")
+
+    if errors:
+        data["calibration_errors"] = errors
+        write_corner_file()
         raise bench.BenchError("calibration fails, because the trim can end in cal_error at " + "; ".join(errors))
     parameters = parameters_from(data, f"{corner} parameters", unmeasured=("pwd_threshold_s",))
 
@@ -382,9 +385,7 @@ def main():
         missing.append(("drift_held_c", "; ".join(failed)))
         data["missing"] = {name: why for name, why in missing}
 
-    data["window_ends_hz"] = {f"{t:g}": {str(band): list(map(float, ends)) for band, ends in bands.items()}
-                              for t, bands in sorted(windows.items())}
-    (workdir / f"{corner}.json").write_text(json.dumps(data, indent=1) + "\n")
+    write_corner_file()
     for case in cases:
         target = case["ratio"] * calibration.F_REF
         case["held"] = {} if failed else window_hold(temp, {t: windows[t][case["band"]] for t in windows}, target)

@@ -1,5 +1,6 @@
 import json
 import math
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -93,6 +94,11 @@ class Parameters:
 
 SCALARS = ("vdd", "temp", "f_ref", "r", "c1", "c2", "reset_pulse_s", "divider_latency_s",
            "pwd_threshold_s")
+
+
+def corner_file(root, corner):
+    """The model's parameter file of a corner: model/corners, or the folder that CORNER_FILES names."""
+    return Path(root) / os.environ.get("CORNER_FILES", "model/corners") / f"{corner}.json"
 
 
 def load_parameters(path):

@@ -13,7 +13,7 @@ from cocotb.triggers import (FallingEdge, First, ReadOnly, RisingEdge,
 from analog import field, level, start
 from bus import write
 from model import calibration, sequence
-from model.loop import Ring, parameters_from
+from model.loop import Ring, corner_file, parameters_from
 
 root = Path(__file__).resolve().parent.parent
 corners = os.environ.get("LOGIC_CORNERS", "tt slow fast").split()
@@ -48,7 +48,7 @@ LOCK_TOLERANCE = 0.0075
 
 # the detector threshold may still be unmeasured, and only the cases that release the detector need it
 def parameters_of(corner):
-    path = root / os.environ.get("CORNER_FILES", "model/corners") / f"{corner}.json"
+    path = corner_file(root, corner)
     return parameters_from(json.loads(path.read_text()), str(path), unmeasured=("pwd_threshold_s",))
 
 
