@@ -978,4 +978,6 @@ Attempt 1 (commit b30eb89) held the replica's voltage across a 154 kOhm string c
 
 Two faults of the first passes were found on the way. ngspice found the vco bench's operating point at ss, 1.71 V, −40 C by its transient op after gmin and source stepping failed, and the 32 us floor filter kept the line 21.8 mV off, so ring_floor read 229.9 MHz (D23). The vco benches now hold por high in the operating point and release it at 1 ns, as por falls after the ring check, so the filter starts settled whichever way the point is found (D24). The floor loop itself made the operating point hard to find: with a PMOS switch in the replica's drain and a pull-down on fd, the transient op was needed at 3 to 5 of 50 points of process, temperature, supply and passives, against none for the cell before, and a ring deck at tt and −40 C ran 25 CPU-minutes in it during make corners (T5). The replica's enable switch now sits at its diode's foot, which also holds fd at vss while the cell is off, and the transient op was needed at 1 of 75 points (D22). With the floor split in attempt 3, the vco bench at ss, 1.71 V, −40 C found about half of its operating points by the transient op again, which runs the enabled ring for minutes, and did not finish within signoff's time limit for a deck (D25). That crossing's ring rows come from D24, whose ib_vco there is the same within 0.1%, and the case is open in signoff/pending.
 
+Two unit cases of the register model (tests/test_control.py) took a second calibration outcome at N = 16 on the tt corner file. On the corner files of the split floor (T6) the counts reach one outcome there (band 6, code 10), so both failed with an IndexError in .ci/run of commit e9742a4. They now take the lowest ratio whose counts reach more than one outcome, N = 17 on these files, and the case that refuses an unreachable outcome stays at N = 16.
+
 At tt, band 13 with vctrl at 0.9 V moves +3.6% from 27 to 125 C with the split floor, +0.5% with the whole floor from the reference and +6.1% from vdd/R, and its supply pushing is 806, 603 and 995 MHz/V (D22). With the split floor and por high the floor line settles within 1 mV 1.39 us after bias_en at slow, the latest of the corners and crossings, inside the 1.4 us to the end of the ring check (D22).
